@@ -1,0 +1,8 @@
+# Entry script run by sta for bin/uscurve; rebuilds argv from the environment.
+set argv {}
+for {set i 0} {$i < $::env(USCURVE_ARGC)} {incr i} { lappend argv $::env(USCURVE_ARG_$i) }
+if {[catch {package require uscurve} err]} {
+    puts stderr "uscurve: $err"
+    exit 2
+}
+exit [uscurve::cli::main $argv]

@@ -1,0 +1,73 @@
+# uscurve::kit -- a process kit as data.
+#
+# Each kit is one file kit/<name>.tcl returning a dict of paths relative to
+# $PDK_ROOT/<name> (models and their sections, cell views, supply pins, extraction
+# styles). Nothing here names a machine path: $PDK_ROOT comes from the environment.
+#
+#   uscurve::kit::get ?name?          the kit dict (default: the spec's kit)
+#   uscurve::kit::path key ?name?     absolute path of a kit entry
+#   uscurve::kit::liberty corner      path of the shipped Liberty of a corner
+#   uscurve::kit::model_section process
+#   uscurve::kit::check ?name?        error naming what is missing on this machine
+
+package require uscurve::core
+package provide uscurve::kit 0.1
+
+namespace eval uscurve::kit {
+    variable kits
+    array set kits {}
+}
+
+proc uscurve::kit::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        uscurve::fail "PDK_ROOT is not set: the kits are found under \$PDK_ROOT"
+    }
+    return $::env(PDK_ROOT)
+}
+
+proc uscurve::kit::get {{name ""}} {
+    variable kits
+    if {$name eq ""} { set name [uscurve::spec kit] }
+    if {![info exists kits($name)]} {
+        set f [file join [uscurve::root] kit $name.tcl]
+        if {![file exists $f]} {
+            uscurve::fail "nokit: no kit file kit/$name.tcl for kit '$name'"
+        }
+        set kits($name) [uplevel #0 [list source $f]]
+    }
+    return $kits($name)
+}
+
+proc uscurve::kit::path {key {name ""}} {
+    set k [get $name]
+    set keys [split $key /]
+    if {![dict exists $k {*}$keys]} {
+        uscurve::fail "kit [dict get $k name] has no entry '$key'"
+    }
+    return [file join [pdk_root] [dict get $k name] [dict get $k {*}$keys]]
+}
+
+proc uscurve::kit::liberty {corner {name ""}} {
+    set k [get $name]
+    set shipped [dict get [uscurve::corner $corner] shipped]
+    if {$shipped eq ""} { set shipped [format [dict get $k liberty] $corner] }
+    return [file join [pdk_root] [dict get $k name] [dict get $k liberty_dir] $shipped]
+}
+
+proc uscurve::kit::model_section {process {name ""}} {
+    set k [get $name]
+    set s [dict get $k models sections]
+    if {![dict exists $s $process]} {
+        uscurve::fail "kit [dict get $k name] has no model section for process '$process'"
+    }
+    return [dict get $s $process]
+}
+
+proc uscurve::kit::check {{name ""}} {
+    set k [get $name]
+    foreach key {spice cdl mag_dir magicrc netgen_setup models/file} {
+        set p [path $key $name]
+        if {![file exists $p]} { uscurve::fail "kit [dict get $k name]: $key not found at $p" }
+    }
+    return 1
+}

@@ -1,0 +1,30 @@
+# Kit data: sky130A, library sky130_fd_sc_hd. Paths are relative to $PDK_ROOT/sky130A.
+# A kit is data: a new kit is a new file like this one, not new code.
+return {
+    name        sky130A
+    library     sky130_fd_sc_hd
+    liberty_dir libs.ref/sky130_fd_sc_hd/lib
+    liberty     {sky130_fd_sc_hd__%s.lib}
+    spice       libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    cdl         libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
+    mag_dir     libs.ref/sky130_fd_sc_hd/mag
+    lef         libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+    magicrc     libs.tech/magic/sky130A.magicrc
+    netgen_setup libs.tech/netgen/sky130A_setup.tcl
+    # Device models: the .lib file and the section per process corner.
+    models {
+        file     libs.tech/combined/sky130.lib.spice
+        sections {tt tt ss ss ff ff}
+    }
+    # Magic extraction style per RC corner (sky130A.tech extract styles).
+    extract_styles {nom ngspice() max ngspice(hrhc) min ngspice(lrlc)}
+    # Supply pins in the cells' port order convention, with their Liberty pg_pin data.
+    supply_pins {
+        VGND {pg_type primary_ground related_bias_pin VNB rail ground}
+        VNB  {pg_type pwell physical_connection device_layer rail ground}
+        VPB  {pg_type nwell physical_connection device_layer rail power}
+        VPWR {pg_type primary_power related_bias_pin VPB rail power}
+    }
+    primary_power  VPWR
+    primary_ground VGND
+}

@@ -1,0 +1,146 @@
+# uscurve::core -- shared plumbing for the uscurve packages.
+#
+# The repository root, the spec (../shared/spec/spec.tcl beside the checkout, or
+# $USCURVE_SPEC), the build folder ($USCURVE_BUILD, default build/ in the checkout),
+# the worker count ($USCURVE_JOBS, default the machine's core count), command usage
+# strings in OpenSTA's style (define_cmd_args / parse_key_args), and number formatting
+# in the kit's Liberty style.
+#
+#   uscurve::root                 repository root
+#   uscurve::spec ?key ...?       the spec dict, or a value inside it
+#   uscurve::build_dir ?sub ...?  a folder under the build folder (created)
+#   uscurve::jobs                 worker count
+#   uscurve::fail msg             raise an error with errorcode USCURVE
+
+package require Tcl 8.6
+package provide uscurve::core 0.1
+
+namespace eval uscurve {
+    variable root [file dirname [file normalize [info script]]]
+    variable spec_cache {}
+    variable cmd_args
+    array set cmd_args {}
+}
+
+proc uscurve::root {} { variable root; return $root }
+
+proc uscurve::fail {msg} {
+    return -code error -errorcode USCURVE $msg
+}
+
+proc uscurve::spec_file {} {
+    variable root
+    if {[info exists ::env(USCURVE_SPEC)] && $::env(USCURVE_SPEC) ne ""} {
+        return $::env(USCURVE_SPEC)
+    }
+    return [file normalize [file join $root .. shared spec spec.tcl]]
+}
+
+proc uscurve::spec {args} {
+    variable spec_cache
+    if {$spec_cache eq ""} {
+        set f [spec_file]
+        if {![file readable $f]} {
+            fail "spec file $f not found (set USCURVE_SPEC or lay ../shared beside the checkout)"
+        }
+        set spec_cache [uplevel #0 [list source $f]]
+    }
+    if {[llength $args] == 0} { return $spec_cache }
+    if {![dict exists $spec_cache {*}$args]} {
+        fail "spec has no value at [join $args /]"
+    }
+    return [dict get $spec_cache {*}$args]
+}
+
+proc uscurve::build_dir {args} {
+    variable root
+    if {[info exists ::env(USCURVE_BUILD)] && $::env(USCURVE_BUILD) ne ""} {
+        set b $::env(USCURVE_BUILD)
+    } else {
+        set b [file join $root build]
+    }
+    set d [file normalize [file join $b {*}$args]]
+    file mkdir $d
+    return $d
+}
+
+proc uscurve::jobs {} {
+    if {[info exists ::env(USCURVE_JOBS)] && [string is integer -strict $::env(USCURVE_JOBS)]} {
+        return [expr {max(1, $::env(USCURVE_JOBS))}]
+    }
+    if {![catch {exec nproc} n] && [string is integer -strict $n]} { return $n }
+    return 2
+}
+
+# Usage strings, as OpenSTA's define_cmd_args keeps them.
+proc uscurve::define_cmd_args {cmd arglist} {
+    variable cmd_args
+    set cmd_args($cmd) $arglist
+}
+
+proc uscurve::usage {cmd} {
+    variable cmd_args
+    if {[info exists cmd_args($cmd)]} { return "$cmd $cmd_args($cmd)" }
+    return $cmd
+}
+
+# parse_key_args in OpenSTA's manner; works inside sta and in a plain tclsh.
+proc uscurve::parse_key_args {cmd arg_var key_var keys {flag_var ""} {flags {}}} {
+    upvar 1 $arg_var a
+    upvar 1 $key_var kv
+    if {$flag_var ne ""} { upvar 1 $flag_var fv }
+    set rest {}
+    while {[llength $a]} {
+        set arg [lindex $a 0]
+        set a [lrange $a 1 end]
+        if {[string match -* $arg] && ![string is double -strict $arg]} {
+            if {$arg in $keys} {
+                if {![llength $a]} { fail "$cmd $arg missing value.\nusage: [usage $cmd]" }
+                set kv($arg) [lindex $a 0]
+                set a [lrange $a 1 end]
+            } elseif {$arg in $flags} {
+                set fv($arg) 1
+            } else {
+                fail "$cmd $arg is not a known keyword or flag.\nusage: [usage $cmd]"
+            }
+        } else {
+            lappend rest $arg
+        }
+    }
+    set a $rest
+}
+
+# Numbers as the kit writes them: fixed point with ten decimals, or %g below that.
+proc uscurve::fmt {x} {
+    if {$x == 0} { return 0.0000000000 }
+    if {abs($x) >= 1e-4 && abs($x) < 1e6} { return [format %.10f $x] }
+    return [format %.10e $x]
+}
+
+# Write text to a file atomically (temp file + rename), so a failure loses nothing already written.
+proc uscurve::write_file {path text} {
+    file mkdir [file dirname $path]
+    set tmp $path.tmp[pid]
+    set fh [open $tmp w]
+    fconfigure $fh -translation lf
+    puts -nonewline $fh $text
+    close $fh
+    file rename -force $tmp $path
+    return $path
+}
+
+proc uscurve::read_file {path} {
+    set fh [open $path r]
+    set t [read $fh]
+    close $fh
+    return $t
+}
+
+# Corner lookup from the spec: dict with process temperature voltage rc shipped.
+proc uscurve::corner {name} {
+    set corners [spec corners]
+    if {![dict exists $corners $name]} {
+        fail "unknown corner '$name' (spec corners: [dict keys $corners])"
+    }
+    return [dict get $corners $name]
+}
