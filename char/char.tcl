@@ -1,0 +1,454 @@
+# uscurve::char -- NLDM and CCS characterisation with ngspice, and the Liberty it makes.
+#
+#   uscurve::char::characterize -cells {inv_2 ...} -corner tt_025C_1v80 ?-netlist extracted|schematic?
+#       one ngspice session per cell and supply (spice/templates/char_tran.sp); every arc,
+#       input edge, input transition (index_1) and load (index_2) is a transient in it.
+#       Returns and saves (build/char/<corner>/<kind>/<cell>.tcl) a dict per cell.
+#   uscurve::char::write_liberty -corner C ?-netlist kind? ?-cells {...}? ?-file path?
+#       assembles the Liberty (header from the shipped tt file, pg_pins, pins, timing
+#       groups with NLDM tables, CCS vectors and receiver capacitances) and writes it.
+#   uscurve::char::grid CELL CORNER      {index_1 index_2} in library units (ns, pF)
+#   uscurve::char::header                thresholds, derate and units of the shipped header
+#
+# Grid rule. At a corner with a shipped Liberty the index points are those of the cell's
+# shipped tables (indices only; no value is read). At a corner without one (0.40 V) the
+# loads are the cell's 1.80 V index_2 (the same physical loads), and the input
+# transitions are the 1.80 V index_1 scaled by r = (rise + fall output transition of the
+# first spine cell at the corner) / (the same at tt_025C_1v80), both measured by ngspice
+# with a 1 ps input ramp into the load index_2[3]; scaled values keep 4 digits.
+#
+# Input ramps are linear from 0 to 100 % over transition * derate / (upper - lower)
+# slew thresholds, so the lower->upper time equals the table's input transition.
+# Pin capacitance rule: rise/fall_capacitance is the input charge over the whole input
+# ramp divided by the supply, at the middle index_1 point and the smallest load;
+# capacitance is their mean. The pin-level receiver_capacitance tables are the timing
+# tables' column at the smallest load.
+
+package require uscurve::core
+package require uscurve::kit
+package require uscurve::spice
+package require uscurve::liberty
+package provide uscurve::char 0.1
+
+namespace eval uscurve::char {
+    variable header_cache {}
+    variable kitinfo
+    array set kitinfo {}
+    variable kitlib {}
+    # settling control: output must end within this fraction of the supply of its rail
+    variable settle_tol 0.01
+    variable max_retries 6
+    variable samples_per_run 2000
+    variable c0 2e-15
+}
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] ccs.tcl]
+source [file join [file dirname [info script]] libgen.tcl]
+
+# The shipped Liberty the header comes from (spec header_from), parsed once.
+proc uscurve::char::kit_liberty {} {
+    variable kitlib
+    if {$kitlib eq ""} {
+        set k [uscurve::kit::get]
+        set f [file join [uscurve::kit::pdk_root] [dict get $k name] [dict get $k liberty_dir] [uscurve::spec header_from]]
+        set kitlib [uscurve::liberty::parse_file $f]
+    }
+    return $kitlib
+}
+
+proc uscurve::char::num {s} {
+    return [string trim $s {" }]
+}
+
+# Thresholds (fractions), slew derate and units read from the shipped header.
+proc uscurve::char::header {} {
+    variable header_cache
+    if {$header_cache ne ""} { return $header_cache }
+    set lib [kit_liberty]
+    set h {}
+    foreach {key attr} {
+        input_rise input_threshold_pct_rise input_fall input_threshold_pct_fall
+        output_rise output_threshold_pct_rise output_fall output_threshold_pct_fall
+        slew_lower_rise slew_lower_threshold_pct_rise slew_lower_fall slew_lower_threshold_pct_fall
+        slew_upper_rise slew_upper_threshold_pct_rise slew_upper_fall slew_upper_threshold_pct_fall
+    } {
+        dict set h th $key [expr {[num [uscurve::liberty::value $lib $attr]] / 100.0}]
+        dict set h pct $attr [num [uscurve::liberty::value $lib $attr]]
+    }
+    dict set h derate [num [uscurve::liberty::value $lib slew_derate_from_library]]
+    foreach u {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit} {
+        dict set h units $u [uscurve::liberty::value $lib $u]
+    }
+    set clu [uscurve::liberty::find $lib capacitive_load_unit]
+    dict set h units capacitive_load_unit [lmap a [lindex $clu 2] {uscurve::liberty::unquote $a}]
+    dict set h scale time [unit_scale [dict get $h units time_unit] s]
+    dict set h scale current [unit_scale [dict get $h units current_unit] A]
+    dict set h scale voltage [unit_scale [dict get $h units voltage_unit] V]
+    lassign [dict get $h units capacitive_load_unit] cv cu
+    dict set h scale capacitance [expr {$cv * [unit_scale 1$cu F]}]
+    set header_cache $h
+    return $h
+}
+
+# "1ns" -> 1e-9 (SI per library unit)
+proc uscurve::char::unit_scale {u base} {
+    set u [string tolower [string trim $u {" }]]
+    if {![regexp {^([0-9.eE+-]*)\s*([munpfk]?)(s|v|a|f|ohm)$} $u -> n p b]} {
+        uscurve::fail "cannot read unit '$u'"
+    }
+    if {$n eq ""} { set n 1 }
+    set m [dict get {"" 1 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $p]
+    return [expr {$n * $m}]
+}
+
+# Boolean value of a Liberty function for an assignment dict pin -> 0/1.
+proc uscurve::char::eval_function {func assign} {
+    set e [string trim $func {" }]
+    if {[regexp {[^A-Za-z0-9_!&|*+^()' ]} $e bad]} {
+        uscurve::fail "function '$func': unsupported character '$bad'"
+    }
+    set e [regsub -all {([A-Za-z_][A-Za-z0-9_]*)'} $e {!\1}]
+    set e [string map {& " && " * " && " | " || " + " || " ^ " ^ "} $e]
+    set e [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $e {[dict get $assign &]}]
+    return [expr [subst -nobackslashes -novariables $e] ? 1 : 0]
+}
+
+# Pins, directions, function, netlist port order of a cell (from the kit's header Liberty
+# and spice view), the arcs and their sensitising side-input values.
+proc uscurve::char::cell_info {cell} {
+    variable kitinfo
+    if {[info exists kitinfo($cell)]} { return $kitinfo($cell) }
+    set lib [kit_liberty]
+    set c [uscurve::liberty::cell $lib $cell]
+    set inputs {}; set output ""; set func ""
+    foreach p [uscurve::liberty::children $c pin] {
+        set dir [uscurve::liberty::value $p direction]
+        set name [uscurve::liberty::name $p]
+        if {$dir eq "input"} { lappend inputs $name }
+        if {$dir eq "output"} {
+            if {$output ne ""} { uscurve::fail "cell $cell: more than one output pin" }
+            set output $name
+            set func [uscurve::liberty::attr $p function]
+        }
+    }
+    if {$output eq "" || $func eq ""} { uscurve::fail "cell $cell: no output pin with a function" }
+    set arcs {}
+    foreach p $inputs {
+        set others [lsearch -all -inline -exact -not $inputs $p]
+        set sense ""
+        set side ""
+        set n [llength $others]
+        for {set m 0} {$m < (1 << $n)} {incr m} {
+            set a {}
+            for {set k 0} {$k < $n} {incr k} { dict set a [lindex $others $k] [expr {($m >> ($n-1-$k)) & 1}] }
+            set f0 [eval_function $func [dict merge $a [list $p 0]]]
+            set f1 [eval_function $func [dict merge $a [list $p 1]]]
+            if {$f0 == $f1} continue
+            set s [expr {$f1 > $f0 ? "positive_unate" : "negative_unate"}]
+            if {$sense eq ""} { set sense $s; set side $a } elseif {$sense ne $s} { set sense non_unate }
+        }
+        if {$sense eq ""} { uscurve::fail "cell $cell: pin $p does not affect $output" }
+        if {$sense eq "non_unate"} { uscurve::fail "cell $cell: non-unate arc $p -> $output needs when conditions (not yet supported)" }
+        lappend arcs [dict create pin $p side $side sense $sense]
+    }
+    set info [dict create cell $cell inputs $inputs output $output function $func arcs $arcs \
+                  ports [subckt_ports [uscurve::kit::path spice] $cell]]
+    set kitinfo($cell) $info
+    return $info
+}
+
+proc uscurve::char::subckt_ports {netlist cell} {
+    set fh [open $netlist r]
+    set text [read $fh]
+    close $fh
+    if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        uscurve::fail "no subckt $cell in $netlist"
+    }
+    return [string trim $ports]
+}
+
+# Index points of the cell's shipped tables (indices only), in library units.
+proc uscurve::char::shipped_grid {cell} {
+    set c [uscurve::liberty::cell [kit_liberty] $cell]
+    foreach p [uscurve::liberty::children $c pin] {
+        foreach t [uscurve::liberty::children $p timing] {
+            set tab [uscurve::liberty::find $t cell_rise]
+            if {$tab eq ""} continue
+            set d [uscurve::liberty::table $tab]
+            return [list [dict get $d index_1] [dict get $d index_2]]
+        }
+    }
+    uscurve::fail "cell $cell has no cell_rise table in [uscurve::spec header_from] to take index points from"
+}
+
+proc uscurve::char::sig4 {x} { return [format %.4g $x] }
+
+proc uscurve::char::grid {cell corner} {
+    set shipped [dict get [uscurve::corner $corner] shipped]
+    lassign [shipped_grid $cell] i1 i2
+    if {$shipped ne ""} { return [list $i1 $i2] }
+    set r [grid_ratio $corner]
+    return [list [lmap s $i1 {sig4 [expr {$s * $r}]}] $i2]
+}
+
+# Reference corner: the one whose shipped Liberty is the header.
+proc uscurve::char::ref_corner {} {
+    dict for {name c} [uscurve::spec corners] {
+        if {[dict get $c shipped] eq [uscurve::spec header_from]} { return $name }
+    }
+    uscurve::fail "no corner in the spec ships [uscurve::spec header_from]"
+}
+
+# r = output transition sum at the corner / at the reference corner (first spine cell).
+proc uscurve::char::grid_ratio {corner} {
+    set cell [lindex [uscurve::spec cells spine] 0]
+    set sum {}
+    foreach cn [list $corner [ref_corner]] {
+        lassign [shipped_grid $cell] i1 i2
+        set pts {}
+        set arc [lindex [dict get [cell_info $cell] arcs] 0]
+        foreach e {rise fall} {
+            lappend pts [dict create arc $arc in_edge $e slew 1e-12 load [expr {[lindex $i2 3] * [dict get [header] scale capacitance]}]]
+        }
+        set res [lindex [run_sessions [list [session $cell $cn schematic $pts -tag grid]]] 0]
+        lappend sum [expr {[dict get [lindex $res 0] transition] + [dict get [lindex $res 1] transition]}]
+    }
+    return [expr {[lindex $sum 0] / [lindex $sum 1]}]
+}
+
+proc uscurve::char::netlist {cell kind} {
+    switch -- $kind {
+        schematic { return [uscurve::kit::path spice] }
+        extracted {
+            package require uscurve::extract
+            return [uscurve::extract::netlist_for $cell]
+        }
+        default {
+            if {[file exists $kind]} { return [file normalize $kind] }
+            uscurve::fail "netlist kind '$kind' is neither schematic, extracted nor a file"
+        }
+    }
+}
+
+proc uscurve::char::e {x} { return [format %.9e $x] }
+
+# Prepare one session (deck and bookkeeping). points: list of dicts {arc in_edge slew(s) load(F)}.
+# Returns the measured dict per point, in order (SI units).
+proc uscurve::char::session {cell corner kind points args} {
+    variable settle_tol
+    variable max_retries
+    variable samples_per_run
+    variable c0
+    uscurve::parse_key_args session args keys {-tag}
+    set tag [expr {[info exists keys(-tag)] ? $keys(-tag) : "char"}]
+    set info [cell_info $cell]
+    set h [header]
+    set th [dict get $h th]
+    set derate [dict get $h derate]
+    set vdd [dict get [uscurve::corner $corner] voltage]
+    set out [string tolower [dict get $info output]]
+    set netlist [netlist $cell $kind]
+    set ports [subckt_ports $netlist $cell]
+    if {$ports ne [dict get $info ports]} {
+        uscurve::fail "netlist $netlist: $cell ports '$ports' differ from the kit's '[dict get $info ports]'"
+    }
+    set supplies [dict get [uscurve::kit::get] supply_pins]
+    set pmap {}
+    foreach p $ports {
+        if {[dict exists $supplies $p]} { lappend pmap [string tolower $p] } else { lappend pmap [string tolower $p] }
+    }
+    set inputs {}
+    foreach p [dict get $info inputs] {
+        set n [string tolower $p]
+        append inputs "Vin_$n ${n}_drv 0 pwl(0 0 1 0)\nVi_$n ${n}_drv $n 0\n"
+    }
+    # truth table by DC operating points
+    set truth ""
+    set ins [dict get $info inputs]
+    set n [llength $ins]
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        set key ""
+        for {set k 0} {$k < $n} {incr k} {
+            set b [expr {($m >> ($n-1-$k)) & 1}]
+            append key $b
+            set v [expr {$b ? $vdd : 0}]
+            append truth "alter @vin_[string tolower [lindex $ins $k]]\[pwl\] = \[ 0 $v 1 $v \]\n"
+        }
+        append truth "op\nlet vout = v($out)\necho \"@@ truth $key \$&vout\"\n"
+    }
+    # transient points
+    set body ""
+    set k 0
+    set wpf [expr {1e4 * [ramp_guess $corner]}]
+    append body "setplot const\nlet wpf = [e $wpf]\n"
+    set meta {}
+    foreach pt $points {
+        set arc [dict get $pt arc]
+        set pin [dict get $arc pin]
+        set ein [dict get $pt in_edge]
+        set eout [out_edge $ein [dict get $arc sense]]
+        set lo [dict get $th slew_lower_$ein]
+        set hi [dict get $th slew_upper_$ein]
+        set full [expr {[dict get $pt slew] * $derate / ($hi - $lo)}]
+        set ts [expr {max($full * 0.1, 1e-12)}]
+        set te [expr {$ts + $full}]
+        lassign [expr {$ein eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
+        set vf [expr {$eout eq "rise" ? $vdd : 0}]
+        append body "* point $k: $pin $ein, transition [e [dict get $pt slew]] s, load [e [dict get $pt load]] F\n"
+        append body "alter @vin_[string tolower $pin]\[pwl\] = \[ 0 $v0 [e $ts] $v0 [e $te] $v1 \]\n"
+        dict for {sp sv} [dict get $arc side] {
+            set v [expr {$sv ? $vdd : 0}]
+            append body "alter @vin_[string tolower $sp]\[pwl\] = \[ 0 $v 1 $v \]\n"
+        }
+        set c [dict get $pt load]
+        append body "alter cl = [e $c]\n"
+        # control vectors live in the const plot; each transient makes its own plot
+        set last "{\$tp}.v($out)\[length({\$tp}.v($out))-1\]"
+        append body "setplot const\n"
+        append body "let tstop = [e $te] + 2 * wpf * [e [expr {$c + $c0}]]\n"
+        append body "let tstep = tstop / $samples_per_run\n"
+        append body "let tries = 0\n"
+        append body "tran \$&tstep \$&tstop\nset tp = \$curplot\nsetplot const\n"
+        append body "let vend = $last\n"
+        append body "while (abs(vend - $vf) gt [e [expr {$settle_tol * $vdd}]]) and (tries lt $max_retries)\n"
+        append body "  let tries = tries + 1\n  let tstop = tstop * 8\n  let tstep = tstop / $samples_per_run\n"
+        append body "  destroy \$tp\n  tran \$&tstep \$&tstop\n  set tp = \$curplot\n  setplot const\n"
+        append body "  let vend = $last\nend\n"
+        append body "let wn = (tstop - [e $te]) / [e [expr {$c + $c0}]] / 4\n"
+        append body "if wn gt wpf\n  let wpf = wn\nend\n"
+        append body "setplot \$tp\n"
+        append body "wrdata p$k.txt v($pin) v($out) i(vo) i(vi_[string tolower $pin])\n"
+        append body "destroy \$tp\n"
+        append body "echo \"@@ point $k tries \$&tries\"\n"
+        lappend meta [dict create in_edge $ein out_edge $eout ts $ts te $te vf $vf]
+        incr k
+    }
+    set ports_line [string tolower $ports]
+    set deck [uscurve::spice::template char_tran [dict create \
+        CELL $cell CORNER $corner NETLIST_KIND $kind MODELS [uscurve::spice::models_lines $corner] \
+        NETLIST $netlist VDD $vdd INPUTS $inputs PORTS $ports_line OUTPUT $out \
+        TRUTH $truth POINTS $body]]
+    return [dict create job [uscurve::spice::job ${tag}_${cell}_${corner}_$kind $deck] \
+                info $info points $points meta $meta vdd $vdd th $th derate $derate]
+}
+
+# Run prepared sessions in the worker pool; a list of per-point measurement lists.
+proc uscurve::char::run_sessions {sessions} {
+    set results [uscurve::spice::run_jobs [lmap s $sessions {dict get $s job}]]
+    set out {}
+    foreach s $sessions res $results {
+        lappend out [collect $res [dict get $s info] [dict get $s points] [dict get $s meta] \
+                         [dict get $s vdd] [dict get $s th] [dict get $s derate]]
+    }
+    return $out
+}
+
+# The waveforms' measurements, one dict per point, with a check of the truth table.
+proc uscurve::char::collect {res info points meta vdd th derate} {
+    variable settle_tol
+    set dir [dict get $res dir]
+    set deck [dict get $res deck]
+    # truth table against the kit's function
+    foreach r [dict get $res records] {
+        if {[lindex $r 0] ne "truth"} continue
+        lassign $r - key v
+        set a {}
+        set ins [dict get $info inputs]
+        for {set k 0} {$k < [llength $ins]} {incr k} { dict set a [lindex $ins $k] [string index $key $k] }
+        set want [eval_function [dict get $info function] $a]
+        set got [expr {$v > 0.5 * $vdd}]
+        if {abs($v - ($got ? $vdd : 0)) > 0.1 * $vdd || $got != $want} {
+            uscurve::fail "deck $deck: $key gives [format %.4g $v] V at [dict get $info output], function [dict get $info function] wants $want"
+        }
+    }
+    set out {}
+    set k 0
+    foreach pt $points m $meta {
+        set f [file join $dir p$k.txt]
+        set w [uscurve::spice::read_wrdata $f]
+        if {[catch {measure::point $w [dict get $m in_edge] [dict get $m out_edge] $th $vdd \
+                        [list [dict get $m ts] [dict get $m te]] $derate} r]} {
+            uscurve::fail "deck $deck point $k: $r"
+        }
+        if {abs([dict get $r final] - [dict get $m vf]) > $settle_tol * $vdd} {
+            uscurve::fail "deck $deck point $k: output did not settle (ends at [format %.4g [dict get $r final]] V)"
+        }
+        set v [ccs::vector [lindex $w 0] [lindex $w 3] [dict get $m ts] [dict get $r ksettle] [dict get $r tin]]
+        dict set r ccs $v
+        dict set r load [dict get $pt load]
+        dict set r slew [dict get $pt slew]
+        dict set r in_edge [dict get $m in_edge]
+        dict set r out_edge [dict get $m out_edge]
+        dict set r pin [dict get $pt arc pin]
+        lappend out $r
+        incr k
+    }
+    return $out
+}
+
+proc uscurve::char::out_edge {ein sense} {
+    if {$sense eq "positive_unate"} { return $ein }
+    return [expr {$ein eq "rise" ? "fall" : "rise"}]
+}
+
+# Starting guess of the settle time scale (s per F) relative to 1.8 V: grows steeply
+# below threshold; the in-deck retries (x8, counted) correct any miss.
+proc uscurve::char::ramp_guess {corner} {
+    set v [dict get [uscurve::corner $corner] voltage]
+    return [expr {$v >= 1.0 ? 1.0 : exp((1.0 - $v) / 0.06)}]
+}
+
+# Characterise cells at a corner; saves and returns {cell -> result dict}.
+uscurve::define_cmd_args "uscurve::char::characterize" {-cells cells -corner corner [-netlist extracted|schematic]}
+proc uscurve::char::characterize {args} {
+    uscurve::parse_key_args characterize args keys {-cells -corner -netlist}
+    foreach k {-cells -corner} {
+        if {![info exists keys($k)]} { uscurve::fail "characterize: $k is required\nusage: [uscurve::usage uscurve::char::characterize]" }
+    }
+    set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
+    set corner $keys(-corner)
+    uscurve::corner $corner
+    set h [header]
+    set sc [dict get $h scale]
+    set all {}
+    set sessions {}
+    set cells [full_names $keys(-cells)]
+    foreach cell $cells {
+        set info [cell_info $cell]
+        lassign [grid $cell $corner] i1 i2
+        set points {}
+        foreach arc [dict get $info arcs] {
+            foreach e {rise fall} {
+                foreach s $i1 {
+                    foreach c $i2 {
+                        lappend points [dict create arc $arc in_edge $e \
+                            slew [expr {$s * [dict get $sc time]}] load [expr {$c * [dict get $sc capacitance]}]]
+                    }
+                }
+            }
+        }
+        lappend sessions [session $cell $corner $kind $points]
+        set grids($cell) [list $i1 $i2]
+    }
+    foreach cell $cells r [run_sessions $sessions] {
+        lassign $grids($cell) i1 i2
+        set info [cell_info $cell]
+        set result [dict create cell $cell corner $corner netlist $kind info $info \
+                        index_1 $i1 index_2 $i2 points $r vdd [dict get [uscurve::corner $corner] voltage]]
+        uscurve::write_file [file join [uscurve::build_dir char $corner $kind] $cell.tcl] $result
+        dict set all $cell $result
+    }
+    return $all
+}
+
+# inv_2 -> sky130_fd_sc_hd__inv_2
+proc uscurve::char::full_names {cells} {
+    set lib [uscurve::spec library]
+    return [lmap c $cells { expr {[string match ${lib}__* $c] ? $c : "${lib}__$c"} }]
+}
+
+proc uscurve::char::load_result {cell corner kind} {
+    set f [file join [uscurve::build_dir char $corner $kind] $cell.tcl]
+    if {![file exists $f]} { return {} }
+    return [uscurve::read_file $f]
+}

@@ -1,0 +1,242 @@
+# uscurve::char Liberty assembly: the library the characterisation results make, built
+# as a uscurve::liberty tree and written in the kit's layout (groups and attributes in
+# the kit's alphabetical order inside a cell, 10-decimal numbers).
+
+namespace eval uscurve::char::lib {}
+
+proc uscurve::char::lib::A {name value} { return [list attr $name $value] }
+proc uscurve::char::lib::Q {name value} { return [list attr $name "\"$value\""] }
+proc uscurve::char::lib::C {name args} { return [list complex $name $args] }
+proc uscurve::char::lib::G {type arg children} {
+    set a [expr {$arg eq "" ? {} : [list "\"$arg\""]}]
+    return [list group $type $a $children]
+}
+proc uscurve::char::lib::N {x} { return [uscurve::fmt $x] }
+proc uscurve::char::lib::Row {nums} { return "\"[join [lmap x $nums {uscurve::fmt $x}] {, }]\"" }
+
+# Sort a group's children by name, as the kit does inside cells and pins.
+proc uscurve::char::lib::sorted {children} {
+    return [lsort -index 1 -stable $children]
+}
+
+# Table values [slew][load] of one quantity for one pin/edge, in library units.
+proc uscurve::char::lib::table_of {res pin edge_key edge qty scale} {
+    set i1 [dict get $res index_1]
+    set i2 [dict get $res index_2]
+    set m {}
+    foreach p [dict get $res points] {
+        if {[dict get $p pin] ne $pin || [dict get $p $edge_key] ne $edge} continue
+        lappend m [expr {[dict get $p $qty] / $scale}]
+    }
+    if {[llength $m] != [llength $i1] * [llength $i2]} {
+        uscurve::fail "[dict get $res cell] $pin $edge_key=$edge: [llength $m] points for a [llength $i1]x[llength $i2] grid"
+    }
+    set rows {}
+    for {set r 0} {$r < [llength $i1]} {incr r} {
+        lappend rows [lrange $m [expr {$r * [llength $i2]}] [expr {($r + 1) * [llength $i2] - 1}]]
+    }
+    return $rows
+}
+
+proc uscurve::char::lib::table {type template i1 i2 rows} {
+    set ch [list [C index_1 [Row $i1]]]
+    if {[llength $i2]} { lappend ch [C index_2 [Row $i2]] }
+    lappend ch [list complex values [lmap r $rows {Row $r}]]
+    return [G $type $template $ch]
+}
+
+proc uscurve::char::lib::template_name {i1 i2} {
+    return "del_1_[llength $i1]_[llength $i2]"
+}
+
+# CCS output current group for one pin and output edge.
+proc uscurve::char::lib::output_current {res pin edge sc} {
+    set vecs {}
+    foreach p [dict get $res points] {
+        if {[dict get $p pin] ne $pin || [dict get $p out_edge] ne $edge} continue
+        set v [dict get $p ccs]
+        set ch [list \
+            [A reference_time [N [expr {[dict get $v reference_time] / [dict get $sc time]}]]] \
+            [C index_1 [Row [list [expr {[dict get $p slew] / [dict get $sc time]}]]]] \
+            [C index_2 [Row [list [expr {[dict get $p load] / [dict get $sc capacitance]}]]]] \
+            [C index_3 [Row [lmap t [dict get $v times] {expr {$t / [dict get $sc time]}}]]] \
+            [C values [Row [lmap i [dict get $v currents] {expr {$i / [dict get $sc current]}}]]]]
+        lappend vecs [G vector ccs_template $ch]
+    }
+    return [G output_current_$edge "" $vecs]
+}
+
+# The library tree for a set of results (dict cell -> result) at one corner.
+proc uscurve::char::lib::build {results corner libname} {
+    set h [uscurve::char::header]
+    set sc [dict get $h scale]
+    set c [uscurve::corner $corner]
+    set vdd [dict get $c voltage]
+    set kit [uscurve::kit::get]
+    set top {}
+    lappend top [C technology {"cmos"}]
+    lappend top [Q delay_model table_lookup]
+    foreach u {time_unit voltage_unit leakage_power_unit current_unit pulling_resistance_unit} {
+        lappend top [Q $u [string trim [dict get $h units $u] {"}]]
+    }
+    lassign [dict get $h units capacitive_load_unit] cv cu
+    lappend top [C capacitive_load_unit [N $cv] "\"$cu\""]
+    lappend top [A revision 1.0000000000]
+    lappend top [Q default_operating_conditions $corner]
+    lappend top [G operating_conditions $corner [list \
+        [A voltage [N $vdd]] [A process 1.0000000000] [A temperature [N [dict get $c temperature]]] \
+        [Q tree_type balanced_tree]]]
+    # templates: one delay template per grid size, receiver and CCS templates
+    set sizes {}
+    dict for {cell res} $results {
+        dict set sizes [template_name [dict get $res index_1] [dict get $res index_2]] \
+            [list [llength [dict get $res index_1]] [llength [dict get $res index_2]]]
+    }
+    dict for {tn sz} $sizes {
+        lassign $sz n1 n2
+        set p1 {}; set p2 {}
+        for {set k 1} {$k <= $n1} {incr k} { lappend p1 $k }
+        for {set k 1} {$k <= $n2} {incr k} { lappend p2 $k }
+        lappend top [G lu_table_template $tn [list \
+            [Q variable_1 input_net_transition] [Q variable_2 total_output_net_capacitance] \
+            [C index_1 "\"[join $p1 {, }]\""] [C index_2 "\"[join $p2 {, }]\""]]]
+        lappend top [G lu_table_template rc_1_$n1 [list \
+            [Q variable_1 input_net_transition] [C index_1 "\"[join $p1 {, }]\""]]]
+    }
+    lappend top [G output_current_template ccs_template [list \
+        [Q variable_1 input_net_transition] [Q variable_2 total_output_net_capacitance] [Q variable_3 time]]]
+    # supplies: every pg pin's voltage, plus VDD/VSS (OpenSTA's ccs_ceff needs VDD)
+    set vm {}
+    dict for {pg d} [dict get $kit supply_pins] {
+        dict set vm $pg [expr {[dict get $d rail] eq "power" ? $vdd : 0.0}]
+    }
+    dict set vm VDD $vdd
+    dict set vm VSS 0.0
+    foreach name [lsort [dict keys $vm]] {
+        lappend top [C voltage_map "\"$name\"" [N [dict get $vm $name]]]
+    }
+    dict for {attr pct} [dict get $h pct] { lappend top [A $attr [N $pct]] }
+    lappend top [A slew_derate_from_library [N [dict get $h derate]]]
+    lappend top [A nom_process 1.0000000000]
+    lappend top [A nom_temperature [N [dict get $c temperature]]]
+    lappend top [A nom_voltage [N $vdd]]
+    dict for {cell res} $results {
+        lappend top [cell_group $res $sc $kit]
+    }
+    return [list group library [list "\"$libname\""] $top]
+}
+
+proc uscurve::char::lib::cell_group {res sc kit} {
+    set cell [dict get $res cell]
+    set info [dict get $res info]
+    set i1 [dict get $res index_1]
+    set i2 [dict get $res index_2]
+    set tn [template_name $i1 $i2]
+    set pwr [dict get $kit primary_power]
+    set gnd [dict get $kit primary_ground]
+    set ch {}
+    package require uscurve::extract
+    lappend ch [A area [N [uscurve::extract::area $cell]]]
+    dict for {pg d} [dict get $kit supply_pins] {
+        set g [list [Q pg_type [dict get $d pg_type]]]
+        if {[dict exists $d physical_connection]} { lappend g [Q physical_connection [dict get $d physical_connection]] }
+        if {[dict exists $d related_bias_pin]} { lappend g [Q related_bias_pin [dict get $d related_bias_pin]] }
+        lappend g [Q voltage_name $pg]
+        lappend ch [G pg_pin $pg [sorted $g]]
+    }
+    set maxtr [tcl::mathfunc::max {*}$i1]
+    set maxc [tcl::mathfunc::max {*}$i2]
+    # input pins
+    foreach pin [dict get $info inputs] {
+        set g {}
+        set mid [expr {[llength $i1] / 2}]
+        foreach e {rise fall} {
+            set q [pin_charge $res $pin $e $mid]
+            set cap($e) [expr {$q / [dict get $res vdd] / [dict get $sc capacitance]}]
+        }
+        lappend g [A capacitance [N [expr {($cap(rise) + $cap(fall)) / 2}]]]
+        lappend g [Q direction input]
+        lappend g [A fall_capacitance [N $cap(fall)]]
+        lappend g [A max_transition [N $maxtr]]
+        lappend g [Q related_ground_pin $gnd]
+        lappend g [Q related_power_pin $pwr]
+        lappend g [A rise_capacitance [N $cap(rise)]]
+        # pin-level receiver capacitance: the timing tables' column at the smallest load
+        set rg {}
+        foreach k {1 2} {
+            foreach e {fall rise} {
+                set rows [table_of $res $pin in_edge $e rc$k [dict get $sc capacitance]]
+                lappend rg [table receiver_capacitance${k}_$e rc_1_[llength $i1] $i1 {} \
+                                [list [lmap r $rows {lindex $r 0}]]]
+            }
+        }
+        lappend g [G receiver_capacitance "" $rg]
+        lappend ch [G pin $pin [sorted $g]]
+    }
+    # output pin
+    set out [dict get $info output]
+    set g {}
+    lappend g [Q direction output]
+    lappend g [A function [dict get $info function]]
+    lappend g [A max_capacitance [N $maxc]]
+    lappend g [A max_transition [N $maxtr]]
+    lappend g [Q related_ground_pin $gnd]
+    lappend g [Q related_power_pin $pwr]
+    foreach arc [dict get $info arcs] {
+        set pin [dict get $arc pin]
+        set t {}
+        foreach e {rise fall} {
+            lappend t [table cell_$e $tn $i1 $i2 [table_of $res $pin out_edge $e delay [dict get $sc time]]]
+            lappend t [table ${e}_transition $tn $i1 $i2 [table_of $res $pin out_edge $e transition [dict get $sc time]]]
+            lappend t [output_current $res $pin $e $sc]
+            foreach k {1 2} {
+                lappend t [table receiver_capacitance${k}_$e $tn $i1 $i2 \
+                               [table_of $res $pin in_edge $e rc$k [dict get $sc capacitance]]]
+            }
+        }
+        lappend t [Q related_pin $pin]
+        lappend t [Q timing_sense [dict get $arc sense]]
+        lappend t [Q timing_type combinational]
+        lappend g [G timing "" [sorted $t]]
+    }
+    lappend ch [G pin $out [sorted $g]]
+    return [G cell $cell [sorted $ch]]
+}
+
+# Input charge over the whole input ramp at index_1 point `row` and the smallest load.
+proc uscurve::char::lib::pin_charge {res pin edge row} {
+    set n2 [llength [dict get $res index_2]]
+    set k 0
+    foreach p [dict get $res points] {
+        if {[dict get $p pin] ne $pin || [dict get $p in_edge] ne $edge} continue
+        if {$k == $row * $n2} { return [expr {abs([dict get $p qin])}] }
+        incr k
+    }
+    uscurve::fail "[dict get $res cell]: no $edge point for pin $pin"
+}
+
+uscurve::define_cmd_args "uscurve::char::write_liberty" {-corner corner [-netlist extracted|schematic] [-cells cells] [-file path]}
+proc uscurve::char::write_liberty {args} {
+    uscurve::parse_key_args write_liberty args keys {-corner -netlist -cells -file}
+    if {![info exists keys(-corner)]} { uscurve::fail "write_liberty: -corner is required" }
+    set corner $keys(-corner)
+    set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
+    set cells [expr {[info exists keys(-cells)] ? [full_names $keys(-cells)] : [full_names [uscurve::spec cells spine]]}]
+    set results {}
+    foreach cell $cells {
+        set r [load_result $cell $corner $kind]
+        if {$r eq ""} { uscurve::fail "write_liberty: $cell has no $kind results at $corner (run characterize first)" }
+        dict set results $cell $r
+    }
+    set libname [libname $corner $kind]
+    set file [expr {[info exists keys(-file)] ? $keys(-file) : [file join [uscurve::build_dir lib] $libname.lib]}]
+    set tree [lib::build $results $corner $libname]
+    uscurve::liberty::write_file $tree $file
+    return $file
+}
+
+proc uscurve::char::libname {corner kind} {
+    set n "uscurve_[uscurve::spec library]__$corner"
+    if {$kind ne "extracted"} { append n _$kind }
+    return $n
+}

@@ -1,0 +1,267 @@
+# uscurve::spice -- SPICE deck templates, the ngspice runner and its cache.
+#
+# Decks are made from templates in spice/templates/ (placeholders @NAME@) and run with
+# `ngspice -b`, one session per deck, each in its own run folder holding the deck, a
+# .spiceinit with `set num_threads=1` and the session log. A deck reports its results
+# on stdout as lines `@@ key value key value ...`, and ends with `@@ end`.
+#
+# A run folder is named by the sha256 of the deck text and of every model file the deck
+# includes (followed through .lib/.include), so it is also the cache: a folder holding
+# `results.tcl` is a finished run and is not run again. Any failure -- a non-zero exit,
+# an `Error` line (a failed .meas among them), a missing `@@ end` -- is an error naming
+# the deck; no run ever gets a default value.
+#
+#   uscurve::spice::template NAME MAP         template text with @KEY@ replaced from MAP
+#   uscurve::spice::models_lines CORNER       .lib and .temp lines for a corner
+#   uscurve::spice::job TAG DECK              a job (dict)
+#   uscurve::spice::run_jobs JOBS ?-workers N?  run (or take from cache); list of results
+#   uscurve::spice::run TAG DECK              one job; its result
+# A result is a dict: tag, dir (run folder), deck (path), results (dict of the @@ pairs
+# in order, repeated keys become lists via `records`), records (list of @@ lines as
+# lists), cached (0/1), seconds (ngspice wall time of the session).
+
+package require uscurve::core
+package require uscurve::kit
+package provide uscurve::spice 0.1
+
+namespace eval uscurve::spice {
+    variable file_hash
+    array set file_hash {}
+    variable pool
+    variable analysis_seconds 0.0
+}
+
+proc uscurve::spice::template {name map} {
+    set f [file join [uscurve::root] spice templates $name.sp]
+    if {![file readable $f]} { uscurve::fail "no deck template spice/templates/$name.sp" }
+    set text [uscurve::read_file $f]
+    set m {}
+    dict for {k v} $map { lappend m @$k@ $v }
+    set text [string map $m $text]
+    if {[regexp {@[A-Z_0-9]+@} $text left]} {
+        uscurve::fail "template $name: placeholder $left not given"
+    }
+    return $text
+}
+
+# Model lines for a corner: the kit's model file and section, and the temperature.
+proc uscurve::spice::models_lines {corner} {
+    set c [uscurve::corner $corner]
+    set file [uscurve::kit::path models/file]
+    set section [uscurve::kit::model_section [dict get $c process]]
+    return [join [list \
+        ".lib \"$file\" $section" \
+        ".temp [dict get $c temperature]" \
+        ".options tnom=[dict get $c temperature]"] \n]
+}
+
+# sha256 of a file, memoised by path, size and mtime.
+proc uscurve::spice::sha_file {path} {
+    variable file_hash
+    file stat $path st
+    set key "$path|$st(size)|$st(mtime)"
+    if {![info exists file_hash($key)]} {
+        set file_hash($key) [lindex [exec sha256sum $path] 0]
+    }
+    return $file_hash($key)
+}
+
+proc uscurve::spice::sha_text {text} {
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+# Files a deck includes, followed recursively (relative paths resolve beside the includer).
+proc uscurve::spice::included_files {text {dir .} {seen {}}} {
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.(include|inc|lib)\s+("[^"]+"|'[^']+'|\S+)} $line -> kw f]} continue
+        set f [string trim $f {"'}]
+        if {[string tolower $kw] eq "lib" && ![regexp {\s\S+\s*$} [string trim $line]]} continue
+        if {[file pathtype $f] ne "absolute"} { set f [file join $dir $f] }
+        set f [file normalize $f]
+        if {$f in $seen} continue
+        if {![file readable $f]} { continue }
+        lappend seen $f
+        set seen [included_files [uscurve::read_file $f] [file dirname $f] $seen]
+    }
+    return $seen
+}
+
+proc uscurve::spice::deck_hash {deck} {
+    set parts [list [sha_text $deck]]
+    foreach f [lsort [included_files $deck [pwd]]] { lappend parts [sha_file $f] }
+    return [sha_text [join $parts \n]]
+}
+
+proc uscurve::spice::cache_dir {} {
+    if {[info exists ::env(USCURVE_CACHE)] && $::env(USCURVE_CACHE) ne ""} {
+        file mkdir $::env(USCURVE_CACHE)
+        return [file normalize $::env(USCURVE_CACHE)]
+    }
+    return [uscurve::build_dir cache spice]
+}
+
+proc uscurve::spice::job {tag deck} {
+    if {![regexp {^[A-Za-z0-9_.+-]+$} $tag]} { uscurve::fail "bad job tag '$tag'" }
+    return [dict create tag $tag deck $deck]
+}
+
+# Parse a session's output; error naming the deck on any failure.
+proc uscurve::spice::parse_output {deckpath out exitcode} {
+    set records {}
+    set errors {}
+    foreach line [split $out \n] {
+        if {[string match "@@ *" $line]} {
+            lappend records [lrange $line 1 end]
+        } elseif {[regexp {(^|\s)(Error|ERROR)\b|\merror:|failed!|[Tt]imestep too small|singular matrix} $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    if {$exitcode != 0} {
+        uscurve::fail "ngspice failed (exit $exitcode) on deck $deckpath: [join [lrange $errors 0 4] {; }]"
+    }
+    if {[llength $errors]} {
+        uscurve::fail "ngspice reported errors on deck $deckpath: [join [lrange $errors 0 4] {; }]"
+    }
+    if {![llength $records] || [lindex $records end] ne "end"} {
+        uscurve::fail "ngspice session did not reach its end (@@ end) on deck $deckpath"
+    }
+    return [lrange $records 0 end-1]
+}
+
+proc uscurve::spice::records_dict {records} {
+    set d {}
+    foreach r $records {
+        foreach {k v} $r { dict set d $k $v }
+    }
+    return $d
+}
+
+proc uscurve::spice::prepare {job} {
+    set deck [dict get $job deck]
+    set h [deck_hash $deck]
+    set dir [file join [cache_dir] [dict get $job tag]-[string range $h 0 15]]
+    set res [dict create tag [dict get $job tag] dir $dir deck [file join $dir deck.sp] hash $h]
+    if {[file exists [file join $dir results.tcl]]} {
+        set saved [uscurve::read_file [file join $dir results.tcl]]
+        dict set res records [dict get $saved records]
+        dict set res seconds [dict get $saved seconds]
+        dict set res results [records_dict [dict get $res records]]
+        dict set res cached 1
+        return $res
+    }
+    file delete -force $dir
+    file mkdir $dir
+    uscurve::write_file [file join $dir .spiceinit] "* uscurve run folder\nset num_threads=1\nset ngbehavior=hsa\n"
+    uscurve::write_file [file join $dir deck.sp] $deck
+    dict set res cached 0
+    return $res
+}
+
+proc uscurve::spice::finish {res out exitcode seconds} {
+    set dir [dict get $res dir]
+    uscurve::write_file [file join $dir ngspice.log] $out
+    set records [parse_output [dict get $res deck] $out $exitcode]
+    uscurve::write_file [file join $dir results.tcl] [list records $records seconds $seconds]
+    dict set res records $records
+    dict set res results [records_dict $records]
+    dict set res seconds $seconds
+    return $res
+}
+
+# Run jobs in a pool of worker pipes (one ngspice per worker, one thread each).
+proc uscurve::spice::run_jobs {jobs args} {
+    variable pool
+    variable analysis_seconds
+    uscurve::parse_key_args run_jobs args keys {-workers}
+    set workers [expr {[info exists keys(-workers)] ? $keys(-workers) : [uscurve::jobs]}]
+    set n [llength $jobs]
+    set results [lrepeat $n {}]
+    set queue {}
+    for {set i 0} {$i < $n} {incr i} {
+        set r [prepare [lindex $jobs $i]]
+        if {[dict get $r cached]} {
+            lset results $i $r
+        } else {
+            lappend queue [list $i $r]
+        }
+    }
+    set pool(running) 0
+    set pool(failures) {}
+    array unset pool out,*
+    while {[llength $queue] || $pool(running) > 0} {
+        while {[llength $queue] && $pool(running) < $workers} {
+            lassign [lindex $queue 0] i r
+            set queue [lrange $queue 1 end]
+            set dir [dict get $r dir]
+            set cmd [list | sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $dir]
+            set fh [open $cmd r]
+            fconfigure $fh -blocking 0 -translation auto
+            set pool(out,$fh) ""
+            set pool(job,$fh) [list $i $r [clock milliseconds]]
+            incr pool(running)
+            fileevent $fh readable [list uscurve::spice::on_read $fh]
+        }
+        vwait uscurve::spice::pool(event)
+        foreach {i r} $pool(done) { lset results $i $r }
+        set pool(done) {}
+    }
+    if {[llength $pool(failures)]} {
+        uscurve::fail [join $pool(failures) \n]
+    }
+    foreach r $results {
+        if {![dict get $r cached]} {
+            set analysis_seconds [expr {$analysis_seconds + [dict get $r seconds]}]
+        }
+    }
+    return $results
+}
+
+proc uscurve::spice::on_read {fh} {
+    variable pool
+    append pool(out,$fh) [read $fh]
+    if {![eof $fh]} return
+    fconfigure $fh -blocking 1
+    set code 0
+    if {[catch {close $fh} err opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code 1 }
+    }
+    lassign $pool(job,$fh) i r t0
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {[catch {finish $r $pool(out,$fh) $code $secs} res]} {
+        lappend pool(failures) $res
+    } else {
+        lappend pool(done) $i $res
+    }
+    unset pool(out,$fh) pool(job,$fh)
+    incr pool(running) -1
+    set pool(event) 1
+}
+set uscurve::spice::pool(done) {}
+
+proc uscurve::spice::run {tag deck} {
+    return [lindex [run_jobs [list [job $tag $deck]] -workers 1] 0]
+}
+
+# Total ngspice session seconds of runs made in this process (not cached ones).
+proc uscurve::spice::analysis_seconds {} {
+    variable analysis_seconds
+    return $analysis_seconds
+}
+
+# Read a wrdata file written with `set wr_singlescale`: a list of columns, time first.
+proc uscurve::spice::read_wrdata {path} {
+    if {![file readable $path]} { uscurve::fail "waveform file $path missing" }
+    set fh [open $path r]
+    set text [string trim [read $fh]]
+    close $fh
+    if {$text eq ""} { uscurve::fail "waveform file $path is empty" }
+    set rows [split $text \n]
+    if {![string is double -strict [lindex $rows 0 0]]} { set rows [lrange $rows 1 end] }
+    set ncol [llength [lindex $rows 0]]
+    set out {}
+    for {set c 0} {$c < $ncol} {incr c} {
+        lappend out [lmap r $rows {lindex $r $c}]
+    }
+    return $out
+}

@@ -1,0 +1,25 @@
+* uscurve characterisation deck: @CELL@ at @CORNER@ (@NETLIST_KIND@ netlist)
+* One session for the cell and supply: every arc, edge, input transition and load
+* is a transient inside the .control loop below; waveforms go to p<N>.txt.
+@MODELS@
+.include "@NETLIST@"
+.param vdd=@VDD@
+Vvpwr vpwr 0 @VDD@
+Vvgnd vgnd 0 0
+Vvpb vpb 0 @VDD@
+Vvnb vnb 0 0
+* input drivers: an ideal ramp per input, and a 0 V source that senses the input current
+@INPUTS@
+X1 @PORTS@ @CELL@
+* the load: a 0 V source that senses the output current, then the capacitor
+Vo @OUTPUT@ @OUTPUT@_l 0
+Cl @OUTPUT@_l 0 1f
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+@TRUTH@
+@POINTS@
+echo "@@ end"
+.endc
+.end
