@@ -452,3 +452,25 @@ proc uscurve::char::load_result {cell corner kind} {
     if {![file exists $f]} { return {} }
     return [uscurve::read_file $f]
 }
+
+# bin/uscurve characterize ?-cells {...}? ?-corner c|-corners {...}? ?-netlist kind?
+# characterises and writes one Liberty per corner; prints each file written.
+proc uscurve::cli::characterize {args} {
+    uscurve::parse_key_args characterize args keys {-cells -corner -corners -netlist}
+    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]
+    set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
+    if {[info exists keys(-corner)]} {
+        set corners [list $keys(-corner)]
+    } elseif {[info exists keys(-corners)]} {
+        set corners $keys(-corners)
+    } else {
+        set corners {tt_025C_1v80 tt_025C_0v40}
+    }
+    foreach corner $corners {
+        set t0 [clock milliseconds]
+        uscurve::char::characterize -cells $cells -corner $corner -netlist $kind
+        set f [uscurve::char::write_liberty -corner $corner -netlist $kind -cells $cells]
+        puts "$corner $kind: $f ([format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s)"
+    }
+    return 0
+}

@@ -16,7 +16,7 @@ proc uscurve::char::lib::Row {nums} { return "\"[join [lmap x $nums {uscurve::fm
 
 # Sort a group's children by name, as the kit does inside cells and pins.
 proc uscurve::char::lib::sorted {children} {
-    return [lsort -index 1 -stable $children]
+    return [lsort -index 1 $children]
 }
 
 # Table values [slew][load] of one quantity for one pin/edge, in library units.

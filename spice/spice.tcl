@@ -51,8 +51,7 @@ proc uscurve::spice::models_lines {corner} {
     set section [uscurve::kit::model_section [dict get $c process]]
     return [join [list \
         ".lib \"$file\" $section" \
-        ".temp [dict get $c temperature]" \
-        ".options tnom=[dict get $c temperature]"] \n]
+        ".temp [dict get $c temperature]"] \n]
 }
 
 # sha256 of a file, memoised by path, size and mtime.
@@ -151,7 +150,7 @@ proc uscurve::spice::prepare {job} {
     }
     file delete -force $dir
     file mkdir $dir
-    uscurve::write_file [file join $dir .spiceinit] "* uscurve run folder\nset num_threads=1\nset ngbehavior=hsa\n"
+    uscurve::write_file [file join $dir .spiceinit] "* uscurve run folder\nset num_threads=1\n"
     uscurve::write_file [file join $dir deck.sp] $deck
     dict set res cached 0
     return $res
