@@ -135,12 +135,3 @@ proc uscurve::read_file {path} {
     close $fh
     return $t
 }
-
-# Corner lookup from the spec: dict with process temperature voltage rc shipped.
-proc uscurve::corner {name} {
-    set corners [spec corners]
-    if {![dict exists $corners $name]} {
-        fail "unknown corner '$name' (spec corners: [dict keys $corners])"
-    }
-    return [dict get $corners $name]
-}

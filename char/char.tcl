@@ -193,7 +193,7 @@ proc uscurve::char::grid {cell corner} {
 
 # Reference corner: the one whose shipped Liberty is the header.
 proc uscurve::char::ref_corner {} {
-    dict for {name c} [uscurve::spec corners] {
+    dict for {name c} [uscurve::kit::corners] {
         if {[dict get $c shipped] eq [uscurve::spec header_from]} { return $name }
     }
     uscurve::fail "no corner in the spec ships [uscurve::spec header_from]"

@@ -9,6 +9,7 @@
 #   uscurve::kit::liberty corner      path of the shipped Liberty of a corner
 #   uscurve::kit::model_section process
 #   uscurve::kit::check ?name?        error naming what is missing on this machine
+#   uscurve::corner NAME              a corner of the kit: {process temperature voltage rc shipped}
 
 package require uscurve::core
 package provide uscurve::kit 0.1
@@ -70,4 +71,17 @@ proc uscurve::kit::check {{name ""}} {
         if {![file exists $p]} { uscurve::fail "kit [dict get $k name]: $key not found at $p" }
     }
     return 1
+}
+
+# A corner of the spec's kit (kit file `corners`).
+proc uscurve::corner {name} {
+    set corners [dict get [uscurve::kit::get] corners]
+    if {![dict exists $corners $name]} {
+        uscurve::fail "unknown corner '$name' (kit [dict get [uscurve::kit::get] name] corners: [dict keys $corners])"
+    }
+    return [dict get $corners $name]
+}
+
+proc uscurve::kit::corners {} {
+    return [dict get [get] corners]
 }

@@ -25,6 +25,14 @@ return {
         VPB  {pg_type nwell physical_connection device_layer rail power}
         VPWR {pg_type primary_power related_bias_pin VPB rail power}
     }
+    # Corners the project characterises: device process, temperature (C), supply (V),
+    # RC corner of the extraction (a key of extract_styles) and the shipped Liberty, if any.
+    corners {
+        tt_025C_1v80 {process tt temperature 25 voltage 1.80 rc nom shipped sky130_fd_sc_hd__tt_025C_1v80.lib}
+        tt_025C_0v40 {process tt temperature 25 voltage 0.40 rc nom shipped {}}
+        ss_100C_1v60 {process ss temperature 100 voltage 1.60 rc max shipped sky130_fd_sc_hd__ss_100C_1v60.lib}
+        ff_n40C_1v95 {process ff temperature -40 voltage 1.95 rc min shipped sky130_fd_sc_hd__ff_n40C_1v95.lib}
+    }
     primary_power  VPWR
     primary_ground VGND
 }

@@ -29,6 +29,7 @@ namespace eval uscurve::spice {
     array set file_hash {}
     variable pool
     variable analysis_seconds 0.0
+    variable session_seconds 0.0
 }
 
 proc uscurve::spice::template {name map} {
@@ -144,6 +145,7 @@ proc uscurve::spice::prepare {job} {
         set saved [uscurve::read_file [file join $dir results.tcl]]
         dict set res records [dict get $saved records]
         dict set res seconds [dict get $saved seconds]
+        dict set res analysis [expr {[dict exists $saved analysis] ? [dict get $saved analysis] : ""}]
         dict set res results [records_dict [dict get $res records]]
         dict set res cached 1
         return $res
@@ -160,7 +162,11 @@ proc uscurve::spice::finish {res out exitcode seconds} {
     set dir [dict get $res dir]
     uscurve::write_file [file join $dir ngspice.log] $out
     set records [parse_output [dict get $res deck] $out $exitcode]
-    uscurve::write_file [file join $dir results.tcl] [list records $records seconds $seconds]
+    # ngspice's own accounting, where the deck asks for it (rusage all)
+    set analysis ""
+    regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $out -> analysis
+    uscurve::write_file [file join $dir results.tcl] [list records $records seconds $seconds analysis $analysis]
+    dict set res analysis $analysis
     dict set res records $records
     dict set res results [records_dict $records]
     dict set res seconds $seconds
@@ -207,9 +213,13 @@ proc uscurve::spice::run_jobs {jobs args} {
     if {[llength $pool(failures)]} {
         uscurve::fail [join $pool(failures) \n]
     }
+    variable session_seconds
     foreach r $results {
         if {![dict get $r cached]} {
-            set analysis_seconds [expr {$analysis_seconds + [dict get $r seconds]}]
+            set session_seconds [expr {$session_seconds + [dict get $r seconds]}]
+            if {[dict get $r analysis] ne ""} {
+                set analysis_seconds [expr {$analysis_seconds + [dict get $r analysis]}]
+            }
         }
     }
     return $results
@@ -242,10 +252,15 @@ proc uscurve::spice::run {tag deck} {
     return [lindex [run_jobs [list [job $tag $deck]] -workers 1] 0]
 }
 
-# Total ngspice session seconds of runs made in this process (not cached ones).
+# Summed ngspice analysis seconds (its own `rusage` accounting) and session wall
+# seconds of the runs made in this process (cached runs count nothing).
 proc uscurve::spice::analysis_seconds {} {
     variable analysis_seconds
     return $analysis_seconds
+}
+proc uscurve::spice::session_seconds {} {
+    variable session_seconds
+    return $session_seconds
 }
 
 # Read a wrdata file written with `set wr_singlescale`: a list of columns, time first.

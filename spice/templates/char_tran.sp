@@ -20,6 +20,7 @@ set wr_vecnames
 option numdgt=12
 @TRUTH@
 @POINTS@
+rusage all
 echo "@@ end"
 .endc
 .end
