@@ -34,7 +34,8 @@ proc uscurve::kit::get {{name ""}} {
         if {![file exists $f]} {
             uscurve::fail "nokit: no kit file kit/$name.tcl for kit '$name'"
         }
-        set kits($name) [uplevel #0 [list source $f]]
+        # comment lines inside the braces are dropped before the text is used as a dict
+        set kits($name) [regsub -all -line {^\s*#.*$} [uplevel #0 [list source $f]] {}]
     }
     return $kits($name)
 }
