@@ -1,0 +1,859 @@
+# uscurve::liberty -- read, edit and write Liberty (.lib) files as plain Tcl trees.
+#
+# Tree format (fixed; other packages build trees by hand with it):
+#   group node          {group TYPE ARGS CHILDREN}
+#                       ARGS: Tcl list of the raw argument tokens as written, quotes kept
+#                       (`cell ("inv")` -> {{"inv"}}, `timing ()` -> {}).
+#   simple attribute    {attr NAME VALUE}     VALUE: the raw token, quotes kept
+#                       (`function : "1";` keeps "1" with its quotes).
+#   complex attribute   {complex NAME ARGS}   ARGS: list of raw tokens
+#                       (`index_1("0.01, 0.02");` -> {{"0.01, 0.02"}},
+#                        `define(a,library,string);` -> {a library string}).
+#   Comments are dropped; the order of children and repeated groups/attributes are kept.
+#
+# Reading
+#   parse_file path              -> the library group node
+#   parse_text text ?filename?   -> the library group node
+#     Malformed input raises uscurve::fail "FILE:LINE: message". The fast path keeps
+#     no line numbers; on an error the text is parsed again with line marks to name
+#     the line.
+# Writing (the kit's layout: 4 spaces per level, `name : value;`, `name(arg, arg);`,
+# `type ("arg") {`, multi-row values one row per line with ` \` continuations)
+#   write node                   -> text
+#   write_file node path         atomic write (uscurve::write_file)
+# Navigation and editing (nodes are values; editing returns a new node)
+#   kind n                       group | attr | complex
+#   type n                       group type, or the attribute name
+#   name n                       first argument of a group, unquoted ("" if none);
+#                                the name of an attribute
+#   args n                       raw argument list of a group / complex attribute
+#   children n ?type? ?name?     child nodes, optionally of one type (group type or
+#                                attribute name) and one name (unquoted first argument)
+#   find n type ?name?           first such child, or "" when there is none
+#   attr n name                  raw value of a simple attribute (error naming the group)
+#   value n name                 the same, unquoted
+#   set_attr n name value        node with the first `name` attribute replaced (or
+#                                appended); value is raw, use quote for strings
+#   set_children n children      node with new children
+#   modify n path cmd            tree with the group at path {{TYPE ?NAME?} ..} replaced
+#                                by [{*}cmd group]
+#   quote s / unquote s
+#   cells lib                    cell groups
+#   cell lib name                one cell (error naming the cell and the file)
+#   table n                      dict index_1 {..} index_2 {..} ?index_3 {..}? values {{row} ..}
+#                                (numbers as written; a 1-D table has one row)
+#   make_table type template index1 index2 rows
+#                                table group in the kit's number format (num: %.10f);
+#                                index2 {} makes a 1-D table (rows = {{v v ..}})
+#   num x                        a number as the kit writes table values (%.10f)
+#   equal a b                    1 when the trees are identical
+#   diff a b                     "" or the path of the first difference
+# Libraries as wholes
+#   subset lib names             the library with only those cells
+#   pins cell                    {{name direction} ..}
+#   netlist lib ?top?            Verilog: one instance u_CELL of each cell, pins on ports
+#   arc_delays path ?slew? ?load? ?dir?
+#                                every arc delay of every cell, from OpenSTA in a child
+#                                process: dict "CELL FROM->TO ROLE E->E" -> delays
+# Readers (child processes; run folders under uscurve::build_dir)
+#   check_sta path               dict ok messages output: any Warning/Error fails
+#   check_yosys path design.v ?top?
+#                                dict ok cells generic abc notes messages output: Yosys
+#                                maps the design with abc -liberty (strash; map, or amap
+#                                when map gives up) onto the library's cells only
+# Command line
+#   uscurve::cli::roundtrip FILE ...   parse -> write (build/roundtrip) -> parse, compare
+
+package require uscurve::core
+package provide uscurve::liberty 0.1
+
+namespace eval uscurve::liberty {
+    # library name -> file it was parsed from (for error messages)
+    variable sources
+    array set sources {}
+    # punctuation becomes separate list elements; braces and backslashes escaped
+    # (no backslashes in the tokens, so the state machine's switches compile to
+    # jump tables): { -> ((   } -> ))   newline mark -> ,,   stray backslash -> ;;
+    # none of these can be a word, since ( ) , ; always stand alone.
+    variable map_fast [list "\\\r\n" "\n" "\\\n" "\n" "\r" " " "\{" " (( " "\}" " )) " \
+        "(" " ( " ")" " ) " ":" " : " ";" " ; " "," " , " "\\" " ;; "]
+    variable map_lines [list "\\\r\n" " ,, " "\\\n" " ,, " "\n" " ,, " "\r" " " \
+        "\{" " (( " "\}" " )) " "(" " ( " ")" " ) " ":" " : " ";" " ; " "," " , " \
+        "\\" " ;; "]
+    # how the tokens read in messages
+    variable shown [dict create (( "\{" )) "\}" ";;" "\\"]
+}
+
+# ---------------------------------------------------------------- reading
+
+proc uscurve::liberty::parse_file {path} {
+    if {![file readable $path]} { uscurve::fail "$path: cannot read Liberty file" }
+    # bytes in, then UTF-8 only when needed (much faster than an encoding read)
+    set fh [open $path rb]
+    set text [read $fh]
+    close $fh
+    if {![string is ascii $text]} { set text [encoding convertfrom utf-8 $text] }
+    return [parse_text $text $path]
+}
+
+proc uscurve::liberty::parse_text {text {filename <text>}} {
+    variable sources
+    set r [Parse $text 0]
+    if {[lindex $r 0] ne "ok"} {
+        # parse again with line marks to name the line
+        set r2 [Parse $text 1]
+        if {[lindex $r2 0] eq "err"} { set r $r2 }
+        lassign $r - line msg
+        if {$line eq ""} { uscurve::fail "$filename: $msg" }
+        uscurve::fail "$filename:$line: $msg"
+    }
+    set lib [lindex $r 1]
+    set sources([name $lib]) $filename
+    return $lib
+}
+
+# Remove /* */ comments (keeping their newlines), minding quoted strings.
+proc uscurve::liberty::StripComments {text} {
+    set out {}
+    set from 0
+    set inq 0
+    while {[set p [string first /* $text $from]] >= 0} {
+        set seg [string range $text $from [expr {$p - 1}]]
+        set nq [expr {[string length $seg] - [string length [string map {\" {}} $seg]]}]
+        if {($inq + $nq) % 2} {
+            # the /* is inside a quoted string: copy through the closing quote
+            set q [string first \" $text $p]
+            if {$q < 0} { append out [string range $text $from end]; return $out }
+            append out [string range $text $from $q]
+            set from [expr {$q + 1}]
+            set inq 0
+            continue
+        }
+        set inq 0
+        append out $seg
+        set e [string first */ $text [expr {$p + 2}]]
+        if {$e < 0} {
+            set line [expr {1 + [regexp -all \n [string range $text 0 $p]]}]
+            return -code error [list $line "unterminated comment"]
+        }
+        append out [string repeat \n [regexp -all \n [string range $text $p $e]]]
+        set from [expr {$e + 2}]
+    }
+    append out [string range $text $from end]
+    return $out
+}
+
+# Split at quotes; join pieces where a quote was escaped (\") inside a string.
+proc uscurve::liberty::SplitQuotes {text} {
+    set pieces [split $text \"]
+    if {[string first "\\\"" $text] < 0} { return $pieces }
+    set out {}
+    set n [llength $pieces]
+    for {set i 0} {$i < $n} {incr i} {
+        set p [lindex $pieces $i]
+        if {[llength $out] % 2 == 1} {
+            # inside a string: an odd run of trailing backslashes escapes the quote
+            while {[regexp {(?:^|[^\\])(?:\\\\)*\\$} $p] && $i + 1 < $n} {
+                incr i
+                append p \" [lindex $pieces $i]
+            }
+        }
+        lappend out $p
+    }
+    return $out
+}
+
+# The parser: quotes split the text into outside pieces and strings; each outside
+# piece is string-mapped into a list of words and punctuation, its string appended,
+# and the words walk one state machine. With lines=1 newlines become ",," marks and
+# are counted (used only to name the line of an error).
+# Returns {ok TREE} or {err LINE MSG} (LINE "" when lines=0).
+proc uscurve::liberty::Parse {text lines} {
+    variable map_fast
+    variable map_lines
+    variable shown
+    if {[string first /* $text] >= 0} {
+        if {[catch {StripComments $text} text]} { return [list err {*}$text] }
+    }
+    set pieces [SplitQuotes $text]
+    set map [expr {$lines ? $map_lines : $map_fast}]
+    set end \x00end
+    set open 0
+    if {[llength $pieces] % 2 == 0} {
+        # odd number of quotes: a string runs to the end of the file. Find the
+        # first error up to its opening quote (an earlier string may be the culprit).
+        if {!$lines} { return [list err {} "unterminated string"] }
+        set open 1
+        lset pieces end $end
+    } else {
+        lappend pieces $end
+    }
+    set st 0
+    set stack {}
+    set depth 0
+    set cur {}
+    set line 1
+    set nline 1
+    set name {}
+    set args {}
+    set err {}
+    foreach {o q} $pieces {
+        # outside pieces repeat (indentation, ", \\" between rows): tokenise each once
+        if {[info exists memo($o)]} {
+            set toks $memo($o)
+        } else {
+            set toks [list {*}[string map $map $o]]
+            set memo($o) $toks
+        }
+        if {[string match *\n* $q]} {
+            if {[regexp {(?:^|[^\\])\n} $q]} {
+                if {$lines} {
+                    foreach tok $toks { if {$tok eq ",,"} { incr line } }
+                }
+                set err "unterminated string (newline before the closing '\"')"
+                break
+            }
+            lappend toks \"$q\"
+            if {$lines} {
+                foreach nl [regexp -all -inline \n $q] { lappend toks ,, }
+            }
+        } elseif {$st == 4 && $toks eq ","} {
+            # the common case: the next row of values("..", \ "..")
+            lappend args \"$q\"
+            continue
+        } elseif {$q ne $end} {
+            lappend toks \"$q\"
+        }
+        foreach tok $toks {
+            if {$st == 4} {
+                # inside the argument list of NAME(
+                switch -exact -- $tok {
+                    , {}
+                    ) { set st 5 }
+                    ( - (( - )) - : - ; - ;; {
+                        set err "unexpected '[string map $shown $tok]' in the arguments of '$name'"
+                        break
+                    }
+                    ,, { incr line }
+                    default { lappend args $tok }
+                }
+                continue
+            }
+            if {$st == 3} {
+                # after NAME : VALUE -- an optional ';'
+                switch -exact -- $tok {
+                    ; { set st 0; continue }
+                    ,, { incr line; continue }
+                    : {
+                        set line $nline
+                        set err "missing value after '$name :'"
+                        break
+                    }
+                }
+                set st 0
+            } elseif {$st == 5} {
+                # after NAME(ARGS) -- a group body, or a complex attribute
+                switch -exact -- $tok {
+                    (( {
+                        if {$depth == 0 && [llength $cur]} {
+                            set err "more than one top-level group ('$name')"
+                            break
+                        }
+                        lappend stack $name $args $cur $nline
+                        set cur {}
+                        incr depth
+                        set st 0
+                        continue
+                    }
+                    ; { lappend cur [list complex $name $args]; set st 0; continue }
+                    ,, { incr line; continue }
+                }
+                lappend cur [list complex $name $args]
+                set st 0
+            }
+            if {$st == 0} {
+                switch -exact -- $tok {
+                    )) {
+                        if {$depth == 0} { set err "unbalanced '\}'"; break }
+                        lassign [lrange $stack end-3 end] ptype pargs pcur
+                        set stack [lreplace $stack[set stack {}] end-3 end]
+                        set node [list group $ptype $pargs $cur]
+                        set cur $pcur[set pcur {}]
+                        lappend cur $node
+                        incr depth -1
+                    }
+                    ,, { incr line }
+                    (( - ( - ) - : - ; - , - ;; {
+                        set err "unexpected '[string map $shown $tok]'"
+                        break
+                    }
+                    default {
+                        if {[string index $tok 0] eq "\""} {
+                            set err "unexpected string $tok (expected an attribute or group name)"
+                            break
+                        }
+                        set name $tok
+                        set nline $line
+                        set st 1
+                    }
+                }
+                continue
+            }
+            if {$st == 1} {
+                # after NAME -- ':' or '('
+                switch -exact -- $tok {
+                    : { set st 2 }
+                    ( { set args {}; set st 4 }
+                    ,, { incr line }
+                    default {
+                        set err "expected ':' or '(' after '$name', found '[string map $shown $tok]'"
+                        break
+                    }
+                }
+                continue
+            }
+            # st 2: after NAME : -- the value
+            switch -exact -- $tok {
+                (( - )) - ( - ) - : - ; - , {
+                    set err "missing value after '$name :' (found '[string map $shown $tok]')"
+                    break
+                }
+                ,, { incr line }
+                ;; { set err "unexpected '\\' as the value of '$name'"; break }
+                default {
+                    if {$depth == 0} { set err "attribute '$name' outside any group"; break }
+                    lappend cur [list attr $name $tok]
+                    set st 3
+                }
+            }
+        }
+        if {$err ne ""} break
+    }
+    if {$err ne ""} {
+        return [list err [expr {$lines ? $line : ""}] $err]
+    }
+    if {$open} { return [list err $line "unterminated string (no closing '\"')"] }
+    set eof [expr {$lines ? $line - ([string index $text end] eq "\n") : ""}]
+    if {$eof eq "0"} { set eof 1 }
+    if {$st == 5} {
+        lappend cur [list complex $name $args]
+        set st 0
+    }
+    if {$st in {1 2 4}} {
+        return [list err $eof "unexpected end of file after '$name'"]
+    }
+    if {$depth > 0} {
+        set opened [lrange $stack end-3 end]
+        return [list err $eof "unexpected end of file: group [lindex $opened 0] ([join [lindex $opened 1] ,]) opened at line [lindex $opened 3] is not closed"]
+    }
+    if {[llength $cur] != 1 || [lindex $cur 0 0] ne "group"} {
+        if {![llength $cur]} { return [list err $eof "no library group"] }
+        return [list err $eof "expected one top-level library group, found [llength $cur] statements"]
+    }
+    return [list ok [lindex $cur 0]]
+}
+
+# ---------------------------------------------------------------- writing
+
+proc uscurve::liberty::write {node} {
+    set out {}
+    switch -- [lindex $node 0] {
+        group { Write $node {} out 0 }
+        attr { lappend out "[lindex $node 1] : [lindex $node 2];" }
+        complex { lappend out [Complex $node {}] }
+        default { uscurve::fail "write: not a Liberty node: [string range $node 0 80]" }
+    }
+    return "[join $out \n]\n"
+}
+
+proc uscurve::liberty::write_file {node path} {
+    return [uscurve::write_file $path [write $node]]
+}
+
+proc uscurve::liberty::Complex {node ind} {
+    lassign $node - name args
+    if {$name eq "values" && [llength $args] > 1} {
+        set sep ", \\\n$ind    "
+        return "$ind$name\([join $args $sep]);"
+    }
+    if {$name eq "define"} {
+        return "$ind$name\([join $args ,]);"
+    }
+    return "$ind$name\([join $args {, }]);"
+}
+
+proc uscurve::liberty::Write {node ind outvar depth} {
+    upvar 1 $outvar out
+    lassign $node kind type args children
+    if {$type eq "wire_load"} {
+        lappend out "$ind$type\([join $args ,]) \{"
+    } else {
+        lappend out "$ind$type ([join $args ,]) \{"
+    }
+    set in "$ind    "
+    set last {}
+    foreach c $children {
+        lassign $c k n v
+        switch -exact -- $k {
+            attr {
+                if {$v eq ""} { uscurve::fail "write: attribute '$n' in $type ([join $args ,]) has an empty value" }
+                lappend out "$in$n : $v;"
+            }
+            complex {
+                if {$n eq "values" && [llength $v] > 1} {
+                    lappend out "$in$n\([join $v ", \\\n$in    "]);"
+                } elseif {$n eq "define"} {
+                    lappend out "$in$n\([join $v ,]);"
+                } else {
+                    lappend out "$in$n\([join $v {, }]);"
+                }
+            }
+            group {
+                if {$depth == 0 && $n eq "cell"} { lappend out {} }
+                Write $c $in out [expr {$depth + 1}]
+            }
+            default { uscurve::fail "write: not a Liberty node in $type ([join $args ,]): [string range $c 0 80]" }
+        }
+        set last $c
+    }
+    if {$depth == 0 && [lindex $last 0] eq "group" && [lindex $last 1] eq "cell"} { lappend out {} }
+    lappend out "$ind\}"
+}
+
+# ---------------------------------------------------------------- navigation
+
+proc uscurve::liberty::kind {n} { return [lindex $n 0] }
+proc uscurve::liberty::type {n} { return [lindex $n 1] }
+proc uscurve::liberty::args {n} { return [lindex $n 2] }
+
+proc uscurve::liberty::name {n} {
+    if {[lindex $n 0] eq "group"} { return [unquote [lindex $n 2 0]] }
+    return [lindex $n 1]
+}
+
+proc uscurve::liberty::quote {s} { return "\"$s\"" }
+
+proc uscurve::liberty::unquote {s} {
+    if {[string length $s] >= 2 && [string index $s 0] eq "\"" && [string index $s end] eq "\""} {
+        return [string range $s 1 end-1]
+    }
+    return $s
+}
+
+# "cell (inv_2)" -- a group's label for messages
+proc uscurve::liberty::Label {n} {
+    if {[lindex $n 0] eq "group"} { return "[lindex $n 1] ([join [lindex $n 2] ,])" }
+    return [lindex $n 1]
+}
+
+proc uscurve::liberty::children {n {type {}} {nm {}}} {
+    if {[lindex $n 0] ne "group"} { uscurve::fail "children: [Label $n] is not a group" }
+    if {$type eq "" && $nm eq ""} { return [lindex $n 3] }
+    set out {}
+    foreach c [lindex $n 3] {
+        if {$type ne "" && [lindex $c 1] ne $type} continue
+        if {$nm ne "" && [name $c] ne $nm} continue
+        lappend out $c
+    }
+    return $out
+}
+
+proc uscurve::liberty::find {n type {nm {}}} {
+    foreach c [lindex $n 3] {
+        if {[lindex $c 1] ne $type} continue
+        if {$nm ne "" && [name $c] ne $nm} continue
+        return $c
+    }
+    return {}
+}
+
+proc uscurve::liberty::attr {n nm} {
+    foreach c [lindex $n 3] {
+        if {[lindex $c 0] eq "attr" && [lindex $c 1] eq $nm} { return [lindex $c 2] }
+    }
+    uscurve::fail "[Label $n] has no attribute '$nm'"
+}
+
+proc uscurve::liberty::value {n nm} { return [unquote [attr $n $nm]] }
+
+proc uscurve::liberty::set_attr {n nm val} {
+    set ch [lindex $n 3]
+    set i 0
+    foreach c $ch {
+        if {[lindex $c 0] eq "attr" && [lindex $c 1] eq $nm} {
+            return [lreplace $n 3 3 [lreplace $ch $i $i [list attr $nm $val]]]
+        }
+        incr i
+    }
+    lappend ch [list attr $nm $val]
+    return [lreplace $n 3 3 $ch]
+}
+
+proc uscurve::liberty::set_children {n ch} { return [lreplace $n 3 3 $ch] }
+
+# The tree with the group at PATH replaced by [{*}CMD group]. PATH is a list of steps
+# {TYPE ?NAME?}, each the first child group of that type (and name), e.g.
+#   modify $lib {{cell sky130_fd_sc_hd__inv_2} {pin Y} timing cell_rise} {apply {t {..}}}
+proc uscurve::liberty::modify {n path cmd} {
+    if {![llength $path]} { return [{*}$cmd $n] }
+    lassign [lindex $path 0] type nm
+    set ch [lindex $n 3]
+    set i 0
+    foreach c $ch {
+        if {[lindex $c 0] eq "group" && [lindex $c 1] eq $type && ($nm eq "" || [name $c] eq $nm)} {
+            set new [modify $c [lrange $path 1 end] $cmd]
+            return [lreplace $n 3 3 [lreplace $ch $i $i $new]]
+        }
+        incr i
+    }
+    uscurve::fail "[Label $n] has no group $type[expr {$nm eq "" ? "" : " ($nm)"}]"
+}
+
+proc uscurve::liberty::cells {lib} { return [children $lib cell] }
+
+proc uscurve::liberty::cell {lib nm} {
+    variable sources
+    set c [find $lib cell $nm]
+    if {$c ne ""} { return $c }
+    set l [name $lib]
+    set from [expr {[info exists sources($l)] ? " (read from $sources($l))" : ""}]
+    uscurve::fail "cell '$nm' is not in library '$l'$from"
+}
+
+# numbers of a table argument: "0.1, 0.2" -> {0.1 0.2}
+proc uscurve::liberty::Numbers {args} {
+    set out {}
+    foreach a $args {
+        foreach x [split [string map {, " " \t " " \n " " \\ " "} [unquote $a]] " "] {
+            if {$x ne ""} { lappend out $x }
+        }
+    }
+    return $out
+}
+
+proc uscurve::liberty::table {n} {
+    set d [dict create index_1 {} index_2 {}]
+    set rows {}
+    foreach c [lindex $n 3] {
+        if {[lindex $c 0] ne "complex"} continue
+        switch -- [lindex $c 1] {
+            index_1 - index_2 - index_3 { dict set d [lindex $c 1] [Numbers {*}[lindex $c 2]] }
+            values {
+                foreach r [lindex $c 2] { lappend rows [Numbers $r] }
+            }
+        }
+    }
+    dict set d values $rows
+    return $d
+}
+
+proc uscurve::liberty::make_table {type template index1 index2 rows} {
+    set ch {}
+    set q [expr {[string index $template 0] eq "\"" ? $template : [quote $template]}]
+    lappend ch [list complex index_1 [list [Row $index1]]]
+    if {[llength $index2]} { lappend ch [list complex index_2 [list [Row $index2]]] }
+    set vals {}
+    foreach r $rows { lappend vals [Row $r] }
+    lappend ch [list complex values $vals]
+    return [list group $type [list $q] $ch]
+}
+
+# the kit's table numbers: %.10f (0.0000382000), zero without a sign
+proc uscurve::liberty::num {x} {
+    if {$x == 0} { return 0.0000000000 }
+    return [format %.10f $x]
+}
+
+proc uscurve::liberty::Row {nums} {
+    set f {}
+    foreach x $nums { lappend f [num $x] }
+    return "\"[join $f {, }]\""
+}
+
+# ---------------------------------------------------------------- comparison
+
+proc uscurve::liberty::equal {a b} {
+    return [expr {[diff $a $b] eq ""}]
+}
+
+# "" when identical, else "PATH: what differs" for the first difference (depth
+# first), e.g. library ("x")/cell ("inv")/pin ("Y")/timing ()#2/cell_rise ("t")/values: ..
+# (#k: the k-th of several siblings with the same label)
+proc uscurve::liberty::diff {a b} {
+    lassign $a ka ta aa ca
+    lassign $b kb tb ab cb
+    if {$ka ne $kb || $ta ne $tb} {
+        return "[Label $a]: [Label $b] ($kb) instead of [Label $a] ($ka)"
+    }
+    if {$ka eq "attr"} {
+        if {$aa ne $ab} { return "$ta: value $aa vs $ab" }
+        return {}
+    }
+    if {[llength $aa] != [llength $ab]} {
+        return "[Label $a]: arguments ([join $aa ,]) vs ([join $ab ,])"
+    }
+    foreach x $aa y $ab {
+        if {$x ne $y} { return "[Label $a]: argument $x vs $y" }
+    }
+    if {$ka ne "group"} { return {} }
+    set na [llength $ca]
+    set nb [llength $cb]
+    set i 0
+    foreach x $ca y $cb {
+        if {$i >= $na || $i >= $nb} break
+        if {([lindex $x 0] eq "group" || [lindex $y 0] eq "group" || $x ne $y)} {
+            # groups recurse; leaves compare as lists (hand-built nodes may be spaced differently)
+            set d [diff $x $y]
+            if {$d ne ""} {
+                # number the child among siblings with the same label
+                set lx [Label $x]
+                set same 0
+                set k 0
+                set j 0
+                foreach s $ca {
+                    if {[lindex $s 1] eq [lindex $x 1] && [Label $s] eq $lx} {
+                        incr same
+                        if {$j <= $i} { incr k }
+                    }
+                    incr j
+                }
+                if {$same > 1} { set d "$lx#$k[string range $d [string length $lx] end]" }
+                return "[Label $a]/$d"
+            }
+        }
+        incr i
+    }
+    if {$na != $nb} {
+        return "[Label $a]: $na children vs $nb"
+    }
+    return {}
+}
+
+# ---------------------------------------------------------------- libraries as wholes
+
+# The library with only the named cells (everything else at library level kept).
+proc uscurve::liberty::subset {lib names} {
+    foreach n $names { cell $lib $n }
+    set ch {}
+    foreach c [lindex $lib 3] {
+        if {[lindex $c 0] eq "group" && [lindex $c 1] eq "cell" && [name $c] ni $names} continue
+        lappend ch $c
+    }
+    return [lreplace $lib 3 3 $ch]
+}
+
+# Pins of a cell as {name direction} (pin groups directly in the cell; bus and
+# bundle groups are not used by sky130_fd_sc_hd and raise an error).
+proc uscurve::liberty::pins {c} {
+    set out {}
+    foreach p [lindex $c 3] {
+        if {[lindex $p 0] ne "group"} continue
+        switch -- [lindex $p 1] {
+            pin { lappend out [list [name $p] [value $p direction]] }
+            bus - bundle { uscurve::fail "cell [name $c]: [lindex $p 1] groups are not supported" }
+        }
+    }
+    return $out
+}
+
+# Verilog module TOP with one instance u_CELL of every cell of the library, each
+# signal pin on its own port (p<i>_<pin>); internal pins are left open.
+proc uscurve::liberty::netlist {lib {top top}} {
+    set ports {}
+    set decls {}
+    set insts {}
+    set i 0
+    foreach c [cells $lib] {
+        set cn [name $c]
+        set conns {}
+        foreach pd [pins $c] {
+            lassign $pd pn dir
+            set dir [string map {"\"" ""} $dir]
+            set kw [dict get {input input output output inout inout internal {}} $dir]
+            if {$kw eq ""} continue
+            set port p${i}_$pn
+            lappend ports $port
+            lappend decls "  $kw $port;"
+            lappend conns ".$pn\($port\)"
+        }
+        lappend insts "  $cn u_$cn ([join $conns {, }]);"
+        incr i
+    }
+    return "module $top ([join $ports {, }]);\n[join $decls \n]\n[join $insts \n]\nendmodule\n"
+}
+
+# Run a Tcl script in a child OpenSTA; returns {rc OUTPUT}.
+proc uscurve::liberty::run_sta {script dir} {
+    set f [file join $dir run.tcl]
+    uscurve::write_file $f $script
+    set rc [catch {exec sta -no_init -no_splash -exit $f 2>@1} out]
+    return [list $rc $out]
+}
+
+# Every arc delay of every cell of a Liberty, computed by OpenSTA in a child
+# process on a netlist with one instance of each cell (input slew SLEW ns on every
+# input, LOAD pF on every output). Returns a dict
+#   "CELL FROM->TO ROLE FROMEDGE->TOEDGE" -> {delays (seconds, full precision)}
+proc uscurve::liberty::arc_delays {path {slew 0.05} {load 0.01} {dir {}}} {
+    set lib [parse_file $path]
+    if {$dir eq ""} { set dir [uscurve::build_dir arcs [file rootname [file tail $path]]] }
+    file mkdir $dir
+    set v [file join $dir netlist.v]
+    uscurve::write_file $v [netlist $lib]
+    set script [string map [list @LIB@ [list [file normalize $path]] @V@ [list $v] \
+                                 @SLEW@ $slew @LOAD@ $load] {
+read_liberty @LIB@
+read_verilog @V@
+link_design top
+set_input_transition @SLEW@ [all_inputs]
+set_load @LOAD@ [all_outputs]
+sta::find_delays
+foreach inst [get_cells *] {
+    set cn [get_name [$inst liberty_cell]]
+    foreach edge [sta::instance_edges $inst] {
+        set from [get_name [[$edge from_pin] port]]
+        set to [get_name [[$edge to_pin] port]]
+        foreach arc [$edge timing_arcs] {
+            puts "ARC\t$cn $from->$to [$edge role] [$arc from_edge]->[$arc to_edge]\t[$edge arc_delays $arc]"
+        }
+    }
+}
+}]
+    lassign [run_sta $script $dir] rc out
+    if {$rc} { uscurve::fail "arc_delays $path: sta failed: [string range $out 0 2000]" }
+    set d [dict create]
+    foreach line [split $out \n] {
+        if {[string match ARC\t* $line]} {
+            lassign [split $line \t] - key val
+            # an edge may carry two arcs with the same edges (conditions): number them
+            set k $key
+            set n 1
+            while {[dict exists $d $k]} { set k "$key #[incr n]" }
+            dict set d $k $val
+        }
+    }
+    return $d
+}
+
+# ---------------------------------------------------------------- readers
+
+# OpenSTA reads the Liberty in a child process; any Warning or Error line fails.
+# Returns dict ok 0|1 messages {lines with Warning/Error} output {all output}.
+proc uscurve::liberty::check_sta {path} {
+    set dir [uscurve::build_dir readers sta [file rootname [file tail $path]]]
+    lassign [run_sta "read_liberty [list [file normalize $path]]\n" $dir] rc out
+    set msgs {}
+    foreach line [split $out \n] {
+        if {[regexp {Warning|Error} $line]} { lappend msgs $line }
+    }
+    if {$rc && ![llength $msgs]} { lappend msgs "sta exited with an error" }
+    return [dict create ok [expr {!$rc && ![llength $msgs]}] messages $msgs output $out]
+}
+
+# Yosys maps a Verilog design onto the Liberty's cells with ABC (script strash; map,
+# since ABC's default script needs a buffer). ABC's `map` builds supergates from the
+# library's delays and gives up on very slow libraries (near-threshold corners:
+# "Mapping has failed"); then the area mapper `amap` is tried and the result says so.
+# Returns dict
+#   ok 0|1  cells {CELL COUNT ...}  generic {$ cells left}  abc {script used}
+#   notes {..}  messages {errors}  output {Yosys log}
+# ok needs a successful run whose mapped design uses only cells of the library.
+proc uscurve::liberty::check_yosys {path design {top {}}} {
+    set design [file normalize $design]
+    if {$top eq ""} {
+        set top [file rootname [file tail $design]]
+        if {[regexp {module\s+(\w+)} [uscurve::read_file $design] -> m]} { set top $m }
+    }
+    set notes {}
+    set r [YosysRun $path $design $top {strash map}]
+    if {![dict get $r ok] && [string match "*Mapping has failed*" [dict get $r output]]} {
+        lappend notes "ABC map failed on [file tail $path]; mapped with amap instead"
+        set r [YosysRun $path $design $top {strash amap}]
+    }
+    dict set r notes $notes
+    return $r
+}
+
+proc uscurve::liberty::YosysRun {path design top abcscript} {
+    # Yosys' abc hangs with a long TMPDIR and no TERM: keep the run folder short
+    set dir [uscurve::build_dir y [file rootname [file tail $path]]]
+    set lib [file normalize $path]
+    set abc [file join $dir map.abc]
+    uscurve::write_file $abc "[join $abcscript \n]\n"
+    set ys [file join $dir run.ys]
+    set logf [file join $dir yosys.log]
+    file delete $logf
+    uscurve::write_file $ys [join [list \
+        "read_liberty -lib $lib" \
+        "read_verilog $design" \
+        "synth -flatten -top $top" \
+        "abc -liberty $lib -script $abc" \
+        "opt_clean" \
+        "stat -liberty $lib"] \n]\n
+    set env_saved [array get ::env]
+    set ::env(TMPDIR) $dir
+    if {![info exists ::env(TERM)] || $::env(TERM) eq ""} { set ::env(TERM) dumb }
+    set rc [catch {exec yosys -q -s $ys -l $logf 2>@1} out]
+    array unset ::env
+    array set ::env $env_saved
+    set log [expr {[file exists $logf] ? [uscurve::read_file $logf] : $out}]
+    # the cells of the library
+    set names {}
+    if {[catch {cells [parse_file $path]} cs]} { set cs {} }
+    foreach c $cs { lappend names [name $c] }
+    # the last stat's cell table: "COUNT [AREA] CELL" lines
+    set counts [dict create]
+    set generic {}
+    set msgs {}
+    set stat [string range $log [string last "Printing statistics" $log] end]
+    foreach line [split $stat \n] {
+        set w [regexp -all -inline {\S+} $line]
+        set cell [lindex $w end]
+        if {[llength $w] < 2 || !([string match {$*} $cell] || $cell in $names)} continue
+        set cnt [lindex $w 0]
+        if {![string is integer -strict $cnt]} continue
+        if {[string match {$*} $cell]} { lappend generic $cell }
+        dict incr counts $cell $cnt
+    }
+    foreach line [split $log \n] {
+        if {[regexp {ERROR|Error} $line]} { lappend msgs $line }
+    }
+    if {$rc} { lappend msgs "yosys failed: [string range $out 0 500]" }
+    set ok [expr {!$rc && [dict size $counts] > 0 && ![llength $generic] && ![llength $msgs]}]
+    return [dict create ok $ok cells $counts generic $generic abc $abcscript \
+        messages $msgs output $log]
+}
+
+# ---------------------------------------------------------------- command line
+
+namespace eval uscurve::cli {}
+
+uscurve::define_cmd_args roundtrip {FILE ...}
+
+proc uscurve::cli::roundtrip {args} {
+    if {![llength $args]} { uscurve::fail "usage: [uscurve::usage roundtrip]" }
+    set rc 0
+    set dir [uscurve::build_dir roundtrip]
+    foreach f $args {
+        if {[catch {uscurve::liberty::parse_file $f} t1]} {
+            puts "$t1"
+            set rc 2
+            continue
+        }
+        set out [file join $dir [file tail $f]]
+        uscurve::liberty::write_file $t1 $out
+        if {[catch {uscurve::liberty::parse_file $out} t2]} {
+            puts "$f: rewrite does not parse: $t2"
+            set rc [expr {max($rc, 1)}]
+            continue
+        }
+        set d [uscurve::liberty::diff $t1 $t2]
+        if {$d eq ""} {
+            puts "$f: identical"
+        } else {
+            puts "$f: differs at $d"
+            set rc [expr {max($rc, 1)}]
+        }
+    }
+    return $rc
+}

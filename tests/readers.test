@@ -1,0 +1,84 @@
+source [file join [file dirname [info script]] common.tcl]
+# Liberty readers: OpenSTA (no Warning/Error) and Yosys (maps a small design onto the
+# library's cells only), on a 3-cell subset of the shipped tt file written by
+# uscurve::liberty, and on every Liberty the project writes (build/lib, samples).
+package require uscurve::liberty
+namespace eval ::rt {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable tt [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    variable design [file join $here cases readers_design.v]
+    variable spine {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
+    variable dir [uscurve::build_dir readers]
+    variable subset [file join $dir sky130_fd_sc_hd__tt_025C_1v80_inv2_nand2_nor2.lib]
+    variable bad [file join $dir sky130_fd_sc_hd__tt_025C_1v80_bad_related_pin.lib]
+    variable inv_only [file join $dir sky130_fd_sc_hd__tt_025C_1v80_inv_only.lib]
+}
+
+# the subset and two deliberately faulty libraries, written by the writer
+if {[catch {
+    set ::rt::lib [uscurve::liberty::subset [uscurve::liberty::parse_file $::rt::tt] $::rt::spine]
+    uscurve::liberty::write_file $::rt::lib $::rt::subset
+    # inv_2's timing names a related pin that does not exist: OpenSTA warns
+    uscurve::liberty::write_file [uscurve::liberty::modify $::rt::lib \
+        {{cell sky130_fd_sc_hd__inv_2} {pin Y} timing} \
+        {apply {t {uscurve::liberty::set_attr $t related_pin {"NOPE"}}}}] $::rt::bad
+    # one inverter cannot implement the design: Yosys leaves generic gates
+    uscurve::liberty::write_file [uscurve::liberty::subset $::rt::lib sky130_fd_sc_hd__inv_2] $::rt::inv_only
+} ::rt::setup_err]} {
+    puts "readers.test set-up failed: $::rt::setup_err"
+}
+
+# the Liberty files to check: the subset, and the project's own when they exist
+proc ::rt::files {} {
+    variable root
+    variable subset
+    set fs {}
+    if {[file exists $subset]} { lappend fs $subset }
+    foreach d {build/lib samples} {
+        lappend fs {*}[lsort [glob -nocomplain -directory [file join $root $d] *.lib]]
+    }
+    return $fs
+}
+
+test readers-files {there are Liberty files to check (never pass on zero files)} -body {
+    set fs [::rt::files]
+    puts "readers: [llength $fs] Liberty files: [lmap f $fs {file tail $f}]"
+    expr {[llength $fs] > 0}
+} -result 1
+
+test readers-subset {the 3-cell subset holds exactly inv_2, nand2_1, nor2_1} -body {
+    lmap c [uscurve::liberty::cells [uscurve::liberty::parse_file $::rt::subset]] {uscurve::liberty::name $c}
+} -result {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
+
+foreach ::rt::f [::rt::files] {
+    test readers-sta-[file tail $::rt::f] "OpenSTA reads [file tail $::rt::f] without a Warning or Error" -body {
+        set r [uscurve::liberty::check_sta $::rt::f]
+        list [dict get $r ok] [dict get $r messages]
+    } -result {1 {}}
+
+    test readers-yosys-[file tail $::rt::f] "Yosys maps the design onto [file tail $::rt::f]'s cells only" -body {
+        set r [uscurve::liberty::check_yosys $::rt::f $::rt::design]
+        set names [lmap c [uscurve::liberty::cells [uscurve::liberty::parse_file $::rt::f]] {uscurve::liberty::name $c}]
+        set foreign [lmap c [dict keys [dict get $r cells]] {expr {$c in $names ? [continue] : $c}}]
+        puts "yosys [file tail $::rt::f]: abc [dict get $r abc]: [dict get $r cells] [dict get $r notes]"
+        list [dict get $r ok] [dict get $r generic] $foreign [dict get $r messages] \
+            [expr {[dict size [dict get $r cells]] > 0}]
+    } -result {1 {} {} {} 1}
+}
+
+test readers-sta-bad {a Liberty OpenSTA warns about is reported as not ok, with the warning} -body {
+    set r [uscurve::liberty::check_sta $::rt::bad]
+    list [dict get $r ok] [expr {[lsearch -glob [dict get $r messages] "*Warning*NOPE*"] >= 0}]
+} -result {0 1}
+
+test readers-sta-missing {a missing file is not ok} -body {
+    dict get [uscurve::liberty::check_sta [file join $::rt::dir nosuch.lib]] ok
+} -result 0
+
+test readers-yosys-bad {a library that cannot implement the design is reported as not ok} -body {
+    set r [uscurve::liberty::check_yosys $::rt::inv_only $::rt::design]
+    list [dict get $r ok] [expr {[llength [dict get $r generic]] > 0 || [llength [dict get $r messages]] > 0}]
+} -result {0 1}
+
+cleanupTests
