@@ -361,11 +361,18 @@ proc uscurve::char::collect {res info points meta vdd th derate} {
             uscurve::fail "deck $deck: $key gives [format %.4g $v] V at [dict get $info output], function [dict get $info function] wants $want"
         }
     }
+    # measurements are kept beside the waveforms, keyed by the measurement code's hash
+    set keep [file join $dir measured-[string range [code_hash] 0 11].tcl]
+    if {[file exists $keep]} { return [uscurve::read_file $keep] }
     set out {}
     set k 0
     foreach pt $points m $meta {
         set f [file join $dir p$k.txt]
         set w [uscurve::spice::read_wrdata $f]
+        set final [lindex $w 2 end]
+        if {abs($final - [dict get $m vf]) > $settle_tol * $vdd} {
+            uscurve::fail "deck $deck point $k: output did not settle (ends at [format %.4g $final] V, [dict get $m out_edge] to [dict get $m vf] V)"
+        }
         if {[catch {measure::point $w [dict get $m in_edge] [dict get $m out_edge] $th $vdd \
                         [list [dict get $m ts] [dict get $m te]] $derate} r]} {
             uscurve::fail "deck $deck point $k: $r"
@@ -383,7 +390,19 @@ proc uscurve::char::collect {res info points meta vdd th derate} {
         lappend out $r
         incr k
     }
+    uscurve::write_file $keep $out
     return $out
+}
+
+# sha256 of the measurement code (this folder's Tcl files).
+proc uscurve::char::code_hash {} {
+    variable code_hash
+    if {![info exists code_hash]} {
+        set text ""
+        foreach f [lsort [glob -directory [file join [uscurve::root] char] *.tcl]] { append text [uscurve::read_file $f] }
+        set code_hash [uscurve::spice::sha_text $text]
+    }
+    return $code_hash
 }
 
 proc uscurve::char::out_edge {ein sense} {

@@ -24,7 +24,11 @@ foreach f $files {
         lappend failures "$name (no summary: crashed or did not call cleanupTests)"
     }
     puts "==== $name  [format %.1f $secs] s"
+    set show 0
     foreach line [split $out \n] {
+        # a failed test's block runs from its "==== name ... FAILED" line to "==== name FAILED"
+        if {[regexp {^==== .* FAILED$} $line]} { set show [expr {!$show}]; puts "  $line"; continue }
+        if {$show} { puts "  $line"; continue }
         if {[regexp {^(==== |---- |Test file error|Total|.*FAILED|Error|Warning|Contents of test case|Test generated error|Result (was|should have been)|.*ERROR)} $line]
             || !$ok} {
             puts "  $line"

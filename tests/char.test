@@ -1,0 +1,380 @@
+# uscurve::spice (runner, cache, errors) and uscurve::char (decks, measurement, Liberty)
+source [file join [file dirname [info script]] common.tcl]
+
+set ::spine [uscurve::spec cells spine]
+set ::corners {tt_025C_1v80 tt_025C_0v40}
+# make (or take from cache) the spine Liberty at both corners
+foreach corner $::corners {
+    uscurve::char::characterize -cells $::spine -corner $corner -netlist extracted
+    set ::libfile($corner) [uscurve::char::write_liberty -corner $corner -netlist extracted]
+    set ::lib($corner) [uscurve::liberty::parse_file $::libfile($corner)]
+}
+set ::ship [uscurve::char::kit_liberty]
+
+proc rc_deck {body} {
+    return "* runner test\nV1 in 0 pwl(0 0 1n 1)\nR1 in out 1k\nC1 out 0 1p\n.control\n$body\necho \"@@ end\"\n.endc\n.end\n"
+}
+
+# ---------------------------------------------------------------- runner
+
+test spice-run-1 {a deck reports @@ results; the run folder holds the deck and a one-thread .spiceinit} -body {
+    set r [uscurve::spice::run runner_ok [rc_deck "tran 1p 5n\nmeas tran t50 when v(out)=0.5 rise=1\necho \"@@ t50 \$&t50\""]]
+    set init [uscurve::read_file [file join [dict get $r dir] .spiceinit]]
+    list [expr {[dict get $r results t50] > 1e-9}] [string match *num_threads=1* $init] [file exists [dict get $r deck]]
+} -result {1 1 1}
+
+test spice-run-2 {the same deck is taken from the cache, not run again} -body {
+    set d [rc_deck "tran 1p 5n\nmeas tran t50 when v(out)=0.5 rise=1\necho \"@@ t50 \$&t50\""]
+    set a [uscurve::spice::run runner_ok $d]
+    set b [uscurve::spice::run runner_ok $d]
+    list [dict get $b cached] [expr {[dict get $a results t50] == [dict get $b results t50]}]
+} -result {1 1}
+
+test spice-run-3 {a failing .meas is an error naming the deck, never a default} -body {
+    uscurve::spice::run runner_badmeas [rc_deck "tran 1p 5n\nmeas tran t50 when v(out)=2.5 rise=1\necho \"@@ t50 \$&t50\""]
+} -returnCodes error -match glob -result {ngspice reported errors on deck */runner_badmeas-*/deck.sp*}
+
+test spice-run-4 {a deck ngspice cannot read is an error naming the deck} -body {
+    uscurve::spice::run runner_bad "* bad\nX1 a b nosuchsubckt\n.control\ntran 1p 1n\necho \"@@ end\"\n.endc\n.end\n"
+} -returnCodes error -match glob -result {*deck */runner_bad-*/deck.sp*}
+
+test spice-run-5 {a session that stops before @@ end is an error naming the deck} -body {
+    uscurve::spice::run runner_noend "* no end\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
+} -returnCodes error -match glob -result {*did not reach its end*runner_noend-*/deck.sp}
+
+test spice-hash-1 {the run folder name follows the included model files' contents} -setup {
+    set dir [uscurve::build_dir tests spice]
+    set inc [file join $dir inc.sp]
+    uscurve::write_file $inc "R2 out 0 1meg\n"
+} -body {
+    set d "* inc\n.include \"$inc\"\nV1 in 0 1\nR1 in out 1k\n.control\nop\necho \"@@ end\"\n.endc\n.end\n"
+    set h1 [uscurve::spice::deck_hash $d]
+    after 1100
+    uscurve::write_file $inc "R2 out 0 2meg\n"
+    set h2 [uscurve::spice::deck_hash $d]
+    expr {$h1 ne $h2}
+} -result 1
+
+test spice-models-1 {model lines take the kit's file and section and set .temp} -body {
+    set m [uscurve::spice::models_lines tt_025C_1v80]
+    list [regexp {\.lib ".*libs\.tech/combined/sky130\.lib\.spice" tt} $m] [regexp {\.temp 25} $m]
+} -result {1 1}
+
+test spice-template-1 {a template placeholder left unset is an error naming it} -body {
+    uscurve::spice::template char_tran {CELL x}
+} -returnCodes error -match glob -result {template char_tran: placeholder @*@ not given}
+
+# ---------------------------------------------------------------- measurement
+
+test measure-1 {crossing, integral and value at a time on a known ramp} -body {
+    set t {0 1 2 3 4}
+    set v {0 0.25 0.5 0.75 1}
+    list [uscurve::char::measure::cross $t $v 0.5 rise] \
+         [uscurve::char::measure::integral $t $v 0 4] \
+         [uscurve::char::measure::at $t $v 2.5]
+} -result {2.0 2.0 0.625}
+
+test measure-2 {a falling crossing is not found on a rising wave} -body {
+    uscurve::char::measure::cross {0 1 2} {0 0.5 1} 0.5 fall
+} -result {}
+
+test ccs-simplify-1 {vector points keep a triangle's corners only} -body {
+    set t {0 1 2 3 4 5 6}
+    set y {0 1 2 3 2 1 0}
+    uscurve::char::ccs::simplify $t $y 0 6 0.01
+} -result {0 3 6}
+
+test function-1 {Liberty functions evaluate like the cells they describe} -body {
+    set out {}
+    foreach f {{"(!A)"} {"!(A&B)"} {"(!A) | (!B)"} {"!(A|B)"} {"A^B"} {"A'"}} {
+        set row {}
+        foreach a {0 1} { foreach b {0 1} { lappend row [uscurve::char::eval_function $f [dict create A $a B $b]] } }
+        lappend out [join $row ""]
+    }
+    set out
+} -result {1100 1110 1110 1000 0110 1100}
+
+test cellinfo-1 {arcs and sensitising side inputs of the spine} -body {
+    lmap c $::spine {
+        lmap a [dict get [uscurve::char::cell_info $c] arcs] { list [dict get $a pin] [dict get $a side] [dict get $a sense] }
+    }
+} -result {{{A {} negative_unate}} {{A {B 1} negative_unate} {B {A 1} negative_unate}} {{A {B 0} negative_unate} {B {A 0} negative_unate}}}
+
+test cellinfo-2 {a cell the kit does not have is an error naming it} -body {
+    uscurve::char::cell_info sky130_fd_sc_hd__nosuch_1
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__nosuch_1*}
+
+test settle-1 {a point whose output never settles is an error naming the deck and point} -setup {
+    set keep [list $uscurve::char::max_retries $uscurve::char::samples_per_run]
+    set uscurve::char::max_retries 0
+} -body {
+    set cell sky130_fd_sc_hd__inv_2
+    set arc [lindex [dict get [uscurve::char::cell_info $cell] arcs] 0]
+    # 0.40 V starting from the 1.80 V settle guess: the first window is far too short
+    proc ::uscurve::char::ramp_guess_saved {c} {}
+    rename ::uscurve::char::ramp_guess ::uscurve::char::ramp_guess_real
+    proc ::uscurve::char::ramp_guess {c} { return 1.0 }
+    set pts [list [dict create arc $arc in_edge rise slew 1e-9 load 1e-13]]
+    uscurve::char::run_sessions [list [uscurve::char::session $cell tt_025C_0v40 schematic $pts -tag settle]]
+} -cleanup {
+    lassign $keep uscurve::char::max_retries uscurve::char::samples_per_run
+    rename ::uscurve::char::ramp_guess {}
+    rename ::uscurve::char::ramp_guess_real ::uscurve::char::ramp_guess
+} -returnCodes error -match glob -result {deck */settle_sky130_fd_sc_hd__inv_2_tt_025C_0v40_schematic-*/deck.sp point 0: output did not settle*}
+
+test session-1 {characterize runs one ngspice session per cell and supply} -setup {
+    rename ::uscurve::spice::run_jobs ::uscurve::spice::run_jobs_real
+    set ::seen {}
+    proc ::uscurve::spice::run_jobs {jobs args} {
+        foreach j $jobs { lappend ::seen [dict get $j tag] }
+        return [uscurve::spice::run_jobs_real $jobs {*}$args]
+    }
+} -body {
+    foreach corner $::corners {
+        uscurve::char::characterize -cells $::spine -corner $corner -netlist extracted
+    }
+    set ::seen
+} -cleanup {
+    rename ::uscurve::spice::run_jobs {}
+    rename ::uscurve::spice::run_jobs_real ::uscurve::spice::run_jobs
+} -result {char_sky130_fd_sc_hd__inv_2_tt_025C_1v80_extracted char_sky130_fd_sc_hd__nand2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__inv_2_tt_025C_0v40_extracted char_sky130_fd_sc_hd__nand2_1_tt_025C_0v40_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_0v40_extracted}
+
+test session-2 {every point of a cell and supply is a transient inside one deck} -body {
+    set c sky130_fd_sc_hd__nand2_1
+    set r [uscurve::char::load_result $c tt_025C_1v80 extracted]
+    set n [llength [dict get $r points]]
+    set expect [expr {2 * 2 * [llength [dict get $r index_1]] * [llength [dict get $r index_2]]}]
+    set decks {}
+    foreach d [glob -directory [uscurve::spice::cache_dir] -type d char_${c}_tt_025C_1v80_extracted-*] {
+        if {[file exists $d/results.tcl]} { lappend decks [regexp -all {\ntran } [uscurve::read_file $d/deck.sp]] }
+    }
+    list [expr {$n == $expect}] [expr {[lindex $decks end] == $expect}]
+} -result {1 1}
+
+# ---------------------------------------------------------------- grid
+
+test grid-1 {at 1.80 V the index points are those of the shipped tables} -body {
+    set out {}
+    foreach c $::spine {
+        lassign [uscurve::char::grid $c tt_025C_1v80] i1 i2
+        lappend out [expr {[list $i1 $i2] eq [uscurve::char::shipped_grid $c]}]
+    }
+    set out
+} -result {1 1 1}
+
+test grid-2 {at 0.40 V loads are the 1.80 V loads and transitions scale by the measured ratio} -body {
+    set c sky130_fd_sc_hd__inv_2
+    lassign [uscurve::char::grid $c tt_025C_0v40] i1 i2
+    lassign [uscurve::char::shipped_grid $c] s1 s2
+    set r [uscurve::char::grid_ratio tt_025C_0v40]
+    set ok 1
+    foreach a $i1 b $s1 { if {abs($a - $b * $r) > 1e-3 * $a} { set ok 0 } }
+    list [expr {$i2 eq $s2}] $ok [expr {$r > 1000}]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------- the Liberty
+
+proc lib_cells {corner} { return [uscurve::liberty::cells $::lib($corner)] }
+
+test lib-header-1 {thresholds, slew derate and units are the shipped header's} -body {
+    set bad {}
+    foreach corner $::corners {
+        foreach a {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+                   output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+                   slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library} {
+            if {[uscurve::liberty::value $::lib($corner) $a] != [uscurve::liberty::value $::ship $a]} { lappend bad $corner/$a }
+        }
+        foreach a {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit} {
+            if {[uscurve::liberty::value $::lib($corner) $a] ne [uscurve::liberty::value $::ship $a]} { lappend bad $corner/$a }
+        }
+        set u1 [lindex [uscurve::liberty::find $::lib($corner) capacitive_load_unit] 2]
+        set u2 [lindex [uscurve::liberty::find $::ship capacitive_load_unit] 2]
+        if {[lindex $u1 0] != [lindex $u2 0] || [lindex $u1 1] ne [lindex $u2 1]} { lappend bad $corner/capacitive_load_unit }
+    }
+    set bad
+} -result {}
+
+test lib-header-2 {a voltage_map for every pg pin and VDD, at the corner's supply} -body {
+    set out {}
+    foreach corner $::corners {
+        set v [dict get [uscurve::corner $corner] voltage]
+        set m {}
+        foreach c [uscurve::liberty::children $::lib($corner) voltage_map] {
+            lassign [lindex $c 2] n x
+            dict set m [uscurve::liberty::unquote $n] $x
+        }
+        lappend out [expr {[dict get $m VDD] == $v && [dict get $m VPWR] == $v && [dict get $m VPB] == $v
+                           && [dict get $m VGND] == 0 && [dict get $m VNB] == 0}]
+    }
+    set out
+} -result {1 1}
+
+test lib-cells-1 {the spine cells with the kit's cell and pin names} -body {
+    set out {}
+    foreach corner $::corners {
+        foreach c [lib_cells $corner] {
+            set pins [lmap p [uscurve::liberty::children $c pin] {uscurve::liberty::name $p}]
+            set kpins [lmap p [uscurve::liberty::children [uscurve::liberty::cell $::ship [uscurve::liberty::name $c]] pin] {uscurve::liberty::name $p}]
+            lappend out [expr {[lsort $pins] eq [lsort $kpins]}]
+        }
+        lappend out [expr {[lmap c [lib_cells $corner] {uscurve::liberty::name $c}] eq $::spine}]
+    }
+    lsort -unique $out
+} -result 1
+
+test lib-pg-1 {pg_pin groups with pg_type and voltage_name, related power and ground pins} -body {
+    set bad {}
+    foreach corner $::corners {
+        foreach c [lib_cells $corner] {
+            set pg {}
+            foreach g [uscurve::liberty::children $c pg_pin] {
+                dict set pg [uscurve::liberty::name $g] [list [uscurve::liberty::value $g pg_type] [uscurve::liberty::value $g voltage_name]]
+            }
+            if {$pg ne {VGND {primary_ground VGND} VNB {pwell VNB} VPB {nwell VPB} VPWR {primary_power VPWR}}} { lappend bad $pg }
+            foreach p [uscurve::liberty::children $c pin] {
+                if {[uscurve::liberty::value $p related_power_pin] ne "VPWR" ||
+                    [uscurve::liberty::value $p related_ground_pin] ne "VGND"} { lappend bad [uscurve::liberty::name $p] }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test lib-pins-1 {direction, function (quoted, as the kit's), related_pin, timing_sense, timing_type} -body {
+    set bad {}
+    foreach corner $::corners {
+        foreach c [lib_cells $corner] {
+            set kc [uscurve::liberty::cell $::ship [uscurve::liberty::name $c]]
+            foreach p [uscurve::liberty::children $c pin] {
+                set kp [uscurve::liberty::find $kc pin [uscurve::liberty::name $p]]
+                if {[uscurve::liberty::value $p direction] ne [uscurve::liberty::value $kp direction]} { lappend bad dir }
+                if {[uscurve::liberty::value $p direction] ne "output"} continue
+                if {[uscurve::liberty::attr $p function] ne [uscurve::liberty::attr $kp function]} { lappend bad function }
+                set rel {}
+                foreach t [uscurve::liberty::children $p timing] {
+                    set rp [uscurve::liberty::value $t related_pin]
+                    lappend rel $rp
+                    foreach kt [uscurve::liberty::children $kp timing] {
+                        if {[uscurve::liberty::value $kt related_pin] ne $rp} continue
+                        foreach a {timing_sense timing_type} {
+                            if {[uscurve::liberty::value $t $a] ne [uscurve::liberty::value $kt $a]} { lappend bad $a }
+                        }
+                    }
+                }
+                set krel [lmap t [uscurve::liberty::children $kp timing] {uscurve::liberty::value $t related_pin}]
+                if {[lsort $rel] ne [lsort $krel]} { lappend bad related_pin }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test lib-limits-1 {max_transition and max_capacitance are the largest index_1 and index_2 of the cell's own tables} -body {
+    set bad {}
+    foreach corner $::corners {
+        foreach c [lib_cells $corner] {
+            set i1 {}; set i2 {}
+            foreach p [uscurve::liberty::children $c pin] {
+                foreach t [uscurve::liberty::children $p timing] {
+                    foreach q {cell_rise cell_fall rise_transition fall_transition} {
+                        set d [uscurve::liberty::table [uscurve::liberty::find $t $q]]
+                        lappend i1 {*}[dict get $d index_1]; lappend i2 {*}[dict get $d index_2]
+                    }
+                }
+            }
+            set m1 [tcl::mathfunc::max {*}$i1]; set m2 [tcl::mathfunc::max {*}$i2]
+            foreach p [uscurve::liberty::children $c pin] {
+                if {[uscurve::liberty::value $p max_transition] != $m1} { lappend bad max_transition }
+                if {[uscurve::liberty::value $p direction] eq "output" && [uscurve::liberty::value $p max_capacitance] != $m2} { lappend bad max_capacitance }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test lib-area-1 {area measured from the layout equals the kit's} -body {
+    set bad {}
+    foreach c [lib_cells tt_025C_1v80] {
+        set kc [uscurve::liberty::cell $::ship [uscurve::liberty::name $c]]
+        if {abs([uscurve::liberty::value $c area] - [uscurve::liberty::value $kc area]) > 1e-6} { lappend bad [uscurve::liberty::name $c] }
+    }
+    set bad
+} -result {}
+
+test lib-ccs-1 {output_current vectors on the full slew x load grid, rise positive and fall negative} -body {
+    set bad {}
+    foreach corner $::corners {
+        foreach c [lib_cells $corner] {
+            foreach p [uscurve::liberty::children $c pin] {
+                foreach t [uscurve::liberty::children $p timing] {
+                    set d [uscurve::liberty::table [uscurve::liberty::find $t cell_rise]]
+                    set grid {}
+                    foreach s [dict get $d index_1] { foreach l [dict get $d index_2] { lappend grid [list $s $l] } }
+                    foreach e {rise fall} {
+                        set vecs [uscurve::liberty::children [uscurve::liberty::find $t output_current_$e] vector]
+                        set got {}
+                        foreach v $vecs {
+                            set vt [uscurve::liberty::table $v]
+                            lappend got [list [dict get $vt index_1] [dict get $vt index_2]]
+                            set vals [lindex [dict get $vt values] 0]
+                            set peak [lindex [lsort -real [lmap x $vals {expr {$e eq "rise" ? $x : -$x}}]] end]
+                            if {$peak <= 0} { lappend bad "$corner [uscurve::liberty::name $c] $e sign" }
+                            if {[llength [dict get $vt index_3]] != [llength $vals] || [llength $vals] < 3} { lappend bad "$e points" }
+                        }
+                        if {[lsort $got] ne [lsort $grid]} { lappend bad "$corner [uscurve::liberty::name $c] $e grid" }
+                    }
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test lib-rc-1 {receiver_capacitance1/2_rise/fall per input pin, at pin level and in the timing group} -body {
+    set bad {}
+    foreach corner $::corners {
+        foreach c [lib_cells $corner] {
+            foreach p [uscurve::liberty::children $c pin] {
+                if {[uscurve::liberty::value $p direction] eq "input"} {
+                    set rc [uscurve::liberty::find $p receiver_capacitance]
+                    foreach q {receiver_capacitance1_rise receiver_capacitance1_fall receiver_capacitance2_rise receiver_capacitance2_fall} {
+                        if {[uscurve::liberty::find $rc $q] eq ""} { lappend bad "pin $q" }
+                    }
+                    foreach a {capacitance rise_capacitance fall_capacitance} {
+                        if {[uscurve::liberty::value $p $a] <= 0} { lappend bad $a }
+                    }
+                } else {
+                    foreach t [uscurve::liberty::children $p timing] {
+                        foreach q {receiver_capacitance1_rise receiver_capacitance1_fall receiver_capacitance2_rise receiver_capacitance2_fall} {
+                            set g [uscurve::liberty::find $t $q]
+                            if {$g eq "" || [llength [dict get [uscurve::liberty::table $g] values]] != 7} { lappend bad "timing $q" }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test lib-units-1 {0.40 V delays are in microseconds, as the study's cells show} -body {
+    set c [uscurve::liberty::cell $::lib(tt_025C_0v40) sky130_fd_sc_hd__inv_2]
+    set t [lindex [uscurve::liberty::children [uscurve::liberty::find $c pin Y] timing] 0]
+    set fall [dict get [uscurve::liberty::table [uscurve::liberty::find $t cell_fall]] values]
+    set rise [dict get [uscurve::liberty::table [uscurve::liberty::find $t cell_rise]] values]
+    # at 12.9 fF (index_2[3]) and the fastest input: about 2 us fall and 16 us rise
+    list [expr {[lindex $fall 0 3] > 500 && [lindex $fall 0 3] < 8000}] [expr {[lindex $rise 0 3] > 5000 && [lindex $rise 0 3] < 50000}]
+} -result {1 1}
+
+test lib-write-1 {writing a Liberty for results that are missing is an error naming the cell and corner} -body {
+    uscurve::char::write_liberty -corner ss_100C_1v60 -cells inv_2
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__inv_2 has no extracted results at ss_100C_1v60*}
+
+test lib-write-2 {a failed write keeps the Liberty already written} -body {
+    set f $::libfile(tt_025C_1v80)
+    set before [file size $f]
+    catch {uscurve::char::write_liberty -corner tt_025C_1v80 -cells nosuch_9}
+    expr {[file size $f] == $before}
+} -result 1
+
+cleanupTests
