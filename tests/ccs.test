@@ -1,0 +1,120 @@
+# uscurve::sta::ccs: CCS charge of every output_current vector, OpenSTA ccs_ceff against a
+# direct ngspice run with the same pi load, and pin/receiver capacitances against an
+# independent charge integration. Both corners; our Liberty is made from code if missing.
+source [file join [file dirname [info script]] common.tcl]
+source [file join [uscurve::root] sta ccs.tcl]
+
+set corners {tt_025C_1v80 tt_025C_0v40}
+set spine [uscurve::spec cells spine]
+
+proc pick {checks args} {
+    lmap c $checks {
+        set ok 1
+        foreach {k v} $args { if {[dict get $c $k] ne $v} { set ok 0 } }
+        if {!$ok} continue
+        set c
+    }
+}
+# failing checks, shortly: {cell arc edge k quantity err_rel} ...
+proc failures {checks} {
+    lmap c [uscurve::sta::ccs::failing $checks] {
+        set r {}
+        foreach k {cell arc pin edge k vector quantity attr i j slew load} {
+            if {[dict exists $c $k]} { lappend r [dict get $c $k] }
+        }
+        lappend r [format %+.4f [dict get $c err_rel]]
+    }
+}
+# each corner's checks are run once and kept
+proc memo {what corner} {
+    global memo_
+    if {![info exists memo_($what,$corner)]} {
+        switch $what {
+            charge { set memo_($what,$corner) [uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file $corner]] }
+            ceff   { set memo_($what,$corner) [uscurve::sta::ccs::ceff_checks $corner] }
+            cap    { set memo_($what,$corner) [uscurve::sta::ccs::cap_checks $corner] }
+        }
+    }
+    return $memo_($what,$corner)
+}
+
+# --- A. charge -------------------------------------------------------------------------
+foreach corner $corners {
+    test ccs-charge-$corner "every output_current vector at $corner integrates to C_load*dV within ccs_charge_rel, sign right" -body {
+        set a [memo charge $corner]
+        list [expr {[llength $a] == 2 * 49 * 5}] [failures $a]
+    } -result {1 {}}
+}
+
+# --- B. ccs_ceff against ngspice -------------------------------------------------------
+foreach corner $corners {
+    foreach cell $spine {
+        set pins [lmap a [dict get [uscurve::char::cell_info $cell] arcs] {dict get $a pin}]
+        foreach pin $pins {
+            foreach rf {rise fall} {
+                test ccs-ceff-delay-$corner-$cell-$pin-$rf "ccs_ceff delay $pin->Y output $rf at the driver pin and the far end, 5 pi loads, within direct_worst" -body {
+                    set b [pick [memo ceff $corner] cell $cell arc $pin->Y edge $rf]
+                    set d [concat [pick $b quantity delay_drv] [pick $b quantity delay_far]]
+                    list [llength $d] [failures $d]
+                } -result {10 {}}
+                test ccs-ceff-slew-$corner-$cell-$pin-$rf "ccs_ceff slew $pin->Y output $rf at the driver pin and the far end, 5 pi loads, within direct_worst" -body {
+                    set b [pick [memo ceff $corner] cell $cell arc $pin->Y edge $rf]
+                    set d [concat [pick $b quantity slew_drv] [pick $b quantity slew_far]]
+                    list [llength $d] [failures $d]
+                } -result {10 {}}
+            }
+        }
+    }
+}
+
+test ccs-ceff-reached-1 {ccs_ceff reads the CCS vectors: stretching every index_3 by 1.3 moves its delay, NLDM untouched} -body {
+    set corner tt_025C_1v80
+    set good [uscurve::sta::ccs::lib_file $corner]
+    set lib [uscurve::liberty::parse_file $good]
+    set text [uscurve::liberty::write $lib]
+    set text [regsub -all -line {index_3\("([^"]*)"\)} $text {index_3("STRETCH \1")}]
+    set out ""
+    foreach {whole body} [regexp -all -inline -line {index_3\("STRETCH ([^"]*)"\)} $text] {}
+    # rebuild the stretched rows by hand (no regsub -command in 8.6)
+    set parts [split $text \n]
+    set text [join [lmap l $parts {
+        if {[regexp {^(\s*)index_3\("STRETCH ([^"]*)"\);} $l -> ind nums]} {
+            set l "${ind}index_3(\"[join [lmap x [uscurve::sta::ccs::nums $nums] {uscurve::fmt [expr {1.3 * $x}]}] {, }]\");"
+        }
+        set l
+    }] \n]
+    set f [file join [uscurve::build_dir tests ccs] stretched.lib]
+    uscurve::write_file $f $text
+    set arcs [uscurve::sta::ccs::ceff_points sky130_fd_sc_hd__inv_2 $corner]
+    set a [lindex [uscurve::sta::ccs::sta_run $good $corner $arcs reached_good] 0]
+    set b [lindex [uscurve::sta::ccs::sta_run $f $corner $arcs reached_stretched] 0]
+    set moved 0
+    dict for {key m} $a {
+        if {abs([dict get $b $key delay_drv] - [dict get $m delay_drv]) > 0.05 * [dict get $m delay_drv]} { incr moved }
+    }
+    expr {$moved >= 8}
+} -result 1
+
+# --- C. capacitances -------------------------------------------------------------------
+foreach corner $corners {
+    foreach cell $spine {
+        test ccs-cap-$corner-$cell "$cell capacitance, rise/fall_capacitance, receiver_capacitance1/2 (pin and timing) match charge integration at $corner" -body {
+            set c [pick [memo cap $corner] cell $cell]
+            list [expr {[llength $c] > 0}] [failures $c]
+        } -result {1 {}}
+    }
+}
+
+test ccs-cap-margin-1 {measured capacitance agreement is far tighter than a factor 2 or an rc1/rc2 swap (worst below a tenth of the tolerance)} -body {
+    set w [uscurve::report::worst [concat [memo cap tt_025C_1v80] [memo cap tt_025C_0v40]]]
+    expr {abs([dict get $w err_rel]) < 0.1 * [dict get $::spec gates ccs_charge_rel]}
+} -result 1
+
+# --- E. figures ------------------------------------------------------------------------
+test ccs-figures-1 {figures records the worst CCS charge, ccs_ceff and capacitance errors per cell/arc/corner} -body {
+    set names [uscurve::sta::ccs::figures]
+    set d [uscurve::read_file [file join [uscurve::report::figures_dir] ccs_ceff_tt_025C_1v80_sky130_fd_sc_hd__inv_2_A_rise.tcl]]
+    list [expr {[llength $names] == 2 * (3 + 10 + 5)}] [dict exists $d bound] [dict exists $d command] [dict get $d corner]
+} -result {1 1 1 tt_025C_1v80}
+
+cleanupTests
