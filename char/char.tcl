@@ -201,6 +201,8 @@ proc uscurve::char::ref_corner {} {
 
 # r = output transition sum at the corner / at the reference corner (first spine cell).
 proc uscurve::char::grid_ratio {corner} {
+    variable grid_ratios
+    if {[info exists grid_ratios($corner)]} { return $grid_ratios($corner) }
     set cell [lindex [uscurve::spec cells spine] 0]
     set sum {}
     foreach cn [list $corner [ref_corner]] {
@@ -213,7 +215,8 @@ proc uscurve::char::grid_ratio {corner} {
         set res [lindex [run_sessions [list [session $cell $cn schematic $pts -tag grid]]] 0]
         lappend sum [expr {[dict get [lindex $res 0] transition] + [dict get [lindex $res 1] transition]}]
     }
-    return [expr {[lindex $sum 0] / [lindex $sum 1]}]
+    set grid_ratios($corner) [expr {[lindex $sum 0] / [lindex $sum 1]}]
+    return $grid_ratios($corner)
 }
 
 proc uscurve::char::netlist {cell kind} {
