@@ -1,0 +1,60 @@
+# uscurve
+
+Library characterisation a timing engineer can trust: sky130_fd_sc_hd cells from the kit's
+layout (Magic extraction, Netgen LVS) to NLDM + CCS Liberty characterised with ngspice,
+checked against the shipped tables, against independent ngspice decks, in OpenSTA and
+Yosys, and on ring oscillators the way the reference study does it. A Tcl 8.6 package run
+inside OpenSTA (`sta`).
+
+## Set-up: two commands
+
+On a fresh machine with the EDA tools and the kits (`$PDK_ROOT` with sky130A):
+
+    bash .ci/install && bin/uscurve all     # set up, then the main job on the kit on the machine
+    bin/uscurve test                        # the tests (what .ci/run runs)
+
+`bin/uscurve all` extracts the spine cells (`sky130_fd_sc_hd__inv_2`, `__nand2_1`, `__nor2_1`),
+runs LVS, characterises them at `tt_025C_1v80` and `tt_025C_0v40`, writes
+`build/lib/uscurve_sky130_fd_sc_hd__<corner>.lib`, checks the readers, the rings and the
+accuracy gates, and writes `reports/spine.md`. Everything it makes goes to `build/`
+(`USCURVE_BUILD` moves it); ngspice runs are cached there by deck hash.
+
+## Command line
+
+    bin/uscurve extract      [-cells {inv_2 ...}] [-rc nom]         Magic extraction from the kit's .mag
+    bin/uscurve lvs          [-cells {...}] [-rc nom]               Netgen LVS against the kit's schematic
+    bin/uscurve characterize [-cells {...}] [-corner C | -corners {...}] [-netlist extracted|schematic]
+    bin/uscurve check        [-corners {...}]                        readers and accuracy gates on our Liberty
+    bin/uscurve ring         [-cells {...}] [-corners {...}]        VTC, noise margins, rings, OpenSTA period
+    bin/uscurve roundtrip    FILE...                                parse -> write -> parse: "identical"
+    bin/uscurve report                                              reports/spine.md from the recorded figures
+    bin/uscurve test         [tests/FILE.test ...]
+
+`sta` takes no arguments after its script, so `bin/uscurve` passes them through the
+environment. Inside `sta`: `package require uscurve` (the repository root on `TCLLIBPATH`),
+then e.g. `uscurve::char::characterize -cells {inv_2} -corner tt_025C_1v80`.
+
+## Layout
+
+| folder | owns |
+|---|---|
+| `liberty/` | Liberty parser, editable tree, writer in the kit's layout, readers (OpenSTA, Yosys) |
+| `kit/` | one data file per kit (`sky130A.tcl`): paths under `$PDK_ROOT`, model file and sections, supply pins, extraction styles, corners and their RC pairs |
+| `extract/` | Magic extraction (`ext2spice`, `cthresh 0`), Netgen LVS, layout area, fault helpers |
+| `spice/` | deck templates (`templates/*.sp`), the ngspice runner (one session per deck, run folder with `.spiceinit` `set num_threads=1`) and its cache |
+| `char/` | NLDM (`measure.tcl`), CCS (`ccs.tcl`), sessions and grid rule (`char.tcl`), Liberty assembly (`libgen.tcl`) |
+| `ring/` | VTC and noise margins, closed rings, the study's formulas, the opened ring in OpenSTA |
+| `sta/` | accuracy gates: shipped tables, independent direct decks, CCS in OpenSTA, capacitances |
+| `report/` | gate functions, recorded figures, `reports/spine.md` |
+| `tests/` | one tcltest file per concern; `cases/` inputs we wrote, `fixtures/` inputs from elsewhere; `unmet.tcl` the one list of unmet figures |
+| `samples/` | the committed Liberty results of the spine |
+| `bench/` | parse and characterisation timing |
+
+## Rules the code keeps
+
+- Every number comes from our own ngspice runs; the shipped Liberty is read for its header
+  (thresholds, slew derate, units), its index points at shipped corners, the kit's
+  function strings (checked against our DC truth table) and reference values to compare.
+- A failed ngspice run or `.meas` is an error naming the deck; no default value.
+- Spec values are read from `../shared/spec/spec.tcl` (or `$USCURVE_SPEC`).
+- Tools: OpenSTA 3.1, ngspice 45, Magic 8.3, Netgen 1.5, Yosys 0.6x; `.ci/install` checks them.
