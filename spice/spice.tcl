@@ -7,7 +7,8 @@
 #
 # A run folder is named by the sha256 of the deck text and of every model file the deck
 # includes (followed through .lib/.include), so it is also the cache: a folder holding
-# `results.tcl` is a finished run and is not run again. Any failure -- a non-zero exit,
+# `results.tcl` is a finished run and is not run again. A session runs in <folder>.run<pid>
+# and is renamed into place when it succeeds. Any failure -- a non-zero exit,
 # an `Error` line (a failed .meas among them), a missing `@@ end` -- is an error naming
 # the deck; no run ever gets a default value.
 #
@@ -150,10 +151,16 @@ proc uscurve::spice::prepare {job} {
         dict set res cached 1
         return $res
     }
-    file delete -force $dir
-    file mkdir $dir
-    uscurve::write_file [file join $dir .spiceinit] "* uscurve run folder\nset num_threads=1\n"
-    uscurve::write_file [file join $dir deck.sp] $deck
+    # run in a folder of this process's own; it becomes the cache folder when it succeeds,
+    # so two processes running the same deck never write into one folder
+    set work $dir.run[pid]
+    file delete -force $work
+    file mkdir $work
+    uscurve::write_file [file join $work .spiceinit] "* uscurve run folder\nset num_threads=1\n"
+    uscurve::write_file [file join $work deck.sp] $deck
+    dict set res final $dir
+    dict set res dir $work
+    dict set res deck [file join $work deck.sp]
     dict set res cached 0
     return $res
 }
@@ -166,6 +173,18 @@ proc uscurve::spice::finish {res out exitcode seconds} {
     set analysis ""
     regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $out -> analysis
     uscurve::write_file [file join $dir results.tcl] [list records $records seconds $seconds analysis $analysis]
+    set final [dict get $res final]
+    if {[file exists [file join $final results.tcl]]} {
+        file delete -force $dir
+    } else {
+        file delete -force $final
+        if {[catch {file rename $dir $final}]} {
+            if {![file exists [file join $final results.tcl]]} { uscurve::fail "cannot move run folder $dir to $final" }
+            file delete -force $dir
+        }
+    }
+    dict set res dir $final
+    dict set res deck [file join $final deck.sp]
     dict set res analysis $analysis
     dict set res records $records
     dict set res results [records_dict $records]
