@@ -7,6 +7,7 @@
 #    fall negative). The largest current alone is no sign test: a fast input's Miller
 #    kick can outweigh a weak driver's peak (nor2_1 B->Y rise at 10 ps does).
 #       charge_checks LIB                -> list of check dicts (one per vector)
+#       waveform_checks LIB              -> the vectors' rebuilt delay/slew against the NLDM
 # B. ccs_ceff. OpenSTA (a child `sta` process: a crash there is an error, not ours) reads
 #    our Liberty, a design with one instance per point and a SPEF giving each output net a
 #    pi load (C1 at the driver pin, R to the output port, C2 there), and times it with
@@ -147,6 +148,64 @@ proc uscurve::sta::ccs::charge_checks {libpath} {
                     lappend out [dict merge $c [dict create cell $cell arc $rpin->$opin edge $edge \
                         vector $k slew $slew load $load sign_ok $sign_ok \
                         npoints [llength $ts] lib [file tail $libpath]]]
+                    incr k
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# A'. The waveform a vector stands for, as a CCS reader rebuilds it (OpenSTA: cumulative
+# trapezoids of the currents at the vector's own times over C_load, linear between them):
+# its delay (delay-threshold crossing - reference_time) and slew (slew thresholds,
+# / derate) against the same Liberty's NLDM cell_<edge> / <edge>_transition at the
+# vector's grid point; gate direct_worst. NLDM and vectors come from one waveform, so
+# a miss here is lost in the vector's reduction to few points.
+proc uscurve::sta::ccs::waveform_checks {libpath} {
+    set lib [read_lib $libpath]
+    set u [lib_units $lib]
+    set vdd [dict get $u vdd]
+    set g [uscurve::spec gates direct_worst]
+    set h [uscurve::char::header]
+    set th [dict get $h th]
+    set out {}
+    foreach cellg [uscurve::liberty::cells $lib] {
+        set cell [uscurve::liberty::name $cellg]
+        foreach tg [timing_groups $cellg] {
+            lassign $tg opin rpin t
+            foreach edge {rise fall} {
+                set del [table_rows $t cell_$edge]
+                set tr [table_rows $t ${edge}_transition]
+                set i1 [dict get $del index_1]; set i2 [dict get $del index_2]
+                set k 0
+                foreach v [uscurve::liberty::children [uscurve::liberty::find $t output_current_$edge] vector] {
+                    set d [uscurve::liberty::table $v]
+                    set si [lsearch -real $i1 [lindex [dict get $d index_1] 0]]
+                    set cj [lsearch -real $i2 [lindex [dict get $d index_2] 0]]
+                    set c [expr {[lindex [dict get $d index_2] 0] * [dict get $u capacitance]}]
+                    set ts [lmap x [dict get $d index_3] {expr {$x * [dict get $u time]}}]
+                    set is [lmap x [lindex [dict get $d values] 0] {expr {$x * [dict get $u current]}}]
+                    set v0 [expr {$edge eq "rise" ? 0.0 : $vdd}]
+                    set vs [list $v0]
+                    for {set n 1} {$n < [llength $ts]} {incr n} {
+                        lappend vs [expr {[lindex $vs end] + 0.5 * ([lindex $is $n] + [lindex $is $n-1]) * ([lindex $ts $n] - [lindex $ts $n-1]) / $c}]
+                    }
+                    set mid [uscurve::char::measure::cross $ts $vs [expr {[dict get $th output_$edge] * $vdd}] $edge last]
+                    set lo [uscurve::char::measure::cross $ts $vs [expr {[dict get $th slew_lower_$edge] * $vdd}] $edge last]
+                    set hi [uscurve::char::measure::cross $ts $vs [expr {[dict get $th slew_upper_$edge] * $vdd}] $edge last]
+                    if {$mid eq "" || $lo eq "" || $hi eq ""} {
+                        set dl Inf; set sl Inf
+                    } else {
+                        set dl [expr {$mid - [uscurve::liberty::value $v reference_time] * [dict get $u time]}]
+                        set sl [expr {abs($hi - $lo) / [dict get $h derate]}]
+                    }
+                    foreach {q got tab} [list delay $dl $del slew $sl $tr] {
+                        set ref [expr {[lindex [dict get $tab values] $si $cj] * [dict get $u time]}]
+                        set ck [uscurve::report::check ccs_vector_$q $got $ref [dict get $g rel] [dict get $g abs_s]]
+                        lappend out [dict merge $ck [dict create cell $cell arc $rpin->$opin edge $edge vector $k \
+                            quantity $q slew [lindex $i1 $si] load [lindex $i2 $cj] npoints [llength $ts]]]
+                    }
                     incr k
                 }
             }
@@ -689,6 +748,17 @@ proc uscurve::sta::ccs::figures {args} {
                 sign_failures [llength [lmap c $cc { if {[dict get $c sign_ok]} continue; set c }]] \
                 failures [llength [failing $cc]] \
                 command "uscurve::sta::ccs::charge_checks \[uscurve::sta::ccs::lib_file $corner\]"]]]
+        }
+        set wv [waveform_checks $lib]
+        foreach cell [cells] {
+            foreach q {delay slew} {
+                set cc [lmap c $wv { if {[dict get $c cell] ne $cell || [dict get $c quantity] ne $q} continue; set c }]
+                set w [uscurve::report::worst $cc]
+                lappend recorded [uscurve::report::record ccs_vector_${q}_${corner}_$cell [dict merge $w [dict create \
+                    corner $corner measured [dict get $w err_rel] bound [dict get $dw rel] bound_abs_s [dict get $dw abs_s] \
+                    vectors [llength $cc] failures [llength [failing $cc]] \
+                    command "uscurve::sta::ccs::waveform_checks \[uscurve::sta::ccs::lib_file $corner\]"]]]
+            }
         }
         set b [ceff_checks $corner]
         foreach arc [lsort -unique [lmap c $b {list [dict get $c cell] [dict get $c arc]}]] {

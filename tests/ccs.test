@@ -46,6 +46,17 @@ foreach corner $corners {
     } -result {1 {}}
 }
 
+# --- A'. the waveform each vector stands for, against the NLDM of the same point ----------
+foreach corner $corners {
+    foreach q {delay slew} {
+        test ccs-vector-$q-$corner "every output_current vector at $corner, rebuilt as a CCS reader does, gives the NLDM $q of its grid point within direct_worst" -body {
+            set w [pick [uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file $corner]] quantity $q]
+            set f [failures $w]
+            list [llength $w] [llength $f] [lrange $f 0 4]
+        } -result {490 0 {}}
+    }
+}
+
 # --- B. ccs_ceff against ngspice -------------------------------------------------------
 foreach corner $corners {
     foreach cell $spine {
@@ -111,10 +122,10 @@ test ccs-cap-margin-1 {measured capacitance agreement is far tighter than a fact
 } -result 1
 
 # --- E. figures ------------------------------------------------------------------------
-test ccs-figures-1 {figures records the worst CCS charge, ccs_ceff and capacitance errors per cell/arc/corner} -body {
+test ccs-figures-1 {figures records the worst CCS charge, vector waveform, ccs_ceff and capacitance errors per cell/arc/corner} -body {
     set names [uscurve::sta::ccs::figures]
     set d [uscurve::read_file [file join [uscurve::report::figures_dir] ccs_ceff_tt_025C_1v80_sky130_fd_sc_hd__inv_2_A_rise.tcl]]
-    list [expr {[llength $names] == 2 * (3 + 10 + 5)}] [dict exists $d bound] [dict exists $d command] [dict get $d corner]
+    list [expr {[llength $names] == 2 * (3 + 6 + 10 + 5)}] [dict exists $d bound] [dict exists $d command] [dict get $d corner]
 } -result {1 1 1 tt_025C_1v80}
 
 cleanupTests
