@@ -1,0 +1,321 @@
+# uscurve::sta comparison with direct ngspice runs at points the tables never saw.
+#
+#   uscurve::sta::lib_units LIB                 {time S cap F}: SI per library unit
+#   uscurve::sta::cell_grid LIB CELL            {index_1 index_2} of the cell's cell_rise
+#   uscurve::sta::offgrid_points LIB CELL       list of {slew load where rule}, library units
+#   uscurve::sta::reference -cell C -corner X ?-netlist kind? -points {{slew load} ..} (SI)
+#       one ngspice session: per point, pin and input edge a dict
+#       {out_edge delay slew vend tries} (SI), as a list per point of dict pin -> edge -> ..
+#   uscurve::sta::direct_compare -corner X ?-netlist kind? ?-cells {..}? ?-liberty F?
+#       ?-min_liberty F? ?-analysis max|min? ?-tag T?
+#
+# The reference deck (spice/templates/ref_direct.sp) shares nothing with the
+# characterisation but the netlist and the models: its ramps start at 0 and end at the
+# supply in slew / (upper - lower) slew thresholds (spec thresholds, derate 1), and delay
+# and slew are ngspice's own meas TRIG/TARG (input's first crossing of its delay
+# threshold to the output's last crossing of its own; output slew thresholds, last
+# crossings). A point whose output has not settled within settle_tol of its rail after
+# max_retries window growths is an error naming the deck.
+
+namespace eval uscurve::sta {}
+
+proc uscurve::sta::unit_si {u} {
+    set u [string tolower [string trim $u {" }]]
+    if {![regexp {^([0-9.eE+-]*)\s*([munpfk]?)(s|f)$} $u -> n p b]} {
+        uscurve::fail "cannot read Liberty unit '$u'"
+    }
+    if {$n eq ""} { set n 1 }
+    return [expr {$n * [dict get {"" 1 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $p]}]
+}
+
+proc uscurve::sta::lib_units {lib} {
+    set t [unit_si [uscurve::liberty::value $lib time_unit]]
+    set clu [uscurve::liberty::find $lib capacitive_load_unit]
+    if {$clu eq ""} { uscurve::fail "library [uscurve::liberty::name $lib] has no capacitive_load_unit" }
+    lassign [lmap a [uscurve::liberty::args $clu] {uscurve::liberty::unquote $a}] n u
+    return [dict create time $t cap [expr {$n * [unit_si 1$u]}]]
+}
+
+proc uscurve::sta::cell_grid {lib cell} {
+    set c [uscurve::liberty::cell $lib $cell]
+    foreach p [uscurve::liberty::children $c pin] {
+        foreach t [uscurve::liberty::children $p timing] {
+            set tab [uscurve::liberty::find $t cell_rise]
+            if {$tab eq ""} continue
+            set d [uscurve::liberty::table $tab]
+            return [list [dict get $d index_1] [dict get $d index_2]]
+        }
+    }
+    uscurve::fail "cell $cell has no cell_rise table in library [uscurve::liberty::name $lib]"
+}
+
+# Park-Miller minimal standard generator: deterministic on every Tcl.
+proc uscurve::sta::lcg {statevar} {
+    upvar 1 $statevar x
+    set x [expr {($x * 48271) % 2147483647}]
+    return [expr {double($x) / 2147483647.0}]
+}
+
+# Index interval holding x: {i lo hi}.
+proc uscurve::sta::interval {index x} {
+    for {set i 0} {$i < [llength $index] - 1} {incr i} {
+        set lo [lindex $index $i]; set hi [lindex $index [expr {$i + 1}]]
+        if {$x >= $lo && $x <= $hi} { return [list $i $lo $hi] }
+    }
+    uscurve::fail "$x is outside the index $index"
+}
+
+proc uscurve::sta::where {i1 i2 slew load} {
+    lassign [interval $i1 $slew] i a b
+    lassign [interval $i2 $load] j c d
+    return "index_1\[$i..[expr {$i+1}]\]=$a..$b index_2\[$j..[expr {$j+1}]\]=$c..$d"
+}
+
+proc uscurve::sta::offgrid_points {lib cell} {
+    variable seed
+    variable random_points
+    lassign [cell_grid $lib $cell] i1 i2
+    set pts {}
+    # the geometric midpoint of every grid cell
+    for {set i 0} {$i < [llength $i1] - 1} {incr i} {
+        for {set j 0} {$j < [llength $i2] - 1} {incr j} {
+            set s [format %.4g [expr {sqrt([lindex $i1 $i] * [lindex $i1 [expr {$i+1}]])}]]
+            set c [format %.4g [expr {sqrt([lindex $i2 $j] * [lindex $i2 [expr {$j+1}]])}]]
+            lappend pts [dict create slew $s load $c rule midpoint where [where $i1 $i2 $s $c]]
+        }
+    }
+    # seeded log-uniform points strictly inside the grid, never on an index point
+    set x $seed
+    set n 0
+    while {$n < $random_points} {
+        set s [format %.4g [expr {exp(log([lindex $i1 0]) + [lcg x] * (log([lindex $i1 end]) - log([lindex $i1 0])))}]]
+        set c [format %.4g [expr {exp(log([lindex $i2 0]) + [lcg x] * (log([lindex $i2 end]) - log([lindex $i2 0])))}]]
+        if {$s <= [lindex $i1 0] || $s >= [lindex $i1 end] || $c <= [lindex $i2 0] || $c >= [lindex $i2 end]} continue
+        if {[on_index $i1 $s] || [on_index $i2 $c]} continue
+        lappend pts [dict create slew $s load $c rule random where [where $i1 $i2 $s $c]]
+        incr n
+    }
+    return $pts
+}
+
+proc uscurve::sta::on_index {index x} {
+    foreach v $index { if {abs($v - $x) <= 1e-9 * abs($v)} { return 1 } }
+    return 0
+}
+
+proc uscurve::sta::e {x} { return [format %.9e $x] }
+
+uscurve::define_cmd_args "uscurve::sta::reference" \
+    {-cell cell -corner corner [-netlist extracted|schematic] -points {{slew load} ...} [-window s_per_F]}
+
+proc uscurve::sta::reference {args} {
+    variable settle_tol
+    variable max_retries
+    variable samples
+    variable c_intrinsic
+    uscurve::parse_key_args uscurve::sta::reference args keys {-cell -corner -netlist -points -window}
+    foreach k {-cell -corner -points} {
+        if {![info exists keys($k)]} {
+            uscurve::fail "uscurve::sta::reference: $k is required\nusage: [uscurve::usage uscurve::sta::reference]"
+        }
+    }
+    package require uscurve::char
+    set cell $keys(-cell)
+    set corner $keys(-corner)
+    set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
+    set win [expr {[info exists keys(-window)] ? $keys(-window) : 1e4}]
+    set vdd [dict get [uscurve::corner $corner] voltage]
+    set th [uscurve::spec thresholds]
+    set derate [dict get $th slew_derate_from_library]
+    # the cell's pins, its arcs' senses and side-input values (kit data)
+    set info [uscurve::char::cell_info $cell]
+    set out [string tolower [dict get $info output]]
+    set netlist [uscurve::char::netlist $cell $kind]
+    set ports [uscurve::char::subckt_ports $netlist $cell]
+    set supplies [dict get [uscurve::kit::get] supply_pins]
+    set sup ""
+    set sources ""
+    foreach p $ports {
+        set n [string tolower $p]
+        if {[dict exists $supplies $p]} {
+            set v [expr {[dict get $supplies $p rail] eq "power" ? $vdd : 0}]
+            append sup "Vsup_$n $n 0 $v\n"
+        } elseif {$p in [dict get $info inputs]} {
+            append sources "Vpin_$n $n 0 pwl(0 0 1 0)\n"
+        } elseif {$p ne [dict get $info output]} {
+            uscurve::fail "netlist $netlist: port $p of $cell is neither a supply, an input nor the output"
+        }
+    }
+    set body ""
+    set k 0
+    foreach pt $keys(-points) {
+        lassign $pt slew load
+        foreach arc [dict get $info arcs] {
+            set pin [dict get $arc pin]
+            set n [string tolower $pin]
+            foreach ein {rise fall} {
+                set eout [expr {([dict get $arc sense] eq "positive_unate") == ($ein eq "rise") ? "rise" : "fall"}]
+                set lo [expr {[dict get $th slew_lower_threshold_pct_$ein] / 100.0}]
+                set hi [expr {[dict get $th slew_upper_threshold_pct_$ein] / 100.0}]
+                set full [expr {$slew * $derate / ($hi - $lo)}]
+                set ts [expr {0.25 * $full + 2e-12}]
+                set te [expr {$ts + $full}]
+                lassign [expr {$ein eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
+                set vf [expr {$eout eq "rise" ? $vdd : 0}]
+                set imid [expr {[dict get $th input_threshold_pct_$ein] / 100.0 * $vdd}]
+                set omid [expr {[dict get $th output_threshold_pct_$eout] / 100.0 * $vdd}]
+                set olo [expr {[dict get $th slew_lower_threshold_pct_$eout] / 100.0 * $vdd}]
+                set ohi [expr {[dict get $th slew_upper_threshold_pct_$eout] / 100.0 * $vdd}]
+                set wdir [string toupper $eout]
+                lassign [expr {$eout eq "rise" ? [list $olo $ohi] : [list $ohi $olo]}] oa ob
+                set cc [expr {$load + $c_intrinsic}]
+                append body "* point $k: pin $pin input $ein, slew [e $slew] s (ramp [e $full] s), load [e $load] F\n"
+                append body "setplot const\n"
+                append body "alter @vpin_$n\[pwl\] = \[ 0 $v0 [e $ts] $v0 [e $te] $v1 \]\n"
+                dict for {sp sv} [dict get $arc side] {
+                    set v [expr {$sv ? $vdd : 0}]
+                    append body "alter @vpin_[string tolower $sp]\[pwl\] = \[ 0 $v 1 $v \]\n"
+                }
+                append body "alter cload = [e $load]\n"
+                append body "let tries = 0\n"
+                append body "let tstop = [e $te] + win * [e $cc]\n"
+                append body "let tmax = tstop / $samples\n"
+                append body "tran \$&tmax \$&tstop 0 \$&tmax\nset tp = \$curplot\nsetplot const\n"
+                append body "let vend = {\$tp}.v($out)\[length({\$tp}.v($out))-1\]\n"
+                append body "while (abs(vend - $vf) gt [e [expr {$settle_tol * $vdd}]]) and (tries lt $max_retries)\n"
+                append body "  let tries = tries + 1\n  let win = win * 4\n"
+                append body "  let tstop = [e $te] + win * [e $cc]\n  let tmax = tstop / $samples\n"
+                append body "  destroy \$tp\n  tran \$&tmax \$&tstop 0 \$&tmax\n  set tp = \$curplot\n  setplot const\n"
+                append body "  let vend = {\$tp}.v($out)\[length({\$tp}.v($out))-1\]\nend\n"
+                append body "echo \"@@ settle $k $pin $ein vend \$&vend tries \$&tries\"\n"
+                append body "setplot \$tp\n"
+                append body "meas tran dly TRIG v($n) VAL=[e $imid] [string toupper $ein]=1 TARG v($out) VAL=[e $omid] $wdir=LAST\n"
+                append body "meas tran sl TRIG v($out) VAL=[e $oa] $wdir=LAST TARG v($out) VAL=[e $ob] $wdir=LAST\n"
+                append body "echo \"@@ point $k $pin $ein out $eout delay \$&dly slew \$&sl\"\n"
+                append body "setplot const\ndestroy \$tp\n"
+            }
+        }
+        incr k
+    }
+    set deck [uscurve::spice::template ref_direct [dict create \
+        CELL $cell CORNER $corner NETLIST_KIND $kind MODELS [uscurve::spice::models_lines $corner] \
+        NETLIST $netlist SUPPLIES $sup SOURCES $sources PORTS [string tolower $ports] OUTPUT $out \
+        WIN [e $win] POINTS $body]]
+    set res [uscurve::spice::run ref_${cell}_${corner}_$kind $deck]
+    set deckpath [dict get $res deck]
+    set got {}
+    foreach r [dict get $res records] {
+        switch -- [lindex $r 0] {
+            settle {
+                lassign $r - k pin ein - vend - tries
+                dict set got $k $pin $ein vend $vend
+                dict set got $k $pin $ein tries $tries
+            }
+            point {
+                lassign $r - k pin ein - eout - dly - sl
+                foreach {q v} [list delay $dly slew $sl] {
+                    if {![string is double -strict $v]} {
+                        uscurve::fail "deck $deckpath point $k pin $pin input $ein: $q '$v' is not a number"
+                    }
+                }
+                dict set got $k $pin $ein out_edge $eout
+                dict set got $k $pin $ein delay $dly
+                dict set got $k $pin $ein slew $sl
+            }
+        }
+    }
+    set outl {}
+    for {set k 0} {$k < [llength $keys(-points)]} {incr k} {
+        foreach arc [dict get $info arcs] {
+            set pin [dict get $arc pin]
+            foreach ein {rise fall} {
+                if {![dict exists $got $k $pin $ein delay]} {
+                    uscurve::fail "deck $deckpath: no result for point $k pin $pin input $ein"
+                }
+                set d [dict get $got $k $pin $ein]
+                set vf [expr {[dict get $d out_edge] eq "rise" ? $vdd : 0}]
+                if {abs([dict get $d vend] - $vf) > $settle_tol * $vdd} {
+                    uscurve::fail "deck $deckpath point $k pin $pin input $ein: output did not settle (ends at [dict get $d vend] V after [dict get $d tries] retries)"
+                }
+            }
+        }
+        lappend outl [dict get $got $k]
+    }
+    return $outl
+}
+
+uscurve::define_cmd_args "uscurve::sta::direct_compare" \
+    {-corner corner [-netlist extracted|schematic] [-cells cells] [-liberty file] [-min_liberty file] [-analysis max|min] [-tag tag]}
+
+proc uscurve::sta::direct_compare {args} {
+    set cmd [concat uscurve::sta::direct_compare $args]
+    uscurve::parse_key_args uscurve::sta::direct_compare args keys \
+        {-corner -netlist -cells -liberty -min_liberty -analysis -tag}
+    if {![info exists keys(-corner)]} {
+        uscurve::fail "uscurve::sta::direct_compare: -corner is required\nusage: [uscurve::usage uscurve::sta::direct_compare]"
+    }
+    set corner $keys(-corner)
+    set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
+    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]
+    # the points and the reference come from our own Liberty's grid, whatever is timed
+    set ourf [liberty_file $corner $kind]
+    set ours [uscurve::liberty::parse_file $ourf]
+    set timed [expr {[info exists keys(-liberty)] ? $keys(-liberty) : $ourf}]
+    set u [lib_units $ours]
+    lassign [direct_bound] rel abs
+    set prefix direct_worst/$corner
+    if {$kind ne "extracted"} { append prefix /$kind }
+    if {[info exists keys(-tag)]} { append prefix /$keys(-tag) }
+    set sopts {}
+    foreach k {-min_liberty -analysis -tag} {
+        if {[info exists keys($k)]} { lappend sopts $k $keys($k) }
+    }
+    set out {}
+    foreach cell $cells {
+        set pts [offgrid_points $ours $cell]
+        lassign [cell_grid $ours $cell] i1 i2
+        set si [lmap p $pts { list [expr {[dict get $p slew] * [dict get $u time]}] [expr {[dict get $p load] * [dict get $u cap]}] }]
+        set ns [lmap p $pts { list [expr {[dict get $p slew] * [dict get $u time] * 1e9}] [expr {[dict get $p load] * [dict get $u cap] * 1e12}] }]
+        set span [expr {[lindex $i1 end] * [dict get $u time] / ([lindex $i2 end] * [dict get $u cap])}]
+        set ref [reference -cell $cell -corner $corner -netlist $kind -points $si -window [expr {4 * $span}]]
+        set sta [dcalc -liberty $timed -cell $cell -points $ns {*}$sopts]
+        set checks {}
+        set k 0
+        foreach p $pts r $ref s $sta {
+            dict for {pin edges} $r {
+                dict for {ein d} $edges {
+                    set eout [dict get $d out_edge]
+                    set sd [dict get $s $pin $ein]
+                    foreach {q entry} [list delay cell_$eout slew ${eout}_transition] {
+                        set f $prefix/$cell/$pin/$entry
+                        set c [uscurve::report::check $f [dict get $sd $q] [dict get $d $q] $rel $abs]
+                        dict set c point $k
+                        dict set c slew [dict get $p slew]
+                        dict set c load [dict get $p load]
+                        dict set c rule [dict get $p rule]
+                        dict set c where [dict get $p where]
+                        dict set c input_edge $ein
+                        dict set c sta_out_edge [dict get $sd out_edge]
+                        dict lappend checks $f $c
+                    }
+                }
+            }
+            incr k
+        }
+        dict for {f cs} $checks {
+            lassign [lrange [split $f /] end-2 end] c pin entry
+            set cl [worst_gate $f $cs]
+            dict set cl corner $corner
+            dict set cl netlist $kind
+            dict set cl cell $cell
+            dict set cl pin $pin
+            dict set cl entry $entry
+            dict set cl checks $cs
+            dict set cl failing [lmap x $cs { expr {[dict get $x pass] ? [continue] : [list [dict get $x point] [dict get $x where] [dict get $x err_rel] [dict get $x err]]} }]
+            dict set cl liberty [file tail $timed]
+            dict set cl command $cmd
+            lappend out $cl
+        }
+    }
+    return $out
+}

@@ -1,0 +1,111 @@
+# uscurve::sta comparison with the kit's shipped Liberty: table value by table value, on
+# the same index points (the grid rule takes them from the shipped tables).
+#
+#   uscurve::sta::shipped_compare -corner C ?-netlist extracted|schematic? ?-cells {...}? ?-liberty F?
+#       list of class dicts (see median_gate) with: corner netlist cell pin entry errors
+#       histogram liberty shipped command
+
+namespace eval uscurve::sta {}
+
+uscurve::define_cmd_args "uscurve::sta::shipped_compare" \
+    {-corner corner [-netlist extracted|schematic] [-cells cells] [-liberty file]}
+
+proc uscurve::sta::shipped_compare {args} {
+    variable entries
+    set cmd [concat uscurve::sta::shipped_compare $args]
+    uscurve::parse_key_args uscurve::sta::shipped_compare args keys {-corner -netlist -cells -liberty}
+    if {![info exists keys(-corner)]} {
+        uscurve::fail "uscurve::sta::shipped_compare: -corner is required\nusage: [uscurve::usage uscurve::sta::shipped_compare]"
+    }
+    set corner $keys(-corner)
+    set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
+    if {[dict get [uscurve::corner $corner] shipped] eq ""} {
+        uscurve::fail "corner $corner has no shipped Liberty to compare with"
+    }
+    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]
+    set ourf [expr {[info exists keys(-liberty)] ? $keys(-liberty) : [liberty_file $corner $kind]}]
+    set shipf [uscurve::kit::liberty $corner]
+    set ours [uscurve::liberty::parse_file $ourf]
+    set ship [shipped_tree $shipf]
+    foreach u {time_unit} {
+        if {[uscurve::liberty::value $ours $u] ne [uscurve::liberty::value $ship $u]} {
+            uscurve::fail "$ourf: $u differs from the shipped $shipf"
+        }
+    }
+    if {[uscurve::liberty::find $ours capacitive_load_unit] ne [uscurve::liberty::find $ship capacitive_load_unit]} {
+        uscurve::fail "$ourf: capacitive_load_unit differs from the shipped $shipf"
+    }
+    set bound [median_bound $kind]
+    set out {}
+    foreach cell $cells {
+        set oc [uscurve::liberty::cell $ours $cell]
+        set sc [uscurve::liberty::cell $ship $cell]
+        lassign [cell_pins $ours $cell] inputs output
+        set otim [uscurve::liberty::children [uscurve::liberty::find $oc pin $output] timing]
+        set stim [uscurve::liberty::children [uscurve::liberty::find $sc pin $output] timing]
+        foreach pin $inputs {
+            set ot [timing_of $otim $pin "$ourf cell $cell pin $output"]
+            set st [timing_of $stim $pin "$shipf cell $cell pin $output"]
+            foreach entry $entries {
+                set figure shipped_median_rel/$kind/$cell/$pin/$entry
+                set errors [table_errors $ot $st $entry "$figure ($ourf vs $shipf)"]
+                set c [median_gate $figure $errors $bound]
+                dict set c corner $corner
+                dict set c netlist $kind
+                dict set c cell $cell
+                dict set c pin $pin
+                dict set c entry $entry
+                dict set c errors $errors
+                dict set c histogram [uscurve::report::histogram $errors]
+                dict set c liberty [file tail $ourf]
+                dict set c shipped [file tail $shipf]
+                dict set c command $cmd
+                lappend out $c
+            }
+        }
+    }
+    return $out
+}
+
+# The shipped Liberty, parsed once per process (it is large).
+proc uscurve::sta::shipped_tree {path} {
+    variable shipped_cache
+    if {![info exists shipped_cache($path)]} {
+        set shipped_cache($path) [uscurve::liberty::parse_file $path]
+    }
+    return $shipped_cache($path)
+}
+
+proc uscurve::sta::timing_of {timings pin what} {
+    foreach t $timings {
+        if {[uscurve::liberty::value $t related_pin] eq $pin} { return $t }
+    }
+    uscurve::fail "$what has no timing group with related_pin $pin"
+}
+
+# Relative errors (ours - shipped) / |shipped| of one entry, on identical index points.
+proc uscurve::sta::table_errors {ours shipped entry what} {
+    set a [uscurve::liberty::find $ours $entry]
+    set b [uscurve::liberty::find $shipped $entry]
+    if {$a eq "" || $b eq ""} { uscurve::fail "$what: $entry missing" }
+    set ta [uscurve::liberty::table $a]
+    set tb [uscurve::liberty::table $b]
+    foreach ix {index_1 index_2} {
+        if {[llength [dict get $ta $ix]] != [llength [dict get $tb $ix]]} {
+            uscurve::fail "$what: $entry $ix has [llength [dict get $ta $ix]] points, the shipped table [llength [dict get $tb $ix]]"
+        }
+        foreach x [dict get $ta $ix] y [dict get $tb $ix] {
+            if {abs($x - $y) > 1e-6 * abs($y)} {
+                uscurve::fail "$what: $entry $ix point $x differs from the shipped $y"
+            }
+        }
+    }
+    set errors {}
+    foreach ra [dict get $ta values] rb [dict get $tb values] {
+        foreach x $ra y $rb {
+            if {$y == 0} { uscurve::fail "$what: $entry has a zero shipped value" }
+            lappend errors [expr {($x - $y) / abs($y)}]
+        }
+    }
+    return $errors
+}

@@ -1,0 +1,67 @@
+# uscurve::sta -- OpenSTA on the project's Liberty, and the NLDM accuracy gates.
+#
+# OpenSTA runs (sta/opensta.tcl)
+#   uscurve::sta::dcalc -liberty FILE -cell CELL -points {{slew load} ...} ?-min_liberty FILE? ?-analysis max|min?
+#       a fresh `sta` process reads the Liberty and a Verilog netlist with the one
+#       instance u1, and for every point sets set_input_transition on the input ports
+#       and set_load on the output net, then reads each arc's delay and slew from
+#       `report_dcalc -digits 10` (default delay calculator). Slews and loads are in
+#       library units (ns, pF); the answer is in SI: a list, per point, of
+#       dict PIN -> IN_EDGE -> {out_edge E delay S slew S}.
+# Accuracy against the shipped Liberty (sta/shipped.tcl)
+#   uscurve::sta::shipped_compare -corner C ?-netlist extracted|schematic? ?-cells {...}?
+#       per arc class (cell, related_pin, entry in cell_rise cell_fall rise_transition
+#       fall_transition): the relative error of every table value against the kit's,
+#       its median (the gate: |median| <= spec gates shipped_median_rel extracted|plain),
+#       the median of |error|, and the histogram.
+# Accuracy against direct ngspice runs at off-grid points (sta/direct.tcl)
+#   uscurve::sta::offgrid_points LIBERTY CELL
+#       the rule: the geometric midpoint of every grid cell of the cell's tables, and
+#       `random_points` seeded log-uniform points inside the grid (4 significant digits)
+#   uscurve::sta::reference -cell C -corner X ?-netlist kind? -points {...}
+#       one ngspice session per cell and corner (spice/templates/ref_direct.sp), every
+#       arc and input edge at every point, measured by ngspice's meas (TRIG/TARG)
+#   uscurve::sta::direct_compare -corner X ?-netlist kind? ?-cells {...}? ?-liberty FILE? ...
+#       OpenSTA on the Liberty against the reference: per arc class (cell, pin, entry
+#       named by the reference's output edge) the checks, the worst, and the grid interval
+#       of every failing point. Gate: |sta - ref| <= max(rel * |ref|, abs), spec gates
+#       direct_worst {rel abs_s}, for every point.
+# Gates, faults and figures (sta/gates.tcl, sta/faults.tcl)
+#   uscurve::sta::liberty_file CORNER ?KIND?   our Liberty, made (cached) from code
+#   uscurve::sta::verdict CLASS                pass | unmet | fail, with tests/unmet.tcl
+#   uscurve::sta::plant -fault F -liberty IN -file OUT ?-cell C? ?-pin P?
+#       a copy of a Liberty with one fault: rise_fall_swap unit_x1000 timing_sense_wrong
+#       factor_2 min_copy
+#   uscurve::sta::accuracy_figures ?-corners {...}? ?-cells {...}?
+#       every class figure of both comparisons, recorded with uscurve::report::record
+
+package require Tcl 8.6
+package require uscurve::core
+package require uscurve::kit
+package require uscurve::liberty
+package require uscurve::spice
+package require uscurve::report
+package provide uscurve::sta 0.1
+
+namespace eval uscurve::sta {
+    # the arc classes, in Liberty's names
+    variable entries {cell_rise cell_fall rise_transition fall_transition}
+    # off-grid point rule: seeded log-uniform points besides the midpoints
+    variable seed 20261216
+    variable random_points 4
+    # reference deck: settle tolerance (fraction of the supply), retries, samples per window
+    variable settle_tol 0.01
+    variable max_retries 6
+    variable samples 5000
+    # parasitic load assumed for the first settle window (F)
+    variable c_intrinsic 2e-15
+    # corner,kind -> Liberty made in this process
+    variable made
+    array set made {}
+}
+
+source [file join [file dirname [info script]] opensta.tcl]
+source [file join [file dirname [info script]] gates.tcl]
+source [file join [file dirname [info script]] shipped.tcl]
+source [file join [file dirname [info script]] direct.tcl]
+source [file join [file dirname [info script]] faults.tcl]
