@@ -213,16 +213,16 @@ proc uscurve::liberty::Parse {text lines} {
                 set err "unterminated string (newline before the closing '\"')"
                 break
             }
+            # a string continued with backslash-newline: through the machine, with marks
             lappend toks \"$q\"
             if {$lines} {
                 foreach nl [regexp -all -inline \n $q] { lappend toks ,, }
             }
+            set q $end
         } elseif {$st == 4 && $toks eq ","} {
             # the common case: the next row of values("..", \ "..")
             lappend args \"$q\"
             continue
-        } elseif {$q ne $end} {
-            lappend toks \"$q\"
         }
         foreach tok $toks {
             if {$st == 4} {
@@ -328,6 +328,21 @@ proc uscurve::liberty::Parse {text lines} {
             }
         }
         if {$err ne ""} break
+        # the string after the piece: an argument or a value (anything else is an error)
+        if {$q eq $end} continue
+        if {$st == 4} {
+            lappend args \"$q\"
+        } elseif {$st == 2} {
+            if {$depth == 0} { set err "attribute '$name' outside any group"; break }
+            lappend cur [list attr $name \"$q\"]
+            set st 3
+        } elseif {$st == 1} {
+            set err "expected ':' or '(' after '$name', found '\"$q\"'"
+            break
+        } else {
+            set err "unexpected string \"$q\" (expected an attribute or group name)"
+            break
+        }
     }
     if {$err ne ""} {
         return [list err [expr {$lines ? $line : ""}] $err]
