@@ -1,0 +1,95 @@
+# The project's own values (kit data, Liberty header, limits, ring SDC and derates)
+# compared with the spec's (../shared/spec/spec.tcl).
+source [file join [file dirname [info script]] common.tcl]
+
+set ::kit [uscurve::kit::get]
+set ::libs {}
+foreach corner {tt_025C_1v80 tt_025C_0v40} {
+    uscurve::char::characterize -cells [uscurve::spec cells spine] -corner $corner -netlist extracted
+    dict set ::libs $corner [uscurve::liberty::parse_file [uscurve::char::write_liberty -corner $corner]]
+}
+
+test spec-kit-1 {the kit file is the spec's kit and library} -body {
+    list [dict get $::kit name] [dict get $::kit library]
+} -result [list [uscurve::spec kit] [uscurve::spec library]]
+
+test spec-models-1 {model file and section per process are the spec's} -body {
+    list [dict get $::kit models file] [dict get $::kit models sections]
+} -result [list [uscurve::spec models file] [uscurve::spec models section_of_process]]
+
+test spec-corners-1 {corners: process, temperature, supply, RC corner and shipped file are the spec's} -body {
+    set bad {}
+    dict for {name c} [uscurve::spec corners] {
+        if {![dict exists $::kit corners $name]} { lappend bad "$name missing"; continue }
+        set k [dict get $::kit corners $name]
+        foreach key {process temperature rc shipped} {
+            if {[dict get $k $key] ne [dict get $c $key]} { lappend bad "$name $key [dict get $k $key] != [dict get $c $key]" }
+        }
+        if {[dict get $k voltage] != [dict get $c voltage]} { lappend bad "$name voltage" }
+    }
+    if {[lsort [dict keys [dict get $::kit corners]]] ne [lsort [dict keys [uscurve::spec corners]]]} { lappend bad "corner names" }
+    set bad
+} -result {}
+
+test spec-rc-1 {corner-RC pairs: the extraction style of each RC corner is the spec's} -body {
+    set bad {}
+    dict for {rc style} [uscurve::spec rc_styles] {
+        if {![dict exists $::kit extract_styles $rc] || [dict get $::kit extract_styles $rc] ne $style} { lappend bad $rc }
+    }
+    dict for {name c} [dict get $::kit corners] {
+        if {![dict exists $::kit extract_styles [dict get $c rc]]} { lappend bad "$name rc [dict get $c rc]" }
+    }
+    set bad
+} -result {}
+
+test spec-thresholds-1 {every Liberty we write has the spec's thresholds and slew derate} -body {
+    set bad {}
+    dict for {corner lib} $::libs {
+        dict for {attr want} [uscurve::spec thresholds] {
+            if {[uscurve::liberty::value $lib $attr] != $want} { lappend bad "$corner $attr" }
+        }
+    }
+    set bad
+} -result {}
+
+test spec-units-1 {every Liberty we write has the spec's units} -body {
+    set bad {}
+    dict for {corner lib} $::libs {
+        dict for {attr want} [uscurve::spec units] {
+            if {$attr eq "capacitive_load_unit"} {
+                lassign [lindex [uscurve::liberty::find $lib $attr] 2] n u
+                if {$n != [lindex $want 0] || [uscurve::liberty::unquote $u] ne [lindex $want 1]} { lappend bad "$corner $attr" }
+            } elseif {[uscurve::liberty::value $lib $attr] ne $want} { lappend bad "$corner $attr" }
+        }
+    }
+    set bad
+} -result {}
+
+test spec-limits-1 {limits: max_transition and max_capacitance as the spec says (largest index of the cell's own tables)} -body {
+    set bad {}
+    dict for {corner lib} $::libs {
+        foreach c [uscurve::liberty::cells $lib] {
+            set i1 {}; set i2 {}
+            foreach p [uscurve::liberty::children $c pin] {
+                foreach t [uscurve::liberty::children $p timing] {
+                    set d [uscurve::liberty::table [uscurve::liberty::find $t cell_rise]]
+                    lappend i1 {*}[dict get $d index_1]; lappend i2 {*}[dict get $d index_2]
+                }
+            }
+            foreach p [uscurve::liberty::children $c pin] {
+                if {[uscurve::liberty::value $p max_transition] != [tcl::mathfunc::max {*}$i1]} { lappend bad max_transition }
+                if {[uscurve::liberty::value $p direction] eq "output" &&
+                    [uscurve::liberty::value $p max_capacitance] != [tcl::mathfunc::max {*}$i2]} { lappend bad max_capacitance }
+            }
+        }
+    }
+    list [uscurve::spec limits max_transition] [uscurve::spec limits max_capacitance] $bad
+} -result {{largest index_1 of the cell's own tables} {largest index_2 of the cell's own tables} {}}
+
+test spec-cells-1 {the spine is the spec's, and the ring tie-offs are the spec's} -body {
+    set rings [uscurve::spec cells rings]
+    list [uscurve::char::full_names {inv_2 nand2_1 nor2_1}] \
+         [dict get $rings sky130_fd_sc_hd__nand2_1] [dict get $rings sky130_fd_sc_hd__nor2_1]
+} -result [list [uscurve::spec cells spine] {B VPWR} {B VGND}]
+
+cleanupTests
