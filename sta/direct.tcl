@@ -6,7 +6,8 @@
 #   uscurve::sta::reference -cell C -corner X ?-netlist kind? -points {{slew load} ..} (SI)
 #       one ngspice session: per point, pin and input edge a dict
 #       {out_edge delay slew vend tries} (SI), as a list per point of dict pin -> edge -> ..
-#   uscurve::sta::direct_compare -corner X ?-netlist kind? ?-cells {..}? ?-liberty F?
+#   uscurve::sta::grid_points LIB CELL          index points (positions 0, middle, last)
+#   uscurve::sta::direct_compare -corner X ?-netlist kind? ?-cells {..}? ?-rule offgrid|grid? ?-liberty F?
 #       ?-min_liberty F? ?-analysis max|min? ?-tag T?
 #
 # The reference deck (spice/templates/ref_direct.sp) shares nothing with the
@@ -106,14 +107,21 @@ proc uscurve::sta::on_index {index x} {
 proc uscurve::sta::e {x} { return [format %.9e $x] }
 
 uscurve::define_cmd_args "uscurve::sta::reference" \
-    {-cell cell -corner corner [-netlist extracted|schematic] -points {{slew load} ...} [-window s_per_F]}
+    {-cell cell -corner corner [-netlist extracted|schematic] -points {{slew load} ...} [-window s_per_F] [-tag tag]}
 
 proc uscurve::sta::reference {args} {
+    set s [reference_session {*}$args]
+    set res [uscurve::spice::run_jobs [list [dict get $s job]]]
+    return [reference_results $s [lindex $res 0]]
+}
+
+# The session of a reference run: {job cell corner vdd info npoints}.
+proc uscurve::sta::reference_session {args} {
     variable settle_tol
     variable max_retries
     variable samples
     variable c_intrinsic
-    uscurve::parse_key_args uscurve::sta::reference args keys {-cell -corner -netlist -points -window}
+    uscurve::parse_key_args uscurve::sta::reference args keys {-cell -corner -netlist -points -window -tag}
     foreach k {-cell -corner -points} {
         if {![info exists keys($k)]} {
             uscurve::fail "uscurve::sta::reference: $k is required\nusage: [uscurve::usage uscurve::sta::reference]"
@@ -201,7 +209,16 @@ proc uscurve::sta::reference {args} {
         CELL $cell CORNER $corner NETLIST_KIND $kind MODELS [uscurve::spice::models_lines $corner] \
         NETLIST $netlist SUPPLIES $sup SOURCES $sources PORTS [string tolower $ports] OUTPUT $out \
         WIN [e $win] POINTS $body]]
-    set res [uscurve::spice::run ref_${cell}_${corner}_$kind $deck]
+    set tag [expr {[info exists keys(-tag)] ? $keys(-tag) : "ref"}]
+    return [dict create job [uscurve::spice::job ${tag}_${cell}_${corner}_$kind $deck] \
+                cell $cell vdd $vdd info $info npoints [llength $keys(-points)]]
+}
+
+# A reference run's results: a list per point of dict pin -> input edge -> {out_edge delay slew vend tries}.
+proc uscurve::sta::reference_results {session res} {
+    variable settle_tol
+    set info [dict get $session info]
+    set vdd [dict get $session vdd]
     set deckpath [dict get $res deck]
     set got {}
     foreach r [dict get $res records] {
@@ -225,7 +242,7 @@ proc uscurve::sta::reference {args} {
         }
     }
     set outl {}
-    for {set k 0} {$k < [llength $keys(-points)]} {incr k} {
+    for {set k 0} {$k < [dict get $session npoints]} {incr k} {
         foreach arc [dict get $info arcs] {
             set pin [dict get $arc pin]
             foreach ein {rise fall} {
@@ -244,44 +261,67 @@ proc uscurve::sta::reference {args} {
     return $outl
 }
 
+# Index points of a fixed subset (index_1 and index_2 positions 0, middle, last): the
+# rule for checking that the reference and the tables agree where the tables were made.
+proc uscurve::sta::grid_points {lib cell} {
+    lassign [cell_grid $lib $cell] i1 i2
+    set pts {}
+    foreach i [list 0 [expr {[llength $i1] / 2}] [expr {[llength $i1] - 1}]] {
+        foreach j [list 0 [expr {[llength $i2] / 2}] [expr {[llength $i2] - 1}]] {
+            lappend pts [dict create slew [lindex $i1 $i] load [lindex $i2 $j] rule grid \
+                             where "index_1\[$i\]=[lindex $i1 $i] index_2\[$j\]=[lindex $i2 $j]"]
+        }
+    }
+    return $pts
+}
+
 uscurve::define_cmd_args "uscurve::sta::direct_compare" \
-    {-corner corner [-netlist extracted|schematic] [-cells cells] [-liberty file] [-min_liberty file] [-analysis max|min] [-tag tag]}
+    {-corner corner [-netlist extracted|schematic] [-cells cells] [-rule offgrid|grid] [-liberty file] [-min_liberty file] [-analysis max|min] [-tag tag]}
 
 proc uscurve::sta::direct_compare {args} {
     set cmd [concat uscurve::sta::direct_compare $args]
     uscurve::parse_key_args uscurve::sta::direct_compare args keys \
-        {-corner -netlist -cells -liberty -min_liberty -analysis -tag}
+        {-corner -netlist -cells -rule -liberty -min_liberty -analysis -tag}
     if {![info exists keys(-corner)]} {
         uscurve::fail "uscurve::sta::direct_compare: -corner is required\nusage: [uscurve::usage uscurve::sta::direct_compare]"
     }
     set corner $keys(-corner)
     set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
     set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]
+    set rule [expr {[info exists keys(-rule)] ? $keys(-rule) : "offgrid"}]
+    if {$rule ni {offgrid grid}} { uscurve::fail "uscurve::sta::direct_compare: -rule is offgrid or grid, not '$rule'" }
     # the points and the reference come from our own Liberty's grid, whatever is timed
     set ourf [liberty_file $corner $kind]
     set ours [uscurve::liberty::parse_file $ourf]
     set timed [expr {[info exists keys(-liberty)] ? $keys(-liberty) : $ourf}]
     set u [lib_units $ours]
     lassign [direct_bound] rel abs
-    set prefix direct_worst/$corner
+    set prefix [expr {$rule eq "grid" ? "direct_ongrid" : "direct_worst"}]/$corner
     if {$kind ne "extracted"} { append prefix /$kind }
     if {[info exists keys(-tag)]} { append prefix /$keys(-tag) }
     set sopts {}
     foreach k {-min_liberty -analysis -tag} {
         if {[info exists keys($k)]} { lappend sopts $k $keys($k) }
     }
-    set out {}
+    # one reference session per cell, run together in the worker pool
+    set sessions {}
     foreach cell $cells {
-        set pts [offgrid_points $ours $cell]
+        set pts($cell) [expr {$rule eq "grid" ? [grid_points $ours $cell] : [offgrid_points $ours $cell]}]
         lassign [cell_grid $ours $cell] i1 i2
-        set si [lmap p $pts { list [expr {[dict get $p slew] * [dict get $u time]}] [expr {[dict get $p load] * [dict get $u cap]}] }]
-        set ns [lmap p $pts { list [expr {[dict get $p slew] * [dict get $u time] * 1e9}] [expr {[dict get $p load] * [dict get $u cap] * 1e12}] }]
+        set si [lmap p $pts($cell) { list [expr {[dict get $p slew] * [dict get $u time]}] [expr {[dict get $p load] * [dict get $u cap]}] }]
         set span [expr {[lindex $i1 end] * [dict get $u time] / ([lindex $i2 end] * [dict get $u cap])}]
-        set ref [reference -cell $cell -corner $corner -netlist $kind -points $si -window [expr {4 * $span}]]
+        lappend sessions [reference_session -cell $cell -corner $corner -netlist $kind -points $si \
+                              -window [expr {4 * $span}] -tag [expr {$rule eq "grid" ? "refgrid" : "ref"}]]
+    }
+    set runs [uscurve::spice::run_jobs [lmap s $sessions {dict get $s job}]]
+    set out {}
+    foreach cell $cells session $sessions run $runs {
+        set ref [reference_results $session $run]
+        set ns [lmap p $pts($cell) { list [expr {[dict get $p slew] * [dict get $u time] * 1e9}] [expr {[dict get $p load] * [dict get $u cap] * 1e12}] }]
         set sta [dcalc -liberty $timed -cell $cell -points $ns {*}$sopts]
         set checks {}
         set k 0
-        foreach p $pts r $ref s $sta {
+        foreach p $pts($cell) r $ref s $sta {
             dict for {pin edges} $r {
                 dict for {ein d} $edges {
                     set eout [dict get $d out_edge]
@@ -305,17 +345,38 @@ proc uscurve::sta::direct_compare {args} {
         dict for {f cs} $checks {
             lassign [lrange [split $f /] end-2 end] c pin entry
             set cl [worst_gate $f $cs]
+            set failing {}
+            foreach x $cs {
+                if {![dict get $x pass]} {
+                    lappend failing [list [dict get $x point] [dict get $x where] [dict get $x err_rel] [dict get $x err]]
+                }
+            }
             dict set cl corner $corner
             dict set cl netlist $kind
             dict set cl cell $cell
             dict set cl pin $pin
             dict set cl entry $entry
+            dict set cl rule $rule
             dict set cl checks $cs
-            dict set cl failing [lmap x $cs { expr {[dict get $x pass] ? [continue] : [list [dict get $x point] [dict get $x where] [dict get $x err_rel] [dict get $x err]]} }]
+            dict set cl failing $failing
+            dict set cl intervals [failing_intervals $failing]
             dict set cl liberty [file tail $timed]
             dict set cl command $cmd
             lappend out $cl
         }
     }
+    return $out
+}
+
+# Where a class fails, by grid cell: dict "index_1[i..i+1]" -> sorted index_2 interval starts.
+proc uscurve::sta::failing_intervals {failing} {
+    set iv {}
+    foreach f $failing {
+        if {[regexp {index_1\[(\d+)\.\.\d+\].*index_2\[(\d+)\.\.\d+\]} [lindex $f 1] -> i j]} {
+            dict lappend iv "index_1\[$i..[expr {$i+1}]\]" $j
+        }
+    }
+    set out {}
+    foreach k [lsort [dict keys $iv]] { dict set out $k [lsort -integer -unique [dict get $iv $k]] }
     return $out
 }

@@ -3,7 +3,12 @@
 #
 #   uscurve::sta::shipped_compare -corner C ?-netlist extracted|schematic? ?-cells {...}? ?-liberty F?
 #       list of class dicts (see median_gate) with: corner netlist cell pin entry errors
-#       histogram liberty shipped command
+#       (row-major over index_1 x index_2) max_load_median (median over the largest
+#       index_2 column) histogram liberty shipped command
+#   uscurve::sta::drive_offsets CLASSES_EXTRACTED CLASSES_SCHEMATIC
+#       per class: the largest-load medians of both netlists and their difference -- the
+#       measured reason of a rise/fall offset: equal on both netlists means it is the
+#       devices' drive (models), not the extraction or the measurement
 
 namespace eval uscurve::sta {}
 
@@ -50,6 +55,12 @@ proc uscurve::sta::shipped_compare {args} {
                 set figure shipped_median_rel/$kind/$cell/$pin/$entry
                 set errors [table_errors $ot $st $entry "$figure ($ourf vs $shipf)"]
                 set c [median_gate $figure $errors $bound]
+                set n2 [llength [dict get [uscurve::liberty::table [uscurve::liberty::find $ot $entry]] index_2]]
+                # the largest load's column: the load's charge dominates the cell's own
+                # parasitics there, so it reads the transistors' drive alone
+                set col {}
+                for {set k [expr {$n2 - 1}]} {$k < [llength $errors]} {incr k $n2} { lappend col [lindex $errors $k] }
+                dict set c max_load_median [uscurve::report::median $col]
                 dict set c corner $corner
                 dict set c netlist $kind
                 dict set c cell $cell
@@ -108,4 +119,21 @@ proc uscurve::sta::table_errors {ours shipped entry what} {
         }
     }
     return $errors
+}
+
+proc uscurve::sta::drive_offsets {extracted schematic} {
+    set sch {}
+    foreach c $schematic {
+        dict set sch [join [list [dict get $c cell] [dict get $c pin] [dict get $c entry]] /] $c
+    }
+    set out {}
+    foreach c $extracted {
+        set key [join [list [dict get $c cell] [dict get $c pin] [dict get $c entry]] /]
+        if {![dict exists $sch $key]} { uscurve::fail "drive_offsets: no schematic class for $key" }
+        set e [dict get $c max_load_median]
+        set s [dict get $sch $key max_load_median]
+        lappend out [dict create class $key extracted $e schematic $s difference [expr {$e - $s}] \
+                         median_extracted [dict get $c median] median_schematic [dict get $sch $key median]]
+    }
+    return $out
 }

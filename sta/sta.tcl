@@ -21,12 +21,15 @@
 #   uscurve::sta::reference -cell C -corner X ?-netlist kind? -points {...}
 #       one ngspice session per cell and corner (spice/templates/ref_direct.sp), every
 #       arc and input edge at every point, measured by ngspice's meas (TRIG/TARG)
-#   uscurve::sta::direct_compare -corner X ?-netlist kind? ?-cells {...}? ?-liberty FILE? ...
+#   uscurve::sta::direct_compare -corner X ?-netlist kind? ?-cells {...}? ?-rule offgrid|grid?
+#       ?-liberty FILE? ?-min_liberty FILE -analysis min|max? ?-tag T?
 #       OpenSTA on the Liberty against the reference: per arc class (cell, pin, entry
 #       named by the reference's output edge) the checks, the worst, and the grid interval
 #       of every failing point. Gate: |sta - ref| <= max(rel * |ref|, abs), spec gates
-#       direct_worst {rel abs_s}, for every point.
-# Gates, faults and figures (sta/gates.tcl, sta/faults.tcl)
+#       direct_worst {rel abs_s}, for every point. -rule grid takes index points instead
+#       (figures direct_ongrid/...): the reference and the tables agree there, so what the
+#       off-grid points add is the tables' interpolation.
+# Gates, faults and figures (sta/gates.tcl, sta/faults.tcl, sta/figures.tcl)
 #   uscurve::sta::liberty_file CORNER ?KIND?   our Liberty, made (cached) from code
 #   uscurve::sta::verdict CLASS                pass | unmet | fail, with tests/unmet.tcl
 #   uscurve::sta::plant -fault F -liberty IN -file OUT ?-cell C? ?-pin P?
@@ -65,3 +68,4 @@ source [file join [file dirname [info script]] gates.tcl]
 source [file join [file dirname [info script]] shipped.tcl]
 source [file join [file dirname [info script]] direct.tcl]
 source [file join [file dirname [info script]] faults.tcl]
+source [file join [file dirname [info script]] figures.tcl]

@@ -1,0 +1,53 @@
+# uscurve::sta figures for the report: every accuracy class, its measured figure, its
+# bound, its verdict (with the unmet list) and the command that made it, recorded with
+# uscurve::report::record (one file per figure; the file name is the figure name with
+# "/" written as ".", the figure inside keeps its "/" name).
+#
+#   uscurve::sta::accuracy_figures ?-corners {...}? ?-cells {...}? ?-classes {...}?
+#       without -classes: shipped_compare (extracted and schematic) at each corner with a
+#       shipped Liberty, and direct_compare (extracted, off-grid) at each corner (default
+#       tt_025C_1v80 tt_025C_0v40). Returns the recorded figure dicts.
+
+namespace eval uscurve::sta {}
+
+uscurve::define_cmd_args "uscurve::sta::accuracy_figures" {[-corners corners] [-cells cells] [-classes classes]}
+
+proc uscurve::sta::accuracy_figures {args} {
+    uscurve::parse_key_args uscurve::sta::accuracy_figures args keys {-corners -cells -classes}
+    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : {tt_025C_1v80 tt_025C_0v40}}]
+    set copt [expr {[info exists keys(-cells)] ? [list -cells $keys(-cells)] : {}}]
+    if {[info exists keys(-classes)]} {
+        set classes $keys(-classes)
+    } else {
+        set classes {}
+        foreach corner $corners {
+            if {[dict get [uscurve::corner $corner] shipped] ne ""} {
+                foreach kind {extracted schematic} {
+                    lappend classes {*}[shipped_compare -corner $corner -netlist $kind {*}$copt]
+                }
+            }
+            lappend classes {*}[direct_compare -corner $corner {*}$copt]
+        }
+    }
+    set unmet [uscurve::report::unmet]
+    set out {}
+    foreach c $classes {
+        set v [verdict $c $unmet]
+        set d [dict create]
+        foreach k {figure corner netlist cell pin entry n measured bound bound_abs median median_abs
+                   max_load_median histogram liberty shipped rule intervals command status row} {
+            if {[dict exists $v $k]} { dict set d $k [dict get $v $k] }
+        }
+        dict set d kind [lindex [split [dict get $v figure] /] 0]
+        if {[dict exists $v worst]} {
+            set w [dict get $v worst]
+            dict set d worst [dict create got [dict get $w got] ref [dict get $w ref] err [dict get $w err] \
+                                  err_rel [dict get $w err_rel] slew [dict get $w slew] load [dict get $w load] \
+                                  where [dict get $w where] input_edge [dict get $w input_edge]]
+            dict set d failing_points [llength [dict get $v failing]]
+        }
+        uscurve::report::record [string map {/ .} [dict get $v figure]] $d
+        lappend out $d
+    }
+    return $out
+}
