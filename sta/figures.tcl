@@ -34,7 +34,7 @@ proc uscurve::sta::accuracy_figures {args} {
     foreach c $classes {
         set v [verdict $c $unmet]
         set d [dict create]
-        foreach k {figure corner netlist cell pin entry n measured bound bound_abs median median_abs
+        foreach k {figure corner netlist cell pin entry n measured max_rel bound bound_abs median median_abs
                    max_load_median histogram liberty shipped rule intervals command status row} {
             if {[dict exists $v $k]} { dict set d $k [dict get $v $k] }
         }

@@ -7,7 +7,8 @@
 #   uscurve::sta::median_gate FIGURE ERRORS BOUND
 #       class dict: figure n median median_abs bound pass (|median| <= bound)
 #   uscurve::sta::worst_gate FIGURE CHECKS
-#       class dict: figure n worst (a check) worst_rel measured bound_rel bound_abs pass
+#       class dict: figure n worst (a check) measured (the worst's relative error)
+#       max_rel (largest |relative error| of any check) bound_rel bound_abs pass
 #       (every check passes; the worst is the one furthest outside its own limit)
 #   uscurve::sta::verdict CLASS ?UNMET?
 #       pass when the class passes; unmet when its figure is a row of the unmet list
@@ -48,10 +49,12 @@ proc uscurve::sta::worst_gate {figure checks} {
     if {![llength $checks]} { uscurve::fail "class $figure has no checks" }
     set w [uscurve::report::worst $checks]
     set pass 1
+    set max_rel 0.0
     foreach c $checks {
         if {![dict get $c pass]} { set pass 0 }
+        set max_rel [expr {max($max_rel, abs([dict get $c err_rel]))}]
     }
-    return [dict create figure $figure n [llength $checks] worst $w \
+    return [dict create figure $figure n [llength $checks] worst $w max_rel $max_rel \
                 measured [dict get $w err_rel] worst_err [dict get $w err] \
                 bound_rel [dict get $w bound_rel] bound_abs [dict get $w bound_abs] \
                 bound [dict get $w bound_rel] pass $pass]

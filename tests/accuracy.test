@@ -1,0 +1,217 @@
+# NLDM accuracy gates (issue item 6) and the Liberty faults of item 8.
+#   acc-shipped-*   our Liberty against the kit's shipped tables at tt_025C_1v80, per arc
+#                   class: |median relative error| <= spec gates shipped_median_rel
+#                   (extracted netlist: extracted bound; the kit's schematic netlist: plain)
+#   acc-reason-*    the measured reason of a shipped offset: the largest-load column (the
+#                   transistors' drive alone) gives the same offset on both netlists
+#   acc-direct-*    OpenSTA on our Liberty against an independent ngspice deck at off-grid
+#                   points, per arc class and corner: every point within spec direct_worst
+#   acc-ongrid-*    the same at index points: reference and tables agree where the tables
+#                   were made, so the off-grid residual is the tables' interpolation
+#   fault-*         a fault planted in a copy of our Liberty fails the direct gate on the
+#                   values of the planted arc, and only there
+# A class over its bound passes only as "unmet": its figure is a row of tests/unmet.tcl
+# whose bound it meets, that bound at most spec class_bound_max_factor x the gate's.
+source [file join [file dirname [info script]] common.tcl]
+package require uscurve::sta
+
+set unmet [uscurve::report::unmet]
+set corners {tt_025C_1v80 tt_025C_0v40}
+set shipped_corner tt_025C_1v80
+set inv sky130_fd_sc_hd__inv_2
+set nand sky130_fd_sc_hd__nand2_1
+set faults_dir [uscurve::build_dir tests accuracy]
+
+# Verdict of a class with the unmet list; the class line goes to the output.
+proc acc_status {class} {
+    set v [uscurve::sta::verdict $class $::unmet]
+    puts "[uscurve::sta::class_line $v]"
+    if {[dict get $v status] ne "pass" && [dict exists $v intervals]} {
+        dict for {i js} [dict get $v intervals] { puts "    fails in $i at index_2 intervals starting [join $js ,]" }
+    }
+    if {[dict get $v status] eq "fail" && [dict exists $v why]} { puts "    [dict get $v why]" }
+    return [dict get $v status]
+}
+
+proc acc_name {class} {
+    return [join [list [dict get $class cell] [dict get $class pin] [dict get $class entry]] -]
+}
+
+# --- A. against the shipped tables ----------------------------------------------
+foreach kind {extracted schematic} {
+    set shipped($kind) [uscurve::sta::shipped_compare -corner $shipped_corner -netlist $kind]
+    foreach c $shipped($kind) {
+        puts "[dict get $c figure] histogram:\n[dict get $c histogram]"
+        test acc-shipped-$kind-[acc_name $c] "[dict get $c figure]: |median| <= [dict get $c bound]" -body {
+            acc_status $c
+        } -match regexp -result {^(pass|unmet)$}
+    }
+}
+
+test acc-shipped-count {every spine arc has its four classes on both netlists, on the shipped index points} -body {
+    list [llength $shipped(extracted)] [llength $shipped(schematic)] \
+        [lsort -unique [lmap c $shipped(extracted) {dict get $c n}]]
+} -result {20 20 49}
+
+foreach d [uscurve::sta::drive_offsets $shipped(extracted) $shipped(schematic)] {
+    puts [format "drive offset %-40s largest load: extracted %+6.2f%% schematic %+6.2f%% (all loads: %+6.2f%% / %+6.2f%%)" \
+              [dict get $d class] [expr {100 * [dict get $d extracted]}] [expr {100 * [dict get $d schematic]}] \
+              [expr {100 * [dict get $d median_extracted]}] [expr {100 * [dict get $d median_schematic]}]]
+    test acc-reason-[string map {/ -} [dict get $d class]] \
+        "[dict get $d class]: at the largest load the offset from the shipped table is the same on the extracted and the kit's schematic netlist (within 2 %)" -body {
+        expr {abs([dict get $d difference]) <= 0.02}
+    } -result 1
+}
+
+# --- B. against direct ngspice runs at off-grid points ----------------------------
+test acc-points-rule {off-grid points: every grid cell's geometric midpoint and 4 seeded points, none on an index, all inside; fixed} -body {
+    set lib [uscurve::liberty::parse_file [uscurve::sta::liberty_file $shipped_corner]]
+    lassign [uscurve::sta::cell_grid $lib $inv] i1 i2
+    set pts [uscurve::sta::offgrid_points $lib $inv]
+    set bad 0
+    foreach p $pts {
+        set s [dict get $p slew]; set l [dict get $p load]
+        if {[uscurve::sta::on_index $i1 $s] || [uscurve::sta::on_index $i2 $l]} { incr bad }
+        if {$s <= [lindex $i1 0] || $s >= [lindex $i1 end] || $l <= [lindex $i2 0] || $l >= [lindex $i2 end]} { incr bad }
+    }
+    list [llength $pts] [llength [lsearch -all -index 5 $pts midpoint]] $bad \
+        [expr {$pts eq [uscurve::sta::offgrid_points $lib $inv]}]
+} -result {40 36 0 1}
+
+test acc-ref-independent {the reference deck is its own template, measured by ngspice meas, no waveform files} -body {
+    set s [uscurve::sta::reference_session -cell $inv -corner $shipped_corner -points {{2e-11 5e-15}}]
+    set deck [dict get $s job deck]
+    list [string match "* uscurve direct reference deck*" $deck] [regexp -line {^meas tran dly TRIG v\(a\) } $deck] \
+        [regexp -line {^meas tran sl TRIG v\(y\) } $deck] [string match *wrdata* $deck] [string match *char_tran* $deck]
+} -result {1 1 1 0 0}
+
+foreach corner $corners {
+    set direct($corner) [uscurve::sta::direct_compare -corner $corner]
+    foreach c $direct($corner) {
+        test acc-direct-$corner-[acc_name $c] "[dict get $c figure]: every off-grid point within max([dict get $c bound_rel] rel, [dict get $c bound_abs] s)" -body {
+            acc_status $c
+        } -match regexp -result {^(pass|unmet)$}
+    }
+    test acc-direct-$corner-count "$corner: every arc, edge, delay and slew has at least 5 off-grid points" -body {
+        list [llength $direct($corner)] [expr {[tcl::mathfunc::min {*}[lmap c $direct($corner) {dict get $c n}]] >= 5}]
+    } -result {20 1}
+
+    set ongrid($corner) [uscurve::sta::direct_compare -corner $corner -rule grid]
+    foreach c $ongrid($corner) {
+        test acc-ongrid-$corner-[acc_name $c] "[dict get $c figure]: at index points reference and table agree" -body {
+            acc_status $c
+        } -result pass
+    }
+}
+
+# --- D. planted faults (item 8): caught on the value of the planted arc --------------
+# Unplanted pass flags of the 1.8 V classes, by figure tail cell/pin/entry.
+foreach c $direct($shipped_corner) {
+    set base([join [list [dict get $c cell] [dict get $c pin] [dict get $c entry]] /]) $c
+}
+set lib0 [uscurve::sta::liberty_file $shipped_corner]
+
+# Plant, compare, and sum up: {planted classes failing at >= 90 % of points with finite
+# values} {classes elsewhere whose pass flag changed}.
+proc fault_run {fault cell pin planted args} {
+    set f [uscurve::sta::plant -fault $fault -liberty $::lib0 -file [file join $::faults_dir $fault.lib] \
+               {*}[expr {$cell ne "" ? [list -cell $cell -pin $pin] : {}}]]
+    set classes [uscurve::sta::direct_compare -corner $::shipped_corner -cells $::fault_cells($fault) \
+                     -liberty $f -tag $fault {*}$args]
+    set caught {}
+    set changed {}
+    foreach c $classes {
+        set key [join [list [dict get $c cell] [dict get $c pin] [dict get $c entry]] /]
+        set nfail [llength [dict get $c failing]]
+        set finite 1
+        foreach x [dict get $c checks] {
+            if {![string is double -strict [dict get $x got]] || abs([dict get $x got]) > 1.0} { set finite 0 }
+        }
+        puts [format "  %-26s %-52s fails at %2d of %2d points, worst %+.1f%%" $fault $key $nfail [dict get $c n] \
+                  [expr {100 * [dict get $c measured]}]]
+        if {$key in $planted} {
+            if {$nfail >= 0.9 * [dict get $c n] && $finite} { lappend caught $key }
+        } elseif {[dict get $c pass] != [dict get $::base($key) pass]} {
+            lappend changed $key
+        }
+    }
+    return [list [lsort $caught] $changed]
+}
+
+array set fault_cells [list rise_fall_swap $inv timing_sense_wrong $inv unit_x1000 [list $inv $nand] \
+                           factor_2 $nand min_copy $inv]
+
+test fault-rise-fall-swap-arc {the swap's arc (inv_2 A) has cell_rise and cell_fall apart beyond the direct tolerance at every table point} -body {
+    set t [uscurve::sta::timing_of [uscurve::liberty::children [uscurve::liberty::find \
+              [uscurve::liberty::cell [uscurve::liberty::parse_file $lib0] $inv] pin Y] timing] A arc]
+    lassign [uscurve::sta::direct_bound] rel abs
+    set apart 0; set n 0
+    foreach rr [dict get [uscurve::liberty::table [uscurve::liberty::find $t cell_rise]] values] \
+            rf [dict get [uscurve::liberty::table [uscurve::liberty::find $t cell_fall]] values] {
+        foreach r $rr f $rf {
+            incr n
+            if {![uscurve::report::within [expr {$r * 1e-9}] [expr {$f * 1e-9}] $rel $abs]} { incr apart }
+        }
+    }
+    list $apart $n
+} -result {49 49}
+
+test fault-rise-fall-swap {cell_rise and cell_fall swapped on inv_2 A: both fail on their values, nothing else changes} -body {
+    fault_run rise_fall_swap $inv A [list $inv/A/cell_fall $inv/A/cell_rise]
+} -result [list [list $inv/A/cell_fall $inv/A/cell_rise] {}]
+
+test fault-timing-sense-wrong {positive_unate on the inverter: the input edges' delays and slews are read from the other output edge's tables and fail on their values} -body {
+    fault_run timing_sense_wrong $inv A \
+        [list $inv/A/cell_fall $inv/A/cell_rise $inv/A/fall_transition $inv/A/rise_transition]
+} -result [list [lsort [list $inv/A/cell_fall $inv/A/cell_rise $inv/A/fall_transition $inv/A/rise_transition]] {}]
+
+test fault-unit-x1000 {capacitive_load_unit 1000 times too small: every arc's delay and slew fails on its value} -body {
+    set all {}
+    foreach c [list $inv $nand] {
+        foreach p [expr {$c eq $inv ? {A} : {A B}}] {
+            foreach e {cell_fall cell_rise fall_transition rise_transition} { lappend all $c/$p/$e }
+        }
+    }
+    lassign [fault_run unit_x1000 "" "" $all] caught changed
+    expr {$caught eq [lsort $all] && $changed eq {}}
+} -result 1
+
+test fault-factor-2 {cell_rise of nand2_1 B doubled: that class fails on its value, nothing else changes} -body {
+    fault_run factor_2 $nand B [list $nand/B/cell_rise]
+} -result [list [list $nand/B/cell_rise] {}]
+
+test fault-min-for-max {a halved library read as -min: timing the max analysis is unchanged, the min analysis fails on every value} -body {
+    set all [list $inv/A/cell_fall $inv/A/cell_rise $inv/A/fall_transition $inv/A/rise_transition]
+    set f [uscurve::sta::plant -fault min_copy -liberty $lib0 -file [file join $faults_dir min_copy.lib]]
+    set res {}
+    foreach a {max min} {
+        set n 0
+        foreach c [uscurve::sta::direct_compare -corner $shipped_corner -cells $inv -min_liberty $f -analysis $a -tag min_copy_$a] {
+            set key [join [list [dict get $c cell] [dict get $c pin] [dict get $c entry]] /]
+            if {[llength [dict get $c failing]] >= 0.9 * [dict get $c n]} { incr n }
+            if {$a eq "max" && [dict get $c measured] != [dict get $base($key) measured]} { incr n 100 }
+        }
+        lappend res $a $n
+    }
+    set res
+} -result {max 0 min 4}
+
+test fault-plant-unknown {an unknown fault is an error naming it} -body {
+    uscurve::sta::plant -fault nosuch -liberty $lib0 -file [file join $faults_dir nosuch.lib]
+} -returnCodes error -match glob -result {plant: unknown fault 'nosuch'*}
+
+# --- E. figures ------------------------------------------------------------------
+test acc-figures {every class is recorded as a figure with its bound, verdict and command} -body {
+    set all [concat $shipped(extracted) $shipped(schematic) {*}[lmap c $corners {set direct($c)}] \
+                 {*}[lmap c $corners {set ongrid($c)}]]
+    set figs [uscurve::sta::accuracy_figures -classes $all]
+    set ok 0
+    foreach f $figs {
+        set file [file join [uscurve::report::figures_dir] [string map {/ .} [dict get $f figure]].tcl]
+        if {[file exists $file] && [dict exists $f bound] && [dict get $f status] in {pass unmet fail}
+            && [string match uscurve::sta::* [dict get $f command]]} { incr ok }
+    }
+    expr {$ok == [llength $all] && [llength $all] == 20 + 20 + 2 * 20 + 2 * 20}
+} -result 1
+
+cleanupTests
