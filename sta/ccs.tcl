@@ -743,7 +743,7 @@ proc uscurve::sta::ccs::figures {args} {
         foreach cell [cells] {
             set cc [lmap c $a { if {[dict get $c cell] ne $cell} continue; set c }]
             set w [uscurve::report::worst $cc]
-            lappend recorded [uscurve::report::record ccs_charge_${corner}_$cell [dict merge $w [dict create \
+            lappend recorded [uscurve::report::record ccs_charge_${corner}_$cell [dict merge [dict remove $w figure deck] [dict create \
                 corner $corner measured [dict get $w err_rel] bound $rel vectors [llength $cc] \
                 sign_failures [llength [lmap c $cc { if {[dict get $c sign_ok]} continue; set c }]] \
                 failures [llength [failing $cc]] \
@@ -754,7 +754,7 @@ proc uscurve::sta::ccs::figures {args} {
             foreach q {delay slew} {
                 set cc [lmap c $wv { if {[dict get $c cell] ne $cell || [dict get $c quantity] ne $q} continue; set c }]
                 set w [uscurve::report::worst $cc]
-                lappend recorded [uscurve::report::record ccs_vector_${q}_${corner}_$cell [dict merge $w [dict create \
+                lappend recorded [uscurve::report::record ccs_vector_${q}_${corner}_$cell [dict merge [dict remove $w figure deck] [dict create \
                     corner $corner measured [dict get $w err_rel] bound [dict get $dw rel] bound_abs_s [dict get $dw abs_s] \
                     vectors [llength $cc] failures [llength [failing $cc]] \
                     command "uscurve::sta::ccs::waveform_checks \[uscurve::sta::ccs::lib_file $corner\]"]]]
@@ -767,7 +767,7 @@ proc uscurve::sta::ccs::figures {args} {
                 set cc [lmap c $b { if {[dict get $c cell] ne $cell || [dict get $c arc] ne $an || [dict get $c edge] ne $rf} continue; set c }]
                 set w [uscurve::report::worst $cc]
                 set pin [lindex [split $an -] 0]
-                lappend recorded [uscurve::report::record ccs_ceff_${corner}_${cell}_${pin}_$rf [dict merge $w [dict create \
+                lappend recorded [uscurve::report::record ccs_ceff_${corner}_${cell}_${pin}_$rf [dict merge [dict remove $w figure deck] [dict create \
                     corner $corner measured [dict get $w err_rel] bound [dict get $dw rel] bound_abs_s [dict get $dw abs_s] \
                     points [llength $cc] failures [llength [failing $cc]] \
                     command "uscurve::sta::ccs::ceff_checks $corner -cells $cell"]]]
@@ -778,7 +778,7 @@ proc uscurve::sta::ccs::figures {args} {
             foreach pin [lsort -unique [lmap x $c { if {[dict get $x cell] ne $cell} continue; dict get $x pin }]] {
                 set cc [lmap x $c { if {[dict get $x cell] ne $cell || [dict get $x pin] ne $pin} continue; set x }]
                 set w [uscurve::report::worst $cc]
-                lappend recorded [uscurve::report::record cap_${corner}_${cell}_$pin [dict merge [dict remove $w deck] [dict create \
+                lappend recorded [uscurve::report::record cap_${corner}_${cell}_$pin [dict merge [dict remove $w figure deck] [dict create \
                     corner $corner measured [dict get $w err_rel] bound $rel checks [llength $cc] \
                     failures [llength [failing $cc]] \
                     command "uscurve::sta::ccs::cap_checks $corner -cells $cell"]]]
