@@ -30,7 +30,8 @@
 #
 # The opened ring in OpenSTA (spec sdc ring): ring_in -> u1 -> u2 -> u3 -> ring_out, ties
 # as constants (1'b1 / 1'b0) in the Verilog, set_load on ring_out = u1/A's Liberty pin
-# capacitance, set_input_transition iterated JOINTLY for rise and fall (each iteration
+# rise_capacitance / fall_capacitance (set_load -rise / -fall; OpenSTA's own `capacitance`
+# property is their max), set_input_transition iterated JOINTLY for rise and fall (each iteration
 # sets the rise and the fall input transition to the rise and fall slew at ring_out;
 # done when both change by at most rel, within max_iterations). Period = arrival at
 # ring_out for ring_in rising + for ring_in falling, default delay calculator. The same
@@ -65,7 +66,7 @@ namespace eval uscurve::ring {
     # starting guess of the ring period at 1.8 V (s); lower supplies scale it
     variable period_guess 100e-12
     # write_path_spice decks: time steps, and the stop time as a multiple of OpenSTA's
-    variable path_steps 20000
+    variable path_steps 5000
     variable path_stop_factor 4.0
     # memo of measure results: key "cells|corners" -> dict
     variable memo
@@ -442,7 +443,7 @@ proc uscurve::ring::path_subckts {cells} {
 }
 
 # The child sta script: loop-consistent input transition, arrivals, write_path_spice.
-proc uscurve::ring::sta_script {liberty verilog top cell pin_in dir subckts models} {
+proc uscurve::ring::sta_script {liberty verilog top cell pin_in cap_rise cap_fall dir subckts models} {
     set sdc [uscurve::spec sdc ring set_input_transition]
     if {[lindex $sdc 0] ne "loop_consistent"} {
         uscurve::fail "spec sdc ring set_input_transition '$sdc': only loop_consistent is known"
@@ -452,7 +453,7 @@ proc uscurve::ring::sta_script {liberty verilog top cell pin_in dir subckts mode
     set rel [dict get $sdc rel]
     set n [uscurve::spec study stages]
     return [string map [list @LIB@ [list $liberty] @V@ [list $verilog] @TOP@ $top @CELL@ $cell \
-        @PIN@ $pin_in @MAXIT@ $maxit @REL@ $rel @LAST@ u$n @DIR@ [list $dir] \
+        @PIN@ $pin_in @CR@ $cap_rise @CF@ $cap_fall @MAXIT@ $maxit @REL@ $rel @LAST@ u$n @DIR@ [list $dir] \
         @SUB@ [list $subckts] @MODELS@ [list $models]] {
 # uscurve::ring -- opened ring in OpenSTA (written by uscurve::ring::sta_run)
 proc out {args} { puts "@@ [join $args]"; flush stdout }
@@ -464,9 +465,11 @@ if {[catch {
     set lib [get_name [lindex [get_libs *] 0]]
     set libpin [get_lib_pins $lib/@CELL@/@PIN@]
     if {[llength $libpin] != 1} { error "no lib pin @CELL@/@PIN@ in $lib" }
-    set cap [get_property $libpin capacitance]
-    set_load $cap [get_ports ring_out]
-    out load_ff $cap
+    # the pin's rise and fall capacitance (fF) read from this Liberty by uscurve::liberty;
+    # OpenSTA's own capacitance property (their max) is logged beside them
+    set_load -rise @CR@ [get_ports ring_out]
+    set_load -fall @CF@ [get_ports ring_out]
+    out load_rise_ff @CR@ load_fall_ff @CF@ sta_pin_capacitance_ff [get_property $libpin capacitance]
     set tr_r 0.0; set tr_f 0.0
     set done 0
     for {set it 1} {$it <= @MAXIT@} {incr it} {
@@ -497,6 +500,25 @@ out end
 }]
 }
 
+# rise_capacitance and fall_capacitance (F) of CELL/PIN in a Liberty file; error if missing.
+proc uscurve::ring::pin_caps {liberty cell pin} {
+    if {![file readable $liberty]} { uscurve::fail "Liberty $liberty not readable (opened $cell ring)" }
+    set tree [uscurve::liberty::parse_file $liberty]
+    set c [uscurve::liberty::cell $tree $cell]
+    set p [uscurve::liberty::find $c pin $pin]
+    if {$p eq ""} { uscurve::fail "Liberty $liberty: cell $cell has no pin $pin" }
+    set scale [dict get [uscurve::char::header] scale capacitance]
+    set out {}
+    foreach a {rise_capacitance fall_capacitance} {
+        if {[catch {uscurve::liberty::value $p $a} v] && [catch {uscurve::liberty::value $p capacitance} v]} {
+            uscurve::fail "Liberty $liberty: $cell/$pin has neither $a nor capacitance"
+        }
+        if {![string is double -strict $v]} { uscurve::fail "Liberty $liberty: $cell/$pin $a '$v' is not a number" }
+        lappend out [expr {$v * $scale}]
+    }
+    return $out
+}
+
 # Run OpenSTA on the opened ring of CELL at CORNER with LIBERTY; dict of its figures.
 proc uscurve::ring::sta_run {cell ties corner liberty} {
     set top ring_open_[short $cell]
@@ -507,8 +529,9 @@ proc uscurve::ring::sta_run {cell ties corner liberty} {
     set subckts [path_subckts [dict keys [ring_cells]]]
     set models [uscurve::write_file [file join $dir models.spice] \
         "* device models for write_path_spice decks\n[uscurve::spice::models_lines $corner]\n"]
+    lassign [pin_caps $liberty $cell $pin_in] cr cf
     set script [uscurve::write_file [file join $dir sta.tcl] \
-        [sta_script $liberty $v $top $cell $pin_in $dir $subckts $models]]
+        [sta_script $liberty $v $top $cell $pin_in [expr {$cr * 1e15}] [expr {$cf * 1e15}] $dir $subckts $models]]
     set code [catch {exec sta -no_init -no_splash -exit $script 2>@1} out]
     uscurve::write_file [file join $dir sta.log] $out
     set r {}
@@ -516,7 +539,7 @@ proc uscurve::ring::sta_run {cell ties corner liberty} {
     foreach line [split $out \n] {
         if {![string match "@@ *" $line]} continue
         set rec [lrange $line 1 end]
-        if {[lindex $rec 0] eq "iter"} { lappend iters [lrange $rec 1 end]; continue }
+        if {[lindex $rec 0] eq "iter"} { lappend iters [dict create iter {*}[lrange $rec 1 end]]; continue }
         foreach {k val} $rec { dict set r $k $val }
     }
     if {[dict exists $r error]} {
@@ -530,8 +553,7 @@ proc uscurve::ring::sta_run {cell ties corner liberty} {
     }
     set ts [dict get [uscurve::char::header] scale time]
     set tps 1e-12
-    set cap [expr {[dict get $r load_ff] * 1e-15}]
-    return [dict create load $cap iterations [dict get $r iterations] iters $iters \
+    return [dict create load_rise $cr load_fall $cf iterations [dict get $r iterations] iters $iters \
         slew_rise [expr {[dict get $r slew_rise_ps] * $tps}] slew_fall [expr {[dict get $r slew_fall_ps] * $tps}] \
         arrival_rise [dict get $r arrival_rise] arrival_fall [dict get $r arrival_fall] \
         period [expr {[dict get $r arrival_rise] + [dict get $r arrival_fall]}] \
@@ -563,8 +585,9 @@ proc uscurve::ring::path_jobs {cell corner sta} {
         if {$tstop eq ""} { uscurve::fail "write_path_spice deck $f has no .tran line" }
         set tstop [expr {$tstop * $path_stop_factor}]
         set oe [expr {$e eq "rise" ? "fall" : "rise"}]
+        # ring_out makes the opposite edge: its load is the pin capacitance of that edge
         set deck [uscurve::spice::template ring_path [dict create CELL $cell CORNER $corner \
-            IN_EDGE $e OUT_EDGE $oe BODY [join $body \n] LOAD [e [dict get $sta load]] \
+            IN_EDGE $e OUT_EDGE $oe BODY [join $body \n] LOAD [e [dict get $sta load_$oe]] \
             STEPS $path_steps TSTEP [e [expr {$tstop / $path_steps}]] TSTOP [e $tstop] \
             VTH_IN [e [expr {($e eq "rise" ? $in_r : $in_f) * $vdd}]] \
             VTH_OUT [e [expr {($oe eq "rise" ? $out_r : $out_f) * $vdd}]]]]
@@ -725,7 +748,7 @@ namespace eval uscurve::cli {}
 proc uscurve::ring::si {x unit} {
     if {$x eq ""} { return - }
     set a [expr {abs($x)}]
-    foreach {s p} {1 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p 1e-15 f} {
+    foreach {s p} {1e9 G 1e6 M 1e3 k 1 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p 1e-15 f} {
         if {$a >= $s || $p eq "f"} { return [format "%.4g %s%s" [expr {$x / $s}] $p $unit] }
     }
 }

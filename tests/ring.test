@@ -1,0 +1,219 @@
+# uscurve::ring: the study's method -- formulas, VTC noise margins, closed rings,
+# OpenSTA timing of the opened rings (our Liberty) and write_path_spice, the nor2 fault.
+source [file join [file dirname [info script]] common.tcl]
+package require uscurve::ring
+
+set study [uscurve::spec study]
+set nm_abs [uscurve::spec gates noise_margin_abs_v]
+set path_rel [uscurve::spec gates path_rel]
+set f_rel [uscurve::spec study ring rel]
+set corners {tt_025C_1v80 tt_025C_0v40}
+set rings [uscurve::ring::ring_cells]
+
+# A pin's capacitance in F read from a Liberty file by our parser (the set_load reference).
+proc pin_cap {lib cell pin attr} {
+    set tree [uscurve::liberty::parse_file $lib]
+    set p [uscurve::liberty::find [uscurve::liberty::cell $tree $cell] pin $pin]
+    return [expr {[uscurve::liberty::value $p $attr] * [dict get [uscurve::char::header] scale capacitance]}]
+}
+
+# --- the study's formulas with the study's values (spec study) ------------------------
+test ring-formula-nmh {NMH = VOH - VIH = 386 - 216 = 170 mV} -body {
+    within [uscurve::ring::nmh [dict get $study nmh voh] [dict get $study nmh vih]] \
+        [dict get $study nmh expect] 0 1e-12
+} -result 1
+
+test ring-formula-nml {NML = VIL - VOL = 186 - 13.7 = 172.3 mV} -body {
+    within [uscurve::ring::nml [dict get $study nml vil] [dict get $study nml vol]] \
+        [dict get $study nml expect] 0 1e-12
+} -result 1
+
+test ring-formula-tau {tau = (tPHL + tPLH) / 2 = (22.5 + 19.9) / 2 = 21.2 ns} -body {
+    within [uscurve::ring::tau [dict get $study tau tphl] [dict get $study tau tplh]] \
+        [dict get $study tau expect] 0 1e-18
+} -result 1
+
+test ring-formula-freq {f = 1/(2 N tau): N 3, tau 21.2 ns gives 1/127.2 ns} -body {
+    set f [uscurve::ring::freq 3 21.2e-9]
+    list [within $f [expr {1.0 / 127.2e-9}] 1e-12] [within [uscurve::ring::period 3 21.2e-9] 127.2e-9 1e-12]
+} -result {1 1}
+
+test ring-formula-freq-err {freq refuses N < 1 and tau <= 0} -body {
+    list [catch {uscurve::ring::freq 0 1e-9}] [catch {uscurve::ring::freq 3 0}]
+} -result {1 1}
+
+test ring-study-period {the study's period 121 ns gives its 8.25 MHz within spec study ring rel} -body {
+    uscurve::ring::gate [expr {1.0 / [dict get $study ring period]}] [dict get $study ring f] rel $f_rel
+} -result 1
+
+# The study's own tau and period under f = 1/(2 N tau): 1/(6 x 21.2 ns) = 7.862 MHz against
+# its 8.25 MHz (121 ns against 127.2 ns). A measured figure against its bound.
+test ring-study-freq {f = 1/(2 N tau) from the study's tau against its 8.25 MHz within spec study ring rel} -body {
+    set f [uscurve::ring::freq [dict get $study stages] [dict get $study tau expect]]
+    list [format %.4g $f] [uscurve::ring::gate $f [dict get $study ring f] rel $f_rel]
+} -result {7.862e+06 1}
+
+# --- the gate functions: just past the limit fails, just inside passes, both sides -----
+set eps 1e-9
+test ring-gate-abs {abs gate at spec noise_margin_abs_v: 5 mV + eps fails, 5 mV - eps passes, both sides} -body {
+    set ref 0.2
+    list [uscurve::ring::gate [expr {$ref + $nm_abs + $eps}] $ref abs $nm_abs] \
+         [uscurve::ring::gate [expr {$ref + $nm_abs - $eps}] $ref abs $nm_abs] \
+         [uscurve::ring::gate [expr {$ref - $nm_abs - $eps}] $ref abs $nm_abs] \
+         [uscurve::ring::gate [expr {$ref - $nm_abs + $eps}] $ref abs $nm_abs]
+} -result {0 1 0 1}
+
+test ring-gate-rel {rel gate at spec path_rel: 10 % + eps fails, 10 % - eps passes, both sides} -body {
+    set ref 41.4e-6
+    list [uscurve::ring::gate [expr {$ref * (1 + $path_rel + $eps)}] $ref rel $path_rel] \
+         [uscurve::ring::gate [expr {$ref * (1 + $path_rel - $eps)}] $ref rel $path_rel] \
+         [uscurve::ring::gate [expr {$ref * (1 - $path_rel - $eps)}] $ref rel $path_rel] \
+         [uscurve::ring::gate [expr {$ref * (1 - $path_rel + $eps)}] $ref rel $path_rel]
+} -result {0 1 0 1}
+
+test ring-gate-kinds {rel and abs differ: 1 mV off a 5 mV reference is 20 % rel, 1 mV abs} -body {
+    list [format %.6f [uscurve::ring::gate_error 0.006 0.005 abs]] [format %.6f [uscurve::ring::gate_error 0.006 0.005 rel]]
+} -result {0.001000 0.200000}
+
+test ring-gate-err {an unknown gate kind and a relative error against zero are errors} -body {
+    list [catch {uscurve::ring::gate 1 1 pct 0.1} m1] $m1 [catch {uscurve::ring::gate_error 1 0 rel} m2] $m2
+} -match glob -result {1 {*kind 'pct'*} 1 {*zero reference*}}
+
+# --- the Tcl VTC fit on a curve with known unity-gain points ---------------------------
+test ring-vtc-fit-tanh {vtc_fit finds the -1 points of Vout = V/2 (1 - tanh((Vin - m)/s))} -body {
+    set V 0.4; set m 0.19; set s 0.03
+    set xs {}; set ys {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set x [expr {$V * $i / 4000.0}]
+        lappend xs $x
+        lappend ys [expr {$V / 2.0 * (1 - tanh(($x - $m) / $s))}]
+    }
+    set d [uscurve::ring::vtc_fit $xs $ys]
+    set c [expr {sqrt($V / (2.0 * $s))}]
+    set u [expr {log($c + sqrt($c * $c - 1))}]
+    set vil [expr {$m - $s * $u}]; set vih [expr {$m + $s * $u}]
+    set voh [expr {$V / 2.0 * (1 + tanh($u))}]; set vol [expr {$V / 2.0 * (1 - tanh($u))}]
+    list [within [dict get $d vil] $vil 0 1e-5] [within [dict get $d vih] $vih 0 1e-5] \
+         [within [dict get $d voh] $voh 0 1e-5] [within [dict get $d vol] $vol 0 1e-5] \
+         [within [expr {$V / 2.0 * (1 - tanh(([dict get $d vm] - $m) / $s))}] [dict get $d vm] 0 1e-5]
+} -result {1 1 1 1 1}
+
+test ring-vtc-fit-nogain {a VTC whose slope never reaches -1 is an error, not a default} -body {
+    uscurve::ring::vtc_fit {0 0.1 0.2 0.3 0.4} {0.4 0.35 0.3 0.25 0.2}
+} -returnCodes error -match glob -result {*never reaches -1*}
+
+# --- every figure per cell and supply (one measure call; ngspice runs are cached) -----
+set all [uscurve::ring::measure -corners $corners]
+
+dict for {cell ties} $rings {
+    foreach corner $corners {
+        set vdd [dict get [uscurve::corner $corner] voltage]
+        set d [dict get $all $cell $corner]
+
+        test ring-vtc-$cell-$corner "$cell at $corner: sweep and direct VTC agree within noise_margin_abs_v on VIL VIH VOL VOH NMH NML" -body {
+            set bad {}
+            foreach q {vil vih vol voh nmh nml} {
+                set a [dict get $d vtc_sweep $q]; set b [dict get $d vtc_direct $q]
+                if {![uscurve::ring::gate $a $b abs $nm_abs]} { lappend bad "$q $a vs $b" }
+            }
+            set bad
+        } -result {}
+
+        test ring-vtc-order-$cell-$corner "$cell at $corner: 0 < VOL < VIL < VM < VIH < VOH < VDD, NMH and NML positive" -body {
+            set s [dict get $d vtc_sweep]
+            list [expr {0 < [dict get $s vol] && [dict get $s vol] < [dict get $s vil]
+                        && [dict get $s vil] < [dict get $s vm] && [dict get $s vm] < [dict get $s vih]
+                        && [dict get $s vih] < [dict get $s voh] && [dict get $s voh] < $vdd}] \
+                 [expr {[dict get $s nmh] > 0 && [dict get $s nml] > 0}] \
+                 [within [dict get $s nmh] [expr {[dict get $s voh] - [dict get $s vih]}] 0 1e-15] \
+                 [within [dict get $s nml] [expr {[dict get $s vil] - [dict get $s vol]}] 0 1e-15]
+        } -result {1 1 1 1}
+
+        test ring-vtc-edge-$cell-$corner "$cell at $corner: VIH off by 5 mV + eps fails the VTC gate, 5 mV - eps passes" -body {
+            set b [dict get $d vtc_direct vih]
+            list [uscurve::ring::gate [expr {$b + $nm_abs + 1e-6}] $b abs $nm_abs] \
+                 [uscurve::ring::gate [expr {$b + $nm_abs - 1e-6}] $b abs $nm_abs] \
+                 [uscurve::ring::gate [expr {$b - $nm_abs - 1e-6}] $b abs $nm_abs] \
+                 [uscurve::ring::gate [expr {$b - $nm_abs + 1e-6}] $b abs $nm_abs]
+        } -result {0 1 0 1}
+
+        test ring-closed-$cell-$corner "$cell at $corner: the closed ring oscillates rail to rail over several periods" -body {
+            set r [dict get $d ring]
+            list [expr {[dict get $r periods] >= 8}] [expr {[dict get $r swing] > 0.9 * $vdd}] \
+                 [expr {[dict get $r tphl] > 0 && [dict get $r tplh] > 0}] [llength [dict get $r stages]]
+        } -result [list 1 1 1 [dict get $study stages]]
+
+        test ring-freq-$cell-$corner "$cell at $corner: f = 1/(2 N tau) against 1/period within spec study ring rel" -body {
+            set r [dict get $d ring]
+            uscurve::ring::gate [dict get $r f] [dict get $r f_period] rel $f_rel
+        } -result 1
+
+        test ring-sta-liberty-$cell-$corner "$cell at $corner: OpenSTA timed our Liberty, input transition loop-consistent" -body {
+            set s [dict get $d sta]
+            set last [lindex [dict get $s iters] end]
+            set sdc [lrange [uscurve::spec sdc ring set_input_transition] 1 end]
+            list [file tail [dict get $s liberty]] [expr {[dict get $s iterations] <= [dict get $sdc max_iterations]}] \
+                [expr {[dict get $last rel_rise] <= [dict get $sdc rel] && [dict get $last rel_fall] <= [dict get $sdc rel]}] \
+                [within [dict get $s load_rise] [pin_cap [dict get $s liberty] $cell A rise_capacitance] 1e-9] \
+                [within [dict get $s load_fall] [pin_cap [dict get $s liberty] $cell A fall_capacitance] 1e-9]
+        } -result [list uscurve_sky130_fd_sc_hd__$corner.lib 1 1 1 1]
+
+        test ring-sta-period-$cell-$corner "$cell at $corner: OpenSTA period within spec gates path_rel of the closed ring" -body {
+            uscurve::ring::gate [dict get $d sta period] [dict get $d ring period] rel $path_rel
+        } -result 1
+
+        test ring-sta-edge-$cell-$corner "$cell at $corner: a period 10 % + eps off either side fails, 10 % - eps passes" -body {
+            set p [dict get $d ring period]
+            list [uscurve::ring::gate [expr {$p * (1 + $path_rel + 1e-6)}] $p rel $path_rel] \
+                 [uscurve::ring::gate [expr {$p * (1 + $path_rel - 1e-6)}] $p rel $path_rel] \
+                 [uscurve::ring::gate [expr {$p * (1 - $path_rel - 1e-6)}] $p rel $path_rel] \
+                 [uscurve::ring::gate [expr {$p * (1 - $path_rel + 1e-6)}] $p rel $path_rel]
+        } -result {0 1 0 1}
+
+        test ring-path-$cell-$corner "$cell at $corner: the write_path_spice period is within path_rel of the closed ring" -body {
+            set p [dict get $d path]
+            list [expr {[dict get $p delay_rise] > 0 && [dict get $p delay_fall] > 0}] \
+                 [uscurve::ring::gate [dict get $p period] [dict get $d ring period] rel $path_rel]
+        } -result {1 1}
+    }
+}
+
+# --- the fault nor2_nmos_l_double: caught on the ring period, at both supplies --------
+set fault [uscurve::ring::fault_nor2 -corners $corners]
+foreach corner $corners {
+    test ring-fault-nor2-$corner "nor2_1 with its NMOS at double length: OpenSTA period on our Liberty is outside path_rel of the faulted ring at $corner" -body {
+        set f [dict get $fault $corner]
+        list [dict get $f caught] [expr {[dict get $f error] > $path_rel}] \
+             [expr {abs([dict get $f period] - [dict get $f period_unfaulted]) > 0}]
+    } -result {1 1 1}
+}
+
+# --- errors name the object -----------------------------------------------------------
+test ring-err-cell {a cell that is not a ring cell is an error naming it} -body {
+    uscurve::ring::ring_cells sky130_fd_sc_hd__a22oi_1
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__a22oi_1 is not a ring cell*}
+
+test ring-err-dead {a ring that cannot oscillate (driven NMOS removed) is an error naming the deck} -body {
+    set inv sky130_fd_sc_hd__inv_2
+    set dead [file join [uscurve::build_dir tests ring] inv_2_no_nmos.spice]
+    file copy -force [uscurve::extract::netlist_for $inv] $dead
+    foreach line [split [uscurve::read_file $dead] \n] {
+        if {[string match X* $line] && [string match *nfet* [lindex $line 5]]} {
+            uscurve::extract::remove_device $dead $dead -device [lindex $line 0]
+        }
+    }
+    set res [uscurve::spice::run ring_dead_inv_2 [dict get [uscurve::ring::ring_job $inv {} tt_025C_1v80 $dead dead] deck]]
+    uscurve::ring::ring_collect $res tt_025C_1v80
+} -returnCodes error -match glob -result {deck *ring_dead*deck.sp: the ring made * rising crossings, 12 needed*}
+
+test ring-err-lib {a missing Liberty is an error naming it and the ring} -body {
+    uscurve::ring::sta_run sky130_fd_sc_hd__inv_2 {} tt_025C_1v80 [file join [uscurve::build_dir tests ring] nosuch.lib]
+} -returnCodes error -match glob -result {Liberty *nosuch.lib not readable (opened sky130_fd_sc_hd__inv_2 ring)}
+
+# --- command line -----------------------------------------------------------------------
+test ring-cli {bin/uscurve ring prints every figure per cell and supply and returns 0 when all gates pass} -body {
+    set rc [uscurve::cli::ring]
+    list $rc [dict size [uscurve::ring::report_dict]]
+} -result [list 0 [dict size $rings]]
+
+cleanupTests
