@@ -85,6 +85,26 @@ test acc-ref-independent {the reference deck is its own template, measured by ng
         [regexp -line {^meas tran sl TRIG v\(y\) } $deck] [string match *wrdata* $deck] [string match *char_tran* $deck]
 } -result {1 1 1 0 0}
 
+test acc-ref-meas-fails {a reference point whose output never switches fails its meas: an error naming the deck, no value} -body {
+    # nand2_1 A with its side input B held low instead of high: Y stays high
+    set s [uscurve::sta::reference_session -cell $nand -corner $shipped_corner -points {{2e-11 5e-15}}]
+    set deck [string map {"alter @vpin_b\[pwl\] = \[ 0 1.8 1 1.8 \]" "alter @vpin_b\[pwl\] = \[ 0 0 1 0 \]"} \
+                  [dict get $s job deck]]
+    uscurve::sta::reference_results $s [uscurve::spice::run acc_measfail $deck]
+} -returnCodes error -match glob -result {ngspice reported errors on deck */acc_measfail-*/deck.sp*}
+
+test acc-ref-missing-point {a reference run without a point's result is an error naming the deck and the point} -body {
+    set s [uscurve::sta::reference_session -cell $inv -corner $shipped_corner -points {{2e-11 5e-15}}]
+    uscurve::sta::reference_results $s [dict create deck some/deck.sp records {{point 0 A rise out fall delay 1e-11 slew 1e-11} {settle 0 A rise vend 0 tries 0}}]
+} -returnCodes error -result {deck some/deck.sp: no result for point 0 pin A input fall}
+
+test acc-ref-unsettled {a reference point whose output has not settled is an error naming the deck and the point} -body {
+    set s [uscurve::sta::reference_session -cell $inv -corner $shipped_corner -points {{2e-11 5e-15}}]
+    uscurve::sta::reference_results $s [dict create deck some/deck.sp records {
+        {point 0 A rise out fall delay 1e-11 slew 1e-11} {settle 0 A rise vend 0.5 tries 6}
+        {point 0 A fall out rise delay 1e-11 slew 1e-11} {settle 0 A fall vend 1.8 tries 0}}]
+} -returnCodes error -match glob -result {deck some/deck.sp point 0 pin A input rise: output did not settle*}
+
 foreach corner $corners {
     set direct($corner) [uscurve::sta::direct_compare -corner $corner]
     foreach c $direct($corner) {
