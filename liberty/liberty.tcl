@@ -88,11 +88,11 @@ namespace eval uscurve::liberty {
 
 proc uscurve::liberty::parse_file {path} {
     if {![file readable $path]} { uscurve::fail "$path: cannot read Liberty file" }
-    # bytes in, then UTF-8 only when needed (much faster than an encoding read)
-    set fh [open $path rb]
+    # UTF-8, no end-of-line translation (a \r is white space to the tokeniser)
+    set fh [open $path r]
+    fconfigure $fh -encoding utf-8 -translation lf
     set text [read $fh]
     close $fh
-    if {![string is ascii $text]} { set text [encoding convertfrom utf-8 $text] }
     return [parse_text $text $path]
 }
 
@@ -143,6 +143,23 @@ proc uscurve::liberty::StripComments {text} {
     return $out
 }
 
+# Comments inside outside pieces (at indices HITS) replaced by their newlines;
+# "" when a comment crosses a quote (the caller then strips over the whole text).
+proc uscurve::liberty::StripPieces {pieces hits} {
+    foreach i $hits {
+        if {$i % 2} continue
+        set o [lindex $pieces $i]
+        while {[set p [string first /* $o]] >= 0} {
+            set e [string first */ $o [expr {$p + 2}]]
+            if {$e < 0} { return {} }
+            set nl [regexp -all \n [string range $o $p $e]]
+            set o [string range $o 0 [expr {$p - 1}]][string repeat \n $nl][string range $o [expr {$e + 2}] end]
+        }
+        lset pieces $i $o
+    }
+    return $pieces
+}
+
 # Split at quotes; join pieces where a quote was escaped (\") inside a string.
 proc uscurve::liberty::SplitQuotes {text} {
     set pieces [split $text \"]
@@ -172,10 +189,27 @@ proc uscurve::liberty::Parse {text lines} {
     variable map_fast
     variable map_lines
     variable shown
-    if {[string first /* $text] >= 0} {
-        if {[catch {StripComments $text} text]} { return [list err {*}$text] }
+    # (lsearch -glob over the pieces, not string first over the text: a search in the
+    # whole text converts all of it to UCS-2 first, which costs more than the split)
+    set pieces [split $text \"]
+    set hits [lsearch -all -glob $pieces {*/\**}]
+    if {[llength $hits]} {
+        # comments: cheaply when each lies inside one outside piece, else over the text
+        set r [StripPieces $pieces $hits]
+        if {$r eq ""} {
+            if {[catch {StripComments $text} text]} { return [list err {*}$text] }
+            set pieces [split $text \"]
+        } else {
+            set pieces $r
+        }
     }
-    set pieces [SplitQuotes $text]
+    foreach i [lsearch -all -glob $pieces {*\\}] {
+        if {$i % 2} {
+            # a string ending in a backslash: an escaped quote
+            set pieces [SplitQuotes [join $pieces \"]]
+            break
+        }
+    }
     set map [expr {$lines ? $map_lines : $map_fast}]
     set end \x00end
     set open 0

@@ -48,6 +48,11 @@ test liberty-parse-5 {quoted strings may hold punctuation; a /* inside a string 
     lmap a [lindex $l 3] {lindex $a 2}
 } -result {{"L L : - : L,L H : - : H"} {"a /* b"} {"{(;)}"}}
 
+test liberty-parse-5b {comments holding quotes, and an escaped quote inside a string} -body {
+    list [parse_text "library (x) \{ /* a \"q\" b */ a : 1; /* c */ b : \"x\\\"y\"; \}"] \
+         [parse_text "library (x) \{ /* odd \" quote */ a : \"1\"; \}"]
+} -result {{group library x {{attr a 1} {attr b {"x\"y"}}}} {group library x {{attr a {"1"}}}}}
+
 test liberty-parse-6 {negative and exponent numbers stay as written} -body {
     set l [parse_text {library (x) { a : -0.0037983000; b : 1.42e-05; c : 25.000000000; }}]
     lmap a [lindex $l 3] {lindex $a 2}
