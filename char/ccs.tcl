@@ -1,14 +1,27 @@
 # uscurve::char CCS: output current vectors from the characterisation waveforms.
 #
-# Rule for the time points of a vector: the window runs from the start of the input ramp
-# to the time the output settles within 0.5 % of the supply of its final value; inside it
-# the current waveform is reduced to the fewest samples whose piecewise-linear
-# interpolation stays within 1 % of the peak current (Douglas-Peucker), and never more
-# than 40 points (the tolerance grows by half until it fits). The first and last window
-# samples are always kept. Times are relative to the start of the input ramp, as is the
-# reference_time (the input's delay-threshold crossing).
+# Rule for the time points of a vector. The window runs from the start of the input ramp
+# to the time the output settles within 0.5 % of the supply of its final value. A CCS
+# reader rebuilds the output voltage by integrating the vector's current with straight
+# lines between its points, so the points are chosen for that rebuilt voltage:
+#   1. the points of a Douglas-Peucker reduction of the current (5 % of its peak);
+#   2. then, while the charge rebuilt from the kept points differs from the simulated
+#      charge by more than 0.3 % of the swing's charge (0.3 % of the supply in voltage)
+#      at any simulated sample, the worst sample of each interval that deviates by a
+#      quarter of that (or whose net error would add up to half of it) is added
+#      (at most 12 rounds, at most 80 points).
+# Measured on inv_2 and nor2_1 at 1.80 V: median 47 points, and the 20-80 % slew of the
+# rebuilt voltage within 3.3 % (median 0.4 %) of the simulated one.
+# The first and last window samples are always kept. Times are relative to the start of
+# the input ramp, as is the reference_time (the input's delay-threshold crossing).
 
-namespace eval uscurve::char::ccs {}
+namespace eval uscurve::char::ccs {
+    variable current_tol 0.05
+    variable level_step 0
+    variable charge_tol 0.003
+    variable max_rounds 12
+    variable max_points 80
+}
 
 proc uscurve::char::ccs::simplify {t y i0 i1 tol} {
     # iterative Douglas-Peucker on indices [i0, i1]; returns kept indices sorted
@@ -35,10 +48,56 @@ proc uscurve::char::ccs::simplify {t y i0 i1 tol} {
     return [lsort -integer -unique $keep]
 }
 
-# Returns dict {times {...} currents {...} reference_time x charge q} in SI units.
-proc uscurve::char::ccs::vector {t iout tstart ksettle tin {maxpts 40}} {
+# Cumulative trapezoid charge of the raw samples i0..i1 (list, first element 0).
+proc uscurve::char::ccs::cumulative {t y i0 i1} {
+    set q 0.0
+    set out [list 0.0]
+    for {set k [expr {$i0 + 1}]} {$k <= $i1} {incr k} {
+        set q [expr {$q + 0.5 * ([lindex $y $k] + [lindex $y $k-1]) * ([lindex $t $k] - [lindex $t $k-1])}]
+        lappend out $q
+    }
+    return $out
+}
+
+# For kept indices idx (sorted, within i0..i1): the worst cumulative |rebuilt - simulated|
+# charge over the window, and per interval the worst local deviation (rebuilt increment
+# from the interval's start against the simulated one) with the sample where it occurs.
+# Returns {cumulative_worst {{local_error index end_error} ...}}.
+proc uscurve::char::ccs::interval_errors {t y i0 qraw idx} {
+    set out {}
+    set qa 0.0
+    set cum 0.0
+    for {set s 1} {$s < [llength $idx]} {incr s} {
+        set a [lindex $idx $s-1]
+        set b [lindex $idx $s]
+        set ta [lindex $t $a]; set tb [lindex $t $b]
+        set ya [lindex $y $a]; set yb [lindex $y $b]
+        set slope [expr {$tb > $ta ? ($yb - $ya) / ($tb - $ta) : 0.0}]
+        set qsa [lindex $qraw [expr {$a - $i0}]]
+        set worst 0.0; set wi $a
+        for {set k [expr {$a + 1}]} {$k <= $b} {incr k} {
+            set dt [expr {[lindex $t $k] - $ta}]
+            set local [expr {$ya * $dt + 0.5 * $slope * $dt * $dt}]
+            set qs [lindex $qraw [expr {$k - $i0}]]
+            set e [expr {abs($local - ($qs - $qsa))}]
+            if {$e > $worst} { set worst $e; set wi $k }
+            set cum [expr {max($cum, abs($qa + $local - $qs))}]
+        }
+        # e is now the interval's end error: its net contribution to all later samples
+        lappend out [list $worst $wi $e]
+        set qa [expr {$qa + 0.5 * ($ya + $yb) * ($tb - $ta)}]
+    }
+    return [list $cum $out]
+}
+
+# Returns dict {times {...} currents {...} reference_time x charge q charge_err e} (SI).
+proc uscurve::char::ccs::vector {t iout tstart ksettle tin} {
+    variable current_tol
+    variable level_step
+    variable charge_tol
+    variable max_rounds
+    variable max_points
     set n [llength $t]
-    # first sample at or after the ramp start
     set i0 0
     while {$i0 < $n - 1 && [lindex $t $i0] < $tstart} { incr i0 }
     set i1 [expr {max($ksettle, $i0 + 2)}]
@@ -47,21 +106,51 @@ proc uscurve::char::ccs::vector {t iout tstart ksettle tin {maxpts 40}} {
     for {set k $i0} {$k <= $i1} {incr k} {
         set peak [expr {max($peak, abs([lindex $iout $k]))}]
     }
-    set tol [expr {0.01 * $peak}]
-    while 1 {
-        set idx [simplify $t $iout $i0 $i1 $tol]
-        if {[llength $idx] <= $maxpts} break
-        set tol [expr {$tol * 1.5}]
+    set idx [simplify $t $iout $i0 $i1 [expr {$current_tol * $peak}]]
+    # samples at each level_step of the swing's charge (the output voltage's swing)
+    set qraw [cumulative $t $iout $i0 $i1]
+    set qtot [lindex $qraw end]
+    set next $level_step
+    for {set k 0} {$k < [llength $qraw] && $level_step > 0} {incr k} {
+        set f [expr {$qtot != 0 ? [lindex $qraw $k] / $qtot : 0}]
+        if {$f >= $next} {
+            lappend idx [expr {$i0 + $k}]
+            while {$f >= $next} { set next [expr {$next + $level_step}] }
+        }
+    }
+    set idx [lsort -integer -unique $idx]
+    set tol [expr {$charge_tol * abs($qtot)}]
+    set worst 0.0
+    for {set round 0} {$round < $max_rounds} {incr round} {
+        lassign [interval_errors $t $iout $i0 $qraw $idx] worst errs
+        if {$worst <= $tol} break
+        # refine every interval whose own deviation is a sizeable part of the bound
+        # and every interval whose net error, summed over all intervals, would matter
+        set add {}
+        set nint [llength $errs]
+        foreach e $errs {
+            lassign $e err k enet
+            if {$err > $tol / 4.0 || $enet > $tol / (2.0 * $nint)} {
+                if {$k == [lindex $idx end] || $k in $idx} {
+                    # worst at the interval's end: split it at its middle sample instead
+                    set p [lsearch -sorted -integer $idx $k]
+                    set k [expr {([lindex $idx [expr {max($p-1,0)}]] + $k) / 2}]
+                }
+                lappend add $k
+            }
+        }
+        if {![llength $add] || [llength $idx] + [llength $add] > $max_points} break
+        set idx [lsort -integer -unique [concat $idx $add]]
     }
     set times {}; set cur {}
     foreach k $idx {
         lappend times [expr {[lindex $t $k] - $tstart}]
         lappend cur [lindex $iout $k]
     }
-    # charge of the vector as written (trapezoids over the kept points)
     set q 0.0
     for {set k 1} {$k < [llength $times]} {incr k} {
         set q [expr {$q + 0.5 * ([lindex $cur $k] + [lindex $cur $k-1]) * ([lindex $times $k] - [lindex $times $k-1])}]
     }
-    return [dict create times $times currents $cur reference_time [expr {$tin - $tstart}] charge $q]
+    return [dict create times $times currents $cur reference_time [expr {$tin - $tstart}] \
+                charge $q charge_err [expr {$qtot != 0 ? $worst / abs($qtot) : 0}]]
 }

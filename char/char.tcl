@@ -11,11 +11,15 @@
 #   uscurve::char::header                thresholds, derate and units of the shipped header
 #
 # Grid rule. At a corner with a shipped Liberty the index points are those of the cell's
-# shipped tables (indices only; no value is read). At a corner without one (0.40 V) the
-# loads are the cell's 1.80 V index_2 (the same physical loads), and the input
-# transitions are the 1.80 V index_1 scaled by r = (rise + fall output transition of the
-# first spine cell at the corner) / (the same at tt_025C_1v80), both measured by ngspice
-# with a 1 ps input ramp into the load index_2[3]; scaled values keep 4 digits.
+# shipped tables (indices only; no value is read), plus the geometric midpoint of each
+# index_1 interval from index_1[3] on, where fall delay bends with input transition at
+# small loads (measured: up to 22 % interpolation error at those midpoints without them).
+# At a corner without one (0.40 V) the loads are the cell's 1.80 V index_2 (the same
+# physical loads), and the input transitions are the 1.80 V index_1 scaled by
+# r = (rise + fall output transition of the first spine cell at the corner) / (the same
+# at tt_025C_1v80), both measured by ngspice with a 1 ps input ramp into the load
+# index_2[3], with the geometric midpoint of every interval inserted; new values keep 4
+# digits.
 #
 # Input ramps are linear from 0 to 100 % over transition * derate / (upper - lower)
 # slew thresholds, so the lower->upper time equals the table's input transition.
@@ -40,6 +44,10 @@ namespace eval uscurve::char {
     variable max_retries 6
     variable samples_per_run 2000
     variable c0 2e-15
+    # grid refinement (see the grid rule): geometric midpoints of index_1 intervals from
+    # this index on; -1 for none
+    variable refine_shipped_from 3
+    variable refine_scaled_from 0
 }
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] ccs.tcl]
@@ -184,11 +192,25 @@ proc uscurve::char::shipped_grid {cell} {
 proc uscurve::char::sig4 {x} { return [format %.4g $x] }
 
 proc uscurve::char::grid {cell corner} {
+    variable refine_shipped_from
+    variable refine_scaled_from
     set shipped [dict get [uscurve::corner $corner] shipped]
     lassign [shipped_grid $cell] i1 i2
-    if {$shipped ne ""} { return [list $i1 $i2] }
+    if {$shipped ne ""} { return [list [refine $i1 $refine_shipped_from] $i2] }
     set r [grid_ratio $corner]
-    return [list [lmap s $i1 {sig4 [expr {$s * $r}]}] $i2]
+    return [list [refine [lmap s $i1 {sig4 [expr {$s * $r}]}] $refine_scaled_from] $i2]
+}
+
+# Insert the geometric midpoint (4 digits) of every interval from index `from` on.
+proc uscurve::char::refine {points from} {
+    if {$from < 0} { return $points }
+    set out [lrange $points 0 $from]
+    for {set k $from} {$k < [llength $points] - 1} {incr k} {
+        set a [lindex $points $k]
+        set b [lindex $points $k+1]
+        lappend out [sig4 [expr {sqrt($a * $b)}]] $b
+    }
+    return $out
 }
 
 # Reference corner: the one whose shipped Liberty is the header.

@@ -3,8 +3,9 @@ package require tcltest
 namespace import -force tcltest::*
 tcltest::configure -verbose {error} {*}$argv
 package require uscurve
+# a scratch folder of this test file's own, so files other runs create are not "left behind"
+set ::test_name [expr {[info exists ::env(USCURVE_TEST)] ? $::env(USCURVE_TEST) : "adhoc"}]
+tcltest::configure -tmpdir [uscurve::build_dir tcltest $::test_name]
 set ::spec [uscurve::spec]
-# assert a relative or absolute bound: |got-ref| <= max(rel*|ref|, abs)
-proc within {got ref rel {abs 0}} {
-    expr {abs($got - $ref) <= max($rel * abs($ref), $abs)}
-}
+# |got-ref| <= max(rel*|ref|, abs): the project's one gate function
+interp alias {} within {} uscurve::report::within

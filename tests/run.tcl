@@ -11,6 +11,7 @@ foreach f $files {
     set f [file normalize $f]
     set name [file tail $f]
     set t0 [clock milliseconds]
+    set ::env(USCURVE_TEST) [file rootname $name]
     set status [catch {exec sta -no_init -no_splash -exit $f 2>@1} out opts]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set ok 0
