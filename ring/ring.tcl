@@ -43,7 +43,11 @@
 #   uscurve::ring::gate_error GOT REF KIND          |GOT-REF| (abs) or |GOT-REF|/|REF| (rel)
 #   uscurve::ring::gate GOT REF KIND BOUND          1 if within the bound, else 0
 #   uscurve::ring::vtc_fit VIN VOUT                 dict vil vih voh vol vm nmh nml
-#   uscurve::ring::measure ?-cells {..}? ?-corners {..}?   every figure, as a dict
+#   uscurve::ring::our_liberty CORNER               our Liberty (char::characterize + write_liberty, cached)
+#   uscurve::ring::measure ?-cells {..}? ?-corners {..}? ?-liberty {corner file ..}?
+#                                                   every figure, as a dict (-liberty: another
+#                                                   Liberty per corner, for development only)
+#   uscurve::ring::report_dict ...                  the same, for the report
 #   uscurve::ring::fault_nor2 ?-corners {..}?        spec fault nor2_nmos_l_double
 #   uscurve::cli::ring ?-cells {..}? ?-corners {..}?  prints the figures; 0 if all gates pass
 
@@ -395,7 +399,7 @@ proc uscurve::ring::mean {l} {
 # ---------------------------------------------------------------------------
 # Our Liberty for a corner (characterised from the extracted netlists; cached runs)
 
-proc uscurve::ring::liberty {corner} {
+proc uscurve::ring::our_liberty {corner} {
     set spine [uscurve::spec cells spine]
     uscurve::char::characterize -cells $spine -corner $corner -netlist extracted
     return [uscurve::char::write_liberty -corner $corner -netlist extracted -cells $spine]
@@ -640,7 +644,7 @@ proc uscurve::ring::measure {args} {
     # OpenSTA on the opened rings, then their write_path_spice decks in one pool
     set jobs {}; set keys_ {}
     foreach corner $corners {
-        set lib [expr {[dict exists $libs $corner] ? [dict get $libs $corner] : [liberty $corner]}]
+        set lib [expr {[dict exists $libs $corner] ? [dict get $libs $corner] : [our_liberty $corner]}]
         dict for {cell ties} $rings {
             set sta [sta_run $cell $ties $corner $lib]
             dict set out $cell $corner sta $sta
@@ -768,8 +772,11 @@ proc uscurve::cli::ring {args} {
             set s [dict get $d vtc_sweep]
             set r [dict get $d ring]
             puts "$cell $corner ([uscurve::ring::tie_text [dict get $d ties]])"
-            puts [format "  VTC   VIL %s  VIH %s  VOL %s  VOH %s  NMH %s  NML %s  VM %s" \
+            puts [format "  VTC sweep (Tcl fit)       VIL %s  VIH %s  VOL %s  VOH %s  NMH %s  NML %s  VM %s" \
                 {*}[lmap q {vil vih vol voh nmh nml vm} {uscurve::ring::si [dict get $s $q] V}]]
+            set dv [dict get $d vtc_direct]
+            puts [format "  VTC direct (deriv, meas)  VIL %s  VIH %s  VOL %s  VOH %s  NMH %s  NML %s" \
+                {*}[lmap q {vil vih vol voh nmh nml} {uscurve::ring::si [dict get $dv $q] V}]]
             puts [format "  ring  tPHL %s  tPLH %s  tau %s  f=1/(2N tau) %s  1/period %s  period %s (%d periods)" \
                 [uscurve::ring::si [dict get $r tphl] s] [uscurve::ring::si [dict get $r tplh] s] \
                 [uscurve::ring::si [dict get $r tau] s] [uscurve::ring::si [dict get $r f] Hz] \
