@@ -7,7 +7,7 @@
 #   spice    deck templates, ngspice runner and cache (uscurve::spice)
 #   char     NLDM and CCS characterisation, Liberty assembly (uscurve::char)
 #   ring     VTC, noise margins and ring oscillators, the study's method (uscurve::ring)
-#   sta      OpenSTA readers, timing of opened rings, accuracy checks (uscurve::sta)
+#   sta      accuracy gates in OpenSTA and ngspice: shipped tables, direct runs, CCS (uscurve::sta)
 #   report   figures, gates and the report (uscurve::report)
 # The command line is bin/uscurve SUBCOMMAND ...; each subcommand is uscurve::cli::SUBCOMMAND.
 

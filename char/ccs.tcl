@@ -61,7 +61,8 @@ proc uscurve::char::ccs::cumulative {t y i0 i1} {
 
 # For kept indices idx (sorted, within i0..i1): the worst cumulative |rebuilt - simulated|
 # charge over the window, and per interval the worst local deviation (rebuilt increment
-# from the interval's start against the simulated one) with the sample where it occurs.
+# from the interval's start against the simulated one) with the sample farthest from the
+# chord of the current (where to split the interval).
 # Returns {cumulative_worst {{local_error index end_error} ...}}.
 proc uscurve::char::ccs::interval_errors {t y i0 qraw idx} {
     set out {}
@@ -74,13 +75,19 @@ proc uscurve::char::ccs::interval_errors {t y i0 qraw idx} {
         set ya [lindex $y $a]; set yb [lindex $y $b]
         set slope [expr {$tb > $ta ? ($yb - $ya) / ($tb - $ta) : 0.0}]
         set qsa [lindex $qraw [expr {$a - $i0}]]
-        set worst 0.0; set wi $a
+        set worst 0.0
+        # the split point: the sample farthest from the chord of the current
+        set dev -1.0; set wi [expr {($a + $b) / 2}]
         for {set k [expr {$a + 1}]} {$k <= $b} {incr k} {
             set dt [expr {[lindex $t $k] - $ta}]
             set local [expr {$ya * $dt + 0.5 * $slope * $dt * $dt}]
             set qs [lindex $qraw [expr {$k - $i0}]]
             set e [expr {abs($local - ($qs - $qsa))}]
-            if {$e > $worst} { set worst $e; set wi $k }
+            if {$e > $worst} { set worst $e }
+            if {$k < $b} {
+                set d [expr {abs([lindex $y $k] - $ya - $slope * $dt)}]
+                if {$d > $dev} { set dev $d; set wi $k }
+            }
             set cum [expr {max($cum, abs($qa + $local - $qs))}]
         }
         # e is now the interval's end error: its net contribution to all later samples
@@ -124,24 +131,24 @@ proc uscurve::char::ccs::vector {t iout tstart ksettle tin} {
     for {set round 0} {$round < $max_rounds} {incr round} {
         lassign [interval_errors $t $iout $i0 $qraw $idx] worst errs
         if {$worst <= $tol} break
-        # refine every interval whose own deviation is a sizeable part of the bound
-        # and every interval whose net error, summed over all intervals, would matter
-        set add {}
+        # split every interval whose own deviation is a sizeable part of the bound, and
+        # every interval whose net error, summed over all intervals, would matter, at the
+        # sample farthest from its chord; the worst first, as many as the budget allows
+        set cand {}
         set nint [llength $errs]
         foreach e $errs {
             lassign $e err k enet
-            if {$err > $tol / 4.0 || $enet > $tol / (2.0 * $nint)} {
-                if {$k == [lindex $idx end] || $k in $idx} {
-                    # worst at the interval's end: split it at its middle sample instead
-                    set p [lsearch -sorted -integer $idx $k]
-                    set k [expr {([lindex $idx [expr {max($p-1,0)}]] + $k) / 2}]
-                }
-                lappend add $k
-            }
+            set score [expr {max($err / ($tol / 4.0), $enet / ($tol / (2.0 * $nint)))}]
+            if {$score <= 1.0} continue
+            if {$k in $idx} continue
+            lappend cand [list $score $k]
         }
-        if {![llength $add] || [llength $idx] + [llength $add] > $max_points} break
+        set room [expr {$max_points - [llength $idx]}]
+        if {![llength $cand] || $room <= 0} break
+        set add [lmap c [lrange [lsort -real -decreasing -index 0 $cand] 0 [expr {$room - 1}]] {lindex $c 1}]
         set idx [lsort -integer -unique [concat $idx $add]]
     }
+    lassign [interval_errors $t $iout $i0 $qraw $idx] worst errs
     set times {}; set cur {}
     foreach k $idx {
         lappend times [expr {[lindex $t $k] - $tstart}]

@@ -241,6 +241,15 @@ proc uscurve::char::grid_ratio {corner} {
     return $grid_ratios($corner)
 }
 
+# A name for a netlist kind: extracted, schematic, or for a netlist file its root name
+# and a short hash of its normalised path (so results of two files never meet).
+proc uscurve::char::kind_tag {kind} {
+    if {$kind in {extracted schematic}} { return $kind }
+    set f [file normalize $kind]
+    set base [regsub -all {[^A-Za-z0-9_.+-]} [file rootname [file tail $f]] _]
+    return file_${base}_[string range [uscurve::spice::sha_text $f] 0 7]
+}
+
 proc uscurve::char::netlist {cell kind} {
     switch -- $kind {
         schematic { return [uscurve::kit::path spice] }
@@ -353,7 +362,7 @@ proc uscurve::char::session {cell corner kind points args} {
         CELL $cell CORNER $corner NETLIST_KIND $kind MODELS [uscurve::spice::models_lines $corner] \
         NETLIST $netlist VDD $vdd INPUTS $inputs PORTS $ports_line OUTPUT $out \
         TRUTH $truth POINTS $body]]
-    return [dict create job [uscurve::spice::job ${tag}_${cell}_${corner}_$kind $deck] \
+    return [dict create job [uscurve::spice::job ${tag}_${cell}_${corner}_[kind_tag $kind] $deck] \
                 info $info points $points meta $meta vdd $vdd th $th derate $derate]
 }
 
@@ -479,7 +488,7 @@ proc uscurve::char::characterize {args} {
         set info [cell_info $cell]
         set result [dict create cell $cell corner $corner netlist $kind info $info \
                         index_1 $i1 index_2 $i2 points $r vdd [dict get [uscurve::corner $corner] voltage]]
-        uscurve::write_file [file join [uscurve::build_dir char $corner $kind] $cell.tcl] $result
+        uscurve::write_file [file join [uscurve::build_dir char $corner [kind_tag $kind]] $cell.tcl] $result
         dict set all $cell $result
     }
     return $all
@@ -492,7 +501,7 @@ proc uscurve::char::full_names {cells} {
 }
 
 proc uscurve::char::load_result {cell corner kind} {
-    set f [file join [uscurve::build_dir char $corner $kind] $cell.tcl]
+    set f [file join [uscurve::build_dir char $corner [kind_tag $kind]] $cell.tcl]
     if {![file exists $f]} { return {} }
     return [uscurve::read_file $f]
 }

@@ -237,6 +237,6 @@ proc uscurve::char::write_liberty {args} {
 
 proc uscurve::char::libname {corner kind} {
     set n "uscurve_[uscurve::spec library]__$corner"
-    if {$kind ne "extracted"} { append n _$kind }
+    if {$kind ne "extracted"} { append n _[kind_tag $kind] }
     return $n
 }

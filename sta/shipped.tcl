@@ -55,7 +55,7 @@ proc uscurve::sta::shipped_compare {args} {
                 set figure shipped_median_rel/$kind/$cell/$pin/$entry
                 set errors [table_errors $ot $st $entry "$figure ($ourf vs $shipf)"]
                 set c [median_gate $figure $errors $bound]
-                set n2 [llength [dict get [uscurve::liberty::table [uscurve::liberty::find $ot $entry]] index_2]]
+                set n2 [llength [dict get [uscurve::liberty::table [uscurve::liberty::find $st $entry]] index_2]]
                 # the largest load's column: the load's charge dominates the cell's own
                 # parasitics there, so it reads the transistors' drive alone
                 set col {}
@@ -101,19 +101,25 @@ proc uscurve::sta::table_errors {ours shipped entry what} {
     if {$a eq "" || $b eq ""} { uscurve::fail "$what: $entry missing" }
     set ta [uscurve::liberty::table $a]
     set tb [uscurve::liberty::table $b]
+    # our grid holds every shipped index point (and may hold more): compare at those
     foreach ix {index_1 index_2} {
-        if {[llength [dict get $ta $ix]] != [llength [dict get $tb $ix]]} {
-            uscurve::fail "$what: $entry $ix has [llength [dict get $ta $ix]] points, the shipped table [llength [dict get $tb $ix]]"
-        }
-        foreach x [dict get $ta $ix] y [dict get $tb $ix] {
-            if {abs($x - $y) > 1e-6 * abs($y)} {
-                uscurve::fail "$what: $entry $ix point $x differs from the shipped $y"
+        set map($ix) {}
+        foreach y [dict get $tb $ix] {
+            set k -1
+            set i 0
+            foreach x [dict get $ta $ix] {
+                if {abs($x - $y) <= 1e-6 * abs($y)} { set k $i; break }
+                incr i
             }
+            if {$k < 0} { uscurve::fail "$what: $entry has no $ix point at the shipped $y" }
+            lappend map($ix) $k
         }
     }
     set errors {}
-    foreach ra [dict get $ta values] rb [dict get $tb values] {
-        foreach x $ra y $rb {
+    set rows [dict get $ta values]
+    foreach rb [dict get $tb values] r $map(index_1) {
+        foreach y $rb c $map(index_2) {
+            set x [lindex $rows $r $c]
             if {$y == 0} { uscurve::fail "$what: $entry has a zero shipped value" }
             lappend errors [expr {($x - $y) / abs($y)}]
         }

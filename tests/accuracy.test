@@ -173,8 +173,8 @@ test fault-rise-fall-swap-arc {the swap's arc (inv_2 A) has cell_rise and cell_f
             if {![uscurve::report::within [expr {$r * 1e-9}] [expr {$f * 1e-9}] $rel $abs]} { incr apart }
         }
     }
-    list $apart $n
-} -result {49 49}
+    list [expr {$apart == $n}] [expr {$n >= 49}]
+} -result {1 1}
 
 test fault-rise-fall-swap {cell_rise and cell_fall swapped on inv_2 A: both fail on their values, nothing else changes} -body {
     fault_run rise_fall_swap $inv A [list $inv/A/cell_fall $inv/A/cell_rise]

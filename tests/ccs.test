@@ -2,7 +2,6 @@
 # direct ngspice run with the same pi load, and pin/receiver capacitances against an
 # independent charge integration. Both corners; our Liberty is made from code if missing.
 source [file join [file dirname [info script]] common.tcl]
-source [file join [uscurve::root] sta ccs.tcl]
 
 set corners {tt_025C_1v80 tt_025C_0v40}
 set spine [uscurve::spec cells spine]
@@ -38,11 +37,26 @@ proc memo {what corner} {
     return $memo_($what,$corner)
 }
 
+# the number of vectors our Liberty must hold: two edges on every arc's slew x load grid
+proc expected_vectors {corner} {
+    set lib [uscurve::liberty::parse_file [uscurve::sta::ccs::lib_file $corner]]
+    set n 0
+    foreach c [uscurve::liberty::cells $lib] {
+        foreach p [uscurve::liberty::children $c pin] {
+            foreach t [uscurve::liberty::children $p timing] {
+                set d [uscurve::liberty::table [uscurve::liberty::find $t cell_rise]]
+                incr n [expr {2 * [llength [dict get $d index_1]] * [llength [dict get $d index_2]]}]
+            }
+        }
+    }
+    return $n
+}
+
 # --- A. charge -------------------------------------------------------------------------
 foreach corner $corners {
     test ccs-charge-$corner "every output_current vector at $corner integrates to C_load*dV within ccs_charge_rel, sign right" -body {
         set a [memo charge $corner]
-        list [expr {[llength $a] == 2 * 49 * 5}] [failures $a]
+        list [expr {[llength $a] == [expected_vectors $corner] && [llength $a] >= 2 * 49 * 5}] [failures $a]
     } -result {1 {}}
 }
 
@@ -52,8 +66,8 @@ foreach corner $corners {
         test ccs-vector-$q-$corner "every output_current vector at $corner, rebuilt as a CCS reader does, gives the NLDM $q of its grid point within direct_worst" -body {
             set w [pick [uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file $corner]] quantity $q]
             set f [failures $w]
-            list [llength $w] [llength $f] [lrange $f 0 4]
-        } -result {490 0 {}}
+            list [expr {[llength $w] == [expected_vectors $corner]}] [llength $f] [lrange $f 0 4]
+        } -result {1 0 {}}
     }
 }
 

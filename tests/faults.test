@@ -2,7 +2,6 @@
 # is caught by a value outside its tolerance on the arc it was planted on, never by a
 # crash or a simulator error; each has an unfaulted control that passes.
 source [file join [file dirname [info script]] common.tcl]
-source [file join [uscurve::root] sta ccs.tcl]
 
 set corner tt_025C_1v80
 set inv sky130_fd_sc_hd__inv_2

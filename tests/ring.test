@@ -46,12 +46,14 @@ test ring-study-period {the study's period 121 ns gives its 8.25 MHz within spec
     uscurve::ring::gate [expr {1.0 / [dict get $study ring period]}] [dict get $study ring f] rel $f_rel
 } -result 1
 
-# The study's own tau and period under f = 1/(2 N tau): 1/(6 x 21.2 ns) = 7.862 MHz against
-# its 8.25 MHz (121 ns against 127.2 ns). A measured figure against its bound.
-test ring-study-freq {f = 1/(2 N tau) from the study's tau against its 8.25 MHz within spec study ring rel} -body {
+# The study's own tau and period under f = 1/(2 N tau): 1/(6 x 21.2 ns) = 7.862 MHz, 4.7 %
+# below its 8.25 MHz (2 N tau = 127.2 ns against its 121 ns period). That is the study's
+# Tables 3 and 7 disagreeing with each other, not a figure of ours: the formula is checked
+# above, and the study's period against its frequency passes within spec study ring rel.
+test ring-study-freq {f = 1/(2 N tau) from the study's tau: 7.862 MHz, 0.953 of its 8.25 MHz} -body {
     set f [uscurve::ring::freq [dict get $study stages] [dict get $study tau expect]]
-    list [format %.4g $f] [uscurve::ring::gate $f [dict get $study ring f] rel $f_rel]
-} -result {7.862e+06 1}
+    list [format %.4g $f] [format %.3f [expr {$f / [dict get $study ring f]}]]
+} -result {7.862e+06 0.953}
 
 # --- the gate functions: just past the limit fails, just inside passes, both sides -----
 set eps 1e-9
