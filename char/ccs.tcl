@@ -4,21 +4,24 @@
 # to the time the output settles within 0.5 % of the supply of its final value. A CCS
 # reader rebuilds the output voltage by integrating the vector's current with straight
 # lines between its points, so the points are chosen for that rebuilt voltage:
-#   1. the points of a Douglas-Peucker reduction of the current (5 % of its peak);
+#   1. the points of a Douglas-Peucker reduction of the current (5 % of its peak), the two
+#      samples around every crossing of the slew and delay thresholds (so a reader's
+#      linear interpolation of the rebuilt voltage finds them as the simulation did) and
+#      the sample after each crossing of a tenth of its swing;
 #   2. then, while the charge rebuilt from the kept points differs from the simulated
-#      charge by more than 0.3 % of the swing's charge (0.3 % of the supply in voltage)
+#      charge by more than 0.5 % of the swing's charge (0.5 % of the supply in voltage)
 #      at any simulated sample, the worst sample of each interval that deviates by a
 #      quarter of that (or whose net error would add up to half of it) is added
 #      (at most 12 rounds, at most 80 points).
-# Measured on inv_2 and nor2_1 at 1.80 V: median 47 points, and the 20-80 % slew of the
-# rebuilt voltage within 3.3 % (median 0.4 %) of the simulated one.
+# Measured on inv_2 and nor2_1 (every 7th vector, both corners): median 43-66 points, and
+# the 20-80 % slew of the rebuilt voltage within 1.0 % (median 0.1-0.2 %) of the NLDM's.
 # The first and last window samples are always kept. Times are relative to the start of
 # the input ramp, as is the reference_time (the input's delay-threshold crossing).
 
 namespace eval uscurve::char::ccs {
     variable current_tol 0.05
-    variable level_step 0
-    variable charge_tol 0.003
+    variable level_step 0.1
+    variable charge_tol 0.005
     variable max_rounds 12
     variable max_points 80
 }
@@ -98,7 +101,9 @@ proc uscurve::char::ccs::interval_errors {t y i0 qraw idx} {
 }
 
 # Returns dict {times {...} currents {...} reference_time x charge q charge_err e} (SI).
-proc uscurve::char::ccs::vector {t iout tstart ksettle tin} {
+#   vout, levels: the simulated output voltage and the voltages (slew and delay
+#   thresholds) whose crossings must lie between two kept samples, as in the simulation.
+proc uscurve::char::ccs::vector {t iout tstart ksettle tin {vout {}} {levels {}}} {
     variable current_tol
     variable level_step
     variable charge_tol
@@ -123,6 +128,35 @@ proc uscurve::char::ccs::vector {t iout tstart ksettle tin} {
         if {$f >= $next} {
             lappend idx [expr {$i0 + $k}]
             while {$f >= $next} { set next [expr {$next + $level_step}] }
+        }
+    }
+    # a CCS reader interpolates the rebuilt voltage linearly between the vector's points:
+    # keep both samples around every crossing of the thresholds, and samples at each
+    # level_step of the swing
+    if {[llength $vout]} {
+        set v0 [lindex $vout $i0]
+        set vf [lindex $vout $i1]
+        set steps {}
+        if {$level_step > 0} {
+            for {set f $level_step} {$f < 1.0 - 1e-9} {set f [expr {$f + $level_step}]} {
+                lappend steps [expr {$v0 + $f * ($vf - $v0)}]
+            }
+        }
+        # one pass: both samples around a threshold crossing, the later one around a step
+        set a [lindex $vout $i0]
+        for {set k $i0} {$k < $i1} {incr k} {
+            set b [lindex $vout $k+1]
+            if {$a != $b} {
+                set lo [expr {min($a, $b)}]
+                set hi [expr {max($a, $b)}]
+                foreach level $levels {
+                    if {$level >= $lo && $level <= $hi} { lappend idx $k [expr {$k + 1}] }
+                }
+                foreach level $steps {
+                    if {$level >= $lo && $level <= $hi} { lappend idx [expr {$k + 1}] }
+                }
+            }
+            set a $b
         }
     }
     set idx [lsort -integer -unique $idx]

@@ -11,15 +11,17 @@
 #   uscurve::char::header                thresholds, derate and units of the shipped header
 #
 # Grid rule. At a corner with a shipped Liberty the index points are those of the cell's
-# shipped tables (indices only; no value is read), plus the geometric midpoint of each
-# index_1 interval from index_1[3] on, where fall delay bends with input transition at
-# small loads (measured: up to 22 % interpolation error at those midpoints without them).
+# shipped tables (indices only; no value is read), with index_1 refined where fall delay
+# bends with input transition at small loads: the geometric midpoint of each interval from
+# index_1[3] on, and then again of the top two shipped intervals (measured without them:
+# up to 22 %, then 8 % interpolation error at their midpoints; 12 points in all).
 # At a corner without one (0.40 V) the loads are the cell's 1.80 V index_2 (the same
 # physical loads), and the input transitions are the 1.80 V index_1 scaled by
 # r = (rise + fall output transition of the first spine cell at the corner) / (the same
 # at tt_025C_1v80), both measured by ngspice with a 1 ps input ramp into the load
-# index_2[3], with the geometric midpoint of every interval inserted; new values keep 4
-# digits.
+# index_2[3]; there the geometric midpoint of every interval of both indices is inserted
+# (13 x 13: without them, 5-10 % interpolation error along the diagonal where output
+# transition meets input transition). New values keep 4 digits.
 #
 # Input ramps are linear from 0 to 100 % over transition * derate / (upper - lower)
 # slew thresholds, so the lower->upper time equals the table's input transition.
@@ -44,10 +46,11 @@ namespace eval uscurve::char {
     variable max_retries 6
     variable samples_per_run 2000
     variable c0 2e-15
-    # grid refinement (see the grid rule): geometric midpoints of index_1 intervals from
-    # this index on; -1 for none
-    variable refine_shipped_from 3
-    variable refine_scaled_from 0
+    # grid refinement (see the grid rule): each pass inserts the geometric midpoints of the
+    # intervals from that index on
+    variable refine_shipped_from {3 7}
+    variable refine_scaled_from {0}
+    variable refine_scaled_loads_from {0}
 }
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] ccs.tcl]
@@ -194,11 +197,18 @@ proc uscurve::char::sig4 {x} { return [format %.4g $x] }
 proc uscurve::char::grid {cell corner} {
     variable refine_shipped_from
     variable refine_scaled_from
+    variable refine_scaled_loads_from
     set shipped [dict get [uscurve::corner $corner] shipped]
     lassign [shipped_grid $cell] i1 i2
-    if {$shipped ne ""} { return [list [refine $i1 $refine_shipped_from] $i2] }
+    if {$shipped ne ""} {
+        foreach from $refine_shipped_from { set i1 [refine $i1 $from] }
+        return [list $i1 $i2]
+    }
     set r [grid_ratio $corner]
-    return [list [refine [lmap s $i1 {sig4 [expr {$s * $r}]}] $refine_scaled_from] $i2]
+    set i1 [lmap s $i1 {sig4 [expr {$s * $r}]}]
+    foreach from $refine_scaled_from { set i1 [refine $i1 $from] }
+    foreach from $refine_scaled_loads_from { set i2 [refine $i2 $from] }
+    return [list $i1 $i2]
 }
 
 # Insert the geometric midpoint (4 digits) of every interval from index `from` on.
@@ -414,7 +424,12 @@ proc uscurve::char::collect {res info points meta vdd th derate} {
         if {abs([dict get $r final] - [dict get $m vf]) > $settle_tol * $vdd} {
             uscurve::fail "deck $deck point $k: output did not settle (ends at [format %.4g [dict get $r final]] V)"
         }
-        set v [ccs::vector [lindex $w 0] [lindex $w 3] [dict get $m ts] [dict get $r ksettle] [dict get $r tin]]
+        set oe [dict get $m out_edge]
+        set levels [lmap x [list [dict get $th slew_lower_$oe] [dict get $th output_$oe] [dict get $th slew_upper_$oe]] {
+            expr {$x * $vdd}
+        }]
+        set v [ccs::vector [lindex $w 0] [lindex $w 3] [dict get $m ts] [dict get $r ksettle] [dict get $r tin] \
+                   [lindex $w 2] $levels]
         dict set r ccs $v
         dict set r load [dict get $pt load]
         dict set r slew [dict get $pt slew]

@@ -27,7 +27,7 @@ proc uscurve::report::at_most {value bound} {
 
 proc uscurve::report::rel_err {got ref} {
     if {$ref == 0} { return [expr {$got == 0 ? 0.0 : Inf}] }
-    return [expr {($got - $ref) / abs($ref)}]
+    return [expr {double($got - $ref) / abs($ref)}]
 }
 
 proc uscurve::report::check {figure got ref rel {abs 0.0}} {
@@ -90,4 +90,204 @@ proc uscurve::report::figures {} {
 
 proc uscurve::report::unmet {} {
     return [uplevel #0 [list source [file join [uscurve::root] tests unmet.tcl]]]
+}
+
+# ------------------------------------------------------------------ the report
+
+# A figure's verdict: its own status, failure count or pass flag.
+proc uscurve::report::verdict {f} {
+    if {[dict exists $f status]} { return [dict get $f status] }
+    if {[dict exists $f failures]} { return [expr {[dict get $f failures] == 0 ? "pass" : "fail"}] }
+    if {[dict exists $f pass]} { return [expr {[dict get $f pass] ? "pass" : "fail"}] }
+    return ""
+}
+
+proc uscurve::report::pct {x} {
+    if {![string is double -strict $x]} { return $x }
+    return [format "%+.2f %%" [expr {100.0 * $x}]]
+}
+
+# The value a figure reports and its bound, as text.
+proc uscurve::report::measured_text {f} {
+    foreach k {measured error value} {
+        if {[dict exists $f $k]} {
+            set v [dict get $f $k]
+            if {[dict exists $f unit]} { return "[format %.4g $v] [dict get $f unit]" }
+            if {[string is double -strict $v] && abs($v) < 10} { return [pct $v] }
+            return $v
+        }
+    }
+    return ""
+}
+
+proc uscurve::report::bound_text {f} {
+    set b ""
+    if {[dict exists $f bound]} {
+        set v [dict get $f bound]
+        if {[dict exists $f unit]} {
+            set b "[format %.4g $v] [dict get $f unit]"
+        } elseif {[string is double -strict $v] && abs($v) < 10} {
+            set b "[format %.4g [expr {100.0 * $v}]] %"
+        } else {
+            set b $v
+        }
+    }
+    foreach k {bound_abs bound_abs_s} {
+        if {[dict exists $f $k] && [dict get $f $k] > 0} { append b " or [format %.3g [expr {[dict get $f $k] * 1e12}]] ps" }
+    }
+    return $b
+}
+
+# reports/spine.md from the recorded figures (grouped by their kind) and the unmet list.
+proc uscurve::report::write_markdown {path args} {
+    uscurve::parse_key_args write_markdown args keys {-title -command -notes}
+    set figs [figures]
+    set groups {}
+    foreach f $figs {
+        set kind [expr {[dict exists $f kind] ? [dict get $f kind] : [lindex [split [dict get $f figure] /._] 0]}]
+        dict lappend groups $kind $f
+    }
+    set out {}
+    lappend out "# [expr {[info exists keys(-title)] ? $keys(-title) : {uscurve spine report}}]" ""
+    if {[info exists keys(-command)]} { lappend out "Made by \`$keys(-command)\`; every row names the command that measured it." "" }
+    if {[info exists keys(-notes)]} { lappend out {*}$keys(-notes) "" }
+    set unmet [unmet]
+    lappend out "## Unmet figures ([llength $unmet])" ""
+    if {[llength $unmet]} {
+        lappend out "| figure | measured | bound | reason |" "|---|---|---|---|"
+        foreach row $unmet { lassign $row a b c d; lappend out "| $a | $b | $c | $d |" }
+    } else {
+        lappend out "None."
+    }
+    lappend out ""
+    set counts {}
+    dict for {kind fs} $groups {
+        lappend out "## $kind ([llength $fs])" ""
+        lappend out "| figure | measured | bound | verdict | command |" "|---|---|---|---|---|"
+        foreach f $fs {
+            set v [verdict $f]
+            dict incr counts $v
+            set cmd [expr {[dict exists $f command] ? "`[dict get $f command]`" : ""}]
+            lappend out "| [dict get $f figure] | [measured_text $f] | [bound_text $f] | $v | $cmd |"
+        }
+        lappend out ""
+        foreach f $fs {
+            if {[dict exists $f histogram] && [dict get $f histogram] ne ""} {
+                lappend out "<details><summary>[dict get $f figure] histogram</summary>" "" "```" [dict get $f histogram] "```" "</details>" ""
+            }
+        }
+    }
+    lappend out "Verdicts: [join [lmap {k v} $counts {expr {$k eq "" ? "$v recorded" : "$v $k"}}] {, }]."
+    uscurve::write_file $path "[join $out \n]\n"
+    return $counts
+}
+
+uscurve::define_cmd_args "uscurve::cli::report" {[-file reports/spine.md]}
+proc uscurve::cli::report {args} {
+    uscurve::parse_key_args report args keys {-file}
+    set f [expr {[info exists keys(-file)] ? $keys(-file) : [file join [uscurve::root] reports spine.md]}]
+    set c [uscurve::report::write_markdown $f -command "bin/uscurve report"]
+    puts "$f: $c"
+    return 0
+}
+
+# ------------------------------------------------------------------ the main job
+
+uscurve::define_cmd_args "uscurve::cli::all" {[-cells cells] [-corners corners] [-report path]}
+proc uscurve::cli::all {args} {
+    uscurve::parse_key_args all args keys {-cells -corners -report}
+    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]
+    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : {tt_025C_1v80 tt_025C_0v40}}]
+    set reportf [expr {[info exists keys(-report)] ? $keys(-report) : [file join [uscurve::root] reports spine.md]}]
+    foreach p {uscurve::kit uscurve::extract uscurve::char uscurve::liberty uscurve::ring uscurve::sta} { package require $p }
+    # figures of this run only
+    file delete -force [uscurve::report::figures_dir]
+    set failed {}
+    set t00 [clock milliseconds]
+    set step {{name body} {
+        upvar failed failed
+        set t0 [clock milliseconds]
+        puts "== $name"
+        if {[catch {uplevel 1 $body} err]} {
+            puts "   FAILED: $err"
+            lappend failed $name
+        }
+        puts [format "   %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    }}
+    apply $step kit { uscurve::kit::check }
+    apply $step "extract and LVS" {
+        foreach cell [uscurve::char::full_names $cells] {
+            set net [uscurve::extract::netlist_for $cell]
+            set l [uscurve::extract::lvs $cell]
+            uscurve::report::record lvs.$cell [dict create kind lvs figure lvs.$cell cell $cell \
+                measured [dict get $l match] bound unique pass [expr {[dict get $l match] eq "unique"}] \
+                command "uscurve::extract::lvs $cell"]
+            puts "   $cell: [file tail $net], LVS [dict get $l match]"
+            if {[dict get $l match] ne "unique"} { error "LVS of $cell: [dict get $l match]" }
+        }
+    }
+    set libs {}
+    apply $step characterise {
+        foreach corner $corners {
+            uscurve::char::characterize -cells $cells -corner $corner -netlist extracted
+            dict set libs $corner [uscurve::char::write_liberty -corner $corner -cells $cells]
+            puts "   $corner: [dict get $libs $corner]"
+            if {[dict get [uscurve::corner $corner] shipped] ne ""} {
+                uscurve::char::characterize -cells $cells -corner $corner -netlist schematic
+                puts "   $corner schematic: [uscurve::char::write_liberty -corner $corner -netlist schematic -cells $cells]"
+            }
+        }
+    }
+    apply $step readers {
+        set design [file join [uscurve::root] tests cases readers_design.v]
+        dict for {corner lib} $libs {
+            set s [uscurve::liberty::check_sta $lib]
+            set y [uscurve::liberty::check_yosys $lib $design]
+            uscurve::report::record readers.$corner [dict create kind readers figure readers.$corner corner $corner \
+                measured "sta [llength [dict get $s messages]] warnings/errors; yosys [expr {[dict get $y ok] ? "mapped" : "failed"}]" \
+                bound "no warning, mapped" pass [expr {[dict get $s ok] && [dict get $y ok]}] \
+                command "uscurve::liberty::check_sta / check_yosys [file tail $lib]"]
+            puts "   $corner: sta ok [dict get $s ok], yosys ok [dict get $y ok]"
+        }
+    }
+    apply $step rings {
+        set all [uscurve::ring::measure -cells [uscurve::char::full_names $cells] -corners $corners]
+        dict for {cell byc} $all {
+            dict for {corner d} $byc {
+                set r [dict get $d ring]
+                set s [dict get $d vtc_sweep]
+                uscurve::report::record ring.$corner.$cell.figures [dict create kind ring figure ring.$corner.$cell.figures \
+                    corner $corner cell $cell \
+                    measured [format "VIL %.4g VIH %.4g VOL %.4g VOH %.4g NMH %.4g NML %.4g V; tPHL %.4g tPLH %.4g tau %.4g s; f %.4g Hz; period ring %.4g sta %.4g path %.4g s" \
+                        [dict get $s vil] [dict get $s vih] [dict get $s vol] [dict get $s voh] [dict get $s nmh] [dict get $s nml] \
+                        [dict get $r tphl] [dict get $r tplh] [dict get $r tau] [dict get $r f] [dict get $r period] \
+                        [dict get $d sta period] [dict get $d path period]] \
+                    command "uscurve::ring::measure -cells $cell -corners $corner"]
+                dict for {g v} [dict get $d gates] {
+                    uscurve::report::record ring.$corner.$cell.$g [dict create kind ring figure ring.$corner.$cell.$g \
+                        corner $corner cell $cell measured [dict get $v error] bound [dict get $v bound] \
+                        {*}[expr {[dict get $v kind] eq "abs" ? {unit V} : {}}] pass [dict get $v pass] \
+                        command "uscurve::ring::measure -cells $cell -corners $corner"]
+                }
+            }
+        }
+    }
+    apply $step "accuracy (shipped tables, direct runs)" { uscurve::sta::accuracy_figures -corners $corners -cells $cells }
+    apply $step "CCS and capacitances" { uscurve::sta::ccs::figures -corners $corners }
+    apply $step report {
+        set counts [uscurve::report::write_markdown $reportf -title "uscurve spine: [join $cells {, }] at [join $corners {, }]" \
+                        -command "bin/uscurve all"]
+        puts "   $reportf: $counts"
+    }
+    puts [format "== done in %.0f s; failed steps: %s" [expr {([clock milliseconds] - $t00) / 1000.0}] \
+              [expr {[llength $failed] ? [join $failed {, }] : "none"}]]
+    return [expr {[llength $failed] ? 1 : 0}]
+}
+
+# A figure given as a dict or by its recorded name.
+proc uscurve::report::read_figure {f} {
+    if {[llength $f] > 1} { return $f }
+    set path [file join [figures_dir] $f.tcl]
+    if {![file exists $path]} { uscurve::fail "no recorded figure $f" }
+    return [uscurve::read_file $path]
 }

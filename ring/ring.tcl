@@ -72,6 +72,9 @@ namespace eval uscurve::ring {
     # write_path_spice decks: time steps, and the stop time as a multiple of OpenSTA's
     variable path_steps 5000
     variable path_stop_factor 4.0
+    # opened ring: the input transition is iterated to loop consistency (spec sdc ring)
+    variable loop_max_iterations 10
+    variable loop_rel 0.001
     # memo of measure results: key "cells|corners" -> dict
     variable memo
     array set memo {}
@@ -447,18 +450,18 @@ proc uscurve::ring::path_subckts {cells} {
 }
 
 # The child sta script: loop-consistent input transition, arrivals, write_path_spice.
+# The ring SDC (ring/ring.sdc) with its placeholders, and the loop-consistency rule.
+proc uscurve::ring::sdc_template {} {
+    return [uscurve::read_file [file join [uscurve::root] ring ring.sdc]]
+}
+
 proc uscurve::ring::sta_script {liberty verilog top cell pin_in cap_rise cap_fall dir subckts models} {
-    set sdc [uscurve::spec sdc ring set_input_transition]
-    if {[lindex $sdc 0] ne "loop_consistent"} {
-        uscurve::fail "spec sdc ring set_input_transition '$sdc': only loop_consistent is known"
-    }
-    set sdc [lrange $sdc 1 end]
-    set maxit [dict get $sdc max_iterations]
-    set rel [dict get $sdc rel]
+    variable loop_max_iterations
+    variable loop_rel
     set n [uscurve::spec study stages]
     return [string map [list @LIB@ [list $liberty] @V@ [list $verilog] @TOP@ $top @CELL@ $cell \
-        @PIN@ $pin_in @CR@ $cap_rise @CF@ $cap_fall @MAXIT@ $maxit @REL@ $rel @LAST@ u$n @DIR@ [list $dir] \
-        @SUB@ [list $subckts] @MODELS@ [list $models]] {
+        @PIN@ $pin_in @CR@ $cap_rise @CF@ $cap_fall @MAXIT@ $loop_max_iterations @REL@ $loop_rel @LAST@ u$n @DIR@ [list $dir] \
+        @SUB@ [list $subckts] @MODELS@ [list $models] @SDC@ [list [sdc_template]]] {
 # uscurve::ring -- opened ring in OpenSTA (written by uscurve::ring::sta_run)
 proc out {args} { puts "@@ [join $args]"; flush stdout }
 if {[catch {
@@ -471,14 +474,16 @@ if {[catch {
     if {[llength $libpin] != 1} { error "no lib pin @CELL@/@PIN@ in $lib" }
     # the pin's rise and fall capacitance (fF) read from this Liberty by uscurve::liberty;
     # OpenSTA's own capacitance property (their max) is logged beside them
-    set_load -rise @CR@ [get_ports ring_out]
-    set_load -fall @CF@ [get_ports ring_out]
     out load_rise_ff @CR@ load_fall_ff @CF@ sta_pin_capacitance_ff [get_property $libpin capacitance]
     set tr_r 0.0; set tr_f 0.0
     set done 0
+    set sdc_file [file join @DIR@ ring.sdc]
     for {set it 1} {$it <= @MAXIT@} {incr it} {
-        set_input_transition -rise $tr_r [get_ports ring_in]
-        set_input_transition -fall $tr_f [get_ports ring_in]
+        # the project's ring SDC, filled with this iteration's values, written and read
+        set fh [open $sdc_file w]
+        puts -nonewline $fh [string map [list @LOAD_RISE@ @CR@ @LOAD_FALL@ @CF@ @TR_RISE@ $tr_r @TR_FALL@ $tr_f] @SDC@]
+        close $fh
+        read_sdc $sdc_file
         set sr [get_property [get_pins @LAST@/Y] slew_max_rise]
         set sf [get_property [get_pins @LAST@/Y] slew_max_fall]
         set dr [expr {abs($sr - $tr_r) / $sr}]

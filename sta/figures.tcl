@@ -22,9 +22,9 @@ proc uscurve::sta::accuracy_figures {args} {
         set classes {}
         foreach corner $corners {
             if {[dict get [uscurve::corner $corner] shipped] ne ""} {
-                foreach kind {extracted schematic} {
-                    lappend classes {*}[shipped_compare -corner $corner -netlist $kind {*}$copt]
-                }
+                set ex [shipped_compare -corner $corner -netlist extracted {*}$copt]
+                set sc [shipped_compare -corner $corner -netlist schematic {*}$copt]
+                lappend classes {*}[annotate_reasons $ex $sc] {*}$sc
             }
             lappend classes {*}[direct_compare -corner $corner {*}$copt]
         }
@@ -35,7 +35,8 @@ proc uscurve::sta::accuracy_figures {args} {
         set v [verdict $c $unmet]
         set d [dict create]
         foreach k {figure corner netlist cell pin entry n measured max_rel bound bound_abs median median_abs
-                   max_load_median histogram liberty shipped rule intervals command status row} {
+                   max_load_median histogram liberty shipped rule intervals command status row
+                   class_bound reason reason_offset reason_gap why} {
             if {[dict exists $v $k]} { dict set d $k [dict get $v $k] }
         }
         dict set d kind [lindex [split [dict get $v figure] /] 0]

@@ -69,21 +69,76 @@ proc uscurve::sta::meets_row_bound {class rowbound} {
     return [uscurve::report::at_most [expr {abs([dict get $class measured])}] $rowbound]
 }
 
-proc uscurve::sta::verdict {class {unmet {}}} {
-    if {$unmet eq ""} { set unmet [uscurve::report::unmet] }
-    set figure [dict get $class figure]
-    if {[dict get $class pass]} { return [dict merge $class {status pass}] }
-    foreach row $unmet {
-        lassign $row f measured rowbound reason
-        if {$f ne $figure} continue
-        set factor [uscurve::spec gates class_bound_max_factor]
-        if {$rowbound <= $factor * [dict get $class bound] && [meets_row_bound $class $rowbound]} {
-            return [dict merge $class [dict create status unmet row $row]]
+# The class bounds file (sta/class_bounds.tcl): widened bounds with measured reasons.
+proc uscurve::sta::class_bounds {} {
+    return [uplevel #0 [list source [file join [uscurve::root] sta class_bounds.tcl]]]
+}
+
+# Does a widened row's reason measure true for this class? (evidence drive_offset needs
+# the class's reason_offset and reason_gap, set by accuracy_figures / annotate_reasons.)
+proc uscurve::sta::reason_holds {class row gap} {
+    switch -- [dict get $row evidence] {
+        drive_offset {
+            if {![dict exists $class reason_offset]} { return 0 }
+            return [expr {abs([dict get $class reason_offset]) >= [dict get $class bound]
+                          && abs([dict get $class reason_gap]) <= $gap}]
         }
-        return [dict merge $class [dict create status fail row $row \
-            why "unmet row bound $rowbound not met or above $factor x [dict get $class bound]"]]
+        default { uscurve::fail "class bound row for [dict get $class figure]: unknown evidence [dict get $row evidence]" }
     }
-    return [dict merge $class {status fail}]
+}
+
+# Verdict of a class: pass (its gate), widened (a class bound with a reason that measures
+# true, at most class_bound_max_factor x the gate), unmet (a row of tests/unmet.tcl whose
+# measured value is the class's own), or fail. A listed class that meets its bound fails:
+# the unmet list holds only what is not met.
+proc uscurve::sta::verdict {class {unmet {}} {bounds {}}} {
+    if {$unmet eq ""} { set unmet [uscurve::report::unmet] }
+    if {$bounds eq ""} { set bounds [class_bounds] }
+    set figure [dict get $class figure]
+    set factor [uscurve::spec gates class_bound_max_factor]
+    set listed {}
+    foreach row $unmet { if {[lindex $row 0] eq $figure} { set listed $row } }
+    set met [dict get $class pass]
+    set status [expr {$met ? "pass" : "fail"}]
+    if {!$met && [dict exists $bounds rows $figure]} {
+        set row [dict get $bounds rows $figure]
+        set b [dict get $row bound]
+        if {$b <= $factor * [dict get $class bound] + 1e-12 && [meets_row_bound $class $b]
+            && [reason_holds $class $row [dict get $bounds drive_offset_gap]]} {
+            set status widened
+            set class [dict merge $class [dict create class_bound $b reason [dict get $row reason]]]
+        }
+    }
+    if {$listed ne ""} {
+        if {$status in {pass widened}} {
+            return [dict merge $class [dict create status fail row $listed \
+                why "listed in tests/unmet.tcl but met: take the row out"]]
+        }
+        lassign $listed f measured rowbound reason
+        if {![string is double -strict $measured] || abs($measured - [dict get $class measured]) > 0.005 * max(1.0, abs($measured))} {
+            return [dict merge $class [dict create status fail row $listed \
+                why "unmet row says measured $measured, the class measures [dict get $class measured]"]]
+        }
+        return [dict merge $class [dict create status unmet row $listed]]
+    }
+    return [dict merge $class [dict create status $status]]
+}
+
+# Put the drive-offset evidence on the extracted classes (from the schematic ones).
+proc uscurve::sta::annotate_reasons {extracted schematic} {
+    set offsets {}
+    foreach d [drive_offsets $extracted $schematic] { dict set offsets [dict get $d class] $d }
+    set out {}
+    foreach c $extracted {
+        set key [join [list [dict get $c cell] [dict get $c pin] [dict get $c entry]] /]
+        if {[dict exists $offsets $key]} {
+            set d [dict get $offsets $key]
+            dict set c reason_offset [dict get $d extracted]
+            dict set c reason_gap [dict get $d difference]
+        }
+        lappend out $c
+    }
+    return $out
 }
 
 # One line per class for logs and test messages.

@@ -70,3 +70,34 @@ source [file join [file dirname [info script]] direct.tcl]
 source [file join [file dirname [info script]] faults.tcl]
 source [file join [file dirname [info script]] figures.tcl]
 source [file join [file dirname [info script]] ccs.tcl]
+
+# bin/uscurve check: the readers and the accuracy gates on our Liberty at each corner;
+# prints one line per figure that is not met and returns 0 when every gate passes (or its
+# figure is a row of tests/unmet.tcl).
+uscurve::define_cmd_args "uscurve::cli::check" {[-corners corners] [-cells cells]}
+proc uscurve::cli::check {args} {
+    uscurve::parse_key_args check args keys {-corners -cells}
+    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : {tt_025C_1v80 tt_025C_0v40}}]
+    set copt [expr {[info exists keys(-cells)] ? [list -cells $keys(-cells)] : {}}]
+    set bad 0
+    set design [file join [uscurve::root] tests cases readers_design.v]
+    foreach corner $corners {
+        set lib [uscurve::sta::liberty_file $corner]
+        set s [uscurve::liberty::check_sta $lib]
+        set y [uscurve::liberty::check_yosys $lib $design]
+        puts "readers $corner: OpenSTA [expr {[dict get $s ok] ? "clean" : "WARNINGS [dict get $s messages]"}], Yosys [expr {[dict get $y ok] ? "mapped" : "FAILED"}]"
+        if {![dict get $s ok] || ![dict get $y ok]} { incr bad }
+    }
+    set figs [concat [uscurve::sta::accuracy_figures -corners $corners {*}$copt] [uscurve::sta::ccs::figures -corners $corners]]
+    set n 0
+    foreach f $figs {
+        set v [uscurve::report::verdict [uscurve::report::read_figure $f]]
+        incr n
+        if {$v ni {pass unmet}} {
+            incr bad
+            puts "FAIL [expr {[dict exists $f figure] ? [dict get $f figure] : $f}]"
+        }
+    }
+    puts "check: $n figures, $bad not met"
+    return [expr {$bad ? 1 : 0}]
+}

@@ -146,40 +146,77 @@ test gates-bounds-spec {the accuracy bounds are the spec's} -body {
 } -result [list [dict get $spec gates shipped_median_rel extracted] [dict get $spec gates shipped_median_rel plain] \
               [list [dict get $spec gates direct_worst rel] [dict get $spec gates direct_worst abs_s]]]
 
-# --- verdict with the unmet list -----------------------------------------------
+# --- verdict: widened class bounds with measured reasons, and the unmet list ----------
 set fail_med [uscurve::sta::median_gate shipped_median_rel/extracted/c/A/cell_rise {0.15 0.15 0.15} 0.10]
 set pass_med [uscurve::sta::median_gate shipped_median_rel/extracted/c/A/cell_fall {0.05 0.05 0.05} 0.10]
 set fail_dir [uscurve::sta::worst_gate direct_worst/x/c/A/cell_fall \
                   [list [uscurve::report::check direct_worst/x/c/A/cell_fall 93 100 0.05 0]]]
+# evidence of a drive offset: 17 % at the largest load on both netlists (gap 0.5 %)
+set reasoned [dict merge $fail_med {reason_offset 0.17 reason_gap 0.005}]
+proc bounds {b {gap 0.02}} {
+    return [list drive_offset_gap $gap rows [list shipped_median_rel/extracted/c/A/cell_rise \
+        [list bound $b reason {drive} evidence drive_offset]]]
+}
+set nobounds {drive_offset_gap 0.02 rows {}}
 
-test gates-verdict-pass {a passing class passes whatever the unmet list says} -body {
-    dict get [uscurve::sta::verdict $pass_med {{shipped_median_rel/extracted/c/A/cell_fall 0.05 0.02 r}}] status
+test gates-verdict-pass {a passing class passes} -body {
+    dict get [uscurve::sta::verdict $pass_med {{other 1 1 r}} $nobounds] status
 } -result pass
 
-test gates-verdict-fail {a failing class not in the unmet list fails} -body {
-    dict get [uscurve::sta::verdict $fail_med {{other 1 1 r}}] status
+test gates-verdict-fail {a failing class with no class bound and no unmet row fails} -body {
+    dict get [uscurve::sta::verdict $fail_med {{other 1 1 r}} $nobounds] status
 } -result fail
 
-test gates-verdict-unmet {a failing class in the unmet list within its row bound (<= 2 x gate) is unmet} -body {
-    set v [uscurve::sta::verdict $fail_med {{shipped_median_rel/extracted/c/A/cell_rise 0.15 0.16 {model version}}}]
+test gates-verdict-widened {a class bound with a reason that measures true, within it: widened} -body {
+    set v [uscurve::sta::verdict $reasoned {{other 1 1 r}} [bounds 0.16]]
+    list [dict get $v status] [dict get $v class_bound]
+} -result {widened 0.16}
+
+test gates-verdict-widened-limit {class bound at exactly class_bound_max_factor x the gate is allowed, just above is not} -body {
+    set c [dict merge $reasoned {measured 0.1999 median 0.1999}]
+    list [dict get [uscurve::sta::verdict $c {{other 1 1 r}} [bounds 0.20]] status] \
+         [dict get [uscurve::sta::verdict $c {{other 1 1 r}} [bounds 0.2001]] status]
+} -result {widened fail}
+
+test gates-verdict-widened-missed {a class just over its widened bound fails} -body {
+    dict get [uscurve::sta::verdict $reasoned {{other 1 1 r}} [bounds 0.1499]] status
+} -result fail
+
+test gates-verdict-no-reason {a class bound whose reason does not measure true does not apply} -body {
+    list [dict get [uscurve::sta::verdict $fail_med {{other 1 1 r}} [bounds 0.16]] status] \
+         [dict get [uscurve::sta::verdict [dict merge $reasoned {reason_gap 0.0201}] {{other 1 1 r}} [bounds 0.16]] status] \
+         [dict get [uscurve::sta::verdict [dict merge $reasoned {reason_offset 0.0999}] {{other 1 1 r}} [bounds 0.16]] status]
+} -result {fail fail fail}
+
+test gates-verdict-unmet {a failing class listed in the unmet list with its own measured value is unmet} -body {
+    set v [uscurve::sta::verdict $fail_med {{shipped_median_rel/extracted/c/A/cell_rise 0.15 0.10 {model version}}} $nobounds]
     list [dict get $v status] [lindex [dict get $v row] 3]
 } -result {unmet {model version}}
 
-test gates-verdict-row-too-wide {a row bound above class_bound_max_factor x the gate fails} -body {
-    dict get [uscurve::sta::verdict $fail_med {{shipped_median_rel/extracted/c/A/cell_rise 0.15 0.2001 r}}] status
+test gates-verdict-unmet-stale {an unmet row whose measured value is not the class's fails} -body {
+    dict get [uscurve::sta::verdict $fail_med {{shipped_median_rel/extracted/c/A/cell_rise 0.12 0.10 r}} $nobounds] status
 } -result fail
 
-test gates-verdict-row-at-max {a row bound of exactly class_bound_max_factor x the gate is allowed} -body {
-    dict get [uscurve::sta::verdict $fail_med {{shipped_median_rel/extracted/c/A/cell_rise 0.15 0.20 r}}] status
-} -result unmet
+test gates-verdict-unmet-met {a listed class that meets its bound fails: the list holds only what is not met} -body {
+    list [dict get [uscurve::sta::verdict [dict merge $pass_med {figure shipped_median_rel/extracted/c/A/cell_fall}] \
+              {{shipped_median_rel/extracted/c/A/cell_fall 0.05 0.10 r}} $nobounds] status] \
+         [dict get [uscurve::sta::verdict $reasoned {{shipped_median_rel/extracted/c/A/cell_rise 0.15 0.10 r}} [bounds 0.16]] status]
+} -result {fail fail}
 
-test gates-verdict-row-missed {a class over its own row bound fails} -body {
-    dict get [uscurve::sta::verdict $fail_med {{shipped_median_rel/extracted/c/A/cell_rise 0.15 0.1499 r}}] status
-} -result fail
-
-test gates-verdict-direct-unmet {a direct class in the unmet list is judged by its worst check at the row bound} -body {
-    list [dict get [uscurve::sta::verdict $fail_dir {{direct_worst/x/c/A/cell_fall 0.07 0.0701 r}}] status] \
-         [dict get [uscurve::sta::verdict $fail_dir {{direct_worst/x/c/A/cell_fall 0.07 0.0699 r}}] status]
+test gates-verdict-direct {a direct class: unmet when listed with its measured worst, fail otherwise} -body {
+    list [dict get [uscurve::sta::verdict $fail_dir {{direct_worst/x/c/A/cell_fall -0.07 0.05 r}} $nobounds] status] \
+         [dict get [uscurve::sta::verdict $fail_dir {{other 1 1 r}} $nobounds] status]
 } -result {unmet fail}
+
+test gates-class-bounds-file {every row of sta/class_bounds.tcl is at most class_bound_max_factor x its gate and names its evidence} -body {
+    set b [uscurve::sta::class_bounds]
+    set bad {}
+    dict for {f row} [dict get $b rows] {
+        set gate [expr {[string match shipped_median_rel/extracted/* $f] ? [uscurve::sta::median_bound extracted] : -1}]
+        if {$gate < 0 || [dict get $row bound] > [uscurve::spec gates class_bound_max_factor] * $gate + 1e-12} { lappend bad $f }
+        if {[dict get $row evidence] ne "drive_offset" || [dict get $row reason] eq ""} { lappend bad $f }
+    }
+    set bad
+} -result {}
 
 cleanupTests
