@@ -92,4 +92,37 @@ test spec-cells-1 {the spine is the spec's, and the ring tie-offs are the spec's
          [dict get $rings sky130_fd_sc_hd__nand2_1] [dict get $rings sky130_fd_sc_hd__nor2_1]
 } -result [list [uscurve::spec cells spine] {B VPWR} {B VGND}]
 
+
+# ---- the ring SDC (ring/ring.sdc) and the loop rule of uscurve::ring
+package require uscurve::ring
+set ::sdc [uscurve::ring::sdc_template]
+proc sdc_lines {cmd} { lsearch -all -inline -regexp [split $::sdc \n] "^\\s*$cmd\\s" }
+
+test spec-sdc-derate-1 {set_timing_derate early and late are the spec's} -body {
+    set got {}
+    foreach l [sdc_lines set_timing_derate] {
+        if {[regexp {\-(early|late)\s+([0-9.eE+-]+)} $l -> k v]} { dict set got $k $v }
+    }
+    set want [uscurve::spec sdc set_timing_derate]
+    list [lsort [dict keys $got]] [expr {[dict get $got early] == [dict get $want early] && [dict get $got late] == [dict get $want late]}]
+} -result {{early late} 1}
+
+test spec-sdc-clocks-1 {the ring SDC has the spec's clocks (none)} -body {
+    list [llength [sdc_lines create_clock]] [llength [sdc_lines create_generated_clock]] [uscurve::spec sdc ring clocks]
+} -result {0 0 {}}
+
+test spec-sdc-load-1 {set_load on ring_out, rise and fall, from stage 1's input pin capacitance as the spec says} -body {
+    set l [sdc_lines set_load]
+    list [llength $l] [llength [lsearch -all $l {*@LOAD_RISE@*ring_out*}]] [llength [lsearch -all $l {*@LOAD_FALL@*ring_out*}]] \
+         [uscurve::spec sdc ring set_load]
+} -result {2 1 1 {pin_capacitance_of stage1/A}}
+
+test spec-sdc-transition-1 {set_input_transition on ring_in, iterated by the spec's loop rule} -body {
+    set l [sdc_lines set_input_transition]
+    set rule [lrange [uscurve::spec sdc ring set_input_transition] 1 end]
+    list [llength [lsearch -all $l {*ring_in*}]] [lindex [uscurve::spec sdc ring set_input_transition] 0] \
+         [expr {$uscurve::ring::loop_max_iterations == [dict get $rule max_iterations]}] \
+         [expr {$uscurve::ring::loop_rel == [dict get $rule rel]}]
+} -result {2 loop_consistent 1 1}
+
 cleanupTests
