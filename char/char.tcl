@@ -14,7 +14,9 @@
 # shipped tables (indices only; no value is read), with index_1 refined where fall delay
 # bends with input transition at small loads: the geometric midpoint of each interval from
 # index_1[3] on, and then again of the top two shipped intervals (measured without them:
-# up to 22 %, then 8 % interpolation error at their midpoints; 12 points in all).
+# up to 22 %, then 8 % interpolation error at their midpoints; 12 points in all), and
+# index_2 refined between index_2[1] and index_2[4], where fall delay at large input
+# transitions bends with load (8 % at those midpoints without them; 10 points in all).
 # At a corner without one (0.40 V) the loads are the cell's 1.80 V index_2 (the same
 # physical loads), and the input transitions are the 1.80 V index_1 scaled by
 # r = (rise + fall output transition of the first spine cell at the corner) / (the same
@@ -49,6 +51,7 @@ namespace eval uscurve::char {
     # grid refinement (see the grid rule): each pass inserts the geometric midpoints of the
     # intervals from that index on
     variable refine_shipped_from {3 7}
+    variable refine_shipped_loads {1 3}
     variable refine_scaled_from {0}
     variable refine_scaled_loads_from {0}
 }
@@ -198,10 +201,12 @@ proc uscurve::char::grid {cell corner} {
     variable refine_shipped_from
     variable refine_scaled_from
     variable refine_scaled_loads_from
+    variable refine_shipped_loads
     set shipped [dict get [uscurve::corner $corner] shipped]
     lassign [shipped_grid $cell] i1 i2
     if {$shipped ne ""} {
         foreach from $refine_shipped_from { set i1 [refine $i1 $from] }
+        set i2 [refine $i2 {*}$refine_shipped_loads]
         return [list $i1 $i2]
     }
     set r [grid_ratio $corner]
@@ -211,14 +216,17 @@ proc uscurve::char::grid {cell corner} {
     return [list $i1 $i2]
 }
 
-# Insert the geometric midpoint (4 digits) of every interval from index `from` on.
-proc uscurve::char::refine {points from} {
+# Insert the geometric midpoint (4 digits) of every interval from index `from` on, up to
+# the interval starting at `to` (default: the last).
+proc uscurve::char::refine {points from {to {}}} {
     if {$from < 0} { return $points }
+    if {$to eq ""} { set to [expr {[llength $points] - 2}] }
     set out [lrange $points 0 $from]
     for {set k $from} {$k < [llength $points] - 1} {incr k} {
         set a [lindex $points $k]
         set b [lindex $points $k+1]
-        lappend out [sig4 [expr {sqrt($a * $b)}]] $b
+        if {$k <= $to} { lappend out [sig4 [expr {sqrt($a * $b)}]] }
+        lappend out $b
     }
     return $out
 }
@@ -443,12 +451,12 @@ proc uscurve::char::collect {res info points meta vdd th derate} {
     return $out
 }
 
-# sha256 of the measurement code (this folder's Tcl files).
+# sha256 of the measurement code: measure.tcl, ccs.tcl and the body of `collect`.
 proc uscurve::char::code_hash {} {
     variable code_hash
     if {![info exists code_hash]} {
-        set text ""
-        foreach f [lsort [glob -directory [file join [uscurve::root] char] *.tcl]] { append text [uscurve::read_file $f] }
+        set text [info body uscurve::char::collect]
+        foreach f {measure.tcl ccs.tcl} { append text [uscurve::read_file [file join [uscurve::root] char $f]] }
         set code_hash [uscurve::spice::sha_text $text]
     }
     return $code_hash
@@ -482,20 +490,8 @@ proc uscurve::char::characterize {args} {
     set sessions {}
     set cells [full_names $keys(-cells)]
     foreach cell $cells {
-        set info [cell_info $cell]
         lassign [grid $cell $corner] i1 i2
-        set points {}
-        foreach arc [dict get $info arcs] {
-            foreach e {rise fall} {
-                foreach s $i1 {
-                    foreach c $i2 {
-                        lappend points [dict create arc $arc in_edge $e \
-                            slew [expr {$s * [dict get $sc time]}] load [expr {$c * [dict get $sc capacitance]}]]
-                    }
-                }
-            }
-        }
-        lappend sessions [session $cell $corner $kind $points]
+        lappend sessions [session $cell $corner $kind [grid_points $cell $corner]]
         set grids($cell) [list $i1 $i2]
     }
     foreach cell $cells r [run_sessions $sessions] {
@@ -507,6 +503,24 @@ proc uscurve::char::characterize {args} {
         dict set all $cell $result
     }
     return $all
+}
+
+# Every point of a cell's grid at a corner: arc x input edge x index_1 x index_2 (SI).
+proc uscurve::char::grid_points {cell corner} {
+    set sc [dict get [header] scale]
+    lassign [grid $cell $corner] i1 i2
+    set points {}
+    foreach arc [dict get [cell_info $cell] arcs] {
+        foreach e {rise fall} {
+            foreach s $i1 {
+                foreach c $i2 {
+                    lappend points [dict create arc $arc in_edge $e \
+                        slew [expr {$s * [dict get $sc time]}] load [expr {$c * [dict get $sc capacitance]}]]
+                }
+            }
+        }
+    }
+    return $points
 }
 
 # inv_2 -> sky130_fd_sc_hd__inv_2

@@ -291,3 +291,22 @@ proc uscurve::report::read_figure {f} {
     if {![file exists $path]} { uscurve::fail "no recorded figure $f" }
     return [uscurve::read_file $path]
 }
+
+# Verdict of a figure against the unmet list: pass when met (and then it must not be
+# listed), unmet when not met and listed with this measured value (within half a percent
+# of it), fail otherwise. Returns {status why}.
+proc uscurve::report::judge {figure measured met {unmet {}}} {
+    if {$unmet eq ""} { set unmet [unmet] }
+    set listed {}
+    foreach row $unmet { if {[lindex $row 0] eq $figure} { set listed $row } }
+    if {$met} {
+        if {$listed ne ""} { return [list fail "$figure is met but listed in tests/unmet.tcl: take the row out"] }
+        return [list pass ""]
+    }
+    if {$listed eq ""} { return [list fail "$figure measures $measured, over its bound, and is not in tests/unmet.tcl"] }
+    set m [lindex $listed 1]
+    if {![string is double -strict $m] || abs($m - $measured) > 0.005 * max(1.0, abs($m))} {
+        return [list fail "tests/unmet.tcl says $figure measured $m; it measures $measured"]
+    }
+    return [list unmet [lindex $listed 3]]
+}

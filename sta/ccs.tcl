@@ -761,6 +761,17 @@ proc uscurve::sta::ccs::figures {args} {
             }
         }
         set b [ceff_checks $corner]
+        foreach q {delay_drv slew_drv delay_far slew_far} {
+            set cc [lmap c $b { if {[dict get $c quantity] ne $q} continue; set c }]
+            set w [uscurve::report::worst $cc]
+            set m [format %.4f [dict get $w err_rel]]
+            lassign [uscurve::report::judge ccs_ceff/$corner/$q $m [expr {![llength [failing $cc]]}]] status why
+            lappend recorded [uscurve::report::record ccs_ceff.$corner.$q [dict create kind ccs_ceff \
+                figure ccs_ceff/$corner/$q corner $corner measured $m bound [dict get $dw rel] \
+                bound_abs_s [dict get $dw abs_s] points [llength $cc] failures [llength [failing $cc]] \
+                status $status why $why worst [dict remove $w figure deck] \
+                command "uscurve::sta::ccs::ceff_checks $corner"]]
+        }
         foreach arc [lsort -unique [lmap c $b {list [dict get $c cell] [dict get $c arc]}]] {
             lassign $arc cell an
             foreach rf {rise fall} {

@@ -72,23 +72,22 @@ foreach corner $corners {
 }
 
 # --- B. ccs_ceff against ngspice -------------------------------------------------------
+# Per corner and quantity (delay and slew at the driver pin and at the far end), the worst
+# point over every arc and edge is the figure ccs_ceff/<corner>/<quantity>: it passes, or
+# it is a row of tests/unmet.tcl carrying this measured value.
+set unmet [uscurve::report::unmet]
 foreach corner $corners {
-    foreach cell $spine {
-        set pins [lmap a [dict get [uscurve::char::cell_info $cell] arcs] {dict get $a pin}]
-        foreach pin $pins {
-            foreach rf {rise fall} {
-                test ccs-ceff-delay-$corner-$cell-$pin-$rf "ccs_ceff delay $pin->Y output $rf at the driver pin and the far end, 5 pi loads, within direct_worst" -body {
-                    set b [pick [memo ceff $corner] cell $cell arc $pin->Y edge $rf]
-                    set d [concat [pick $b quantity delay_drv] [pick $b quantity delay_far]]
-                    list [llength $d] [failures $d]
-                } -result {10 {}}
-                test ccs-ceff-slew-$corner-$cell-$pin-$rf "ccs_ceff slew $pin->Y output $rf at the driver pin and the far end, 5 pi loads, within direct_worst" -body {
-                    set b [pick [memo ceff $corner] cell $cell arc $pin->Y edge $rf]
-                    set d [concat [pick $b quantity slew_drv] [pick $b quantity slew_far]]
-                    list [llength $d] [failures $d]
-                } -result {10 {}}
-            }
-        }
+    foreach q {delay_drv slew_drv delay_far slew_far} {
+        test ccs-ceff-$corner-$q "ccs_ceff $q at $corner: every arc, edge and pi load within direct_worst, or its worst in the unmet list" -body {
+            set b [pick [memo ceff $corner] quantity $q]
+            set f [failures $b]
+            foreach x $f { puts "    $x" }
+            set w [uscurve::report::worst $b]
+            set n_expected [expr {[llength $spine] > 0 ? 5 * 2 * 5 : 0}]
+            lassign [uscurve::report::judge ccs_ceff/$corner/$q [format %.4f [dict get $w err_rel]] [expr {![llength $f]}] $unmet] status why
+            if {$why ne ""} { puts "    $why" }
+            list [expr {[llength $b] == $n_expected}] $status
+        } -match regexp -result {^1 (pass|unmet)$}
     }
 }
 

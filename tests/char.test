@@ -140,38 +140,55 @@ test session-1 {characterize runs one ngspice session per cell and supply (and, 
     rename ::uscurve::spice::run_jobs_real ::uscurve::spice::run_jobs
 } -result {char_sky130_fd_sc_hd__inv_2_tt_025C_1v80_extracted char_sky130_fd_sc_hd__nand2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_1v80_extracted grid_sky130_fd_sc_hd__inv_2_tt_025C_0v40_schematic grid_sky130_fd_sc_hd__inv_2_tt_025C_1v80_schematic char_sky130_fd_sc_hd__inv_2_tt_025C_0v40_extracted char_sky130_fd_sc_hd__nand2_1_tt_025C_0v40_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_0v40_extracted}
 
-test session-2 {every point of a cell and supply is a transient inside one deck} -body {
+test session-2 {every point of a cell and supply is a transient inside its one deck} -body {
     set c sky130_fd_sc_hd__nand2_1
     set r [uscurve::char::load_result $c tt_025C_1v80 extracted]
     set n [llength [dict get $r points]]
     set expect [expr {2 * 2 * [llength [dict get $r index_1]] * [llength [dict get $r index_2]]}]
-    set decks {}
-    foreach d [glob -directory [uscurve::spice::cache_dir] -type d char_${c}_tt_025C_1v80_extracted-*] {
-        if {[file exists $d/results.tcl]} { lappend decks [regexp -all {\ntran } [uscurve::read_file $d/deck.sp]] }
-    }
-    list [expr {$n == $expect}] [expr {[lindex $decks end] == $expect}]
-} -result {1 1}
+    set deck [dict get [uscurve::char::session $c tt_025C_1v80 extracted [uscurve::char::grid_points $c tt_025C_1v80]] job deck]
+    list [expr {$n == $expect}] [expr {[regexp -all {\ntran } $deck] == $expect}] [regexp -all {\.include} $deck]
+} -result {1 1 1}
 
 # ---------------------------------------------------------------- grid
 
-test grid-1 {at 1.80 V the index points are those of the shipped tables} -body {
+test grid-1 {at 1.80 V the index points are the shipped tables' plus the refinement's midpoints} -body {
     set out {}
     foreach c $::spine {
         lassign [uscurve::char::grid $c tt_025C_1v80] i1 i2
-        lappend out [expr {[list $i1 $i2] eq [uscurve::char::shipped_grid $c]}]
+        lassign [uscurve::char::shipped_grid $c] s1 s2
+        set m1 {}
+        foreach k {3 4 5} { lappend m1 [format %.4g [expr {sqrt([lindex $s1 $k] * [lindex $s1 $k+1])}]] }
+        set t1 [lsort -real [concat $s1 $m1]]
+        foreach k {7 8} { lappend m1 [format %.4g [expr {sqrt([lindex $t1 $k] * [lindex $t1 $k+1])}]] }
+        set m2 {}
+        foreach k {1 2 3} { lappend m2 [format %.4g [expr {sqrt([lindex $s2 $k] * [lindex $s2 $k+1])}]] }
+        lappend out [expr {[lsort -real [concat $s1 $m1]] eq $i1}] [expr {[lsort -real [concat $s2 $m2]] eq $i2}] \
+            [llength $i1] [llength $i2]
     }
     set out
-} -result {1 1 1}
+} -result {1 1 12 10 1 1 12 10 1 1 12 10}
 
-test grid-2 {at 0.40 V loads are the 1.80 V loads and transitions scale by the measured ratio} -body {
+test grid-2 {at 0.40 V loads are the 1.80 V loads and transitions scale by the measured ratio, each with every midpoint} -body {
     set c sky130_fd_sc_hd__inv_2
     lassign [uscurve::char::grid $c tt_025C_0v40] i1 i2
     lassign [uscurve::char::shipped_grid $c] s1 s2
     set r [uscurve::char::grid_ratio tt_025C_0v40]
     set ok 1
-    foreach a $i1 b $s1 { if {abs($a - $b * $r) > 1e-3 * $a} { set ok 0 } }
-    list [expr {$i2 eq $s2}] $ok [expr {$r > 1000}]
-} -result {1 1 1}
+    foreach k {0 1 2 3 4 5 6} {
+        set a [lindex $i1 [expr {2 * $k}]]
+        if {abs($a - [lindex $s1 $k] * $r) > 1e-3 * $a} { set ok 0 }
+    }
+    foreach k {0 1 2 3 4 5} {
+        set m [lindex $i1 [expr {2 * $k + 1}]]
+        if {abs($m - sqrt([lindex $i1 [expr {2*$k}]] * [lindex $i1 [expr {2*$k+2}]])) > 1e-3 * $m} { set ok 0 }
+    }
+    list [expr {$i2 eq [uscurve::char::refine $s2 0]}] $ok [llength $i1] [llength $i2] [expr {$r > 1000}]
+} -result {1 1 13 13 1}
+
+test grid-3 {refine inserts geometric midpoints from the given interval on (up to the given one)} -body {
+    list [uscurve::char::refine {1 4 16 64} 1] [uscurve::char::refine {1 4 16} 0] [uscurve::char::refine {1 4} -1] \
+         [uscurve::char::refine {1 4 16 64 256} 1 2]
+} -result {{1 4 8 16 32 64} {1 2 4 8 16} {1 4} {1 4 8 16 32 64 256}}
 
 # ---------------------------------------------------------------- the Liberty
 
@@ -348,7 +365,8 @@ test lib-rc-1 {receiver_capacitance1/2_rise/fall per input pin, at pin level and
                     foreach t [uscurve::liberty::children $p timing] {
                         foreach q {receiver_capacitance1_rise receiver_capacitance1_fall receiver_capacitance2_rise receiver_capacitance2_fall} {
                             set g [uscurve::liberty::find $t $q]
-                            if {$g eq "" || [llength [dict get [uscurve::liberty::table $g] values]] != 7} { lappend bad "timing $q" }
+                            set n1 [llength [dict get [uscurve::liberty::table [uscurve::liberty::find $t cell_rise]] index_1]]
+                            if {$g eq "" || [llength [dict get [uscurve::liberty::table $g] values]] != $n1} { lappend bad "timing $q" }
                         }
                     }
                 }
