@@ -13,6 +13,9 @@ proc uscurve::char::lib::G {type arg children} {
 }
 proc uscurve::char::lib::N {x} { return [uscurve::fmt $x] }
 proc uscurve::char::lib::Row {nums} { return "\"[join [lmap x $nums {uscurve::fmt $x}] {, }]\"" }
+# CCS vector rows (index_3 times and currents): seven significant digits, far finer than
+# the vectors' own 0.5 % charge rule, and a third of the size of the tables' fixed format.
+proc uscurve::char::lib::Row7 {nums} { return "\"[join [lmap x $nums {format %.7g $x}] {, }]\"" }
 
 # Sort a group's children by name, as the kit does inside cells and pins.
 proc uscurve::char::lib::sorted {children} {
@@ -59,8 +62,8 @@ proc uscurve::char::lib::output_current {res pin edge sc} {
             [A reference_time [N [expr {[dict get $v reference_time] / [dict get $sc time]}]]] \
             [C index_1 [Row [list [expr {[dict get $p slew] / [dict get $sc time]}]]]] \
             [C index_2 [Row [list [expr {[dict get $p load] / [dict get $sc capacitance]}]]]] \
-            [C index_3 [Row [lmap t [dict get $v times] {expr {$t / [dict get $sc time]}}]]] \
-            [C values [Row [lmap i [dict get $v currents] {expr {$i / [dict get $sc current]}}]]]]
+            [C index_3 [Row7 [lmap t [dict get $v times] {expr {$t / [dict get $sc time]}}]]] \
+            [C values [Row7 [lmap i [dict get $v currents] {expr {$i / [dict get $sc current]}}]]]]
         lappend vecs [G vector ccs_template $ch]
     }
     return [G output_current_$edge "" $vecs]

@@ -10,8 +10,9 @@
 #                   were made, so the off-grid residual is the tables' interpolation
 #   fault-*         a fault planted in a copy of our Liberty fails the direct gate on the
 #                   values of the planted arc, and only there
-# A class over its bound passes only as "unmet": its figure is a row of tests/unmet.tcl
-# whose bound it meets, that bound at most spec class_bound_max_factor x the gate's.
+# A class over its bound passes as "widened" when sta/class_bounds.tcl gives it a bound at
+# most spec class_bound_max_factor x the gate's with a reason that measures true, or as
+# "unmet" when it is a row of tests/unmet.tcl carrying its measured value.
 source [file join [file dirname [info script]] common.tcl]
 package require uscurve::sta
 
@@ -26,7 +27,7 @@ set faults_dir [uscurve::build_dir tests accuracy]
 proc acc_status {class} {
     set v [uscurve::sta::verdict $class $::unmet]
     puts "[uscurve::sta::class_line $v]"
-    if {[dict get $v status] ne "pass" && [dict exists $v intervals]} {
+    if {[dict get $v status] ni {pass widened} && [dict exists $v intervals]} {
         dict for {i js} [dict get $v intervals] { puts "    fails in $i at index_2 intervals starting [join $js ,]" }
     }
     if {[dict get $v status] eq "fail" && [dict exists $v why]} { puts "    [dict get $v why]" }
@@ -40,11 +41,15 @@ proc acc_name {class} {
 # --- A. against the shipped tables ----------------------------------------------
 foreach kind {extracted schematic} {
     set shipped($kind) [uscurve::sta::shipped_compare -corner $shipped_corner -netlist $kind]
+}
+# the measured reason (drive offset at the largest load, both netlists) on each extracted class
+set shipped(extracted) [uscurve::sta::annotate_reasons $shipped(extracted) $shipped(schematic)]
+foreach kind {extracted schematic} {
     foreach c $shipped($kind) {
         puts "[dict get $c figure] histogram:\n[dict get $c histogram]"
-        test acc-shipped-$kind-[acc_name $c] "[dict get $c figure]: |median| <= [dict get $c bound]" -body {
+        test acc-shipped-$kind-[acc_name $c] "[dict get $c figure]: |median| <= [dict get $c bound], or a class bound with its measured reason, or unmet" -body {
             acc_status $c
-        } -match regexp -result {^(pass|unmet)$}
+        } -match regexp -result {^(pass|widened|unmet)$}
     }
 }
 
@@ -74,9 +79,10 @@ test acc-points-rule {off-grid points: every grid cell's geometric midpoint and 
         if {[uscurve::sta::on_index $i1 $s] || [uscurve::sta::on_index $i2 $l]} { incr bad }
         if {$s <= [lindex $i1 0] || $s >= [lindex $i1 end] || $l <= [lindex $i2 0] || $l >= [lindex $i2 end]} { incr bad }
     }
-    list [llength $pts] [llength [lsearch -all -index 5 $pts midpoint]] $bad \
-        [expr {$pts eq [uscurve::sta::offgrid_points $lib $inv]}]
-} -result {40 36 0 1}
+    set cells [expr {([llength $i1] - 1) * ([llength $i2] - 1)}]
+    list [expr {[llength $pts] - $cells}] [expr {[llength [lsearch -all -index 5 $pts midpoint]] == $cells}] $bad \
+        [expr {$pts eq [uscurve::sta::offgrid_points $lib $inv]}] [expr {$cells >= 36}]
+} -result {4 1 0 1 1}
 
 test acc-ref-independent {the reference deck is its own template, measured by ngspice meas, no waveform files} -body {
     set s [uscurve::sta::reference_session -cell $inv -corner $shipped_corner -points {{2e-11 5e-15}}]

@@ -138,7 +138,8 @@ test ccs-cap-margin-1 {measured capacitance agreement is far tighter than a fact
 test ccs-figures-1 {figures records the worst CCS charge, vector waveform, ccs_ceff and capacitance errors per cell/arc/corner} -body {
     set names [uscurve::sta::ccs::figures]
     set d [uscurve::read_file [file join [uscurve::report::figures_dir] ccs_ceff_tt_025C_1v80_sky130_fd_sc_hd__inv_2_A_rise.tcl]]
-    list [expr {[llength $names] == 2 * (3 + 6 + 10 + 5)}] [dict exists $d bound] [dict exists $d command] [dict get $d corner]
+    # per corner: 3 charge, 6 vector waveform, 10 ccs_ceff arc/edge, 4 ccs_ceff quantity, 5 capacitance figures
+    list [expr {[llength $names] == 2 * (3 + 6 + 10 + 4 + 5)}] [dict exists $d bound] [dict exists $d command] [dict get $d corner]
 } -result {1 1 1 tt_025C_1v80}
 
 cleanupTests
