@@ -58,3 +58,50 @@ then e.g. `uscurve::char::characterize -cells {inv_2} -corner tt_025C_1v80`.
 - A failed ngspice run or `.meas` is an error naming the deck; no default value.
 - Spec values are read from `../shared/spec/spec.tcl` (or `$USCURVE_SPEC`).
 - Tools: OpenSTA 3.1, ngspice 45, Magic 8.3, Netgen 1.5, Yosys 0.6x; `.ci/install` checks them.
+
+## What the Liberty holds, and how it is measured
+
+- **Grid.** At 1.80 V the index points are the shipped tables' (indices only), refined with
+  geometric midpoints where the tables bend (index_1 from index_1[3], twice at the top;
+  index_2 between index_2[1] and [4]): 12 x 10 points. At 0.40 V, which ships no Liberty, the
+  loads are the same physical loads and the input transitions are the 1.80 V ones scaled by
+  the measured ratio of output transitions (about 2.2e5), both indices refined: 13 x 13.
+  The rule is in the header of `char/char.tcl`.
+- **NLDM.** One ngspice session per cell and supply (`spice/templates/char_tran.sp`); every
+  arc, input edge, transition and load is a transient inside it with an ideal ramp whose
+  lower-to-upper time is the index value (thresholds and slew derate from the shipped
+  header). A point whose output has not settled after its count of retries is an error
+  naming the deck.
+- **CCS.** `output_current_rise/fall` vectors on the full grid, current into the load
+  (rise positive, fall negative); the points of each vector are chosen so the voltage a
+  reader rebuilds from them stays within 0.5 % of the supply, with both samples around each
+  threshold crossing (rule in `char/ccs.tcl`).
+- **Capacitances.** `receiver_capacitance1/2_rise/fall` per arc (slew x load) and per pin
+  (the smallest-load column): input charge between the slew threshold and the delay
+  threshold over the voltage between them. `rise/fall_capacitance`: the input charge over the
+  whole ramp at the middle transition and smallest load, over the supply.
+- **Function** is the kit's string, checked against our own DC truth table of the cell.
+
+## Gates, class bounds and the unmet list
+
+Every figure is checked by one gate function (`uscurve::report::within`, `at_most`). A class
+over its bound may carry a wider bound (at most twice the spec's) only with a reason that
+measures true, in `sta/class_bounds.tcl`; every figure measured and not met is a row of
+`tests/unmet.tcl`, which CI prints. `reports/spine.md` lists every figure with its bound and
+the command that made it.
+
+## Tools and their limits, as found here
+
+- OpenSTA: `report_dcalc` crashes under `ccs_ceff`; arrivals are read through the path API.
+  Its `ccs_ceff` far-end waveform is the driver's ramps through a one-pole Elmore response,
+  which is why far-end slews miss (see the unmet list).
+- Yosys: ABC's `map` refuses the 0.40 V library ("No genlib gates satisfy the limits
+  criteria": its delays, tens of microseconds, exceed ABC's 10 us limit), so the Yosys check
+  maps that library with ABC's `amap` and says so; the 1.80 V library maps with
+  `+strash;map`.
+- Netgen compares the extracted cells with the kit's spice view (`ignore class c` for the
+  parasitic capacitors); the CDL view names devices differently.
+
+## Benchmarks
+
+    bash bench/run.sh    # Liberty parse seconds against yosys and sta; characterisation overhead
