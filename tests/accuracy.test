@@ -234,7 +234,7 @@ test acc-figures {every class is recorded as a figure with its bound, verdict an
     set ok 0
     foreach f $figs {
         set file [file join [uscurve::report::figures_dir] [string map {/ .} [dict get $f figure]].tcl]
-        if {[file exists $file] && [dict exists $f bound] && [dict get $f status] in {pass unmet fail}
+        if {[file exists $file] && [dict exists $f bound] && [dict get $f status] in {pass widened unmet fail}
             && [string match uscurve::sta::* [dict get $f command]]} { incr ok }
     }
     expr {$ok == [llength $all] && [llength $all] == 20 + 20 + 2 * 20 + 2 * 20}

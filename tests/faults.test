@@ -27,8 +27,8 @@ proc vector_index {lib cell slew load} {
     set c [uscurve::liberty::cell [uscurve::liberty::parse_file $lib] $cell]
     set t [lindex [uscurve::liberty::children [uscurve::liberty::find $c pin Y] timing] 0]
     set d [uscurve::liberty::table [uscurve::liberty::find $t cell_rise]]
-    set r [lsearch -real [dict get $d index_1] $slew]
-    set k [lsearch -real [dict get $d index_2] $load]
+    set r [lsearch -exact -real [dict get $d index_1] $slew]
+    set k [lsearch -exact -real [dict get $d index_2] $load]
     if {$r < 0 || $k < 0} { error "no grid point $slew x $load in $lib" }
     return [expr {$r * [llength [dict get $d index_2]] + $k}]
 }
