@@ -20,9 +20,9 @@ proc pick {checks args} {
 }
 
 # --- (1) one output_current vector negated --------------------------------------------
-# inv_2 A->Y output_current_rise at input transition 0.1224740 ns and load 0.0128730 pF
-# (the shipped index_1[3] and index_2[3]), the vector nearest ccs_ceff point k=2; its
-# position (row-major over our grid) is looked up in our Liberty.
+# inv_2 A->Y output_current_rise at the input transition and total load of ccs_ceff point
+# k=2 (grid values), so ccs_ceff at that point reads it; its position (row-major over our
+# grid) is looked up in our Liberty.
 proc vector_index {lib cell slew load} {
     set c [uscurve::liberty::cell [uscurve::liberty::parse_file $lib] $cell]
     set t [lindex [uscurve::liberty::children [uscurve::liberty::find $c pin Y] timing] 0]
@@ -32,7 +32,10 @@ proc vector_index {lib cell slew load} {
     if {$r < 0 || $k < 0} { error "no grid point $slew x $load in $lib" }
     return [expr {$r * [llength [dict get $d index_2]] + $k}]
 }
-set flipped [vector_index $good $inv 0.122474 0.012873]
+set k2 [lindex [dict get [lindex [uscurve::sta::ccs::ceff_points $inv $corner] 0] points] 2]
+set k2slew [format %.10f [dict get $k2 slew]]
+set k2load [format %.10f [dict get $k2 ctot]]
+set flipped [vector_index $good $inv $k2slew $k2load]
 set flip [uscurve::sta::ccs::plant_sign_flip $good [file join $dir ccs_sign_flip.lib] $inv A rise $flipped]
 
 test fault-ccs-sign-control {unfaulted: every inv_2 vector carries C_load*dV within ccs_charge_rel, right sign} -body {
@@ -45,7 +48,7 @@ test fault-ccs-sign-1 {a negated output_current vector fails the charge and sign
     list [llength $f] [dict get $c cell] [dict get $c arc] [dict get $c edge] [dict get $c vector] \
         [dict get $c slew] [dict get $c load] [dict get $c sign_ok] \
         [expr {abs([dict get $c err_rel] + 2.0) < 2 * $rel}]
-} -result [list 1 $inv A->Y rise $flipped 0.1224740000 0.0128730000 0 1]
+} -result [list 1 $inv A->Y rise $flipped $k2slew $k2load 0 1]
 
 test fault-ccs-sign-2 {the negated vector moves OpenSTA ccs_ceff off the direct reference at the point that uses it (k=2, rise) only} -body {
     set b [uscurve::sta::ccs::ceff_checks $corner -cells inv_2 -lib $flip -tag fault_sign_flip]
