@@ -133,7 +133,10 @@ proc uscurve::report::bound_text {f} {
         }
     }
     foreach k {bound_abs bound_abs_s} {
-        if {[dict exists $f $k] && [dict get $f $k] > 0} { append b " or [format %.3g [expr {[dict get $f $k] * 1e12}]] ps" }
+        if {[dict exists $f $k] && [dict get $f $k] > 0} {
+            append b " or [format %.3g [expr {[dict get $f $k] * 1e12}]] ps"
+            break
+        }
     }
     return $b
 }

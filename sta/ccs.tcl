@@ -761,27 +761,36 @@ proc uscurve::sta::ccs::figures {args} {
             }
         }
         set b [ceff_checks $corner]
+        # per corner and quantity: the figure the gate and the unmet list name
         foreach q {delay_drv slew_drv delay_far slew_far} {
             set cc [lmap c $b { if {[dict get $c quantity] ne $q} continue; set c }]
             set w [uscurve::report::worst $cc]
             set m [format %.4f [dict get $w err_rel]]
             lassign [uscurve::report::judge ccs_ceff/$corner/$q $m [expr {![llength [failing $cc]]}]] status why
+            set qstatus($q) $status
             lappend recorded [uscurve::report::record ccs_ceff.$corner.$q [dict create kind ccs_ceff \
                 figure ccs_ceff/$corner/$q corner $corner measured $m bound [dict get $dw rel] \
                 bound_abs_s [dict get $dw abs_s] points [llength $cc] failures [llength [failing $cc]] \
                 status $status why $why worst [dict remove $w figure deck] \
                 command "uscurve::sta::ccs::ceff_checks $corner"]]
         }
+        # per arc, edge and quantity: the detail behind them (a failing one is as its
+        # corner's figure is: unmet when that is listed)
         foreach arc [lsort -unique [lmap c $b {list [dict get $c cell] [dict get $c arc]}]] {
             lassign $arc cell an
+            set pin [lindex [split $an -] 0]
             foreach rf {rise fall} {
-                set cc [lmap c $b { if {[dict get $c cell] ne $cell || [dict get $c arc] ne $an || [dict get $c edge] ne $rf} continue; set c }]
-                set w [uscurve::report::worst $cc]
-                set pin [lindex [split $an -] 0]
-                lappend recorded [uscurve::report::record ccs_ceff_${corner}_${cell}_${pin}_$rf [dict merge [dict remove $w figure deck] [dict create \
-                    corner $corner measured [dict get $w err_rel] bound [dict get $dw rel] bound_abs_s [dict get $dw abs_s] \
-                    points [llength $cc] failures [llength [failing $cc]] \
-                    command "uscurve::sta::ccs::ceff_checks $corner -cells $cell"]]]
+                foreach q {delay_drv slew_drv delay_far slew_far} {
+                    set cc [lmap c $b { if {[dict get $c cell] ne $cell || [dict get $c arc] ne $an
+                                            || [dict get $c edge] ne $rf || [dict get $c quantity] ne $q} continue; set c }]
+                    set w [uscurve::report::worst $cc]
+                    set nf [llength [failing $cc]]
+                    lappend recorded [uscurve::report::record ccs_ceff_${corner}_${cell}_${pin}_${rf}_$q [dict merge [dict remove $w figure deck] [dict create \
+                        kind ccs_ceff_arc figure ccs_ceff/$corner/$cell/$pin/$rf/$q \
+                        corner $corner measured [dict get $w err_rel] bound [dict get $dw rel] bound_abs_s [dict get $dw abs_s] \
+                        points [llength $cc] failures $nf status [expr {$nf ? $qstatus($q) : "pass"}] \
+                        command "uscurve::sta::ccs::ceff_checks $corner -cells $cell"]]]
+                }
             }
         }
         set c [cap_checks $corner]

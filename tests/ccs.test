@@ -137,9 +137,9 @@ test ccs-cap-margin-1 {measured capacitance agreement is far tighter than a fact
 # --- E. figures ------------------------------------------------------------------------
 test ccs-figures-1 {figures records the worst CCS charge, vector waveform, ccs_ceff and capacitance errors per cell/arc/corner} -body {
     set names [uscurve::sta::ccs::figures]
-    set d [uscurve::read_file [file join [uscurve::report::figures_dir] ccs_ceff_tt_025C_1v80_sky130_fd_sc_hd__inv_2_A_rise.tcl]]
-    # per corner: 3 charge, 6 vector waveform, 10 ccs_ceff arc/edge, 4 ccs_ceff quantity, 5 capacitance figures
-    list [expr {[llength $names] == 2 * (3 + 6 + 10 + 4 + 5)}] [dict exists $d bound] [dict exists $d command] [dict get $d corner]
+    set d [uscurve::read_file [file join [uscurve::report::figures_dir] ccs_ceff_tt_025C_1v80_sky130_fd_sc_hd__inv_2_A_rise_delay_drv.tcl]]
+    # per corner: 3 charge, 6 vector waveform, 4 ccs_ceff quantity, 10 arc/edge x 4 quantity, 5 capacitance figures
+    list [expr {[llength $names] == 2 * (3 + 6 + 4 + 40 + 5)}] [dict exists $d bound] [dict exists $d command] [dict get $d corner]
 } -result {1 1 1 tt_025C_1v80}
 
 cleanupTests
