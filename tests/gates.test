@@ -219,4 +219,27 @@ test gates-class-bounds-file {every row of sta/class_bounds.tcl is at most class
     set bad
 } -result {}
 
+# --- report::judge: a figure against the unmet list -----------------------------------
+set rows {{fig/a 0.0631 0.05 reason} {fig/b 0.2 0.05 reason}}
+test gates-judge-pass {a met figure that is not listed passes} -body {
+    lindex [uscurve::report::judge fig/c 0.01 1 $rows] 0
+} -result pass
+
+test gates-judge-listed-met {a met figure that is listed fails: the list holds only what is not met} -body {
+    lindex [uscurve::report::judge fig/a 0.01 1 $rows] 0
+} -result fail
+
+test gates-judge-unmet {a figure not met and listed with its own value is unmet} -body {
+    uscurve::report::judge fig/a 0.0631 0 $rows
+} -result {unmet reason}
+
+test gates-judge-stale {a listed value just past half a percentage point off the measured one fails, just inside is unmet} -body {
+    list [lindex [uscurve::report::judge fig/a 0.0682 0 $rows] 0] [lindex [uscurve::report::judge fig/a 0.0580 0 $rows] 0] \
+         [lindex [uscurve::report::judge fig/a 0.0680 0 $rows] 0] [lindex [uscurve::report::judge fig/a 0.0582 0 $rows] 0]
+} -result {fail fail unmet unmet}
+
+test gates-judge-unlisted {a figure not met and not listed fails} -body {
+    lindex [uscurve::report::judge fig/c 0.2 0 $rows] 0
+} -result fail
+
 cleanupTests
