@@ -183,16 +183,7 @@ proc uscurve::char::subckt_ports {netlist cell} {
 
 # Index points of the cell's shipped tables (indices only), in library units.
 proc uscurve::char::shipped_grid {cell} {
-    set c [uscurve::liberty::cell [kit_liberty] $cell]
-    foreach p [uscurve::liberty::children $c pin] {
-        foreach t [uscurve::liberty::children $p timing] {
-            set tab [uscurve::liberty::find $t cell_rise]
-            if {$tab eq ""} continue
-            set d [uscurve::liberty::table $tab]
-            return [list [dict get $d index_1] [dict get $d index_2]]
-        }
-    }
-    uscurve::fail "cell $cell has no cell_rise table in [uscurve::spec header_from] to take index points from"
+    return [uscurve::liberty::cell_grid [kit_liberty] $cell]
 }
 
 proc uscurve::char::sig4 {x} { return [format %.4g $x] }

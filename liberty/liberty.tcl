@@ -906,3 +906,17 @@ proc uscurve::cli::roundtrip {args} {
     }
     return $rc
 }
+
+# The index points of a cell's first cell_rise table: {index_1 index_2} (library units).
+proc uscurve::liberty::cell_grid {lib cell} {
+    set c [cell $lib $cell]
+    foreach p [children $c pin] {
+        foreach t [children $p timing] {
+            set tab [find $t cell_rise]
+            if {$tab eq ""} continue
+            set d [table $tab]
+            return [list [dict get $d index_1] [dict get $d index_2]]
+        }
+    }
+    uscurve::fail "cell $cell has no cell_rise table in library [name $lib]"
+}

@@ -38,16 +38,7 @@ proc uscurve::sta::lib_units {lib} {
 }
 
 proc uscurve::sta::cell_grid {lib cell} {
-    set c [uscurve::liberty::cell $lib $cell]
-    foreach p [uscurve::liberty::children $c pin] {
-        foreach t [uscurve::liberty::children $p timing] {
-            set tab [uscurve::liberty::find $t cell_rise]
-            if {$tab eq ""} continue
-            set d [uscurve::liberty::table $tab]
-            return [list [dict get $d index_1] [dict get $d index_2]]
-        }
-    }
-    uscurve::fail "cell $cell has no cell_rise table in library [uscurve::liberty::name $lib]"
+    return [uscurve::liberty::cell_grid $lib $cell]
 }
 
 # Park-Miller minimal standard generator: deterministic on every Tcl.
