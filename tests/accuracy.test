@@ -58,13 +58,18 @@ test acc-shipped-count {every spine arc has its four classes on both netlists, o
         [lsort -unique [lmap c $shipped(extracted) {dict get $c n}]]
 } -result {20 20 49}
 
-foreach d [uscurve::sta::drive_offsets $shipped(extracted) $shipped(schematic)] {
+set gap [dict get [uscurve::sta::class_bounds] drive_offset_gap]
+set offsets [uscurve::sta::drive_offsets $shipped(extracted) $shipped(schematic)]
+test acc-reason-count {every extracted class has its drive-offset reason measured} -body {
+    llength $offsets
+} -result 20
+foreach d $offsets {
     puts [format "drive offset %-40s largest load: extracted %+6.2f%% schematic %+6.2f%% (all loads: %+6.2f%% / %+6.2f%%)" \
               [dict get $d class] [expr {100 * [dict get $d extracted]}] [expr {100 * [dict get $d schematic]}] \
               [expr {100 * [dict get $d median_extracted]}] [expr {100 * [dict get $d median_schematic]}]]
     test acc-reason-[string map {/ -} [dict get $d class]] \
-        "[dict get $d class]: at the largest load the offset from the shipped table is the same on the extracted and the kit's schematic netlist (within 2 %)" -body {
-        expr {abs([dict get $d difference]) <= 0.02}
+        "[dict get $d class]: at the largest load the offset from the shipped table is the same on the extracted and the kit's schematic netlist (within drive_offset_gap)" -body {
+        expr {abs([dict get $d difference]) <= $::gap}
     } -result 1
 }
 
@@ -123,6 +128,9 @@ foreach corner $corners {
     } -result {20 1}
 
     set ongrid($corner) [uscurve::sta::direct_compare -corner $corner -rule grid]
+    test acc-ongrid-$corner-count "$corner: every arc, edge, delay and slew is checked at index points" -body {
+        list [llength $ongrid($corner)] [expr {[tcl::mathfunc::min {*}[lmap c $ongrid($corner) {dict get $c n}]] >= 5}]
+    } -result {20 1}
     foreach c $ongrid($corner) {
         test acc-ongrid-$corner-[acc_name $c] "[dict get $c figure]: at index points reference and table agree" -body {
             acc_status $c
@@ -230,11 +238,12 @@ test fault-plant-unknown {an unknown fault is an error naming it} -body {
 test acc-figures {every class is recorded as a figure with its bound, verdict and command} -body {
     set all [concat $shipped(extracted) $shipped(schematic) {*}[lmap c $corners {set direct($c)}] \
                  {*}[lmap c $corners {set ongrid($c)}]]
+    set t0 [expr {[clock seconds] - 1}]
     set figs [uscurve::sta::accuracy_figures -classes $all]
     set ok 0
     foreach f $figs {
         set file [file join [uscurve::report::figures_dir] [string map {/ .} [dict get $f figure]].tcl]
-        if {[file exists $file] && [dict exists $f bound] && [dict get $f status] in {pass widened unmet fail}
+        if {[file exists $file] && [file mtime $file] >= $t0 && [dict exists $f bound] && [dict get $f status] in {pass widened unmet fail}
             && [string match uscurve::sta::* [dict get $f command]]} { incr ok }
     }
     expr {$ok == [llength $all] && [llength $all] == 20 + 20 + 2 * 20 + 2 * 20}

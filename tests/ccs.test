@@ -66,7 +66,7 @@ foreach corner $corners {
         test ccs-vector-$q-$corner "every output_current vector at $corner, rebuilt as a CCS reader does, gives the NLDM $q of its grid point within direct_worst" -body {
             set w [pick [uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file $corner]] quantity $q]
             set f [failures $w]
-            list [expr {[llength $w] == [expected_vectors $corner]}] [llength $f] [lrange $f 0 4]
+            list [expr {[llength $w] == [expected_vectors $corner] && [llength $w] >= 2 * 49 * 5}] [llength $f] [lrange $f 0 4]
         } -result {1 0 {}}
     }
 }
@@ -83,7 +83,8 @@ foreach corner $corners {
             set f [failures $b]
             foreach x $f { puts "    $x" }
             set w [uscurve::report::worst $b]
-            set n_expected [expr {[llength $spine] > 0 ? 5 * 2 * 5 : 0}]
+            # 5 arcs of the spine x 2 edges x 5 pi loads
+            set n_expected 50
             lassign [uscurve::report::judge ccs_ceff/$corner/$q [format %.4f [dict get $w err_rel]] [expr {![llength $f]}] $unmet] status why
             if {$why ne ""} { puts "    $why" }
             list [expr {[llength $b] == $n_expected}] $status
@@ -136,7 +137,10 @@ test ccs-cap-margin-1 {measured capacitance agreement is far tighter than a fact
 
 # --- E. figures ------------------------------------------------------------------------
 test ccs-figures-1 {figures records the worst CCS charge, vector waveform, ccs_ceff and capacitance errors per cell/arc/corner} -body {
+    set t0 [expr {[clock seconds] - 1}]
     set names [uscurve::sta::ccs::figures]
+    set stale [lmap n $names { expr {[file mtime [file join [uscurve::report::figures_dir] $n.tcl]] >= $t0 ? [continue] : $n} }]
+    if {[llength $stale]} { error "figures not written by this run: $stale" }
     set d [uscurve::read_file [file join [uscurve::report::figures_dir] ccs_ceff_tt_025C_1v80_sky130_fd_sc_hd__inv_2_A_rise_delay_drv.tcl]]
     # per corner: 3 charge, 6 vector waveform, 4 ccs_ceff quantity, 10 arc/edge x 4 quantity, 5 capacitance figures
     list [expr {[llength $names] == 2 * (3 + 6 + 4 + 40 + 5)}] [dict exists $d bound] [dict exists $d command] [dict get $d corner]

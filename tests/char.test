@@ -23,12 +23,14 @@ test spice-run-1 {a deck reports @@ results; the run folder holds the deck and a
     list [expr {[dict get $r results t50] > 1e-9}] [string match *num_threads=1* $init] [file exists [dict get $r deck]]
 } -result {1 1 1}
 
-test spice-run-2 {the same deck is taken from the cache, not run again} -body {
-    set d [rc_deck "tran 1p 5n\nmeas tran t50 when v(out)=0.5 rise=1\necho \"@@ t50 \$&t50\""]
-    set a [uscurve::spice::run runner_ok $d]
-    set b [uscurve::spice::run runner_ok $d]
-    list [dict get $b cached] [expr {[dict get $a results t50] == [dict get $b results t50]}]
-} -result {1 1}
+test spice-run-2 {a deck never seen runs; the same deck again is taken from the cache} -body {
+    # a deck of its own (a comment unique to this run), so the first call really runs it
+    set d "* [clock microseconds] [pid]\n[rc_deck "tran 1p 5n\nmeas tran t50 when v(out)=0.5 rise=1\necho \"@@ t50 \$&t50\""]"
+    set a [uscurve::spice::run runner_fresh $d]
+    set b [uscurve::spice::run runner_fresh $d]
+    list [dict get $a cached] [dict get $b cached] [expr {[dict get $a results t50] == [dict get $b results t50]}] \
+         [expr {[dict get $a dir] eq [dict get $b dir]}]
+} -result {0 1 1 1}
 
 test spice-run-3 {a failing .meas is an error naming the deck, never a default} -body {
     uscurve::spice::run runner_badmeas [rc_deck "tran 1p 5n\nmeas tran t50 when v(out)=2.5 rise=1\necho \"@@ t50 \$&t50\""]
@@ -52,8 +54,12 @@ test spice-hash-1 {the run folder name follows the included model files' content
     after 1100
     uscurve::write_file $inc "R2 out 0 2meg\n"
     set h2 [uscurve::spice::deck_hash $d]
-    expr {$h1 ne $h2}
-} -result 1
+    # the same content again (a newer file): the same hash, so it is the content that counts
+    after 1100
+    uscurve::write_file $inc "R2 out 0 1meg\n"
+    set h3 [uscurve::spice::deck_hash $d]
+    list [expr {$h1 ne $h2}] [expr {$h3 eq $h1}]
+} -result {1 1}
 
 test spice-models-1 {model lines take the kit's file and section and set .temp} -body {
     set m [uscurve::spice::models_lines tt_025C_1v80]
@@ -192,7 +198,13 @@ test grid-3 {refine inserts geometric midpoints from the given interval on (up t
 
 # ---------------------------------------------------------------- the Liberty
 
-proc lib_cells {corner} { return [uscurve::liberty::cells $::lib($corner)] }
+# the cells of our Liberty at a corner; an error unless they are the three spine cells, so
+# no test below can pass on an empty library
+proc lib_cells {corner} {
+    set cs [uscurve::liberty::cells $::lib($corner)]
+    if {[llength $cs] != 3} { error "our Liberty at $corner has [llength $cs] cells, not the 3 of the spine" }
+    return $cs
+}
 
 test lib-header-1 {thresholds, slew derate and units are the shipped header's} -body {
     set bad {}
@@ -391,9 +403,9 @@ test lib-write-1 {writing a Liberty for results that are missing is an error nam
 
 test lib-write-2 {a failed write keeps the Liberty already written} -body {
     set f $::libfile(tt_025C_1v80)
-    set before [file size $f]
-    catch {uscurve::char::write_liberty -corner tt_025C_1v80 -cells nosuch_9}
-    expr {[file size $f] == $before}
-} -result 1
+    set before [uscurve::read_file $f]
+    set rc [catch {uscurve::char::write_liberty -corner tt_025C_1v80 -cells nosuch_9}]
+    list $rc [expr {[uscurve::read_file $f] eq $before}]
+} -result {1 1}
 
 cleanupTests

@@ -39,8 +39,9 @@ set flipped [vector_index $good $inv $k2slew $k2load]
 set flip [uscurve::sta::ccs::plant_sign_flip $good [file join $dir ccs_sign_flip.lib] $inv A rise $flipped]
 
 test fault-ccs-sign-control {unfaulted: every inv_2 vector carries C_load*dV within ccs_charge_rel, right sign} -body {
-    llength [fails_of [pick [uscurve::sta::ccs::charge_checks $good] cell $inv]]
-} -result 0
+    set a [pick [uscurve::sta::ccs::charge_checks $good] cell $inv]
+    list [expr {[llength $a] >= 2 * 49}] [llength [fails_of $a]]
+} -result {1 0}
 
 test fault-ccs-sign-1 {a negated output_current vector fails the charge and sign check on that vector only} -body {
     set f [fails_of [uscurve::sta::ccs::charge_checks $flip]]
@@ -61,8 +62,9 @@ test fault-ccs-sign-2 {the negated vector moves OpenSTA ccs_ceff off the direct 
 set swap [uscurve::sta::ccs::plant_rc_swap $good [file join $dir receiver_cap_swap.lib] $inv A rise]
 
 test fault-rc-swap-control {unfaulted: inv_2 pin A capacitances all within ccs_charge_rel of the charge integration} -body {
-    llength [fails_of [uscurve::sta::ccs::cap_checks $corner -cells inv_2]]
-} -result 0
+    set a [uscurve::sta::ccs::cap_checks $corner -cells inv_2]
+    list [expr {[llength [pick $a attr receiver_capacitance1_rise where pin]] > 0}] [llength [fails_of $a]]
+} -result {1 0}
 
 test fault-rc-swap-1 {swapped rc1/rc2_rise on inv_2 A fail at the pin-level points where they differ beyond tolerance} -body {
     set all [uscurve::sta::ccs::cap_checks $corner -cells inv_2 -lib $swap]
@@ -83,9 +85,9 @@ uscurve::extract::plant_length_double [uscurve::extract::netlist_for $inv] $bad_
 set bad_lib [uscurve::sta::ccs::lib_from_netlist $bad_net $inv $corner [file join $dir transistor_l_double.lib]]
 
 test fault-ldouble-control {unfaulted: our Liberty's ccs_ceff delays on inv_2 match the direct ngspice run} -body {
-    set b [uscurve::sta::ccs::ceff_checks $corner -cells inv_2 -tag fault_control]
-    llength [fails_of [pick $b quantity delay_drv]]
-} -result 0
+    set b [pick [uscurve::sta::ccs::ceff_checks $corner -cells inv_2 -tag fault_control] quantity delay_drv]
+    list [llength $b] [llength [fails_of $b]]
+} -result {10 0}
 
 test fault-ldouble-1 {doubled nfet length: ccs_ceff on the faulted Liberty misses the direct reference on A->Y fall} -body {
     set b [uscurve::sta::ccs::ceff_checks $corner -cells inv_2 -lib $bad_lib -tag fault_ldouble]

@@ -136,6 +136,12 @@ test gates-worst-gate-abs-low {just below the absolute floor on the low side fai
     dict get [uscurve::sta::worst_gate f $cs] pass
 } -result 0
 
+test gates-worst-gate-rel-low-abs-high {just past the relative bound on the low side, and past the absolute floor on the high side, fail} -body {
+    set ok [uscurve::report::check f 100 100 0.05 2]
+    list [dict get [uscurve::sta::worst_gate f [list $ok [uscurve::report::check f 94.9999 100 0.05 2]]] pass] \
+         [dict get [uscurve::sta::worst_gate f [list $ok [uscurve::report::check f 12.0001 10 0.05 2]]] pass]
+} -result {0 0}
+
 test gates-worst-gate-empty {a class with no checks is an error naming it} -body {
     uscurve::sta::worst_gate direct_worst/x {}
 } -returnCodes error -result {class direct_worst/x has no checks}
@@ -216,8 +222,26 @@ test gates-class-bounds-file {every row of sta/class_bounds.tcl is at most class
         if {$gate < 0 || [dict get $row bound] > [uscurve::spec gates class_bound_max_factor] * $gate + 1e-12} { lappend bad $f }
         if {[dict get $row evidence] ne "drive_offset" || [dict get $row reason] eq ""} { lappend bad $f }
     }
-    set bad
-} -result {}
+    list [expr {[dict size [dict get $b rows]] > 0}] $bad
+} -result {1 {}}
+
+test gates-verdict-stale-edges {an unmet row's value: just past half a point off fails, just inside is unmet} -body {
+    set r {}
+    foreach m {0.1551 0.1449 0.1549 0.1451} {
+        lappend r [dict get [uscurve::sta::verdict $fail_med [list [list shipped_median_rel/extracted/c/A/cell_rise $m 0.10 r]] $nobounds] status]
+    }
+    set r
+} -result {fail fail unmet unmet}
+
+test gates-verdict-reason-edges {the reason's gap and offset just inside their limits widen, the offset's sign does not matter} -body {
+    list [dict get [uscurve::sta::verdict [dict merge $reasoned {reason_gap 0.0199}] {{other 1 1 r}} [bounds 0.16]] status] \
+         [dict get [uscurve::sta::verdict [dict merge $reasoned {reason_offset 0.1001}] {{other 1 1 r}} [bounds 0.16]] status] \
+         [dict get [uscurve::sta::verdict [dict merge $reasoned {reason_offset -0.17}] {{other 1 1 r}} [bounds 0.16]] status]
+} -result {widened widened widened}
+
+test gates-verdict-widened-inside {a class just inside its widened bound is widened} -body {
+    dict get [uscurve::sta::verdict $reasoned {{other 1 1 r}} [bounds 0.1501]] status
+} -result widened
 
 # --- report::judge: a figure against the unmet list -----------------------------------
 set rows {{fig/a 0.0631 0.05 reason} {fig/b 0.2 0.05 reason}}
@@ -237,6 +261,11 @@ test gates-judge-stale {a listed value just past half a percentage point off the
     list [lindex [uscurve::report::judge fig/a 0.0682 0 $rows] 0] [lindex [uscurve::report::judge fig/a 0.0580 0 $rows] 0] \
          [lindex [uscurve::report::judge fig/a 0.0680 0 $rows] 0] [lindex [uscurve::report::judge fig/a 0.0582 0 $rows] 0]
 } -result {fail fail unmet unmet}
+
+test gates-judge-relative {above 1 the tolerance on a listed value is half a percent of it} -body {
+    set rows2 {{fig/r 2.0 1.0 reason}}
+    list [lindex [uscurve::report::judge fig/r 2.0101 0 $rows2] 0] [lindex [uscurve::report::judge fig/r 2.0099 0 $rows2] 0]
+} -result {fail unmet}
 
 test gates-judge-unlisted {a figure not met and not listed fails} -body {
     lindex [uscurve::report::judge fig/c 0.2 0 $rows] 0

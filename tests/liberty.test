@@ -107,10 +107,12 @@ test liberty-write-2 {the rewrite of the shipped tt file differs from it only in
     set out [file join [uscurve::build_dir liberty_test] tt.lib]
     write_file [parse_file $::lt::tt] $out
     # lines that differ (comments, blank lines, the wire_load indentation, double spaces)
-    set rc [catch {exec diff $::lt::tt $out} d]
+    set rc [catch {exec diff $::lt::tt $out} d opts]
+    set status [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
     set n [llength [lsearch -all -regexp [split $d \n] {^[<>]}]]
-    expr {$n < 400 ? "small" : "$n differing lines"}
-} -result small
+    # diff exits 1 when the files differ (they do: comments), 2 on trouble
+    list $status [expr {$n > 0 && $n < 400 ? "small" : "$n differing lines"}]
+} -result {1 small}
 
 test liberty-write-3 {write rejects a node that is not a Liberty node} -body {
     write {group library {{"x"}} {{bogus a b}}}
@@ -191,9 +193,10 @@ proc ::lt::roundtrip_files {} {
     return $fs
 }
 
-test liberty-roundtrip-0 {the shipped corners are all there (18 files)} -body {
-    llength [glob -nocomplain -directory $::lt::libdir *.lib]
-} -result 18
+test liberty-roundtrip-0 {the shipped corners are all there (18 files), and the project's two samples} -body {
+    list [llength [glob -nocomplain -directory $::lt::libdir *.lib]] \
+         [llength [glob -nocomplain -directory [file join $::lt::root samples] *.lib]]
+} -result {18 2}
 
 set ::lt::rt_t0 [clock milliseconds]
 foreach ::lt::f [::lt::roundtrip_files] {
@@ -282,7 +285,9 @@ test liberty-sta-2 {the comparison catches one changed table: it reports exactly
 foreach ::lt::f [lsort [glob -directory [file join $::lt::here cases malformed] *.lib]] {
     # the first line of each case says: /* expect line N: MESSAGE */
     set ::lt::first [lindex [split [uscurve::read_file $::lt::f] \n] 0]
-    regexp {expect line (\d+): (.*) \*/} $::lt::first -> ::lt::line ::lt::msg
+    if {![regexp {expect line (\d+): (.+) \*/} $::lt::first -> ::lt::line ::lt::msg]} {
+        error "malformed case $::lt::f: its first line does not say /* expect line N: MESSAGE */"
+    }
     test liberty-malformed-[file tail $::lt::f] "error naming the file and line $::lt::line: [file tail $::lt::f]" -body {
         set rc [catch {parse_file $::lt::f} e opts]
         list $rc [dict get $opts -errorcode] [expr {[string first "$::lt::f:$::lt::line: $::lt::msg" $e] == 0 ? "ok" : $e}]

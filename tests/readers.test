@@ -15,7 +15,9 @@ namespace eval ::rt {
     variable inv_only [file join $dir sky130_fd_sc_hd__tt_025C_1v80_inv_only.lib]
 }
 
-# the subset and two deliberately faulty libraries, written by the writer
+# the subset and two deliberately faulty libraries, written by the writer (afresh: files
+# left by an earlier run must not stand in for these)
+file delete -force $::rt::subset $::rt::bad $::rt::inv_only
 if {[catch {
     set ::rt::lib [uscurve::liberty::subset [uscurve::liberty::parse_file $::rt::tt] $::rt::spine]
     uscurve::liberty::write_file $::rt::lib $::rt::subset
@@ -26,7 +28,7 @@ if {[catch {
     # one inverter cannot implement the design: Yosys leaves generic gates
     uscurve::liberty::write_file [uscurve::liberty::subset $::rt::lib sky130_fd_sc_hd__inv_2] $::rt::inv_only
 } ::rt::setup_err]} {
-    puts "readers.test set-up failed: $::rt::setup_err"
+    error "readers.test set-up failed: $::rt::setup_err"
 }
 
 # the Liberty files to check: the subset, and the project's own when they exist
@@ -41,11 +43,11 @@ proc ::rt::files {} {
     return $fs
 }
 
-test readers-files {there are Liberty files to check (never pass on zero files)} -body {
+test readers-files {there are Liberty files to check: the subset and the project's two samples at least} -body {
     set fs [::rt::files]
     puts "readers: [llength $fs] Liberty files: [lmap f $fs {file tail $f}]"
-    expr {[llength $fs] > 0}
-} -result 1
+    list [expr {$::rt::subset in $fs}] [llength [glob -nocomplain -directory [file join $::rt::root samples] *.lib]]
+} -result {1 2}
 
 test readers-subset {the 3-cell subset holds exactly inv_2, nand2_1, nor2_1} -body {
     lmap c [uscurve::liberty::cells [uscurve::liberty::parse_file $::rt::subset]] {uscurve::liberty::name $c}

@@ -107,6 +107,12 @@ test ring-vtc-fit-nogain {a VTC whose slope never reaches -1 is an error, not a 
 # --- every figure per cell and supply (one measure call; ngspice runs are cached) -----
 set all [uscurve::ring::measure -corners $corners]
 
+test ring-cells {the ring cells are the spine cells that the spec lists with tie-offs, each at both supplies} -body {
+    set want [lmap c [uscurve::spec cells spine] { expr {[dict exists [uscurve::spec cells rings] $c] ? $c : [continue]} }]
+    list [lsort [dict keys $rings]] [lsort [dict keys $all]] [lsort -unique [lmap c [dict keys $all] {llength [dict keys [dict get $all $c]]}]]
+} -result [list [lsort [lmap c [uscurve::spec cells spine] { expr {[dict exists [uscurve::spec cells rings] $c] ? $c : [continue]} }]] \
+              [lsort [lmap c [uscurve::spec cells spine] { expr {[dict exists [uscurve::spec cells rings] $c] ? $c : [continue]} }]] 2]
+
 dict for {cell ties} $rings {
     foreach corner $corners {
         set vdd [dict get [uscurve::corner $corner] voltage]
@@ -216,6 +222,6 @@ test ring-err-lib {a missing Liberty is an error naming it and the ring} -body {
 test ring-cli {bin/uscurve ring prints every figure per cell and supply and returns 0 when all gates pass} -body {
     set rc [uscurve::cli::ring]
     list $rc [dict size [uscurve::ring::report_dict]]
-} -result [list 0 [dict size $rings]]
+} -result [list 0 3]
 
 cleanupTests

@@ -18,7 +18,11 @@ foreach f $files {
     if {[regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> tot p s fl]} {
         incr passed $p; incr failed $fl; incr skipped $s
         set ok 1
-        if {$fl > 0 || $s > 0} { lappend failures $name }
+        if {$tot == 0} {
+            # a file whose loops made no test at all is a failure, not a pass
+            incr failed
+            lappend failures "$name (no test ran)"
+        } elseif {$fl > 0 || $s > 0} { lappend failures $name }
     } else {
         # no summary: the file itself died
         incr failed

@@ -18,6 +18,7 @@ test spec-models-1 {model file and section per process are the spec's} -body {
 } -result [list [uscurve::spec models file] [uscurve::spec models section_of_process]]
 
 test spec-corners-1 {corners: process, temperature, supply, RC corner and shipped file are the spec's} -body {
+    if {[dict size [uscurve::spec corners]] == 0} { error "the spec lists no corners" }
     set bad {}
     dict for {name c} [uscurve::spec corners] {
         if {![dict exists $::kit corners $name]} { lappend bad "$name missing"; continue }
@@ -86,11 +87,15 @@ test spec-limits-1 {limits: max_transition and max_capacitance as the spec says 
     list [uscurve::spec limits max_transition] [uscurve::spec limits max_capacitance] $bad
 } -result {{largest index_1 of the cell's own tables} {largest index_2 of the cell's own tables} {}}
 
-test spec-cells-1 {the spine is the spec's, and the ring tie-offs are the spec's} -body {
-    set rings [uscurve::spec cells rings]
-    list [uscurve::char::full_names {inv_2 nand2_1 nor2_1}] \
-         [dict get $rings sky130_fd_sc_hd__nand2_1] [dict get $rings sky130_fd_sc_hd__nor2_1]
-} -result [list [uscurve::spec cells spine] {B VPWR} {B VGND}]
+test spec-cells-1 {the short cell names resolve to the spec's spine, and the rings the project builds tie off as the spec says} -body {
+    package require uscurve::ring
+    set rings [uscurve::ring::ring_cells]
+    set bad {}
+    dict for {c ties} $rings {
+        if {$ties ne [dict get [uscurve::spec cells rings] $c]} { lappend bad $c }
+    }
+    list [uscurve::char::full_names {inv_2 nand2_1 nor2_1}] [dict size $rings] $bad
+} -result [list [uscurve::spec cells spine] 3 {}]
 
 
 # ---- the ring SDC (ring/ring.sdc) and the loop rule of uscurve::ring
