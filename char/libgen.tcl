@@ -224,7 +224,8 @@ proc uscurve::char::write_liberty {args} {
     if {![info exists keys(-corner)]} { uscurve::fail "write_liberty: -corner is required" }
     set corner $keys(-corner)
     set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
-    set cells [expr {[info exists keys(-cells)] ? [full_names $keys(-cells)] : [full_names [uscurve::spec cells spine]]}]
+    set spine [full_names [uscurve::spec cells spine]]
+    set cells [expr {[info exists keys(-cells)] ? [full_names $keys(-cells)] : $spine}]
     set results {}
     foreach cell $cells {
         set r [load_result $cell $corner $kind]
@@ -232,6 +233,11 @@ proc uscurve::char::write_liberty {args} {
         dict set results $cell $r
     }
     set libname [libname $corner $kind]
+    # a cell set other than the spine is a library of its own name, never the spine's file
+    if {$cells ne $spine} {
+        set lib [uscurve::spec library]
+        append libname __[join [lmap c $cells {string map [list ${lib}__ {}] $c}] _]
+    }
     set file [expr {[info exists keys(-file)] ? $keys(-file) : [file join [uscurve::build_dir lib] $libname.lib]}]
     set tree [lib::build $results $corner $libname]
     uscurve::liberty::write_file $tree $file
