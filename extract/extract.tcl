@@ -195,7 +195,7 @@ proc uscurve::extract::cell {args} {
     set out [file join $outdir $cell.spice]
     set hashfile $out.hash
     set script [magic_script $cell $style]
-    set h [hash $script]
+    set h [hash "$script\ncanonical_caps 1"]
     if {[file exists $out] && [file exists $hashfile]
         && [file mtime $out] > [file mtime $mag]
         && [string trim [uscurve::read_file $hashfile]] eq $h} {
@@ -243,9 +243,42 @@ proc uscurve::extract::cell {args} {
     if {[dict get $got ports] ne $want} {
         regsub -line -nocase "^\\.subckt\\s+$cell\\s.*\$" $text ".subckt $cell [join $want]" text
     }
-    uscurve::write_file $out $text
+    uscurve::write_file $out [canonical_caps $text]
     uscurve::write_file $hashfile $h\n
     return $out
+}
+
+# Magic writes the parasitic capacitors in an order that changes from run to run (the
+# same capacitors, numbered differently), and ngspice's answers follow the element order in
+# their last digits. Put the C lines in one order -- node pair (sorted), then value -- and
+# number them again, so the same layout always gives the same netlist text (and the same
+# cache key). Devices (X lines) keep Magic's order and names.
+proc uscurve::extract::canonical_caps {text} {
+    set lines [split $text \n]
+    set caps {}
+    set first -1
+    set i 0
+    foreach l $lines {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(.*)$} $l -> a b rest]} {
+            if {$first < 0} { set first $i }
+            lappend caps [list {*}[lsort [list $a $b]] [string trim $rest]]
+        }
+        incr i
+    }
+    if {$first < 0} { return $text }
+    set out {}
+    set k 0
+    foreach l $lines {
+        if {[regexp {^C\S*\s} $l]} continue
+        lappend out $l
+    }
+    set sorted {}
+    foreach c [lsort -dictionary $caps] {
+        lassign $c a b rest
+        lappend sorted "C$k $a $b $rest"
+        incr k
+    }
+    return [join [linsert $out $first {*}$sorted] \n]
 }
 
 uscurve::define_cmd_args "uscurve::extract::netlist_for" {cell [-rc nom]}

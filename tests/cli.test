@@ -23,6 +23,9 @@ test cli-characterize-1 {characterize writes the Liberty of a corner and names i
     lassign [run characterize -cells inv_2 -corner tt_025C_1v80] status out
     # a cell set other than the spine gets a library of its own name
     list $status [regexp {tt_025C_1v80 extracted: .*uscurve_sky130_fd_sc_hd__tt_025C_1v80__inv_2\.lib} $out]
+} -cleanup {
+    # a one-inverter library is no reader's test input: take it away again
+    file delete [file join [uscurve::build_dir lib] uscurve_sky130_fd_sc_hd__tt_025C_1v80__inv_2.lib]
 } -result {0 1}
 
 test cli-characterize-2 {an unknown corner is an error naming it, non-zero exit} -body {

@@ -110,6 +110,24 @@ test extract-fault-device {the fault helpers take a named device and reject an u
         [catch {uscurve::extract::remove_device [uscurve::extract::netlist_for $inv] $bad -device X99} m] $m
 } -match glob -result {X2 1 1 1 {netlist * has no device X99}}
 
+# --- the same layout always gives the same netlist text ------------------------------
+test extract-deterministic {extracting again from scratch gives the identical netlist (capacitors in one order)} -body {
+    set out {}
+    foreach c $spine {
+        set a [uscurve::read_file [uscurve::extract::netlist_for $c]]
+        # force a fresh Magic run
+        set f [uscurve::extract::netlist_for $c]
+        file delete $f $f.hash
+        set b [uscurve::read_file [uscurve::extract::netlist_for $c]]
+        lappend out [expr {$a eq $b}] [expr {[regexp -all -line {^C\d+ } $b] > 0}]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+test extract-canonical-caps {capacitor lines are sorted by node pair and value and numbered again; devices untouched} -body {
+    uscurve::extract::canonical_caps ".subckt x A Y\nX0 Y A VGND VNB n\nC0 Y A 2f\nC1 B A 1f\nC2 A Y 1f\n.ends"
+} -result ".subckt x A Y\nX0 Y A VGND VNB n\nC0 A B 1f\nC1 A Y 1f\nC2 A Y 2f\n.ends"
+
 # --- command line ------------------------------------------------------------
 test extract-cli-1 {cli extract and lvs print one line per spine cell and return 0} -body {
     list [uscurve::cli::extract] [uscurve::cli::lvs]
