@@ -408,7 +408,8 @@ test lib-write-2 {a failed write keeps the Liberty already written} -body {
     list $rc [expr {[uscurve::read_file $f] eq $before}]
 } -result {1 1}
 
-# the committed samples are what the characterisation writes now (numbers within 1e-6)
+# the committed samples are what the characterisation writes now (numbers within 1e-6
+# relative, or 1e-12 in library units: currents of a femtoampere are numerical noise)
 proc numbers_and_rest {text} {
     set nums [regexp -all -inline {[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?} $text]
     set rest [regsub -all {[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?} $text #]
@@ -421,7 +422,7 @@ foreach corner $::corners {
         lassign [numbers_and_rest [uscurve::read_file $::libfile($corner)]] bn br
         set bad 0
         foreach a $sn b $bn {
-            if {$a eq "" || $b eq "" || abs($a - $b) > 1e-6 * max(abs($a), abs($b)) + 1e-15} { incr bad }
+            if {$a eq "" || $b eq "" || abs($a - $b) > 1e-6 * max(abs($a), abs($b)) + 1e-12} { incr bad }
         }
         list [expr {$sr eq $br}] [llength $sn] [expr {[llength $sn] == [llength $bn]}] $bad
     } -match regexp -result {^1 [1-9][0-9]{4,} 1 0$}

@@ -139,7 +139,7 @@ Made by `bin/uscurve all`; every row names the command that measured it.
 | ccs_charge_tt_025C_1v80_sky130_fd_sc_hd__inv_2 | +0.93 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
 | ccs_charge_tt_025C_1v80_sky130_fd_sc_hd__nand2_1 | +0.93 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
 | ccs_charge_tt_025C_1v80_sky130_fd_sc_hd__nor2_1 | -0.97 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
-| ccs_vector_delay_tt_025C_0v40_sky130_fd_sc_hd__inv_2 | -1.00 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
+| ccs_vector_delay_tt_025C_0v40_sky130_fd_sc_hd__inv_2 | -0.99 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
 | ccs_vector_delay_tt_025C_0v40_sky130_fd_sc_hd__nand2_1 | -0.61 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
 | ccs_vector_delay_tt_025C_0v40_sky130_fd_sc_hd__nor2_1 | -0.60 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
 | ccs_vector_delay_tt_025C_1v80_sky130_fd_sc_hd__inv_2 | -2.06 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
