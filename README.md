@@ -40,7 +40,7 @@ then e.g. `uscurve::char::characterize -cells {inv_2} -corner tt_025C_1v80`.
 |---|---|
 | `liberty/` | Liberty parser, editable tree, writer in the kit's layout, readers (OpenSTA, Yosys) |
 | `kit/` | one data file per kit (`sky130A.tcl`): paths under `$PDK_ROOT`, model file and sections, supply pins, extraction styles, corners and their RC pairs |
-| `extract/` | Magic extraction (`ext2spice`, `cthresh 0`), Netgen LVS, layout area, fault helpers |
+| `extract/` | Magic extraction (`ext2spice`, `cthresh 0`; capacitor lines put in one order, since Magic's changes between runs), Netgen LVS, layout area, fault helpers |
 | `spice/` | deck templates (`templates/*.sp`), the ngspice runner (one session per deck, run folder with `.spiceinit` `set num_threads=1`) and its cache |
 | `char/` | NLDM (`measure.tcl`), CCS (`ccs.tcl`), sessions and grid rule (`char.tcl`), Liberty assembly (`libgen.tcl`) |
 | `ring/` | VTC and noise margins, closed rings, the study's formulas, the opened ring in OpenSTA |
