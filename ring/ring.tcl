@@ -62,7 +62,7 @@ namespace eval uscurve::ring {
     # VTC sweep steps per supply (the two sweeps use different steps)
     variable sweep_steps 2000
     variable direct_steps 5000
-    # closed ring: time steps per run, rising crossings needed, periods skipped, retries
+    # closed ring: time steps per run, rising crossings needed, start-up periods left out, retries
     variable ring_steps 20000
     variable ring_need 12
     variable ring_skip 3

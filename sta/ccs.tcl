@@ -306,6 +306,15 @@ proc uscurve::sta::ccs::ramp {edge slew vdd} {
 }
 
 # The ccs_rc job of one arc (dict from ceff_points) on a netlist kind.
+# The placeholders the reference decks (ccs_rc, cap_integ) share: thresholds, cell and
+# corner, models, netlist, supply, driven pin, output, side inputs, ports and points.
+proc uscurve::sta::ccs::deck_map {cell corner kind vdd pin out side ports body args} {
+    return [dict merge [th_map] [dict create CELL $cell CORNER $corner NETLIST_KIND [file tail $kind] \
+        MODELS [uscurve::spice::models_lines $corner] NETLIST [uscurve::char::netlist $cell $kind] VDD $vdd \
+        PIN $pin OUTPUT $out SIDE [side_sources $side $vdd side] PORTS [string tolower $ports] \
+        POINTS $body {*}$args]]
+}
+
 proc uscurve::sta::ccs::direct_job {arc corner {kind extracted}} {
     set cell [dict get $arc cell]
     set info [uscurve::char::cell_info $cell]
@@ -344,12 +353,8 @@ proc uscurve::sta::ccs::direct_job {arc corner {kind extracted}} {
             append body "set tp = \$curplot\nsetplot const\ndestroy \$tp\n"
         }
     }
-    set netlist [uscurve::char::netlist $cell $kind]
-    set map [dict merge [th_map] [dict create CELL $cell CORNER $corner NETLIST_KIND [file tail $kind] \
-        MODELS [uscurve::spice::models_lines $corner] NETLIST $netlist VDD $vdd \
-        PIN $pin OUTPUT $out SIDE [side_sources [dict get $arc side] $vdd side] \
-        PORTS [string tolower [dict get $info ports]] DERATE [dict get [uscurve::char::header] derate] \
-        POINTS $body]]
+    set map [deck_map $cell $corner $kind $vdd $pin $out [dict get $arc side] [dict get $info ports] $body \
+        DERATE [dict get [uscurve::char::header] derate]]
     set deck [uscurve::spice::template ccs_rc $map]
     set tag [regsub -all {[^A-Za-z0-9_.+-]} "ccsrc_${cell}_[dict get $arc pin]_${corner}_[file tail $kind]" _]
     return [uscurve::spice::job $tag $deck]
@@ -537,11 +542,8 @@ proc uscurve::sta::ccs::cap_job {cell pin corner pts {kind extracted}} {
         append body "echo \"@@ point [join $key _] c1 \$&c1 c2 \$&c2 cpin \$&cpin\"\n"
         append body "set tp = \$curplot\nsetplot const\ndestroy \$tp\n"
     }
-    set netlist [uscurve::char::netlist $cell $kind]
-    set map [dict merge [th_map] [dict create CELL $cell CORNER $corner NETLIST_KIND [file tail $kind] \
-        MODELS [uscurve::spice::models_lines $corner] NETLIST $netlist VDD $vdd \
-        PIN $p OUTPUT [string tolower [dict get $info output]] SIDE [side_sources $side $vdd side] \
-        PORTS [string tolower [dict get $info ports]] POINTS $body]]
+    set map [deck_map $cell $corner $kind $vdd $p [string tolower [dict get $info output]] $side \
+        [dict get $info ports] $body]
     set tag [regsub -all {[^A-Za-z0-9_.+-]} "capinteg_${cell}_${pin}_${corner}_[file tail $kind]" _]
     return [uscurve::spice::job $tag [uscurve::spice::template cap_integ $map]]
 }
