@@ -253,7 +253,8 @@ proc uscurve::ring::vtc_job {kind cell ties corner} {
     set vdd [vdd $corner]
     set steps [expr {$kind eq "sweep" ? $sweep_steps : $direct_steps}]
     set deck [uscurve::spice::template vtc_$kind [dict create \
-        CELL $cell CORNER $corner TIE [tie_text $ties] MODELS [uscurve::spice::models_lines $corner] \
+        CELL $cell CORNER $corner TIE [tie_text $ties] \
+        MODELS [uscurve::spice::models_lines $corner -netlist $netlist -cells [list $cell]] \
         NETLIST $netlist VDD $vdd STEP [e [expr {$vdd / $steps}]] \
         STAGE [stage_line X1 $cell $ties $netlist in out]]]
     return [uscurve::spice::job vtc_${kind}_[short $cell]_$corner $deck]
@@ -301,7 +302,8 @@ proc uscurve::ring::ring_job {cell ties corner {netlist ""} {tag ring}} {
     set guess [expr {$period_guess * ($vdd >= 1.0 ? 1.0 : exp((1.0 - $vdd) / 0.06))}]
     set deck [uscurve::spice::template ring_closed [dict create \
         N $n CELL $cell CORNER $corner TIE [tie_text $ties] STEPS $ring_steps NEED $ring_need \
-        RETRIES $ring_retries MODELS [uscurve::spice::models_lines $corner] NETLIST $netlist \
+        RETRIES $ring_retries MODELS [uscurve::spice::models_lines $corner -netlist $netlist -cells [list $cell]] \
+        NETLIST $netlist \
         VDD $vdd STAGES [join $stages \n] IC [join $ic] TSTOP [e [expr {$guess * $ring_need}]] \
         VTH [e [expr {$vdd / 2.0}]] NODES [join [lmap k [range 1 $n] {string cat "v(n$k)"}]]]]
     return [uscurve::spice::job ${tag}_[short $cell]_$corner $deck]
@@ -537,7 +539,7 @@ proc uscurve::ring::sta_run {cell ties corner liberty} {
     set v [uscurve::write_file [file join $dir $top.v] [verilog $cell $ties $top]]
     set subckts [path_subckts [dict keys [ring_cells]]]
     set models [uscurve::write_file [file join $dir models.spice] \
-        "* device models for write_path_spice decks\n[uscurve::spice::models_lines $corner]\n"]
+        "* device models for write_path_spice decks\n[uscurve::spice::models_lines $corner -netlist $subckts -cells [dict keys [ring_cells]]]\n"]
     lassign [pin_caps $liberty $cell $pin_in] cr cf
     set script [uscurve::write_file [file join $dir sta.tcl] \
         [sta_script $liberty $v $top $cell $pin_in [expr {$cr * 1e15}] [expr {$cf * 1e15}] $dir $subckts $models]]

@@ -32,6 +32,7 @@ namespace eval uscurve::spice {
     variable analysis_seconds 0.0
     variable session_seconds 0.0
 }
+source [file join [file dirname [info script]] models.tcl]
 
 proc uscurve::spice::template {name map} {
     set f [file join [uscurve::root] spice templates $name.sp]
@@ -47,13 +48,27 @@ proc uscurve::spice::template {name map} {
 }
 
 # Model lines for a corner: the kit's model file and section, and the temperature.
-proc uscurve::spice::models_lines {corner} {
+# With -netlist and -cells, the library trimmed to the devices those cells of the netlist
+# instantiate (models.tcl) when the section defines every one of them, else the full
+# section. The same input gives the same text (decks are cached by their text's hash).
+uscurve::define_cmd_args "uscurve::spice::models_lines" {corner [-netlist file -cells {cell ...}]}
+proc uscurve::spice::models_lines {corner args} {
+    uscurve::parse_key_args uscurve::spice::models_lines args keys {-netlist -cells}
+    if {[llength $args]} {
+        uscurve::fail "uscurve::spice::models_lines: unexpected '$args'.\nusage: [uscurve::usage uscurve::spice::models_lines]"
+    }
+    if {[info exists keys(-netlist)] != [info exists keys(-cells)]} {
+        uscurve::fail "uscurve::spice::models_lines: -netlist and -cells go together.\nusage: [uscurve::usage uscurve::spice::models_lines]"
+    }
     set c [uscurve::corner $corner]
     set file [uscurve::kit::path models/file]
     set section [uscurve::kit::model_section [dict get $c process]]
-    return [join [list \
-        ".lib \"$file\" $section" \
-        ".temp [dict get $c temperature]"] \n]
+    set temp ".temp [dict get $c temperature]"
+    if {[info exists keys(-netlist)]} {
+        set trimmed [trimmed_models $file $section [netlist_devices $keys(-netlist) $keys(-cells)]]
+        if {$trimmed ne ""} { return [join [list ".include \"$trimmed\"" $temp] \n] }
+    }
+    return [join [list ".lib \"$file\" $section" $temp] \n]
 }
 
 # sha256 of a file, memoised by path, size and mtime.

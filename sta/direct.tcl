@@ -197,7 +197,8 @@ proc uscurve::sta::reference_session {args} {
         incr k
     }
     set deck [uscurve::spice::template ref_direct [dict create \
-        CELL $cell CORNER $corner NETLIST_KIND $kind MODELS [uscurve::spice::models_lines $corner] \
+        CELL $cell CORNER $corner NETLIST_KIND $kind \
+        MODELS [uscurve::spice::models_lines $corner -netlist $netlist -cells [list $cell]] \
         NETLIST $netlist SUPPLIES $sup SOURCES $sources PORTS [string tolower $ports] OUTPUT $out \
         WIN [e $win] POINTS $body]]
     set tag [expr {[info exists keys(-tag)] ? $keys(-tag) : "ref"}]

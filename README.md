@@ -41,7 +41,7 @@ then e.g. `uscurve::char::characterize -cells {inv_2} -corner tt_025C_1v80`.
 | `liberty/` | Liberty parser, editable tree, writer in the kit's layout, readers (OpenSTA, Yosys) |
 | `kit/` | one data file per kit (`sky130A.tcl`): paths under `$PDK_ROOT`, model file and sections, supply pins, extraction styles, corners and their RC pairs |
 | `extract/` | Magic extraction (`ext2spice`, `cthresh 0`; capacitor lines put in one order, since Magic's changes between runs), Netgen LVS, layout area, fault helpers |
-| `spice/` | deck templates (`templates/*.sp`), the ngspice runner (one session per deck, run folder with `.spiceinit` `set num_threads=1`) and its cache |
+| `spice/` | deck templates (`templates/*.sp`), the ngspice runner (one session per deck, run folder with `.spiceinit` `set num_threads=1`) and its cache; the model library trimmed to the devices a deck's cells instantiate (`models.tcl`, made into the cache) |
 | `char/` | NLDM (`measure.tcl`), CCS (`ccs.tcl`), sessions and grid rule (`char.tcl`), Liberty assembly (`libgen.tcl`) |
 | `ring/` | VTC and noise margins, closed rings, the study's formulas, the opened ring in OpenSTA |
 | `sta/` | accuracy gates: shipped tables, independent direct decks, CCS in OpenSTA, capacitances |
@@ -56,6 +56,10 @@ then e.g. `uscurve::char::characterize -cells {inv_2} -corner tt_025C_1v80`.
   (thresholds, slew derate, units), its index points at shipped corners, the kit's
   function strings (checked against our DC truth table) and reference values to compare.
 - A failed ngspice run or `.meas` is an error naming the deck; no default value.
+- A deck that knows its netlist and cells reads the kit's model section trimmed to the
+  devices they instantiate (its globals, the reachable subckts and model cards; loads in
+  about 0.06 s instead of 3 s), made into the cache by content hash; a device the section
+  lacks falls back to the full `.lib`. `tests/models.test` checks the same results.
 - Spec values are read from `../shared/spec/spec.tcl` (or `$USCURVE_SPEC`).
 - Tools: OpenSTA 3.1, ngspice 45, Magic 8.3, Netgen 1.5, Yosys 0.6x; `.ci/install` checks them.
 
