@@ -14,9 +14,10 @@
 # Reading
 #   parse_file path              -> the library group node
 #   parse_text text ?filename?   -> the library group node
-#     Malformed input raises uscurve::fail "FILE:LINE: message". The fast path keeps
-#     no line numbers; on an error the text is parsed again with line marks to name
-#     the line.
+#     A path that is missing, a directory or unreadable raises uscurve::fail "FILE: message";
+#     malformed input (an empty file too) raises uscurve::fail "FILE:LINE: message". The
+#     fast path keeps no line numbers; on an error the text is parsed again with line
+#     marks to name the line.
 # Writing (the kit's layout: 4 spaces per level, `name : value;`, `name(arg, arg);`,
 # `type ("arg") {`, multi-row values one row per line with ` \` continuations)
 #   write node                   -> text
@@ -87,12 +88,21 @@ namespace eval uscurve::liberty {
 # ---------------------------------------------------------------- reading
 
 proc uscurve::liberty::parse_file {path} {
-    if {![file readable $path]} { uscurve::fail "$path: cannot read Liberty file" }
+    # what is wrong with the path, named, before Tcl's own messages can be met
+    if {[file isdirectory $path]} { uscurve::fail "$path: is a directory, not a Liberty file" }
+    if {![file exists $path]} { uscurve::fail "$path: no such Liberty file" }
+    if {![file isfile $path]} { uscurve::fail "$path: not a regular file, not a Liberty file" }
+    if {![file readable $path]} { uscurve::fail "$path: cannot read Liberty file (no read permission)" }
     # UTF-8, no end-of-line translation (a \r is white space to the tokeniser)
-    set fh [open $path r]
-    fconfigure $fh -encoding utf-8 -translation lf
-    set text [read $fh]
-    close $fh
+    if {[catch {
+        set fh [open $path r]
+        fconfigure $fh -encoding utf-8 -translation lf
+        set text [read $fh]
+        close $fh
+    } err]} {
+        if {[info exists fh]} { catch {close $fh} }
+        uscurve::fail "$path: cannot read Liberty file: $err"
+    }
     return [parse_text $text $path]
 }
 
@@ -203,6 +213,8 @@ proc uscurve::liberty::Parse {text lines} {
             set pieces $r
         }
     }
+    # an empty text splits into no pieces at all: it is one empty outside piece
+    if {![llength $pieces]} { set pieces [list {}] }
     foreach i [lsearch -all -glob $pieces {*\\}] {
         if {$i % 2} {
             # a string ending in a backslash: an escaped quote
@@ -396,7 +408,7 @@ proc uscurve::liberty::Parse {text lines} {
         return [list err $eof "unexpected end of file: group [lindex $opened 0] ([join [lindex $opened 1] ,]) opened at line [lindex $opened 3] is not closed"]
     }
     if {[llength $cur] != 1 || [lindex $cur 0 0] ne "group"} {
-        if {![llength $cur]} { return [list err $eof "no library group"] }
+        if {![llength $cur]} { return [list err $eof "empty Liberty file (no library group)"] }
         return [list err $eof "expected one top-level library group, found [llength $cur] statements"]
     }
     return [list ok [lindex $cur 0]]
@@ -879,20 +891,38 @@ namespace eval uscurve::cli {}
 
 uscurve::define_cmd_args roundtrip {FILE ...}
 
+# A line on stderr: the process's own when the command line is loaded (see uscurve.tcl).
+proc uscurve::liberty::PutsErr {text} {
+    if {[namespace which -command ::uscurve::cli::puts_err] ne ""} {
+        ::uscurve::cli::puts_err $text
+    } else {
+        puts stderr $text
+    }
+}
+
+# Each FILE: parse, write under build/roundtrip, parse again, compare. "FILE: identical" on
+# stdout; every error is one line on stderr naming the file ("uscurve roundtrip: FILE...").
+# Returns 0 when every file is identical, 1 when one differs, 2 when one cannot be read.
 proc uscurve::cli::roundtrip {args} {
     if {![llength $args]} { uscurve::fail "usage: [uscurve::usage roundtrip]" }
     set rc 0
     set dir [uscurve::build_dir roundtrip]
     foreach f $args {
-        if {[catch {uscurve::liberty::parse_file $f} t1]} {
-            puts "$t1"
+        if {[catch {uscurve::liberty::parse_file $f} t1 opts]} {
+            # a fault of ours (not the file's) keeps its stack
+            if {[dict get $opts -errorcode] ne "USCURVE"} { return -options $opts $t1 }
+            uscurve::liberty::PutsErr "uscurve roundtrip: $t1"
             set rc 2
             continue
         }
         set out [file join $dir [file tail $f]]
-        uscurve::liberty::write_file $t1 $out
+        if {[catch {uscurve::liberty::write_file $t1 $out} err]} {
+            uscurve::liberty::PutsErr "uscurve roundtrip: $f: cannot write $out: [lindex [split $err \n] 0]"
+            set rc 2
+            continue
+        }
         if {[catch {uscurve::liberty::parse_file $out} t2]} {
-            puts "$f: rewrite does not parse: $t2"
+            uscurve::liberty::PutsErr "uscurve roundtrip: $f: rewrite does not parse: $t2"
             set rc [expr {max($rc, 1)}]
             continue
         }
@@ -900,7 +930,7 @@ proc uscurve::cli::roundtrip {args} {
         if {$d eq ""} {
             puts "$f: identical"
         } else {
-            puts "$f: differs at $d"
+            uscurve::liberty::PutsErr "uscurve roundtrip: $f: differs at $d"
             set rc [expr {max($rc, 1)}]
         }
     }

@@ -303,6 +303,30 @@ test liberty-malformed-count {at least 5 malformed cases} -body {
     expr {[llength [glob -directory [file join $::lt::here cases malformed] *.lib]] >= 5}
 } -result 1
 
+test liberty-empty-1 {a file of no bytes at all is an empty Liberty file, line 1, named (not a Tcl list error)} -body {
+    set f [file join [uscurve::build_dir liberty_test paths] zero_bytes.lib]
+    uscurve::write_file $f ""
+    set rc [catch {parse_file $f} e opts]
+    list $rc [dict get $opts -errorcode] [expr {$e eq "$f:1: empty Liberty file (no library group)" ? "ok" : $e}]
+} -result {1 USCURVE ok}
+
+test liberty-empty-2 {white space only, and a comment holding a quote, are empty Liberty text} -body {
+    list [catch {parse_text " \n\t\n" sp.lib} e1] $e1 [catch {parse_text "/* a \" in a comment */\n" q.lib} e2] $e2
+} -result {1 {sp.lib:2: empty Liberty file (no library group)} 1 {q.lib:1: empty Liberty file (no library group)}}
+
+test liberty-path-dir {a directory given as a Liberty file is an error naming it, errorcode USCURVE} -body {
+    set d [uscurve::build_dir liberty_test paths a_dir.lib]
+    set rc [catch {parse_file $d} e opts]
+    list $rc [dict get $opts -errorcode] [expr {$e eq "$d: is a directory, not a Liberty file" ? "ok" : $e}]
+} -result {1 USCURVE ok}
+
+test liberty-path-missing {a missing file is an error naming it, errorcode USCURVE} -body {
+    set f [file join [uscurve::build_dir liberty_test paths] nosuch.lib]
+    file delete $f
+    set rc [catch {parse_file $f} e opts]
+    list $rc [dict get $opts -errorcode] [expr {$e eq "$f: no such Liberty file" ? "ok" : $e}]
+} -result {1 USCURVE ok}
+
 test liberty-malformed-text {parse_text names the given file name} -body {
     parse_text "library (x) \{\n  a : 1;\n  b : 2;\n\}\n\}\n" mine.lib
 } -returnCodes error -result "mine.lib:5: unbalanced '\}'"

@@ -1,1 +1,1 @@
-/* expect line 1: no library group */
+/* expect line 1: empty Liberty file (no library group) */
