@@ -110,10 +110,18 @@ proc uscurve::parse_key_args {cmd arg_var key_var keys {flag_var ""} {flags {}}}
     set a $rest
 }
 
-# Numbers as the kit writes them: fixed point with ten decimals, or %g below that.
+# Numbers as the kit writes them: fixed point with ten decimals (exponent form below
+# 1e-4), and never more than eleven significant digits: from 10 on, one decimal fewer per
+# digit before the point (the kit's tables never reach 10; ours at 0.40 V run to 1e5 ns,
+# where ten decimals would carry nothing).
 proc uscurve::fmt {x} {
     if {$x == 0} { return 0.0000000000 }
-    if {abs($x) >= 1e-4 && abs($x) < 1e6} { return [format %.10f $x] }
+    set a [expr {abs($x)}]
+    if {$a >= 1e-4 && $a < 10} { return [format %.10f $x] }
+    if {$a >= 10 && $a < 1e10} {
+        set e [expr {int(floor(log10($a)))}]
+        return [format %.[expr {max(0, 10 - $e)}]f $x]
+    }
     return [format %.10e $x]
 }
 

@@ -1,197 +1,150 @@
 # uscurve::char CCS: output current vectors from the characterisation waveforms.
 #
-# Rule for the time points of a vector. The window runs from the start of the input ramp
-# to the time the output settles within 0.5 % of the supply of its final value. A CCS
-# reader rebuilds the output voltage by integrating the vector's current with straight
-# lines between its points, so the points are chosen for that rebuilt voltage:
-#   1. the points of a Douglas-Peucker reduction of the current (5 % of its peak), the two
-#      samples around every crossing of the slew and delay thresholds (so a reader's
-#      linear interpolation of the rebuilt voltage finds them as the simulation did) and
-#      the sample after each crossing of a tenth of its swing;
-#   2. then, while the charge rebuilt from the kept points differs from the simulated
-#      charge by more than 0.5 % of the swing's charge (0.5 % of the supply in voltage)
-#      at any simulated sample, the worst sample of each interval that deviates by a
-#      quarter of that (or whose net error would add up to half of it) is added
-#      (at most 12 rounds, at most 80 points).
-# Measured on inv_2 and nor2_1 (every 7th vector, both corners): median 43-66 points, and
-# the 20-80 % slew of the rebuilt voltage within 1.0 % (median 0.1-0.2 %) of the NLDM's.
-# The first and last window samples are always kept. Times are relative to the start of
-# the input ramp, as is the reference_time (the input's delay-threshold crossing).
+# Grid rule. Vectors are written on the cell's base grid (char::ccs_grid: the shipped
+# index points at a corner that ships a Liberty, the scaled ones elsewhere), a complete
+# slew x load grid inside the NLDM tables' refined one; a reader (OpenSTA's ccs_ceff)
+# interpolates between vectors, as it does between table points.
+#
+# Rule for the points of a vector. The window runs from the start of the input ramp to
+# the time the output settles within 0.5 % of the supply of its final value. A CCS reader
+# rebuilds the output voltage by integrating the vector's currents with trapezoids and
+# interpolates that voltage linearly between the vector's times (OpenSTA's ccs_ceff reads
+# nothing else of the vector: the times at which it crosses its region voltages). So:
+#   - the times: the window's ends, the output's slew- and delay-threshold crossings
+#     (each a point of its own), and then, Douglas-Peucker on the simulated charge (the
+#     output voltage times the load), the sample farthest from the chord of each
+#     interval, until the voltage, linear between the kept times, is within charge_tol
+#     of the swing at every simulated sample, or the vector holds max_points;
+#   - the currents: each interval's trapezoid carries the interval's simulated charge,
+#     so the rebuilt voltage is the simulated one at every kept time (the first current
+#     is the simulated one, each next one follows from the interval's charge); where a
+#     current so made is further than current_tol of the peak from the simulated current
+#     at its time, the interval before it is split too.
+# Times are relative to the start of the input ramp, as is the reference_time (the
+# input's delay-threshold crossing).
 
 namespace eval uscurve::char::ccs {
-    variable current_tol 0.05
-    variable level_step 0.1
-    variable charge_tol 0.005
-    variable max_rounds 12
-    variable max_points 80
+    variable charge_tol 0.02
+    variable current_tol 0.25
+    variable max_points 40
 }
 
-proc uscurve::char::ccs::simplify {t y i0 i1 tol} {
-    # iterative Douglas-Peucker on indices [i0, i1]; returns kept indices sorted
-    set keep [list $i0 $i1]
-    set stack [list [list $i0 $i1]]
-    while {[llength $stack]} {
-        lassign [lindex $stack end] a b
-        set stack [lrange $stack 0 end-1]
-        if {$b - $a < 2} continue
-        set ta [lindex $t $a]; set tb [lindex $t $b]
-        set ya [lindex $y $a]; set yb [lindex $y $b]
-        set worst -1; set wi -1
-        for {set k [expr {$a+1}]} {$k < $b} {incr k} {
-            set tk [lindex $t $k]
-            set yl [expr {$ya + ($yb - $ya) * ($tk - $ta) / ($tb - $ta)}]
-            set e [expr {abs([lindex $y $k] - $yl)}]
-            if {$e > $worst} { set worst $e; set wi $k }
-        }
-        if {$worst > $tol} {
-            lappend keep $wi
-            lappend stack [list $a $wi] [list $wi $b]
-        }
-    }
-    return [lsort -integer -unique $keep]
-}
-
-# Cumulative trapezoid charge of the raw samples i0..i1 (list, first element 0).
-proc uscurve::char::ccs::cumulative {t y i0 i1} {
-    set q 0.0
-    set out [list 0.0]
-    for {set k [expr {$i0 + 1}]} {$k <= $i1} {incr k} {
-        set q [expr {$q + 0.5 * ([lindex $y $k] + [lindex $y $k-1]) * ([lindex $t $k] - [lindex $t $k-1])}]
-        lappend out $q
-    }
+# The rule's parameters, as the measurement job carries them to the worker.
+proc uscurve::char::ccs::params {} {
+    set out {}
+    foreach k {charge_tol current_tol max_points} { dict set out $k [set [namespace current]::$k] }
     return $out
 }
 
-# For kept indices idx (sorted, within i0..i1): the worst cumulative |rebuilt - simulated|
-# charge over the window, and per interval the worst local deviation (rebuilt increment
-# from the interval's start against the simulated one) with the sample farthest from the
-# chord of the current (where to split the interval).
-# Returns {cumulative_worst {{local_error index end_error} ...}}.
-proc uscurve::char::ccs::interval_errors {t y i0 qraw idx} {
-    set out {}
-    set qa 0.0
-    set cum 0.0
-    for {set s 1} {$s < [llength $idx]} {incr s} {
-        set a [lindex $idx $s-1]
-        set b [lindex $idx $s]
-        set ta [lindex $t $a]; set tb [lindex $t $b]
-        set ya [lindex $y $a]; set yb [lindex $y $b]
-        set slope [expr {$tb > $ta ? ($yb - $ya) / ($tb - $ta) : 0.0}]
-        set qsa [lindex $qraw [expr {$a - $i0}]]
-        set worst 0.0
-        # the split point: the sample farthest from the chord of the current
-        set dev -1.0; set wi [expr {($a + $b) / 2}]
-        for {set k [expr {$a + 1}]} {$k <= $b} {incr k} {
-            set dt [expr {[lindex $t $k] - $ta}]
-            set local [expr {$ya * $dt + 0.5 * $slope * $dt * $dt}]
-            set qs [lindex $qraw [expr {$k - $i0}]]
-            set e [expr {abs($local - ($qs - $qsa))}]
-            if {$e > $worst} { set worst $e }
-            if {$k < $b} {
-                set d [expr {abs([lindex $y $k] - $ya - $slope * $dt)}]
-                if {$d > $dev} { set dev $d; set wi $k }
-            }
-            set cum [expr {max($cum, abs($qa + $local - $qs))}]
-        }
-        # e is now the interval's end error: its net contribution to all later samples
-        lappend out [list $worst $wi $e]
-        set qa [expr {$qa + 0.5 * ($ya + $yb) * ($tb - $ta)}]
+# The sample of a..b (slice indices) farthest from the chord of the cumulative charge Q
+# between the kept points a and b, and that distance: {index distance}.
+proc uscurve::char::ccs::farthest {T Q a b} {
+    set ta [lindex $T $a]; set qa [lindex $Q $a]
+    set slope [expr {([lindex $Q $b] - $qa) / ([lindex $T $b] - $ta)}]
+    set far 0.0; set at -1
+    set i $a
+    foreach ti [lrange $T $a+1 $b-1] qi [lrange $Q $a+1 $b-1] {
+        incr i
+        set d [expr {abs($qa + $slope * ($ti - $ta) - $qi)}]
+        if {$d > $far} { set far $d; set at $i }
     }
-    return [list $cum $out]
+    return [list $at $far]
+}
+
+# The currents that give each interval of the kept points its simulated charge.
+proc uscurve::char::ccs::conserving {T I Q keep} {
+    set y [list [lindex $I [lindex $keep 0]]]
+    set a [lindex $keep 0]
+    foreach b [lrange $keep 1 end] {
+        lappend y [expr {2.0 * ([lindex $Q $b] - [lindex $Q $a]) / ([lindex $T $b] - [lindex $T $a]) - [lindex $y end]}]
+        set a $b
+    }
+    return $y
 }
 
 # Returns dict {times {...} currents {...} reference_time x charge q charge_err e} (SI).
-#   vout, levels: the simulated output voltage and the voltages (slew and delay
-#   thresholds) whose crossings must lie between two kept samples, as in the simulation.
-proc uscurve::char::ccs::vector {t iout tstart ksettle tin {vout {}} {levels {}}} {
-    variable current_tol
-    variable level_step
+#   t, iout: the simulated samples; tstart: start of the input ramp; ksettle: the
+#   settle sample; tin: the input's delay-threshold crossing; crossings: the times the
+#   simulated output crosses its slew and delay thresholds. charge_err is the largest
+#   deviation of the voltage a reader rebuilds (linear between the times) from the
+#   simulated one, over the swing.
+proc uscurve::char::ccs::vector {t iout tstart ksettle tin crossings} {
     variable charge_tol
-    variable max_rounds
+    variable current_tol
     variable max_points
     set n [llength $t]
-    set i0 0
-    while {$i0 < $n - 1 && [lindex $t $i0] < $tstart} { incr i0 }
+    # the window: the first sample at or after the ramp's start, to the settle sample
+    set i0 [lsearch -sorted -real -bisect $t $tstart]
+    if {$i0 < 0} { set i0 0 } elseif {[lindex $t $i0] < $tstart} { incr i0 }
+    if {$i0 > $n - 1} { set i0 [expr {$n - 1}] }
     set i1 [expr {max($ksettle, $i0 + 2)}]
     if {$i1 >= $n} { set i1 [expr {$n - 1}] }
-    set peak 0.0
-    for {set k $i0} {$k <= $i1} {incr k} {
-        set peak [expr {max($peak, abs([lindex $iout $k]))}]
+    set T [lrange $t $i0 $i1]
+    set I [lrange $iout $i0 $i1]
+    # each threshold crossing becomes a sample of its own, its current interpolated
+    # linearly between the two simulated samples around it (which changes no trapezoid
+    # charge)
+    foreach x [lsort -real -decreasing $crossings] {
+        set k [lsearch -sorted -real -bisect $T $x]
+        if {$k < 0 || $k >= [llength $T] - 1 || [lindex $T $k] == $x} continue
+        set ta [lindex $T $k]; set tb [lindex $T $k+1]
+        set ya [lindex $I $k]; set yb [lindex $I $k+1]
+        set T [linsert $T $k+1 $x]
+        set I [linsert $I $k+1 [expr {$ya + ($yb - $ya) * ($x - $ta) / ($tb - $ta)}]]
     }
-    set idx [simplify $t $iout $i0 $i1 [expr {$current_tol * $peak}]]
-    # samples at each level_step of the swing's charge (the output voltage's swing)
-    set qraw [cumulative $t $iout $i0 $i1]
-    set qtot [lindex $qraw end]
-    set next $level_step
-    for {set k 0} {$k < [llength $qraw] && $level_step > 0} {incr k} {
-        set f [expr {$qtot != 0 ? [lindex $qraw $k] / $qtot : 0}]
-        if {$f >= $next} {
-            lappend idx [expr {$i0 + $k}]
-            while {$f >= $next} { set next [expr {$next + $level_step}] }
-        }
-    }
-    # a CCS reader interpolates the rebuilt voltage linearly between the vector's points:
-    # keep both samples around every crossing of the thresholds, and samples at each
-    # level_step of the swing
-    if {[llength $vout]} {
-        set v0 [lindex $vout $i0]
-        set vf [lindex $vout $i1]
-        set steps {}
-        if {$level_step > 0} {
-            for {set f $level_step} {$f < 1.0 - 1e-9} {set f [expr {$f + $level_step}]} {
-                lappend steps [expr {$v0 + $f * ($vf - $v0)}]
-            }
-        }
-        # one pass: both samples around a threshold crossing, the later one around a step
-        set a [lindex $vout $i0]
-        for {set k $i0} {$k < $i1} {incr k} {
-            set b [lindex $vout $k+1]
-            if {$a != $b} {
-                set lo [expr {min($a, $b)}]
-                set hi [expr {max($a, $b)}]
-                foreach level $levels {
-                    if {$level >= $lo && $level <= $hi} { lappend idx $k [expr {$k + 1}] }
-                }
-                foreach level $steps {
-                    if {$level >= $lo && $level <= $hi} { lappend idx [expr {$k + 1}] }
-                }
-            }
-            set a $b
-        }
-    }
-    set idx [lsort -integer -unique $idx]
-    set tol [expr {$charge_tol * abs($qtot)}]
-    set worst 0.0
-    for {set round 0} {$round < $max_rounds} {incr round} {
-        lassign [interval_errors $t $iout $i0 $qraw $idx] worst errs
-        if {$worst <= $tol} break
-        # split every interval whose own deviation is a sizeable part of the bound, and
-        # every interval whose net error, summed over all intervals, would matter, at the
-        # sample farthest from its chord; the worst first, as many as the budget allows
-        set cand {}
-        set nint [llength $errs]
-        foreach e $errs {
-            lassign $e err k enet
-            set score [expr {max($err / ($tol / 4.0), $enet / ($tol / (2.0 * $nint)))}]
-            if {$score <= 1.0} continue
-            if {$k in $idx} continue
-            lappend cand [list $score $k]
-        }
-        set room [expr {$max_points - [llength $idx]}]
-        if {![llength $cand] || $room <= 0} break
-        set add [lmap c [lrange [lsort -real -decreasing -index 0 $cand] 0 [expr {$room - 1}]] {lindex $c 1}]
-        set idx [lsort -integer -unique [concat $idx $add]]
-    }
-    lassign [interval_errors $t $iout $i0 $qraw $idx] worst errs
-    set times {}; set cur {}
-    foreach k $idx {
-        lappend times [expr {[lindex $t $k] - $tstart}]
-        lappend cur [lindex $iout $k]
-    }
+    set m [llength $T]
+    # cumulative simulated charge (trapezoids) and the current's peak
+    set Q [list 0.0]
     set q 0.0
-    for {set k 1} {$k < [llength $times]} {incr k} {
-        set q [expr {$q + 0.5 * ([lindex $cur $k] + [lindex $cur $k-1]) * ([lindex $times $k] - [lindex $times $k-1])}]
+    set peak [expr {abs([lindex $I 0])}]
+    set tp [lindex $T 0]; set yp [lindex $I 0]
+    foreach ti [lrange $T 1 end] yi [lrange $I 1 end] {
+        set q [expr {$q + 0.5 * ($yi + $yp) * ($ti - $tp)}]
+        lappend Q $q
+        if {abs($yi) > $peak} { set peak [expr {abs($yi)}] }
+        set tp $ti; set yp $yi
     }
-    return [dict create times $times currents $cur reference_time [expr {$tin - $tstart}] \
-                charge $q charge_err [expr {$qtot != 0 ? $worst / abs($qtot) : 0}]]
+    set tolq [expr {max($charge_tol * abs($q), 1e-300)}]
+    set toli [expr {max($current_tol * $peak, 1e-300)}]
+    # the ends and the crossings
+    set keep [list 0 [expr {$m - 1}]]
+    foreach x $crossings {
+        set k [lsearch -sorted -real -bisect $T $x]
+        if {$k > 0 && $k < $m - 1 && [lindex $T $k] == $x} { lappend keep $k }
+    }
+    set keep [lsort -integer -unique $keep]
+    set far {}
+    for {set k 1} {$k < [llength $keep]} {incr k} {
+        lappend far [farthest $T $Q [lindex $keep $k-1] [lindex $keep $k]]
+    }
+    while {[llength $keep] < $max_points} {
+        # the interval whose voltage deviates most
+        set best -1; set worst $tolq
+        set k 0
+        foreach f $far {
+            if {[lindex $f 1] > $worst && [lindex $f 0] >= 0} { set worst [lindex $f 1]; set best $k }
+            incr k
+        }
+        if {$best < 0} {
+            # the voltage holds: then the currents that carry the charges
+            set y [conserving $T $I $Q $keep]
+            set k 0
+            foreach c $y j $keep {
+                if {$k > 0 && abs($c - [lindex $I $j]) > $toli && [lindex $far $k-1 0] >= 0} { set best [expr {$k - 1}]; break }
+                incr k
+            }
+            if {$best < 0} break
+        }
+        set a [lindex $keep $best]
+        set b [lindex $keep $best+1]
+        set x [lindex $far $best 0]
+        set keep [linsert $keep $best+1 $x]
+        set far [lreplace $far $best $best [farthest $T $Q $a $x] [farthest $T $Q $x $b]]
+    }
+    set y [conserving $T $I $Q $keep]
+    set times [lmap k $keep {expr {[lindex $T $k] - $tstart}}]
+    set worst 0.0
+    foreach f $far { set worst [expr {max($worst, [lindex $f 1])}] }
+    return [dict create times $times currents $y reference_time [expr {$tin - $tstart}] \
+                charge [lindex $Q end] charge_err [expr {$worst / max(abs($q), 1e-300)}]]
 }

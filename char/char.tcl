@@ -27,10 +27,11 @@
 #
 # Input ramps are linear from 0 to 100 % over transition * derate / (upper - lower)
 # slew thresholds, so the lower->upper time equals the table's input transition.
-# Pin capacitance rule: rise/fall_capacitance is the input charge over the whole input
-# ramp divided by the supply, at the middle index_1 point and the smallest load;
-# capacitance is their mean. The pin-level receiver_capacitance tables are the timing
-# tables' column at the smallest load.
+# Capacitance rule: rise/fall_capacitance is the input charge over the whole input ramp
+# divided by the supply, at the CCS grid's middle index_1 point and the smallest load;
+# capacitance is their mean. The receiver_capacitance1/2 tables of the timing groups are
+# on the CCS grid (ccs_grid: the base grid), as the vectors are; the pin-level ones are
+# their column at the smallest load.
 
 package require uscurve::core
 package require uscurve::kit
@@ -47,6 +48,9 @@ namespace eval uscurve::char {
     variable settle_tol 0.01
     variable max_retries 6
     variable samples_per_run 2000
+    # 1: a CCS vector at every NLDM grid point (the density study only; the rule is the
+    # CCS grid, ccs.tcl)
+    variable ccs_everywhere 0
     variable c0 2e-15
     # grid refinement (see the grid rule): each pass inserts the geometric midpoints of the
     # intervals from that index on
@@ -134,6 +138,11 @@ proc uscurve::char::cell_info {cell} {
     if {[info exists kitinfo($cell)]} { return $kitinfo($cell) }
     set lib [kit_liberty]
     set c [uscurve::liberty::cell $lib $cell]
+    foreach seq {ff latch ff_bank latch_bank statetable} {
+        if {[uscurve::liberty::find $c $seq] ne ""} {
+            uscurve::fail "cell $cell is sequential (it has a $seq group): only combinational cells are characterised so far"
+        }
+    }
     set inputs {}; set output ""; set func ""
     foreach p [uscurve::liberty::children $c pin] {
         set dir [uscurve::liberty::value $p direction]
@@ -188,23 +197,37 @@ proc uscurve::char::shipped_grid {cell} {
 
 proc uscurve::char::sig4 {x} { return [format %.4g $x] }
 
+# The base grid of a cell at a corner, before refinement: the shipped index points at a
+# corner that ships a Liberty, else the loads and the input transitions scaled by the
+# measured ratio. The CCS vectors are written on this grid (ccs.tcl's grid rule).
+proc uscurve::char::base_grid {cell corner} {
+    set shipped [dict get [uscurve::corner $corner] shipped]
+    lassign [shipped_grid $cell] i1 i2
+    if {$shipped ne ""} { return [list $i1 $i2] }
+    set r [grid_ratio $corner]
+    return [list [lmap s $i1 {sig4 [expr {$s * $r}]}] $i2]
+}
+
+# The NLDM grid: the base grid refined (the grid rule above).
 proc uscurve::char::grid {cell corner} {
     variable refine_shipped_from
     variable refine_scaled_from
     variable refine_scaled_loads_from
     variable refine_shipped_loads
-    set shipped [dict get [uscurve::corner $corner] shipped]
-    lassign [shipped_grid $cell] i1 i2
-    if {$shipped ne ""} {
+    lassign [base_grid $cell $corner] i1 i2
+    if {[dict get [uscurve::corner $corner] shipped] ne ""} {
         foreach from $refine_shipped_from { set i1 [refine $i1 $from] }
         set i2 [refine $i2 {*}$refine_shipped_loads]
         return [list $i1 $i2]
     }
-    set r [grid_ratio $corner]
-    set i1 [lmap s $i1 {sig4 [expr {$s * $r}]}]
     foreach from $refine_scaled_from { set i1 [refine $i1 $from] }
     foreach from $refine_scaled_loads_from { set i2 [refine $i2 $from] }
     return [list $i1 $i2]
+}
+
+# The CCS grid: the base grid (every point of it is a point of the NLDM grid).
+proc uscurve::char::ccs_grid {cell corner} {
+    return [base_grid $cell $corner]
 }
 
 # Insert the geometric midpoint (4 digits) of every interval from index `from` on, up to
@@ -275,8 +298,10 @@ proc uscurve::char::netlist {cell kind} {
 
 proc uscurve::char::e {x} { return [format %.9e $x] }
 
-# Prepare one session (deck and bookkeeping). points: list of dicts {arc in_edge slew(s) load(F)}.
-# Returns the measured dict per point, in order (SI units).
+# Prepare one session (deck, measurement job and bookkeeping). points: list of dicts
+# {arc in_edge slew(s) load(F) ?ccs 0|1?}; ccs 1 asks for the point's CCS vector.
+# The session's job runs ngspice and then, in the same worker slot, char/worker.tcl on its
+# waveforms (binary rawfiles p<K>.raw); run_sessions returns the measured dict per point.
 proc uscurve::char::session {cell corner kind points args} {
     variable settle_tol
     variable max_retries
@@ -294,11 +319,6 @@ proc uscurve::char::session {cell corner kind points args} {
     set ports [subckt_ports $netlist $cell]
     if {$ports ne [dict get $info ports]} {
         uscurve::fail "netlist $netlist: $cell ports '$ports' differ from the kit's '[dict get $info ports]'"
-    }
-    set supplies [dict get [uscurve::kit::get] supply_pins]
-    set pmap {}
-    foreach p $ports {
-        if {[dict exists $supplies $p]} { lappend pmap [string tolower $p] } else { lappend pmap [string tolower $p] }
     }
     set inputs {}
     foreach p [dict get $info inputs] {
@@ -360,36 +380,60 @@ proc uscurve::char::session {cell corner kind points args} {
         append body "let wn = (tstop - [e $te]) / [e [expr {$c + $c0}]] / 4\n"
         append body "if wn gt wpf\n  let wpf = wn\nend\n"
         append body "setplot \$tp\n"
-        append body "wrdata p$k.txt v($pin) v($out) i(vo) i(vi_[string tolower $pin])\n"
+        append body "write p$k.raw v($pin) v($out) i(vo) i(vi_[string tolower $pin])\n"
         append body "destroy \$tp\n"
         append body "echo \"@@ point $k tries \$&tries\"\n"
-        lappend meta [dict create in_edge $ein out_edge $eout ts $ts te $te vf $vf]
+        lappend meta [dict create in_edge $ein out_edge $eout ts $ts te $te vf $vf \
+                          ccs [expr {[dict exists $pt ccs] ? [dict get $pt ccs] : 1}]]
         incr k
     }
     set ports_line [string tolower $ports]
     set deck [uscurve::spice::template char_tran [dict create \
-        CELL $cell CORNER $corner NETLIST_KIND $kind MODELS [uscurve::spice::models_lines $corner] \
+        CELL $cell CORNER $corner NETLIST_KIND $kind \
+        MODELS [uscurve::spice::models_lines $corner -netlist $netlist -cells [list $cell]] \
         NETLIST $netlist VDD $vdd INPUTS $inputs PORTS $ports_line OUTPUT $out \
         TRUTH $truth POINTS $body]]
-    return [dict create job [uscurve::spice::job ${tag}_${cell}_${corner}_[kind_tag $kind] $deck] \
-                info $info points $points meta $meta vdd $vdd th $th derate $derate]
+    # the measurement job the worker reads, and the file it makes (named by the
+    # measurement code and the job, so new code or a new job measures again)
+    set mjob [dict create vdd $vdd th $th derate $derate settle_tol $settle_tol ccs [ccs::params] points $meta]
+    set made measured-[string range [uscurve::spice::sha_text [code_hash]\n$mjob] 0 15].tcl
+    set post [dict create cmd [list [tclsh_exe] [file join [uscurve::root] char worker.tcl] measure.job $made] \
+                  files [list measure.job $mjob] creates $made]
+    return [dict create job [uscurve::spice::job ${tag}_${cell}_${corner}_[kind_tag $kind] $deck \
+                                 post $post npoints [llength $points]] \
+                info $info points $points vdd $vdd measured $made]
 }
 
-# Run prepared sessions in the worker pool; a list of per-point measurement lists.
-proc uscurve::char::run_sessions {sessions} {
-    set results [uscurve::spice::run_jobs [lmap s $sessions {dict get $s job}]]
+# The Tcl shell the measurement workers run in.
+proc uscurve::char::tclsh_exe {} {
+    set exe [auto_execok tclsh]
+    if {$exe eq ""} { set exe [auto_execok tclsh8.6] }
+    if {$exe eq ""} { uscurve::fail "tclsh not found on PATH: the measurement workers run in it (install tcl)" }
+    return [lindex $exe 0]
+}
+
+# Run prepared sessions in the worker pool, the largest first; a list of per-point
+# measurement lists, in the order of the sessions.
+proc uscurve::char::run_sessions {sessions {label char}} {
+    set order [lsort -integer -decreasing -index 1 \
+        [lmap s $sessions k [lsearch -all $sessions *] {list $k [llength [dict get $s points]]}]]
+    set jobs [lmap o $order {dict get [lindex $sessions [lindex $o 0]] job}]
+    set res [uscurve::spice::run_jobs $jobs -label $label]
+    set byk {}
+    foreach o $order r $res { dict set byk [lindex $o 0] $r }
     set out {}
-    foreach s $sessions res $results {
-        lappend out [collect $res [dict get $s info] [dict get $s points] [dict get $s meta] \
-                         [dict get $s vdd] [dict get $s th] [dict get $s derate]]
+    set k 0
+    foreach s $sessions {
+        lappend out [collect [dict get $byk $k] $s]
+        incr k
     }
     return $out
 }
 
-# The waveforms' measurements, one dict per point, with a check of the truth table.
-proc uscurve::char::collect {res info points meta vdd th derate} {
-    variable settle_tol
-    set dir [dict get $res dir]
+# The measurements of a session, one dict per point, with a check of the truth table.
+proc uscurve::char::collect {res session} {
+    set info [dict get $session info]
+    set vdd [dict get $session vdd]
     set deck [dict get $res deck]
     # truth table against the kit's function
     foreach r [dict get $res records] {
@@ -404,50 +448,32 @@ proc uscurve::char::collect {res info points meta vdd th derate} {
             uscurve::fail "deck $deck: $key gives [format %.4g $v] V at [dict get $info output], function [dict get $info function] wants $want"
         }
     }
-    # measurements are kept beside the waveforms, keyed by the measurement code's hash
-    set keep [file join $dir measured-[string range [code_hash] 0 11].tcl]
-    if {[file exists $keep]} { return [uscurve::read_file $keep] }
+    set f [file join [dict get $res dir] [dict get $session measured]]
+    if {![file exists $f]} { uscurve::fail "deck $deck: its measurement [file tail $f] is missing" }
+    set measured [uscurve::read_file $f]
+    set points [dict get $session points]
+    if {[llength $measured] != [llength $points]} {
+        uscurve::fail "deck $deck: [llength $measured] measured points for [llength $points]"
+    }
     set out {}
-    set k 0
-    foreach pt $points m $meta {
-        set f [file join $dir p$k.txt]
-        set w [uscurve::spice::read_wrdata $f]
-        set final [lindex $w 2 end]
-        if {abs($final - [dict get $m vf]) > $settle_tol * $vdd} {
-            uscurve::fail "deck $deck point $k: output did not settle (ends at [format %.4g $final] V, [dict get $m out_edge] to [dict get $m vf] V)"
-        }
-        if {[catch {measure::point $w [dict get $m in_edge] [dict get $m out_edge] $th $vdd \
-                        [list [dict get $m ts] [dict get $m te]] $derate} r]} {
-            uscurve::fail "deck $deck point $k: $r"
-        }
-        if {abs([dict get $r final] - [dict get $m vf]) > $settle_tol * $vdd} {
-            uscurve::fail "deck $deck point $k: output did not settle (ends at [format %.4g [dict get $r final]] V)"
-        }
-        set oe [dict get $m out_edge]
-        set levels [lmap x [list [dict get $th slew_lower_$oe] [dict get $th output_$oe] [dict get $th slew_upper_$oe]] {
-            expr {$x * $vdd}
-        }]
-        set v [ccs::vector [lindex $w 0] [lindex $w 3] [dict get $m ts] [dict get $r ksettle] [dict get $r tin] \
-                   [lindex $w 2] $levels]
-        dict set r ccs $v
+    foreach r $measured pt $points {
+        set arc [dict get $pt arc]
         dict set r load [dict get $pt load]
         dict set r slew [dict get $pt slew]
-        dict set r in_edge [dict get $m in_edge]
-        dict set r out_edge [dict get $m out_edge]
-        dict set r pin [dict get $pt arc pin]
+        dict set r in_edge [dict get $pt in_edge]
+        dict set r out_edge [out_edge [dict get $pt in_edge] [dict get $arc sense]]
+        dict set r pin [dict get $arc pin]
         lappend out $r
-        incr k
     }
-    uscurve::write_file $keep $out
     return $out
 }
 
-# sha256 of the measurement code: measure.tcl, ccs.tcl and the body of `collect`.
+# sha256 of the measurement code: the worker, measure.tcl and ccs.tcl.
 proc uscurve::char::code_hash {} {
     variable code_hash
     if {![info exists code_hash]} {
-        set text [info body uscurve::char::collect]
-        foreach f {measure.tcl ccs.tcl} { append text [uscurve::read_file [file join [uscurve::root] char $f]] }
+        set text ""
+        foreach f {worker.tcl measure.tcl ccs.tcl} { append text [uscurve::read_file [file join [uscurve::root] char $f]] }
         set code_hash [uscurve::spice::sha_text $text]
     }
     return $code_hash
@@ -465,53 +491,85 @@ proc uscurve::char::ramp_guess {corner} {
     return [expr {$v >= 1.0 ? 1.0 : exp((1.0 - $v) / 0.06)}]
 }
 
-# Characterise cells at a corner; saves and returns {cell -> result dict}.
-uscurve::define_cmd_args "uscurve::char::characterize" {-cells cells -corner corner [-netlist extracted|schematic]}
+# Characterise cells at one or more corners in one worker pool (every session of every
+# corner, the largest first, so no slot idles while another corner's sessions wait).
+# Saves each cell's result (build/char/<corner>/<kind>/<cell>.tcl, read back by
+# load_result and write_liberty) and returns a short summary: one line per corner with
+# its cells, points, sessions run and wall time.
+uscurve::define_cmd_args "uscurve::char::characterize" \
+    {-cells cells -corner corner|-corners corners [-netlist extracted|schematic]}
 proc uscurve::char::characterize {args} {
-    uscurve::parse_key_args characterize args keys {-cells -corner -netlist}
-    foreach k {-cells -corner} {
-        if {![info exists keys($k)]} { uscurve::fail "characterize: $k is required\nusage: [uscurve::usage uscurve::char::characterize]" }
+    uscurve::parse_key_args characterize args keys {-cells -corner -corners -netlist}
+    if {[llength $args]} { uscurve::fail "characterize: unexpected '$args'\nusage: [uscurve::usage uscurve::char::characterize]" }
+    if {![info exists keys(-cells)] || ([info exists keys(-corner)] == [info exists keys(-corners)])} {
+        uscurve::fail "characterize: -cells and one of -corner, -corners are required\nusage: [uscurve::usage uscurve::char::characterize]"
     }
     set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
-    set corner $keys(-corner)
-    uscurve::corner $corner
-    set h [header]
-    set sc [dict get $h scale]
-    set all {}
-    set sessions {}
+    set corners [expr {[info exists keys(-corner)] ? [list $keys(-corner)] : $keys(-corners)}]
     set cells [full_names $keys(-cells)]
-    foreach cell $cells {
-        lassign [grid $cell $corner] i1 i2
-        lappend sessions [session $cell $corner $kind [grid_points $cell $corner]]
-        set grids($cell) [list $i1 $i2]
+    set t0 [clock milliseconds]
+    set sessions {}
+    set what {}
+    foreach corner $corners {
+        uscurve::corner $corner
+        foreach cell $cells {
+            cell_info $cell
+            lappend sessions [session $cell $corner $kind [grid_points $cell $corner]]
+            lappend what [list $cell $corner [grid $cell $corner] [ccs_grid $cell $corner]]
+        }
     }
-    foreach cell $cells r [run_sessions $sessions] {
-        lassign $grids($cell) i1 i2
-        set info [cell_info $cell]
-        set result [dict create cell $cell corner $corner netlist $kind info $info \
-                        index_1 $i1 index_2 $i2 points $r vdd [dict get [uscurve::corner $corner] voltage]]
+    set runs [uscurve::spice::analysis_seconds]
+    set summary {}
+    foreach w $what r [run_sessions $sessions] {
+        lassign $w cell corner g cg
+        lassign $g i1 i2
+        lassign $cg c1 c2
+        set result [dict create cell $cell corner $corner netlist $kind info [cell_info $cell] \
+                        index_1 $i1 index_2 $i2 ccs_index_1 $c1 ccs_index_2 $c2 points $r \
+                        vdd [dict get [uscurve::corner $corner] voltage]]
         uscurve::write_file [file join [uscurve::build_dir char $corner [kind_tag $kind]] $cell.tcl] $result
-        dict set all $cell $result
+        dict lappend summary $corner [list $cell [llength $r]]
     }
-    return $all
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set lines {}
+    dict for {corner cs} $summary {
+        set np 0
+        foreach c $cs { incr np [lindex $c 1] }
+        lappend lines "$corner $kind: [llength $cs] cells, $np points"
+    }
+    lappend lines [format "%d sessions in %.1f s (ngspice analysis %.1f s in the sessions run now)" \
+                       [llength $sessions] $secs [expr {[uscurve::spice::analysis_seconds] - $runs}]]
+    return [join $lines \n]
 }
 
-# Every point of a cell's grid at a corner: arc x input edge x index_1 x index_2 (SI).
+# Every point of a cell's grid at a corner: arc x input edge x index_1 x index_2 (SI),
+# each marked ccs 1 where it lies on the CCS grid (ccs_grid).
 proc uscurve::char::grid_points {cell corner} {
+    variable ccs_everywhere
     set sc [dict get [header] scale]
     lassign [grid $cell $corner] i1 i2
+    lassign [ccs_grid $cell $corner] c1 c2
     set points {}
     foreach arc [dict get [cell_info $cell] arcs] {
         foreach e {rise fall} {
             foreach s $i1 {
                 foreach c $i2 {
-                    lappend points [dict create arc $arc in_edge $e \
+                    set on [expr {$ccs_everywhere || ([on_index $c1 $s] && [on_index $c2 $c])}]
+                    lappend points [dict create arc $arc in_edge $e ccs $on \
                         slew [expr {$s * [dict get $sc time]}] load [expr {$c * [dict get $sc capacitance]}]]
                 }
             }
         }
     }
     return $points
+}
+
+# Is x one of the index values (to 1e-9 relative)?
+proc uscurve::char::on_index {index x} {
+    foreach v $index {
+        if {abs($v - $x) <= 1e-9 * abs($v)} { return 1 }
+    }
+    return 0
 }
 
 # inv_2 -> sky130_fd_sc_hd__inv_2
@@ -539,11 +597,9 @@ proc uscurve::cli::characterize {args} {
     } else {
         set corners {tt_025C_1v80 tt_025C_0v40}
     }
+    puts stderr [uscurve::char::characterize -cells $cells -corners $corners -netlist $kind]
     foreach corner $corners {
-        set t0 [clock milliseconds]
-        uscurve::char::characterize -cells $cells -corner $corner -netlist $kind
-        set f [uscurve::char::write_liberty -corner $corner -netlist $kind -cells $cells]
-        puts "$corner $kind: $f ([format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s)"
+        puts "$corner $kind: [uscurve::char::write_liberty -corner $corner -netlist $kind -cells $cells]"
     }
     return 0
 }

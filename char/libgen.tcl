@@ -13,22 +13,59 @@ proc uscurve::char::lib::G {type arg children} {
 }
 proc uscurve::char::lib::N {x} { return [uscurve::fmt $x] }
 proc uscurve::char::lib::Row {nums} { return "\"[join [lmap x $nums {uscurve::fmt $x}] {, }]\"" }
-# CCS vector rows (index_3 times and currents): seven significant digits, far finer than
-# the vectors' own 0.5 % charge rule, and a third of the size of the tables' fixed format.
-proc uscurve::char::lib::Row7 {nums} { return "\"[join [lmap x $nums {format %.7g $x}] {, }]\"" }
+# CCS vectors: times and currents with five significant digits, far finer than the
+# vectors' own voltage rule (ccs.tcl) and half the size of the tables' fixed format; the
+# times take more digits where five would not keep every interval between two of them
+# open. The reference_time with seven, the vector's index_1 and index_2 with ten: the
+# same numbers as the tables' index points.
+proc uscurve::char::lib::RowG {nums {digits 5}} { return "\"[join [lmap x $nums {Gnum $x $digits}] {, }]\"" }
+# x to `digits` significant digits, as %g but without an exponent where plain digits are
+# as short (at 0.40 V the times run to 1e5 ns: 249090, not 2.4909e+05).
+proc uscurve::char::lib::Gnum {x digits} {
+    if {$x != 0 && abs($x) >= 1.0 && abs($x) < 1e9} {
+        set e [expr {int(floor(log10(abs($x))))}]
+        if {$e >= $digits - 1} { return [format %.0f [format %.${digits}g $x]] }
+    }
+    return [format %.${digits}g $x]
+}
+proc uscurve::char::lib::time_digits {times} {
+    for {set d 5} {$d < 12} {incr d} {
+        set f [lmap x $times {Gnum $x $d}]
+        set ok 1
+        for {set k 1} {$k < [llength $f]} {incr k} {
+            if {[lindex $f $k] <= [lindex $f $k-1]} { set ok 0; break }
+        }
+        if {$ok} { return $d }
+    }
+    return 17
+}
 
 # Sort a group's children by name, as the kit does inside cells and pins.
 proc uscurve::char::lib::sorted {children} {
     return [lsort -index 1 $children]
 }
 
-# Table values [slew][load] of one quantity for one pin/edge, in library units.
-proc uscurve::char::lib::table_of {res pin edge_key edge qty scale} {
-    set i1 [dict get $res index_1]
-    set i2 [dict get $res index_2]
+# The CCS grid of a result (the base grid; the NLDM grid for results made before it).
+proc uscurve::char::lib::ccs_grid {res} {
+    if {[dict exists $res ccs_index_1]} { return [list [dict get $res ccs_index_1] [dict get $res ccs_index_2]] }
+    return [list [dict get $res index_1] [dict get $res index_2]]
+}
+
+# Table values [slew][load] of one quantity for one pin/edge, in library units, on the
+# NLDM grid or on the given sub-grid {index_1 index_2} (library units).
+proc uscurve::char::lib::table_of {res pin edge_key edge qty scale {grid {}}} {
+    if {[llength $grid]} {
+        lassign $grid i1 i2
+    } else {
+        set i1 [dict get $res index_1]
+        set i2 [dict get $res index_2]
+    }
+    set sc [dict get [uscurve::char::header] scale]
     set m {}
     foreach p [dict get $res points] {
         if {[dict get $p pin] ne $pin || [dict get $p $edge_key] ne $edge} continue
+        if {[llength $grid] && !([uscurve::char::on_index $i1 [expr {[dict get $p slew] / [dict get $sc time]}]]
+                                 && [uscurve::char::on_index $i2 [expr {[dict get $p load] / [dict get $sc capacitance]}]])} continue
         lappend m [expr {[dict get $p $qty] / $scale}]
     }
     if {[llength $m] != [llength $i1] * [llength $i2]} {
@@ -56,14 +93,15 @@ proc uscurve::char::lib::template_name {i1 i2} {
 proc uscurve::char::lib::output_current {res pin edge sc} {
     set vecs {}
     foreach p [dict get $res points] {
-        if {[dict get $p pin] ne $pin || [dict get $p out_edge] ne $edge} continue
+        if {[dict get $p pin] ne $pin || [dict get $p out_edge] ne $edge || ![dict exists $p ccs]} continue
         set v [dict get $p ccs]
+        set times [lmap t [dict get $v times] {expr {$t / [dict get $sc time]}}]
         set ch [list \
-            [A reference_time [N [expr {[dict get $v reference_time] / [dict get $sc time]}]]] \
-            [C index_1 [Row [list [expr {[dict get $p slew] / [dict get $sc time]}]]]] \
-            [C index_2 [Row [list [expr {[dict get $p load] / [dict get $sc capacitance]}]]]] \
-            [C index_3 [Row7 [lmap t [dict get $v times] {expr {$t / [dict get $sc time]}}]]] \
-            [C values [Row7 [lmap i [dict get $v currents] {expr {$i / [dict get $sc current]}}]]]]
+            [A reference_time [Gnum [expr {[dict get $v reference_time] / [dict get $sc time]}] 7]] \
+            [C index_1 [RowG [list [expr {[dict get $p slew] / [dict get $sc time]}]] 10]] \
+            [C index_2 [RowG [list [expr {[dict get $p load] / [dict get $sc capacitance]}]] 10]] \
+            [C index_3 [RowG $times [time_digits $times]]] \
+            [C values [RowG [lmap i [dict get $v currents] {expr {$i / [dict get $sc current]}}]]]]
         lappend vecs [G vector ccs_template $ch]
     }
     return [G output_current_$edge "" $vecs]
@@ -92,8 +130,9 @@ proc uscurve::char::lib::build {results corner libname} {
     # templates: one delay template per grid size, receiver and CCS templates
     set sizes {}
     dict for {cell res} $results {
-        dict set sizes [template_name [dict get $res index_1] [dict get $res index_2]] \
-            [list [llength [dict get $res index_1]] [llength [dict get $res index_2]]]
+        foreach {g1 g2} [list [dict get $res index_1] [dict get $res index_2] {*}[ccs_grid $res]] {
+            dict set sizes [template_name $g1 $g2] [list [llength $g1] [llength $g2]]
+        }
     }
     dict for {tn sz} $sizes {
         lassign $sz n1 n2
@@ -135,6 +174,9 @@ proc uscurve::char::lib::cell_group {res sc kit} {
     set i1 [dict get $res index_1]
     set i2 [dict get $res index_2]
     set tn [template_name $i1 $i2]
+    set cgrid [ccs_grid $res]
+    lassign $cgrid c1 c2
+    set ctn [template_name $c1 $c2]
     set pwr [dict get $kit primary_power]
     set gnd [dict get $kit primary_ground]
     set ch {}
@@ -152,9 +194,8 @@ proc uscurve::char::lib::cell_group {res sc kit} {
     # input pins
     foreach pin [dict get $info inputs] {
         set g {}
-        set mid [expr {[llength $i1] / 2}]
         foreach e {rise fall} {
-            set q [pin_charge $res $pin $e $mid]
+            set q [pin_charge $res $pin $e [lindex $c1 [expr {[llength $c1] / 2}]] [lindex $c2 0]]
             set cap($e) [expr {$q / [dict get $res vdd] / [dict get $sc capacitance]}]
         }
         lappend g [A capacitance [N [expr {($cap(rise) + $cap(fall)) / 2}]]]
@@ -168,8 +209,8 @@ proc uscurve::char::lib::cell_group {res sc kit} {
         set rg {}
         foreach k {1 2} {
             foreach e {fall rise} {
-                set rows [table_of $res $pin in_edge $e rc$k [dict get $sc capacitance]]
-                lappend rg [table receiver_capacitance${k}_$e rc_1_[llength $i1] $i1 {} \
+                set rows [table_of $res $pin in_edge $e rc$k [dict get $sc capacitance] $cgrid]
+                lappend rg [table receiver_capacitance${k}_$e rc_1_[llength $c1] $c1 {} \
                                 [list [lmap r $rows {lindex $r 0}]]]
             }
         }
@@ -193,8 +234,8 @@ proc uscurve::char::lib::cell_group {res sc kit} {
             lappend t [table ${e}_transition $tn $i1 $i2 [table_of $res $pin out_edge $e transition [dict get $sc time]]]
             lappend t [output_current $res $pin $e $sc]
             foreach k {1 2} {
-                lappend t [table receiver_capacitance${k}_$e $tn $i1 $i2 \
-                               [table_of $res $pin in_edge $e rc$k [dict get $sc capacitance]]]
+                lappend t [table receiver_capacitance${k}_$e $ctn $c1 $c2 \
+                               [table_of $res $pin in_edge $e rc$k [dict get $sc capacitance] $cgrid]]
             }
         }
         lappend t [Q related_pin $pin]
@@ -206,16 +247,17 @@ proc uscurve::char::lib::cell_group {res sc kit} {
     return [G cell $cell [sorted $ch]]
 }
 
-# Input charge over the whole input ramp at index_1 point `row` and the smallest load.
-proc uscurve::char::lib::pin_charge {res pin edge row} {
-    set n2 [llength [dict get $res index_2]]
-    set k 0
+# Input charge over the whole input ramp at the point (slew, load) in library units.
+proc uscurve::char::lib::pin_charge {res pin edge slew load} {
+    set sc [dict get [uscurve::char::header] scale]
     foreach p [dict get $res points] {
         if {[dict get $p pin] ne $pin || [dict get $p in_edge] ne $edge} continue
-        if {$k == $row * $n2} { return [expr {abs([dict get $p qin])}] }
-        incr k
+        if {[uscurve::char::on_index [list $slew] [expr {[dict get $p slew] / [dict get $sc time]}]]
+            && [uscurve::char::on_index [list $load] [expr {[dict get $p load] / [dict get $sc capacitance]}]]} {
+            return [expr {abs([dict get $p qin])}]
+        }
     }
-    uscurve::fail "[dict get $res cell]: no $edge point for pin $pin"
+    uscurve::fail "[dict get $res cell]: no $edge point for pin $pin at transition $slew, load $load"
 }
 
 uscurve::define_cmd_args "uscurve::char::write_liberty" {-corner corner [-netlist extracted|schematic] [-cells cells] [-file path]}

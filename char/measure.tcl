@@ -1,71 +1,191 @@
 # uscurve::char measurement code: crossings, delays, transitions and charges read from
 # the characterisation waveforms (columns: time, input pin voltage, output voltage,
 # output current into the load, input current into the pin). All in SI units.
+#
+# This file and ccs.tcl hold no dependency beyond Tcl 8.6: the measurement runs in the
+# worker that ran the session (char/worker.tcl, a plain tclsh), as soon as it ends.
+# The loops walk the lists with foreach (no lindex per sample), search sorted times by
+# bisection and scan from the end where the last crossing is wanted; every value is the
+# same arithmetic as a plain forward scan, so the results do not depend on the scan.
 
 namespace eval uscurve::char::measure {}
 
-# Time at which v crosses level in direction dir (rise|fall); which = first|last.
-proc uscurve::char::measure::cross {t v level dir {which last} {from 0}} {
-    set n [llength $t]
-    set found {}
-    set vp [lindex $v $from]
-    for {set i [expr {$from + 1}]} {$i < $n} {incr i} {
-        set vi [lindex $v $i]
-        if {($dir eq "rise" && $vp < $level && $vi >= $level) ||
-            ($dir eq "fall" && $vp > $level && $vi <= $level)} {
-            set t0 [lindex $t [expr {$i-1}]]
-            set t1 [lindex $t $i]
-            set x [expr {$t0 + ($level - $vp) * ($t1 - $t0) / double($vi - $vp)}]
-            if {$which eq "first"} { return $x }
-            set found $x
+# Columns of a file written by ngspice's wrdata (`set wr_singlescale`, `set wr_vecnames`):
+# a list of columns, time first. The file's text is read as one Tcl list.
+proc uscurve::char::measure::read_waves {path} {
+    if {![file readable $path]} { return -code error "waveform file $path missing" }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set lines [split [string trimright $text] \n]
+    if {![llength $lines] || [string trim [lindex $lines 0]] eq ""} { return -code error "waveform file $path is empty" }
+    set ncol [llength [lindex $lines 0]]
+    set first 1
+    if {[string is double -strict [lindex $lines 0 0]]} { set first 0 }
+    set body [join [lrange $lines $first end] " "]
+    if {[llength $body] % $ncol} { return -code error "waveform file $path: [llength $body] values for $ncol columns" }
+    switch -- $ncol {
+        5 {
+            set c0 {}; set c1 {}; set c2 {}; set c3 {}; set c4 {}
+            foreach {a b c d e} $body { lappend c0 $a; lappend c1 $b; lappend c2 $c; lappend c3 $d; lappend c4 $e }
+            return [list $c0 $c1 $c2 $c3 $c4]
         }
-        set vp $vi
+        2 {
+            set c0 {}; set c1 {}
+            foreach {a b} $body { lappend c0 $a; lappend c1 $b }
+            return [list $c0 $c1]
+        }
+        default {
+            set out {}
+            for {set c 0} {$c < $ncol} {incr c} {
+                set col {}
+                for {set k $c} {$k < [llength $body]} {incr k $ncol} { lappend col [lindex $body $k] }
+                lappend out $col
+            }
+            return $out
+        }
     }
-    return $found
+}
+
+# Columns of a binary rawfile written by ngspice's `write` (`set filetype=binary`, real
+# data): a list of columns, the scale (time) first. The doubles are read as they were
+# computed (no decimal text in between), native little-endian as ngspice writes them
+# on this machine kind.
+proc uscurve::char::measure::read_raw {path} {
+    if {![file readable $path]} { return -code error "waveform file $path missing" }
+    set fh [open $path r]
+    fconfigure $fh -translation binary
+    # the text header, line by line, then the doubles as one byte array
+    set head ""
+    while {[gets $fh line] >= 0 && $line ne "Binary:"} { append head $line\n }
+    if {[eof $fh]} {
+        close $fh
+        return -code error "rawfile $path: no binary data (empty or not written by ngspice write)"
+    }
+    set data [read $fh]
+    close $fh
+    if {![regexp {No\. Variables:\s*(\d+)} $head -> nv] || ![regexp {No\. Points:\s*(\d+)} $head -> np]} {
+        return -code error "rawfile $path: header without variable or point count"
+    }
+    if {![regexp {Flags:\s*real} $head]} { return -code error "rawfile $path: not real data" }
+    if {[string length $data] < 8 * $nv * $np} {
+        return -code error "rawfile $path: [expr {[string length $data] / 8}] values for $np points of $nv variables"
+    }
+    binary scan $data q[expr {$nv * $np}] flat
+    switch -- $nv {
+        5 {
+            set c0 {}; set c1 {}; set c2 {}; set c3 {}; set c4 {}
+            foreach {a b c d e} $flat { lappend c0 $a; lappend c1 $b; lappend c2 $c; lappend c3 $d; lappend c4 $e }
+            return [list $c0 $c1 $c2 $c3 $c4]
+        }
+        default {
+            set out {}
+            for {set c 0} {$c < $nv} {incr c} {
+                set col {}
+                for {set k $c} {$k < [llength $flat]} {incr k $nv} { lappend col [lindex $flat $k] }
+                lappend out $col
+            }
+            return $out
+        }
+    }
+}
+
+# Index of the last sample at or before time x (sorted times), at least 0.
+proc uscurve::char::measure::index_at {t x} {
+    set i [lsearch -sorted -real -bisect $t $x]
+    return [expr {$i < 0 ? 0 : $i}]
+}
+
+# Time at which v crosses level in direction dir (rise|fall); which = first|last.
+# The search runs over samples from..to (to: default the last).
+proc uscurve::char::measure::cross {t v level dir {which last} {from 0} {to end}} {
+    if {$from != 0 || $to ne "end"} {
+        set t [lrange $t $from $to]
+        set v [lrange $v $from $to]
+    }
+    if {$which eq "first"} {
+        set tp [lindex $t 0]; set vp [lindex $v 0]
+        if {$dir eq "rise"} {
+            foreach t1 [lrange $t 1 end] vi [lrange $v 1 end] {
+                if {$vp < $level && $vi >= $level} {
+                    return [expr {$tp + ($level - $vp) * ($t1 - $tp) / double($vi - $vp)}]
+                }
+                set tp $t1; set vp $vi
+            }
+        } else {
+            foreach t1 [lrange $t 1 end] vi [lrange $v 1 end] {
+                if {$vp > $level && $vi <= $level} {
+                    return [expr {$tp + ($level - $vp) * ($t1 - $tp) / double($vi - $vp)}]
+                }
+                set tp $t1; set vp $vi
+            }
+        }
+        return {}
+    }
+    # the last crossing: walk back from the end; the pair (earlier, later) is the same
+    set t1 [lindex $t end]; set vi [lindex $v end]
+    set rt [lreverse [lrange $t 0 end-1]]
+    set rv [lreverse [lrange $v 0 end-1]]
+    if {$dir eq "rise"} {
+        foreach t0 $rt vp $rv {
+            if {$vp < $level && $vi >= $level} {
+                return [expr {$t0 + ($level - $vp) * ($t1 - $t0) / double($vi - $vp)}]
+            }
+            set t1 $t0; set vi $vp
+        }
+    } else {
+        foreach t0 $rt vp $rv {
+            if {$vp > $level && $vi <= $level} {
+                return [expr {$t0 + ($level - $vp) * ($t1 - $t0) / double($vi - $vp)}]
+            }
+            set t1 $t0; set vi $vp
+        }
+    }
+    return {}
 }
 
 # Integral of y over t from ta to tb (trapezoids, ends interpolated).
 proc uscurve::char::measure::integral {t y ta tb} {
     set n [llength $t]
     set q 0.0
-    for {set i 1} {$i < $n} {incr i} {
-        set t0 [lindex $t [expr {$i-1}]]
-        set t1 [lindex $t $i]
-        if {$t1 <= $ta} continue
-        if {$t0 >= $tb} break
-        set y0 [lindex $y [expr {$i-1}]]
-        set y1 [lindex $y $i]
-        set a [expr {max($t0, $ta)}]
-        set b [expr {min($t1, $tb)}]
-        if {$b <= $a} continue
-        set ya [expr {$y0 + ($y1 - $y0) * ($a - $t0) / ($t1 - $t0)}]
-        set yb [expr {$y0 + ($y1 - $y0) * ($b - $t0) / ($t1 - $t0)}]
-        set q [expr {$q + 0.5 * ($ya + $yb) * ($b - $a)}]
+    if {$n < 2 || $tb <= $ta} { return $q }
+    # the first interval whose end lies after ta, and the last whose start lies before tb
+    set i [index_at $t $ta]
+    set j [expr {min($n - 1, [index_at $t $tb] + 1)}]
+    set t0 [lindex $t $i]; set y0 [lindex $y $i]
+    foreach t1 [lrange $t $i+1 $j] y1 [lrange $y $i+1 $j] {
+        if {$t0 >= $ta && $t1 <= $tb} {
+            # an interval inside the window
+            set q [expr {$q + 0.5 * ($y0 + $y1) * ($t1 - $t0)}]
+        } elseif {$t1 > $ta && $t0 < $tb} {
+            set a [expr {max($t0, $ta)}]
+            set b [expr {min($t1, $tb)}]
+            set ya [expr {$y0 + ($y1 - $y0) * ($a - $t0) / ($t1 - $t0)}]
+            set yb [expr {$y0 + ($y1 - $y0) * ($b - $t0) / ($t1 - $t0)}]
+            set q [expr {$q + 0.5 * ($ya + $yb) * ($b - $a)}]
+        }
+        set t0 $t1; set y0 $y1
     }
     return $q
 }
 
 # Value of y at time x (linear interpolation).
 proc uscurve::char::measure::at {t y x} {
-    set n [llength $t]
     if {$x <= [lindex $t 0]} { return [lindex $y 0] }
-    for {set i 1} {$i < $n} {incr i} {
-        set t1 [lindex $t $i]
-        if {$t1 >= $x} {
-            set t0 [lindex $t [expr {$i-1}]]
-            set y0 [lindex $y [expr {$i-1}]]
-            set y1 [lindex $y $i]
-            return [expr {$y0 + ($y1 - $y0) * ($x - $t0) / ($t1 - $t0)}]
-        }
-    }
-    return [lindex $y end]
+    if {$x >= [lindex $t end]} { return [lindex $y end] }
+    set i [lsearch -sorted -real -bisect $t $x]
+    if {[lindex $t $i] == $x} { return [lindex $y $i] }
+    set t0 [lindex $t $i]; set t1 [lindex $t $i+1]
+    set y0 [lindex $y $i]; set y1 [lindex $y $i+1]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $t0) / ($t1 - $t0)}]
 }
 
 # One transient point.
 #   waves: {t vin vout iout iin}; in_edge/out_edge: rise|fall; th: threshold dict
 #   (fractions); vdd; tramp: {start end} of the input ramp; derate: slew derate.
 # Returns dict: delay transition rc1 rc2 qin (input charge over the whole input ramp),
-#   tsettle (last time the output is outside 0.5 % of its final value), final (V).
+#   tcross (the output's slew- and delay-threshold crossings, in time order), tsettle (last time the
+#   output is outside 0.5 % of its final value), ksettle (its sample), final (V).
 proc uscurve::char::measure::point {waves in_edge out_edge th vdd tramp derate} {
     lassign $waves t vin vout iout iin
     lassign $tramp ts te
@@ -73,15 +193,30 @@ proc uscurve::char::measure::point {waves in_edge out_edge th vdd tramp derate} 
     set out_mid [expr {[dict get $th output_$out_edge] * $vdd}]
     set lo [expr {[dict get $th slew_lower_$out_edge] * $vdd}]
     set hi [expr {[dict get $th slew_upper_$out_edge] * $vdd}]
-    set tin [cross $t $vin $in_mid $in_edge first]
-    set tout [cross $t $vout $out_mid $out_edge last]
+    # settling: last sample outside 0.5 % of the final value; every output crossing
+    # lies at or before it
+    set vf [lindex $vout end]
+    set band [expr {0.005 * $vdd}]
+    set n [llength $vout]
+    set ks 0
+    set i $n
+    foreach x [lreverse $vout] {
+        incr i -1
+        if {abs($x - $vf) > $band} { set ks [expr {$i + 1}]; break }
+    }
+    if {$ks >= $n} { set ks [expr {$n - 1}] }
+    # the input crosses its levels within the ramp
+    set k0 [index_at $t $ts]
+    set k1 [expr {min($n - 1, [index_at $t $te] + 1)}]
+    set tin [cross $t $vin $in_mid $in_edge first $k0]
+    set tout [cross $t $vout $out_mid $out_edge last 0 $ks]
     if {$tin eq "" || $tout eq ""} {
         return -code error "no $in_edge input or $out_edge output crossing"
     }
     if {$out_edge eq "rise"} {
-        set a [cross $t $vout $lo rise last]; set b [cross $t $vout $hi rise last]
+        set a [cross $t $vout $lo rise last 0 $ks]; set b [cross $t $vout $hi rise last 0 $ks]
     } else {
-        set a [cross $t $vout $hi fall last]; set b [cross $t $vout $lo fall last]
+        set a [cross $t $vout $hi fall last 0 $ks]; set b [cross $t $vout $lo fall last 0 $ks]
     }
     if {$a eq "" || $b eq ""} { return -code error "output transition thresholds not crossed" }
     set tr [expr {($b - $a) / $derate}]
@@ -90,10 +225,10 @@ proc uscurve::char::measure::point {waves in_edge out_edge th vdd tramp derate} 
     set ilo [expr {[dict get $th slew_lower_$in_edge] * $vdd}]
     set ihi [expr {[dict get $th slew_upper_$in_edge] * $vdd}]
     if {$in_edge eq "rise"} {
-        set ta [cross $t $vin $ilo rise first]; set tb [cross $t $vin $ihi rise first]
+        set ta [cross $t $vin $ilo rise first $k0]; set tb [cross $t $vin $ihi rise first $k0]
         set v1a $ilo; set v2b $ihi
     } else {
-        set ta [cross $t $vin $ihi fall first]; set tb [cross $t $vin $ilo fall first]
+        set ta [cross $t $vin $ihi fall first $k0]; set tb [cross $t $vin $ilo fall first $k0]
         set v1a $ihi; set v2b $ilo
     }
     set q1 [integral $t $iin $ta $tin]
@@ -101,14 +236,6 @@ proc uscurve::char::measure::point {waves in_edge out_edge th vdd tramp derate} 
     set rc1 [expr {$q1 / ($in_mid - $v1a)}]
     set rc2 [expr {$q2 / ($v2b - $in_mid)}]
     set qin [integral $t $iin $ts $te]
-    # settling: last sample outside 0.5 % of the final value
-    set vf [lindex $vout end]
-    set band [expr {0.005 * $vdd}]
-    set ks 0
-    for {set i [expr {[llength $vout]-1}]} {$i >= 0} {incr i -1} {
-        if {abs([lindex $vout $i] - $vf) > $band} { set ks [expr {$i+1}]; break }
-    }
-    if {$ks >= [llength $t]} { set ks [expr {[llength $t]-1}] }
     return [dict create delay [expr {$tout - $tin}] transition $tr rc1 $rc1 rc2 $rc2 \
-                qin $qin tin $tin tsettle [lindex $t $ks] ksettle $ks final $vf]
+                qin $qin tin $tin tcross [lsort -real [list $a $tout $b]] tsettle [lindex $t $ks] ksettle $ks final $vf]
 }

@@ -14,8 +14,11 @@
 #
 #   uscurve::spice::template NAME MAP         template text with @KEY@ replaced from MAP
 #   uscurve::spice::models_lines CORNER       .lib and .temp lines for a corner
-#   uscurve::spice::job TAG DECK              a job (dict)
-#   uscurve::spice::run_jobs JOBS ?-workers N?  run (or take from cache); list of results
+#   uscurve::spice::job TAG DECK ?post P? ?npoints N?   a job (dict); P: a step the same
+#                                             worker slot runs in the run folder when the
+#                                             session ends (the measurement)
+#   uscurve::spice::run_jobs JOBS ?-workers N? ?-label L?  run (or take from cache); list
+#                                             of results; progress on stderr
 #   uscurve::spice::run TAG DECK              one job; its result
 # A result is a dict: tag, dir (run folder), deck (path), results (dict of the @@ pairs
 # in order, repeated keys become lists via `records`), records (list of @@ lines as
@@ -116,9 +119,16 @@ proc uscurve::spice::cache_dir {} {
     return [uscurve::build_dir cache spice]
 }
 
-proc uscurve::spice::job {tag deck} {
+# A job: tag and deck; optionally
+#   post    {cmd {WORD ...} files {NAME TEXT ...} creates NAME}: a step run in the run
+#           folder by the same worker slot as soon as the session has ended (the
+#           measurement), whose output ends with `@@ end`; its `creates` file is kept in
+#           the cache folder, so a finished post step is not run again
+#   npoints the session's transient points (progress counts them: the deck echoes
+#           `@@ point K`, the post step `@@ measured K`)
+proc uscurve::spice::job {tag deck args} {
     if {![regexp {^[A-Za-z0-9_.+-]+$} $tag]} { uscurve::fail "bad job tag '$tag'" }
-    return [dict create tag $tag deck $deck]
+    return [dict merge [dict create tag $tag deck $deck npoints 0] $args]
 }
 
 # Parse a session's output; error naming the deck on any failure.
@@ -133,6 +143,11 @@ proc uscurve::spice::parse_output {deckpath out exitcode} {
         }
     }
     if {$exitcode != 0} {
+        if {![llength $errors]} {
+            # no error line: the last thing the session said
+            set said [lsearch -all -inline -not -regexp [split $out \n] {^\s*$}]
+            set errors [list [expr {[llength $said] ? [string trim [lindex $said end]] : "no output at all"}]]
+        }
         uscurve::fail "ngspice failed (exit $exitcode) on deck $deckpath: [join [lrange $errors 0 4] {; }]"
     }
     if {[llength $errors]} {
@@ -150,6 +165,14 @@ proc uscurve::spice::records_dict {records} {
         foreach {k v} $r { dict set d $k $v }
     }
     return $d
+}
+
+# The post step still to run for a result (its creates file missing), or "".
+proc uscurve::spice::post_due {job res} {
+    if {![dict exists $job post]} { return "" }
+    set post [dict get $job post]
+    if {[file exists [file join [dict get $res dir] [dict get $post creates]]]} { return "" }
+    return $post
 }
 
 proc uscurve::spice::prepare {job} {
@@ -207,43 +230,76 @@ proc uscurve::spice::finish {res out exitcode seconds} {
     return $res
 }
 
-# Run jobs in a pool of worker pipes (one ngspice per worker, one thread each).
+# The ngspice executable, or an error naming what could not run.
+proc uscurve::spice::ngspice_exe {deck} {
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} {
+        uscurve::fail "ngspice not found on PATH: cannot run deck $deck (install ngspice 45 or put it on PATH)"
+    }
+    return [lindex $exe 0]
+}
+
+# Run jobs in a pool of worker slots (one ngspice per slot, one thread each). A slot
+# that ran a session runs its post step (the measurement) as soon as the session ends,
+# so measuring overlaps the other slots' simulation and nothing waits for the last
+# session. Jobs start in the order given: give the longest first. Progress (sessions,
+# points simulated and measured of the total, an ETA from the points done) goes to
+# stderr at every tenth of the work and at each session's end, when anything runs.
 proc uscurve::spice::run_jobs {jobs args} {
     variable pool
     variable analysis_seconds
-    uscurve::parse_key_args run_jobs args keys {-workers}
+    uscurve::parse_key_args run_jobs args keys {-workers -label}
     set workers [expr {[info exists keys(-workers)] ? $keys(-workers) : [uscurve::jobs]}]
     set n [llength $jobs]
     set results [lrepeat $n {}]
     set queue {}
-    for {set i 0} {$i < $n} {incr i} {
-        set r [prepare [lindex $jobs $i]]
-        if {[dict get $r cached]} {
-            lset results $i $r
-        } else {
-            lappend queue [list $i $r]
-        }
-    }
+    array unset pool
+    set pool(label) [expr {[info exists keys(-label)] ? $keys(-label) : "spice"}]
     set pool(running) 0
     set pool(failures) {}
-    array unset pool out,*
+    set pool(done) {}
+    set pool(sessions) 0
+    set pool(sessions_done) 0
+    set pool(total) 0
+    set pool(units) 0
+    set pool(next_report) 0
+    set pool(t0) [clock milliseconds]
+    for {set i 0} {$i < $n} {incr i} {
+        set job [lindex $jobs $i]
+        set r [prepare $job]
+        set np [dict get $job npoints]
+        if {![dict get $r cached]} {
+            lappend queue [list sim $i $job $r]
+            incr pool(sessions)
+            # simulated and measured: two units a point
+            incr pool(total) [expr {[dict exists $job post] ? 2 * $np : $np}]
+        } elseif {[post_due $job $r] ne ""} {
+            lappend queue [list post $i $job $r]
+            incr pool(sessions)
+            incr pool(total) $np
+        } else {
+            lset results $i $r
+        }
+    }
+    if {[llength [lsearch -all -index 0 $queue sim]]} {
+        set exe [ngspice_exe [dict get [lindex $queue [lsearch -index 0 $queue sim] 3] deck]]
+    }
     while {[llength $queue] || $pool(running) > 0} {
         while {[llength $queue] && $pool(running) < $workers} {
-            lassign [lindex $queue 0] i r
+            lassign [lindex $queue 0] phase i job r
             set queue [lrange $queue 1 end]
-            set dir [dict get $r dir]
-            set cmd [list | sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $dir]
-            set fh [open $cmd r]
-            fconfigure $fh -blocking 0 -translation auto
-            set pool(out,$fh) ""
-            set pool(job,$fh) [list $i $r [clock milliseconds]]
             incr pool(running)
-            fileevent $fh readable [list uscurve::spice::on_read $fh]
+            if {$phase eq "sim"} {
+                start $i $job $r [list | sh -c {cd "$1" && exec "$2" -b deck.sp 2>&1} sh [dict get $r dir] $exe] sim
+            } else {
+                start_post $i $job $r
+            }
         }
         vwait uscurve::spice::pool(event)
         foreach {i r} $pool(done) { lset results $i $r }
         set pool(done) {}
     }
+    if {$pool(sessions)} { progress 1 }
     if {[llength $pool(failures)]} {
         uscurve::fail [join $pool(failures) \n]
     }
@@ -259,9 +315,63 @@ proc uscurve::spice::run_jobs {jobs args} {
     return $results
 }
 
+# Start a process of a slot: phase sim (ngspice) or post (the measurement).
+proc uscurve::spice::start {i job r cmd phase} {
+    variable pool
+    set fh [open $cmd r]
+    fconfigure $fh -blocking 0 -translation auto
+    set pool(out,$fh) ""
+    set pool(tail,$fh) ""
+    set pool(job,$fh) [list $i $job $r [clock milliseconds] $phase]
+    fileevent $fh readable [list uscurve::spice::on_read $fh]
+}
+
+proc uscurve::spice::start_post {i job r} {
+    set post [dict get $job post]
+    set dir [dict get $r dir]
+    foreach {name text} [expr {[dict exists $post files] ? [dict get $post files] : {}}] {
+        uscurve::write_file [file join $dir $name] $text
+    }
+    start $i $job $r [list | sh -c {cd "$1" && shift && exec "$@" 2>&1} sh $dir {*}[dict get $post cmd]] post
+}
+
+# Count progress lines in what a process printed (complete lines only).
+proc uscurve::spice::count_progress {fh chunk} {
+    variable pool
+    set text $pool(tail,$fh)$chunk
+    set cut [string last \n $text]
+    if {$cut < 0} { set pool(tail,$fh) $text; return }
+    set pool(tail,$fh) [string range $text $cut+1 end]
+    set lines [string range $text 0 $cut]
+    incr pool(units) [regexp -all -line {^@@ point } $lines]
+    # the post step prints cumulative counts: take the step since its last line
+    foreach {- k} [regexp -all -inline -line {^@@ measured (\d+)} $lines] {
+        set last [expr {[info exists pool(measured,$fh)] ? $pool(measured,$fh) : 0}]
+        incr pool(units) [expr {$k - $last}]
+        set pool(measured,$fh) $k
+    }
+}
+
+proc uscurve::spice::progress {{final 0}} {
+    variable pool
+    if {$pool(total) <= 0} return
+    set frac [expr {min(1.0, double($pool(units)) / $pool(total))}]
+    if {!$final && $frac < $pool(next_report)} return
+    while {$pool(next_report) <= $frac} { set pool(next_report) [expr {$pool(next_report) + 0.1}] }
+    set el [expr {([clock milliseconds] - $pool(t0)) / 1000.0}]
+    set eta [expr {$pool(units) > 0 ? $el * ($pool(total) - $pool(units)) / $pool(units) : -1}]
+    puts stderr [format "uscurve %s: %d/%d sessions, %d/%d point steps (simulated + measured), %.0f s%s" \
+        $pool(label) $pool(sessions_done) $pool(sessions) $pool(units) $pool(total) $el \
+        [expr {$final ? ", done" : ($eta >= 0 ? [format ", ETA %.0f s" $eta] : "")}]]
+    flush stderr
+}
+
 proc uscurve::spice::on_read {fh} {
     variable pool
-    append pool(out,$fh) [read $fh]
+    set chunk [read $fh]
+    append pool(out,$fh) $chunk
+    count_progress $fh $chunk
+    progress
     if {![eof $fh]} return
     fconfigure $fh -blocking 1
     set code 0
@@ -269,15 +379,44 @@ proc uscurve::spice::on_read {fh} {
         set ec [dict get $opts -errorcode]
         if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code 1 }
     }
-    lassign $pool(job,$fh) i r t0
+    lassign $pool(job,$fh) i job r t0 phase
+    set out $pool(out,$fh)
+    unset -nocomplain pool(out,$fh) pool(job,$fh) pool(tail,$fh) pool(measured,$fh)
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    if {[catch {finish $r $pool(out,$fh) $code $secs} res]} {
-        lappend pool(failures) $res
+    if {$phase eq "sim"} {
+        if {[catch {finish $r $out $code $secs} res]} {
+            lappend pool(failures) $res
+        } elseif {[post_due $job $res] ne ""} {
+            # the same slot measures what it ran
+            if {[catch {start_post $i $job $res} err]} {
+                lappend pool(failures) $err
+            } else {
+                set pool(event) 1
+                return
+            }
+        } else {
+            lappend pool(done) $i $res
+            incr pool(sessions_done)
+        }
     } else {
-        lappend pool(done) $i $res
+        set post [dict get $job post]
+        set made [file join [dict get $r dir] [dict get $post creates]]
+        set lines [split [string trim $out] \n]
+        if {$code != 0 || [lindex $lines end] ne "@@ end" || ![file exists $made]} {
+            set why [lsearch -inline -glob $lines "error: *"]
+            if {$why ne ""} {
+                set why [string range $why 7 end]
+            } else {
+                set why "measurement of deck [dict get $r deck] failed (exit $code): [lindex [lsearch -all -inline -not -regexp $lines {^@@ }] end]"
+            }
+            lappend pool(failures) $why
+        } else {
+            lappend pool(done) $i $r
+            incr pool(sessions_done)
+        }
     }
-    unset pool(out,$fh) pool(job,$fh)
     incr pool(running) -1
+    progress
     set pool(event) 1
 }
 set uscurve::spice::pool(done) {}

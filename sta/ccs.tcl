@@ -181,8 +181,8 @@ proc uscurve::sta::ccs::waveform_checks {libpath} {
                 set k 0
                 foreach v [uscurve::liberty::children [uscurve::liberty::find $t output_current_$edge] vector] {
                     set d [uscurve::liberty::table $v]
-                    set si [lsearch -real $i1 [lindex [dict get $d index_1] 0]]
-                    set cj [lsearch -real $i2 [lindex [dict get $d index_2] 0]]
+                    set si [lsearch -exact -real $i1 [lindex [dict get $d index_1] 0]]
+                    set cj [lsearch -exact -real $i2 [lindex [dict get $d index_2] 0]]
                     set c [expr {[lindex [dict get $d index_2] 0] * [dict get $u capacitance]}]
                     set ts [lmap x [dict get $d index_3] {expr {$x * [dict get $u time]}}]
                     set is [lmap x [lindex [dict get $d values] 0] {expr {$x * [dict get $u current]}}]

@@ -84,11 +84,55 @@ test measure-2 {a falling crossing is not found on a rising wave} -body {
     uscurve::char::measure::cross {0 1 2} {0 0.5 1} 0.5 fall
 } -result {}
 
-test ccs-simplify-1 {vector points keep a triangle's corners only} -body {
-    set t {0 1 2 3 4 5 6}
-    set y {0 1 2 3 2 1 0}
-    uscurve::char::ccs::simplify $t $y 0 6 0.01
-} -result {0 3 6}
+test ccs-farthest-1 {the split point is the sample farthest from the chord of the cumulative charge} -body {
+    # Q rises slowly, then fast: the knee at t=3 is farthest from the chord 0..6
+    list [uscurve::char::ccs::farthest {0 1 2 3 4 5 6} {0 0.1 0.2 0.3 2 4 6} 0 6] \
+         [uscurve::char::ccs::farthest {0 1 2} {0 1 2} 0 2]
+} -result {{3 2.7} {-1 0.0}}
+
+test ccs-conserving-1 {the currents give every kept interval its simulated charge} -body {
+    # Q = cumulative trapezoids of I on t; keep 0, 2, 4: the interval charges are 2 and 6
+    set t {0 1 2 3 4}
+    set i {0 2 2 4 2}
+    set q {0.0 1.0 3.0 6.0 9.0}
+    set y [uscurve::char::ccs::conserving $t $i $q {0 2 4}]
+    # 0.5 (y0 + y1) 2 = 3 and 0.5 (y1 + y2) 2 = 6
+    list $y [expr {(([lindex $y 0] + [lindex $y 1])) == 3.0 && ([lindex $y 1] + [lindex $y 2]) == 6.0}]
+} -result {{0 3.0 3.0} 1}
+
+test ccs-vector-1 {a vector keeps its ends and threshold crossings, rebuilds the simulated voltage at every point and within charge_tol between them} -body {
+    # a smooth bell of current from t=0 to 10 (arbitrary units), 1001 samples
+    set t {}; set i {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set x [expr {$k / 100.0}]
+        lappend t $x
+        lappend i [expr {exp(-($x - 3.0) * ($x - 3.0) / 2.0)}]
+    }
+    # the cumulative charge and its crossings of 20, 50 and 80 % of the total
+    set q {0.0}
+    for {set k 1} {$k <= 1000} {incr k} {
+        lappend q [expr {[lindex $q end] + 0.5 * ([lindex $i $k] + [lindex $i $k-1]) * 0.01}]
+    }
+    set tot [lindex $q end]
+    set cross {}
+    foreach f {0.2 0.5 0.8} {
+        set k [lsearch -sorted -real -bisect $q [expr {$f * $tot}]]
+        set a [lindex $q $k]; set b [lindex $q $k+1]
+        lappend cross [expr {[lindex $t $k] + 0.01 * ($f * $tot - $a) / ($b - $a)}]
+    }
+    set v [uscurve::char::ccs::vector $t $i 0.0 1000 1.0 $cross]
+    set ts [dict get $v times]; set ys [dict get $v currents]
+    # the rebuilt charge at every kept time against the simulated one there
+    set worst 0.0; set qr 0.0
+    for {set k 1} {$k < [llength $ts]} {incr k} {
+        set qr [expr {$qr + 0.5 * ([lindex $ys $k] + [lindex $ys $k-1]) * ([lindex $ts $k] - [lindex $ts $k-1])}]
+    }
+    set ends [expr {[lindex $ts 0] == 0.0 && [lindex $ts end] == 10.0}]
+    set kept [llength [lmap x $cross {expr {[lsearch -exact -real $ts $x] >= 0 ? 1 : [continue]}}]]
+    list $ends $kept [expr {abs($qr - $tot) < 1e-9 * $tot}] \
+        [expr {[dict get $v charge_err] <= $uscurve::char::ccs::charge_tol}] \
+        [expr {[llength $ts] >= 6 && [llength $ts] < 30}]
+} -result {1 3 1 1 1}
 
 test function-1 {Liberty functions evaluate like the cells they describe} -body {
     set out {}
@@ -128,7 +172,7 @@ test settle-1 {a point whose output never settles is an error naming the deck an
     rename ::uscurve::char::ramp_guess_real ::uscurve::char::ramp_guess
 } -returnCodes error -match glob -result {deck */settle_sky130_fd_sc_hd__inv_2_tt_025C_0v40_schematic-*/deck.sp point 0: output did not settle*}
 
-test session-1 {characterize runs one ngspice session per cell and supply (and, at a corner with no shipped Liberty, one grid-sizing session per supply)} -setup {
+test session-1 {characterize runs one ngspice session per cell and supply, the largest first (and, at a corner with no shipped Liberty, one grid-sizing session per supply)} -setup {
     array unset uscurve::char::grid_ratios
     rename ::uscurve::spice::run_jobs ::uscurve::spice::run_jobs_real
     set ::seen {}
@@ -144,7 +188,7 @@ test session-1 {characterize runs one ngspice session per cell and supply (and, 
 } -cleanup {
     rename ::uscurve::spice::run_jobs {}
     rename ::uscurve::spice::run_jobs_real ::uscurve::spice::run_jobs
-} -result {char_sky130_fd_sc_hd__inv_2_tt_025C_1v80_extracted char_sky130_fd_sc_hd__nand2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_1v80_extracted grid_sky130_fd_sc_hd__inv_2_tt_025C_0v40_schematic grid_sky130_fd_sc_hd__inv_2_tt_025C_1v80_schematic char_sky130_fd_sc_hd__inv_2_tt_025C_0v40_extracted char_sky130_fd_sc_hd__nand2_1_tt_025C_0v40_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_0v40_extracted}
+} -result {char_sky130_fd_sc_hd__nand2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__inv_2_tt_025C_1v80_extracted grid_sky130_fd_sc_hd__inv_2_tt_025C_0v40_schematic grid_sky130_fd_sc_hd__inv_2_tt_025C_1v80_schematic char_sky130_fd_sc_hd__nand2_1_tt_025C_0v40_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_0v40_extracted char_sky130_fd_sc_hd__inv_2_tt_025C_0v40_extracted}
 
 test session-2 {every point of a cell and supply is a transient inside its one deck} -body {
     set c sky130_fd_sc_hd__nand2_1
@@ -152,8 +196,69 @@ test session-2 {every point of a cell and supply is a transient inside its one d
     set n [llength [dict get $r points]]
     set expect [expr {2 * 2 * [llength [dict get $r index_1]] * [llength [dict get $r index_2]]}]
     set deck [dict get [uscurve::char::session $c tt_025C_1v80 extracted [uscurve::char::grid_points $c tt_025C_1v80]] job deck]
-    list [expr {$n == $expect}] [expr {[regexp -all {\ntran } $deck] == $expect}] [regexp -all {\.include} $deck]
-} -result {1 1 1}
+    set netlist [uscurve::char::netlist $c extracted]
+    # one transient per point, one netlist, one (trimmed) model library, no other include
+    list [expr {$n == $expect}] [expr {[regexp -all {\ntran } $deck] == $expect}] \
+        [regexp -all "\\.include \"[string map {. \\.} $netlist]\"" $deck] [regexp -all {\.include} $deck] \
+        [regexp -all {\.include "[^"]*/models/[^"]*\.spice"} $deck]
+} -result {1 1 1 2 1}
+
+test session-3 {a session's job measures its waveforms in the worker that ran it: the post step, its job file and the file it makes} -body {
+    set c sky130_fd_sc_hd__inv_2
+    set s [uscurve::char::session $c tt_025C_1v80 extracted [uscurve::char::grid_points $c tt_025C_1v80]]
+    set post [dict get $s job post]
+    set mjob [dict get $post files measure.job]
+    set nccs [llength [lsearch -all -index 1 [lmap m [dict get $mjob points] {list x [dict get $m ccs]}] 1]]
+    lassign [uscurve::char::ccs_grid $c tt_025C_1v80] c1 c2
+    list [string match */char/worker.tcl [lindex [dict get $post cmd] 1]] [dict get $post creates] \
+        [expr {[dict get $s job npoints] == [llength [dict get $mjob points]]}] \
+        [expr {$nccs == 2 * [llength $c1] * [llength $c2]}] [dict keys [dict get $mjob ccs]]
+} -match glob -result {1 measured-*.tcl 1 1 {charge_tol current_tol max_points}}
+
+test session-4 {a second characterisation runs no simulation and no measurement} -setup {
+    rename ::uscurve::spice::start ::uscurve::spice::start_real
+    set ::started 0
+    proc ::uscurve::spice::start {args} { incr ::started; uplevel 1 [list ::uscurve::spice::start_real {*}$args] }
+} -body {
+    uscurve::char::characterize -cells $::spine -corners $::corners -netlist extracted
+    set ::started
+} -cleanup {
+    rename ::uscurve::spice::start {}
+    rename ::uscurve::spice::start_real ::uscurve::spice::start
+} -result 0
+
+test session-5 {ngspice missing from PATH is one error naming the deck, before anything runs} -setup {
+    set path $::env(PATH)
+    # a PATH with the shell tools the runner needs, and no ngspice
+    set bin [uscurve::build_dir tests char nongspice_bin]
+    foreach tool {sh sha256sum} {
+        file delete [file join $bin $tool]
+        file link -symbolic [file join $bin $tool] [lindex [auto_execok $tool] 0]
+    }
+    set ::env(PATH) $bin
+    auto_reset
+    set d "* [clock microseconds] [pid] no ngspice\n[rc_deck "op"]"
+} -body {
+    uscurve::spice::run runner_nongspice $d
+} -cleanup {
+    set ::env(PATH) $path
+    auto_reset
+} -returnCodes error -match glob -result {ngspice not found on PATH: cannot run deck */runner_nongspice-*/deck.sp*}
+
+test session-6 {a measurement that fails is an error naming the deck and the point, no value} -setup {
+    set d [uscurve::build_dir tests char badmeasure]
+    file delete -force $d
+    file mkdir $d
+    uscurve::write_file [file join $d measure.job] [dict create vdd 1.8 th {} derate 1.0 settle_tol 0.01 \
+        ccs [uscurve::char::ccs::params] points [list [dict create in_edge rise out_edge fall ts 0 te 1 vf 0 ccs 0]]]
+} -body {
+    set cwd [pwd]
+    cd $d
+    set rc [catch {exec [uscurve::char::tclsh_exe] [file join [uscurve::root] char worker.tcl] measure.job out.tcl 2>@1} out]
+    cd $cwd
+    list $rc [string match "error: deck */badmeasure/deck.sp point 0: waveform file p0.raw missing" [lindex [split $out \n] 0]] \
+        [file exists [file join $d out.tcl]]
+} -result {1 1 0}
 
 # ---------------------------------------------------------------- grid
 
@@ -331,21 +436,26 @@ test lib-area-1 {area measured from the layout equals the kit's} -body {
     set bad
 } -result {}
 
-test lib-ccs-1 {output_current vectors on the full slew x load grid, rise positive and fall negative} -body {
+test lib-ccs-1 {output_current vectors on the complete CCS grid (the base grid, inside the NLDM one), rise positive and fall negative} -body {
     set bad {}
     foreach corner $::corners {
         foreach c [lib_cells $corner] {
+            lassign [uscurve::char::ccs_grid [uscurve::liberty::name $c] $corner] c1 c2
             foreach p [uscurve::liberty::children $c pin] {
                 foreach t [uscurve::liberty::children $p timing] {
                     set d [uscurve::liberty::table [uscurve::liberty::find $t cell_rise]]
+                    foreach x [concat $c1 $c2] {
+                        if {[lsearch -exact -real [concat [dict get $d index_1] [dict get $d index_2]] $x] < 0} { lappend bad "$x not an NLDM index" }
+                    }
+                    if {[llength $c1] >= [llength [dict get $d index_1]] || [llength $c2] > [llength [dict get $d index_2]]} { lappend bad "not coarser" }
                     set grid {}
-                    foreach s [dict get $d index_1] { foreach l [dict get $d index_2] { lappend grid [list $s $l] } }
+                    foreach s $c1 { foreach l $c2 { lappend grid [list [expr {double($s)}] [expr {double($l)}]] } }
                     foreach e {rise fall} {
                         set vecs [uscurve::liberty::children [uscurve::liberty::find $t output_current_$e] vector]
                         set got {}
                         foreach v $vecs {
                             set vt [uscurve::liberty::table $v]
-                            lappend got [list [dict get $vt index_1] [dict get $vt index_2]]
+                            lappend got [list [expr {double([dict get $vt index_1])}] [expr {double([dict get $vt index_2])}]]
                             set vals [lindex [dict get $vt values] 0]
                             set peak [lindex [lsort -real [lmap x $vals {expr {$e eq "rise" ? $x : -$x}}]] end]
                             if {$peak <= 0} { lappend bad "$corner [uscurve::liberty::name $c] $e sign" }
@@ -375,10 +485,14 @@ test lib-rc-1 {receiver_capacitance1/2_rise/fall per input pin, at pin level and
                     }
                 } else {
                     foreach t [uscurve::liberty::children $p timing] {
+                        # on the CCS grid, as the vectors
+                        lassign [uscurve::char::ccs_grid [uscurve::liberty::name $c] $corner] c1 c2
                         foreach q {receiver_capacitance1_rise receiver_capacitance1_fall receiver_capacitance2_rise receiver_capacitance2_fall} {
                             set g [uscurve::liberty::find $t $q]
-                            set n1 [llength [dict get [uscurve::liberty::table [uscurve::liberty::find $t cell_rise]] index_1]]
-                            if {$g eq "" || [llength [dict get [uscurve::liberty::table $g] values]] != $n1} { lappend bad "timing $q" }
+                            if {$g eq ""} { lappend bad "timing $q"; continue }
+                            set d [uscurve::liberty::table $g]
+                            if {[llength [dict get $d values]] != [llength $c1] || [llength [lindex [dict get $d values] 0]] != [llength $c2]
+                                || [lmap x [dict get $d index_1] {expr {double($x)}}] ne [lmap x $c1 {expr {double($x)}}]} { lappend bad "timing $q grid" }
                         }
                     }
                 }

@@ -1,6 +1,6 @@
 * uscurve characterisation deck: @CELL@ at @CORNER@ (@NETLIST_KIND@ netlist)
 * One session for the cell and supply: every arc, edge, input transition and load
-* is a transient inside the .control loop below; waveforms go to p<N>.txt.
+* is a transient inside the .control loop below; waveforms go to p<N>.raw (binary rawfiles).
 @MODELS@
 .include "@NETLIST@"
 .param vdd=@VDD@
@@ -15,8 +15,7 @@ X1 @PORTS@ @CELL@
 Vo @OUTPUT@ @OUTPUT@_l 0
 Cl @OUTPUT@_l 0 1f
 .control
-set wr_singlescale
-set wr_vecnames
+set filetype=binary
 option numdgt=12
 @TRUTH@
 @POINTS@
