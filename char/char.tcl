@@ -6,7 +6,8 @@
 #       Returns and saves (build/char/<corner>/<kind>/<cell>.tcl) a dict per cell.
 #   uscurve::char::write_liberty -corner C ?-netlist kind? ?-cells {...}? ?-file path?
 #       assembles the Liberty (header from the shipped tt file, pg_pins, pins, timing
-#       groups with NLDM tables, CCS vectors and receiver capacitances) and writes it.
+#       groups with NLDM tables, CCS vectors and receiver capacitances) and writes it,
+#       atomically, when every cell is within spec gates bytes_per_timing_group.
 #   uscurve::char::grid CELL CORNER      {index_1 index_2} in library units (ns, pF)
 #   uscurve::char::header                thresholds, derate and units of the shipped header
 #
@@ -37,6 +38,7 @@ package require uscurve::core
 package require uscurve::kit
 package require uscurve::spice
 package require uscurve::liberty
+package require uscurve::report
 package provide uscurve::char 0.1
 
 namespace eval uscurve::char {

@@ -281,9 +281,42 @@ proc uscurve::char::write_liberty {args} {
         append libname __[join [lmap c $cells {string map [list ${lib}__ {}] $c}] _]
     }
     set file [expr {[info exists keys(-file)] ? $keys(-file) : [file join [uscurve::build_dir lib] $libname.lib]}]
-    set tree [lib::build $results $corner $libname]
-    uscurve::liberty::write_file $tree $file
+    set text [uscurve::liberty::write [lib::build $results $corner $libname]]
+    # the density gate: every cell within spec bytes_per_timing_group, else nothing is
+    # written (the file already there stays)
+    set bound [uscurve::spec gates bytes_per_timing_group]
+    dict for {cell d} [lib::density $text] {
+        uscurve::report::record bytes_per_timing_group.$corner.[kind_tag $kind].$cell [dict merge $d [dict create \
+            kind bytes_per_timing_group unit B \
+            corner $corner cell $cell bound $bound measured [dict get $d per_timing_group] \
+            status [expr {[uscurve::report::at_most [dict get $d per_timing_group] $bound] ? "pass" : "fail"}] \
+            command "uscurve::char::write_liberty -corner $corner -netlist $kind"]]
+        if {![uscurve::report::at_most [dict get $d per_timing_group] $bound]} {
+            uscurve::fail "write_liberty: $cell holds [format %.0f [dict get $d per_timing_group]] bytes per timing group, over spec gates bytes_per_timing_group $bound: $file not written"
+        }
+    }
+    uscurve::write_file $file $text
     return $file
+}
+
+# Bytes per timing group of every cell of a Liberty text: the bytes of the cell group
+# (from its `cell (` line to the next cell's) over its timing groups.
+#   {CELL {bytes B timing_groups N per_timing_group B/N} ...}
+proc uscurve::char::lib::density {text} {
+    set starts [regexp -all -indices -line -inline {^\s*(?:cell|scaled_cell)\s*\(\s*"?([^")]+)"?} $text]
+    set out {}
+    set n [llength $starts]
+    for {set k 0} {$k < $n} {incr k 2} {
+        set a [lindex $starts $k 0]
+        set z [expr {$k + 2 < $n ? [lindex $starts $k+2 0] : [string length $text]}]
+        lassign [lindex $starts $k+1] na nb
+        set body [string range $text $a [expr {$z - 1}]]
+        set bytes [string length [encoding convertto utf-8 $body]]
+        set ntg [regexp -all -line {^\s*timing\s*\(\s*\)} $body]
+        dict set out [string range $text $na $nb] [dict create bytes $bytes timing_groups $ntg \
+            per_timing_group [expr {$ntg ? double($bytes) / $ntg : double($bytes)}]]
+    }
+    return $out
 }
 
 proc uscurve::char::libname {corner kind} {

@@ -282,7 +282,10 @@ proc uscurve::spice::run_jobs {jobs args} {
         }
     }
     if {[llength [lsearch -all -index 0 $queue sim]]} {
-        set exe [ngspice_exe [dict get [lindex $queue [lsearch -index 0 $queue sim] 3] deck]]
+        if {[catch {ngspice_exe [dict get [lindex $queue [lsearch -index 0 $queue sim] 3] deck]} exe opts]} {
+            drop_unstarted $queue
+            return -options $opts $exe
+        }
     }
     while {[llength $queue] || $pool(running) > 0} {
         while {[llength $queue] && $pool(running) < $workers} {
@@ -301,6 +304,7 @@ proc uscurve::spice::run_jobs {jobs args} {
     }
     if {$pool(sessions)} { progress 1 }
     if {[llength $pool(failures)]} {
+        drop_unstarted $queue
         uscurve::fail [join $pool(failures) \n]
     }
     variable session_seconds
@@ -313,6 +317,15 @@ proc uscurve::spice::run_jobs {jobs args} {
         }
     }
     return $results
+}
+
+# The run folders of sessions that never started (a failure stopped the pool first):
+# nothing ran in them, so nothing is lost.
+proc uscurve::spice::drop_unstarted {queue} {
+    foreach q $queue {
+        lassign $q phase i job r
+        if {$phase eq "sim"} { file delete -force [dict get $r dir] }
+    }
 }
 
 # Start a process of a slot: phase sim (ngspice) or post (the measurement).

@@ -37,15 +37,15 @@ proc memo {what corner} {
     return $memo_($what,$corner)
 }
 
-# the number of vectors our Liberty must hold: two edges on every arc's slew x load grid
+# the number of vectors our Liberty must hold: two edges on every arc's CCS grid
 proc expected_vectors {corner} {
     set lib [uscurve::liberty::parse_file [uscurve::sta::ccs::lib_file $corner]]
     set n 0
     foreach c [uscurve::liberty::cells $lib] {
+        lassign [uscurve::char::ccs_grid [uscurve::liberty::name $c] $corner] c1 c2
         foreach p [uscurve::liberty::children $c pin] {
             foreach t [uscurve::liberty::children $p timing] {
-                set d [uscurve::liberty::table [uscurve::liberty::find $t cell_rise]]
-                incr n [expr {2 * [llength [dict get $d index_1]] * [llength [dict get $d index_2]]}]
+                incr n [expr {2 * [llength $c1] * [llength $c2]}]
             }
         }
     }

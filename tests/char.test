@@ -522,6 +522,37 @@ test lib-write-2 {a failed write keeps the Liberty already written} -body {
     list $rc [expr {[uscurve::read_file $f] eq $before}]
 } -result {1 1}
 
+test lib-density-1 {bytes per timing group: the cell group's bytes over its timing groups} -body {
+    set text "library (x) {\n    cell (\"a\") {\n        pin (Y) {\n            timing () {\n            }\n            timing () {\n            }\n        }\n    }\n    cell (\"b\") {\n        timing () {\n        }\n    }\n}\n"
+    set d [uscurve::char::lib::density $text]
+    set a [string range $text [string first "    cell (\"a\")" $text] [expr {[string first "    cell (\"b\")" $text] - 1}]]
+    list [dict keys $d] [dict get $d a timing_groups] [expr {[dict get $d a bytes] == [string length $a]}] \
+        [expr {[dict get $d a per_timing_group] == [string length $a] / 2.0}] [dict get $d b timing_groups]
+} -result {{a b} 2 1 1 1}
+
+test lib-density-2 {every Liberty written is within spec bytes_per_timing_group, and the gate refuses one just past it, keeping the file} -setup {
+    set spec0 $uscurve::spec_cache
+} -body {
+    set out {}
+    foreach corner $::corners {
+        set d [uscurve::char::lib::density [uscurve::read_file $::libfile($corner)]]
+        set worst [tcl::mathfunc::max {*}[lmap {c x} $d {dict get $x per_timing_group}]]
+        lappend out [expr {[dict size $d] == 3 && $worst <= [dict get $::spec gates bytes_per_timing_group]}]
+        set before [uscurve::read_file $::libfile($corner)]
+        # the bound just at the densest cell passes; one byte below it fails, naming the cell
+        dict set uscurve::spec_cache gates bytes_per_timing_group [expr {int(ceil($worst))}]
+        lappend out [catch {uscurve::char::write_liberty -corner $corner}]
+        dict set uscurve::spec_cache gates bytes_per_timing_group [expr {int(ceil($worst)) - 1}]
+        lappend out [catch {uscurve::char::write_liberty -corner $corner} err] \
+            [regexp {write_liberty: sky130_fd_sc_hd__\w+ holds \d+ bytes per timing group, over spec gates bytes_per_timing_group \d+: .* not written} $err] \
+            [expr {[uscurve::read_file $::libfile($corner)] eq $before}]
+        set uscurve::spec_cache $spec0
+    }
+    set out
+} -cleanup {
+    set uscurve::spec_cache $spec0
+} -result {1 0 1 1 1 1 0 1 1 1}
+
 # the committed samples are what the characterisation writes now (numbers within 1e-6
 # relative, or 1e-12 in library units: currents of a femtoampere are numerical noise)
 proc numbers_and_rest {text} {
