@@ -21,16 +21,18 @@ proc pick {checks args} {
 
 # --- (1) one output_current vector negated --------------------------------------------
 # inv_2 A->Y output_current_rise at the input transition and total load of ccs_ceff point
-# k=2 (grid values), so ccs_ceff at that point reads it; its position (row-major over our
-# grid) is looked up in our Liberty.
+# k=2 (grid values, on the CCS grid), so ccs_ceff at that point reads it; its position
+# among the vectors is looked up in our Liberty by its index values.
 proc vector_index {lib cell slew load} {
     set c [uscurve::liberty::cell [uscurve::liberty::parse_file $lib] $cell]
     set t [lindex [uscurve::liberty::children [uscurve::liberty::find $c pin Y] timing] 0]
-    set d [uscurve::liberty::table [uscurve::liberty::find $t cell_rise]]
-    set r [lsearch -exact -real [dict get $d index_1] $slew]
-    set k [lsearch -exact -real [dict get $d index_2] $load]
-    if {$r < 0 || $k < 0} { error "no grid point $slew x $load in $lib" }
-    return [expr {$r * [llength [dict get $d index_2]] + $k}]
+    set k 0
+    foreach v [uscurve::liberty::children [uscurve::liberty::find $t output_current_rise] vector] {
+        set d [uscurve::liberty::table $v]
+        if {[lindex [dict get $d index_1] 0] == $slew && [lindex [dict get $d index_2] 0] == $load} { return $k }
+        incr k
+    }
+    error "no vector at $slew x $load in $lib"
 }
 set k2 [lindex [dict get [lindex [uscurve::sta::ccs::ceff_points $inv $corner] 0] points] 2]
 set k2slew [format %.10f [dict get $k2 slew]]
@@ -47,16 +49,39 @@ test fault-ccs-sign-1 {a negated output_current vector fails the charge and sign
     set f [fails_of [uscurve::sta::ccs::charge_checks $flip]]
     set c [lindex $f 0]
     list [llength $f] [dict get $c cell] [dict get $c arc] [dict get $c edge] [dict get $c vector] \
-        [dict get $c slew] [dict get $c load] [dict get $c sign_ok] \
+        [expr {[dict get $c slew] == $k2slew}] [expr {[dict get $c load] == $k2load}] [dict get $c sign_ok] \
         [expr {abs([dict get $c err_rel] + 2.0) < 2 * $rel}]
-} -result [list 1 $inv A->Y rise $flipped $k2slew $k2load 0 1]
+} -result [list 1 $inv A->Y rise $flipped 1 1 0 1]
 
-test fault-ccs-sign-2 {the negated vector moves OpenSTA ccs_ceff off the direct reference at the point that uses it (k=2, rise) only} -body {
+# The ccs_ceff points whose input transition and total load lie in a cell of the CCS grid
+# that has the flipped vector at a corner: OpenSTA interpolates between the vectors at
+# that cell's corners, so these, and only these, read the flipped one.
+proc reading_points {cell slew load} {
+    lassign [uscurve::char::ccs_grid $cell $::corner] c1 c2
+    set r [lsearch -exact -real $c1 $slew]
+    set j [lsearch -exact -real $c2 $load]
+    set out {}
+    foreach pt [dict get [lindex [uscurve::sta::ccs::ceff_points $cell $::corner] 0] points] {
+        set s [dict get $pt slew]; set l [dict get $pt ctot]
+        if {$s >= [lindex $c1 [expr {max($r - 1, 0)}]] && $s <= [lindex $c1 [expr {min($r + 1, [llength $c1] - 1)}]]
+            && $l >= [lindex $c2 [expr {max($j - 1, 0)}]] && $l <= [lindex $c2 [expr {min($j + 1, [llength $c2] - 1)}]]} {
+            lappend out [dict get $pt k]
+        }
+    }
+    return $out
+}
+
+test fault-ccs-sign-2 {the negated vector moves OpenSTA ccs_ceff off the direct reference at k=2, the point on it, and nowhere but the points that interpolate with it (rise only)} -body {
     set b [uscurve::sta::ccs::ceff_checks $corner -cells inv_2 -lib $flip -tag fault_sign_flip]
     set f [fails_of [pick $b quantity delay_drv]]
-    set c [lindex $f 0]
-    list [llength $f] [dict get $c arc] [dict get $c edge] [dict get $c k] [expr {abs([dict get $c err_rel]) > 0.5}]
-} -result {1 A->Y rise 2 1}
+    set ks [lsort -integer [lmap c $f {dict get $c k}]]
+    set reading [reading_points $inv $k2slew $k2load]
+    puts "    flipped vector read by points $reading; failing: [lmap c $f {list [dict get $c k] [dict get $c err_rel]}]"
+    # on the vector itself the delay is far off (a falling waveform for a rising one)
+    list [lsort -unique [lmap c $f {list [dict get $c arc] [dict get $c edge]}]] \
+        [llength [lmap c $f {expr {[dict get $c k] == 2 && abs([dict get $c err_rel]) > 0.5 ? $c : [continue]}}]] \
+        [llength [lmap k $ks {expr {$k in $reading ? [continue] : $k}}]]
+} -result {{{A->Y rise}} 1 0}
 
 # --- (2) receiver_capacitance1/2_rise swapped on inv_2 pin A ---------------------------
 set swap [uscurve::sta::ccs::plant_rc_swap $good [file join $dir receiver_cap_swap.lib] $inv A rise]

@@ -14,11 +14,11 @@ return {
     {shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/B/rise_transition 0.2438 0.10
      "median +24.4 %: the two-PMOS stack's drive, +24.2 % at the largest load on the extracted and +22.9 % on the kit's schematic netlist"}
     {ccs_ceff/tt_025C_1v80/slew_drv 0.0631 0.05
-     "one of 50 points (nor2_1 B fall, 23 ps input, R = 0.1 Rd): 2.24 ps over a 35.4 ps slew; OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew within 1 %"}
-    {ccs_ceff/tt_025C_1v80/slew_far 0.1367 0.05
-     "28 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays are within 1.0 %"}
+     "one of 50 points (nor2_1 B fall, 23 ps input, R = 0.1 Rd): 2.24 ps over a 35.4 ps slew; OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew within 0.1 %"}
+    {ccs_ceff/tt_025C_1v80/slew_far 0.1397 0.05
+     "28 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays are within 4.9 %"}
     {ccs_ceff/tt_025C_0v40/slew_drv 0.0985 0.05
-     "3 of 50 points (nand2_1 A rise, largest transitions): OpenSTA's region-wise Ceff driver waveform under a pi load; driver delays within 1.6 %"}
-    {ccs_ceff/tt_025C_0v40/slew_far 0.2808 0.05
-     "22 of 50 points: OpenSTA's one-pole far-end response, as at 1.80 V; far-end delays within 1.8 %"}
+     "3 of 50 points (nand2_1 A rise at the largest transitions, nor2_1 A fall): OpenSTA's region-wise Ceff driver waveform under a pi load; driver delays within 1.9 %"}
+    {ccs_ceff/tt_025C_0v40/slew_far 0.3133 0.05
+     "22 of 50 points: OpenSTA's one-pole far-end response, as at 1.80 V; far-end delays within 2.5 %"}
 }
