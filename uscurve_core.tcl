@@ -11,6 +11,7 @@
 #   uscurve::build_dir ?sub ...?  a folder under the build folder (created)
 #   uscurve::jobs                 worker count
 #   uscurve::fail msg             raise an error with errorcode USCURVE
+#   uscurve::puts_stderr text     a line on the process's stderr (also inside sta)
 
 package require Tcl 8.6
 package provide uscurve::core 0.1
@@ -123,6 +124,16 @@ proc uscurve::fmt {x} {
         return [format %.[expr {max(0, 10 - $e)}]f $x]
     }
     return [format %.10e $x]
+}
+
+# A line on the process's own stderr. Inside sta, Tcl's stderr channel is sta's report,
+# which prints on stdout; so the line goes through a child that inherits descriptor 2
+# (stdout flushed first, to keep the order of the two).
+proc uscurve::puts_stderr {text} {
+    flush stdout
+    if {[catch {exec -ignorestderr sh -c {cat >&2} << "$text\n"}]} {
+        puts stderr $text
+    }
 }
 
 # Write text to a file atomically (temp file + rename), so a failure loses nothing already written.

@@ -1,4 +1,5 @@
-# Characterisation benchmarks, side by side in one run, each on a fresh cache of its own:
+# Characterisation benchmarks, side by side in one run, each on a fresh cache of its own
+# (1 and 2 workers take turns, twice; the faster run of each counts):
 #   1 worker   wall time of `uscurve::char::characterize` (the spine at both corners, one
 #              pool) against the summed bare ngspice analysis time of its sessions
 #              (ngspice's own rusage): the engine's overhead (bound 1.25, goal 1.05)
@@ -9,7 +10,7 @@
 #   TCLLIBPATH=. sta -no_init -no_splash -exit bench/char.tcl   (bench/run.sh runs it)
 package require uscurve
 set cells [expr {[info exists ::env(BENCH_CELLS)] ? $::env(BENCH_CELLS) : [uscurve::spec cells spine]}]
-set corners [expr {[info exists ::env(BENCH_CORNERS)] ? $::env(BENCH_CORNERS) : {tt_025C_1v80 tt_025C_0v40}}]
+set corners [expr {[info exists ::env(BENCH_CORNERS)] ? $::env(BENCH_CORNERS) : [uscurve::kit::default_corners]}]
 # the shipped header and the extracted netlists are inputs, not part of the timed work
 uscurve::char::header
 foreach c [uscurve::char::full_names $cells] {
@@ -34,8 +35,18 @@ proc run {workers} {
 }
 
 set cores [exec nproc]
-lassign [run 1] w1 a1 s1
-lassign [run 2] w2 a2 s2
+# the two configurations take turns, twice; each figure is the faster of its two runs
+set best {}
+for {set rep 0} {$rep < 2} {incr rep} {
+    foreach workers {1 2} {
+        set r [run $workers]
+        if {![dict exists $best $workers] || [lindex $r 0] < [lindex [dict get $best $workers] 0]} {
+            dict set best $workers $r
+        }
+    }
+}
+lassign [dict get $best 1] w1 a1 s1
+lassign [dict get $best 2] w2 a2 s2
 set spine [join $cells ", "]
 puts [format "| characterisation wall / bare ngspice analysis, 1 worker | %.3f (%.1f s / %.1f s) | at most 1.25 (goal 1.05) | %s at %s, one pool; sessions incl. model load %.1f s |" \
           [expr {$w1 / $a1}] $w1 $a1 $spine [join $corners ", "] $s1]

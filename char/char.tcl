@@ -597,9 +597,9 @@ proc uscurve::cli::characterize {args} {
     } elseif {[info exists keys(-corners)]} {
         set corners $keys(-corners)
     } else {
-        set corners {tt_025C_1v80 tt_025C_0v40}
+        set corners [uscurve::kit::default_corners]
     }
-    puts stderr [uscurve::char::characterize -cells $cells -corners $corners -netlist $kind]
+    uscurve::puts_stderr [uscurve::char::characterize -cells $cells -corners $corners -netlist $kind]
     foreach corner $corners {
         puts "$corner $kind: [uscurve::char::write_liberty -corner $corner -netlist $kind -cells $cells]"
     }

@@ -9,6 +9,7 @@
 #   uscurve::kit::liberty corner      path of the shipped Liberty of a corner
 #   uscurve::kit::model_section process
 #   uscurve::kit::check ?name?        error naming what is missing on this machine
+#   uscurve::kit::default_corners     the corners a run takes when none is named
 #   uscurve::corner NAME              a corner of the kit: {process temperature voltage rc shipped}
 
 package require uscurve::core
@@ -85,4 +86,9 @@ proc uscurve::corner {name} {
 
 proc uscurve::kit::corners {} {
     return [dict get [get] corners]
+}
+
+# The corners a run characterises when none is named (kit file default_corners).
+proc uscurve::kit::default_corners {} {
+    return [dict get [get] default_corners]
 }

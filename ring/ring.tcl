@@ -617,7 +617,7 @@ proc uscurve::ring::measure {args} {
     uscurve::parse_key_args uscurve::ring::measure args keys {-cells -corners -liberty}
     if {[llength $args]} { uscurve::fail "uscurve::ring::measure: unexpected '$args'.\nusage: [uscurve::usage uscurve::ring::measure]" }
     set rings [ring_cells [expr {[info exists keys(-cells)] ? $keys(-cells) : {}}]]
-    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : {tt_025C_1v80 tt_025C_0v40}}]
+    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
     set libs [expr {[info exists keys(-liberty)] ? $keys(-liberty) : {}}]
     set key "[dict keys $rings]|$corners|$libs"
     if {[info exists memo($key)]} { return $memo($key) }
@@ -729,7 +729,7 @@ uscurve::define_cmd_args "uscurve::ring::fault_nor2" {[-corners {corner ...}] [-
 
 proc uscurve::ring::fault_nor2 {args} {
     uscurve::parse_key_args uscurve::ring::fault_nor2 args keys {-corners -liberty}
-    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : {tt_025C_1v80 tt_025C_0v40}}]
+    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
     set f [uscurve::spec faults nor2_nmos_l_double]
     set cell [dict get $f cell]
     set ties [dict get [ring_cells [list $cell]] $cell]

@@ -373,10 +373,9 @@ proc uscurve::spice::progress {{final 0}} {
     while {$pool(next_report) <= $frac} { set pool(next_report) [expr {$pool(next_report) + 0.1}] }
     set el [expr {([clock milliseconds] - $pool(t0)) / 1000.0}]
     set eta [expr {$pool(units) > 0 ? $el * ($pool(total) - $pool(units)) / $pool(units) : -1}]
-    puts stderr [format "uscurve %s: %d/%d sessions, %d/%d point steps (simulated + measured), %.0f s%s" \
+    uscurve::puts_stderr [format "uscurve %s: %d/%d sessions, %d/%d point steps (simulated + measured), %.0f s%s" \
         $pool(label) $pool(sessions_done) $pool(sessions) $pool(units) $pool(total) $el \
         [expr {$final ? ", done" : ($eta >= 0 ? [format ", ETA %.0f s" $eta] : "")}]]
-    flush stderr
 }
 
 proc uscurve::spice::on_read {fh} {

@@ -736,7 +736,7 @@ proc uscurve::sta::ccs::failing {checks} {
 
 proc uscurve::sta::ccs::figures {args} {
     uscurve::parse_key_args figures args keys {-corners}
-    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : {tt_025C_1v80 tt_025C_0v40}}]
+    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
     set recorded {}
     set dw [uscurve::spec gates direct_worst]
     set rel [uscurve::spec gates ccs_charge_rel]

@@ -6,7 +6,7 @@
 #   uscurve::sta::accuracy_figures ?-corners {...}? ?-cells {...}? ?-classes {...}?
 #       without -classes: shipped_compare (extracted and schematic) at each corner with a
 #       shipped Liberty, and direct_compare (extracted, off-grid) at each corner (default
-#       tt_025C_1v80 tt_025C_0v40). Returns the recorded figure dicts.
+#       the kit's default corners). Returns the recorded figure dicts.
 
 namespace eval uscurve::sta {}
 
@@ -14,7 +14,7 @@ uscurve::define_cmd_args "uscurve::sta::accuracy_figures" {[-corners corners] [-
 
 proc uscurve::sta::accuracy_figures {args} {
     uscurve::parse_key_args uscurve::sta::accuracy_figures args keys {-corners -cells -classes}
-    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : {tt_025C_1v80 tt_025C_0v40}}]
+    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
     set copt [expr {[info exists keys(-cells)] ? [list -cells $keys(-cells)] : {}}]
     if {[info exists keys(-classes)]} {
         set classes $keys(-classes)

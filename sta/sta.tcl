@@ -77,7 +77,7 @@ source [file join [file dirname [info script]] ccs.tcl]
 uscurve::define_cmd_args "uscurve::cli::check" {[-corners corners] [-cells cells]}
 proc uscurve::cli::check {args} {
     uscurve::parse_key_args check args keys {-corners -cells}
-    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : {tt_025C_1v80 tt_025C_0v40}}]
+    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
     set copt [expr {[info exists keys(-cells)] ? [list -cells $keys(-cells)] : {}}]
     set bad 0
     set design [file join [uscurve::root] tests cases readers_design.v]

@@ -17,7 +17,9 @@ source [file join [file dirname [info script]] common.tcl]
 package require uscurve::sta
 
 set unmet [uscurve::report::unmet]
-set corners {tt_025C_1v80 tt_025C_0v40}
+set corners [uscurve::kit::default_corners]
+# the spine at both corners in one pool (the gates below then read it from the cache)
+puts [uscurve::char::characterize -cells [uscurve::spec cells spine] -corners $corners]
 set shipped_corner tt_025C_1v80
 set inv sky130_fd_sc_hd__inv_2
 set nand sky130_fd_sc_hd__nand2_1
