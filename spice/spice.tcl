@@ -230,11 +230,11 @@ proc uscurve::spice::finish {res out exitcode seconds} {
     return $res
 }
 
-# The ngspice executable, or an error naming what could not run.
-proc uscurve::spice::ngspice_exe {deck} {
+# The ngspice executable, or an error naming the session that could not run.
+proc uscurve::spice::ngspice_exe {tag} {
     set exe [auto_execok ngspice]
     if {$exe eq ""} {
-        uscurve::fail "ngspice not found on PATH: cannot run deck $deck (install ngspice 45 or put it on PATH)"
+        uscurve::fail "ngspice not found on PATH: cannot run session $tag (install ngspice 45 or put it on PATH)"
     }
     return [lindex $exe 0]
 }
@@ -282,7 +282,7 @@ proc uscurve::spice::run_jobs {jobs args} {
         }
     }
     if {[llength [lsearch -all -index 0 $queue sim]]} {
-        if {[catch {ngspice_exe [dict get [lindex $queue [lsearch -index 0 $queue sim] 3] deck]} exe opts]} {
+        if {[catch {ngspice_exe [dict get [lindex $queue [lsearch -index 0 $queue sim] 2] tag]} exe opts]} {
             drop_unstarted $queue
             return -options $opts $exe
         }

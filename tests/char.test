@@ -227,7 +227,7 @@ test session-4 {a second characterisation runs no simulation and no measurement}
     rename ::uscurve::spice::start_real ::uscurve::spice::start
 } -result 0
 
-test session-5 {ngspice missing from PATH is one error naming the deck, before anything runs} -setup {
+test session-5 {ngspice missing from PATH is one error naming the tool and the session, before anything runs} -setup {
     set path $::env(PATH)
     # a PATH with the shell tools the runner needs, and no ngspice
     set bin [uscurve::build_dir tests char nongspice_bin]
@@ -243,7 +243,7 @@ test session-5 {ngspice missing from PATH is one error naming the deck, before a
 } -cleanup {
     set ::env(PATH) $path
     auto_reset
-} -returnCodes error -match glob -result {ngspice not found on PATH: cannot run deck */runner_nongspice-*/deck.sp*}
+} -returnCodes error -result {ngspice not found on PATH: cannot run session runner_nongspice (install ngspice 45 or put it on PATH)}
 
 test session-6 {a measurement that fails is an error naming the deck and the point, no value} -setup {
     set d [uscurve::build_dir tests char badmeasure]
