@@ -3,7 +3,8 @@
 #   - characterisation (bench/char.tcl): wall time against bare ngspice analysis with one
 #     worker, the speed-up of two workers over one, bytes per timing group;
 #   - Liberty parse seconds (bench/parse.tcl): uscurve against Yosys and OpenSTA on the
-#     shipped tt file, with ratios.
+#     shipped tt file, with ratios;
+#   - what the CCS density rule costs on the CCS gates (bench/density.tcl).
 # Ratios are measured side by side in this one run; the machine's core count is recorded.
 # Benchmarks, not tests: nothing here passes or fails on a time.
 #   bash bench/run.sh        (BENCH_CELLS, BENCH_CORNERS, USCURVE_BENCH_REPS to vary)
@@ -12,9 +13,10 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 export TCLLIBPATH="$root${TCLLIBPATH:+ $TCLLIBPATH}"
 out=${BENCH_REPORT:-$root/reports/bench.md}
 tmp=$(mktemp)
-trap 'rm -f "$tmp" "$tmp.char" "$tmp.parse"' EXIT
+trap 'rm -f "$tmp" "$tmp.char" "$tmp.parse" "$tmp.density"' EXIT
 sta -no_init -no_splash -exit "$root/bench/char.tcl" > "$tmp.char"
 sta -no_init -no_splash -exit "$root/bench/parse.tcl" > "$tmp.parse"
+sta -no_init -no_splash -exit "$root/bench/density.tcl" > "$tmp.density"
 {
     echo "# uscurve benchmarks"
     echo
@@ -26,6 +28,14 @@ sta -no_init -no_splash -exit "$root/bench/parse.tcl" > "$tmp.parse"
     echo "| figure | measured | bound | note |"
     echo "|---|---|---|---|"
     grep '^|' "$tmp.char"
+    echo
+    echo "## What the CCS density rule costs"
+    echo
+    echo "The spine with a vector at every NLDM grid point, then only the vectors of a sub-grid; each library checked as \\`tests/ccs.test\\` checks ours (OpenSTA ccs_ceff against direct ngspice decks, worst of 50 points; CCS charge, worst vector). The rule takes the base 7 x 7 grid. Gate: delays within 5 % (or 2 ps), charge within 3 %; slews in the unmet list."
+    echo
+    echo "| corner | CCS grid | bytes per timing group | ccs_ceff delay_drv | ccs_ceff delay_far | ccs_ceff slew_drv | charge |"
+    echo "|---|---|---|---|---|---|---|"
+    grep '^|' "$tmp.density"
     echo
     echo "## Liberty parse"
     echo

@@ -31,8 +31,16 @@ accuracy gates, and writes `reports/spine.md`. Everything it makes goes to `buil
     bin/uscurve test         [tests/FILE.test ...]
 
 `sta` takes no arguments after its script, so `bin/uscurve` passes them through the
-environment. Inside `sta`: `package require uscurve` (the repository root on `TCLLIBPATH`),
-then e.g. `uscurve::char::characterize -cells {inv_2} -corner tt_025C_1v80`.
+environment. Inside `sta` (the repository root on `TCLLIBPATH`):
+
+    package require uscurve
+    uscurve::char::characterize -cells {inv_2} -corners {tt_025C_1v80 tt_025C_0v40}
+    uscurve::char::write_liberty -corner tt_025C_1v80 -cells {inv_2}   ;# returns the file written
+
+`characterize` returns a short summary (cells, points, sessions, seconds); the results stay
+in `build/char/`, where `write_liberty` reads them. Long runs print progress on stderr by
+count: sessions done, transient points simulated and measured of the total, an ETA from the
+points done.
 
 ## Layout
 
@@ -42,13 +50,13 @@ then e.g. `uscurve::char::characterize -cells {inv_2} -corner tt_025C_1v80`.
 | `kit/` | one data file per kit (`sky130A.tcl`): paths under `$PDK_ROOT`, model file and sections, supply pins, extraction styles, corners and their RC pairs |
 | `extract/` | Magic extraction (`ext2spice`, `cthresh 0`; capacitor lines put in one order, since Magic's changes between runs), Netgen LVS, layout area, fault helpers |
 | `spice/` | deck templates (`templates/*.sp`), the ngspice runner (one session per deck, run folder with `.spiceinit` `set num_threads=1`) and its cache; the model library trimmed to the devices a deck's cells instantiate (`models.tcl`, made into the cache) |
-| `char/` | NLDM (`measure.tcl`), CCS (`ccs.tcl`), sessions and grid rule (`char.tcl`), Liberty assembly (`libgen.tcl`) |
+| `char/` | NLDM (`measure.tcl`), CCS (`ccs.tcl`), the measurement worker (`worker.tcl`), sessions and grid rule (`char.tcl`), Liberty assembly and its density gate (`libgen.tcl`) |
 | `ring/` | VTC and noise margins, closed rings, the study's formulas, the opened ring in OpenSTA |
 | `sta/` | accuracy gates: shipped tables, independent direct decks, CCS in OpenSTA, capacitances |
 | `report/` | gate functions, recorded figures, `reports/spine.md` |
 | `tests/` | one tcltest file per concern; `cases/` inputs we wrote, `fixtures/` inputs from elsewhere; `unmet.tcl` the one list of unmet figures |
 | `samples/` | the committed Liberty results of the spine |
-| `bench/` | parse and characterisation timing |
+| `bench/` | characterisation overhead and speed-up, Liberty density, parse timing: `bash bench/run.sh` writes `reports/bench.md` |
 
 ## Rules the code keeps
 
@@ -63,6 +71,27 @@ then e.g. `uscurve::char::characterize -cells {inv_2} -corner tt_025C_1v80`.
 - Spec values are read from `../shared/spec/spec.tcl` (or `$USCURVE_SPEC`).
 - Tools: OpenSTA 3.1, ngspice 45, Magic 8.3, Netgen 1.5, Yosys 0.6x; `.ci/install` checks them.
 
+## How a characterisation runs
+
+- **One pool.** `characterize` makes one session per cell and supply for every corner asked
+  and runs them all in one pool of worker slots (`USCURVE_JOBS`, default the cores this
+  process may use), the largest first. Each slot runs `ngspice -b` (one thread), then, as
+  soon as the session ends, measures its waveforms in the same slot (`char/worker.tcl`, a
+  plain `tclsh`): no measurement waits for the last session. The waveforms are binary
+  rawfiles (`write`, doubles as ngspice computed them); the measurement reads them with
+  `binary scan`.
+- **Cache.** A run folder is named by the hash of its deck and every model file it reads;
+  its measurement by the hash of the measurement code and job. A second run of the same
+  work runs no simulation and no measurement (`tests/char.test` session-4).
+- **Steps.** Each transient keeps the fixed output step (2,000 samples over its window). A
+  step tied to the measured transition was tried and not taken: with 1,000 samples the
+  delays move by up to 3.8e-4 and receiver capacitances by 0.6 %, and 4,000 samples move
+  them by 3.1e-4 and 0.3 % (inv_2, 1.80 V, all 240 points) -- today's values are not
+  converged to the 1e-4 the change would have to meet, so any other step count fails it.
+- **Errors.** A failed session, a failed measurement, ngspice or `tclsh` missing from
+  `PATH`, and a sequential cell (`sky130_fd_sc_hd__dfxtp_1`: an `ff` group) are each one
+  error naming the deck, point or cell; nothing already written is lost.
+
 ## What the Liberty holds, and how it is measured
 
 - **Grid.** At 1.80 V the index points are the shipped tables' (indices only), refined with
@@ -76,14 +105,38 @@ then e.g. `uscurve::char::characterize -cells {inv_2} -corner tt_025C_1v80`.
   lower-to-upper time is the index value (thresholds and slew derate from the shipped
   header). A point whose output has not settled after its count of retries is an error
   naming the deck.
-- **CCS.** `output_current_rise/fall` vectors on the full grid, current into the load
-  (rise positive, fall negative); the points of each vector are chosen so the voltage a
-  reader rebuilds from them stays within 0.5 % of the supply, with both samples around each
-  threshold crossing (rule in `char/ccs.tcl`).
-- **Capacitances.** `receiver_capacitance1/2_rise/fall` per arc (slew x load) and per pin
-  (the smallest-load column): input charge between the slew threshold and the delay
+- **CCS.** `output_current_rise/fall` vectors, current into the load (rise positive, fall
+  negative), on the base grid: the shipped 7 x 7 index points at 1.80 V, the scaled ones at
+  0.40 V, a complete grid inside the NLDM one; OpenSTA's `ccs_ceff` interpolates between
+  vectors (it reads nothing of a vector but the times its rebuilt voltage crosses its
+  region voltages, `CcsCeffDelayCalc::findCsmWaveform`). The points of a vector: its ends,
+  the output's 20/50/80 % crossings, then Douglas-Peucker on the simulated charge until the
+  voltage a reader rebuilds, linear between the points, is within 2 % of the supply; the
+  currents are chosen so each interval's trapezoid carries the simulated charge, so the
+  rebuilt voltage is exact at every point, each current within 25 % of the peak of the
+  simulated one (rule in `char/ccs.tcl`): 12 to 15 points a vector. Times and currents are
+  written with five significant digits.
+- **Density.** Every Liberty written holds at most spec `bytes_per_timing_group` (70,000)
+  bytes of cell group per timing group, or it is not written (`write_liberty`). Measured
+  on the spine, what each step cost (`ccs_ceff` driver delay against ngspice, worst of
+  50 points at 1.80 V; CCS charge, worst vector):
+
+  | step | bytes per timing group | ccs_ceff delay | charge |
+  |---|---|---|---|
+  | before: vectors on the 12 x 10 grid, 49 points each, seven digits | 361 KB | 1.8 % | 1.1 % |
+  | 12-15 points a vector (charge-conserving), five digits, same grid | 130-134 KB | 1.1 % | 1.0 % |
+  | vectors and receiver capacitances on the 7 x 7 base grid | 64-67 KB | 4.4 % | 1.0 % |
+
+  A coarser grid misses the gate at 1.80 V: 7 x 5 (loads thinned) 6.6 %, 6 x 6 16.4 %,
+  4 x 4 12.7 %. At 0.40 V the full grid gives 1.8 % and the 7 x 7 grid 1.9 % (0.40 V: 176 KB
+  per timing group on the 13 x 13 grid, 66 KB on 7 x 7). `bench/density.tcl` makes this
+  study (in `reports/bench.md`); the gate itself runs in `tests/ccs.test`. Numbers in the
+  tables keep the kit's ten decimals, but at
+  most eleven significant digits (the 0.40 V delays run to 1e5 ns).
+- **Capacitances.** `receiver_capacitance1/2_rise/fall` per arc, on the CCS grid, and per pin
+  (its smallest-load column): input charge between the slew threshold and the delay
   threshold over the voltage between them. `rise/fall_capacitance`: the input charge over the
-  whole ramp at the middle transition and smallest load, over the supply.
+  whole ramp at the CCS grid's middle transition and the smallest load, over the supply.
 - **Function** is the kit's string, checked against our own DC truth table of the cell.
 
 ## Gates, class bounds and the unmet list
@@ -106,6 +159,15 @@ the command that made it.
 - Netgen compares the extracted cells with the kit's spice view (`ignore class c` for the
   parasitic capacitors); the CDL view names devices differently.
 
+- OpenSTA crashes (segmentation fault) on a library whose CCS vectors of one timing group
+  do not form a complete slew x load grid; ours always do (`tests/char.test` lib-ccs-1).
+
 ## Benchmarks
 
-    bash bench/run.sh    # Liberty parse seconds against yosys and sta; characterisation overhead
+    bash bench/run.sh    # writes reports/bench.md
+
+One run, the figures side by side, with the machine's core count: characterisation wall
+time of the spine at both corners against the summed bare ngspice analysis time (one
+worker), the speed-up of two workers over one, bytes per timing group of every cell, and
+Liberty parse seconds against Yosys and OpenSTA. Benchmarks are not tests: no test asserts
+a time.
