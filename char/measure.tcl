@@ -10,43 +10,6 @@
 
 namespace eval uscurve::char::measure {}
 
-# Columns of a file written by ngspice's wrdata (`set wr_singlescale`, `set wr_vecnames`):
-# a list of columns, time first. The file's text is read as one Tcl list.
-proc uscurve::char::measure::read_waves {path} {
-    if {![file readable $path]} { return -code error "waveform file $path missing" }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    set lines [split [string trimright $text] \n]
-    if {![llength $lines] || [string trim [lindex $lines 0]] eq ""} { return -code error "waveform file $path is empty" }
-    set ncol [llength [lindex $lines 0]]
-    set first 1
-    if {[string is double -strict [lindex $lines 0 0]]} { set first 0 }
-    set body [join [lrange $lines $first end] " "]
-    if {[llength $body] % $ncol} { return -code error "waveform file $path: [llength $body] values for $ncol columns" }
-    switch -- $ncol {
-        5 {
-            set c0 {}; set c1 {}; set c2 {}; set c3 {}; set c4 {}
-            foreach {a b c d e} $body { lappend c0 $a; lappend c1 $b; lappend c2 $c; lappend c3 $d; lappend c4 $e }
-            return [list $c0 $c1 $c2 $c3 $c4]
-        }
-        2 {
-            set c0 {}; set c1 {}
-            foreach {a b} $body { lappend c0 $a; lappend c1 $b }
-            return [list $c0 $c1]
-        }
-        default {
-            set out {}
-            for {set c 0} {$c < $ncol} {incr c} {
-                set col {}
-                for {set k $c} {$k < [llength $body]} {incr k $ncol} { lappend col [lindex $body $k] }
-                lappend out $col
-            }
-            return $out
-        }
-    }
-}
-
 # Columns of a binary rawfile written by ngspice's `write` (`set filetype=binary`, real
 # data): a list of columns, the scale (time) first. The doubles are read as they were
 # computed (no decimal text in between), native little-endian as ngspice writes them
