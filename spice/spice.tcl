@@ -34,6 +34,8 @@ namespace eval uscurve::spice {
     variable pool
     variable analysis_seconds 0.0
     variable session_seconds 0.0
+    # a pool reports its progress when it has at least this many point steps to do
+    variable progress_min 100
 }
 source [file join [file dirname [info script]] models.tcl]
 
@@ -367,7 +369,8 @@ proc uscurve::spice::count_progress {fh chunk} {
 
 proc uscurve::spice::progress {{final 0}} {
     variable pool
-    if {$pool(total) <= 0} return
+    variable progress_min
+    if {$pool(total) < $progress_min} return
     set frac [expr {min(1.0, double($pool(units)) / $pool(total))}]
     if {!$final && $frac < $pool(next_report)} return
     while {$pool(next_report) <= $frac} { set pool(next_report) [expr {$pool(next_report) + 0.1}] }
