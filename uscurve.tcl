@@ -27,6 +27,8 @@ namespace eval uscurve::cli {
         report      uscurve::report
         all         uscurve::report
     }
+    # subcommands that run the kit's tools: the kit is checked before any of their work
+    variable needs_kit {extract lvs characterize check ring all}
 }
 
 foreach pkg {uscurve::kit uscurve::liberty uscurve::extract uscurve::spice
@@ -38,31 +40,52 @@ foreach pkg {uscurve::kit uscurve::liberty uscurve::extract uscurve::spice
 }
 unset -nocomplain pkg err
 
+# The spec's kit on this machine: its kit file, $PDK_ROOT and the kit's folder under it.
+# An error naming what is missing (the subcommands check the files they use themselves).
+proc uscurve::cli::kit_ready {} {
+    set k [uscurve::kit::get]
+    set dir [file join [uscurve::kit::pdk_root] [dict get $k name]]
+    if {![file isdirectory $dir]} {
+        uscurve::fail "kit [dict get $k name] not found: no folder $dir (PDK_ROOT is $::env(PDK_ROOT))"
+    }
+    return $dir
+}
+
+# bin/uscurve SUBCOMMAND ?args?: the exit status. A user's error (errorcode USCURVE) is its
+# message on stderr; any other error is a fault of ours and prints its stack.
 proc uscurve::cli::main {argv} {
     variable providers
+    variable needs_kit
     if {![llength $argv] || [lindex $argv 0] in {-h -help --help help}} {
         puts "usage: uscurve SUBCOMMAND ?args?\nsubcommands: [lsort [dict keys $providers]]"
         return 0
     }
     set sub [lindex $argv 0]
     if {![dict exists $providers $sub]} {
-        puts stderr "uscurve: unknown subcommand '$sub' (known: [lsort [dict keys $providers]])"
+        uscurve::puts_stderr "uscurve: unknown subcommand '$sub' (known: [lsort [dict keys $providers]])"
         return 2
     }
     set pkg [dict get $providers $sub]
     if {[info exists ::uscurve::load_errors($pkg)]} {
-        puts stderr "uscurve $sub: package $pkg failed to load: $::uscurve::load_errors($pkg)"
+        uscurve::puts_stderr "uscurve $sub: package $pkg failed to load: $::uscurve::load_errors($pkg)"
         return 2
     }
     if {[info commands ::uscurve::cli::$sub] eq ""} {
-        puts stderr "uscurve $sub: not provided by $pkg"
+        uscurve::puts_stderr "uscurve $sub: not provided by $pkg"
         return 2
     }
-    if {[catch {::uscurve::cli::$sub {*}[lrange $argv 1 end]} rc opts]} {
+    if {$sub in $needs_kit && [info exists ::uscurve::load_errors(uscurve::kit)]} {
+        uscurve::puts_stderr "uscurve $sub: package uscurve::kit failed to load: $::uscurve::load_errors(uscurve::kit)"
+        return 2
+    }
+    if {[catch {
+        if {$sub in $needs_kit} { kit_ready }
+        ::uscurve::cli::$sub {*}[lrange $argv 1 end]
+    } rc opts]} {
         if {[dict get $opts -errorcode] eq "USCURVE"} {
-            puts stderr "uscurve $sub: $rc"
+            uscurve::puts_stderr "uscurve $sub: $rc"
         } else {
-            puts stderr "uscurve $sub: $::errorInfo"
+            uscurve::puts_stderr "uscurve $sub: [dict get $opts -errorinfo]"
         }
         return 1
     }

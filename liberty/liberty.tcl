@@ -891,15 +891,6 @@ namespace eval uscurve::cli {}
 
 uscurve::define_cmd_args roundtrip {FILE ...}
 
-# A line on stderr: the process's own when the command line is loaded (see uscurve.tcl).
-proc uscurve::liberty::PutsErr {text} {
-    if {[namespace which -command ::uscurve::cli::puts_err] ne ""} {
-        ::uscurve::cli::puts_err $text
-    } else {
-        puts stderr $text
-    }
-}
-
 # Each FILE: parse, write under build/roundtrip, parse again, compare. "FILE: identical" on
 # stdout; every error is one line on stderr naming the file ("uscurve roundtrip: FILE...").
 # Returns 0 when every file is identical, 1 when one differs, 2 when one cannot be read.
@@ -911,18 +902,18 @@ proc uscurve::cli::roundtrip {args} {
         if {[catch {uscurve::liberty::parse_file $f} t1 opts]} {
             # a fault of ours (not the file's) keeps its stack
             if {[dict get $opts -errorcode] ne "USCURVE"} { return -options $opts $t1 }
-            uscurve::liberty::PutsErr "uscurve roundtrip: $t1"
+            uscurve::puts_stderr "uscurve roundtrip: $t1"
             set rc 2
             continue
         }
         set out [file join $dir [file tail $f]]
         if {[catch {uscurve::liberty::write_file $t1 $out} err]} {
-            uscurve::liberty::PutsErr "uscurve roundtrip: $f: cannot write $out: [lindex [split $err \n] 0]"
+            uscurve::puts_stderr "uscurve roundtrip: $f: cannot write $out: [lindex [split $err \n] 0]"
             set rc 2
             continue
         }
         if {[catch {uscurve::liberty::parse_file $out} t2]} {
-            uscurve::liberty::PutsErr "uscurve roundtrip: $f: rewrite does not parse: $t2"
+            uscurve::puts_stderr "uscurve roundtrip: $f: rewrite does not parse: $t2"
             set rc [expr {max($rc, 1)}]
             continue
         }
@@ -930,7 +921,7 @@ proc uscurve::cli::roundtrip {args} {
         if {$d eq ""} {
             puts "$f: identical"
         } else {
-            uscurve::liberty::PutsErr "uscurve roundtrip: $f: differs at $d"
+            uscurve::puts_stderr "uscurve roundtrip: $f: differs at $d"
             set rc [expr {max($rc, 1)}]
         }
     }

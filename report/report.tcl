@@ -7,15 +7,19 @@
 # the tests and the report use, so one function decides every pass or fail.
 #
 # Figures. `record FIGURE DICT` keeps a measured figure (with its bound, the command that
-# made it, the corner, cell, arc class ...) in build/figures/<FIGURE>.tcl; `figures` reads
-# them all back; `uscurve::cli::report` writes reports/spine.md from them.
+# made it, the corner, cell, arc class ...) in build/figures/<FIGURE>.tcl (while `all` runs,
+# in its folder aside: see uscurve::cli::all); `figures` reads them all back;
+# `uscurve::cli::report` writes reports/spine.md from them (and refuses when there are none).
 #
 #   uscurve::report::unmet          rows of tests/unmet.tcl
 
 package require uscurve::core
 package provide uscurve::report 0.1
 
-namespace eval uscurve::report {}
+namespace eval uscurve::report {
+    # the folder `all` records its figures in while it runs ("": build/figures)
+    variable staging ""
+}
 
 proc uscurve::report::within {got ref rel {abs 0.0}} {
     return [expr {abs($got - $ref) <= max($rel * abs($ref), $abs)}]
@@ -72,7 +76,14 @@ proc uscurve::report::histogram {values {w 0.05}} {
     return [join $out \n]
 }
 
-proc uscurve::report::figures_dir {} { return [uscurve::build_dir figures] }
+proc uscurve::report::figures_dir {} {
+    variable staging
+    if {$staging ne ""} {
+        file mkdir $staging
+        return $staging
+    }
+    return [uscurve::build_dir figures]
+}
 
 proc uscurve::report::record {figure data} {
     if {![regexp {^[A-Za-z0-9_.+-]+$} $figure]} { uscurve::fail "bad figure name '$figure'" }
@@ -188,7 +199,13 @@ proc uscurve::report::write_markdown {path args} {
 uscurve::define_cmd_args "uscurve::cli::report" {[-file reports/spine.md]}
 proc uscurve::cli::report {args} {
     uscurve::parse_key_args report args keys {-file}
+    if {[llength $args]} { uscurve::fail "report: unexpected argument '[lindex $args 0]'.\nusage: [uscurve::usage uscurve::cli::report]" }
     set f [expr {[info exists keys(-file)] ? $keys(-file) : [file join [uscurve::root] reports spine.md]}]
+    uscurve::report::writable $f
+    # a report of nothing would only replace the one there
+    if {![llength [glob -nocomplain -directory [uscurve::report::figures_dir] *.tcl]]} {
+        uscurve::fail "no recorded figures in [uscurve::report::figures_dir] (bin/uscurve all records them); $f left as it was"
+    }
     set c [uscurve::report::write_markdown $f -command "bin/uscurve report"]
     puts "$f: $c"
     return 0
@@ -196,15 +213,63 @@ proc uscurve::cli::report {args} {
 
 # ------------------------------------------------------------------ the main job
 
+# An error unless PATH can be written: not a folder, its folder made and writable.
+proc uscurve::report::writable {path} {
+    if {[file isdirectory $path]} { uscurve::fail "$path: is a directory, not a report file" }
+    set d [file dirname [file normalize $path]]
+    if {[catch {file mkdir $d} err]} { uscurve::fail "$path: cannot make its folder: $err" }
+    if {![file writable $d]} { uscurve::fail "$path: folder $d is not writable" }
+    if {[file exists $path] && ![file writable $path]} { uscurve::fail "$path: not writable" }
+    return $path
+}
+
+# The main job. Its figures are recorded in a folder aside (build/figures.run<pid>); only
+# when every step has passed are the report written and the new figures put in the place
+# of build/figures. A failed step leaves the report and the figures of an earlier run as
+# they were, and is an error naming the steps (a non-zero exit). (Liberty files are each
+# written whole, atomically, when their corner is characterised.) The kit, the corners
+# and the report's folder are checked before any step runs.
 uscurve::define_cmd_args "uscurve::cli::all" {[-cells cells] [-corners corners] [-report path]}
 proc uscurve::cli::all {args} {
     uscurve::parse_key_args all args keys {-cells -corners -report}
+    if {[llength $args]} { uscurve::fail "all: unexpected argument '[lindex $args 0]'.\nusage: [uscurve::usage uscurve::cli::all]" }
     set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]
-    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : {tt_025C_1v80 tt_025C_0v40}}]
     set reportf [expr {[info exists keys(-report)] ? $keys(-report) : [file join [uscurve::root] reports spine.md]}]
     foreach p {uscurve::kit uscurve::extract uscurve::char uscurve::liberty uscurve::ring uscurve::sta} { package require $p }
-    # figures of this run only
-    file delete -force [uscurve::report::figures_dir]
+    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
+    # before any step: what a user can get wrong
+    uscurve::kit::check
+    foreach corner $corners { uscurve::corner $corner }
+    uscurve::report::writable $reportf
+    # figures of this run only, aside until the run is complete
+    set figdir [uscurve::report::figures_dir]
+    set stage [file join [file dirname $figdir] figures.run[pid]]
+    file delete -force $stage
+    set uscurve::report::staging $stage
+    try {
+        set failed [uscurve::report::AllSteps $cells $corners $reportf]
+    } finally {
+        set uscurve::report::staging ""
+    }
+    if {[llength $failed]} {
+        file delete -force $stage
+        uscurve::fail "failed steps: [join $failed {, }]; $reportf and $figdir left as they were"
+    }
+    # the new figures in the place of the old
+    set old [file join [file dirname $figdir] figures.old[pid]]
+    file delete -force $old
+    file rename $figdir $old
+    if {[catch {file rename $stage $figdir} err]} {
+        file rename $old $figdir
+        uscurve::fail "cannot put $stage in the place of $figdir: $err"
+    }
+    file delete -force $old
+    return 0
+}
+
+# The steps of `all`, each reported on stdout; the names of the failed ones. The report is
+# the last step, written only when every other step passed.
+proc uscurve::report::AllSteps {cells corners reportf} {
     set failed {}
     set t00 [clock milliseconds]
     set step {{name body} {
@@ -217,7 +282,6 @@ proc uscurve::cli::all {args} {
         }
         puts [format "   %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
     }}
-    apply $step kit { uscurve::kit::check }
     apply $step "extract and LVS" {
         foreach cell [uscurve::char::full_names $cells] {
             set net [uscurve::extract::netlist_for $cell]
@@ -277,14 +341,18 @@ proc uscurve::cli::all {args} {
     }
     apply $step "accuracy (shipped tables, direct runs)" { uscurve::sta::accuracy_figures -corners $corners -cells $cells }
     apply $step "CCS and capacitances" { uscurve::sta::ccs::figures -corners $corners }
-    apply $step report {
-        set counts [uscurve::report::write_markdown $reportf -title "uscurve spine: [join $cells {, }] at [join $corners {, }]" \
-                        -command "bin/uscurve all"]
-        puts "   $reportf: $counts"
+    if {[llength $failed]} {
+        puts "== report: not written (failed steps)"
+    } else {
+        apply $step report {
+            set counts [uscurve::report::write_markdown $reportf -title "uscurve spine: [join $cells {, }] at [join $corners {, }]" \
+                            -command "bin/uscurve all"]
+            puts "   $reportf: $counts"
+        }
     }
     puts [format "== done in %.0f s; failed steps: %s" [expr {([clock milliseconds] - $t00) / 1000.0}] \
               [expr {[llength $failed] ? [join $failed {, }] : "none"}]]
-    return [expr {[llength $failed] ? 1 : 0}]
+    return $failed
 }
 
 # A figure given as a dict or by its recorded name.

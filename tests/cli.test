@@ -9,6 +9,76 @@ proc run {args} {
     return [list $status $out]
 }
 
+# Status, stdout and stderr of bin/uscurve apart, with ENV (name value ..., value "" unsets
+# the name) in the child's environment only.
+proc run_apart {env args} {
+    set errf [file join [uscurve::build_dir tests cli] stderr.[pid].txt]
+    set saved {}
+    foreach {k v} $env {
+        dict set saved $k [expr {[info exists ::env($k)] ? [list $::env($k)] : {}}]
+        if {$v eq ""} { unset -nocomplain ::env($k) } else { set ::env($k) $v }
+    }
+    try {
+        set rc [catch {exec $::bin {*}$args 2>$errf} out opts]
+    } finally {
+        dict for {k v} $saved {
+            if {[llength $v]} { set ::env($k) [lindex $v 0] } else { unset -nocomplain ::env($k) }
+        }
+    }
+    set status [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
+    if {$rc} { regsub {\n?child process exited abnormally$} $out {} out }
+    set err [uscurve::read_file $errf]
+    file delete $errf
+    return [list $status $out $err]
+}
+
+# stderr is exactly one line (and a newline)
+proc one_line {err} {
+    expr {[string index $err end] eq "\n" && [llength [split [string range $err 0 end-1] \n]] == 1 ? 1 : $err}
+}
+
+# Every file under DIR with its bytes, and every folder: {relative-path bytes ...}
+proc snapshot {dir} {
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory $dir *]] {
+        set rel [string range $f [string length $dir]+1 end]
+        if {[file isdirectory $f]} {
+            lappend out $rel/ {}
+            foreach {r b} [snapshot $f] { lappend out $rel/$r $b }
+        } else {
+            set fh [open $f rb]
+            lappend out $rel [read $fh]
+            close $fh
+        }
+    }
+    return $out
+}
+
+# A build folder of an earlier run: a report (the committed one), recorded figures and a
+# Liberty file (a committed sample). Returns the folder; the report is DIR/spine.md.
+proc earlier_build {name} {
+    set d [uscurve::build_dir tests cli $name]
+    file delete -force $d
+    file mkdir [file join $d figures] [file join $d lib]
+    file copy [file join [uscurve::root] reports spine.md] [file join $d spine.md]
+    set lib [lindex [lsort [glob -directory [file join [uscurve::root] samples] *.lib]] 0]
+    file copy $lib [file join $d lib [file tail $lib]]
+    foreach i {1 2 3} {
+        uscurve::write_file [file join $d figures earlier_$i.tcl] \
+            [dict create figure earlier_$i kind earlier measured 0.0$i bound 0.05 pass 1 command "an earlier run"]
+    }
+    return $d
+}
+
+# The spec with another kit, in a folder of its own: the file's path
+proc spec_with_kit {kit} {
+    set text [uscurve::read_file [uscurve::spec_file]]
+    if {[regsub -line {^(\s*kit\s+)\S+} $text "\\1$kit" text] != 1} {
+        error "the spec [uscurve::spec_file] has no `kit NAME` line to replace"
+    }
+    return [uscurve::write_file [file join [uscurve::build_dir tests cli spec_$kit] spec.tcl] $text]
+}
+
 test cli-usage-1 {no subcommand prints the usage and the subcommands, exit 0} -body {
     lassign [run] status out
     list $status [regexp {usage: uscurve SUBCOMMAND} $out] [regexp {characterize.*check.*extract.*lvs.*ring.*roundtrip} $out]
@@ -44,14 +114,147 @@ test cli-check-1 {check runs the readers and every accuracy gate on our Liberty 
         [regexp {readers tt_025C_0v40: OpenSTA clean, Yosys mapped} $out] [regexp {check: (\d+) figures, 0 not met} $out]
 } -result {0 1 1 1}
 
-test cli-all-1 {all runs the main job and writes the report with the unmet list and every figure kind} -body {
+test cli-all-1 {all runs the main job, writes the report with the unmet list and every figure kind, and its figures replace the earlier ones} -body {
     set f [file join [uscurve::build_dir tests cli] spine.md]
     file delete $f
+    # a figure of an earlier run: a complete run replaces the whole set
+    set figs [uscurve::report::figures_dir]
+    uscurve::write_file [file join $figs earlier_stale.tcl] [dict create figure earlier_stale kind earlier pass 1]
     lassign [run all -report $f] status out
     set r [uscurve::read_file $f]
+    set names [lmap g [glob -nocomplain -tails -directory $figs *.tcl] {file rootname $g}]
     list $status [regexp {failed steps: none} $out] \
         [regexp "## Unmet figures \\([llength [uscurve::report::unmet]]\\)" $r] \
-        [lsort [lmap {m k} [regexp -all -inline {\n## ([a-z_]+) \(\d+\)} $r] {set k}]]
-} -result {0 1 1 {cap ccs ccs_ceff ccs_ceff_arc direct_worst lvs readers ring shipped_median_rel}}
+        [lsort [lmap {m k} [regexp -all -inline {\n## ([a-z_]+) \(\d+\)} $r] {set k}]] \
+        [expr {"earlier_stale" in $names}] [expr {[llength $names] > 100}] \
+        [glob -nocomplain -tails -directory [file dirname $figs] figures.*]
+} -result {0 1 1 {bytes_per_timing_group cap ccs ccs_ceff ccs_ceff_arc direct_worst lvs readers ring shipped_median_rel} 0 1 {}}
+
+# ---------------------------------------------------------------- a run that cannot be complete
+
+test cli-all-nopdk {all with PDK_ROOT unset: one line on stderr naming it, no step runs, the earlier report and figures byte-identical} -body {
+    set d [earlier_build all_nopdk]
+    set before [snapshot $d]
+    lassign [run_apart [list PDK_ROOT "" USCURVE_BUILD $d] all -report [file join $d spine.md]] status out err
+    list [expr {$status != 0}] [one_line $err] [string match "uscurve all: PDK_ROOT is not set*" $err] \
+        [expr {$out eq "" ? "no step ran" : $out}] [expr {[snapshot $d] eq $before}] [expr {[llength $before] / 2}]
+} -result {1 1 1 {no step ran} 1 7}
+
+test cli-all-nokit {all with the spec's kit nokit: one line on stderr naming kit/nokit.tcl, no step runs, nothing changed} -body {
+    set d [earlier_build all_nokit]
+    set before [snapshot $d]
+    lassign [run_apart [list USCURVE_SPEC [spec_with_kit nokit] USCURVE_BUILD $d] all -report [file join $d spine.md]] status out err
+    list [expr {$status != 0}] [one_line $err] [string match "uscurve all: *no kit file kit/nokit.tcl*" $err] \
+        [expr {$out eq "" ? "no step ran" : $out}] [expr {[snapshot $d] eq $before}]
+} -result {1 1 1 {no step ran} 1}
+
+test cli-all-kitfiles {all with a kit folder that lacks the kit's files: named before any step runs (all's own check), nothing changed} -body {
+    set d [earlier_build all_kitfiles]
+    set pdk [file join $d pdk]
+    file mkdir [file join $pdk [uscurve::spec kit]]
+    set before [snapshot $d]
+    lassign [run_apart [list PDK_ROOT $pdk USCURVE_BUILD $d] all -report [file join $d spine.md]] status out err
+    list [expr {$status != 0}] [one_line $err] [string match "uscurve all: kit [uscurve::spec kit]: * not found at $pdk/*" $err] \
+        [expr {$out eq "" ? "no step ran" : $out}] [expr {[snapshot $d] eq $before}]
+} -result {1 1 1 {no step ran} 1}
+
+test cli-all-corner {all with an unknown corner: named before any step runs, nothing changed} -body {
+    set d [earlier_build all_corner]
+    set before [snapshot $d]
+    lassign [run_apart [list USCURVE_BUILD $d] all -corners xx_1v00 -report [file join $d spine.md]] status out err
+    list [expr {$status != 0}] [one_line $err] [string match "uscurve all: unknown corner 'xx_1v00'*" $err] \
+        [expr {$out eq "" ? "no step ran" : $out}] [expr {[snapshot $d] eq $before}]
+} -result {1 1 1 {no step ran} 1}
+
+test cli-all-partial {all whose later steps fail (the spice cache is a file): steps ran, the report is not written, the earlier figures stay and the new ones are thrown away} -body {
+    set d [earlier_build all_partial]
+    set cache [file join [uscurve::build_dir tests cli] not_a_folder]
+    uscurve::write_file $cache "a file where the spice cache folder should be\n"
+    set before [snapshot $d]
+    lassign [run_apart [list USCURVE_BUILD $d USCURVE_CACHE $cache] all -report [file join $d spine.md]] status out err
+    # what the run made of its own (extraction folders) aside, every earlier file is as it was
+    set after [snapshot $d]
+    set changed [lmap {f b} $before {expr {[dict exists $after $f] && [dict get $after $f] eq $b ? [continue] : $f}}]
+    set staged [glob -nocomplain -directory $d figures.*]
+    list [expr {$status != 0}] [one_line $err] \
+        [regexp {LVS unique} $out] [regexp {FAILED} $out] [regexp {== report: not written} $out] \
+        [string match "uscurve all: failed steps: *; [file join $d spine.md] and [file join $d figures] left as they were\n" $err] \
+        $changed $staged [lsort [glob -tails -directory [file join $d figures] *]]
+} -result {1 1 1 1 1 1 {} {} {earlier_1.tcl earlier_2.tcl earlier_3.tcl}}
+
+test cli-report-nofigures {report with no recorded figures refuses, one line on stderr, the report unchanged} -body {
+    set d [uscurve::build_dir tests cli report_nofigures]
+    set b [uscurve::build_dir tests cli report_nofigures_build]
+    file delete -force $d $b
+    set f [file join [uscurve::build_dir tests cli report_nofigures] spine.md]
+    file copy [file join [uscurve::root] reports spine.md] $f
+    set before [snapshot $d]
+    lassign [run_apart [list USCURVE_BUILD $b] report -file $f] status out err
+    list [expr {$status != 0}] [one_line $err] \
+        [string match "uscurve report: no recorded figures in [file join $b figures] *; $f left as it was\n" $err] \
+        $out [expr {[snapshot $d] eq $before}]
+} -result {1 1 1 {} 1}
+
+# every subcommand that runs the kit's tools names a missing PDK_ROOT or kit first
+foreach ::sub {extract lvs characterize check ring} {
+    test cli-$::sub-nopdk "$::sub with PDK_ROOT unset: one line on stderr naming it, nothing on stdout" -body {
+        lassign [run_apart [list PDK_ROOT "" USCURVE_BUILD [uscurve::build_dir tests cli nopdk]] $::sub] status out err
+        list [expr {$status != 0}] [one_line $err] [string match "uscurve $::sub: PDK_ROOT is not set*" $err] $out
+    } -result {1 1 1 {}}
+    test cli-$::sub-nokit "$::sub with the kit nokit: one line on stderr naming kit/nokit.tcl, nothing on stdout" -body {
+        lassign [run_apart [list USCURVE_SPEC [spec_with_kit nokit] USCURVE_BUILD [uscurve::build_dir tests cli nokit]] $::sub] status out err
+        list [expr {$status != 0}] [one_line $err] [string match "uscurve $::sub: *no kit file kit/nokit.tcl*" $err] $out
+    } -result {1 1 1 {}}
+}
+
+test cli-characterize-nokitdir {characterize with PDK_ROOT where the kit is not: one line naming the folder} -body {
+    set pdk [uscurve::build_dir tests cli empty_pdk]
+    lassign [run_apart [list PDK_ROOT $pdk] characterize -cells inv_2 -corner tt_025C_1v80] status out err
+    list [expr {$status != 0}] [one_line $err] \
+        [string match "uscurve characterize: kit [uscurve::spec kit] not found: no folder [file join $pdk [uscurve::spec kit]]*" $err] $out
+} -result {1 1 1 {}}
+
+# ---------------------------------------------------------------- roundtrip: errors on stderr
+
+test cli-roundtrip-empty {roundtrip of a file of no bytes: one line on stderr naming it and line 1, nothing on stdout} -body {
+    set f [uscurve::write_file [file join [uscurve::build_dir tests cli roundtrip] empty.lib] ""]
+    lassign [run_apart {} roundtrip $f] status out err
+    list [expr {$status != 0}] $out \
+        [expr {$err eq "uscurve roundtrip: $f:1: empty Liberty file (no library group)\n" ? "ok" : $err}]
+} -result {1 {} ok}
+
+test cli-roundtrip-dir {roundtrip of a directory: one line on stderr, it is not a Liberty file} -body {
+    set d [uscurve::build_dir tests cli roundtrip a_folder.lib]
+    lassign [run_apart {} roundtrip $d] status out err
+    list [expr {$status != 0}] $out [expr {$err eq "uscurve roundtrip: $d: is a directory, not a Liberty file\n" ? "ok" : $err}]
+} -result {1 {} ok}
+
+test cli-roundtrip-missing {roundtrip of a missing file: one line on stderr naming it} -body {
+    set f [file join [uscurve::build_dir tests cli roundtrip] nosuch.lib]
+    file delete $f
+    lassign [run_apart {} roundtrip $f] status out err
+    list [expr {$status != 0}] $out [expr {$err eq "uscurve roundtrip: $f: no such Liberty file\n" ? "ok" : $err}]
+} -result {1 {} ok}
+
+test cli-roundtrip-malformed {roundtrip of a malformed file: one line on stderr with file and line, nothing on stdout} -body {
+    set f [file join [uscurve::root] tests cases malformed unbalanced_brace.lib]
+    regexp {expect line (\d+): (.+) \*/} [uscurve::read_file $f] -> line msg
+    lassign [run_apart {} roundtrip $f] status out err
+    list [expr {$status != 0}] $out [one_line $err] [string match "uscurve roundtrip: $f:$line: $msg*" $err]
+} -result {1 {} 1 1}
+
+test cli-roundtrip-mixed {roundtrip of a good and a bad file: identical on stdout, the error alone on stderr, non-zero exit} -body {
+    set good [file join [uscurve::root] tests cases liberty_small.lib]
+    set bad [file join [uscurve::build_dir tests cli roundtrip] nosuch.lib]
+    file delete $bad
+    lassign [run_apart {} roundtrip $good $bad] status out err
+    list [expr {$status != 0}] [expr {$out eq "$good: identical" ? "ok" : $out}] \
+        [expr {$err eq "uscurve roundtrip: $bad: no such Liberty file\n" ? "ok" : $err}]
+} -result {1 ok ok}
+
+test cli-roundtrip-usage {roundtrip without a file: the usage on stderr, nothing on stdout} -body {
+    lassign [run_apart {} roundtrip] status out err
+    list [expr {$status != 0}] $out [one_line $err] [string match "uscurve roundtrip: usage: roundtrip FILE ...*" $err]
+} -result {1 {} 1 1}
 
 cleanupTests
