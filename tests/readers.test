@@ -1,14 +1,18 @@
 source [file join [file dirname [info script]] common.tcl]
 # Liberty readers: OpenSTA (no Warning/Error) and Yosys (maps a small design onto the
 # library's cells only), on a 3-cell subset of the shipped tt file written by
-# uscurve::liberty, and on every Liberty the project writes (build/lib, samples).
+# uscurve::liberty, on the spine libraries the project writes (made here, in this run's
+# build folder, by uscurve::sta::liberty_file) and on the committed samples. Nothing else
+# in the build folder is read: a library a user left there is no test input.
 package require uscurve::liberty
+package require uscurve::sta
 namespace eval ::rt {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     variable tt [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
     variable design [file join $here cases readers_design.v]
     variable spine {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
+    variable corners {tt_025C_1v80 tt_025C_0v40}
     variable dir [uscurve::build_dir readers]
     variable subset [file join $dir sky130_fd_sc_hd__tt_025C_1v80_inv2_nand2_nor2.lib]
     variable bad [file join $dir sky130_fd_sc_hd__tt_025C_1v80_bad_related_pin.lib]
@@ -31,23 +35,44 @@ if {[catch {
     error "readers.test set-up failed: $::rt::setup_err"
 }
 
-# the Liberty files to check: the subset, and the project's own when they exist
+# the spine's libraries, made by the project's code into this run's build folder (the
+# characterisation is cached); a failure is kept for the test below, not fatal here
+namespace eval ::rt { variable made {} made_err {} }
+foreach ::rt::c $::rt::corners {
+    if {[catch {uscurve::sta::liberty_file $::rt::c} ::rt::r]} {
+        lappend ::rt::made_err "$::rt::c: $::rt::r"
+    } else {
+        dict set ::rt::made $::rt::c $::rt::r
+    }
+}
+
+# the Liberty files to check: the subset, the spine's libraries made above, the samples
 proc ::rt::files {} {
     variable root
     variable subset
+    variable made
     set fs {}
     if {[file exists $subset]} { lappend fs $subset }
-    foreach d {build/lib samples} {
-        lappend fs {*}[lsort [glob -nocomplain -directory [file join $root $d] *.lib]]
-    }
+    lappend fs {*}[dict values $made]
+    lappend fs {*}[lsort [glob -nocomplain -directory [file join $root samples] *.lib]]
     return $fs
 }
 
-test readers-files {there are Liberty files to check: the subset and the project's two samples at least} -body {
+test readers-files {there are Liberty files to check: the subset, the spine's two libraries and the two samples} -body {
     set fs [::rt::files]
     puts "readers: [llength $fs] Liberty files: [lmap f $fs {file tail $f}]"
-    list [expr {$::rt::subset in $fs}] [llength [glob -nocomplain -directory [file join $::rt::root samples] *.lib]]
-} -result {1 2}
+    list [expr {$::rt::subset in $fs}] $::rt::made_err [dict keys $::rt::made] \
+        [lmap f [dict values $::rt::made] {expr {[file dirname $f] eq [uscurve::build_dir lib]}}] \
+        [llength [glob -nocomplain -directory [file join $::rt::root samples] *.lib]] [llength $fs]
+} -result {1 {} {tt_025C_1v80 tt_025C_0v40} {1 1} 2 5}
+
+test readers-files-stray {a library left in the build folder (a one-cell subset, or no Liberty at all) is not a file to check} -body {
+    set stray [file join [uscurve::build_dir lib] uscurve_sky130_fd_sc_hd__tt_025C_1v80__readers_test_stray.lib]
+    uscurve::write_file $stray "not a Liberty file: a reader given it would fail\n"
+    expr {$stray in [::rt::files] ? "read" : "not read"}
+} -cleanup {
+    file delete $stray
+} -result {not read}
 
 test readers-subset {the 3-cell subset holds exactly inv_2, nand2_1, nor2_1} -body {
     lmap c [uscurve::liberty::cells [uscurve::liberty::parse_file $::rt::subset]] {uscurve::liberty::name $c}
