@@ -33,7 +33,7 @@ proc uscurve::kit::get {{name ""}} {
     if {![info exists kits($name)]} {
         set f [file join [uscurve::root] kit $name.tcl]
         if {![file exists $f]} {
-            uscurve::fail "nokit: no kit file kit/$name.tcl for kit '$name'"
+            uscurve::fail "no kit file kit/$name.tcl for kit '$name'"
         }
         # comment lines inside the braces are dropped before the text is used as a dict
         set kits($name) [regsub -all -line {^\s*#.*$} [uplevel #0 [list source $f]] {}]

@@ -295,12 +295,17 @@ proc uscurve::report::AllSteps {cells corners reportf} {
     }
     set libs {}
     apply $step characterise {
+        # every corner's sessions in one pool; the kit's schematic netlist too where a
+        # shipped Liberty is there to compare with
+        puts [uscurve::char::characterize -cells $cells -corners $corners -netlist extracted]
+        set shipped [lmap c $corners {expr {[dict get [uscurve::corner $c] shipped] ne "" ? $c : [continue]}}]
+        if {[llength $shipped]} {
+            puts [uscurve::char::characterize -cells $cells -corners $shipped -netlist schematic]
+        }
         foreach corner $corners {
-            uscurve::char::characterize -cells $cells -corner $corner -netlist extracted
             dict set libs $corner [uscurve::char::write_liberty -corner $corner -cells $cells]
             puts "   $corner: [dict get $libs $corner]"
-            if {[dict get [uscurve::corner $corner] shipped] ne ""} {
-                uscurve::char::characterize -cells $cells -corner $corner -netlist schematic
+            if {$corner in $shipped} {
                 puts "   $corner schematic: [uscurve::char::write_liberty -corner $corner -netlist schematic -cells $cells]"
             }
         }

@@ -17,7 +17,12 @@ On a fresh machine with the EDA tools and the kits (`$PDK_ROOT` with sky130A):
 runs LVS, characterises them at `tt_025C_1v80` and `tt_025C_0v40`, writes
 `build/lib/uscurve_sky130_fd_sc_hd__<corner>.lib`, checks the readers, the rings and the
 accuracy gates, and writes `reports/spine.md`. Everything it makes goes to `build/`
-(`USCURVE_BUILD` moves it); ngspice runs are cached there by deck hash.
+(`USCURVE_BUILD` moves it); ngspice runs are cached there by deck hash. `all` checks
+`$PDK_ROOT`, the kit and its corners before any step; it builds its figures aside and
+replaces the recorded figures and writes the report only when every step passed, so a
+failed or partial run leaves the earlier ones as they were (one line on stderr names the
+failed steps, exit 1). Every user error is one line on stderr naming the file, tool, cell
+or kit, with a non-zero exit.
 
 ## Command line
 
