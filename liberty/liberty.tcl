@@ -69,6 +69,8 @@ package require uscurve::core
 package provide uscurve::liberty 0.1
 
 namespace eval uscurve::liberty {
+    # this package's folder (its data files live beside it)
+    variable here [file dirname [file normalize [info script]]]
     # library name -> file it was parsed from (for error messages)
     variable sources
     array set sources {}
@@ -819,6 +821,12 @@ proc uscurve::liberty::check_sta {path} {
 #   ok 0|1  cells {CELL COUNT ...}  generic {$ cells left}  abc {script used}
 #   notes {..}  messages {errors}  output {Yosys log}
 # ok needs a successful run whose mapped design uses only cells of the library.
+# The small design the reader checks map onto a library (liberty/readers_design.v).
+proc uscurve::liberty::readers_design {} {
+    variable here
+    return [file join $here readers_design.v]
+}
+
 proc uscurve::liberty::check_yosys {path design {top {}}} {
     set design [file normalize $design]
     if {$top eq ""} {

@@ -311,7 +311,7 @@ proc uscurve::report::AllSteps {cells corners reportf} {
         }
     }
     apply $step readers {
-        set design [file join [uscurve::root] tests cases readers_design.v]
+        set design [uscurve::liberty::readers_design]
         dict for {corner lib} $libs {
             set s [uscurve::liberty::check_sta $lib]
             set y [uscurve::liberty::check_yosys $lib $design]

@@ -80,7 +80,7 @@ proc uscurve::cli::check {args} {
     set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
     set copt [expr {[info exists keys(-cells)] ? [list -cells $keys(-cells)] : {}}]
     set bad 0
-    set design [file join [uscurve::root] tests cases readers_design.v]
+    set design [uscurve::liberty::readers_design]
     foreach corner $corners {
         set lib [uscurve::sta::liberty_file $corner]
         set s [uscurve::liberty::check_sta $lib]

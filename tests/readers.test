@@ -10,7 +10,7 @@ namespace eval ::rt {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     variable tt [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
-    variable design [file join $here cases readers_design.v]
+    variable design [uscurve::liberty::readers_design]
     variable spine {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
     variable corners {tt_025C_1v80 tt_025C_0v40}
     variable dir [uscurve::build_dir readers]

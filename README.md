@@ -51,7 +51,7 @@ points done.
 
 | folder | owns |
 |---|---|
-| `liberty/` | Liberty parser, editable tree, writer in the kit's layout, readers (OpenSTA, Yosys) |
+| `liberty/` | Liberty parser, editable tree, writer in the kit's layout, readers (OpenSTA, Yosys) and the small design they map (`readers_design.v`) |
 | `kit/` | one data file per kit (`sky130A.tcl`): paths under `$PDK_ROOT`, model file and sections, supply pins, extraction styles, corners and their RC pairs |
 | `extract/` | Magic extraction (`ext2spice`, `cthresh 0`; capacitor lines put in one order, since Magic's changes between runs), Netgen LVS, layout area, fault helpers |
 | `spice/` | deck templates (`templates/*.sp`), the ngspice runner (one session per deck, run folder with `.spiceinit` `set num_threads=1`) and its cache; the model library trimmed to the devices a deck's cells instantiate (`models.tcl`, made into the cache) |
