@@ -103,6 +103,39 @@ test cli-characterize-2 {an unknown corner is an error naming it, non-zero exit}
     list [expr {$status != 0}] [string match "*unknown corner 'xx_1v00'*" $out]
 } -result {1 1}
 
+test cli-characterize-4 {a sequential cell (sky130_fd_sc_hd__dfxtp_1) is one line on stderr naming it and why, non-zero exit, before any run} -body {
+    lassign [run_apart {} characterize -cells dfxtp_1 -corner tt_025C_1v80] status out err
+    list [expr {$status != 0}] [one_line $err] \
+        [string match "uscurve characterize: cell sky130_fd_sc_hd__dfxtp_1 is sequential (it has a ff group)*" $err] $out
+} -result {1 1 1 {}}
+
+test cli-characterize-5 {ngspice missing from PATH is one line on stderr naming the tool and the session, non-zero exit} -setup {
+    # a PATH with every tool but ngspice, and a cache of its own (nothing run before)
+    set nocache [uscurve::build_dir tests cli no_ngspice_cache]
+    file delete -force $nocache
+    set nobin [uscurve::build_dir tests cli no_ngspice_bin]
+    foreach tool {bash sh dirname sta tclsh sha256sum magic netgen nproc cat} {
+        set exe [lindex [auto_execok $tool] 0]
+        if {$exe eq ""} continue
+        file delete [file join $nobin $tool]
+        file link -symbolic [file join $nobin $tool] $exe
+    }
+} -body {
+    lassign [run_apart [list PATH $nobin USCURVE_CACHE $nocache] characterize -cells inv_2 -corner tt_025C_1v80 -netlist schematic] status out err
+    list [expr {$status != 0}] [one_line $err] \
+        [string match "uscurve characterize: ngspice not found on PATH: cannot run session char_sky130_fd_sc_hd__inv_2_tt_025C_1v80_schematic (*" $err] \
+        [glob -nocomplain -directory $nocache -types d char_*]
+} -cleanup {
+    file delete -force $nocache
+} -result {1 1 1 {}}
+
+test cli-characterize-6 {characterize prints the files it writes on stdout, and its summary on stderr} -body {
+    lassign [run_apart {} characterize -cells {inv_2 nand2_1 nor2_1} -corners {tt_025C_1v80 tt_025C_0v40}] status out err
+    list $status [llength [split [string trim $out] \n]] \
+        [regexp {tt_025C_1v80 extracted: \S+/uscurve_sky130_fd_sc_hd__tt_025C_1v80\.lib} $out] \
+        [regexp {tt_025C_1v80 extracted: 3 cells, 1200 points\ntt_025C_0v40 extracted: 3 cells, 1690 points\n6 sessions in } $err]
+} -result {0 2 1 1}
+
 test cli-characterize-3 {an unknown key is an error naming it and the usage} -body {
     lassign [run characterize -nosuch 1] status out
     list [expr {$status != 0}] [string match "*-nosuch is not a known keyword*" $out]
