@@ -31,7 +31,7 @@ sta -no_init -no_splash -exit "$root/bench/density.tcl" > "$tmp.density"
     echo
     echo "## What the CCS density rule costs"
     echo
-    echo "The spine with a vector at every NLDM grid point, then only the vectors of a sub-grid; each library checked as \\`tests/ccs.test\\` checks ours (OpenSTA ccs_ceff against direct ngspice decks, worst of 50 points; CCS charge, worst vector). The rule takes the base 7 x 7 grid. Gate: delays within 5 % (or 2 ps), charge within 3 %; slews in the unmet list."
+    echo 'The spine with a vector at every NLDM grid point, then only the vectors of a sub-grid; each library checked as `tests/ccs.test` checks ours (OpenSTA ccs_ceff against direct ngspice decks, worst of 50 points; CCS charge, worst vector). The rule takes the base 7 x 7 grid. Gate: delays within 5 % (or 2 ps), charge within 3 %; slews in the unmet list.'
     echo
     echo "| corner | CCS grid | bytes per timing group | ccs_ceff delay_drv | ccs_ceff delay_far | ccs_ceff slew_drv | charge |"
     echo "|---|---|---|---|---|---|---|"
