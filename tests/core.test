@@ -26,7 +26,7 @@ test kit-1 {the spec's kit resolves under PDK_ROOT and its files exist} -body {
 
 test kit-2 {an unknown kit is an error that says nokit} -body {
     uscurve::kit::get nokit
-} -returnCodes error -match glob -result {nokit*}
+} -returnCodes error -result {no kit file kit/nokit.tcl for kit 'nokit'}
 
 test kit-3 {shipped Liberty of the tt corner} -body {
     file tail [uscurve::kit::liberty tt_025C_1v80]
