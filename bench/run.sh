@@ -4,7 +4,8 @@
 #     worker, the speed-up of two workers over one, bytes per timing group;
 #   - Liberty parse seconds (bench/parse.tcl): uscurve against Yosys and OpenSTA on the
 #     shipped tt file, with ratios;
-#   - what the CCS density rule costs on the CCS gates (bench/density.tcl).
+#   - what the CCS density rule costs on the CCS gates (bench/density.tcl);
+#   - how far the measured values move with the transient step count (bench/steps.tcl).
 # Ratios are measured side by side in this one run; the machine's core count is recorded.
 # Benchmarks, not tests: nothing here passes or fails on a time.
 #   bash bench/run.sh        (BENCH_CELLS, BENCH_CORNERS, USCURVE_BENCH_REPS to vary)
@@ -13,10 +14,11 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 export TCLLIBPATH="$root${TCLLIBPATH:+ $TCLLIBPATH}"
 out=${BENCH_REPORT:-$root/reports/bench.md}
 tmp=$(mktemp)
-trap 'rm -f "$tmp" "$tmp.char" "$tmp.parse" "$tmp.density"' EXIT
+trap 'rm -f "$tmp" "$tmp.char" "$tmp.parse" "$tmp.density" "$tmp.steps"' EXIT
 sta -no_init -no_splash -exit "$root/bench/char.tcl" > "$tmp.char"
 sta -no_init -no_splash -exit "$root/bench/parse.tcl" > "$tmp.parse"
 sta -no_init -no_splash -exit "$root/bench/density.tcl" > "$tmp.density"
+sta -no_init -no_splash -exit "$root/bench/steps.tcl" > "$tmp.steps"
 {
     echo "# uscurve benchmarks"
     echo
@@ -36,6 +38,14 @@ sta -no_init -no_splash -exit "$root/bench/density.tcl" > "$tmp.density"
     echo "| corner | CCS grid | bytes per timing group | ccs_ceff delay_drv | ccs_ceff delay_far | ccs_ceff slew_drv | charge |"
     echo "|---|---|---|---|---|---|---|"
     grep '^|' "$tmp.density"
+    echo
+    echo "## The transient step count"
+    echo
+    echo 'One session (inv_2 at 1.80 V, all grid points) with the fixed output step count halved and doubled: the worst relative move of each measured value against the count used (2000). A rule tied to the transition would be taken only where every value stays within 1e-4.'
+    echo
+    echo "| samples per window | ngspice analysis, s | delay | transition | rc1 | rc2 |"
+    echo "|---|---|---|---|---|---|"
+    grep '^|' "$tmp.steps"
     echo
     echo "## Liberty parse"
     echo

@@ -91,8 +91,9 @@ points done.
 - **Steps.** Each transient keeps the fixed output step (2,000 samples over its window). A
   step tied to the measured transition was tried and not taken: with 1,000 samples the
   delays move by up to 3.8e-4 and receiver capacitances by 0.6 %, and 4,000 samples move
-  them by 3.1e-4 and 0.3 % (inv_2, 1.80 V, all 240 points) -- today's values are not
-  converged to the 1e-4 the change would have to meet, so any other step count fails it.
+  them by 3.1e-4 and 0.3 % (inv_2, 1.80 V, all 240 points; `bench/steps.tcl`) -- today's
+  values are not converged to the 1e-4 the change would have to meet, so any other step
+  count fails it.
 - **Errors.** A failed session, a failed measurement, ngspice or `tclsh` missing from
   `PATH`, and a sequential cell (`sky130_fd_sc_hd__dfxtp_1`: an `ff` group) are each one
   error naming the deck, point or cell; nothing already written is lost.
