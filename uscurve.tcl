@@ -25,7 +25,7 @@ namespace eval uscurve::cli {
         check       uscurve::sta
         ring        uscurve::ring
         report      uscurve::report
-        all         uscurve::report
+        all         uscurve
     }
     # subcommands that run the kit's tools: the kit is checked before any of their work
     variable needs_kit {extract lvs characterize check ring all}
@@ -39,6 +39,8 @@ foreach pkg {uscurve::kit uscurve::liberty uscurve::extract uscurve::spice
     }
 }
 unset -nocomplain pkg err
+# the main job, run from here since it runs every concern
+source [file join [file dirname [info script]] uscurve_all.tcl]
 
 # The spec's kit on this machine: its kit file, $PDK_ROOT and the kit's folder under it.
 # An error naming what is missing (the subcommands check the files they use themselves).

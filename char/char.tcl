@@ -39,6 +39,7 @@ package require uscurve::kit
 package require uscurve::spice
 package require uscurve::liberty
 package require uscurve::report
+package require uscurve::extract
 package provide uscurve::char 0.1
 
 namespace eval uscurve::char {
@@ -288,7 +289,6 @@ proc uscurve::char::netlist {cell kind} {
     switch -- $kind {
         schematic { return [uscurve::kit::path spice] }
         extracted {
-            package require uscurve::extract
             return [uscurve::extract::netlist_for $cell]
         }
         default {

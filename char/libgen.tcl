@@ -180,7 +180,6 @@ proc uscurve::char::lib::cell_group {res sc kit} {
     set pwr [dict get $kit primary_power]
     set gnd [dict get $kit primary_ground]
     set ch {}
-    package require uscurve::extract
     lappend ch [A area [N [uscurve::extract::area $cell]]]
     dict for {pg d} [dict get $kit supply_pins] {
         set g [list [Q pg_type [dict get $d pg_type]]]

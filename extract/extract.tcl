@@ -29,6 +29,8 @@
 
 package require uscurve::core
 package require uscurve::kit
+# tcllib's md5 names the hashes where it is installed (zlib's crc32 where it is not)
+catch {package require md5}
 package provide uscurve::extract 0.1
 
 namespace eval uscurve::extract {
@@ -158,7 +160,7 @@ quit -noprompt
 }
 
 proc uscurve::extract::hash {text} {
-    if {![catch {package require md5}]} {
+    if {[info commands ::md5::md5] ne ""} {
         return [string tolower [md5::md5 -hex $text]]
     }
     return [format crc32-%08x-%d [zlib crc32 $text] [string length $text]]

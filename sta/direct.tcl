@@ -118,7 +118,6 @@ proc uscurve::sta::reference_session {args} {
             uscurve::fail "uscurve::sta::reference: $k is required\nusage: [uscurve::usage uscurve::sta::reference]"
         }
     }
-    package require uscurve::char
     set cell $keys(-cell)
     set corner $keys(-corner)
     set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]

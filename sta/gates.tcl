@@ -20,7 +20,6 @@ namespace eval uscurve::sta {}
 proc uscurve::sta::liberty_file {corner {kind extracted}} {
     variable made
     if {![info exists made($corner,$kind)]} {
-        package require uscurve::char
         set cells [uscurve::spec cells spine]
         uscurve::char::characterize -cells $cells -corner $corner -netlist $kind
         set made($corner,$kind) [uscurve::char::write_liberty -corner $corner -netlist $kind -cells $cells]

@@ -44,6 +44,7 @@ package require uscurve::kit
 package require uscurve::liberty
 package require uscurve::spice
 package require uscurve::report
+package require uscurve::char
 package provide uscurve::sta 0.1
 
 namespace eval uscurve::sta {
