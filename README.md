@@ -63,6 +63,9 @@ points done.
 | `samples/` | the committed Liberty results of the spine |
 | `bench/` | characterisation overhead and speed-up, Liberty density, parse timing: `bash bench/run.sh` writes `reports/bench.md` |
 
+At the top, `uscurve.tcl` loads the concerns and holds the command line; `uscurve_all.tcl`
+is the main job (`bin/uscurve all`), which runs every concern in turn.
+
 ## Rules the code keeps
 
 - Every number comes from our own ngspice runs; the shipped Liberty is read for its header
