@@ -265,6 +265,7 @@ proc uscurve::spice::run_jobs {jobs args} {
     set pool(total) 0
     set pool(units) 0
     set pool(next_report) 0
+    set pool(steps) "points simulated"
     set pool(t0) [clock milliseconds]
     for {set i 0} {$i < $n} {incr i} {
         set job [lindex $jobs $i]
@@ -275,10 +276,12 @@ proc uscurve::spice::run_jobs {jobs args} {
             incr pool(sessions)
             # simulated and measured: two units a point
             incr pool(total) [expr {[dict exists $job post] ? 2 * $np : $np}]
+            if {[dict exists $job post]} { set pool(steps) "point steps (simulated + measured)" }
         } elseif {[post_due $job $r] ne ""} {
             lappend queue [list post $i $job $r]
             incr pool(sessions)
             incr pool(total) $np
+            if {$pool(steps) eq "points simulated"} { set pool(steps) "points measured" }
         } else {
             lset results $i $r
         }
@@ -376,8 +379,8 @@ proc uscurve::spice::progress {{final 0}} {
     while {$pool(next_report) <= $frac} { set pool(next_report) [expr {$pool(next_report) + 0.1}] }
     set el [expr {([clock milliseconds] - $pool(t0)) / 1000.0}]
     set eta [expr {$pool(units) > 0 ? $el * ($pool(total) - $pool(units)) / $pool(units) : -1}]
-    uscurve::puts_stderr [format "uscurve %s: %d/%d sessions, %d/%d point steps (simulated + measured), %.0f s%s" \
-        $pool(label) $pool(sessions_done) $pool(sessions) $pool(units) $pool(total) $el \
+    uscurve::puts_stderr [format "uscurve %s: %d/%d sessions, %d/%d %s, %.0f s%s" \
+        $pool(label) $pool(sessions_done) $pool(sessions) $pool(units) $pool(total) $pool(steps) $el \
         [expr {$final ? ", done" : ($eta >= 0 ? [format ", ETA %.0f s" $eta] : "")}]]
 }
 

@@ -201,7 +201,9 @@ proc uscurve::sta::reference_session {args} {
         NETLIST $netlist SUPPLIES $sup SOURCES $sources PORTS [string tolower $ports] OUTPUT $out \
         WIN [e $win] POINTS $body]]
     set tag [expr {[info exists keys(-tag)] ? $keys(-tag) : "ref"}]
-    return [dict create job [uscurve::spice::job ${tag}_${cell}_${corner}_$kind $deck] \
+    # progress counts the deck's `@@ point` lines: one per point, arc and input edge
+    set steps [expr {[llength $keys(-points)] * [llength [dict get $info arcs]] * 2}]
+    return [dict create job [uscurve::spice::job ${tag}_${cell}_${corner}_$kind $deck npoints $steps] \
                 cell $cell vdd $vdd info $info npoints [llength $keys(-points)]]
 }
 
@@ -304,7 +306,7 @@ proc uscurve::sta::direct_compare {args} {
         lappend sessions [reference_session -cell $cell -corner $corner -netlist $kind -points $si \
                               -window [expr {4 * $span}] -tag [expr {$rule eq "grid" ? "refgrid" : "ref"}]]
     }
-    set runs [uscurve::spice::run_jobs [lmap s $sessions {dict get $s job}]]
+    set runs [uscurve::spice::run_jobs [lmap s $sessions {dict get $s job}] -label reference]
     set out {}
     foreach cell $cells session $sessions run $runs {
         set ref [reference_results $session $run]
