@@ -11,10 +11,24 @@ Made by `bin/uscurve all`; every row names the command that measured it.
 | shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/A/rise_transition | 0.2448 | 0.10 | median +24.5 %: the two-PMOS stack's drive, +24.7 % at the largest load on the extracted and +23.4 % on the kit's schematic netlist |
 | shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/B/cell_rise | 0.2297 | 0.10 | median +23.0 %: the two-PMOS stack's drive, +23.7 % at the largest load on the extracted and +22.3 % on the kit's schematic netlist |
 | shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/B/rise_transition | 0.2438 | 0.10 | median +24.4 %: the two-PMOS stack's drive, +24.2 % at the largest load on the extracted and +22.9 % on the kit's schematic netlist |
-| ccs_ceff/tt_025C_1v80/slew_drv | 0.0631 | 0.05 | one of 50 points (nor2_1 B fall, 23 ps input, R = 0.1 Rd): 2.24 ps over a 35.4 ps slew; OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew within 1 % |
-| ccs_ceff/tt_025C_1v80/slew_far | 0.1367 | 0.05 | 28 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays are within 1.0 % |
-| ccs_ceff/tt_025C_0v40/slew_drv | 0.0985 | 0.05 | 3 of 50 points (nand2_1 A rise, largest transitions): OpenSTA's region-wise Ceff driver waveform under a pi load; driver delays within 1.6 % |
-| ccs_ceff/tt_025C_0v40/slew_far | 0.2808 | 0.05 | 22 of 50 points: OpenSTA's one-pole far-end response, as at 1.80 V; far-end delays within 1.8 % |
+| ccs_ceff/tt_025C_1v80/slew_drv | 0.0631 | 0.05 | one of 50 points (nor2_1 B fall, 23 ps input, R = 0.1 Rd): 2.24 ps over a 35.4 ps slew; OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew within 0.1 % |
+| ccs_ceff/tt_025C_1v80/slew_far | 0.1397 | 0.05 | 28 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays are within 4.9 % |
+| ccs_ceff/tt_025C_0v40/slew_drv | 0.0985 | 0.05 | 3 of 50 points (nand2_1 A rise at the largest transitions, nor2_1 A fall): OpenSTA's region-wise Ceff driver waveform under a pi load; driver delays within 1.9 % |
+| ccs_ceff/tt_025C_0v40/slew_far | 0.3133 | 0.05 | 22 of 50 points: OpenSTA's one-pole far-end response, as at 1.80 V; far-end delays within 2.5 % |
+
+## bytes_per_timing_group (9)
+
+| figure | measured | bound | verdict | command |
+|---|---|---|---|---|
+| bytes_per_timing_group.tt_025C_0v40.extracted.sky130_fd_sc_hd__inv_2 | 6.605e+04 B | 7e+04 B | pass | `uscurve::char::write_liberty -corner tt_025C_0v40 -netlist extracted` |
+| bytes_per_timing_group.tt_025C_0v40.extracted.sky130_fd_sc_hd__nand2_1 | 6.57e+04 B | 7e+04 B | pass | `uscurve::char::write_liberty -corner tt_025C_0v40 -netlist extracted` |
+| bytes_per_timing_group.tt_025C_0v40.extracted.sky130_fd_sc_hd__nor2_1 | 6.582e+04 B | 7e+04 B | pass | `uscurve::char::write_liberty -corner tt_025C_0v40 -netlist extracted` |
+| bytes_per_timing_group.tt_025C_1v80.extracted.sky130_fd_sc_hd__inv_2 | 6.449e+04 B | 7e+04 B | pass | `uscurve::char::write_liberty -corner tt_025C_1v80 -netlist extracted` |
+| bytes_per_timing_group.tt_025C_1v80.extracted.sky130_fd_sc_hd__nand2_1 | 6.546e+04 B | 7e+04 B | pass | `uscurve::char::write_liberty -corner tt_025C_1v80 -netlist extracted` |
+| bytes_per_timing_group.tt_025C_1v80.extracted.sky130_fd_sc_hd__nor2_1 | 6.691e+04 B | 7e+04 B | pass | `uscurve::char::write_liberty -corner tt_025C_1v80 -netlist extracted` |
+| bytes_per_timing_group.tt_025C_1v80.schematic.sky130_fd_sc_hd__inv_2 | 6.477e+04 B | 7e+04 B | pass | `uscurve::char::write_liberty -corner tt_025C_1v80 -netlist schematic` |
+| bytes_per_timing_group.tt_025C_1v80.schematic.sky130_fd_sc_hd__nand2_1 | 6.525e+04 B | 7e+04 B | pass | `uscurve::char::write_liberty -corner tt_025C_1v80 -netlist schematic` |
+| bytes_per_timing_group.tt_025C_1v80.schematic.sky130_fd_sc_hd__nor2_1 | 6.638e+04 B | 7e+04 B | pass | `uscurve::char::write_liberty -corner tt_025C_1v80 -netlist schematic` |
 
 ## cap (10)
 
@@ -35,122 +49,122 @@ Made by `bin/uscurve all`; every row names the command that measured it.
 
 | figure | measured | bound | verdict | command |
 |---|---|---|---|---|
-| ccs_ceff/tt_025C_0v40/delay_drv | +1.62 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40` |
-| ccs_ceff/tt_025C_0v40/delay_far | +1.76 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40` |
+| ccs_ceff/tt_025C_0v40/delay_drv | +1.94 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40` |
+| ccs_ceff/tt_025C_0v40/delay_far | -2.43 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40` |
 | ccs_ceff/tt_025C_0v40/slew_drv | +9.85 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40` |
-| ccs_ceff/tt_025C_0v40/slew_far | +28.08 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40` |
-| ccs_ceff/tt_025C_1v80/delay_drv | +1.48 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80` |
-| ccs_ceff/tt_025C_1v80/delay_far | +1.01 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80` |
+| ccs_ceff/tt_025C_0v40/slew_far | +31.33 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40` |
+| ccs_ceff/tt_025C_1v80/delay_drv | -4.39 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80` |
+| ccs_ceff/tt_025C_1v80/delay_far | -4.82 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80` |
 | ccs_ceff/tt_025C_1v80/slew_drv | +6.31 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80` |
-| ccs_ceff/tt_025C_1v80/slew_far | +13.67 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80` |
+| ccs_ceff/tt_025C_1v80/slew_far | +13.97 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80` |
 
 ## ccs_ceff_arc (80)
 
 | figure | measured | bound | verdict | command |
 |---|---|---|---|---|
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/fall/delay_drv | +1.02 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/fall/delay_far | +0.40 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/fall/slew_drv | -3.98 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/fall/slew_far | +14.83 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/rise/delay_drv | -0.55 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/rise/delay_far | -0.41 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/rise/slew_drv | -1.31 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/rise/slew_far | +5.85 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/fall/delay_drv | +0.63 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/fall/delay_far | +0.95 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/fall/slew_drv | -3.05 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/fall/slew_far | +16.58 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/rise/delay_drv | -0.47 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/rise/delay_far | -0.26 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/fall/delay_drv | -1.69 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/fall/delay_far | -2.43 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/fall/slew_drv | -3.40 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/fall/slew_far | +18.95 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/rise/delay_drv | -0.27 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/rise/delay_far | +0.27 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/rise/slew_drv | -1.61 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/A/rise/slew_far | +6.32 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/fall/delay_drv | +0.71 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/fall/delay_far | +1.03 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/fall/slew_drv | -3.22 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/fall/slew_far | +17.33 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/rise/delay_drv | -0.27 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/rise/delay_far | +0.42 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
 | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/rise/slew_drv | +9.85 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
 | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/A/rise/slew_far | +7.79 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/fall/delay_drv | -0.72 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/fall/delay_drv | +0.69 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
 | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/fall/delay_far | +0.79 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/fall/slew_drv | -3.63 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/fall/slew_far | +18.49 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/rise/delay_drv | -0.77 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/rise/delay_far | -0.47 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/rise/slew_drv | -1.65 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/rise/slew_far | +5.09 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/fall/delay_drv | +1.57 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/fall/slew_drv | -3.37 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/fall/slew_far | +19.86 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/rise/delay_drv | -0.25 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/rise/delay_far | +0.26 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/rise/slew_drv | -1.58 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/B/rise/slew_far | +6.07 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/fall/delay_drv | +1.83 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
 | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/fall/delay_far | +1.75 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/fall/slew_drv | -5.46 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/fall/slew_far | +27.99 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/rise/delay_drv | -0.56 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/rise/delay_far | -0.34 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/rise/slew_drv | -1.37 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/rise/slew_far | +3.24 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/fall/delay_drv | +1.62 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/fall/slew_drv | -5.04 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/fall/slew_far | +31.33 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/rise/delay_drv | +0.31 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/rise/delay_far | +0.27 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/rise/slew_drv | -1.21 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/A/rise/slew_far | +4.11 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/fall/delay_drv | +1.94 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
 | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/fall/delay_far | +1.76 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/fall/slew_drv | -4.79 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/fall/slew_far | +28.08 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/rise/delay_drv | -0.37 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/rise/delay_far | -0.26 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/rise/slew_drv | -1.11 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/rise/slew_far | +3.44 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/fall/delay_drv | +0.99 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/fall/delay_far | +0.46 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/fall/slew_drv | -2.38 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/fall/slew_far | +6.10 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/rise/delay_drv | +0.39 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/rise/delay_far | -0.52 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/rise/slew_drv | -1.75 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/rise/slew_far | +5.22 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/fall/delay_drv | +1.02 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/fall/delay_far | +0.94 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/fall/slew_drv | -2.68 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/fall/slew_far | +8.47 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/rise/delay_drv | +0.70 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/rise/delay_far | +0.74 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/fall/slew_drv | -4.72 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/fall/slew_far | +31.28 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/rise/delay_drv | +0.35 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/rise/delay_far | +0.32 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/rise/slew_drv | -1.19 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/B/rise/slew_far | +3.97 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_0v40 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/fall/delay_drv | -4.39 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/fall/delay_far | -4.82 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/fall/slew_drv | -4.41 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/fall/slew_far | +7.21 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/rise/delay_drv | -2.61 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/rise/delay_far | -2.77 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/rise/slew_drv | -4.18 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/A/rise/slew_far | +5.03 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__inv_2` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/fall/delay_drv | -3.08 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/fall/delay_far | -2.80 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/fall/slew_drv | -4.13 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/fall/slew_far | +8.86 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/rise/delay_drv | -2.20 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/rise/delay_far | -2.00 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
 | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/rise/slew_drv | +4.49 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/rise/slew_far | +7.91 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/fall/delay_drv | +1.16 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/fall/delay_far | +0.99 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/fall/slew_drv | -3.14 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/fall/slew_far | +10.63 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/rise/delay_drv | +0.38 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/rise/delay_far | +0.54 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/rise/slew_drv | -1.52 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/rise/slew_far | +8.16 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/fall/delay_drv | +0.71 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/fall/delay_far | +0.71 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/fall/slew_drv | -2.07 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/fall/slew_far | +13.67 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/rise/delay_drv | +0.50 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/rise/delay_far | +0.67 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/rise/slew_drv | -2.29 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/rise/slew_far | +8.93 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/fall/delay_drv | +1.48 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/fall/delay_far | +1.01 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/A/rise/slew_far | +8.25 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/fall/delay_drv | -2.44 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/fall/delay_far | -2.24 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/fall/slew_drv | -4.02 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/fall/slew_far | +10.86 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/rise/delay_drv | -1.96 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/rise/delay_far | -1.69 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/rise/slew_drv | -2.10 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/B/rise/slew_far | +8.34 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nand2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/fall/delay_drv | -2.51 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/fall/delay_far | -2.64 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/fall/slew_drv | -3.42 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/fall/slew_far | +13.36 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/rise/delay_drv | -1.33 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/rise/delay_far | -1.04 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/rise/slew_drv | -2.60 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/A/rise/slew_far | +10.16 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/fall/delay_drv | -2.74 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/fall/delay_far | -2.76 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
 | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/fall/slew_drv | +6.31 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/fall/slew_far | +12.88 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/rise/delay_drv | +0.38 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/rise/delay_far | +0.41 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/rise/slew_drv | -1.64 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/rise/slew_far | +7.65 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/fall/slew_far | +13.97 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/rise/delay_drv | -1.77 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/rise/delay_far | -1.62 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/rise/slew_drv | -1.84 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
+| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/B/rise/slew_far | +8.11 % | 5 % or 2 ps | unmet | `uscurve::sta::ccs::ceff_checks tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1` |
 
 ## ccs (18)
 
 | figure | measured | bound | verdict | command |
 |---|---|---|---|---|
-| ccs_charge_tt_025C_0v40_sky130_fd_sc_hd__inv_2 | -0.97 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
-| ccs_charge_tt_025C_0v40_sky130_fd_sc_hd__nand2_1 | -1.09 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
-| ccs_charge_tt_025C_0v40_sky130_fd_sc_hd__nor2_1 | -1.02 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
-| ccs_charge_tt_025C_1v80_sky130_fd_sc_hd__inv_2 | +0.93 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
-| ccs_charge_tt_025C_1v80_sky130_fd_sc_hd__nand2_1 | +0.93 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
-| ccs_charge_tt_025C_1v80_sky130_fd_sc_hd__nor2_1 | -0.97 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
-| ccs_vector_delay_tt_025C_0v40_sky130_fd_sc_hd__inv_2 | -0.99 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
-| ccs_vector_delay_tt_025C_0v40_sky130_fd_sc_hd__nand2_1 | -0.61 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
-| ccs_vector_delay_tt_025C_0v40_sky130_fd_sc_hd__nor2_1 | -0.60 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
-| ccs_vector_delay_tt_025C_1v80_sky130_fd_sc_hd__inv_2 | -2.06 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
-| ccs_vector_delay_tt_025C_1v80_sky130_fd_sc_hd__nand2_1 | -4.53 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
-| ccs_vector_delay_tt_025C_1v80_sky130_fd_sc_hd__nor2_1 | -2.30 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
-| ccs_vector_slew_tt_025C_0v40_sky130_fd_sc_hd__inv_2 | +0.95 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
-| ccs_vector_slew_tt_025C_0v40_sky130_fd_sc_hd__nand2_1 | +1.10 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
-| ccs_vector_slew_tt_025C_0v40_sky130_fd_sc_hd__nor2_1 | +1.17 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
-| ccs_vector_slew_tt_025C_1v80_sky130_fd_sc_hd__inv_2 | +0.60 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
-| ccs_vector_slew_tt_025C_1v80_sky130_fd_sc_hd__nand2_1 | +0.78 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
-| ccs_vector_slew_tt_025C_1v80_sky130_fd_sc_hd__nor2_1 | +1.01 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
+| ccs_charge_tt_025C_0v40_sky130_fd_sc_hd__inv_2 | +0.76 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
+| ccs_charge_tt_025C_0v40_sky130_fd_sc_hd__nand2_1 | -0.90 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
+| ccs_charge_tt_025C_0v40_sky130_fd_sc_hd__nor2_1 | +0.71 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
+| ccs_charge_tt_025C_1v80_sky130_fd_sc_hd__inv_2 | -0.99 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
+| ccs_charge_tt_025C_1v80_sky130_fd_sc_hd__nand2_1 | -0.54 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
+| ccs_charge_tt_025C_1v80_sky130_fd_sc_hd__nor2_1 | +0.86 % | 3 % | pass | `uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
+| ccs_vector_delay_tt_025C_0v40_sky130_fd_sc_hd__inv_2 | +0.15 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
+| ccs_vector_delay_tt_025C_0v40_sky130_fd_sc_hd__nand2_1 | +0.23 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
+| ccs_vector_delay_tt_025C_0v40_sky130_fd_sc_hd__nor2_1 | +0.50 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
+| ccs_vector_delay_tt_025C_1v80_sky130_fd_sc_hd__inv_2 | -0.04 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
+| ccs_vector_delay_tt_025C_1v80_sky130_fd_sc_hd__nand2_1 | -0.04 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
+| ccs_vector_delay_tt_025C_1v80_sky130_fd_sc_hd__nor2_1 | -0.04 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
+| ccs_vector_slew_tt_025C_0v40_sky130_fd_sc_hd__inv_2 | +0.08 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
+| ccs_vector_slew_tt_025C_0v40_sky130_fd_sc_hd__nand2_1 | -0.15 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
+| ccs_vector_slew_tt_025C_0v40_sky130_fd_sc_hd__nor2_1 | +0.30 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_0v40]` |
+| ccs_vector_slew_tt_025C_1v80_sky130_fd_sc_hd__inv_2 | +0.02 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
+| ccs_vector_slew_tt_025C_1v80_sky130_fd_sc_hd__nand2_1 | +0.02 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
+| ccs_vector_slew_tt_025C_1v80_sky130_fd_sc_hd__nor2_1 | +0.02 % | 5 % or 2 ps | pass | `uscurve::sta::ccs::waveform_checks [uscurve::sta::ccs::lib_file tt_025C_1v80]` |
 
 ## direct_worst (40)
 
@@ -243,27 +257,27 @@ Made by `bin/uscurve all`; every row names the command that measured it.
 | ring.tt_025C_0v40.sky130_fd_sc_hd__nor2_1.vtc_vil | 2.019e-06 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nor2_1 -corners tt_025C_0v40` |
 | ring.tt_025C_0v40.sky130_fd_sc_hd__nor2_1.vtc_voh | 1.851e-06 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nor2_1 -corners tt_025C_0v40` |
 | ring.tt_025C_0v40.sky130_fd_sc_hd__nor2_1.vtc_vol | 2.805e-07 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nor2_1 -corners tt_025C_0v40` |
-| ring.tt_025C_1v80.sky130_fd_sc_hd__inv_2.figures | VIL 0.6959 VIH 0.8757 VOL 0.04502 VOH 1.756 NMH 0.8807 NML 0.6509 V; tPHL 2.596e-11 tPLH 3.778e-11 tau 3.187e-11 s; f 5.23e+09 Hz; period ring 1.912e-10 sta 1.982e-10 path 1.978e-10 s |  |  | `uscurve::ring::measure -cells sky130_fd_sc_hd__inv_2 -corners tt_025C_1v80` |
+| ring.tt_025C_1v80.sky130_fd_sc_hd__inv_2.figures | VIL 0.6959 VIH 0.8757 VOL 0.04502 VOH 1.756 NMH 0.8807 NML 0.6509 V; tPHL 2.596e-11 tPLH 3.778e-11 tau 3.187e-11 s; f 5.23e+09 Hz; period ring 1.912e-10 sta 1.978e-10 path 1.976e-10 s |  |  | `uscurve::ring::measure -cells sky130_fd_sc_hd__inv_2 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__inv_2.ring_f | +0.00 % | 0.5 % | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__inv_2 -corners tt_025C_1v80` |
-| ring.tt_025C_1v80.sky130_fd_sc_hd__inv_2.sta_period | +3.64 % | 10 % | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__inv_2 -corners tt_025C_1v80` |
+| ring.tt_025C_1v80.sky130_fd_sc_hd__inv_2.sta_period | +3.44 % | 10 % | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__inv_2 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__inv_2.vtc_nmh | 1.328e-05 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__inv_2 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__inv_2.vtc_nml | 3.477e-06 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__inv_2 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__inv_2.vtc_vih | 1.166e-05 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__inv_2 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__inv_2.vtc_vil | 4.439e-06 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__inv_2 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__inv_2.vtc_voh | 1.619e-06 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__inv_2 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__inv_2.vtc_vol | 9.621e-07 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__inv_2 -corners tt_025C_1v80` |
-| ring.tt_025C_1v80.sky130_fd_sc_hd__nand2_1.figures | VIL 0.7018 VIH 0.8825 VOL 0.04743 VOH 1.754 NMH 0.8718 NML 0.6544 V; tPHL 4.279e-11 tPLH 5.59e-11 tau 4.934e-11 s; f 3.378e+09 Hz; period ring 2.961e-10 sta 2.962e-10 path 3.006e-10 s |  |  | `uscurve::ring::measure -cells sky130_fd_sc_hd__nand2_1 -corners tt_025C_1v80` |
+| ring.tt_025C_1v80.sky130_fd_sc_hd__nand2_1.figures | VIL 0.7018 VIH 0.8825 VOL 0.04743 VOH 1.754 NMH 0.8718 NML 0.6544 V; tPHL 4.279e-11 tPLH 5.59e-11 tau 4.934e-11 s; f 3.378e+09 Hz; period ring 2.961e-10 sta 2.935e-10 path 2.996e-10 s |  |  | `uscurve::ring::measure -cells sky130_fd_sc_hd__nand2_1 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__nand2_1.ring_f | +0.00 % | 0.5 % | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nand2_1 -corners tt_025C_1v80` |
-| ring.tt_025C_1v80.sky130_fd_sc_hd__nand2_1.sta_period | +0.06 % | 10 % | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nand2_1 -corners tt_025C_1v80` |
+| ring.tt_025C_1v80.sky130_fd_sc_hd__nand2_1.sta_period | +0.85 % | 10 % | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nand2_1 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__nand2_1.vtc_nmh | 5.194e-06 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nand2_1 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__nand2_1.vtc_nml | 5.787e-06 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nand2_1 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__nand2_1.vtc_vih | 7.097e-06 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nand2_1 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__nand2_1.vtc_vil | 5.276e-06 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nand2_1 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__nand2_1.vtc_voh | 1.903e-06 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nand2_1 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__nand2_1.vtc_vol | 5.107e-07 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nand2_1 -corners tt_025C_1v80` |
-| ring.tt_025C_1v80.sky130_fd_sc_hd__nor2_1.figures | VIL 0.6877 VIH 0.8522 VOL 0.04116 VOH 1.754 NMH 0.9014 NML 0.6465 V; tPHL 4.857e-11 tPLH 9.526e-11 tau 7.192e-11 s; f 2.317e+09 Hz; period ring 4.315e-10 sta 4.639e-10 path 4.597e-10 s |  |  | `uscurve::ring::measure -cells sky130_fd_sc_hd__nor2_1 -corners tt_025C_1v80` |
+| ring.tt_025C_1v80.sky130_fd_sc_hd__nor2_1.figures | VIL 0.6877 VIH 0.8522 VOL 0.04116 VOH 1.754 NMH 0.9014 NML 0.6465 V; tPHL 4.857e-11 tPLH 9.526e-11 tau 7.192e-11 s; f 2.317e+09 Hz; period ring 4.315e-10 sta 4.593e-10 path 4.58e-10 s |  |  | `uscurve::ring::measure -cells sky130_fd_sc_hd__nor2_1 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__nor2_1.ring_f | +0.00 % | 0.5 % | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nor2_1 -corners tt_025C_1v80` |
-| ring.tt_025C_1v80.sky130_fd_sc_hd__nor2_1.sta_period | +7.51 % | 10 % | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nor2_1 -corners tt_025C_1v80` |
+| ring.tt_025C_1v80.sky130_fd_sc_hd__nor2_1.sta_period | +6.45 % | 10 % | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nor2_1 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__nor2_1.vtc_nmh | 1.276e-05 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nor2_1 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__nor2_1.vtc_nml | 3.662e-06 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nor2_1 -corners tt_025C_1v80` |
 | ring.tt_025C_1v80.sky130_fd_sc_hd__nor2_1.vtc_vih | 1.259e-05 V | 0.005 V | pass | `uscurve::ring::measure -cells sky130_fd_sc_hd__nor2_1 -corners tt_025C_1v80` |
@@ -837,4 +851,4 @@ Made by `bin/uscurve all`; every row names the command that measured it.
 ```
 </details>
 
-Verdicts: 214 pass, 30 unmet, 6 recorded, 5 widened.
+Verdicts: 223 pass, 30 unmet, 6 recorded, 5 widened.
