@@ -7,9 +7,9 @@ Each figure comes from this one run; the configurations ran one after the other,
 
 | figure | measured | bound | note |
 |---|---|---|---|
-| characterisation wall / bare ngspice analysis, 1 worker | 1.111 (111.0 s / 99.9 s) | at most 1.25 (goal 1.05) | sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1 at tt_025C_1v80, tt_025C_0v40, one pool; sessions incl. model load 102.9 s |
-| speed-up of 2 workers over 1 | 1.98 (56.0 s against 111.0 s) | at least 1.8 on 2 cores | 2 cores seen by this run |
-| characterisation wall x 2 / bare ngspice analysis, 2 workers | 1.127 | | the per-core overhead with both slots busy |
+| characterisation wall / bare ngspice analysis, 1 worker | 1.107 (102.2 s / 92.3 s) | at most 1.25 (goal 1.05) | sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1 at tt_025C_1v80, tt_025C_0v40, one pool; sessions incl. model load 95.0 s |
+| speed-up of 2 workers over 1 | 1.82 (56.1 s against 102.2 s) | at least 1.8 on 2 cores | 2 cores seen by this run |
+| characterisation wall x 2 / bare ngspice analysis, 2 workers | 1.118 | | the per-core overhead with both slots busy |
 | bytes per timing group, sky130_fd_sc_hd__inv_2 at tt_025C_1v80 | 64492 (64492 B over 1) | at most 70000 | |
 | bytes per timing group, sky130_fd_sc_hd__nand2_1 at tt_025C_1v80 | 65462 (130925 B over 2) | at most 70000 | |
 | bytes per timing group, sky130_fd_sc_hd__nor2_1 at tt_025C_1v80 | 66910 (133821 B over 2) | at most 70000 | |
@@ -34,13 +34,23 @@ The spine with a vector at every NLDM grid point, then only the vectors of a sub
 | tt_025C_0v40 | 6 x 6 | 54303 | +1.94 % | -2.43 % | +9.85 % | -0.90 % |
 | tt_025C_0v40 | 4 x 4 | 35592 | -4.65 % | -5.03 % | +14.25 % | -0.90 % |
 
+## The transient step count
+
+One session (inv_2 at 1.80 V, all grid points) with the fixed output step count halved and doubled: the worst relative move of each measured value against the count used (2000). A rule tied to the transition would be taken only where every value stays within 1e-4.
+
+| samples per window | ngspice analysis, s | delay | transition | rc1 | rc2 |
+|---|---|---|---|---|---|
+| 1000 | 4.7 | 3.84e-04 | 3.48e-04 | 5.58e-03 | 6.14e-03 |
+| 2000 | 8.7 | 0.00e+00 | 0.00e+00 | 0.00e+00 | 0.00e+00 |
+| 4000 | 15.9 | 3.09e-04 | 3.23e-04 | 2.35e-03 | 2.96e-03 |
+
 ## Liberty parse
 
 ```
 Liberty parse time of sky130_fd_sc_hd__tt_025C_1v80.lib (12.8 MB), best of 5, start-up subtracted
-  uscurve    0.366 s   (run 0.405 s, empty 0.039 s)
-  yosys      0.079 s   (run 0.097 s, empty 0.018 s)
-  sta        0.269 s   (run 0.293 s, empty 0.025 s)
-  uscurve    0.351 s   (in this process, clock)
-ratios: uscurve/yosys 4.65   uscurve/sta 1.36   yosys/sta 0.29
+  uscurve    0.357 s   (run 0.394 s, empty 0.037 s)
+  yosys      0.073 s   (run 0.091 s, empty 0.018 s)
+  sta        0.265 s   (run 0.290 s, empty 0.024 s)
+  uscurve    0.333 s   (in this process, clock)
+ratios: uscurve/yosys 4.88   uscurve/sta 1.34   yosys/sta 0.28
 ```
