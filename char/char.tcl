@@ -55,6 +55,9 @@ namespace eval uscurve::char {
     # CCS grid, ccs.tcl)
     variable ccs_everywhere 0
     variable c0 2e-15
+    # the leakage states' operating points: junction gmin and current tolerance (A)
+    variable leak_gmin 1e-21
+    variable leak_abstol 1e-18
     # grid refinement (see the grid rule): each pass inserts the geometric midpoints of the
     # intervals from that index on
     variable refine_shipped_from {3 7}
@@ -62,6 +65,7 @@ namespace eval uscurve::char {
     variable refine_scaled_from {0}
     variable refine_scaled_loads_from {0}
 }
+source [file join [file dirname [info script]] arcs.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] ccs.tcl]
 source [file join [file dirname [info script]] libgen.tcl]
@@ -114,7 +118,7 @@ proc uscurve::char::header {} {
 # "1ns" -> 1e-9 (SI per library unit)
 proc uscurve::char::unit_scale {u base} {
     set u [string tolower [string trim $u {" }]]
-    if {![regexp {^([0-9.eE+-]*)\s*([munpfk]?)(s|v|a|f|ohm)$} $u -> n p b]} {
+    if {![regexp {^([0-9.eE+-]*)\s*([munpfk]?)(s|v|a|f|w|ohm)$} $u -> n p b]} {
         uscurve::fail "cannot read unit '$u'"
     }
     if {$n eq ""} { set n 1 }
@@ -135,7 +139,8 @@ proc uscurve::char::eval_function {func assign} {
 }
 
 # Pins, directions, function, netlist port order of a cell (from the kit's header Liberty
-# and spice view), the arcs and their sensitising side-input values.
+# and spice view), its arcs (one per input pin and sensitising side-input state), the
+# default groups and the leakage states (arcs.tcl, derive).
 proc uscurve::char::cell_info {cell} {
     variable kitinfo
     if {[info exists kitinfo($cell)]} { return $kitinfo($cell) }
@@ -158,27 +163,9 @@ proc uscurve::char::cell_info {cell} {
         }
     }
     if {$output eq "" || $func eq ""} { uscurve::fail "cell $cell: no output pin with a function" }
-    set arcs {}
-    foreach p $inputs {
-        set others [lsearch -all -inline -exact -not $inputs $p]
-        set sense ""
-        set side ""
-        set n [llength $others]
-        for {set m 0} {$m < (1 << $n)} {incr m} {
-            set a {}
-            for {set k 0} {$k < $n} {incr k} { dict set a [lindex $others $k] [expr {($m >> ($n-1-$k)) & 1}] }
-            set f0 [eval_function $func [dict merge $a [list $p 0]]]
-            set f1 [eval_function $func [dict merge $a [list $p 1]]]
-            if {$f0 == $f1} continue
-            set s [expr {$f1 > $f0 ? "positive_unate" : "negative_unate"}]
-            if {$sense eq ""} { set sense $s; set side $a } elseif {$sense ne $s} { set sense non_unate }
-        }
-        if {$sense eq ""} { uscurve::fail "cell $cell: pin $p does not affect $output" }
-        if {$sense eq "non_unate"} { uscurve::fail "cell $cell: non-unate arc $p -> $output needs when conditions (not yet supported)" }
-        lappend arcs [dict create pin $p side $side sense $sense]
-    }
-    set info [dict create cell $cell inputs $inputs output $output function $func arcs $arcs \
-                  ports [subckt_ports [uscurve::kit::path spice] $cell]]
+    set d [arcs::derive $cell $inputs $output $func uscurve::char::eval_function]
+    set info [dict merge $d [dict create cell $cell inputs $inputs output $output function $func \
+                  ports [subckt_ports [uscurve::kit::path spice] $cell]]]
     set kitinfo($cell) $info
     return $info
 }
@@ -327,71 +314,29 @@ proc uscurve::char::session {cell corner kind points args} {
         set n [string tolower $p]
         append inputs "Vin_$n ${n}_drv 0 pwl(0 0 1 0)\nVi_$n ${n}_drv $n 0\n"
     }
-    # truth table by DC operating points
-    set truth ""
-    set ins [dict get $info inputs]
-    set n [llength $ins]
-    for {set m 0} {$m < (1 << $n)} {incr m} {
-        set key ""
-        for {set k 0} {$k < $n} {incr k} {
-            set b [expr {($m >> ($n-1-$k)) & 1}]
-            append key $b
-            set v [expr {$b ? $vdd : 0}]
-            append truth "alter @vin_[string tolower [lindex $ins $k]]\[pwl\] = \[ 0 $v 1 $v \]\n"
-        }
-        append truth "op\nlet vout = v($out)\necho \"@@ truth $key \$&vout\"\n"
-    }
-    # transient points
+    # the leakage states' operating points (they give the truth table too), then every
+    # transient point, each by its arc kind's deck procedure (arcs.tcl)
+    set truth [[arcs::of leakage deck] $info $vdd]
     set body ""
-    set k 0
     set wpf [expr {1e4 * [ramp_guess $corner]}]
     append body "setplot const\nlet wpf = [e $wpf]\n"
     set meta {}
+    set k 0
     foreach pt $points {
         set arc [dict get $pt arc]
-        set pin [dict get $arc pin]
-        set ein [dict get $pt in_edge]
-        set eout [out_edge $ein [dict get $arc sense]]
-        set lo [dict get $th slew_lower_$ein]
-        set hi [dict get $th slew_upper_$ein]
-        set full [expr {[dict get $pt slew] * $derate / ($hi - $lo)}]
-        set ts [expr {max($full * 0.1, 1e-12)}]
-        set te [expr {$ts + $full}]
-        lassign [expr {$ein eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
-        set vf [expr {$eout eq "rise" ? $vdd : 0}]
-        append body "* point $k: $pin $ein, transition [e [dict get $pt slew]] s, load [e [dict get $pt load]] F\n"
-        append body "alter @vin_[string tolower $pin]\[pwl\] = \[ 0 $v0 [e $ts] $v0 [e $te] $v1 \]\n"
-        dict for {sp sv} [dict get $arc side] {
-            set v [expr {$sv ? $vdd : 0}]
-            append body "alter @vin_[string tolower $sp]\[pwl\] = \[ 0 $v 1 $v \]\n"
-        }
-        set c [dict get $pt load]
-        append body "alter cl = [e $c]\n"
-        # control vectors live in the const plot; each transient makes its own plot
-        set last "{\$tp}.v($out)\[length({\$tp}.v($out))-1\]"
-        append body "setplot const\n"
-        append body "let tstop = [e $te] + 2 * wpf * [e [expr {$c + $c0}]]\n"
-        append body "let tstep = tstop / $samples_per_run\n"
-        append body "let tries = 0\n"
-        append body "tran \$&tstep \$&tstop\nset tp = \$curplot\nsetplot const\n"
-        append body "let vend = $last\n"
-        append body "while (abs(vend - $vf) gt [e [expr {$settle_tol * $vdd}]]) and (tries lt $max_retries)\n"
-        append body "  let tries = tries + 1\n  let tstop = tstop * 8\n  let tstep = tstop / $samples_per_run\n"
-        append body "  destroy \$tp\n  tran \$&tstep \$&tstop\n  set tp = \$curplot\n  setplot const\n"
-        append body "  let vend = $last\nend\n"
-        append body "let wn = (tstop - [e $te]) / [e [expr {$c + $c0}]] / 4\n"
-        append body "if wn gt wpf\n  let wpf = wn\nend\n"
-        append body "setplot \$tp\n"
-        append body "write p$k.raw v($pin) v($out) i(vo) i(vi_[string tolower $pin])\n"
-        append body "destroy \$tp\n"
-        append body "echo \"@@ point $k tries \$&tries\"\n"
-        lappend meta [dict create in_edge $ein out_edge $eout ts $ts te $te vf $vf \
-                          ccs [expr {[dict exists $pt ccs] ? [dict get $pt ccs] : 1}]]
+        lassign [[arcs::of [dict get $arc kind] deck] $k $pt $out $vdd $th $derate] lines m
+        append body $lines
+        lappend meta $m
         incr k
     }
     set ports_line [string tolower $ports]
+    set sup ""
+    dict for {sp d} [dict get [uscurve::kit::get] supply_pins] {
+        set n [string tolower $sp]
+        append sup "V$n $n 0 [expr {[dict get $d rail] eq "power" ? $vdd : 0}]\n"
+    }
     set deck [uscurve::spice::template char_tran [dict create \
-        CELL $cell CORNER $corner NETLIST_KIND $kind \
+        CELL $cell CORNER $corner NETLIST_KIND $kind SUPPLIES $sup \
         MODELS [uscurve::spice::models_lines $corner -netlist $netlist -cells [list $cell]] \
         NETLIST $netlist VDD $vdd INPUTS $inputs PORTS $ports_line OUTPUT $out \
         TRUTH $truth POINTS $body]]
@@ -406,6 +351,93 @@ proc uscurve::char::session {cell corner kind points args} {
                 info $info points $points vdd $vdd measured $made]
 }
 
+# Deck lines of one transient point k of a combinational arc: the input ramp of the arc's
+# pin, its side inputs at their state, the load, then a transient whose window grows
+# (x8, counted) until the output settles; the waveforms go to p<k>.raw. Returns
+# {lines meta}, meta being what the worker needs to measure the point.
+proc uscurve::char::deck_transient {k pt out vdd th derate} {
+    variable settle_tol
+    variable max_retries
+    variable samples_per_run
+    variable c0
+    set arc [dict get $pt arc]
+    set pin [dict get $arc pin]
+    set ein [dict get $pt in_edge]
+    set eout [out_edge $ein [dict get $arc sense]]
+    set lo [dict get $th slew_lower_$ein]
+    set hi [dict get $th slew_upper_$ein]
+    set full [expr {[dict get $pt slew] * $derate / ($hi - $lo)}]
+    set ts [expr {max($full * 0.1, 1e-12)}]
+    set te [expr {$ts + $full}]
+    lassign [expr {$ein eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
+    set vf [expr {$eout eq "rise" ? $vdd : 0}]
+    set body "* point $k: [dict get $arc id] $ein, transition [e [dict get $pt slew]] s, load [e [dict get $pt load]] F\n"
+    append body "alter @vin_[string tolower $pin]\[pwl\] = \[ 0 $v0 [e $ts] $v0 [e $te] $v1 \]\n"
+    dict for {sp sv} [dict get $arc side] {
+        set v [expr {$sv ? $vdd : 0}]
+        append body "alter @vin_[string tolower $sp]\[pwl\] = \[ 0 $v 1 $v \]\n"
+    }
+    set c [dict get $pt load]
+    append body "alter cl = [e $c]\n"
+    # control vectors live in the const plot; each transient makes its own plot
+    set last "{\$tp}.v($out)\[length({\$tp}.v($out))-1\]"
+    append body "setplot const\n"
+    append body "let tstop = [e $te] + 2 * wpf * [e [expr {$c + $c0}]]\n"
+    append body "let tstep = tstop / $samples_per_run\n"
+    append body "let tries = 0\n"
+    append body "tran \$&tstep \$&tstop\nset tp = \$curplot\nsetplot const\n"
+    append body "let vend = $last\n"
+    append body "while (abs(vend - $vf) gt [e [expr {$settle_tol * $vdd}]]) and (tries lt $max_retries)\n"
+    append body "  let tries = tries + 1\n  let tstop = tstop * 8\n  let tstep = tstop / $samples_per_run\n"
+    append body "  destroy \$tp\n  tran \$&tstep \$&tstop\n  set tp = \$curplot\n  setplot const\n"
+    append body "  let vend = $last\nend\n"
+    append body "let wn = (tstop - [e $te]) / [e [expr {$c + $c0}]] / 4\n"
+    append body "if wn gt wpf\n  let wpf = wn\nend\n"
+    append body "setplot \$tp\n"
+    append body "write p$k.raw v($pin) v($out) i(vo) i(vi_[string tolower $pin])\n"
+    append body "destroy \$tp\n"
+    append body "echo \"@@ point $k tries \$&tries\"\n"
+    return [list $body [dict create kind combinational in_edge $ein out_edge $eout ts $ts te $te vf $vf \
+                            ccs [expr {[dict exists $pt ccs] ? [dict get $pt ccs] : 1}]]]
+}
+
+# Deck lines of the leakage states: one DC operating point per input assignment, with
+# ngspice's junction conductance gmin (1e-12 S by default, across every junction: 1.8 pA
+# at 1.8 V, more than a cell's whole leakage) taken down to leak_gmin for these points
+# and put back for the transients. Each prints `@@ truth KEY VOUT` and the current of
+# every supply source and input source (A, into the + node).
+proc uscurve::char::deck_leakage {info vdd} {
+    variable leak_gmin
+    variable leak_abstol
+    set out [string tolower [dict get $info output]]
+    set ins [dict get $info inputs]
+    set sup [dict keys [dict get [uscurve::kit::get] supply_pins]]
+    set t "option gmin=$leak_gmin abstol=$leak_abstol\n"
+    foreach st [dict get $info leakage] {
+        set key ""
+        dict for {p b} [dict get $st assign] {
+            append key $b
+            set v [expr {$b ? $vdd : 0}]
+            append t "alter @vin_[string tolower $p]\[pwl\] = \[ 0 $v 1 $v \]\n"
+        }
+        append t "op\nlet vout = v($out)\n"
+        set echo "@@ truth $key \$&vout"
+        foreach s $sup {
+            set n [string tolower $s]
+            append t "let i_$n = i(v$n)\n"
+            append echo " $s \$&i_$n"
+        }
+        foreach p $ins {
+            set n [string tolower $p]
+            append t "let i_in_$n = i(vin_$n)\n"
+            append echo " in:$p \$&i_in_$n"
+        }
+        append t "echo \"$echo\"\n"
+    }
+    append t "option gmin=1e-12 abstol=1e-12\n"
+    return $t
+}
+
 # The Tcl shell the measurement workers run in.
 proc uscurve::char::tclsh_exe {} {
     set exe [auto_execok tclsh]
@@ -416,7 +448,7 @@ proc uscurve::char::tclsh_exe {} {
 
 # Run prepared sessions in the worker pool, the largest first; a list of per-point
 # measurement lists, in the order of the sessions.
-proc uscurve::char::run_sessions {sessions {label char}} {
+proc uscurve::char::run_sessions {sessions {label char} {with_leakage 0}} {
     set order [lsort -integer -decreasing -index 1 \
         [lmap s $sessions k [lsearch -all $sessions *] {list $k [llength [dict get $s points]]}]]
     set jobs [lmap o $order {dict get [lindex $sessions [lindex $o 0]] job}]
@@ -426,13 +458,19 @@ proc uscurve::char::run_sessions {sessions {label char}} {
     set out {}
     set k 0
     foreach s $sessions {
-        lappend out [collect [dict get $byk $k] $s]
+        set pts [collect [dict get $byk $k] $s]
+        if {$with_leakage} {
+            lappend out [list $pts [collect_leakage [dict get $byk $k] $s]]
+        } else {
+            lappend out $pts
+        }
         incr k
     }
     return $out
 }
 
-# The measurements of a session, one dict per point, with a check of the truth table.
+# The measurements of a session, one dict per point (with its arc's id), after a check
+# of the truth table against the kit's function.
 proc uscurve::char::collect {res session} {
     set info [dict get $session info]
     set vdd [dict get $session vdd]
@@ -440,7 +478,8 @@ proc uscurve::char::collect {res session} {
     # truth table against the kit's function
     foreach r [dict get $res records] {
         if {[lindex $r 0] ne "truth"} continue
-        lassign $r - key v
+        set key [lindex $r 1]
+        set v [lindex $r 2]
         set a {}
         set ins [dict get $info inputs]
         for {set k 0} {$k < [llength $ins]} {incr k} { dict set a [lindex $ins $k] [string index $key $k] }
@@ -465,17 +504,40 @@ proc uscurve::char::collect {res session} {
         dict set r in_edge [dict get $pt in_edge]
         dict set r out_edge [out_edge [dict get $pt in_edge] [dict get $arc sense]]
         dict set r pin [dict get $arc pin]
+        dict set r arc [dict get $arc id]
         lappend out $r
     }
     return $out
 }
 
-# sha256 of the measurement code: the worker, measure.tcl and ccs.tcl.
+# The leakage states of a session (arc kind leakage): per state, in the kit's `when`
+# form, {power input_power vout currents}; an error naming the deck when a state is
+# missing or a supply current is not a number.
+proc uscurve::char::collect_leakage {res session} {
+    set info [dict get $session info]
+    set deck [dict get $res deck]
+    set rails {}
+    dict for {sp d} [dict get [uscurve::kit::get] supply_pins] {
+        if {[dict get $d rail] eq "power"} { lappend rails $sp }
+    }
+    if {[catch {[arcs::of leakage measure] [dict get $res records] $rails [dict get $info inputs] [dict get $session vdd]} m]} {
+        uscurve::fail "deck $deck: leakage $m"
+    }
+    set out {}
+    foreach st [dict get $info leakage] {
+        set key [join [dict values [dict get $st assign]] ""]
+        if {![dict exists $m $key]} { uscurve::fail "deck $deck: no operating point for the state [dict get $st when]" }
+        dict set out [dict get $st when] [dict get $m $key]
+    }
+    return $out
+}
+
+# sha256 of the measurement code: the worker, arcs.tcl, measure.tcl and ccs.tcl.
 proc uscurve::char::code_hash {} {
     variable code_hash
     if {![info exists code_hash]} {
         set text ""
-        foreach f {worker.tcl measure.tcl ccs.tcl} { append text [uscurve::read_file [file join [uscurve::root] char $f]] }
+        foreach f {worker.tcl arcs.tcl measure.tcl ccs.tcl} { append text [uscurve::read_file [file join [uscurve::root] char $f]] }
         set code_hash [uscurve::spice::sha_text $text]
     }
     return $code_hash
@@ -522,12 +584,13 @@ proc uscurve::char::characterize {args} {
     }
     set runs [uscurve::spice::analysis_seconds]
     set summary {}
-    foreach w $what r [run_sessions $sessions] {
+    foreach w $what rl [run_sessions $sessions char 1] {
         lassign $w cell corner g cg
+        lassign $rl r leak
         lassign $g i1 i2
         lassign $cg c1 c2
         set result [dict create cell $cell corner $corner netlist $kind info [cell_info $cell] \
-                        index_1 $i1 index_2 $i2 ccs_index_1 $c1 ccs_index_2 $c2 points $r \
+                        index_1 $i1 index_2 $i2 ccs_index_1 $c1 ccs_index_2 $c2 points $r leakage $leak \
                         vdd [dict get [uscurve::corner $corner] voltage]]
         uscurve::write_file [file join [uscurve::build_dir char $corner [kind_tag $kind]] $cell.tcl] $result
         dict lappend summary $corner [list $cell [llength $r]]

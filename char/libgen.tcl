@@ -51,9 +51,10 @@ proc uscurve::char::lib::ccs_grid {res} {
     return [list [dict get $res index_1] [dict get $res index_2]]
 }
 
-# Table values [slew][load] of one quantity for one pin/edge, in library units, on the
-# NLDM grid or on the given sub-grid {index_1 index_2} (library units).
-proc uscurve::char::lib::table_of {res pin edge_key edge qty scale {grid {}}} {
+# Table values [slew][load] of one quantity for one arc (its id, arcs.tcl) and edge, in
+# library units, on the NLDM grid or on the given sub-grid {index_1 index_2} (library
+# units).
+proc uscurve::char::lib::table_of {res arc edge_key edge qty scale {grid {}}} {
     if {[llength $grid]} {
         lassign $grid i1 i2
     } else {
@@ -63,13 +64,13 @@ proc uscurve::char::lib::table_of {res pin edge_key edge qty scale {grid {}}} {
     set sc [dict get [uscurve::char::header] scale]
     set m {}
     foreach p [dict get $res points] {
-        if {[dict get $p pin] ne $pin || [dict get $p $edge_key] ne $edge} continue
+        if {[dict get $p arc] ne $arc || [dict get $p $edge_key] ne $edge} continue
         if {[llength $grid] && !([uscurve::char::on_index $i1 [expr {[dict get $p slew] / [dict get $sc time]}]]
                                  && [uscurve::char::on_index $i2 [expr {[dict get $p load] / [dict get $sc capacitance]}]])} continue
         lappend m [expr {[dict get $p $qty] / $scale}]
     }
     if {[llength $m] != [llength $i1] * [llength $i2]} {
-        uscurve::fail "[dict get $res cell] $pin $edge_key=$edge: [llength $m] points for a [llength $i1]x[llength $i2] grid"
+        uscurve::fail "[dict get $res cell] arc $arc $edge_key=$edge: [llength $m] points for a [llength $i1]x[llength $i2] grid"
     }
     set rows {}
     for {set r 0} {$r < [llength $i1]} {incr r} {
@@ -89,11 +90,11 @@ proc uscurve::char::lib::template_name {i1 i2} {
     return "del_1_[llength $i1]_[llength $i2]"
 }
 
-# CCS output current group for one pin and output edge.
-proc uscurve::char::lib::output_current {res pin edge sc} {
+# CCS output current group for one arc (its id) and output edge.
+proc uscurve::char::lib::output_current {res arc edge sc} {
     set vecs {}
     foreach p [dict get $res points] {
-        if {[dict get $p pin] ne $pin || [dict get $p out_edge] ne $edge || ![dict exists $p ccs]} continue
+        if {[dict get $p arc] ne $arc || [dict get $p out_edge] ne $edge || ![dict exists $p ccs]} continue
         set v [dict get $p ccs]
         set times [lmap t [dict get $v times] {expr {$t / [dict get $sc time]}}]
         set ch [list \
@@ -190,7 +191,8 @@ proc uscurve::char::lib::cell_group {res sc kit} {
     }
     set maxtr [tcl::mathfunc::max {*}$i1]
     set maxc [tcl::mathfunc::max {*}$i2]
-    # input pins
+    # input pins: capacitances are the largest over the pin's sensitising states (the
+    # load a driver sees at worst)
     foreach pin [dict get $info inputs] {
         set g {}
         foreach e {rise fall} {
@@ -204,13 +206,19 @@ proc uscurve::char::lib::cell_group {res sc kit} {
         lappend g [Q related_ground_pin $gnd]
         lappend g [Q related_power_pin $pwr]
         lappend g [A rise_capacitance [N $cap(rise)]]
-        # pin-level receiver capacitance: the timing tables' column at the smallest load
+        # pin-level receiver capacitance: the timing tables' column at the smallest load,
+        # the largest over the pin's states
+        set ids [lmap a [dict get $info arcs] { if {[dict get $a pin] ne $pin} continue; dict get $a id }]
         set rg {}
         foreach k {1 2} {
             foreach e {fall rise} {
-                set rows [table_of $res $pin in_edge $e rc$k [dict get $sc capacitance] $cgrid]
-                lappend rg [table receiver_capacitance${k}_$e rc_1_[llength $c1] $c1 {} \
-                                [list [lmap r $rows {lindex $r 0}]]]
+                set col {}
+                foreach id $ids {
+                    set rows [table_of $res $id in_edge $e rc$k [dict get $sc capacitance] $cgrid]
+                    set c [lmap r $rows {lindex $r 0}]
+                    set col [expr {[llength $col] ? [lmap x $col y $c {expr {max($x, $y)}}] : $c}]
+                }
+                lappend rg [table receiver_capacitance${k}_$e rc_1_[llength $c1] $c1 {} [list $col]]
             }
         }
         lappend g [G receiver_capacitance "" $rg]
@@ -225,37 +233,108 @@ proc uscurve::char::lib::cell_group {res sc kit} {
     lappend g [A max_transition [N $maxtr]]
     lappend g [Q related_ground_pin $gnd]
     lappend g [Q related_power_pin $pwr]
-    foreach arc [dict get $info arcs] {
-        set pin [dict get $arc pin]
-        set t {}
-        foreach e {rise fall} {
-            lappend t [table cell_$e $tn $i1 $i2 [table_of $res $pin out_edge $e delay [dict get $sc time]]]
-            lappend t [table ${e}_transition $tn $i1 $i2 [table_of $res $pin out_edge $e transition [dict get $sc time]]]
-            lappend t [output_current $res $pin $e $sc]
-            foreach k {1 2} {
-                lappend t [table receiver_capacitance${k}_$e $ctn $c1 $c2 \
-                               [table_of $res $pin in_edge $e rc$k [dict get $sc capacitance] $cgrid]]
-            }
-        }
-        lappend t [Q related_pin $pin]
-        lappend t [Q timing_sense [dict get $arc sense]]
-        lappend t [Q timing_type combinational]
-        lappend g [G timing "" [sorted $t]]
-    }
+    lappend g {*}[[uscurve::char::arcs::of combinational liberty] $res $sc $tn $ctn $i1 $i2 $cgrid]
     lappend ch [G pin $out [sorted $g]]
-    return [G cell $cell [sorted $ch]]
+    # the leakage states first, as the kit writes them, then the rest in its order
+    set leak [[uscurve::char::arcs::of leakage liberty] $res]
+    return [G cell $cell [concat [lrange $leak 0 end-1] [sorted [concat $ch [lrange $leak end end]]]]]
 }
 
-# Input charge over the whole input ramp at the point (slew, load) in library units.
+# The timing groups of a result (arc kind combinational): one per arc, with `when` and
+# `sdf_cond` where the arc is one of several states of its pin, then one default group
+# per (related_pin, sense) of such a pin (default_points: the default rule).
+proc uscurve::char::lib::timing_groups {res sc tn ctn i1 i2 cgrid} {
+    set info [dict get $res info]
+    lassign $cgrid c1 c2
+    set groups {}
+    set arcs [dict get $info arcs]
+    set pts [dict get $res points]
+    foreach d [dict get $info defaults] {
+        set id "[dict get $d pin]|default|[dict get $d sense]"
+        lappend arcs [dict create id $id pin [dict get $d pin] sense [dict get $d sense] when "" sdf_cond ""]
+        lappend pts {*}[default_points $res $d $id]
+    }
+    set r [dict replace $res points $pts]
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        set t {}
+        foreach e {rise fall} {
+            lappend t [table cell_$e $tn $i1 $i2 [table_of $r $id out_edge $e delay [dict get $sc time]]]
+            lappend t [table ${e}_transition $tn $i1 $i2 [table_of $r $id out_edge $e transition [dict get $sc time]]]
+            lappend t [output_current $r $id $e $sc]
+            foreach k {1 2} {
+                lappend t [table receiver_capacitance${k}_$e $ctn $c1 $c2 \
+                               [table_of $r $id in_edge $e rc$k [dict get $sc capacitance] $cgrid]]
+            }
+        }
+        lappend t [Q related_pin [dict get $arc pin]]
+        if {[dict get $arc sdf_cond] ne ""} { lappend t [Q sdf_cond [dict get $arc sdf_cond]] }
+        lappend t [Q timing_sense [dict get $arc sense]]
+        lappend t [Q timing_type combinational]
+        if {[dict get $arc when] ne ""} { lappend t [Q when [dict get $arc when]] }
+        lappend groups [G timing "" [sorted $t]]
+    }
+    return $groups
+}
+
+# The default rule: the points of a default group (d: pin sense ids, from arcs.tcl) --
+# at each table point and output edge, the point of the state (of that sense) whose
+# delay is the largest there, with all it measured (delay, transition, receiver
+# capacitances, CCS vector), under the arc id `id`.
+proc uscurve::char::lib::default_points {res d id} {
+    set best {}
+    foreach p [dict get $res points] {
+        if {[dict get $p arc] ni [dict get $d ids]} continue
+        set key [list [dict get $p out_edge] [dict get $p slew] [dict get $p load]]
+        if {![dict exists $best $key] || [dict get $p delay] > [dict get $best $key delay]} {
+            dict set best $key $p
+        }
+    }
+    set out {}
+    foreach p [dict values $best] {
+        dict set p state [dict get $p arc]
+        dict set p arc $id
+        lappend out $p
+    }
+    return $out
+}
+
+# The leakage groups of a result (arc kind leakage): one `leakage_power` per input
+# state, value the power drawn from the power rails (library leakage_power_unit), with
+# its `when`, and `cell_leakage_power`, their mean (the kit's rule: its value is the mean
+# of its states'). Six significant digits: at 0.40 V a state draws 1e-7 nW, which the
+# tables' ten decimals would cut to one digit. The cell_leakage_power attribute is the
+# last element.
+proc uscurve::char::lib::leakage_groups {res} {
+    set unit [uscurve::char::unit_scale [dict get [uscurve::char::header] units leakage_power_unit] w]
+    set out {}
+    set sum 0.0
+    set n 0
+    dict for {when d} [dict get $res leakage] {
+        set v [expr {[dict get $d power] / $unit}]
+        set sum [expr {$sum + $v}]
+        incr n
+        lappend out [G leakage_power "" [list [A value [Gnum $v 6]] [Q when $when]]]
+    }
+    if {!$n} { uscurve::fail "[dict get $res cell]: no leakage states in its result" }
+    lappend out [A cell_leakage_power [Gnum [expr {$sum / $n}] 6]]
+    return $out
+}
+
+# Input charge over the whole input ramp at the point (slew, load) in library units: the
+# largest over the pin's states.
 proc uscurve::char::lib::pin_charge {res pin edge slew load} {
     set sc [dict get [uscurve::char::header] scale]
+    set q {}
     foreach p [dict get $res points] {
         if {[dict get $p pin] ne $pin || [dict get $p in_edge] ne $edge} continue
         if {[uscurve::char::on_index [list $slew] [expr {[dict get $p slew] / [dict get $sc time]}]]
             && [uscurve::char::on_index [list $load] [expr {[dict get $p load] / [dict get $sc capacitance]}]]} {
-            return [expr {abs([dict get $p qin])}]
+            set x [expr {abs([dict get $p qin])}]
+            if {$q eq "" || $x > $q} { set q $x }
         }
     }
+    if {$q ne ""} { return $q }
     uscurve::fail "[dict get $res cell]: no $edge point for pin $pin at transition $slew, load $load"
 }
 

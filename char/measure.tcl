@@ -202,3 +202,48 @@ proc uscurve::char::measure::point {waves in_edge out_edge th vdd tramp derate} 
     return [dict create delay [expr {$tout - $tin}] transition $tr rc1 $rc1 rc2 $rc2 \
                 qin $qin tin $tin tcross [lsort -real [list $a $tout $b]] tsettle [lindex $t $ks] ksettle $ks final $vf]
 }
+
+# The measurement of a combinational arc's transient point (arc kind combinational,
+# arcs.tcl): waves from read_raw, m the point's job entry {in_edge out_edge ts te vf ccs},
+# tol the settle tolerance (V). The point's dict, with its CCS vector where m asks.
+proc uscurve::char::measure::transient {waves m th vdd derate tol} {
+    set final [lindex $waves 2 end]
+    if {abs($final - [dict get $m vf]) > $tol} {
+        return -code error "output did not settle (ends at [format %.4g $final] V, [dict get $m out_edge] to [dict get $m vf] V)"
+    }
+    set r [point $waves [dict get $m in_edge] [dict get $m out_edge] $th $vdd [list [dict get $m ts] [dict get $m te]] $derate]
+    if {[dict get $m ccs]} {
+        dict set r ccs [uscurve::char::ccs::vector [lindex $waves 0] [lindex $waves 3] [dict get $m ts] \
+                            [dict get $r ksettle] [dict get $r tin] [dict get $r tcross]]
+    }
+    return $r
+}
+
+# The leakage states of a session (arc kind leakage): from its `@@ truth KEY VOUT
+# NAME CURRENT ...` records (KEY the input bits in the order of `inputs`, input sources
+# named in:PIN), per state KEY a dict: power (W) drawn from the power rails (over the
+# supplies named in `rails`, -V * I with I into the source's + node), input_power (the
+# same over the input sources, reported apart), vout and the currents.
+proc uscurve::char::measure::leakage {records rails inputs vdd} {
+    set out {}
+    foreach r $records {
+        if {[lindex $r 0] ne "truth"} continue
+        set key [lindex $r 1]
+        set vout [lindex $r 2]
+        set p 0.0; set pin 0.0
+        set cur {}
+        foreach {name i} [lrange $r 3 end] {
+            if {![string is double -strict $i]} { return -code error "state $key: current of $name is '$i'" }
+            dict set cur $name $i
+            if {$name in $rails} {
+                set p [expr {$p - $vdd * $i}]
+            } elseif {[string match in:* $name]} {
+                set k [lsearch -exact $inputs [string range $name 3 end]]
+                if {$k < 0} { return -code error "state $key: no input [string range $name 3 end]" }
+                set pin [expr {$pin - ([string index $key $k] ? $vdd : 0.0) * $i}]
+            }
+        }
+        dict set out $key [dict create power $p input_power $pin vout $vout currents $cur]
+    }
+    return $out
+}

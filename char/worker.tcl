@@ -7,7 +7,8 @@
 # JOBFILE (in the run folder, written by uscurve::char) is a dict:
 #   vdd, th (threshold fractions), derate, settle_tol, ccs (the CCS point rule's
 #   parameters, ccs.tcl), points: one dict per transient
-#   point k (waveforms in p<k>.raw): in_edge out_edge ts te vf ccs (1: make its CCS vector)
+#   point k (waveforms in p<k>.raw): kind (its arc kind, arcs.tcl, whose measurement
+#   reads it) in_edge out_edge ts te vf ccs (1: make its CCS vector)
 # OUTFILE gets the list of measured dicts (uscurve::char::measure::point plus `ccs` where
 # asked), written atomically. Progress goes to stdout as `@@ measured K` lines, the last
 # line is `@@ end`; any failure is one line `error: deck DECK point K: ...` and exit 1.
@@ -16,6 +17,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file dirname $here]
 package require uscurve::core
 namespace eval uscurve::char {}
+source [file join $here arcs.tcl]
 source [file join $here measure.tcl]
 source [file join $here ccs.tcl]
 namespace eval uscurve::char::worker {}
@@ -33,17 +35,10 @@ proc uscurve::char::worker::measure_session {jobfile outfile} {
     set k 0
     foreach m [dict get $job points] {
         if {[catch {uscurve::char::measure::read_raw p$k.raw} w]} { return -code error "deck $deck point $k: $w" }
-        set final [lindex $w 2 end]
-        if {abs($final - [dict get $m vf]) > $tol} {
-            return -code error "deck $deck point $k: output did not settle (ends at [format %.4g $final] V, [dict get $m out_edge] to [dict get $m vf] V)"
-        }
-        if {[catch {uscurve::char::measure::point $w [dict get $m in_edge] [dict get $m out_edge] $th $vdd \
-                        [list [dict get $m ts] [dict get $m te]] $derate} r]} {
+        # each point is measured by its arc kind's measurement (arcs.tcl)
+        set kind [expr {[dict exists $m kind] ? [dict get $m kind] : "combinational"}]
+        if {[catch {[uscurve::char::arcs::of $kind measure] $w $m $th $vdd $derate $tol} r]} {
             return -code error "deck $deck point $k: $r"
-        }
-        if {[dict get $m ccs]} {
-            dict set r ccs [uscurve::char::ccs::vector [lindex $w 0] [lindex $w 3] [dict get $m ts] [dict get $r ksettle] [dict get $r tin] \
-                                     [dict get $r tcross]]
         }
         lappend out $r
         incr k

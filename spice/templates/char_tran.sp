@@ -4,11 +4,8 @@
 @MODELS@
 .include "@NETLIST@"
 .param vdd=@VDD@
-Vvpwr vpwr 0 @VDD@
-Vvgnd vgnd 0 0
-Vvpb vpb 0 @VDD@
-Vvnb vnb 0 0
-* input drivers: an ideal ramp per input, and a 0 V source that senses the input current
+* supplies: one source per supply pin of the kit (V<pin>), at its rail
+@SUPPLIES@* input drivers: an ideal ramp per input, and a 0 V source that senses the input current
 @INPUTS@
 X1 @PORTS@ @CELL@
 * the load: a 0 V source that senses the output current, then the capacitor
