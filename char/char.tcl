@@ -637,10 +637,14 @@ proc uscurve::char::on_index {index x} {
     return 0
 }
 
+# The cells the library holds: spec cells usable (the mission's cells and a buffer).
+proc uscurve::char::library_cells {} {
+    return [full_names [uscurve::spec cells usable]]
+}
+
 # inv_2 -> sky130_fd_sc_hd__inv_2
 proc uscurve::char::full_names {cells} {
-    set lib [uscurve::spec library]
-    return [lmap c $cells { expr {[string match ${lib}__* $c] ? $c : "${lib}__$c"} }]
+    return [uscurve::full_names $cells]
 }
 
 proc uscurve::char::load_result {cell corner kind} {
@@ -653,7 +657,7 @@ proc uscurve::char::load_result {cell corner kind} {
 # characterises and writes one Liberty per corner; prints each file written.
 proc uscurve::cli::characterize {args} {
     uscurve::parse_key_args characterize args keys {-cells -corner -corners -netlist}
-    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]
+    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [library_cells]}]
     set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
     if {[info exists keys(-corner)]} {
         set corners [list $keys(-corner)]

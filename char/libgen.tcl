@@ -344,8 +344,8 @@ proc uscurve::char::write_liberty {args} {
     if {![info exists keys(-corner)]} { uscurve::fail "write_liberty: -corner is required" }
     set corner $keys(-corner)
     set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
-    set spine [full_names [uscurve::spec cells spine]]
-    set cells [expr {[info exists keys(-cells)] ? [full_names $keys(-cells)] : $spine}]
+    set all [library_cells]
+    set cells [expr {[info exists keys(-cells)] ? [full_names $keys(-cells)] : $all}]
     set results {}
     foreach cell $cells {
         set r [load_result $cell $corner $kind]
@@ -353,8 +353,9 @@ proc uscurve::char::write_liberty {args} {
         dict set results $cell $r
     }
     set libname [libname $corner $kind]
-    # a cell set other than the spine is a library of its own name, never the spine's file
-    if {$cells ne $spine} {
+    # a cell set other than the library's (library_cells) is a library of its own name,
+    # never the library's file
+    if {$cells ne $all} {
         set lib [uscurve::spec library]
         append libname __[join [lmap c $cells {string map [list ${lib}__ {}] $c}] _]
     }

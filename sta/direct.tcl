@@ -98,7 +98,7 @@ proc uscurve::sta::on_index {index x} {
 proc uscurve::sta::e {x} { return [format %.9e $x] }
 
 uscurve::define_cmd_args "uscurve::sta::reference" \
-    {-cell cell -corner corner [-netlist extracted|schematic] -points {{slew load} ...} [-window s_per_F] [-tag tag]}
+    {-cell cell -corner corner [-netlist extracted|schematic] -points {{slew load} ...} [-window s_per_F] [-tag tag] [-arcs ids]}
 
 proc uscurve::sta::reference {args} {
     set s [reference_session {*}$args]
@@ -112,7 +112,7 @@ proc uscurve::sta::reference_session {args} {
     variable max_retries
     variable samples
     variable c_intrinsic
-    uscurve::parse_key_args uscurve::sta::reference args keys {-cell -corner -netlist -points -window -tag}
+    uscurve::parse_key_args uscurve::sta::reference args keys {-cell -corner -netlist -points -window -tag -arcs}
     foreach k {-cell -corner -points} {
         if {![info exists keys($k)]} {
             uscurve::fail "uscurve::sta::reference: $k is required\nusage: [uscurve::usage uscurve::sta::reference]"
@@ -125,8 +125,14 @@ proc uscurve::sta::reference_session {args} {
     set vdd [dict get [uscurve::corner $corner] voltage]
     set th [uscurve::spec thresholds]
     set derate [dict get $th slew_derate_from_library]
-    # the cell's pins, its arcs' senses and side-input values (kit data)
+    # the cell's pins, its arcs' senses and side-input values (kit data); -arcs: only
+    # the arcs of those ids
     set info [uscurve::char::cell_info $cell]
+    if {[info exists keys(-arcs)]} {
+        set sel [lmap a [dict get $info arcs] { if {[dict get $a id] ni $keys(-arcs)} continue; set a }]
+        if {[llength $sel] != [llength $keys(-arcs)]} { uscurve::fail "uscurve::sta::reference: $cell has no arc among '$keys(-arcs)'" }
+        set info [dict replace $info arcs $sel]
+    }
     set out [string tolower [dict get $info output]]
     set netlist [uscurve::char::netlist $cell $kind]
     set ports [uscurve::char::subckt_ports $netlist $cell]
@@ -148,7 +154,9 @@ proc uscurve::sta::reference_session {args} {
     set k 0
     foreach pt $keys(-points) {
         lassign $pt slew load
+        set a -1
         foreach arc [dict get $info arcs] {
+            incr a
             set pin [dict get $arc pin]
             set n [string tolower $pin]
             foreach ein {rise fall} {
@@ -167,7 +175,7 @@ proc uscurve::sta::reference_session {args} {
                 set wdir [string toupper $eout]
                 lassign [expr {$eout eq "rise" ? [list $olo $ohi] : [list $ohi $olo]}] oa ob
                 set cc [expr {$load + $c_intrinsic}]
-                append body "* point $k: pin $pin input $ein, slew [e $slew] s (ramp [e $full] s), load [e $load] F\n"
+                append body "* point $k: arc [dict get $arc id] input $ein, slew [e $slew] s (ramp [e $full] s), load [e $load] F\n"
                 append body "setplot const\n"
                 append body "alter @vpin_$n\[pwl\] = \[ 0 $v0 [e $ts] $v0 [e $te] $v1 \]\n"
                 dict for {sp sv} [dict get $arc side] {
@@ -185,11 +193,11 @@ proc uscurve::sta::reference_session {args} {
                 append body "  let tstop = [e $te] + win * [e $cc]\n  let tmax = tstop / $samples\n"
                 append body "  destroy \$tp\n  tran \$&tmax \$&tstop 0 \$&tmax\n  set tp = \$curplot\n  setplot const\n"
                 append body "  let vend = {\$tp}.v($out)\[length({\$tp}.v($out))-1\]\nend\n"
-                append body "echo \"@@ settle $k $pin $ein vend \$&vend tries \$&tries\"\n"
+                append body "echo \"@@ settle $k $a $ein vend \$&vend tries \$&tries\"\n"
                 append body "setplot \$tp\n"
                 append body "meas tran dly TRIG v($n) VAL=[e $imid] [string toupper $ein]=1 TARG v($out) VAL=[e $omid] $wdir=LAST\n"
                 append body "meas tran sl TRIG v($out) VAL=[e $oa] $wdir=LAST TARG v($out) VAL=[e $ob] $wdir=LAST\n"
-                append body "echo \"@@ point $k $pin $ein out $eout delay \$&dly slew \$&sl\"\n"
+                append body "echo \"@@ point $k $a $ein out $eout delay \$&dly slew \$&sl\"\n"
                 append body "setplot const\ndestroy \$tp\n"
             }
         }
@@ -203,29 +211,35 @@ proc uscurve::sta::reference_session {args} {
     set tag [expr {[info exists keys(-tag)] ? $keys(-tag) : "ref"}]
     # progress counts the deck's `@@ point` lines: one per point, arc and input edge
     set steps [expr {[llength $keys(-points)] * [llength [dict get $info arcs]] * 2}]
-    return [dict create job [uscurve::spice::job ${tag}_${cell}_${corner}_$kind $deck npoints $steps] \
+    set name ${tag}_${cell}_${corner}_$kind
+    if {[info exists keys(-arcs)]} { append name _[regsub -all {[^A-Za-z0-9_]} [join $keys(-arcs) _] {}] }
+    return [dict create job [uscurve::spice::job $name $deck npoints $steps] \
                 cell $cell vdd $vdd info $info npoints [llength $keys(-points)]]
 }
 
-# A reference run's results: a list per point of dict pin -> input edge -> {out_edge delay slew vend tries}.
+# A reference run's results: a list per point of dict arc_id -> input edge -> {out_edge delay slew vend tries}
+# (the deck's records name an arc by its index in the cell's arcs).
 proc uscurve::sta::reference_results {session res} {
     variable settle_tol
     set info [dict get $session info]
     set vdd [dict get $session vdd]
     set deckpath [dict get $res deck]
     set got {}
+    set ids [lmap a [dict get $info arcs] {dict get $a id}]
     foreach r [dict get $res records] {
         switch -- [lindex $r 0] {
             settle {
-                lassign $r - k pin ein - vend - tries
+                lassign $r - k a ein - vend - tries
+                set pin [lindex $ids $a]
                 dict set got $k $pin $ein vend $vend
                 dict set got $k $pin $ein tries $tries
             }
             point {
-                lassign $r - k pin ein - eout - dly - sl
+                lassign $r - k a ein - eout - dly - sl
+                set pin [lindex $ids $a]
                 foreach {q v} [list delay $dly slew $sl] {
                     if {![string is double -strict $v]} {
-                        uscurve::fail "deck $deckpath point $k pin $pin input $ein: $q '$v' is not a number"
+                        uscurve::fail "deck $deckpath point $k arc $pin input $ein: $q '$v' is not a number"
                     }
                 }
                 dict set got $k $pin $ein out_edge $eout
@@ -237,15 +251,15 @@ proc uscurve::sta::reference_results {session res} {
     set outl {}
     for {set k 0} {$k < [dict get $session npoints]} {incr k} {
         foreach arc [dict get $info arcs] {
-            set pin [dict get $arc pin]
+            set pin [dict get $arc id]
             foreach ein {rise fall} {
                 if {![dict exists $got $k $pin $ein delay]} {
-                    uscurve::fail "deck $deckpath: no result for point $k pin $pin input $ein"
+                    uscurve::fail "deck $deckpath: no result for point $k arc $pin input $ein"
                 }
                 set d [dict get $got $k $pin $ein]
                 set vf [expr {[dict get $d out_edge] eq "rise" ? $vdd : 0}]
                 if {abs([dict get $d vend] - $vf) > $settle_tol * $vdd} {
-                    uscurve::fail "deck $deckpath point $k pin $pin input $ein: output did not settle (ends at [dict get $d vend] V after [dict get $d tries] retries)"
+                    uscurve::fail "deck $deckpath point $k arc $pin input $ein: output did not settle (ends at [dict get $d vend] V after [dict get $d tries] retries)"
                 }
             }
         }
@@ -269,22 +283,34 @@ proc uscurve::sta::grid_points {lib cell} {
 }
 
 uscurve::define_cmd_args "uscurve::sta::direct_compare" \
-    {-corner corner [-netlist extracted|schematic] [-cells cells] [-rule offgrid|grid] [-liberty file] [-min_liberty file] [-analysis max|min] [-tag tag]}
+    {-corner corner [-netlist extracted|schematic] [-cells cells] [-rule offgrid|grid] [-liberty file] [-grid_liberty file] [-sample n] [-min_liberty file] [-analysis max|min] [-tag tag]}
+
+# A fixed sample of n points of a rule's list: evenly spread over it, the last included.
+proc uscurve::sta::sample_points {pts n} {
+    set m [llength $pts]
+    if {$n >= $m} { return $pts }
+    if {$n < 1} { uscurve::fail "sample_points: a sample of $n points" }
+    if {$n == 1} { return [list [lindex $pts end]] }
+    set out {}
+    for {set k 0} {$k < $n} {incr k} { lappend out [lindex $pts [expr {round($k * ($m - 1) / double($n - 1))}]] }
+    return $out
+}
 
 proc uscurve::sta::direct_compare {args} {
     set cmd [concat uscurve::sta::direct_compare $args]
     uscurve::parse_key_args uscurve::sta::direct_compare args keys \
-        {-corner -netlist -cells -rule -liberty -min_liberty -analysis -tag}
+        {-corner -netlist -cells -rule -liberty -grid_liberty -sample -min_liberty -analysis -tag}
     if {![info exists keys(-corner)]} {
         uscurve::fail "uscurve::sta::direct_compare: -corner is required\nusage: [uscurve::usage uscurve::sta::direct_compare]"
     }
     set corner $keys(-corner)
     set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
-    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]
+    set cells [uscurve::char::full_names [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::char::library_cells]}]]
     set rule [expr {[info exists keys(-rule)] ? $keys(-rule) : "offgrid"}]
     if {$rule ni {offgrid grid}} { uscurve::fail "uscurve::sta::direct_compare: -rule is offgrid or grid, not '$rule'" }
-    # the points and the reference come from our own Liberty's grid, whatever is timed
-    set ourf [liberty_file $corner $kind]
+    # the points and the reference come from our own Liberty's grid (or -grid_liberty's:
+    # a committed sample checked as it is), whatever is timed
+    set ourf [expr {[info exists keys(-grid_liberty)] ? $keys(-grid_liberty) : [liberty_file $corner $kind $cells]}]
     set ours [uscurve::liberty::parse_file $ourf]
     set timed [expr {[info exists keys(-liberty)] ? $keys(-liberty) : $ourf}]
     set u [lib_units $ours]
@@ -296,25 +322,62 @@ proc uscurve::sta::direct_compare {args} {
     foreach k {-min_liberty -analysis -tag} {
         if {[info exists keys($k)]} { lappend sopts $k $keys($k) }
     }
-    # one reference session per cell, run together in the worker pool
+    # one reference session per cell and arc, all run together in the worker pool
     set sessions {}
     foreach cell $cells {
         set pts($cell) [expr {$rule eq "grid" ? [grid_points $ours $cell] : [offgrid_points $ours $cell]}]
+        if {[info exists keys(-sample)]} { set pts($cell) [sample_points $pts($cell) $keys(-sample)] }
         lassign [cell_grid $ours $cell] i1 i2
         set si [lmap p $pts($cell) { list [expr {[dict get $p slew] * [dict get $u time]}] [expr {[dict get $p load] * [dict get $u cap]}] }]
         set span [expr {[lindex $i1 end] * [dict get $u time] / ([lindex $i2 end] * [dict get $u cap])}]
-        lappend sessions [reference_session -cell $cell -corner $corner -netlist $kind -points $si \
-                              -window [expr {4 * $span}] -tag [expr {$rule eq "grid" ? "refgrid" : "ref"}]]
+        foreach a [dict get [uscurve::char::cell_info $cell] arcs] {
+            lappend sessions [list $cell [reference_session -cell $cell -corner $corner -netlist $kind -points $si \
+                -window [expr {4 * $span}] -tag [expr {$rule eq "grid" ? "refgrid" : "ref"}] -arcs [list [dict get $a id]]]]
+        }
     }
-    set runs [uscurve::spice::run_jobs [lmap s $sessions {dict get $s job}] -label reference]
+    set runs [uscurve::spice::run_jobs [lmap s $sessions {dict get [lindex $s 1] job}] -label reference]
+    foreach s $sessions run $runs {
+        lassign $s cell session
+        set r [reference_results $session $run]
+        if {![info exists refs($cell)]} {
+            set refs($cell) $r
+        } else {
+            set refs($cell) [lmap x $refs($cell) y $r {dict merge $x $y}]
+        }
+    }
     set out {}
-    foreach cell $cells session $sessions run $runs {
-        set ref [reference_results $session $run]
+    foreach cell $cells {
+        set ref $refs($cell)
         set ns [lmap p $pts($cell) { list [expr {[dict get $p slew] * [dict get $u time] * 1e9}] [expr {[dict get $p load] * [dict get $u cap] * 1e12}] }]
-        set sta [dcalc -liberty $timed -cell $cell -points $ns {*}$sopts]
+        set arcs [dcalc_arcs $cell]
+        set sta [dcalc -liberty $timed -cell $cell -points $ns -arcs $arcs {*}$sopts]
         set checks {}
         set k 0
         foreach p $pts($cell) r $ref s $sta {
+            # a default group's reference, what OpenSTA times with no case analysis: the
+            # worst delay of its states, and the worst slew at that output edge of every
+            # state of the pin (OpenSTA merges at the output pin the slews of every group
+            # of the pin pair, opensta.tcl)
+            foreach a $arcs {
+                if {![dict exists $a default]} continue
+                foreach ein {rise fall} {
+                    set w {}
+                    foreach id [dict get $a ids] {
+                        set d [dict get $r $id $ein]
+                        if {$w eq ""} { set w $d; continue }
+                        dict set w delay [expr {max([dict get $w delay], [dict get $d delay])}]
+                    }
+                    foreach b $arcs {
+                        if {[dict exists $b default] || [dict get $b pin] ne [dict get $a pin]} continue
+                        dict for {e2 d} [dict get $r [dict get $b id]] {
+                            if {[dict get $d out_edge] eq [dict get $w out_edge]} {
+                                dict set w slew [expr {max([dict get $w slew], [dict get $d slew])}]
+                            }
+                        }
+                    }
+                    dict set r [dict get $a id] $ein $w
+                }
+            }
             dict for {pin edges} $r {
                 dict for {ein d} $edges {
                     set eout [dict get $d out_edge]
@@ -322,6 +385,9 @@ proc uscurve::sta::direct_compare {args} {
                     foreach {q entry} [list delay cell_$eout slew ${eout}_transition] {
                         set f $prefix/$cell/$pin/$entry
                         set c [uscurve::report::check $f [dict get $sd $q] [dict get $d $q] $rel $abs]
+                        # OpenSTA reaching the other output edge (a wrong sense or state)
+                        # fails the check on that value
+                        if {[dict get $sd out_edge] ne $eout} { dict set c pass 0 }
                         dict set c point $k
                         dict set c slew [dict get $p slew]
                         dict set c load [dict get $p load]

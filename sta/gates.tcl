@@ -1,7 +1,8 @@
 # uscurve::sta gates: the bounds of the two accuracy comparisons, from the spec, and the
 # verdict of an arc class with the unmet list (tests/unmet.tcl).
 #
-#   uscurve::sta::liberty_file CORNER ?KIND?     characterise (cached) and write our Liberty
+#   uscurve::sta::liberty_file CORNER ?KIND? ?CELLS?  characterise (cached) and write our Liberty
+#                                                of CELLS (default the library's, char::library_cells)
 #   uscurve::sta::median_bound KIND              spec gates shipped_median_rel (extracted|plain)
 #   uscurve::sta::direct_bound                   {rel abs} of spec gates direct_worst
 #   uscurve::sta::median_gate FIGURE ERRORS BOUND
@@ -17,14 +18,15 @@
 
 namespace eval uscurve::sta {}
 
-proc uscurve::sta::liberty_file {corner {kind extracted}} {
+proc uscurve::sta::liberty_file {corner {kind extracted} {cells {}}} {
     variable made
-    if {![info exists made($corner,$kind)]} {
-        set cells [uscurve::spec cells spine]
+    if {$cells eq ""} { set cells [uscurve::char::library_cells] }
+    set cells [uscurve::char::full_names $cells]
+    if {![info exists made($corner,$kind,$cells)]} {
         uscurve::char::characterize -cells $cells -corner $corner -netlist $kind
-        set made($corner,$kind) [uscurve::char::write_liberty -corner $corner -netlist $kind -cells $cells]
+        set made($corner,$kind,$cells) [uscurve::char::write_liberty -corner $corner -netlist $kind -cells $cells]
     }
-    return $made($corner,$kind)
+    return $made($corner,$kind,$cells)
 }
 
 proc uscurve::sta::median_bound {kind} {

@@ -27,8 +27,8 @@ proc uscurve::sta::shipped_compare {args} {
     if {[dict get [uscurve::corner $corner] shipped] eq ""} {
         uscurve::fail "corner $corner has no shipped Liberty to compare with"
     }
-    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]
-    set ourf [expr {[info exists keys(-liberty)] ? $keys(-liberty) : [liberty_file $corner $kind]}]
+    set cells [uscurve::char::full_names [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::char::library_cells]}]]
+    set ourf [expr {[info exists keys(-liberty)] ? $keys(-liberty) : [liberty_file $corner $kind $cells]}]
     set shipf [uscurve::kit::liberty $corner]
     set ours [uscurve::liberty::parse_file $ourf]
     set ship [shipped_tree $shipf]
