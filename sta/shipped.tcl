@@ -48,11 +48,19 @@ proc uscurve::sta::shipped_compare {args} {
         lassign [cell_pins $ours $cell] inputs output
         set otim [uscurve::liberty::children [uscurve::liberty::find $oc pin $output] timing]
         set stim [uscurve::liberty::children [uscurve::liberty::find $sc pin $output] timing]
-        foreach pin $inputs {
-            set ot [timing_of $otim $pin "$ourf cell $cell pin $output"]
-            set st [timing_of $stim $pin "$shipf cell $cell pin $output"]
+        # every arc (state) of ours against the shipped group of its pin and sense; the
+        # kit's state is the state whose four tables are closest (the smallest largest
+        # |median| of its four classes)
+        set byship {}
+        foreach arc [uscurve::sta::dcalc_arcs $cell] {
+            set pin [dict get $arc pin]
+            set sense [dict get $arc sense]
+            set when [expr {[dict exists $arc default] ? "" : [dict get $arc when]}]
+            set ot [timing_of $otim $pin "$ourf cell $cell pin $output" $sense $when [dict exists $arc default]]
+            set st [timing_of $stim $pin "$shipf cell $cell pin $output" $sense]
+            set cls {}
             foreach entry $entries {
-                set figure shipped_median_rel/$kind/$cell/$pin/$entry
+                set figure shipped_median_rel/$kind/$cell/[dict get $arc id]/$entry
                 set errors [table_errors $ot $st $entry "$figure ($ourf vs $shipf)"]
                 set c [median_gate $figure $errors $bound]
                 set n2 [llength [dict get [uscurve::liberty::table [uscurve::liberty::find $st $entry]] index_2]]
@@ -64,14 +72,39 @@ proc uscurve::sta::shipped_compare {args} {
                 dict set c corner $corner
                 dict set c netlist $kind
                 dict set c cell $cell
-                dict set c pin $pin
+                dict set c pin [dict get $arc id]
+                dict set c related_pin $pin
+                dict set c sense $sense
+                dict set c when $when
                 dict set c entry $entry
                 dict set c errors $errors
                 dict set c histogram [uscurve::report::histogram $errors]
                 dict set c liberty [file tail $ourf]
                 dict set c shipped [file tail $shipf]
                 dict set c command $cmd
-                lappend out $c
+                lappend cls $c
+            }
+            # closeness: the largest |median| of its four classes
+            set score [tcl::mathfunc::max {*}[lmap c $cls {expr {abs([dict get $c median])}}]]
+            dict lappend byship [list $pin $sense] [list [dict get $arc id] [dict exists $arc default] $score $cls]
+        }
+        # gated: the kit's state of each shipped group (or its only state); the other
+        # states and the default groups are reported against it, not gated (a state the
+        # kit did not characterise differs from its table by the cell's own physics)
+        dict for {ps list} $byship {
+            set best ""; set bs Inf
+            foreach x $list {
+                lassign $x id def score cls
+                if {!$def && $score < $bs} { set bs $score; set best $id }
+            }
+            foreach x $list {
+                lassign $x id def score cls
+                foreach c $cls {
+                    dict set c kit_state $best
+                    dict set c state_score $score
+                    dict set c gated [expr {$id eq $best}]
+                    lappend out $c
+                }
             }
         }
     }
@@ -87,11 +120,26 @@ proc uscurve::sta::shipped_tree {path} {
     return $shipped_cache($path)
 }
 
-proc uscurve::sta::timing_of {timings pin what} {
-    foreach t $timings {
-        if {[uscurve::liberty::value $t related_pin] eq $pin} { return $t }
+# The `when` of a timing group, "" where it has none.
+proc uscurve::sta::when_of {t} {
+    foreach c [lindex $t 3] {
+        if {[lindex $c 0] eq "attr" && [lindex $c 1] eq "when"} { return [uscurve::liberty::unquote [lindex $c 2]] }
     }
-    uscurve::fail "$what has no timing group with related_pin $pin"
+    return ""
+}
+
+# The timing group of a pin (and, where given, a sense and a `when`; default 1: the one
+# without `when`); the first that matches.
+proc uscurve::sta::timing_of {timings pin what {sense ""} {when ""} {default 0}} {
+    foreach t $timings {
+        if {[uscurve::liberty::value $t related_pin] ne $pin} continue
+        if {$sense ne "" && [uscurve::liberty::value $t timing_sense] ne $sense} continue
+        set w [when_of $t]
+        if {$when ne "" && $w ne $when} continue
+        if {$default && $w ne ""} continue
+        return $t
+    }
+    uscurve::fail "$what has no timing group with related_pin $pin[expr {$sense ne "" ? " timing_sense $sense" : ""}][expr {$when ne "" ? " when $when" : ""}]"
 }
 
 # Relative errors (ours - shipped) / |shipped| of one entry, on identical index points.
