@@ -57,17 +57,12 @@ namespace eval uscurve::sta::ccs {
 
 # ------------------------------------------------------------------ libraries
 
-proc uscurve::sta::ccs::cells {} { return [uscurve::spec cells spine] }
+proc uscurve::sta::ccs::cells {} { return [uscurve::char::library_cells] }
 
-# Our Liberty of a corner; made from code (characterize + write_liberty, both cached)
-# when it is missing.
-proc uscurve::sta::ccs::lib_file {corner} {
-    set f [file join [uscurve::build_dir lib] [uscurve::char::libname $corner extracted].lib]
-    if {![file exists $f]} {
-        uscurve::char::characterize -cells [cells] -corner $corner -netlist extracted
-        uscurve::char::write_liberty -corner $corner -netlist extracted -cells [cells]
-    }
-    return $f
+# Our Liberty of a corner and cells (default the library's); made from code
+# (characterize + write_liberty, both cached).
+proc uscurve::sta::ccs::lib_file {corner {cells {}}} {
+    return [uscurve::sta::liberty_file $corner extracted $cells]
 }
 
 proc uscurve::sta::ccs::read_lib {path} {
@@ -95,16 +90,34 @@ proc uscurve::sta::ccs::lib_units {lib} {
     return $u
 }
 
-# The output pin and its timing groups of a cell: list of {related_pin timing_group}.
+# The output pin and its timing groups of a cell: list of {output related_pin
+# timing_group when label}, label naming the group in checks: the related pin, with
+# its `when` where it has one, or "default" for a pin's group without `when` beside
+# conditional ones.
 proc uscurve::sta::ccs::timing_groups {cellg} {
     set out {}
     foreach p [uscurve::liberty::children $cellg pin] {
         if {[uscurve::liberty::value $p direction] ne "output"} continue
+        set conds {}
         foreach t [uscurve::liberty::children $p timing] {
-            lappend out [list [uscurve::liberty::name $p] [uscurve::liberty::value $t related_pin] $t]
+            if {[uscurve::sta::when_of $t] ne ""} { dict set conds [uscurve::liberty::value $t related_pin] 1 }
+        }
+        foreach t [uscurve::liberty::children $p timing] {
+            set rp [uscurve::liberty::value $t related_pin]
+            set w [uscurve::sta::when_of $t]
+            set label [expr {$w ne "" ? "$rp|$w" : ([dict exists $conds $rp] ? "$rp|default|[uscurve::liberty::value $t timing_sense]" : $rp)}]
+            lappend out [list [uscurve::liberty::name $p] $rp $t $w $label]
         }
     }
     return $out
+}
+
+# The arc (uscurve::char::cell_info) of a timing group label; "" for a default group.
+proc uscurve::sta::ccs::group_arc {cell label} {
+    foreach a [dict get [uscurve::char::cell_info $cell] arcs] {
+        if {[dict get $a id] eq $label} { return $a }
+    }
+    return ""
 }
 
 # ------------------------------------------------------------------ A. charge
@@ -126,7 +139,7 @@ proc uscurve::sta::ccs::charge_checks {libpath} {
     foreach cellg [uscurve::liberty::cells $lib] {
         set cell [uscurve::liberty::name $cellg]
         foreach tg [timing_groups $cellg] {
-            lassign $tg opin rpin t
+            lassign $tg opin rpin t when label
             foreach edge {rise fall} {
                 set oc [uscurve::liberty::find $t output_current_$edge]
                 if {$oc eq ""} { uscurve::fail "$libpath: $cell $rpin->$opin has no output_current_$edge" }
@@ -145,7 +158,7 @@ proc uscurve::sta::ccs::charge_checks {libpath} {
                     set sign_ok [expr {$q * $ref > 0}]
                     set c [uscurve::report::check ccs_charge $q $ref $rel]
                     dict set c pass [expr {[dict get $c pass] && $sign_ok}]
-                    lappend out [dict merge $c [dict create cell $cell arc $rpin->$opin edge $edge \
+                    lappend out [dict merge $c [dict create cell $cell arc $label->$opin edge $edge \
                         vector $k slew $slew load $load sign_ok $sign_ok \
                         npoints [llength $ts] lib [file tail $libpath]]]
                     incr k
@@ -173,7 +186,7 @@ proc uscurve::sta::ccs::waveform_checks {libpath} {
     foreach cellg [uscurve::liberty::cells $lib] {
         set cell [uscurve::liberty::name $cellg]
         foreach tg [timing_groups $cellg] {
-            lassign $tg opin rpin t
+            lassign $tg opin rpin t when label
             foreach edge {rise fall} {
                 set del [table_rows $t cell_$edge]
                 set tr [table_rows $t ${edge}_transition]
@@ -203,7 +216,7 @@ proc uscurve::sta::ccs::waveform_checks {libpath} {
                     foreach {q got tab} [list delay $dl $del slew $sl $tr] {
                         set ref [expr {[lindex [dict get $tab values] $si $cj] * [dict get $u time]}]
                         set ck [uscurve::report::check ccs_vector_$q $got $ref [dict get $g rel] [dict get $g abs_s]]
-                        lappend out [dict merge $ck [dict create cell $cell arc $rpin->$opin edge $edge vector $k \
+                        lappend out [dict merge $ck [dict create cell $cell arc $label->$opin edge $edge vector $k \
                             quantity $q slew [lindex $i1 $si] load [lindex $i2 $cj] npoints [llength $ts]]]
                     }
                     incr k
@@ -222,20 +235,28 @@ proc uscurve::sta::ccs::table_rows {t name} {
     return [uscurve::liberty::table $g]
 }
 
-# Points of the fixed rule for every arc of a cell at a corner, from the good Liberty.
-proc uscurve::sta::ccs::ceff_points {cell corner} {
+# Points of the fixed rule for every arc (state) of a cell at a corner, from the good
+# Liberty (-lib, default our Liberty of the cell). An arc whose pin has several states
+# is marked isolate: OpenSTA merges at the output pin the slews of every group of the
+# pin pair (sta/opensta.tcl), so it is timed on a copy of the library holding only its
+# own group of that pin pair (isolated_lib).
+proc uscurve::sta::ccs::ceff_points {cell corner {libpath {}}} {
     variable npoints
     variable r_factors
     variable c1_share
-    set lib [read_lib [lib_file $corner]]
+    if {$libpath eq ""} { set libpath [lib_file $corner [list $cell]] }
+    set lib [read_lib $libpath]
     set u [lib_units $lib]
     set cellg [uscurve::liberty::cell $lib $cell]
     set info [uscurve::char::cell_info $cell]
     set out {}
     foreach tg [timing_groups $cellg] {
-        lassign $tg opin rpin t
-        set side {}
-        foreach a [dict get $info arcs] { if {[dict get $a pin] eq $rpin} { set side [dict get $a side]; set sense [dict get $a sense] } }
+        lassign $tg opin rpin t when label
+        set arc [group_arc $cell $label]
+        if {$arc eq ""} continue
+        set side [dict get $arc side]
+        set sense [dict get $arc sense]
+        set isolate [expr {$when ne ""}]
         set tr(rise) [table_rows $t rise_transition]
         set tr(fall) [table_rows $t fall_transition]
         set del(rise) [table_rows $t cell_rise]
@@ -271,7 +292,7 @@ proc uscurve::sta::ccs::ceff_points {cell corner} {
                 ctot $ctot c1 [expr {$c1_share * $ctot_f}] c2 [expr {(1 - $c1_share) * $ctot_f}] \
                 r $r window [expr {$w * [dict get $u time]}]]
         }
-        lappend out [dict create cell $cell pin $rpin output $opin side $side sense $sense points $pts]
+        lappend out [dict create cell $cell pin $rpin id $label when $when isolate $isolate output $opin side $side sense $sense points $pts]
     }
     return $out
 }
@@ -357,8 +378,31 @@ proc uscurve::sta::ccs::direct_job {arc corner {kind extracted}} {
     set map [deck_map $cell $corner $kind $vdd $pin $out [dict get $arc side] [dict get $info ports] $body \
         DERATE [dict get [uscurve::char::header] derate]]
     set deck [uscurve::spice::template ccs_rc $map]
-    set tag [regsub -all {[^A-Za-z0-9_.+-]} "ccsrc_${cell}_[dict get $arc pin]_${corner}_[file tail $kind]" _]
+    set tag [regsub -all {[^A-Za-z0-9_.+-]} "ccsrc_${cell}_[dict get $arc id]_${corner}_[file tail $kind]" _]
     return [uscurve::spice::job $tag $deck]
+}
+
+# A copy of a Liberty whose output pin keeps, of the timing groups related to pin `rpin`,
+# only the one with that `when` (the other groups of the library unchanged).
+proc uscurve::sta::ccs::isolated_lib {in cell opin rpin when out} {
+    set lib [uscurve::liberty::modify [uscurve::liberty::parse_file $in] [list [list cell $cell] [list pin $opin]] \
+                 [list uscurve::sta::ccs::KeepGroup $rpin $when]]
+    uscurve::liberty::write_file $lib $out
+    return $out
+}
+
+proc uscurve::sta::ccs::KeepGroup {rpin when pin} {
+    set ch {}
+    set kept 0
+    foreach t [uscurve::liberty::children $pin] {
+        if {[uscurve::liberty::type $t] eq "timing" && [uscurve::liberty::value $t related_pin] eq $rpin} {
+            if {[uscurve::sta::when_of $t] ne $when} continue
+            incr kept
+        }
+        lappend ch $t
+    }
+    if {$kept != 1} { uscurve::fail "isolated_lib: $kept timing groups of related_pin $rpin with when '$when'" }
+    return [uscurve::liberty::set_children $pin $ch]
 }
 
 # Direct ngspice reference of arcs (list from ceff_points): per arc a dict
@@ -410,6 +454,8 @@ proc uscurve::sta::ccs::sta_run {libpath corner arcs {tag run}} {
                 append decl "  input s_${n}_$sp;\n"
                 lappend conns ".$sp\(s_${n}_$sp)"
                 append sdc "set_case_analysis $sv \[get_ports s_${n}_$sp\]\n"
+                # the side input's own arcs would merge their slews at the output pin
+                append sdc "set_disable_timing -from $sp -to [dict get $arc output] \[get_cells u$n\]\n"
             }
             append inst "  [dict get $arc cell] u$n ([join $conns {, }]);\n"
             append sdc "set_input_transition [expr {[dict get $pt slew_s] / $ts}] \[get_ports in_$n\]\n"
@@ -488,13 +534,28 @@ proc uscurve::sta::ccs::sta_run {libpath corner arcs {tag run}} {
 proc uscurve::sta::ccs::ceff_checks {corner args} {
     uscurve::parse_key_args ceff_checks args keys {-lib -cells -tag}
     set cells [expr {[info exists keys(-cells)] ? [uscurve::char::full_names $keys(-cells)] : [cells]}]
-    set libpath [expr {[info exists keys(-lib)] ? $keys(-lib) : [lib_file $corner]}]
+    set libpath [expr {[info exists keys(-lib)] ? $keys(-lib) : [lib_file $corner $cells]}]
     set tag [expr {[info exists keys(-tag)] ? $keys(-tag) : "good"}]
     set g [uscurve::spec gates direct_worst]
     set arcs {}
-    foreach c $cells { lappend arcs {*}[ceff_points $c $corner] }
+    foreach c $cells { lappend arcs {*}[ceff_points $c $corner $libpath] }
     set ref [direct $arcs $corner]
-    set got [sta_run $libpath $corner $arcs $tag]
+    # arcs of single-state pins on the library as it is; each conditional arc on its
+    # isolated copy
+    set plain [lmap a $arcs { if {[dict get $a isolate]} continue; set a }]
+    set runs [expr {[llength $plain] ? [sta_run $libpath $corner $plain $tag] : {}}]
+    set got {}
+    foreach a $arcs {
+        if {![dict get $a isolate]} {
+            set runs [lassign $runs r]
+            lappend got $r
+            continue
+        }
+        set name [regsub -all {[^A-Za-z0-9_.+-]} "${tag}_[dict get $a cell]_[dict get $a id]" _]
+        set iso [isolated_lib $libpath [dict get $a cell] [dict get $a output] [dict get $a pin] [dict get $a when] \
+                     [file join [uscurve::build_dir ccs $corner isolated] $name.lib]]
+        lappend got [lindex [sta_run $iso $corner [list $a] $name] 0]
+    }
     set out {}
     foreach arc $arcs r $ref s $got {
         foreach pt [dict get $arc points] {
@@ -504,7 +565,7 @@ proc uscurve::sta::ccs::ceff_checks {corner args} {
                     set c [uscurve::report::check ccs_ceff_$q [dict get $s $key $q] [dict get $r $key $q] \
                                [dict get $g rel] [dict get $g abs_s]]
                     lappend out [dict merge $c [dict create cell [dict get $arc cell] \
-                        arc [dict get $arc pin]->[dict get $arc output] edge $rf quantity $q corner $corner \
+                        arc [dict get $arc id]->[dict get $arc output] edge $rf quantity $q corner $corner \
                         k [dict get $pt k] slew [dict get $pt slew] ctot [dict get $pt ctot] r [dict get $pt r] \
                         lib [file tail $libpath]]]
                 }
@@ -516,11 +577,13 @@ proc uscurve::sta::ccs::ceff_checks {corner args} {
 
 # ------------------------------------------------------------------ C. capacitances
 
-proc uscurve::sta::ccs::cap_job {cell pin corner pts {kind extracted}} {
+proc uscurve::sta::ccs::cap_job {cell pin corner pts {kind extracted} {side {}} {label {}}} {
     set info [uscurve::char::cell_info $cell]
     set vdd [dict get [uscurve::corner $corner] voltage]
-    set side {}
-    foreach a [dict get $info arcs] { if {[dict get $a pin] eq $pin} { set side [dict get $a side] } }
+    if {$side eq ""} {
+        foreach a [dict get $info arcs] { if {[dict get $a pin] eq $pin} { set side [dict get $a side] } }
+    }
+    if {$label eq ""} { set label $pin }
     set p [string tolower $pin]
     set body ""
     foreach pt $pts {
@@ -545,7 +608,7 @@ proc uscurve::sta::ccs::cap_job {cell pin corner pts {kind extracted}} {
     }
     set map [deck_map $cell $corner $kind $vdd $p [string tolower [dict get $info output]] $side \
         [dict get $info ports] $body]
-    set tag [regsub -all {[^A-Za-z0-9_.+-]} "capinteg_${cell}_${pin}_${corner}_[file tail $kind]" _]
+    set tag [regsub -all {[^A-Za-z0-9_.+-]} "capinteg_${cell}_${label}_${corner}_[file tail $kind]" _]
     return [uscurve::spice::job $tag [uscurve::spice::template cap_integ $map]]
 }
 
@@ -554,17 +617,21 @@ proc uscurve::sta::ccs::cap_checks {corner args} {
     variable cap_group_points
     uscurve::parse_key_args cap_checks args keys {-lib -cells}
     set cells [expr {[info exists keys(-cells)] ? [uscurve::char::full_names $keys(-cells)] : [cells]}]
-    set libpath [expr {[info exists keys(-lib)] ? $keys(-lib) : [lib_file $corner]}]
+    set libpath [expr {[info exists keys(-lib)] ? $keys(-lib) : [lib_file $corner $cells]}]
     set lib [read_lib $libpath]
     set u [lib_units $lib]
     set rel [uscurve::spec gates ccs_charge_rel]
     set cs [dict get $u capacitance]
-    # the points come from the good Liberty's grid (same as the faulted one's)
+    # the points come from the good Liberty's grid (same as the faulted one's); one
+    # integration deck per arc (pin and side-input state); the default groups hold
+    # their states' values (libgen.tcl) and are checked through them
     set jobs {}; set plan {}
     foreach cell $cells {
         set cellg [uscurve::liberty::cell $lib $cell]
         foreach tg [timing_groups $cellg] {
-            lassign $tg opin rpin t
+            lassign $tg opin rpin t when label
+            set arc [group_arc $cell $label]
+            if {$arc eq ""} continue
             set d [table_rows $t receiver_capacitance1_rise]
             set i1 [dict get $d index_1]; set i2 [dict get $d index_2]
             set pts {}
@@ -578,49 +645,32 @@ proc uscurve::sta::ccs::cap_checks {corner args} {
                                      [expr {[lindex $i2 $j] * $cs}]]
                 }
             }
-            lappend jobs [cap_job $cell $rpin $corner $pts]
-            lappend plan [list $cell $rpin $opin $t $i1 $i2]
+            lappend jobs [cap_job $cell $rpin $corner $pts extracted [dict get $arc side] $label]
+            lappend plan [list $cell $rpin $opin $t $i1 $i2 $label]
         }
     }
     set results [uscurve::spice::run_jobs $jobs]
     set out {}
+    # per pin: the largest of its states' references (the pin-level values are the
+    # largest over the pin's states, libgen.tcl)
+    set pinref {}
     foreach p $plan res $results {
-        lassign $p cell rpin opin t i1 i2
+        lassign $p cell rpin opin t i1 i2 label
         set ref {}
         foreach r [dict get $res records] {
             if {[lindex $r 0] ne "point"} continue
             dict set ref [split [lindex $r 1] _] [lrange $r 2 end]
         }
-        set pg [lindex [uscurve::liberty::children [uscurve::liberty::cell $lib $cell] pin $rpin] 0]
-        set base [dict create cell $cell pin $rpin corner $corner lib [file tail $libpath] deck [dict get $res deck]]
-        # pin capacitances at the middle index_1 point, smallest load
-        set mid [expr {[llength $i1] / 2}]
-        foreach e {rise fall} {
-            set cref($e) [dict get $ref [list $e $mid 0] cpin]
-            set got [uscurve::liberty::value $pg ${e}_capacitance]
-            lappend out [dict merge [uscurve::report::check ${e}_capacitance [expr {$got * $cs}] $cref($e) $rel] \
-                             $base [dict create where pin attr ${e}_capacitance edge $e i $mid j 0]]
-        }
-        set got [uscurve::liberty::value $pg capacitance]
-        lappend out [dict merge [uscurve::report::check capacitance [expr {$got * $cs}] \
-                                     [expr {($cref(rise) + $cref(fall)) / 2}] $rel] \
-                         $base [dict create where pin attr capacitance edge both i $mid j 0]]
-        # pin-level receiver capacitance tables: every index_1 at the smallest load
-        set rg [uscurve::liberty::find $pg receiver_capacitance]
-        if {$rg eq ""} { uscurve::fail "$cell pin $rpin has no receiver_capacitance group" }
-        foreach k {1 2} {
-            foreach e {rise fall} {
-                set tab [uscurve::liberty::find $rg receiver_capacitance${k}_$e]
-                if {$tab eq ""} { uscurve::fail "$cell pin $rpin has no receiver_capacitance${k}_$e" }
-                set vals [lindex [dict get [uscurve::liberty::table $tab] values] 0]
-                for {set i 0} {$i < [llength $i1]} {incr i} {
-                    lappend out [dict merge [uscurve::report::check receiver_capacitance${k}_$e \
-                        [expr {[lindex $vals $i] * $cs}] [dict get $ref [list $e $i 0] c$k] $rel] \
-                        $base [dict create where pin attr receiver_capacitance${k}_$e edge $e i $i j 0 \
-                                   slew [lindex $i1 $i] load [lindex $i2 0]]]
+        dict for {key m} $ref {
+            dict for {q v} $m {
+                if {![dict exists $pinref $cell $rpin $key $q] || $v > [dict get $pinref $cell $rpin $key $q]} {
+                    dict set pinref $cell $rpin $key $q $v
                 }
             }
         }
+        dict set pindeck $cell $rpin [dict get $res deck]
+        dict set pingrid $cell $rpin [list $i1 $i2]
+        set base [dict create cell $cell pin $rpin corner $corner lib [file tail $libpath] deck [dict get $res deck]]
         # timing group tables at the chosen points (and the whole smallest-load column)
         foreach k {1 2} {
             foreach e {rise fall} {
@@ -630,8 +680,43 @@ proc uscurve::sta::ccs::cap_checks {corner args} {
                     if {$ee ne $e} continue
                     lappend out [dict merge [uscurve::report::check receiver_capacitance${k}_$e \
                         [expr {[lindex $vals $i $j] * $cs}] [dict get $m c$k] $rel] \
-                        $base [dict create where timing arc $rpin->$opin attr receiver_capacitance${k}_$e \
+                        $base [dict create where timing arc $label->$opin attr receiver_capacitance${k}_$e \
                                    edge $e i $i j $j slew [lindex $i1 $i] load [lindex $i2 $j]]]
+                }
+            }
+        }
+    }
+    dict for {cell pins} $pinref {
+        dict for {rpin ref} $pins {
+            lassign [dict get $pingrid $cell $rpin] i1 i2
+            set pg [lindex [uscurve::liberty::children [uscurve::liberty::cell $lib $cell] pin $rpin] 0]
+            set base [dict create cell $cell pin $rpin corner $corner lib [file tail $libpath] deck [dict get $pindeck $cell $rpin]]
+            # pin capacitances at the middle index_1 point, smallest load
+            set mid [expr {[llength $i1] / 2}]
+            foreach e {rise fall} {
+                set cref($e) [dict get $ref [list $e $mid 0] cpin]
+                set got [uscurve::liberty::value $pg ${e}_capacitance]
+                lappend out [dict merge [uscurve::report::check ${e}_capacitance [expr {$got * $cs}] $cref($e) $rel] \
+                                 $base [dict create where pin attr ${e}_capacitance edge $e i $mid j 0]]
+            }
+            set got [uscurve::liberty::value $pg capacitance]
+            lappend out [dict merge [uscurve::report::check capacitance [expr {$got * $cs}] \
+                                         [expr {($cref(rise) + $cref(fall)) / 2}] $rel] \
+                             $base [dict create where pin attr capacitance edge both i $mid j 0]]
+            # pin-level receiver capacitance tables: every index_1 at the smallest load
+            set rg [uscurve::liberty::find $pg receiver_capacitance]
+            if {$rg eq ""} { uscurve::fail "$cell pin $rpin has no receiver_capacitance group" }
+            foreach k {1 2} {
+                foreach e {rise fall} {
+                    set tab [uscurve::liberty::find $rg receiver_capacitance${k}_$e]
+                    if {$tab eq ""} { uscurve::fail "$cell pin $rpin has no receiver_capacitance${k}_$e" }
+                    set vals [lindex [dict get [uscurve::liberty::table $tab] values] 0]
+                    for {set i 0} {$i < [llength $i1]} {incr i} {
+                        lappend out [dict merge [uscurve::report::check receiver_capacitance${k}_$e \
+                            [expr {[lindex $vals $i] * $cs}] [dict get $ref [list $e $i 0] c$k] $rel] \
+                            $base [dict create where pin attr receiver_capacitance${k}_$e edge $e i $i j 0 \
+                                       slew [lindex $i1 $i] load [lindex $i2 0]]]
+                    }
                 }
             }
         }
@@ -735,15 +820,16 @@ proc uscurve::sta::ccs::failing {checks} {
 }
 
 proc uscurve::sta::ccs::figures {args} {
-    uscurve::parse_key_args figures args keys {-corners}
+    uscurve::parse_key_args figures args keys {-corners -cells}
     set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
+    set cells [uscurve::char::full_names [expr {[info exists keys(-cells)] ? $keys(-cells) : [cells]}]]
     set recorded {}
     set dw [uscurve::spec gates direct_worst]
     set rel [uscurve::spec gates ccs_charge_rel]
     foreach corner $corners {
-        set lib [lib_file $corner]
+        set lib [lib_file $corner $cells]
         set a [charge_checks $lib]
-        foreach cell [cells] {
+        foreach cell $cells {
             set cc [lmap c $a { if {[dict get $c cell] ne $cell} continue; set c }]
             set w [uscurve::report::worst $cc]
             lappend recorded [uscurve::report::record ccs_charge_${corner}_$cell [dict merge [dict remove $w figure deck] [dict create \
@@ -753,7 +839,7 @@ proc uscurve::sta::ccs::figures {args} {
                 command "uscurve::sta::ccs::charge_checks \[uscurve::sta::ccs::lib_file $corner\]"]]]
         }
         set wv [waveform_checks $lib]
-        foreach cell [cells] {
+        foreach cell $cells {
             foreach q {delay slew} {
                 set cc [lmap c $wv { if {[dict get $c cell] ne $cell || [dict get $c quantity] ne $q} continue; set c }]
                 set w [uscurve::report::worst $cc]
@@ -763,25 +849,29 @@ proc uscurve::sta::ccs::figures {args} {
                     command "uscurve::sta::ccs::waveform_checks \[uscurve::sta::ccs::lib_file $corner\]"]]]
             }
         }
-        set b [ceff_checks $corner]
-        # per corner and quantity: the figure the gate and the unmet list name
-        foreach q {delay_drv slew_drv delay_far slew_far} {
-            set cc [lmap c $b { if {[dict get $c quantity] ne $q} continue; set c }]
-            set w [uscurve::report::worst $cc]
-            set m [format %.4f [dict get $w err_rel]]
-            lassign [uscurve::report::judge ccs_ceff/$corner/$q $m [expr {![llength [failing $cc]]}]] status why
-            set qstatus($q) $status
-            lappend recorded [uscurve::report::record ccs_ceff.$corner.$q [dict create kind ccs_ceff \
-                figure ccs_ceff/$corner/$q corner $corner measured $m bound [dict get $dw rel] \
-                bound_abs_s [dict get $dw abs_s] points [llength $cc] failures [llength [failing $cc]] \
-                status $status why $why worst [dict remove $w figure deck] \
-                command "uscurve::sta::ccs::ceff_checks $corner"]]
+        set b [ceff_checks $corner -cells $cells]
+        # per corner, cell and quantity: the figure the gate and the unmet list name (per
+        # cell, so a run over any set of cells measures the same figure)
+        foreach cell $cells {
+            foreach q {delay_drv slew_drv delay_far slew_far} {
+                set cc [lmap c $b { if {[dict get $c cell] ne $cell || [dict get $c quantity] ne $q} continue; set c }]
+                if {![llength $cc]} continue
+                set w [uscurve::report::worst $cc]
+                set m [format %.4f [dict get $w err_rel]]
+                lassign [uscurve::report::judge ccs_ceff/$corner/$cell/$q $m [expr {![llength [failing $cc]]}]] status why
+                set qstatus($cell,$q) $status
+                lappend recorded [uscurve::report::record ccs_ceff.$corner.$cell.$q [dict create kind ccs_ceff \
+                    figure ccs_ceff/$corner/$cell/$q corner $corner cell $cell measured $m bound [dict get $dw rel] \
+                    bound_abs_s [dict get $dw abs_s] points [llength $cc] failures [llength [failing $cc]] \
+                    status $status why $why worst [dict remove $w figure deck] \
+                    command "uscurve::sta::ccs::ceff_checks $corner -cells $cell"]]
+            }
         }
         # per arc, edge and quantity: the detail behind them (a failing one is as its
-        # corner's figure is: unmet when that is listed)
+        # cell's figure is: unmet when that is listed)
         foreach arc [lsort -unique [lmap c $b {list [dict get $c cell] [dict get $c arc]}]] {
             lassign $arc cell an
-            set pin [lindex [split $an -] 0]
+            set pin [regsub -all {[^A-Za-z0-9_.+-]} [lindex [split $an -] 0] _]
             foreach rf {rise fall} {
                 foreach q {delay_drv slew_drv delay_far slew_far} {
                     set cc [lmap c $b { if {[dict get $c cell] ne $cell || [dict get $c arc] ne $an
@@ -791,13 +881,13 @@ proc uscurve::sta::ccs::figures {args} {
                     lappend recorded [uscurve::report::record ccs_ceff_${corner}_${cell}_${pin}_${rf}_$q [dict merge [dict remove $w figure deck] [dict create \
                         kind ccs_ceff_arc figure ccs_ceff/$corner/$cell/$pin/$rf/$q \
                         corner $corner measured [dict get $w err_rel] bound [dict get $dw rel] bound_abs_s [dict get $dw abs_s] \
-                        points [llength $cc] failures $nf status [expr {$nf ? $qstatus($q) : "pass"}] \
+                        points [llength $cc] failures $nf status [expr {$nf ? $qstatus($cell,$q) : "pass"}] \
                         command "uscurve::sta::ccs::ceff_checks $corner -cells $cell"]]]
                 }
             }
         }
-        set c [cap_checks $corner]
-        foreach cell [cells] {
+        set c [cap_checks $corner -cells $cells]
+        foreach cell $cells {
             foreach pin [lsort -unique [lmap x $c { if {[dict get $x cell] ne $cell} continue; dict get $x pin }]] {
                 set cc [lmap x $c { if {[dict get $x cell] ne $cell || [dict get $x pin] ne $pin} continue; set x }]
                 set w [uscurve::report::worst $cc]
