@@ -6,8 +6,8 @@ uscurve::define_cmd_args "uscurve::cli::all" {[-cells cells] [-corners corners] 
 proc uscurve::cli::all {args} {
     uscurve::parse_key_args all args keys {-cells -corners -report}
     if {[llength $args]} { uscurve::fail "all: unexpected argument '[lindex $args 0]'.\nusage: [uscurve::usage uscurve::cli::all]" }
-    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]
-    set reportf [expr {[info exists keys(-report)] ? $keys(-report) : [file join [uscurve::root] reports spine.md]}]
+    set cells [uscurve::char::full_names [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::char::library_cells]}]]
+    set reportf [expr {[info exists keys(-report)] ? $keys(-report) : [file join [uscurve::root] reports cells.md]}]
     set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
     # before any step: what a user can get wrong
     uscurve::kit::check
@@ -95,7 +95,8 @@ proc uscurve::cli::AllSteps {cells corners reportf} {
         }
     }
     apply $step rings {
-        set all [uscurve::ring::measure -cells [uscurve::char::full_names $cells] -corners $corners]
+        # the study's rings of the spine cells (ring::ring_cells)
+        set all [uscurve::ring::measure -corners $corners]
         dict for {cell byc} $all {
             dict for {corner d} $byc {
                 set r [dict get $d ring]
@@ -117,13 +118,15 @@ proc uscurve::cli::AllSteps {cells corners reportf} {
         }
     }
     apply $step "accuracy (shipped tables, direct runs)" { uscurve::sta::accuracy_figures -corners $corners -cells $cells }
-    apply $step "CCS and capacitances" { uscurve::sta::ccs::figures -corners $corners }
+    apply $step "CCS and capacitances" { uscurve::sta::ccs::figures -corners $corners -cells $cells }
+    apply $step "state leakage" {
+        dict for {corner lib} $libs { uscurve::sta::leakage_figures -corner $corner -liberty $lib -cells $cells }
+    }
     if {[llength $failed]} {
         puts "== report: not written (failed steps)"
     } else {
         apply $step report {
-            set counts [uscurve::report::write_markdown $reportf -title "uscurve spine: [join $cells {, }] at [join $corners {, }]" \
-                            -command "bin/uscurve all"]
+            set counts [uscurve::report::write_cells $reportf -cells $cells -corners $corners -command "bin/uscurve all"]
             puts "   $reportf: $counts"
         }
     }

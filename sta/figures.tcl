@@ -36,7 +36,7 @@ proc uscurve::sta::accuracy_figures {args} {
         set d [dict create]
         foreach k {figure corner netlist cell pin entry n measured max_rel bound bound_abs median median_abs
                    max_load_median histogram liberty shipped rule intervals command status row
-                   class_bound reason reason_offset reason_gap why} {
+                   class_bound reason reason_offset reason_gap why gated kit_state related_pin when sense errors} {
             if {[dict exists $v $k]} { dict set d $k [dict get $v $k] }
         }
         dict set d kind [lindex [split [dict get $v figure] /] 0]
@@ -46,6 +46,7 @@ proc uscurve::sta::accuracy_figures {args} {
                                   err_rel [dict get $w err_rel] slew [dict get $w slew] load [dict get $w load] \
                                   where [dict get $w where] input_edge [dict get $w input_edge]]
             dict set d failing_points [llength [dict get $v failing]]
+            dict set d errors [lmap x [dict get $v checks] {dict get $x err_rel}]
         }
         uscurve::report::record [string map {/ .} [dict get $v figure]] $d
         lappend out $d

@@ -101,6 +101,11 @@ proc uscurve::sta::verdict {class {unmet {}} {bounds {}}} {
     foreach row $unmet { if {[lindex $row 0] eq $figure} { set listed $row } }
     set met [dict get $class pass]
     set status [expr {$met ? "pass" : "fail"}]
+    # a class reported against a reference that is not its gate (a state the kit did not
+    # characterise, a default group, against the shipped table): no verdict
+    if {[dict exists $class gated] && ![dict get $class gated]} {
+        return [dict merge $class [dict create status reported]]
+    }
     if {!$met && [dict exists $bounds rows $figure]} {
         set row [dict get $bounds rows $figure]
         set b [dict get $row bound]

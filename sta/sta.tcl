@@ -95,7 +95,7 @@ proc uscurve::cli::check {args} {
     foreach f $figs {
         set v [uscurve::report::verdict [uscurve::report::read_figure $f]]
         incr n
-        if {$v ni {pass widened unmet}} {
+        if {$v ni {pass widened unmet reported}} {
             incr bad
             puts "FAIL [expr {[dict exists $f figure] ? [dict get $f figure] : $f}]"
         }
