@@ -25,6 +25,7 @@ namespace eval uscurve::cli {
         check       uscurve::sta
         ring        uscurve::ring
         report      uscurve::report
+        histograms  uscurve::report
         all         uscurve
     }
     # subcommands that run the kit's tools: the kit is checked before any of their work

@@ -196,17 +196,195 @@ proc uscurve::report::write_markdown {path args} {
     return $counts
 }
 
-uscurve::define_cmd_args "uscurve::cli::report" {[-file reports/spine.md]}
+# reports/cells.md: one table per corner (a row per arc: cell, related pin and state;
+# per entry the shipped median and the direct worst, with their point counts), a table
+# per corner of the cell-level figures (CCS, capacitances, leakage, density), the terms
+# in one line each, and the unmet rows once. Renders the recorded figures only.
+proc uscurve::report::write_cells {path args} {
+    uscurve::parse_key_args write_cells args keys {-cells -corners -command}
+    set figs {}
+    foreach f [figures] { dict set figs [dict get $f figure] $f }
+    set counts {}
+    dict for {n f} $figs { dict incr counts [verdict $f] }
+    set cells $keys(-cells)
+    set lib [uscurve::spec library]
+    set entries {cell_rise cell_fall rise_transition fall_transition}
+    set g [uscurve::spec gates]
+    set out {}
+    lappend out "# uscurve: [llength $cells] cells of $lib at [join $keys(-corners) { and }]" ""
+    lappend out "Made by `$keys(-command)` from the figures it recorded; `bin/uscurve report` renders them again." \
+        "Cells: [join [lmap c $cells {string map [list ${lib}__ {}] $c}] {, }]. Verdicts over every figure:\
+         [join [lmap {k v} $counts {expr {$k eq "" ? "$v recorded" : "$v $k"}}] {, }]." ""
+    lappend out "## Terms" "" \
+        "- **arc**: related pin and side-input state (`A|!B`: pin A with B low, the group's `when`); a pin with one sensitising state has one group without `when`; `dflt+`/`dflt-` is the group without `when` beside conditional ones (positive/negative unate), at each table point the state whose delay is largest there." \
+        "- **arc class**: cell x arc x entry (cell_rise, cell_fall, rise_transition, fall_transition)." \
+        "- **shipped median**: median over the shipped table's index points of (ours - kit) / kit; gated (|median| <= [expr {100 * [dict get $g shipped_median_rel extracted]}] %) for the kit's state, the state whose four tables are closest to the kit's (marked `*`); other states and default groups are reported (in parentheses)." \
+        "- **direct worst**: the largest relative error over the off-grid points (each grid cell's geometric midpoint and 4 seeded points) of OpenSTA on our Liberty, the state tied by set_case_analysis, against an independent ngspice deck; gate max([expr {100 * [dict get $g direct_worst rel]}] %, [expr {[dict get $g direct_worst abs_s] * 1e12}] ps) at every point." \
+        "- **widened class bound** (w): a class over its gate passing on a bound at most [dict get $g class_bound_max_factor] x the gate's, whose measured reason holds (sta/class_bounds.tcl)." \
+        "- **unmet** (u): over its bound and a row of tests/unmet.tcl with this value; **x**: failed." \
+        "- **ccs_ceff**: OpenSTA's CCS delay calculator with a pi load against ngspice with the same load, delay and slew at the driver pin and the far end (worst of 5 loads per arc and edge)." \
+        "- **CCS charge**: each output_current vector's charge against C_load x supply (gate [expr {100 * [dict get $g ccs_charge_rel]}] %); **caps**: pin and receiver capacitances against an independent charge integration (same gate)." \
+        "- **leakage**: each state's leakage_power against an independent DC deck (gate [expr {100 * [dict get $g leakage_rel]}] %); **ours/kit**: the ratio to the kit's state values (reported)." ""
+    set unmet [unmet]
+    lappend out "## Unmet ([llength $unmet])" ""
+    if {[llength $unmet]} {
+        lappend out "| figure | measured | bound | reason |" "|---|---|---|---|"
+        foreach row $unmet { lassign $row a b c d; lappend out "| $a | $b | $c | $d |" }
+    } else {
+        lappend out "None."
+    }
+    lappend out ""
+    foreach corner $keys(-corners) {
+        lappend out "## $corner: NLDM per arc" ""
+        set hdr "| cell | arc |"; set sep "|---|---|"
+        foreach e $entries { append hdr " $e shipped | $e direct |"; append sep "---|---|" }
+        lappend out "$hdr n shipped / direct |" "$sep---|"
+        foreach cell $cells {
+            set arcs {}
+            dict for {n f} $figs {
+                if {[string match "direct_worst/$corner/$cell/*" $n]} { dict set arcs [lindex [split $n /] 3] 1 }
+            }
+            foreach arc [dict keys $arcs] {
+                set row "| [string map [list ${lib}__ {}] $cell] | [arc_label $arc] |"
+                set ns ""; set nd ""
+                foreach e $entries {
+                    set sf "shipped_median_rel/extracted/$cell/$arc/$e"
+                    if {[dict exists $figs $sf]} {
+                        set f [dict get $figs $sf]
+                        set t [format %+.1f%% [expr {100 * [dict get $f median]}]]
+                        if {[dict exists $f gated] && ![dict get $f gated]} { set t "($t)" } else { append t "*" }
+                        append row " $t[mark $f] |"
+                        set ns [dict get $f n]
+                    } else {
+                        append row " |"
+                    }
+                    set df "direct_worst/$corner/$cell/$arc/$e"
+                    if {[dict exists $figs $df]} {
+                        set f [dict get $figs $df]
+                        append row " [format %+.1f%% [expr {100 * [dict get $f measured]}]][mark $f] |"
+                        set nd [dict get $f n]
+                    } else {
+                        append row " |"
+                    }
+                }
+                lappend out "$row [expr {$ns eq "" ? "-" : $ns}] / $nd |"
+            }
+        }
+        lappend out "" "## $corner: per cell" ""
+        lappend out "| cell | CCS charge | vector delay / slew | ccs_ceff delay drv / far | ccs_ceff slew drv / far | caps | leakage | ours/kit leakage | bytes per timing group |" \
+            "|---|---|---|---|---|---|---|---|---|"
+        foreach cell $cells {
+            set r "| [string map [list ${lib}__ {}] $cell] |"
+            append r " [fig_pct $figs ccs_charge_${corner}_$cell] |"
+            append r " [fig_pct $figs ccs_vector_delay_${corner}_$cell] / [fig_pct $figs ccs_vector_slew_${corner}_$cell] |"
+            append r " [fig_pct $figs ccs_ceff/$corner/$cell/delay_drv] / [fig_pct $figs ccs_ceff/$corner/$cell/delay_far] |"
+            append r " [fig_pct $figs ccs_ceff/$corner/$cell/slew_drv] / [fig_pct $figs ccs_ceff/$corner/$cell/slew_far] |"
+            set caps [lmap {n f} $figs { if {![string match cap_${corner}_${cell}_* $n]} continue; set f }]
+            if {[llength $caps]} {
+                set w [lindex [lsort -real -decreasing -command {apply {{a b} {expr {abs([dict get $a measured]) < abs([dict get $b measured]) ? -1 : 1}}}} $caps] 0]
+                append r " [format %+.2f%% [expr {100 * [dict get $w measured]}]][mark_all $caps] |"
+            } else {
+                append r " |"
+            }
+            append r " [fig_pct $figs leakage_${corner}_$cell] |"
+            if {[dict exists $figs leakage_kit_${corner}_$cell]} {
+                set f [dict get $figs leakage_kit_${corner}_$cell]
+                append r " [expr {[dict exists $f measured] ? [dict get $f measured] : {}}] |"
+            } else {
+                append r " - |"
+            }
+            set b [lmap {n f} $figs { if {![string match bytes_per_timing_group.$corner.extracted.$cell $n]} continue; set f }]
+            append r " [expr {[llength $b] ? [format %.0f [dict get [lindex $b 0] measured]] : {}}] |"
+            lappend out $r
+        }
+        lappend out ""
+    }
+    lappend out "## Histograms" "" \
+        "Error histograms per arc class (shipped tables at 1.80 V, direct decks at both corners) are drawn as PNG files in build/report/ by \`bin/uscurve histograms\` (gnuplot); they are not committed." ""
+    uscurve::write_file $path "[join $out \n]\n"
+    return $counts
+}
+
+# An arc id as the report writes it: "A|default|positive_unate" -> "A dflt+".
+proc uscurve::report::arc_label {id} {
+    if {[regexp {^(.*)\|default\|(positive|negative)_unate$} $id -> p s]} { return "$p dflt[expr {$s eq "positive" ? "+" : "-"}]" }
+    return [string map {| " | "} $id]
+}
+
+# The verdict mark of a figure: "" pass or reported, w widened, u unmet, x fail.
+proc uscurve::report::mark {f} {
+    return [dict get {pass "" reported "" widened " w" unmet " u" fail " x" "" ""} [verdict $f]]
+}
+
+proc uscurve::report::mark_all {fs} {
+    set m ""
+    foreach f $fs { set x [mark $f]; if {$x eq " x" || ($x ne "" && $m eq "")} { set m $x } }
+    return $m
+}
+
+# A figure's measured value as a percentage with its mark, by figure name or record name.
+proc uscurve::report::fig_pct {figs name} {
+    set f ""
+    if {[dict exists $figs $name]} { set f [dict get $figs $name] }
+    if {$f eq ""} {
+        dict for {n g} $figs { if {[dict exists $g figure] && [dict get $g figure] eq $name} { set f $g; break } }
+    }
+    if {$f eq "" || ![dict exists $f measured] || ![string is double -strict [dict get $f measured]]} { return "-" }
+    return "[format %+.2f%% [expr {100 * [dict get $f measured]}]][mark $f]"
+}
+
+# PNG histograms of the error of every arc class with recorded errors (shipped and
+# direct figures), drawn by gnuplot into DIR (default build/report): one file per
+# class. Returns the files written.
+proc uscurve::report::histograms {{dir {}}} {
+    if {$dir eq ""} { set dir [uscurve::build_dir report] }
+    set gp [auto_execok gnuplot]
+    if {$gp eq ""} { uscurve::fail "gnuplot not found on PATH: it draws the histograms (apt-get install gnuplot-nox)" }
+    file mkdir $dir
+    set script "set terminal pngcairo size 640,400\nset style fill solid 0.6\nset boxwidth 0.9 relative\nset xlabel 'relative error (%)'\nset ylabel 'points'\n"
+    set files {}
+    foreach f [figures] {
+        if {![dict exists $f errors] || ![llength [dict get $f errors]]} continue
+        set name [regsub -all {[^A-Za-z0-9_.+-]} [dict get $f figure] _]
+        set data [file join $dir $name.dat]
+        set bins {}
+        foreach e [dict get $f errors] {
+            if {![string is double -strict $e] || $e != $e || abs($e) > 1e6} continue
+            dict incr bins [expr {int(floor(100.0 * $e))}]
+        }
+        if {![dict size $bins]} continue
+        uscurve::write_file $data [join [lmap b [lsort -integer [dict keys $bins]] {format "%g %d" [expr {$b + 0.5}] [dict get $bins $b]}] \n]\n
+        set png [file join $dir $name.png]
+        append script "set output '$png'\nset title '[string map {' {}} [dict get $f figure]]' noenhanced\nplot '$data' using 1:2 with boxes notitle\n"
+        lappend files $png
+    }
+    uscurve::write_file [file join $dir histograms.gp] $script
+    if {[catch {exec {*}$gp [file join $dir histograms.gp] 2>@1} err]} { uscurve::fail "gnuplot on [file join $dir histograms.gp]: $err" }
+    return $files
+}
+
+uscurve::define_cmd_args "uscurve::cli::histograms" {[-dir folder]}
+proc uscurve::cli::histograms {args} {
+    uscurve::parse_key_args histograms args keys {-dir}
+    set files [uscurve::report::histograms [expr {[info exists keys(-dir)] ? $keys(-dir) : ""}]]
+    puts "[llength $files] histograms in [file dirname [lindex $files 0]]"
+    return 0
+}
+
+uscurve::define_cmd_args "uscurve::cli::report" {[-file reports/cells.md] [-cells cells] [-corners corners]}
 proc uscurve::cli::report {args} {
-    uscurve::parse_key_args report args keys {-file}
+    uscurve::parse_key_args report args keys {-file -cells -corners}
     if {[llength $args]} { uscurve::fail "report: unexpected argument '[lindex $args 0]'.\nusage: [uscurve::usage uscurve::cli::report]" }
-    set f [expr {[info exists keys(-file)] ? $keys(-file) : [file join [uscurve::root] reports spine.md]}]
+    set f [expr {[info exists keys(-file)] ? $keys(-file) : [file join [uscurve::root] reports cells.md]}]
     uscurve::report::writable $f
     # a report of nothing would only replace the one there
     if {![llength [glob -nocomplain -directory [uscurve::report::figures_dir] *.tcl]]} {
         uscurve::fail "no recorded figures in [uscurve::report::figures_dir] (bin/uscurve all records them); $f left as it was"
     }
-    set c [uscurve::report::write_markdown $f -command "bin/uscurve report"]
+    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells usable]}]
+    set cells [lmap c $cells {expr {[string match [uscurve::spec library]__* $c] ? $c : "[uscurve::spec library]__$c"}}]
+    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
+    set c [uscurve::report::write_cells $f -cells $cells -corners $corners -command "bin/uscurve all"]
     puts "$f: $c"
     return 0
 }
