@@ -11,6 +11,7 @@
 #   uscurve::build_dir ?sub ...?  a folder under the build folder (created)
 #   uscurve::jobs                 worker count
 #   uscurve::fail msg             raise an error with errorcode USCURVE
+#   uscurve::full_names cells     short cell names with the spec library's prefix
 #   uscurve::puts_stderr text     a line on the process's stderr (also inside sta)
 
 package require Tcl 8.6
@@ -27,6 +28,13 @@ proc uscurve::root {} { variable root; return $root }
 
 proc uscurve::fail {msg} {
     return -code error -errorcode USCURVE $msg
+}
+
+# Cell names as the kit spells them: inv_2 -> sky130_fd_sc_hd__inv_2 (the spec's library
+# prefix); a full name is kept as it is.
+proc uscurve::full_names {cells} {
+    set lib [spec library]
+    return [lmap c $cells { expr {[string match ${lib}__* $c] ? $c : "${lib}__$c"} }]
 }
 
 proc uscurve::spec_file {} {
