@@ -3,6 +3,8 @@ source [file join [file dirname [info script]] common.tcl]
 
 set ::spine [uscurve::spec cells spine]
 set ::corners {tt_025C_1v80 tt_025C_0v40}
+# this file tests the spine's Liberty: the library of these cells
+set uscurve::char::library $::spine
 # make (or take from cache) the spine Liberty at both corners
 foreach corner $::corners {
     uscurve::char::characterize -cells $::spine -corner $corner -netlist extracted
@@ -560,17 +562,24 @@ proc numbers_and_rest {text} {
     set rest [regsub -all {[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?} $text #]
     return [list $nums $rest]
 }
+# the committed samples hold the library's cells (spec cells usable); their spine cell
+# groups are what the characterisation writes now
+proc cell_text {lib cell} { uscurve::liberty::write [uscurve::liberty::cell $lib $cell] }
 foreach corner $::corners {
-    test samples-$corner "samples/[file tail $::libfile($corner)] is the Liberty the characterisation writes now" -body {
-        set s [file join [uscurve::root] samples [file tail $::libfile($corner)]]
-        lassign [numbers_and_rest [uscurve::read_file $s]] sn sr
-        lassign [numbers_and_rest [uscurve::read_file $::libfile($corner)]] bn br
-        set bad 0
-        foreach a $sn b $bn {
-            if {$a eq "" || $b eq "" || abs($a - $b) > 1e-6 * max(abs($a), abs($b)) + 1e-12} { incr bad }
+    test samples-$corner "samples/[file tail $::libfile($corner)]: the spine's cell groups are what the characterisation writes now" -body {
+        set s [uscurve::liberty::parse_file [file join [uscurve::root] samples [file tail $::libfile($corner)]]]
+        set bad 0; set n 0; set same 1
+        foreach c $::spine {
+            lassign [numbers_and_rest [cell_text $s $c]] sn sr
+            lassign [numbers_and_rest [cell_text $::lib($corner) $c]] bn br
+            if {$sr ne $br || [llength $sn] != [llength $bn]} { set same 0 }
+            foreach a $sn b $bn {
+                incr n
+                if {$a eq "" || $b eq "" || abs($a - $b) > 1e-6 * max(abs($a), abs($b)) + 1e-12} { incr bad }
+            }
         }
-        list [expr {$sr eq $br}] [llength $sn] [expr {[llength $sn] == [llength $bn]}] $bad
-    } -match regexp -result {^1 [1-9][0-9]{4,} 1 0$}
+        list $same $n $bad [lsort [lmap c [uscurve::liberty::cells $s] {uscurve::liberty::name $c}]]
+    } -match regexp -result "^1 \[1-9\]\[0-9\]{4,} 0 [list [lsort [uscurve::char::full_names [uscurve::spec cells usable]]]]\$"
 }
 
 cleanupTests
