@@ -26,6 +26,7 @@
 #   uscurve::extract::remove_device IN OUT ?-device X0?
 #   uscurve::cli::extract ?-cells {..}? ?-rc nom?      one line per cell, 0 if all extract
 #   uscurve::cli::lvs ?-cells {..}? ?-rc nom?          one line per cell, 0 if all match
+#                                  (both take short names too: inv_2, as characterize)
 
 package require uscurve::core
 package require uscurve::kit
@@ -492,7 +493,7 @@ uscurve::define_cmd_args "uscurve::cli::extract" {[-cells {cell ...}] [-rc nom]}
 proc uscurve::cli::extract {args} {
     uscurve::parse_key_args uscurve::cli::extract args keys {-cells -rc}
     if {[llength $args]} { uscurve::fail "extract: unexpected '$args'.\nusage: [uscurve::usage uscurve::cli::extract]" }
-    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]
+    set cells [uscurve::full_names [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]]
     set rc [expr {[info exists keys(-rc)] ? $keys(-rc) : "nom"}]
     set bad 0
     foreach c $cells {
@@ -512,7 +513,7 @@ uscurve::define_cmd_args "uscurve::cli::lvs" {[-cells {cell ...}] [-rc nom]}
 proc uscurve::cli::lvs {args} {
     uscurve::parse_key_args uscurve::cli::lvs args keys {-cells -rc}
     if {[llength $args]} { uscurve::fail "lvs: unexpected '$args'.\nusage: [uscurve::usage uscurve::cli::lvs]" }
-    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]
+    set cells [uscurve::full_names [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]]
     set rc [expr {[info exists keys(-rc)] ? $keys(-rc) : "nom"}]
     set bad 0
     foreach c $cells {

@@ -138,4 +138,27 @@ test extract-cli-1 {cli extract and lvs print one line per spine cell and return
 [lindex $spine 1] unique *
 [lindex $spine 2] unique *" -result {0 0}
 
+# short names, as characterize takes them (bin/uscurve lvs -cells "inv_2 nand2_1" once
+# failed: "inv_2.mag not found"); the lines name the cells in full
+test extract-cli-short {cli extract and lvs take short cell names (and full ones beside them)} -body {
+    list [uscurve::cli::extract -cells {inv_2 sky130_fd_sc_hd__nand2_1}] [uscurve::cli::lvs -cells "inv_2 nand2_1"]
+} -match glob -output "$inv *$inv.spice (cached)
+sky130_fd_sc_hd__nand2_1 *sky130_fd_sc_hd__nand2_1.spice (cached)
+$inv unique (Circuits match uniquely.; devices 2/2 nets 6/6) *lvs.txt
+sky130_fd_sc_hd__nand2_1 unique *" -result {0 0}
+
+test extract-cli-short-unknown {a short name with no layout fails naming the full cell, exit code 1} -body {
+    uscurve::cli::lvs -cells {nosuch_1}
+} -match glob -output "sky130_fd_sc_hd__nosuch_1 FAILED: cell sky130_fd_sc_hd__nosuch_1 has no layout: sky130_fd_sc_hd__nosuch_1.mag not found in */mag\n" -result 1
+
+test extract-cli-short-bin {bin/uscurve lvs -cells "inv_2 nand2_1" (the command line of the issue) matches both, exit 0} -body {
+    set code [catch {exec [file join [uscurve::root] bin uscurve] lvs -cells "inv_2 nand2_1" 2>@1} out]
+    list $code [regexp -all -line "^sky130_fd_sc_hd__(inv_2|nand2_1) unique " $out] [string match *not\ found* $out]
+} -result {0 2 0}
+
+test extract-cli-short-core {the name expansion is the core's (uscurve::full_names), which char::full_names calls: full names kept, short ones prefixed} -body {
+    list [uscurve::full_names {inv_2 sky130_fd_sc_hd__nor2_1 o21ai_2}] \
+        [expr {[uscurve::char::full_names {inv_2 nor2_1}] eq [uscurve::full_names {inv_2 nor2_1}]}]
+} -result {{sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__o21ai_2} 1}
+
 cleanupTests
