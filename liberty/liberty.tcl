@@ -58,10 +58,11 @@
 #                                process: dict "CELL FROM->TO ROLE E->E" -> delays
 # Readers (child processes; run folders under uscurve::build_dir)
 #   check_sta path               dict ok messages output: any Warning/Error fails
-#   check_yosys path design.v ?top?
+#   check_yosys path design.v ?top? ?-script auto|default|map|amap?
 #                                dict ok cells generic abc notes messages output: Yosys
-#                                maps the design with abc -liberty (strash; map, or amap
-#                                when map gives up) onto the library's cells only
+#                                maps the design with abc -liberty (auto: strash; map, or
+#                                amap when map gives up; default: Yosys's own ABC script)
+#                                onto the library's cells only
 # Command line
 #   uscurve::cli::roundtrip FILE ...   parse -> write (build/roundtrip) -> parse, compare
 
@@ -813,13 +814,17 @@ proc uscurve::liberty::check_sta {path} {
     return [dict create ok [expr {!$rc && ![llength $msgs]}] messages $msgs output $out]
 }
 
-# Yosys maps a Verilog design onto the Liberty's cells with ABC (script strash; map,
-# since ABC's default script needs a buffer). ABC's `map` builds supergates from the
-# library's delays and gives up on very slow libraries (near-threshold corners:
-# "Mapping has failed"); then the area mapper `amap` is tried and the result says so.
+# Yosys maps a Verilog design onto the Liberty's cells with ABC. The script, -script:
+#   auto     (the default) `strash; map`; ABC's `map` builds supergates from the
+#            library's delays and gives up on very slow libraries (near-threshold
+#            corners: "Mapping has failed", its delays beyond 10 us), so then the area
+#            mapper `amap` is tried and the result's notes say so
+#   default  Yosys's own ABC script (`abc -liberty LIB`, no -script): it fails ("ABC
+#            failed with status B") on a library without a buffer
+#   map      `strash; map` only          amap  `strash; amap` only
 # Returns dict
-#   ok 0|1  cells {CELL COUNT ...}  generic {$ cells left}  abc {script used}
-#   notes {..}  messages {errors}  output {Yosys log}
+#   ok 0|1  cells {CELL COUNT ...}  generic {$ cells left}  abc {script used: "default"
+#   or its commands}  notes {..}  messages {errors}  output {Yosys log}
 # ok needs a successful run whose mapped design uses only cells of the library.
 # The small design the reader checks map onto a library (liberty/readers_design.v).
 proc uscurve::liberty::readers_design {} {
@@ -827,15 +832,29 @@ proc uscurve::liberty::readers_design {} {
     return [file join $here readers_design.v]
 }
 
-proc uscurve::liberty::check_yosys {path design {top {}}} {
+uscurve::define_cmd_args "uscurve::liberty::check_yosys" {path design.v [top] [-script auto|default|map|amap]}
+
+proc uscurve::liberty::check_yosys {path design args} {
+    set top ""
+    if {[llength $args] && ![string match -* [lindex $args 0]]} {
+        set top [lindex $args 0]
+        set args [lrange $args 1 end]
+    }
+    uscurve::parse_key_args uscurve::liberty::check_yosys args keys {-script}
+    if {[llength $args]} { uscurve::fail "check_yosys: unexpected '$args'\nusage: [uscurve::usage uscurve::liberty::check_yosys]" }
+    set script [expr {[info exists keys(-script)] ? $keys(-script) : "auto"}]
+    set scripts {auto {strash map} default {} map {strash map} amap {strash amap}}
+    if {![dict exists $scripts $script]} {
+        uscurve::fail "check_yosys: -script is one of [dict keys $scripts], not '$script'"
+    }
     set design [file normalize $design]
     if {$top eq ""} {
         set top [file rootname [file tail $design]]
         if {[regexp {module\s+(\w+)} [uscurve::read_file $design] -> m]} { set top $m }
     }
     set notes {}
-    set r [YosysRun $path $design $top {strash map}]
-    if {![dict get $r ok] && [string match "*Mapping has failed*" [dict get $r output]]} {
+    set r [YosysRun $path $design $top [dict get $scripts $script]]
+    if {$script eq "auto" && ![dict get $r ok] && [string match "*Mapping has failed*" [dict get $r output]]} {
         lappend notes "ABC map failed on [file tail $path]; mapped with amap instead"
         set r [YosysRun $path $design $top {strash amap}]
     }
@@ -843,12 +862,19 @@ proc uscurve::liberty::check_yosys {path design {top {}}} {
     return $r
 }
 
+# One Yosys run: abcscript is ABC's commands, or empty for Yosys's default ABC script.
 proc uscurve::liberty::YosysRun {path design top abcscript} {
-    # Yosys' abc hangs with a long TMPDIR and no TERM: keep the run folder short
-    set dir [uscurve::build_dir y [file rootname [file tail $path]]]
+    # Yosys' abc hangs with a long TMPDIR and no TERM: keep the run folder short; one
+    # folder per library and script, so runs of two scripts never share one
+    set tag [expr {[llength $abcscript] ? [join $abcscript _] : "default"}]
+    set dir [uscurve::build_dir y [file rootname [file tail $path]] $tag]
     set lib [file normalize $path]
-    set abc [file join $dir map.abc]
-    uscurve::write_file $abc "[join $abcscript \n]\n"
+    set abccmd "abc -liberty $lib"
+    if {[llength $abcscript]} {
+        set abc [file join $dir map.abc]
+        uscurve::write_file $abc "[join $abcscript \n]\n"
+        append abccmd " -script $abc"
+    }
     set ys [file join $dir run.ys]
     set logf [file join $dir yosys.log]
     file delete $logf
@@ -856,7 +882,7 @@ proc uscurve::liberty::YosysRun {path design top abcscript} {
         "read_liberty -lib $lib" \
         "read_verilog $design" \
         "synth -flatten -top $top" \
-        "abc -liberty $lib -script $abc" \
+        $abccmd \
         "opt_clean" \
         "stat -liberty $lib"] \n]\n
     set env_saved [array get ::env]
@@ -889,8 +915,8 @@ proc uscurve::liberty::YosysRun {path design top abcscript} {
     }
     if {$rc} { lappend msgs "yosys failed: [string range $out 0 500]" }
     set ok [expr {!$rc && [dict size $counts] > 0 && ![llength $generic] && ![llength $msgs]}]
-    return [dict create ok $ok cells $counts generic $generic abc $abcscript \
-        messages $msgs output $log]
+    return [dict create ok $ok cells $counts generic $generic \
+        abc [expr {[llength $abcscript] ? $abcscript : "default"}] messages $msgs output $log]
 }
 
 # ---------------------------------------------------------------- command line

@@ -108,4 +108,120 @@ test readers-yosys-bad {a library that cannot implement the design is reported a
     list [dict get $r ok] [expr {[llength [dict get $r generic]] > 0 || [llength [dict get $r messages]] > 0}]
 } -result {0 1}
 
+# --- the library's nine cells (spec cells usable) and Yosys's ABC scripts ---------------
+# Yosys maps onto the 1.80 V library with its default ABC script (`abc -liberty LIB`, no
+# -script) and with `+strash;map`, and onto the 0.40 V library as the readers' check does
+# (map, amap where map gives up). The nine-cell libraries are the committed samples where
+# they hold the nine cells, else made here from the characterisation (cached) by
+# write_liberty -cells [spec cells usable].
+namespace eval ::rt {
+    variable usable [uscurve::full_names [uscurve::spec cells usable]]
+    variable mission [uscurve::full_names [uscurve::spec cells first]]
+    variable nine {} nine_from {} nine_err {}
+    variable fa_mux [file join $here cases fa_mux.v]
+    variable nobuf [file join $dir uscurve_sky130_fd_sc_hd__tt_025C_1v80_mission_no_buffer.lib]
+}
+# the cell names of a Liberty file, in its order
+proc ::rt::cell_names {f} {
+    return [lmap {- n} [regexp -all -inline -line {^\s*cell\s*\(\s*"?([^")]+)"?\s*\)} [uscurve::read_file $f]] {set n}]
+}
+foreach ::rt::c $::rt::corners {
+    set ::rt::sample [file join $::rt::root samples uscurve_sky130_fd_sc_hd__$::rt::c.lib]
+    set ::rt::in [expr {[file exists $::rt::sample] ? [::rt::cell_names $::rt::sample] : {}}]
+    if {[llength [lmap x $::rt::usable {expr {$x in $::rt::in ? [continue] : $x}}]] == 0} {
+        dict set ::rt::nine $::rt::c $::rt::sample
+        dict set ::rt::nine_from $::rt::c sample
+    } elseif {[catch {uscurve::sta::liberty_file $::rt::c extracted $::rt::usable} ::rt::r]} {
+        lappend ::rt::nine_err "$::rt::c: $::rt::r"
+    } else {
+        dict set ::rt::nine $::rt::c $::rt::r
+        dict set ::rt::nine_from $::rt::c characterised
+    }
+}
+puts "readers: nine-cell libraries: [lmap {c f} $::rt::nine {list $c [dict get $::rt::nine_from $c] [file tail $f]}] $::rt::nine_err"
+# the eight mission cells without the buffer: a subset of the 1.80 V nine-cell library
+file delete $::rt::nobuf
+if {[dict exists $::rt::nine tt_025C_1v80]} {
+    if {[catch {
+        uscurve::liberty::write_file [uscurve::liberty::subset \
+            [uscurve::liberty::parse_file [dict get $::rt::nine tt_025C_1v80]] $::rt::mission] $::rt::nobuf
+    } ::rt::r]} { lappend ::rt::nine_err "no-buffer subset: $::rt::r" }
+}
+
+# the result of one Yosys run, in a form the tests compare: ok, generic cells left, cells
+# not in the library, messages, script, at least one cell mapped
+proc ::rt::yosys {lib design script} {
+    set r [uscurve::liberty::check_yosys $lib $design -script $script]
+    set names [::rt::cell_names $lib]
+    set foreign [lmap c [dict keys [dict get $r cells]] {expr {$c in $names ? [continue] : $c}}]
+    puts "yosys [file tail $lib] [file tail $design] -script $script: abc {[dict get $r abc]} ok [dict get $r ok]: [dict get $r cells] [dict get $r notes] [dict get $r messages]"
+    return [list [dict get $r ok] [dict get $r generic] $foreign [dict get $r messages] [dict get $r abc] \
+        [expr {[dict size [dict get $r cells]] > 0}]]
+}
+
+test readers-nine-cells {the 1.80 V and 0.40 V libraries hold the nine cells of spec cells usable; the no-buffer subset the eight mission cells} -body {
+    if {[llength $::rt::nine_err]} { error $::rt::nine_err }
+    list [lmap c $::rt::corners {expr {[lsort [::rt::cell_names [dict get $::rt::nine $c]]] eq [lsort $::rt::usable]}}] \
+        [expr {[lsort [::rt::cell_names $::rt::nobuf]] eq [lsort $::rt::mission]}] \
+        [expr {"sky130_fd_sc_hd__buf_2" in [::rt::cell_names $::rt::nobuf]}] [llength $::rt::usable] [llength $::rt::mission]
+} -result {{1 1} 1 0 9 8}
+
+foreach ::rt::c $::rt::corners {
+    test readers-nine-sta-$::rt::c "OpenSTA reads the nine-cell library at $::rt::c without a Warning or Error" -body {
+        if {![dict exists $::rt::nine $::rt::c]} { error $::rt::nine_err }
+        set r [uscurve::liberty::check_sta [dict get $::rt::nine $::rt::c]]
+        list [dict get $r ok] [dict get $r messages]
+    } -result {1 {}}
+}
+
+foreach ::rt::d [list [uscurve::liberty::readers_design] $::rt::fa_mux] {
+    foreach {::rt::s ::rt::abc} {default default map {strash map}} {
+        test readers-nine-yosys-1v80-$::rt::s-[file rootname [file tail $::rt::d]] "Yosys maps [file tail $::rt::d] onto the 1.80 V nine-cell library's cells only with -script $::rt::s" -body {
+            if {![dict exists $::rt::nine tt_025C_1v80]} { error $::rt::nine_err }
+            ::rt::yosys [dict get $::rt::nine tt_025C_1v80] $::rt::d $::rt::s
+        } -result [list 1 {} {} {} $::rt::abc 1]
+    }
+    # as the readers' check maps it: ABC's map gives up on the 0.40 V delays (beyond its
+    # 10 us), amap maps
+    test readers-nine-yosys-0v40-[file rootname [file tail $::rt::d]] "Yosys maps [file tail $::rt::d] onto the 0.40 V nine-cell library's cells only (map gives up, amap maps)" -body {
+        if {![dict exists $::rt::nine tt_025C_0v40]} { error $::rt::nine_err }
+        set r [uscurve::liberty::check_yosys [dict get $::rt::nine tt_025C_0v40] $::rt::d]
+        list {*}[::rt::yosys [dict get $::rt::nine tt_025C_0v40] $::rt::d auto] [llength [dict get $r notes]]
+    } -result {1 {} {} {} {strash amap} 1 1}
+    # measured beside it: the default script (ABC's &nf) maps the 0.40 V library too
+    test readers-nine-yosys-0v40-default-[file rootname [file tail $::rt::d]] "Yosys's default ABC script maps [file tail $::rt::d] onto the 0.40 V nine-cell library's cells only" -body {
+        if {![dict exists $::rt::nine tt_025C_0v40]} { error $::rt::nine_err }
+        ::rt::yosys [dict get $::rt::nine tt_025C_0v40] $::rt::d default
+    } -result {1 {} {} {} default 1}
+}
+
+# the full adder, mux and and-or-invert design is mapped onto the library's complex cells,
+# not only its inverter and two-input gates
+test readers-nine-yosys-complex {fa_mux.v maps onto complex cells (xnor2, mux2i, a22oi, o21ai) with each script at each corner} -body {
+    if {[llength $::rt::nine_err]} { error $::rt::nine_err }
+    set complex [uscurve::full_names {xnor2_1 mux2i_1 a22oi_1 o21ai_2}]
+    set out {}
+    foreach {c script} {tt_025C_1v80 default tt_025C_1v80 map tt_025C_0v40 auto tt_025C_0v40 default} {
+        set r [uscurve::liberty::check_yosys [dict get $::rt::nine $c] $::rt::fa_mux -script $script]
+        set used [lmap x [dict keys [dict get $r cells]] {expr {$x in $complex ? $x : [continue]}}]
+        lappend out [expr {[dict get $r ok] && [llength $used] > 0}]
+    }
+    set out
+} -result {1 1 1 1}
+
+# the issue's measured reason for the buffer: the default script fails without one
+test readers-nine-default-needs-buffer {Yosys's default ABC script fails on the eight mission cells without a buffer ("ABC failed with status B") and maps with buf_2 beside them; map maps both} -body {
+    if {[llength $::rt::nine_err]} { error $::rt::nine_err }
+    set d [uscurve::liberty::readers_design]
+    set without [uscurve::liberty::check_yosys $::rt::nobuf $d -script default]
+    set with [uscurve::liberty::check_yosys [dict get $::rt::nine tt_025C_1v80] $d -script default]
+    set map [uscurve::liberty::check_yosys $::rt::nobuf $d -script map]
+    list [dict get $without ok] [expr {[lsearch -glob [dict get $without messages] "*ABC failed with status B*"] >= 0}] \
+        [dict get $with ok] [dict get $map ok]
+} -result {0 1 1 1}
+
+test readers-yosys-script-bad {an unknown -script is an error naming the choices} -body {
+    uscurve::liberty::check_yosys $::rt::subset [uscurve::liberty::readers_design] -script fast
+} -returnCodes error -result {check_yosys: -script is one of auto default map amap, not 'fast'}
+
 cleanupTests
