@@ -10,6 +10,10 @@
 #                   were made, so the off-grid residual is the tables' interpolation
 #   fault-*         a fault planted in a copy of our Liberty fails the direct gate on the
 #                   values of the planted arc, and only there
+# Arc classes are per cell, arc (related pin and side-input state, arcs.tcl) and entry, on
+# the fixed sample characterised afresh (tests/common.tcl: the spine, o21ai_2, xnor2_1).
+# Against the shipped tables only the kit's state of each shipped group is gated; the
+# other states and the default groups are reported.
 # A class over its bound passes as "widened" when sta/class_bounds.tcl gives it a bound at
 # most spec class_bound_max_factor x the gate's with a reason that measures true, or as
 # "unmet" when it is a row of tests/unmet.tcl carrying its measured value.
@@ -18,8 +22,11 @@ package require uscurve::sta
 
 set unmet [uscurve::report::unmet]
 set corners [uscurve::kit::default_corners]
-# the spine at both corners in one pool (the gates below then read it from the cache)
-puts [uscurve::char::characterize -cells [uscurve::spec cells spine] -corners $corners]
+# the sample at both corners in one pool (the gates below then read it from the cache)
+puts [uscurve::char::characterize -cells $::ci_cells -corners $corners]
+# arc classes per netlist and corner: every arc and default group of the sample, 4 entries
+set nclasses 0
+foreach c $::ci_cells { incr nclasses [expr {4 * [llength [uscurve::sta::dcalc_arcs $c]]}] }
 set shipped_corner tt_025C_1v80
 set inv sky130_fd_sc_hd__inv_2
 set nand sky130_fd_sc_hd__nand2_1
@@ -49,22 +56,36 @@ set shipped(extracted) [uscurve::sta::annotate_reasons $shipped(extracted) $ship
 foreach kind {extracted schematic} {
     foreach c $shipped($kind) {
         puts "[dict get $c figure] histogram:\n[dict get $c histogram]"
+        if {![dict get $c gated]} {
+            puts "[uscurve::sta::class_line [uscurve::sta::verdict $c $::unmet]] (reported: the kit's state is [dict get $c kit_state])"
+            continue
+        }
         test acc-shipped-$kind-[acc_name $c] "[dict get $c figure]: |median| <= [dict get $c bound], or a class bound with its measured reason, or unmet" -body {
             acc_status $c
         } -match regexp -result {^(pass|widened|unmet)$}
     }
 }
 
-test acc-shipped-count {every spine arc has its four classes on both netlists, on the shipped index points} -body {
+test acc-shipped-count {every arc and default group of the sample has its four classes on both netlists, on the shipped index points} -body {
     list [llength $shipped(extracted)] [llength $shipped(schematic)] \
         [lsort -unique [lmap c $shipped(extracted) {dict get $c n}]]
-} -result {20 20 49}
+} -result [list $nclasses $nclasses 49]
+
+test acc-kit-state {the kit's state of each shipped group: the only one of a single-state pin or sense; o21ai_2 B1 with A1 high, A2 low (measured)} -body {
+    set ks {}
+    foreach c $shipped(extracted) {
+        if {[dict get $c cell] in [list sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__o21ai_2] && [dict get $c entry] eq "cell_rise"} {
+            dict set ks [string map {sky130_fd_sc_hd__ {}} [dict get $c cell]]/[dict get $c related_pin]/[dict get $c sense] [dict get $c kit_state]
+        }
+    }
+    set ks
+} -result {o21ai_2/A1/negative_unate A1 o21ai_2/A2/negative_unate A2 o21ai_2/B1/negative_unate B1|A1&!A2 xnor2_1/A/negative_unate A|!B xnor2_1/A/positive_unate A|B xnor2_1/B/negative_unate B|!A xnor2_1/B/positive_unate B|A}
 
 set gap [dict get [uscurve::sta::class_bounds] drive_offset_gap]
 set offsets [uscurve::sta::drive_offsets $shipped(extracted) $shipped(schematic)]
 test acc-reason-count {every extracted class has its drive-offset reason measured} -body {
     llength $offsets
-} -result 20
+} -result $nclasses
 foreach d $offsets {
     puts [format "drive offset %-40s largest load: extracted %+6.2f%% schematic %+6.2f%% (all loads: %+6.2f%% / %+6.2f%%)" \
               [dict get $d class] [expr {100 * [dict get $d extracted]}] [expr {100 * [dict get $d schematic]}] \
@@ -125,14 +146,14 @@ foreach corner $corners {
             acc_status $c
         } -match regexp -result {^(pass|unmet)$}
     }
-    test acc-direct-$corner-count "$corner: every arc, edge, delay and slew has at least 5 off-grid points" -body {
+    test acc-direct-$corner-count "$corner: every arc, state, edge, delay and slew has at least 5 off-grid points" -body {
         list [llength $direct($corner)] [expr {[tcl::mathfunc::min {*}[lmap c $direct($corner) {dict get $c n}]] >= 5}]
-    } -result {20 1}
+    } -result [list $nclasses 1]
 
     set ongrid($corner) [uscurve::sta::direct_compare -corner $corner -rule grid]
-    test acc-ongrid-$corner-count "$corner: every arc, edge, delay and slew is checked at index points" -body {
+    test acc-ongrid-$corner-count "$corner: every arc, state, edge, delay and slew is checked at index points" -body {
         list [llength $ongrid($corner)] [expr {[tcl::mathfunc::min {*}[lmap c $ongrid($corner) {dict get $c n}]] >= 5}]
-    } -result {20 1}
+    } -result [list $nclasses 1]
     foreach c $ongrid($corner) {
         test acc-ongrid-$corner-[acc_name $c] "[dict get $c figure]: at index points reference and table agree" -body {
             acc_status $c
@@ -174,8 +195,16 @@ proc fault_run {fault cell pin planted args} {
     return [list [lsort $caught] $changed]
 }
 
+set xnor sky130_fd_sc_hd__xnor2_1
 array set fault_cells [list rise_fall_swap $inv timing_sense_wrong $inv unit_x1000 [list $inv $nand] \
-                           factor_2 $nand min_copy $inv]
+                           factor_2 $nand min_copy $inv when_swap $xnor]
+
+test fault-when-swap {the when of xnor2_1 A's negative- and positive-unate groups swapped: both states fail on their values (OpenSTA, the state tied, times the other sense's table), nothing else changes} -body {
+    set planted {}
+    foreach a {A|!B A|B} { foreach e {cell_fall cell_rise fall_transition rise_transition} { lappend planted $xnor/$a/$e } }
+    lassign [fault_run when_swap $xnor A $planted] caught changed
+    list [expr {$caught eq [lsort $planted]}] $changed
+} -result {1 {}}
 
 test fault-rise-fall-swap-arc {the swap's arc (inv_2 A) has cell_rise and cell_fall apart beyond the direct tolerance at every table point} -body {
     set t [uscurve::sta::timing_of [uscurve::liberty::children [uscurve::liberty::find \
@@ -248,7 +277,7 @@ test acc-figures {every class is recorded as a figure with its bound, verdict an
         if {[file exists $file] && [file mtime $file] >= $t0 && [dict exists $f bound] && [dict get $f status] in {pass widened unmet fail}
             && [string match uscurve::sta::* [dict get $f command]]} { incr ok }
     }
-    expr {$ok == [llength $all] && [llength $all] == 20 + 20 + 2 * 20 + 2 * 20}
+    expr {$ok == [llength $all] && [llength $all] == 2 * $nclasses + 2 * 2 * $nclasses}
 } -result 1
 
 cleanupTests
