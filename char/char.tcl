@@ -55,8 +55,6 @@ namespace eval uscurve::char {
     # CCS grid, ccs.tcl)
     variable ccs_everywhere 0
     variable c0 2e-15
-    # the cells the library holds when not spec cells usable (library_cells)
-    variable library {}
     # the leakage states' operating points: junction gmin and current tolerance (A)
     variable leak_gmin 1e-21
     variable leak_abstol 1e-18
@@ -640,10 +638,11 @@ proc uscurve::char::on_index {index x} {
 }
 
 # The cells the library holds: spec cells usable (the mission's cells and a buffer),
-# unless `library` names others (the test suite's fixed sample, tests/common.tcl).
+# unless USCURVE_CELLS names others (the test suite's fixed sample, tests/common.tcl).
 proc uscurve::char::library_cells {} {
-    variable library
-    if {[llength $library]} { return [full_names $library] }
+    if {[info exists ::env(USCURVE_CELLS)] && [string trim $::env(USCURVE_CELLS)] ne ""} {
+        return [full_names $::env(USCURVE_CELLS)]
+    }
     return [full_names [uscurve::spec cells usable]]
 }
 

@@ -3,8 +3,16 @@
 # independent charge integration. Both corners; our Liberty is made from code if missing.
 source [file join [file dirname [info script]] common.tcl]
 
-set corners {tt_025C_1v80 tt_025C_0v40}
-set spine [uscurve::spec cells spine]
+set corners [uscurve::kit::default_corners]
+# the fixed sample characterised afresh (tests/common.tcl); the library is made of it
+set cells $::ci_cells
+# arcs (pin and side-input state) of the sample: ccs_ceff and the capacitances check each
+set narcs 0
+set npins 0
+foreach c $cells {
+    incr narcs [llength [dict get [uscurve::char::cell_info $c] arcs]]
+    incr npins [llength [dict get [uscurve::char::cell_info $c] inputs]]
+}
 
 proc pick {checks args} {
     lmap c $checks {
@@ -30,8 +38,8 @@ proc memo {what corner} {
     if {![info exists memo_($what,$corner)]} {
         switch $what {
             charge { set memo_($what,$corner) [uscurve::sta::ccs::charge_checks [uscurve::sta::ccs::lib_file $corner]] }
-            ceff   { set memo_($what,$corner) [uscurve::sta::ccs::ceff_checks $corner] }
-            cap    { set memo_($what,$corner) [uscurve::sta::ccs::cap_checks $corner] }
+            ceff   { set memo_($what,$corner) [uscurve::sta::ccs::ceff_checks $corner -cells $::cells] }
+            cap    { set memo_($what,$corner) [uscurve::sta::ccs::cap_checks $corner -cells $::cells] }
         }
     }
     return $memo_($what,$corner)
@@ -72,23 +80,27 @@ foreach corner $corners {
 }
 
 # --- B. ccs_ceff against ngspice -------------------------------------------------------
-# Per corner and quantity (delay and slew at the driver pin and at the far end), the worst
-# point over every arc and edge is the figure ccs_ceff/<corner>/<quantity>: it passes, or
-# it is a row of tests/unmet.tcl carrying this measured value.
+# Per corner, cell and quantity (delay and slew at the driver pin and at the far end), the
+# worst point over the cell's arcs (every pin and side-input state) and edges is the
+# figure ccs_ceff/<corner>/<cell>/<quantity>: it passes, or it is a row of tests/unmet.tcl
+# carrying this measured value.
 set unmet [uscurve::report::unmet]
 foreach corner $corners {
-    foreach q {delay_drv slew_drv delay_far slew_far} {
-        test ccs-ceff-$corner-$q "ccs_ceff $q at $corner: every arc, edge and pi load within direct_worst, or its worst in the unmet list" -body {
-            set b [pick [memo ceff $corner] quantity $q]
-            set f [failures $b]
-            foreach x $f { puts "    $x" }
-            set w [uscurve::report::worst $b]
-            # 5 arcs of the spine x 2 edges x 5 pi loads
-            set n_expected 50
-            lassign [uscurve::report::judge ccs_ceff/$corner/$q [format %.4f [dict get $w err_rel]] [expr {![llength $f]}] $unmet] status why
-            if {$why ne ""} { puts "    $why" }
-            list [expr {[llength $b] == $n_expected}] $status
-        } -match regexp -result {^1 (pass|unmet)$}
+    test ccs-ceff-$corner-count "ccs_ceff at $corner: every arc of the sample, both edges, 5 pi loads, 4 quantities" -body {
+        expr {[llength [memo ceff $corner]] == $narcs * 2 * 5 * 4}
+    } -result 1
+    foreach cell $cells {
+        foreach q {delay_drv slew_drv delay_far slew_far} {
+            test ccs-ceff-$corner-$cell-$q "ccs_ceff $q of $cell at $corner: every arc, edge and pi load within direct_worst, or its worst in the unmet list" -body {
+                set b [pick [memo ceff $corner] quantity $q cell $cell]
+                set f [failures $b]
+                foreach x $f { puts "    $x" }
+                set w [uscurve::report::worst $b]
+                lassign [uscurve::report::judge ccs_ceff/$corner/$cell/$q [format %.4f [dict get $w err_rel]] [expr {![llength $f]}] $unmet] status why
+                if {$why ne ""} { puts "    $why" }
+                list [expr {[llength $b] >= 10}] $status
+            } -match regexp -result {^1 (pass|unmet)$}
+        }
     }
 }
 
@@ -122,7 +134,7 @@ test ccs-ceff-reached-1 {ccs_ceff reads the CCS vectors: stretching every index_
 
 # --- C. capacitances -------------------------------------------------------------------
 foreach corner $corners {
-    foreach cell $spine {
+    foreach cell $cells {
         test ccs-cap-$corner-$cell "$cell capacitance, rise/fall_capacitance, receiver_capacitance1/2 (pin and timing) match charge integration at $corner" -body {
             set c [pick [memo cap $corner] cell $cell]
             list [expr {[llength $c] > 0}] [failures $c]
@@ -138,12 +150,14 @@ test ccs-cap-margin-1 {measured capacitance agreement is far tighter than a fact
 # --- E. figures ------------------------------------------------------------------------
 test ccs-figures-1 {figures records the worst CCS charge, vector waveform, ccs_ceff and capacitance errors per cell/arc/corner} -body {
     set t0 [expr {[clock seconds] - 1}]
-    set names [uscurve::sta::ccs::figures]
+    set names [uscurve::sta::ccs::figures -cells $::cells]
     set stale [lmap n $names { expr {[file mtime [file join [uscurve::report::figures_dir] $n.tcl]] >= $t0 ? [continue] : $n} }]
     if {[llength $stale]} { error "figures not written by this run: $stale" }
     set d [uscurve::read_file [file join [uscurve::report::figures_dir] ccs_ceff_tt_025C_1v80_sky130_fd_sc_hd__inv_2_A_rise_delay_drv.tcl]]
-    # per corner: 3 charge, 6 vector waveform, 4 ccs_ceff quantity, 10 arc/edge x 4 quantity, 5 capacitance figures
-    list [expr {[llength $names] == 2 * (3 + 6 + 4 + 40 + 5)}] [dict exists $d bound] [dict exists $d command] [dict get $d corner]
+    # per corner and cell: charge, 2 vector waveform, 4 ccs_ceff quantity figures; per arc
+    # 2 edges x 4 quantities; per pin a capacitance figure
+    set nc [llength $::cells]
+    list [expr {[llength $names] == 2 * (7 * $nc + 8 * $::narcs + $::npins)}] [dict exists $d bound] [dict exists $d command] [dict get $d corner]
 } -result {1 1 1 tt_025C_1v80}
 
 cleanupTests

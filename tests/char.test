@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 set ::spine [uscurve::spec cells spine]
 set ::corners {tt_025C_1v80 tt_025C_0v40}
 # this file tests the spine's Liberty: the library of these cells
-set uscurve::char::library $::spine
+set ::env(USCURVE_CELLS) $::spine
 # make (or take from cache) the spine Liberty at both corners
 foreach corner $::corners {
     uscurve::char::characterize -cells $::spine -corner $corner -netlist extracted

@@ -55,12 +55,12 @@ proc snapshot {dir} {
 }
 
 # A build folder of an earlier run: a report (the committed one), recorded figures and a
-# Liberty file (a committed sample). Returns the folder; the report is DIR/spine.md.
+# Liberty file (a committed sample). Returns the folder; the report is DIR/cells.md.
 proc earlier_build {name} {
     set d [uscurve::build_dir tests cli $name]
     file delete -force $d
     file mkdir [file join $d figures] [file join $d lib]
-    file copy [file join [uscurve::root] reports spine.md] [file join $d spine.md]
+    file copy [file join [uscurve::root] reports cells.md] [file join $d cells.md]
     set lib [lindex [lsort [glob -directory [file join [uscurve::root] samples] *.lib]] 0]
     file copy $lib [file join $d lib [file tail $lib]]
     foreach i {1 2 3} {
@@ -148,7 +148,7 @@ test cli-check-1 {check runs the readers and every accuracy gate on our Liberty 
 } -result {0 1 1 1}
 
 test cli-all-1 {all runs the main job, writes the report with the unmet list and every figure kind, and its figures replace the earlier ones} -body {
-    set f [file join [uscurve::build_dir tests cli] spine.md]
+    set f [file join [uscurve::build_dir tests cli] cells.md]
     file delete $f
     # a figure of an earlier run: a complete run replaces the whole set
     set figs [uscurve::report::figures_dir]
@@ -156,19 +156,21 @@ test cli-all-1 {all runs the main job, writes the report with the unmet list and
     lassign [run all -report $f] status out
     set r [uscurve::read_file $f]
     set names [lmap g [glob -nocomplain -tails -directory $figs *.tcl] {file rootname $g}]
+    set kinds [lsort -unique [lmap n $names {lindex [split $n ._] 0}]]
     list $status [regexp {failed steps: none} $out] \
-        [regexp "## Unmet figures \\([llength [uscurve::report::unmet]]\\)" $r] \
-        [lsort [lmap {m k} [regexp -all -inline {\n## ([a-z_]+) \(\d+\)} $r] {set k}]] \
+        [lmap {m k} [regexp -all -inline {\n## ([^\n]+)} $r] {set k}] \
         [expr {"earlier_stale" in $names}] [expr {[llength $names] > 100}] \
-        [glob -nocomplain -tails -directory [file dirname $figs] figures.*]
-} -result {0 1 1 {bytes_per_timing_group cap ccs ccs_ceff ccs_ceff_arc direct_worst lvs readers ring shipped_median_rel} 0 1 {}}
+        [glob -nocomplain -tails -directory [file dirname $figs] figures.*] \
+        [expr {[lsearch -all -inline -glob $kinds leakage*] ne "" && "shipped_median_rel" in $kinds && "direct_worst" in $kinds}]
+} -result [list 0 1 [list Terms "Unmet ([llength [uscurve::report::unmet]])" {tt_025C_1v80: NLDM per arc} {tt_025C_1v80: per cell} \
+                          {tt_025C_0v40: NLDM per arc} {tt_025C_0v40: per cell} Histograms] 0 1 {} 1]
 
 # ---------------------------------------------------------------- a run that cannot be complete
 
 test cli-all-nopdk {all with PDK_ROOT unset: one line on stderr naming it, no step runs, the earlier report and figures byte-identical} -body {
     set d [earlier_build all_nopdk]
     set before [snapshot $d]
-    lassign [run_apart [list PDK_ROOT "" USCURVE_BUILD $d] all -report [file join $d spine.md]] status out err
+    lassign [run_apart [list PDK_ROOT "" USCURVE_BUILD $d] all -report [file join $d cells.md]] status out err
     list [expr {$status != 0}] [one_line $err] [string match "uscurve all: PDK_ROOT is not set*" $err] \
         [expr {$out eq "" ? "no step ran" : $out}] [expr {[snapshot $d] eq $before}] [expr {[llength $before] / 2}]
 } -result {1 1 1 {no step ran} 1 7}
@@ -176,7 +178,7 @@ test cli-all-nopdk {all with PDK_ROOT unset: one line on stderr naming it, no st
 test cli-all-nokit {all with the spec's kit nokit: one line on stderr naming kit/nokit.tcl, no step runs, nothing changed} -body {
     set d [earlier_build all_nokit]
     set before [snapshot $d]
-    lassign [run_apart [list USCURVE_SPEC [spec_with_kit nokit] USCURVE_BUILD $d] all -report [file join $d spine.md]] status out err
+    lassign [run_apart [list USCURVE_SPEC [spec_with_kit nokit] USCURVE_BUILD $d] all -report [file join $d cells.md]] status out err
     list [expr {$status != 0}] [one_line $err] [string match "uscurve all: *no kit file kit/nokit.tcl*" $err] \
         [expr {$out eq "" ? "no step ran" : $out}] [expr {[snapshot $d] eq $before}]
 } -result {1 1 1 {no step ran} 1}
@@ -186,7 +188,7 @@ test cli-all-kitfiles {all with a kit folder that lacks the kit's files: named b
     set pdk [file join $d pdk]
     file mkdir [file join $pdk [uscurve::spec kit]]
     set before [snapshot $d]
-    lassign [run_apart [list PDK_ROOT $pdk USCURVE_BUILD $d] all -report [file join $d spine.md]] status out err
+    lassign [run_apart [list PDK_ROOT $pdk USCURVE_BUILD $d] all -report [file join $d cells.md]] status out err
     list [expr {$status != 0}] [one_line $err] [string match "uscurve all: kit [uscurve::spec kit]: * not found at $pdk/*" $err] \
         [expr {$out eq "" ? "no step ran" : $out}] [expr {[snapshot $d] eq $before}]
 } -result {1 1 1 {no step ran} 1}
@@ -194,7 +196,7 @@ test cli-all-kitfiles {all with a kit folder that lacks the kit's files: named b
 test cli-all-corner {all with an unknown corner: named before any step runs, nothing changed} -body {
     set d [earlier_build all_corner]
     set before [snapshot $d]
-    lassign [run_apart [list USCURVE_BUILD $d] all -corners xx_1v00 -report [file join $d spine.md]] status out err
+    lassign [run_apart [list USCURVE_BUILD $d] all -corners xx_1v00 -report [file join $d cells.md]] status out err
     list [expr {$status != 0}] [one_line $err] [string match "uscurve all: unknown corner 'xx_1v00'*" $err] \
         [expr {$out eq "" ? "no step ran" : $out}] [expr {[snapshot $d] eq $before}]
 } -result {1 1 1 {no step ran} 1}
@@ -204,14 +206,14 @@ test cli-all-partial {all whose later steps fail (the spice cache is a file): st
     set cache [file join [uscurve::build_dir tests cli] not_a_folder]
     uscurve::write_file $cache "a file where the spice cache folder should be\n"
     set before [snapshot $d]
-    lassign [run_apart [list USCURVE_BUILD $d USCURVE_CACHE $cache] all -report [file join $d spine.md]] status out err
+    lassign [run_apart [list USCURVE_BUILD $d USCURVE_CACHE $cache] all -report [file join $d cells.md]] status out err
     # what the run made of its own (extraction folders) aside, every earlier file is as it was
     set after [snapshot $d]
     set changed [lmap {f b} $before {expr {[dict exists $after $f] && [dict get $after $f] eq $b ? [continue] : $f}}]
     set staged [glob -nocomplain -directory $d figures.*]
     list [expr {$status != 0}] [one_line $err] \
         [regexp {LVS unique} $out] [regexp {FAILED} $out] [regexp {== report: not written} $out] \
-        [string match "uscurve all: failed steps: *; [file join $d spine.md] and [file join $d figures] left as they were\n" $err] \
+        [string match "uscurve all: failed steps: *; [file join $d cells.md] and [file join $d figures] left as they were\n" $err] \
         $changed $staged [lsort [glob -tails -directory [file join $d figures] *]]
 } -result {1 1 1 1 1 1 {} {} {earlier_1.tcl earlier_2.tcl earlier_3.tcl}}
 
@@ -219,8 +221,8 @@ test cli-report-nofigures {report with no recorded figures refuses, one line on 
     set d [uscurve::build_dir tests cli report_nofigures]
     set b [uscurve::build_dir tests cli report_nofigures_build]
     file delete -force $d $b
-    set f [file join [uscurve::build_dir tests cli report_nofigures] spine.md]
-    file copy [file join [uscurve::root] reports spine.md] $f
+    set f [file join [uscurve::build_dir tests cli report_nofigures] cells.md]
+    file copy [file join [uscurve::root] reports cells.md] $f
     set before [snapshot $d]
     lassign [run_apart [list USCURVE_BUILD $b] report -file $f] status out err
     list [expr {$status != 0}] [one_line $err] \

@@ -15,5 +15,5 @@ interp alias {} within {} uscurve::report::within
 # (clkinv_8, a22oi_1, mux2i_1, buf_2) are checked in the committed samples against
 # direct decks at a fixed sample of points (tests/samples.test).
 set ::ci_cells [uscurve::char::full_names {inv_2 nand2_1 nor2_1 o21ai_2 xnor2_1}]
-set uscurve::char::library $::ci_cells
+set ::env(USCURVE_CELLS) $::ci_cells
 set ::rest_cells [lmap c [uscurve::char::full_names [uscurve::spec cells usable]] {expr {$c in $::ci_cells ? [continue] : $c}}]
