@@ -85,6 +85,12 @@ proc uscurve::report::figures_dir {} {
     return [uscurve::build_dir figures]
 }
 
+# The record (file) name of a figure name: "/" as ".", an arc's "|", "&", "!" as "+", "_",
+# "-" (direct_worst/tt_025C_1v80/C/A|!B/cell_rise -> direct_worst.tt_025C_1v80.C.A+-B.cell_rise).
+proc uscurve::report::record_name {figure} {
+    return [string map {/ . | + & _ ! -} $figure]
+}
+
 proc uscurve::report::record {figure data} {
     if {![regexp {^[A-Za-z0-9_.+-]+$} $figure]} { uscurve::fail "bad figure name '$figure'" }
     uscurve::write_file [file join [figures_dir] $figure.tcl] [dict merge [dict create figure $figure] $data]

@@ -48,7 +48,7 @@ proc uscurve::sta::accuracy_figures {args} {
             dict set d failing_points [llength [dict get $v failing]]
             dict set d errors [lmap x [dict get $v checks] {dict get $x err_rel}]
         }
-        uscurve::report::record [string map {/ .} [dict get $v figure]] $d
+        uscurve::report::record [uscurve::report::record_name [dict get $v figure]] $d
         lappend out $d
     }
     return $out

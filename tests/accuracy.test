@@ -273,7 +273,7 @@ test acc-figures {every class is recorded as a figure with its bound, verdict an
     set figs [uscurve::sta::accuracy_figures -classes $all]
     set ok 0
     foreach f $figs {
-        set file [file join [uscurve::report::figures_dir] [string map {/ .} [dict get $f figure]].tcl]
+        set file [file join [uscurve::report::figures_dir] [uscurve::report::record_name [dict get $f figure]].tcl]
         if {[file exists $file] && [file mtime $file] >= $t0 && [dict exists $f bound] && [dict get $f status] in {pass widened unmet fail}
             && [string match uscurve::sta::* [dict get $f command]]} { incr ok }
     }

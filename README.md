@@ -13,10 +13,11 @@ On a fresh machine with the EDA tools and the kits (`$PDK_ROOT` with sky130A):
     bash .ci/install && bin/uscurve all     # set up, then the main job on the kit on the machine
     bin/uscurve test                        # the tests (what .ci/run runs)
 
-`bin/uscurve all` extracts the spine cells (`sky130_fd_sc_hd__inv_2`, `__nand2_1`, `__nor2_1`),
-runs LVS, characterises them at `tt_025C_1v80` and `tt_025C_0v40`, writes
-`build/lib/uscurve_sky130_fd_sc_hd__<corner>.lib`, checks the readers, the rings and the
-accuracy gates, and writes `reports/spine.md`. Everything it makes goes to `build/`
+`bin/uscurve all` extracts the library's nine cells (spec `cells usable`: inv_2, clkinv_8,
+nand2_1, nor2_1, a22oi_1, o21ai_2, mux2i_1, xnor2_1, buf_2), runs LVS, characterises them at
+`tt_025C_1v80` and `tt_025C_0v40`, writes `build/lib/uscurve_sky130_fd_sc_hd__<corner>.lib`,
+checks the readers, the spine's rings and every gate (shipped tables, direct decks per
+arc state, CCS, capacitances, state leakage), and writes `reports/cells.md`. Everything it makes goes to `build/`
 (`USCURVE_BUILD` moves it); ngspice runs are cached there by deck hash. `all` checks
 `$PDK_ROOT`, the kit and its corners before any step; it builds its figures aside and
 replaces the recorded figures and writes the report only when every step passed, so a
@@ -32,8 +33,13 @@ or kit, with a non-zero exit.
     bin/uscurve check        [-corners {...}]                        readers and accuracy gates on our Liberty
     bin/uscurve ring         [-cells {...}] [-corners {...}]        VTC, noise margins, rings, OpenSTA period
     bin/uscurve roundtrip    FILE...                                parse -> write -> parse: "identical"
-    bin/uscurve report                                              reports/spine.md from the recorded figures
+    bin/uscurve report       [-file F] [-cells {...}] [-corners {...}] reports/cells.md from the recorded figures
+    bin/uscurve histograms   [-dir D]                               PNG error histograms per arc class (gnuplot), build/report/
     bin/uscurve test         [tests/FILE.test ...]
+
+Cells may be named short (`inv_2`) or in full. `USCURVE_CELLS` names the cells the
+library holds when they are not spec `cells usable` (the test suite sets it to its fixed
+sample; a library of other cells is written under a name of its own).
 
 `sta` takes no arguments after its script, so `bin/uscurve` passes them through the
 environment. Inside `sta` (the repository root on `TCLLIBPATH`):
@@ -55,12 +61,12 @@ points done.
 | `kit/` | one data file per kit (`sky130A.tcl`): paths under `$PDK_ROOT`, model file and sections, supply pins, extraction styles, corners and their RC pairs |
 | `extract/` | Magic extraction (`ext2spice`, `cthresh 0`; capacitor lines put in one order, since Magic's changes between runs), Netgen LVS, layout area, fault helpers |
 | `spice/` | deck templates (`templates/*.sp`), the ngspice runner (one session per deck, run folder with `.spiceinit` `set num_threads=1`) and its cache; the model library trimmed to the devices a deck's cells instantiate (`models.tcl`, made into the cache) |
-| `char/` | NLDM (`measure.tcl`), CCS (`ccs.tcl`), the measurement worker (`worker.tcl`), sessions and grid rule (`char.tcl`), Liberty assembly and its density gate (`libgen.tcl`) |
+| `char/` | the arc model and its kinds (`arcs.tcl`), NLDM (`measure.tcl`), CCS (`ccs.tcl`), the measurement worker (`worker.tcl`), sessions and grid rule (`char.tcl`), Liberty assembly and its density gate (`libgen.tcl`) |
 | `ring/` | VTC and noise margins, closed rings, the study's formulas, the opened ring in OpenSTA |
-| `sta/` | accuracy gates: shipped tables, independent direct decks, CCS in OpenSTA, capacitances |
-| `report/` | gate functions, recorded figures, `reports/spine.md` |
+| `sta/` | accuracy gates: shipped tables, independent direct decks per arc state, CCS in OpenSTA, capacitances, state leakage against a DC deck (`leakage.tcl`) |
+| `report/` | gate functions, recorded figures, `reports/cells.md`, histograms |
 | `tests/` | one tcltest file per concern; `cases/` inputs we wrote, `fixtures/` inputs from elsewhere; `unmet.tcl` the one list of unmet figures |
-| `samples/` | the committed Liberty results of the spine |
+| `samples/` | the committed Liberty of the nine cells at both corners |
 | `bench/` | characterisation overhead and speed-up, Liberty density, parse timing: `bash bench/run.sh` writes `reports/bench.md` |
 
 At the top, `uscurve.tcl` loads the concerns and holds the command line; `uscurve_all.tcl`
@@ -100,6 +106,38 @@ is the main job (`bin/uscurve all`), which runs every concern in turn.
 - **Errors.** A failed session, a failed measurement, ngspice or `tclsh` missing from
   `PATH`, and a sequential cell (`sky130_fd_sc_hd__dfxtp_1`: an `ff` group) are each one
   error naming the deck, point or cell; nothing already written is lost.
+
+## Arcs, states and leakage
+
+- **One arc model** (`char/arcs.tcl`). `cell_info` derives the arcs from the kit's function
+  string, which the session's DC truth table checks: for each input pin, every side-input
+  state in which the output depends on the pin is one arc, with the sense it has there.
+  xnor2_1 A is negative unate with B low and positive with B high; mux2i_1 S likewise with
+  (A0, A1) = (0, 1) and (1, 0); a22oi_1 A1 has three states (B1 B2 = 00, 01, 10).
+- **Timing groups.** A pin with one state has one group without `when` (inv_2, nand2_1,
+  o21ai_2 A1 ...). A pin with several has one group per state with `when` ("A2&!B1&B2")
+  and `sdf_cond` ("A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1") and its own `timing_sense`, and
+  one default group per (related_pin, sense) without `when`. **Default rule:** at each
+  table point and output edge, the state of that sense whose delay is the largest there,
+  with everything it measured (delay, transition, CCS vector, receiver capacitances).
+  OpenSTA, a side input tied (constant or `set_case_analysis`), times that state's group
+  and drops the defaults; untied, it takes the worst of all (`tests/states.test`).
+- **Kinds.** Each arc kind registers its deck procedure, its measurement, its Liberty
+  writer and its independent reference in `char/arcs.tcl`: `combinational` (transient
+  points; direct decks) and `leakage` (DC operating points; `sta/leakage.tcl`). A new kind
+  (sequential arcs) is one entry there.
+- **State leakage.** One DC operating point per input state (2^n, the same points that give
+  the truth table): the power drawn from the power rails (VPWR and VPB, kit data), input
+  sources apart, written as `leakage_power` with `when` and `cell_leakage_power` (their
+  mean, the kit's rule). ngspice's junction `gmin` (1e-12 S by default, across every
+  junction) draws 1.8 pA at 1.8 V, more than a cell's whole leakage: nor2_1 `!A&!B` reads
+  6.89 pW with it and 0.408 pW with gmin 1e-21 (the kit ships 0.55 pW); the operating points
+  take gmin down to 1e-21 (abstol 1e-18) and put it back for the transients. Checked
+  against an independent DC deck (`spice/templates/ref_leak.sp`, ngspice's source power
+  `@V[p]`) within spec `leakage_rel`; reported against the kit's values (ours/kit, not a
+  gate).
+- **Pin capacitances** are the largest over the pin's states (the load a driver sees at
+  worst).
 
 ## What the Liberty holds, and how it is measured
 
@@ -153,18 +191,44 @@ is the main job (`bin/uscurve all`), which runs every concern in turn.
 Every figure is checked by one gate function (`uscurve::report::within`, `at_most`). A class
 over its bound may carry a wider bound (at most twice the spec's) only with a reason that
 measures true, in `sta/class_bounds.tcl`; every figure measured and not met is a row of
-`tests/unmet.tcl`, which CI prints. `reports/spine.md` lists every figure with its bound and
-the command that made it.
+`tests/unmet.tcl`, which CI prints. `reports/cells.md` has one table per corner (every
+arc: the shipped median and the direct worst of each entry) and one of the cell-level
+figures, with its terms defined.
+
+- **Arc classes** are cell x arc (pin and state, or a default group) x entry.
+- **Against the shipped tables** (tt_025C_1v80) each of our states is compared with the
+  kit's group of its pin and sense. The kit's tables were made at one state: the state
+  whose four tables are closest (the smallest largest |median|) is the kit's state, and
+  only it is gated; the other states and the default groups are reported (a state the kit
+  did not characterise differs from its table by the cell's physics, up to 25 % on
+  o21ai_2 B1).
+- **Against direct decks**: one ngspice deck per cell and arc state at every off-grid point;
+  OpenSTA times one instance per arc, the state tied by `set_case_analysis` and the side
+  inputs' own arcs disabled, read through the path API. A default group is checked
+  untied against the worst of its states.
+- **CI** characterises a fixed sample afresh at both corners: the spine, o21ai_2 (B1 in
+  three states) and xnor2_1 (non-unate). The committed samples' other cells (clkinv_8,
+  a22oi_1, mux2i_1, buf_2) are checked against direct decks at 5 off-grid points per arc,
+  state and edge (`tests/samples.test`), with every cell's state leakage.
 
 ## Tools and their limits, as found here
 
 - OpenSTA: `report_dcalc` crashes under `ccs_ceff`; arrivals are read through the path API.
+  `report_dcalc` lists every group of a pin pair whatever the case analysis, so the arc a
+  tied state times is read through the path API. OpenSTA 3.1 merges at the output pin the
+  slews of every group of the pin pair whatever the case analysis (xnor2_1 A with B tied
+  high, 1.3 ns input: the pin slew is the `when : "!B"` group's 0.202 ns, the state's own
+  0.051 ns): the direct gate reads a conditional arc's slew from its own group
+  (`report_dcalc`, the group whose delay the path took), and ccs_ceff times each
+  conditional arc on a copy of the library holding only its group of that pin pair.
   Its `ccs_ceff` far-end waveform is the driver's ramps through a one-pole Elmore response,
   which is why far-end slews miss (see the unmet list).
 - Yosys: ABC's `map` refuses the 0.40 V library ("No genlib gates satisfy the limits
   criteria": its delays, tens of microseconds, exceed ABC's 10 us limit), so the Yosys check
   maps that library with ABC's `amap` and says so; the 1.80 V library maps with
-  `+strash;map`.
+  `+strash;map` and with Yosys's default `abc -liberty` script, which also maps the 0.40 V
+  one. The default script fails ("ABC failed with status B") on a library without a
+  buffer, which is why the library holds buf_2.
 - Netgen compares the extracted cells with the kit's spice view (`ignore class c` for the
   parasitic capacitors); the CDL view names devices differently.
 
