@@ -277,7 +277,7 @@ proc uscurve::report::write_cells {path args} {
             }
         }
         lappend out "" "## $corner: per cell" ""
-        lappend out "| cell | CCS charge | vector delay / slew | ccs_ceff delay drv / far | ccs_ceff slew drv / far | caps | leakage | ours/kit leakage | bytes per timing group |" \
+        lappend out "| cell | CCS charge | vector delay / slew | ccs_ceff delay drv / far | ccs_ceff slew drv / far | caps | leakage | ours/kit leakage, median (min..max) | bytes per timing group |" \
             "|---|---|---|---|---|---|---|---|---|"
         foreach cell $cells {
             set r "| [string map [list ${lib}__ {}] $cell] |"
@@ -295,7 +295,7 @@ proc uscurve::report::write_cells {path args} {
             append r " [fig_pct $figs leakage_${corner}_$cell] |"
             if {[dict exists $figs leakage_kit_${corner}_$cell]} {
                 set f [dict get $figs leakage_kit_${corner}_$cell]
-                append r " [expr {[dict exists $f measured] ? [dict get $f measured] : {}}] |"
+                append r " [format {%.2f (%.3g..%.3g)} [dict get $f ratio_median] [dict get $f ratio_min] [dict get $f ratio_max]] |"
             } else {
                 append r " - |"
             }

@@ -13,12 +13,50 @@ return {
      "median +23.0 %: the two-PMOS stack's drive, +23.7 % at the largest load on the extracted and +22.3 % on the kit's schematic netlist"}
     {shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/B/rise_transition 0.2438 0.10
      "median +24.4 %: the two-PMOS stack's drive, +24.2 % at the largest load on the extracted and +22.9 % on the kit's schematic netlist"}
-    {ccs_ceff/tt_025C_1v80/slew_drv 0.0631 0.05
-     "one of 50 points (nor2_1 B fall, 23 ps input, R = 0.1 Rd): 2.24 ps over a 35.4 ps slew; OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew within 0.1 %"}
-    {ccs_ceff/tt_025C_1v80/slew_far 0.1397 0.05
-     "28 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays are within 4.9 %"}
-    {ccs_ceff/tt_025C_0v40/slew_drv 0.0985 0.05
-     "3 of 50 points (nand2_1 A rise at the largest transitions, nor2_1 A fall): OpenSTA's region-wise Ceff driver waveform under a pi load; driver delays within 1.9 %"}
-    {ccs_ceff/tt_025C_0v40/slew_far 0.3133 0.05
-     "22 of 50 points: OpenSTA's one-pole far-end response, as at 1.80 V; far-end delays within 2.5 %"}
+    {shipped_median_rel/extracted/sky130_fd_sc_hd__mux2i_1/A0|!A1&!S/rise_transition 0.1507 0.10
+     "median +15.1 % against the kit's table for this state (the kit's); +4.9 % on the kit's schematic netlist, and at the largest load +8.8 % extracted, +7.2 % schematic: the extracted parasitics slow the rise at small loads; not the models' drive (the largest-load offset is under the gate, so the drive-offset reason does not hold)"}
+    {shipped_median_rel/extracted/sky130_fd_sc_hd__mux2i_1/A1|A0&S/cell_fall -0.1989 0.10
+     "median -19.9 % (schematic netlist -25.7 %, largest load -8.5 % / -9.4 %): no state of A1 is the kit's table -- the other state A1|!A0&S gives cell_fall -4.8 % but rise_transition +22.7 % -- so the kit's A1 tables are no single state of these models"}
+    {direct_worst/tt_025C_1v80/sky130_fd_sc_hd__clkinv_8/A/cell_fall -0.0618 0.05
+     "5 of 103 off-grid points, all in index_2[7..8] = 0.098..0.369 pF, the shipped index's widest step (3.7x), which the grid rule does not refine: bilinear interpolation of the delay's curvature in load"}
+    {direct_worst/tt_025C_0v40/sky130_fd_sc_hd__buf_2/A/fall_transition 0.0520 0.05
+     "2 of 148 off-grid points, in index_1[8..9] = 62150..94370 ns, where the output transition turns from the cell's own (3160 ns) to following the input (4270 ns): bilinear interpolation across that knee"}
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__a22oi_1/slew_far 0.2220 0.05
+     "40 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 %"}
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__buf_2/slew_far 0.1124 0.05
+     "4 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.4 %"}
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__clkinv_8/slew_drv 0.0616 0.05
+     "1 of 10 points (A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.3 %"}
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__clkinv_8/slew_far 0.1255 0.05
+     "1 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.3 %"}
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/slew_far 0.1895 0.05
+     "5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.4 %"}
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__mux2i_1/slew_far 0.2840 0.05
+     "24 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.8 %"}
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/slew_far 0.1986 0.05
+     "8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.8 %"}
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/slew_drv -0.0519 0.05
+     "2 of 20 points (B->Y fall, point k=0): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.9 %"}
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/slew_far 0.3133 0.05
+     "8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.1 %"}
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__o21ai_2/slew_far 0.2759 0.05
+     "18 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.3 %"}
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__xnor2_1/slew_far 0.2598 0.05
+     "14 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.6 %"}
+    {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__a22oi_1/slew_far 0.1357 0.05
+     "68 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.2 %"}
+    {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__buf_2/slew_far 0.1115 0.05
+     "5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.9 %"}
+    {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/slew_far 0.0721 0.05
+     "2 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.8 %"}
+    {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__mux2i_1/slew_far 0.2659 0.05
+     "36 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.6 %"}
+    {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/slew_far 0.1086 0.05
+     "13 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.5 %"}
+    {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/slew_far 0.1397 0.05
+     "12 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.1 %"}
+    {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__o21ai_2/slew_far 0.1177 0.05
+     "15 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.8 %"}
+    {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__xnor2_1/slew_far 0.1567 0.05
+     "24 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.3 %"}
 }
