@@ -222,7 +222,7 @@ proc uscurve::report::write_cells {path args} {
         "Cells: [join [lmap c $cells {string map [list ${lib}__ {}] $c}] {, }]. Verdicts over every figure:\
          [join [lmap {k v} $counts {expr {$k eq "" ? "$v recorded" : "$v $k"}}] {, }]." ""
     lappend out "## Terms" "" \
-        "- **arc**: related pin and side-input state (`A|!B`: pin A with B low, the group's `when`); a pin with one sensitising state has one group without `when`; `dflt+`/`dflt-` is the group without `when` beside conditional ones (positive/negative unate), at each table point the state whose delay is largest there." \
+        "- **arc**: related pin and side-input state (`A (!B)`: pin A with B low, the group's `when`); a pin with one sensitising state has one group without `when`; `dflt+`/`dflt-` is the group without `when` beside conditional ones (positive/negative unate), at each table point the state whose delay is largest there." \
         "- **arc class**: cell x arc x entry (cell_rise, cell_fall, rise_transition, fall_transition)." \
         "- **shipped median**: median over the shipped table's index points of (ours - kit) / kit; gated (|median| <= [expr {100 * [dict get $g shipped_median_rel extracted]}] %) for the kit's state, the state whose four tables are closest to the kit's (marked `*`); other states and default groups are reported (in parentheses)." \
         "- **direct worst**: the largest relative error over the off-grid points (each grid cell's geometric midpoint and 4 seeded points) of OpenSTA on our Liberty, the state tied by set_case_analysis, against an independent ngspice deck; gate max([expr {100 * [dict get $g direct_worst rel]}] %, [expr {[dict get $g direct_worst abs_s] * 1e12}] ps) at every point." \
@@ -235,7 +235,7 @@ proc uscurve::report::write_cells {path args} {
     lappend out "## Unmet ([llength $unmet])" ""
     if {[llength $unmet]} {
         lappend out "| figure | measured | bound | reason |" "|---|---|---|---|"
-        foreach row $unmet { lassign $row a b c d; lappend out "| $a | $b | $c | $d |" }
+        foreach row $unmet { lassign $row a b c d; lappend out "| [cell_md $a] | $b | $c | [cell_md $d] |" }
     } else {
         lappend out "None."
     }
@@ -314,8 +314,12 @@ proc uscurve::report::write_cells {path args} {
 # An arc id as the report writes it: "A|default|positive_unate" -> "A dflt+".
 proc uscurve::report::arc_label {id} {
     if {[regexp {^(.*)\|default\|(positive|negative)_unate$} $id -> p s]} { return "$p dflt[expr {$s eq "positive" ? "+" : "-"}]" }
-    return [string map {| " | "} $id]
+    if {[regexp {^([^|]+)\|(.+)$} $id -> p w]} { return "$p ($w)" }
+    return $id
 }
+
+# Text for a markdown table cell: a "|" escaped.
+proc uscurve::report::cell_md {text} { return [string map {| \\|} $text] }
 
 # The verdict mark of a figure: "" pass or reported, w widened, u unmet, x fail.
 proc uscurve::report::mark {f} {
@@ -347,11 +351,11 @@ proc uscurve::report::histograms {{dir {}}} {
     set gp [auto_execok gnuplot]
     if {$gp eq ""} { uscurve::fail "gnuplot not found on PATH: it draws the histograms (apt-get install gnuplot-nox)" }
     file mkdir $dir
-    set script "set terminal pngcairo size 640,400\nset style fill solid 0.6\nset boxwidth 0.9 relative\nset xlabel 'relative error (%)'\nset ylabel 'points'\n"
+    set script "set terminal pngcairo size 640,400\nset yrange \[0:*\]\nset style fill solid 0.6\nset boxwidth 0.9 relative\nset xlabel 'relative error (%)'\nset ylabel 'points'\n"
     set files {}
     foreach f [figures] {
         if {![dict exists $f errors] || ![llength [dict get $f errors]]} continue
-        set name [regsub -all {[^A-Za-z0-9_.+-]} [dict get $f figure] _]
+        set name [regsub -all {[^A-Za-z0-9_.+-]} [record_name [dict get $f figure]] _]
         set data [file join $dir $name.dat]
         set bins {}
         foreach e [dict get $f errors] {
