@@ -404,10 +404,11 @@ proc uscurve::ring::mean {l} {
 # ---------------------------------------------------------------------------
 # Our Liberty for a corner (characterised from the extracted netlists; cached runs)
 
+# The library (uscurve::char::library_cells; the rings' cells are among them).
 proc uscurve::ring::our_liberty {corner} {
-    set spine [uscurve::spec cells spine]
-    uscurve::char::characterize -cells $spine -corner $corner -netlist extracted
-    return [uscurve::char::write_liberty -corner $corner -netlist extracted -cells $spine]
+    set cells [uscurve::char::library_cells]
+    uscurve::char::characterize -cells $cells -corner $corner -netlist extracted
+    return [uscurve::char::write_liberty -corner $corner -netlist extracted -cells $cells]
 }
 
 # ---------------------------------------------------------------------------
