@@ -9,7 +9,7 @@
 # Figures. `record FIGURE DICT` keeps a measured figure (with its bound, the command that
 # made it, the corner, cell, arc class ...) in build/figures/<FIGURE>.tcl (while `all` runs,
 # in its folder aside: see uscurve::cli::all); `figures` reads them all back;
-# `uscurve::cli::report` writes reports/spine.md from them (and refuses when there are none).
+# `uscurve::cli::report` writes reports/cells.md from them (and refuses when there are none).
 #
 #   uscurve::report::unmet          rows of tests/unmet.tcl
 
@@ -156,50 +156,6 @@ proc uscurve::report::bound_text {f} {
         }
     }
     return $b
-}
-
-# reports/spine.md from the recorded figures (grouped by their kind) and the unmet list.
-proc uscurve::report::write_markdown {path args} {
-    uscurve::parse_key_args write_markdown args keys {-title -command -notes}
-    set figs [figures]
-    set groups {}
-    foreach f $figs {
-        set kind [expr {[dict exists $f kind] ? [dict get $f kind] : [lindex [split [dict get $f figure] /._] 0]}]
-        dict lappend groups $kind $f
-    }
-    set out {}
-    lappend out "# [expr {[info exists keys(-title)] ? $keys(-title) : {uscurve spine report}}]" ""
-    if {[info exists keys(-command)]} { lappend out "Made by \`$keys(-command)\`; every row names the command that measured it." "" }
-    if {[info exists keys(-notes)]} { lappend out {*}$keys(-notes) "" }
-    set unmet [unmet]
-    lappend out "## Unmet figures ([llength $unmet])" ""
-    if {[llength $unmet]} {
-        lappend out "| figure | measured | bound | reason |" "|---|---|---|---|"
-        foreach row $unmet { lassign $row a b c d; lappend out "| $a | $b | $c | $d |" }
-    } else {
-        lappend out "None."
-    }
-    lappend out ""
-    set counts {}
-    dict for {kind fs} $groups {
-        lappend out "## $kind ([llength $fs])" ""
-        lappend out "| figure | measured | bound | verdict | command |" "|---|---|---|---|---|"
-        foreach f $fs {
-            set v [verdict $f]
-            dict incr counts $v
-            set cmd [expr {[dict exists $f command] ? "`[dict get $f command]`" : ""}]
-            lappend out "| [dict get $f figure] | [measured_text $f] | [bound_text $f] | $v | $cmd |"
-        }
-        lappend out ""
-        foreach f $fs {
-            if {[dict exists $f histogram] && [dict get $f histogram] ne ""} {
-                lappend out "<details><summary>[dict get $f figure] histogram</summary>" "" "```" [dict get $f histogram] "```" "</details>" ""
-            }
-        }
-    }
-    lappend out "Verdicts: [join [lmap {k v} $counts {expr {$k eq "" ? "$v recorded" : "$v $k"}}] {, }]."
-    uscurve::write_file $path "[join $out \n]\n"
-    return $counts
 }
 
 # reports/cells.md: one table per corner (a row per arc: cell, related pin and state;

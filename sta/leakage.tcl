@@ -160,12 +160,19 @@ proc uscurve::sta::leakage_compare {args} {
     return $out
 }
 
+# The keys of a leakage command (-corner -liberty ?-cells?) into the caller's array;
+# -corner and -liberty required.
+proc uscurve::sta::leak_args {cmd arglist keyvar} {
+    upvar 1 $keyvar keys
+    uscurve::parse_key_args $cmd arglist keys {-corner -liberty -cells}
+    if {[llength $arglist] || ![info exists keys(-corner)] || ![info exists keys(-liberty)]} {
+        uscurve::fail "$cmd: -corner and -liberty are required\nusage: [uscurve::usage $cmd]"
+    }
+}
+
 uscurve::define_cmd_args "uscurve::sta::leakage_kit" {-corner corner -liberty file [-cells cells]}
 proc uscurve::sta::leakage_kit {args} {
-    uscurve::parse_key_args uscurve::sta::leakage_kit args keys {-corner -liberty -cells}
-    if {[llength $args] || ![info exists keys(-corner)] || ![info exists keys(-liberty)]} {
-        uscurve::fail "uscurve::sta::leakage_kit: -corner and -liberty are required\nusage: [uscurve::usage uscurve::sta::leakage_kit]"
-    }
+    leak_args uscurve::sta::leakage_kit $args keys
     set corner $keys(-corner)
     if {[dict get [uscurve::corner $corner] shipped] eq ""} { uscurve::fail "uscurve::sta::leakage_kit: corner $corner ships no Liberty" }
     set lib [uscurve::liberty::parse_file $keys(-liberty)]
@@ -192,10 +199,7 @@ proc uscurve::sta::leakage_kit {args} {
 
 uscurve::define_cmd_args "uscurve::sta::leakage_figures" {-corner corner -liberty file [-cells cells]}
 proc uscurve::sta::leakage_figures {args} {
-    uscurve::parse_key_args uscurve::sta::leakage_figures args keys {-corner -liberty -cells}
-    if {[llength $args] || ![info exists keys(-corner)] || ![info exists keys(-liberty)]} {
-        uscurve::fail "uscurve::sta::leakage_figures: -corner and -liberty are required\nusage: [uscurve::usage uscurve::sta::leakage_figures]"
-    }
+    leak_args uscurve::sta::leakage_figures $args keys
     set corner $keys(-corner)
     set opts [list -corner $corner -liberty $keys(-liberty)]
     # the command a figure names: the Liberty by its file name (no machine path)
