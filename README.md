@@ -221,6 +221,9 @@ figures, with its terms defined.
   0.051 ns): the direct gate reads a conditional arc's slew from its own group
   (`report_dcalc`, the group whose delay the path took), and ccs_ceff times each
   conditional arc on a copy of the library holding only its group of that pin pair.
+  A tied side input's own arcs merge their slews there too, so every OpenSTA run here
+  disables them (`set_disable_timing -from SIDE -to OUT`): nor2_1's ccs_ceff driver slew at
+  1.80 V went from 6.31 % (an unmet row) to within 4.73 %.
   Its `ccs_ceff` far-end waveform is the driver's ramps through a one-pole Elmore response,
   which is why far-end slews miss (see the unmet list).
 - Yosys: ABC's `map` refuses the 0.40 V library ("No genlib gates satisfy the limits
