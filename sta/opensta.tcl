@@ -208,7 +208,10 @@ proc uscurve::sta::parse_dcalc {text what npoints ids} {
         foreach id $ids {
             foreach e {rise fall} {
                 if {![dict exists $res $k $id $e]} {
-                    uscurve::fail "$what: point $k arc $id input $e reaches the output on no edge"
+                    # OpenSTA times no arc from this input edge (every group of the pin
+                    # disabled in this state): no finite delay or slew
+                    dict set res $k $id $e [dict create out_edge none delay Inf slew Inf]
+                    continue
                 }
                 set d [dict get $res $k $id $e]
                 set key [list $k [dict get $d k]]

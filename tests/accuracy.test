@@ -90,6 +90,8 @@ foreach d $offsets {
     puts [format "drive offset %-40s largest load: extracted %+6.2f%% schematic %+6.2f%% (all loads: %+6.2f%% / %+6.2f%%)" \
               [dict get $d class] [expr {100 * [dict get $d extracted]}] [expr {100 * [dict get $d schematic]}] \
               [expr {100 * [dict get $d median_extracted]}] [expr {100 * [dict get $d median_schematic]}]]
+    # the reason is a claim only where a class bound (sta/class_bounds.tcl) rests on it
+    if {![dict exists [uscurve::sta::class_bounds] rows shipped_median_rel/extracted/[dict get $d class]]} continue
     test acc-reason-[string map {/ -} [dict get $d class]] \
         "[dict get $d class]: at the largest load the offset from the shipped table is the same on the extracted and the kit's schematic netlist (within drive_offset_gap)" -body {
         expr {abs([dict get $d difference]) <= $::gap}
@@ -129,15 +131,15 @@ test acc-ref-meas-fails {a reference point whose output never switches fails its
 
 test acc-ref-missing-point {a reference run without a point's result is an error naming the deck and the point} -body {
     set s [uscurve::sta::reference_session -cell $inv -corner $shipped_corner -points {{2e-11 5e-15}}]
-    uscurve::sta::reference_results $s [dict create deck some/deck.sp records {{point 0 A rise out fall delay 1e-11 slew 1e-11} {settle 0 A rise vend 0 tries 0}}]
-} -returnCodes error -result {deck some/deck.sp: no result for point 0 pin A input fall}
+    uscurve::sta::reference_results $s [dict create deck some/deck.sp records {{point 0 0 rise out fall delay 1e-11 slew 1e-11} {settle 0 0 rise vend 0 tries 0}}]
+} -returnCodes error -result {deck some/deck.sp: no result for point 0 arc A input fall}
 
 test acc-ref-unsettled {a reference point whose output has not settled is an error naming the deck and the point} -body {
     set s [uscurve::sta::reference_session -cell $inv -corner $shipped_corner -points {{2e-11 5e-15}}]
     uscurve::sta::reference_results $s [dict create deck some/deck.sp records {
-        {point 0 A rise out fall delay 1e-11 slew 1e-11} {settle 0 A rise vend 0.5 tries 6}
-        {point 0 A fall out rise delay 1e-11 slew 1e-11} {settle 0 A fall vend 1.8 tries 0}}]
-} -returnCodes error -match glob -result {deck some/deck.sp point 0 pin A input rise: output did not settle*}
+        {point 0 0 rise out fall delay 1e-11 slew 1e-11} {settle 0 0 rise vend 0.5 tries 6}
+        {point 0 0 fall out rise delay 1e-11 slew 1e-11} {settle 0 0 fall vend 1.8 tries 0}}]
+} -returnCodes error -match glob -result {deck some/deck.sp point 0 arc A input rise: output did not settle*}
 
 foreach corner $corners {
     set direct($corner) [uscurve::sta::direct_compare -corner $corner]
@@ -199,12 +201,19 @@ set xnor sky130_fd_sc_hd__xnor2_1
 array set fault_cells [list rise_fall_swap $inv timing_sense_wrong $inv unit_x1000 [list $inv $nand] \
                            factor_2 $nand min_copy $inv when_swap $xnor]
 
-test fault-when-swap {the when of xnor2_1 A's negative- and positive-unate groups swapped: both states fail on their values (OpenSTA, the state tied, times the other sense's table), nothing else changes} -body {
-    set planted {}
-    foreach a {A|!B A|B} { foreach e {cell_fall cell_rise fall_transition rise_transition} { lappend planted $xnor/$a/$e } }
-    lassign [fault_run when_swap $xnor A $planted] caught changed
-    list [expr {$caught eq [lsort $planted]}] $changed
-} -result {1 {}}
+test fault-when-swap {the when of xnor2_1 A's negative- and positive-unate groups swapped: both states fail on their values at every point (OpenSTA, the state tied, finds the group whose when holds of the wrong sense and times no arc: no finite value), nothing else changes} -body {
+    set f [uscurve::sta::plant -fault when_swap -liberty $lib0 -file [file join $faults_dir when_swap.lib] -cell $xnor -pin A]
+    set planted {}; set changed {}
+    foreach c [uscurve::sta::direct_compare -corner $shipped_corner -cells $xnor -liberty $f -tag when_swap] {
+        set key [join [list [dict get $c cell] [dict get $c pin] [dict get $c entry]] /]
+        if {[dict get $c pin] in {A|!B A|B}} {
+            if {[llength [dict get $c failing]] == [dict get $c n]} { lappend planted $key }
+        } elseif {[dict get $c pass] != [dict get $base($key) pass]} {
+            lappend changed $key
+        }
+    }
+    list [llength $planted] $changed
+} -result {8 {}}
 
 test fault-rise-fall-swap-arc {the swap's arc (inv_2 A) has cell_rise and cell_fall apart beyond the direct tolerance at every table point} -body {
     set t [uscurve::sta::timing_of [uscurve::liberty::children [uscurve::liberty::find \
@@ -274,7 +283,7 @@ test acc-figures {every class is recorded as a figure with its bound, verdict an
     set ok 0
     foreach f $figs {
         set file [file join [uscurve::report::figures_dir] [uscurve::report::record_name [dict get $f figure]].tcl]
-        if {[file exists $file] && [file mtime $file] >= $t0 && [dict exists $f bound] && [dict get $f status] in {pass widened unmet fail}
+        if {[file exists $file] && [file mtime $file] >= $t0 && [dict exists $f bound] && [dict get $f status] in {pass widened unmet fail reported}
             && [string match uscurve::sta::* [dict get $f command]]} { incr ok }
     }
     expr {$ok == [llength $all] && [llength $all] == 2 * $nclasses + 2 * 2 * $nclasses}

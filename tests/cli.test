@@ -132,7 +132,7 @@ test cli-characterize-5 {ngspice missing from PATH is one line on stderr naming 
 test cli-characterize-6 {characterize prints the files it writes on stdout, and its summary on stderr} -body {
     lassign [run_apart {} characterize -cells {inv_2 nand2_1 nor2_1} -corners {tt_025C_1v80 tt_025C_0v40}] status out err
     list $status [llength [split [string trim $out] \n]] \
-        [regexp {tt_025C_1v80 extracted: \S+/uscurve_sky130_fd_sc_hd__tt_025C_1v80\.lib} $out] \
+        [regexp {tt_025C_1v80 extracted: \S+/uscurve_sky130_fd_sc_hd__tt_025C_1v80__inv_2_nand2_1_nor2_1\.lib} $out] \
         [regexp {tt_025C_1v80 extracted: 3 cells, 1200 points\ntt_025C_0v40 extracted: 3 cells, 1690 points\n6 sessions in } $err]
 } -result {0 2 1 1}
 
@@ -156,12 +156,12 @@ test cli-all-1 {all runs the main job, writes the report with the unmet list and
     lassign [run all -report $f] status out
     set r [uscurve::read_file $f]
     set names [lmap g [glob -nocomplain -tails -directory $figs *.tcl] {file rootname $g}]
-    set kinds [lsort -unique [lmap n $names {lindex [split $n ._] 0}]]
     list $status [regexp {failed steps: none} $out] \
         [lmap {m k} [regexp -all -inline {\n## ([^\n]+)} $r] {set k}] \
         [expr {"earlier_stale" in $names}] [expr {[llength $names] > 100}] \
         [glob -nocomplain -tails -directory [file dirname $figs] figures.*] \
-        [expr {[lsearch -all -inline -glob $kinds leakage*] ne "" && "shipped_median_rel" in $kinds && "direct_worst" in $kinds}]
+        [expr {[llength [lsearch -all -glob $names leakage_*]] && [llength [lsearch -all -glob $names shipped_median_rel.*]]
+               && [llength [lsearch -all -glob $names direct_worst.*]]}]
 } -result [list 0 1 [list Terms "Unmet ([llength [uscurve::report::unmet]])" {tt_025C_1v80: NLDM per arc} {tt_025C_1v80: per cell} \
                           {tt_025C_0v40: NLDM per arc} {tt_025C_0v40: per cell} Histograms] 0 1 {} 1]
 
