@@ -24,18 +24,32 @@
 # that sense whose delay is the largest there, all its entries). The leakage states are
 # every assignment of the inputs (2^n).
 
+# Roles of an entry:
+#   per        point: the deck procedure makes the lines of one transient point of an arc
+#              ({k point out vdd th derate} -> {lines meta}), measured by the worker from
+#              its waveform ({waves meta th vdd derate tol} -> dict);
+#              session: it makes lines once per session ({info vdd} -> lines, before the
+#              points), measured from the session's records ({records rails inputs vdd}
+#              -> dict), kept in the result under the kind's name
+#   deck, measure, liberty (the Liberty writer: {result ctx} -> groups and attributes)
+#   place      where the writer's items go: output (the output pin) or cell
+#   reference  the independent check of the kind (sta/)
 namespace eval uscurve::char::arcs {
     variable kinds {
         combinational {
+            per       point
             deck      uscurve::char::deck_transient
             measure   uscurve::char::measure::transient
             liberty   uscurve::char::lib::timing_groups
+            place     output
             reference uscurve::sta::direct_compare
         }
         leakage {
+            per       session
             deck      uscurve::char::deck_leakage
             measure   uscurve::char::measure::leakage
             liberty   uscurve::char::lib::leakage_groups
+            place     cell
             reference uscurve::sta::leakage_compare
         }
     }
@@ -53,9 +67,11 @@ proc uscurve::char::arcs::of {kind role} {
     return [dict get $kinds $kind $role]
 }
 
-proc uscurve::char::arcs::kinds {} {
+# The registered kinds, or those whose role `role` is `value` (kinds per session).
+proc uscurve::char::arcs::kinds {{role {}} {value {}}} {
     variable kinds
-    return [dict keys $kinds]
+    if {$role eq ""} { return [dict keys $kinds] }
+    return [lmap k [dict keys $kinds] { expr {[dict get $kinds $k $role] eq $value ? $k : [continue]} }]
 }
 
 # Liberty `when` of an assignment {pin 0|1 ...}, pins in the given order: "A2&!B1".

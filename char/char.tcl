@@ -314,9 +314,11 @@ proc uscurve::char::session {cell corner kind points args} {
         set n [string tolower $p]
         append inputs "Vin_$n ${n}_drv 0 pwl(0 0 1 0)\nVi_$n ${n}_drv $n 0\n"
     }
-    # the leakage states' operating points (they give the truth table too), then every
-    # transient point, each by its arc kind's deck procedure (arcs.tcl)
-    set truth [[arcs::of leakage deck] $info $vdd]
+    # the lines of the kinds made once per session (the leakage states' operating points,
+    # which give the truth table too), then every point by its arc kind's deck procedure
+    # (arcs.tcl)
+    set truth ""
+    foreach ak [arcs::kinds per session] { append truth [[arcs::of $ak deck] $info $vdd] }
     set body ""
     set wpf [expr {1e4 * [ramp_guess $corner]}]
     append body "setplot const\nlet wpf = [e $wpf]\n"
@@ -460,7 +462,7 @@ proc uscurve::char::run_sessions {sessions {label char} {with_leakage 0}} {
     foreach s $sessions {
         set pts [collect [dict get $byk $k] $s]
         if {$with_leakage} {
-            lappend out [list $pts [collect_leakage [dict get $byk $k] $s]]
+            lappend out [list $pts [collect_session [dict get $byk $k] $s]]
         } else {
             lappend out $pts
         }
@@ -510,19 +512,31 @@ proc uscurve::char::collect {res session} {
     return $out
 }
 
-# The leakage states of a session (arc kind leakage): per state, in the kit's `when`
-# form, {power input_power vout currents}; an error naming the deck when a state is
-# missing or a supply current is not a number.
-proc uscurve::char::collect_leakage {res session} {
-    set info [dict get $session info]
-    set deck [dict get $res deck]
+# The measurements of the kinds made once per session (arcs.tcl, per session): a dict
+# kind -> its measurement (collect_<kind> where one checks it, as for leakage).
+proc uscurve::char::collect_session {res session} {
     set rails {}
     dict for {sp d} [dict get [uscurve::kit::get] supply_pins] {
         if {[dict get $d rail] eq "power"} { lappend rails $sp }
     }
-    if {[catch {[arcs::of leakage measure] [dict get $res records] $rails [dict get $info inputs] [dict get $session vdd]} m]} {
-        uscurve::fail "deck $deck: leakage $m"
+    set out {}
+    foreach kind [arcs::kinds per session] {
+        if {[catch {[arcs::of $kind measure] [dict get $res records] $rails [dict get [dict get $session info] inputs] \
+                        [dict get $session vdd]} m]} {
+            uscurve::fail "deck [dict get $res deck]: $kind $m"
+        }
+        if {[info commands collect_$kind] ne ""} { set m [collect_$kind $res $session $m] }
+        dict set out $kind $m
     }
+    return $out
+}
+
+# The leakage states of a session (arc kind leakage): per state, in the kit's `when`
+# form, {power input_power vout currents}; an error naming the deck when a state is
+# missing.
+proc uscurve::char::collect_leakage {res session m} {
+    set info [dict get $session info]
+    set deck [dict get $res deck]
     set out {}
     foreach st [dict get $info leakage] {
         set key [join [dict values [dict get $st assign]] ""]
@@ -586,11 +600,11 @@ proc uscurve::char::characterize {args} {
     set summary {}
     foreach w $what rl [run_sessions $sessions char 1] {
         lassign $w cell corner g cg
-        lassign $rl r leak
+        lassign $rl r bykind
         lassign $g i1 i2
         lassign $cg c1 c2
         set result [dict create cell $cell corner $corner netlist $kind info [cell_info $cell] \
-                        index_1 $i1 index_2 $i2 ccs_index_1 $c1 ccs_index_2 $c2 points $r leakage $leak \
+                        index_1 $i1 index_2 $i2 ccs_index_1 $c1 ccs_index_2 $c2 points $r {*}$bykind \
                         vdd [dict get [uscurve::corner $corner] voltage]]
         uscurve::write_file [file join [uscurve::build_dir char $corner [kind_tag $kind]] $cell.tcl] $result
         dict lappend summary $corner [list $cell [llength $r]]

@@ -233,17 +233,29 @@ proc uscurve::char::lib::cell_group {res sc kit} {
     lappend g [A max_transition [N $maxtr]]
     lappend g [Q related_ground_pin $gnd]
     lappend g [Q related_power_pin $pwr]
-    lappend g {*}[[uscurve::char::arcs::of combinational liberty] $res $sc $tn $ctn $i1 $i2 $cgrid]
+    # every arc kind's Liberty writer (arcs.tcl), its items on the output pin or the cell
+    set ctx [dict create sc $sc tn $tn ctn $ctn i1 $i1 i2 $i2 cgrid $cgrid]
+    set cellitems {}
+    foreach kind [uscurve::char::arcs::kinds] {
+        set items [[uscurve::char::arcs::of $kind liberty] $res $ctx]
+        switch -- [uscurve::char::arcs::of $kind place] {
+            output { lappend g {*}$items }
+            cell   { lappend cellitems {*}$items }
+            default { uscurve::fail "arc kind $kind: place is output or cell" }
+        }
+    }
     lappend ch [G pin $out [sorted $g]]
-    # the leakage states first, as the kit writes them, then the rest in its order
-    set leak [[uscurve::char::arcs::of leakage liberty] $res]
-    return [G cell $cell [concat [lrange $leak 0 end-1] [sorted [concat $ch [lrange $leak end end]]]]]
+    # the leakage_power groups first, as the kit writes them, then the rest in its order
+    set first [lmap x $cellitems { expr {[lindex $x 0] eq "group" && [lindex $x 1] eq "leakage_power" ? $x : [continue]} }]
+    set rest [lmap x $cellitems { expr {[lindex $x 0] eq "group" && [lindex $x 1] eq "leakage_power" ? [continue] : $x} }]
+    return [G cell $cell [concat $first [sorted [concat $ch $rest]]]]
 }
 
 # The timing groups of a result (arc kind combinational): one per arc, with `when` and
 # `sdf_cond` where the arc is one of several states of its pin, then one default group
 # per (related_pin, sense) of such a pin (default_points: the default rule).
-proc uscurve::char::lib::timing_groups {res sc tn ctn i1 i2 cgrid} {
+proc uscurve::char::lib::timing_groups {res ctx} {
+    dict with ctx {}
     set info [dict get $res info]
     lassign $cgrid c1 c2
     set groups {}
@@ -303,9 +315,8 @@ proc uscurve::char::lib::default_points {res d id} {
 # state, value the power drawn from the power rails (library leakage_power_unit), with
 # its `when`, and `cell_leakage_power`, their mean (the kit's rule: its value is the mean
 # of its states'). Six significant digits: at 0.40 V a state draws 1e-7 nW, which the
-# tables' ten decimals would cut to one digit. The cell_leakage_power attribute is the
-# last element.
-proc uscurve::char::lib::leakage_groups {res} {
+# tables' ten decimals would cut to one digit.
+proc uscurve::char::lib::leakage_groups {res ctx} {
     set unit [uscurve::char::unit_scale [dict get [uscurve::char::header] units leakage_power_unit] w]
     set out {}
     set sum 0.0
