@@ -293,9 +293,6 @@ proc uscurve::char::e {x} { return [format %.9e $x] }
 # waveforms (binary rawfiles p<K>.raw); run_sessions returns the measured dict per point.
 proc uscurve::char::session {cell corner kind points args} {
     variable settle_tol
-    variable max_retries
-    variable samples_per_run
-    variable c0
     uscurve::parse_key_args session args keys {-tag}
     set tag [expr {[info exists keys(-tag)] ? $keys(-tag) : "char"}]
     set info [cell_info $cell]
