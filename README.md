@@ -209,7 +209,8 @@ figures, with its terms defined.
 - **CI** characterises a fixed sample afresh at both corners: the spine, o21ai_2 (B1 in
   three states) and xnor2_1 (non-unate). The committed samples' other cells (clkinv_8,
   a22oi_1, mux2i_1, buf_2) are checked against direct decks at 5 off-grid points per arc,
-  state and edge (`tests/samples.test`), with every cell's state leakage.
+  state and edge (`tests/samples.test`), with every cell's state leakage. `.ci/run` takes about
+  30 minutes on 2 cores (tests/accuracy.test 21 of them).
 
 ## Tools and their limits, as found here
 
