@@ -3,6 +3,8 @@
 package ifneeded uscurve::core    0.1 [list source [file join $dir uscurve_core.tcl]]
 package ifneeded uscurve::kit     0.1 [list source [file join $dir kit kit.tcl]]
 package ifneeded uscurve::liberty 0.1 [list source [file join $dir liberty liberty.tcl]]
+package ifneeded uscurve::libmerge 0.1 [list source [file join $dir liberty merge.tcl]]
+package ifneeded uscurve::libcompare 0.1 [list source [file join $dir liberty compare.tcl]]
 package ifneeded uscurve::extract 0.1 [list source [file join $dir extract extract.tcl]]
 package ifneeded uscurve::spice   0.1 [list source [file join $dir spice spice.tcl]]
 package ifneeded uscurve::char    0.1 [list source [file join $dir char char.tcl]]

@@ -1,7 +1,8 @@
 # uscurve -- library characterisation inside OpenSTA.
 #
 # `package require uscurve` loads every concern of the pipeline:
-#   liberty  parse / edit / write Liberty (uscurve::liberty)
+#   liberty  parse / edit / write Liberty (uscurve::liberty); merge, subset and corners
+#            (uscurve::libmerge); diff with tolerances (uscurve::libcompare)
 #   kit      process kits as data (uscurve::kit)
 #   extract  Magic extraction and Netgen LVS (uscurve::extract)
 #   spice    deck templates, ngspice runner and cache (uscurve::spice)
@@ -19,6 +20,9 @@ namespace eval uscurve::cli {
     # subcommand -> package that provides it
     variable providers {
         roundtrip   uscurve::liberty
+        merge       uscurve::libmerge
+        subset      uscurve::libmerge
+        diff        uscurve::libcompare
         extract     uscurve::extract
         lvs         uscurve::extract
         characterize uscurve::char
@@ -32,7 +36,7 @@ namespace eval uscurve::cli {
     variable needs_kit {extract lvs characterize check ring all}
 }
 
-foreach pkg {uscurve::kit uscurve::liberty uscurve::extract uscurve::spice
+foreach pkg {uscurve::kit uscurve::liberty uscurve::libmerge uscurve::libcompare uscurve::extract uscurve::spice
              uscurve::char uscurve::ring uscurve::sta uscurve::report} {
     if {[catch {package require $pkg} err]} {
         # A concern that fails to load is reported when its subcommand is used.
@@ -81,6 +85,8 @@ proc uscurve::cli::main {argv} {
         uscurve::puts_stderr "uscurve $sub: package uscurve::kit failed to load: $::uscurve::load_errors(uscurve::kit)"
         return 2
     }
+    # SUBCOMMAND -help: its usage string, nothing run
+    if {[uscurve::help_requested uscurve::cli::$sub [lrange $argv 1 end]]} { return 0 }
     if {[catch {
         if {$sub in $needs_kit} { kit_ready }
         ::uscurve::cli::$sub {*}[lrange $argv 1 end]

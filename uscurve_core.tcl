@@ -13,6 +13,7 @@
 #   uscurve::fail msg             raise an error with errorcode USCURVE
 #   uscurve::full_names cells     short cell names with the spec library's prefix
 #   uscurve::puts_stderr text     a line on the process's stderr (also inside sta)
+#   uscurve::help_requested cmd args   -help given: print the usage string, return 1
 
 package require Tcl 8.6
 package provide uscurve::core 0.1
@@ -87,10 +88,20 @@ proc uscurve::define_cmd_args {cmd arglist} {
     set cmd_args($cmd) $arglist
 }
 
+# (a command line's uscurve::cli::SUB reads "uscurve SUB")
 proc uscurve::usage {cmd} {
     variable cmd_args
-    if {[info exists cmd_args($cmd)]} { return "$cmd $cmd_args($cmd)" }
-    return $cmd
+    set shown [regsub {^uscurve::cli::} $cmd {uscurve }]
+    if {[info exists cmd_args($cmd)]} { return "$shown $cmd_args($cmd)" }
+    return $shown
+}
+
+# A command given -help (or -h) prints its usage string and returns 1 (the caller returns);
+#   if {[uscurve::help_requested uscurve::libmerge::merge $args]} return
+proc uscurve::help_requested {cmd arglist} {
+    if {[lsearch -exact $arglist -help] < 0 && [lsearch -exact $arglist -h] < 0} { return 0 }
+    puts "usage: [usage $cmd]"
+    return 1
 }
 
 # parse_key_args in OpenSTA's manner; works inside sta and in a plain tclsh.

@@ -53,9 +53,11 @@
 #   subset lib names             the library with only those cells
 #   pins cell                    {{name direction} ..}
 #   netlist lib ?top?            Verilog: one instance u_CELL of each cell, pins on ports
-#   arc_delays path ?slew? ?load? ?dir?
+#   arc_delays path ?slew? ?load? ?dir? ?op_cond?
 #                                every arc delay of every cell, from OpenSTA in a child
-#                                process: dict "CELL FROM->TO ROLE E->E" -> delays
+#                                process: dict "CELL FROM->TO ROLE E->E" -> delays; with
+#                                op_cond, timed under set_operating_conditions op_cond
+#                                (a library's scaled_cell groups for that corner)
 # Readers (child processes; run folders under uscurve::build_dir)
 #   check_sta path               dict ok messages output: any Warning/Error fails
 #   check_yosys path design.v ?top? ?-script auto|default|map|amap?
@@ -758,17 +760,19 @@ proc uscurve::liberty::run_sta {script dir} {
 # process on a netlist with one instance of each cell (input slew SLEW ns on every
 # input, LOAD pF on every output). Returns a dict
 #   "CELL FROM->TO ROLE FROMEDGE->TOEDGE" -> {delays (seconds, full precision)}
-proc uscurve::liberty::arc_delays {path {slew 0.05} {load 0.01} {dir {}}} {
+proc uscurve::liberty::arc_delays {path {slew 0.05} {load 0.01} {dir {}} {op_cond {}}} {
     set lib [parse_file $path]
     if {$dir eq ""} { set dir [uscurve::build_dir arcs [file rootname [file tail $path]]] }
     file mkdir $dir
     set v [file join $dir netlist.v]
     uscurve::write_file $v [netlist $lib]
+    set opc [expr {$op_cond eq "" ? "" : "set_operating_conditions [list $op_cond]"}]
     set script [string map [list @LIB@ [list [file normalize $path]] @V@ [list $v] \
-                                 @SLEW@ $slew @LOAD@ $load] {
+                                 @SLEW@ $slew @LOAD@ $load @OPC@ $opc] {
 read_liberty @LIB@
 read_verilog @V@
 link_design top
+@OPC@
 set_input_transition @SLEW@ [all_inputs]
 set_load @LOAD@ [all_outputs]
 sta::find_delays
@@ -923,13 +927,13 @@ proc uscurve::liberty::YosysRun {path design top abcscript} {
 
 namespace eval uscurve::cli {}
 
-uscurve::define_cmd_args roundtrip {FILE ...}
+uscurve::define_cmd_args uscurve::cli::roundtrip {FILE ...}
 
 # Each FILE: parse, write under build/roundtrip, parse again, compare. "FILE: identical" on
 # stdout; every error is one line on stderr naming the file ("uscurve roundtrip: FILE...").
 # Returns 0 when every file is identical, 1 when one differs, 2 when one cannot be read.
 proc uscurve::cli::roundtrip {args} {
-    if {![llength $args]} { uscurve::fail "usage: [uscurve::usage roundtrip]" }
+    if {![llength $args]} { uscurve::fail "usage: [uscurve::usage uscurve::cli::roundtrip]" }
     set rc 0
     set dir [uscurve::build_dir roundtrip]
     foreach f $args {
