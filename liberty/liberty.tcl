@@ -11,17 +11,32 @@
 #                        `define(a,library,string);` -> {a library string}).
 #   Comments are dropped; the order of children and repeated groups/attributes are kept.
 #
-# Reading
+# Reading (as OpenSTA reads: .lib.gz by its gzip bytes; unquoted bus names, pin(A[3:0])
+# and bus(D<7:0>), one token; a stray ';' an empty statement, dropped)
 #   parse_file path              -> the library group node
-#   parse_text text ?filename?   -> the library group node
+#   parse_text text ?filename?   -> the library group node (the Tcl parser)
 #     A path that is missing, a directory or unreadable raises uscurve::fail "FILE: message";
 #     malformed input (an empty file too) raises uscurve::fail "FILE:LINE: message". The
 #     fast path keeps no line numbers; on an error the text is parsed again with line
 #     marks to name the line.
+#   parser / set_parser c|tcl    which parser parse_file uses. c: liberty/parse.c, built
+#                                with gcc into the build folder on first use (Tcl stubs,
+#                                so it loads in sta and tclsh), reading the file in chunks
+#                                and sharing repeated tokens; it leaves malformed input
+#                                (for the message) and non-ASCII tokens to the Tcl parser,
+#                                the reference, which is used wherever the C part is not
+#                                built (c_error says why; USCURVE_LIBERTY_PARSER=tcl)
+# The Liberty files on this machine (the corpus: tests/corpus.test, bench/corpus.tcl)
+#   machine_files                every *.lib and *.lib.gz under $PDK_ROOT (not libs.tech,
+#                                whose .lib files are SPICE) and $FLOW_HOME/platforms
+#   sta_reads path dir           dict ok errors: OpenSTA reads it with no Error line
+#   corpus_check path dir        dict: OpenSTA reads it; the C and Tcl trees are equal;
+#                                parse -> write -> parse is identical; OpenSTA reads the
+#                                rewrite; parse milliseconds of each parser
 # Writing (the kit's layout: 4 spaces per level, `name : value;`, `name(arg, arg);`,
 # `type ("arg") {`, multi-row values one row per line with ` \` continuations)
 #   write node                   -> text
-#   write_file node path         atomic write (uscurve::write_file)
+#   write_file node path         atomic write (uscurve::write_file); NAME.gz gzip-compressed
 # Navigation and editing (nodes are values; editing returns a new node)
 #   kind n                       group | attr | complex
 #   type n                       group type, or the attribute name
@@ -55,7 +70,8 @@
 #   netlist lib ?top?            Verilog: one instance u_CELL of each cell, pins on ports
 #   arc_delays path ?slew? ?load? ?dir? ?op_cond?
 #                                every arc delay of every cell, from OpenSTA in a child
-#                                process: dict "CELL FROM->TO ROLE E->E" -> delays; with
+#                                process: dict "CELL FROM->TO ROLE E->E ?when COND?" ->
+#                                delays (a conditional arc carries its when); with
 #                                op_cond, timed under set_operating_conditions op_cond
 #                                (a library's scaled_cell groups for that corner)
 # Readers (child processes; run folders under uscurve::build_dir)
@@ -93,22 +109,134 @@ namespace eval uscurve::liberty {
 # ---------------------------------------------------------------- reading
 
 proc uscurve::liberty::parse_file {path} {
+    variable sources
+    variable use_c
     # what is wrong with the path, named, before Tcl's own messages can be met
     if {[file isdirectory $path]} { uscurve::fail "$path: is a directory, not a Liberty file" }
     if {![file exists $path]} { uscurve::fail "$path: no such Liberty file" }
     if {![file isfile $path]} { uscurve::fail "$path: not a regular file, not a Liberty file" }
     if {![file readable $path]} { uscurve::fail "$path: cannot read Liberty file (no read permission)" }
-    # UTF-8, no end-of-line translation (a \r is white space to the tokeniser)
+    if {$use_c} {
+        # the C parser reads the channel itself, in chunks; it leaves errors (for their
+        # messages) and what it does not take (non-ASCII tokens) to the Tcl parser
+        set fh [Open $path gz]
+        if {[catch {CParse $fh} r]} { set r [list fallback $r] }
+        if {$gz && [lindex $r 0] eq "ok" && ![eof $fh]} {
+            catch {close $fh}
+            uscurve::fail "$path: cannot read Liberty file: its gzip stream is cut short"
+        }
+        catch {close $fh}
+        if {[lindex $r 0] eq "ok"} {
+            set lib [lindex $r 1]
+            set sources([name $lib]) $path
+            return $lib
+        }
+    }
+    set lib [parse_text [ReadText $path] $path]
+    if {$use_c && [lindex $r 0] eq "err"} {
+        # the reference read what the C parser called malformed: a fault of ours
+        error "liberty parsers disagree on $path: the C parser stops at line [lindex $r 1], the Tcl parser reads it"
+    }
+    return $lib
+}
+
+# A Liberty file opened for binary reading, through gunzip when it is gzip-compressed
+# (by its first bytes, as OpenSTA reads .lib.gz).
+proc uscurve::liberty::Open {path {gzvar {}}} {
+    if {$gzvar ne ""} { upvar 1 $gzvar gz }
+    set gz 0
     if {[catch {
-        set fh [open $path r]
-        fconfigure $fh -encoding utf-8 -translation lf
-        set text [read $fh]
-        close $fh
+        set fh [open $path rb]
+        set magic [read $fh 2]
+        seek $fh 0
+        if {$magic eq "\x1f\x8b"} { zlib push gunzip $fh; set gz 1 }
+        fconfigure $fh -translation binary
     } err]} {
         if {[info exists fh]} { catch {close $fh} }
         uscurve::fail "$path: cannot read Liberty file: $err"
     }
-    return [parse_text $text $path]
+    return $fh
+}
+
+# The text of a Liberty file: UTF-8, no end-of-line translation (a \r is white space to the
+# tokeniser), gunzipped where compressed.
+proc uscurve::liberty::ReadText {path} {
+    set fh [Open $path gz]
+    if {[catch {
+        fconfigure $fh -encoding utf-8 -translation lf
+        set text [read $fh]
+        # gunzip gives what it could of a stream cut short, without an error
+        set cut [expr {$gz && ![eof $fh]}]
+        close $fh
+    } err]} {
+        catch {close $fh}
+        uscurve::fail "$path: cannot read Liberty file: $err"
+    }
+    if {$cut} { uscurve::fail "$path: cannot read Liberty file: its gzip stream is cut short" }
+    return $text
+}
+
+# Which parser parse_file uses: c (liberty/parse.c, built into the build folder on first
+# use) or tcl (the reference, wherever the C part is not built). set_parser c|tcl for tests.
+proc uscurve::liberty::parser {} {
+    variable use_c
+    return [expr {$use_c ? "c" : "tcl"}]
+}
+
+proc uscurve::liberty::set_parser {which} {
+    variable use_c
+    variable c_error
+    switch -- $which {
+        tcl { set use_c 0 }
+        c {
+            if {[info commands ::uscurve::liberty::CParse] eq ""} {
+                uscurve::fail "the C Liberty parser is not built: $c_error"
+            }
+            set use_c 1
+        }
+        default { uscurve::fail "set_parser: c or tcl, not '$which'" }
+    }
+    return $which
+}
+
+# Build liberty/parse.c into the build folder (named by the source's checksum, so an edit
+# builds anew; atomic, so two processes may race) and load it. Any failure leaves the Tcl
+# parser in use and says why in c_error. USCURVE_LIBERTY_PARSER=tcl skips it.
+proc uscurve::liberty::LoadC {} {
+    variable here
+    variable use_c 0
+    variable c_error {}
+    if {[info exists ::env(USCURVE_LIBERTY_PARSER)] && $::env(USCURVE_LIBERTY_PARSER) eq "tcl"} {
+        set c_error "USCURVE_LIBERTY_PARSER=tcl"
+        return
+    }
+    if {[catch {
+        set src [file join $here parse.c]
+        set so [file join [uscurve::build_dir liberty] \
+            usliberty_[format %08x [zlib crc32 [uscurve::read_file $src]]][info sharedlibextension]]
+        if {![file exists $so]} {
+            # the Tcl build's own flags (tclConfig.sh): headers and the stub library
+            set cfg {}
+            foreach d [list [file dirname [info library]] /usr/lib/x86_64-linux-gnu/tcl8.6 /usr/lib/tcl8.6 /usr/lib64] {
+                set f [file join $d tclConfig.sh]
+                if {[file exists $f] && [regexp -line {^TCL_STUB_LIB_SPEC=} [uscurve::read_file $f]]} { set cfg $f; break }
+            }
+            if {$cfg eq ""} { error "no tclConfig.sh with TCL_STUB_LIB_SPEC (Debian: tcl-dev)" }
+            set conf [uscurve::read_file $cfg]
+            foreach k {TCL_INCLUDE_SPEC TCL_STUB_LIB_SPEC} {
+                regexp -line "^$k='?(\[^'\n\]*)'?" $conf -> flags($k)
+            }
+            set tmp $so.tmp[pid]
+            exec gcc -O2 -fPIC -shared -DUSE_TCL_STUBS {*}$flags(TCL_INCLUDE_SPEC) $src \
+                -o $tmp {*}$flags(TCL_STUB_LIB_SPEC) 2>@1
+            file rename -force $tmp $so
+        }
+        load $so Usliberty
+        set use_c 1
+    } err]} {
+        set c_error [lindex [split $err \n] 0]
+        if {[info exists tmp]} { file delete $tmp }
+    }
 }
 
 proc uscurve::liberty::parse_text {text {filename <text>}} {
@@ -127,25 +255,28 @@ proc uscurve::liberty::parse_text {text {filename <text>}} {
     return $lib
 }
 
-# Remove /* */ comments (keeping their newlines), minding quoted strings.
+# Remove /* */ comments (keeping their newlines), minding quoted strings (a quote after
+# an odd run of backslashes inside a string does not close it).
 proc uscurve::liberty::StripComments {text} {
     set out {}
     set from 0
-    set inq 0
-    while {[set p [string first /* $text $from]] >= 0} {
-        set seg [string range $text $from [expr {$p - 1}]]
-        set nq [expr {[string length $seg] - [string length [string map {\" {}} $seg]]}]
-        if {($inq + $nq) % 2} {
-            # the /* is inside a quoted string: copy through the closing quote
-            set q [string first \" $text $p]
+    while {[regexp -indices -start $from {/\*|"} $text m]} {
+        set p [lindex $m 0]
+        if {[string index $text $p] eq "\""} {
+            # a string: copy it through its closing quote
+            set q [expr {$p + 1}]
+            while {[set q [string first \" $text $q]] >= 0} {
+                set k $q
+                while {$k > $p + 1 && [string index $text [expr {$k - 1}]] eq "\\"} { incr k -1 }
+                if {($q - $k) % 2 == 0} break
+                incr q
+            }
             if {$q < 0} { append out [string range $text $from end]; return $out }
             append out [string range $text $from $q]
             set from [expr {$q + 1}]
-            set inq 0
             continue
         }
-        set inq 0
-        append out $seg
+        append out [string range $text $from [expr {$p - 1}]]
         set e [string first */ $text [expr {$p + 2}]]
         if {$e < 0} {
             set line [expr {1 + [regexp -all \n [string range $text 0 $p]]}]
@@ -195,6 +326,38 @@ proc uscurve::liberty::SplitQuotes {text} {
     return $out
 }
 
+# The tokens of an outside piece holding a bus range: [N:M] or <N:M> right after a word
+# character stays inside that word (OpenSTA's BUS_NAME: pin(A_ADDR[9:0])), so its ':' is
+# no separator; the rest is tokenised as usual.
+proc uscurve::liberty::BusTokens {o map} {
+    set sep " \t\n\v\f\r()\{\}:;,\\"
+    set toks {}
+    set from 0
+    set glue 0
+    foreach m [regexp -all -inline -indices {[\[<][0-9]+:[0-9]+[\]>]} $o] {
+        lassign $m s e
+        if {$s == 0 || [string first [string index $o [expr {$s - 1}]] $sep] >= 0} continue
+        set seg [string range $o $from [expr {$s - 1}]]
+        set t [list {*}[string map $map $seg]]
+        if {$glue && $seg ne "" && [string first [string index $seg 0] $sep] < 0} {
+            lset toks end [lindex $toks end][lindex $t 0]
+            set t [lrange $t 1 end]
+        }
+        lappend toks {*}$t
+        lset toks end [lindex $toks end][string range $o $s $e]
+        set glue 1
+        set from [expr {$e + 1}]
+    }
+    set seg [string range $o $from end]
+    set t [list {*}[string map $map $seg]]
+    if {$glue && $seg ne "" && [string first [string index $seg 0] $sep] < 0} {
+        lset toks end [lindex $toks end][lindex $t 0]
+        set t [lrange $t 1 end]
+    }
+    lappend toks {*}$t
+    return $toks
+}
+
 # The parser: quotes split the text into outside pieces and strings; each outside
 # piece is string-mapped into a list of words and punctuation, its string appended,
 # and the words walk one state machine. With lines=1 newlines become ",," marks and
@@ -209,8 +372,10 @@ proc uscurve::liberty::Parse {text lines} {
     set pieces [split $text \"]
     set hits [lsearch -all -glob $pieces {*/\**}]
     if {[llength $hits]} {
-        # comments: cheaply when each lies inside one outside piece, else over the text
-        set r [StripPieces $pieces $hits]
+        # comments: cheaply when each lies inside one outside piece and no quote is
+        # escaped (a piece ending in a backslash), else over the text
+        set r {}
+        if {![llength [lsearch -all -glob $pieces {*\\}]]} { set r [StripPieces $pieces $hits] }
         if {$r eq ""} {
             if {[catch {StripComments $text} text]} { return [list err {*}$text] }
             set pieces [split $text \"]
@@ -253,7 +418,11 @@ proc uscurve::liberty::Parse {text lines} {
         if {[info exists memo($o)]} {
             set toks $memo($o)
         } else {
-            set toks [list {*}[string map $map $o]]
+            if {[regexp {[\[<][0-9]+:[0-9]+[\]>]} $o]} {
+                set toks [BusTokens $o $map]
+            } else {
+                set toks [list {*}[string map $map $o]]
+            }
             set memo($o) $toks
         }
         if {[string match *\n* $q]} {
@@ -334,7 +503,8 @@ proc uscurve::liberty::Parse {text lines} {
                         incr depth -1
                     }
                     ,, { incr line }
-                    (( - ( - ) - : - ; - , - ;; {
+                    ; {}
+                    (( - ( - ) - : - , - ;; {
                         set err "unexpected '[string map $shown $tok]'"
                         break
                     }
@@ -432,8 +602,16 @@ proc uscurve::liberty::write {node} {
     return "[join $out \n]\n"
 }
 
+# atomic; a path ending in .gz is written gzip-compressed
 proc uscurve::liberty::write_file {node path} {
-    return [uscurve::write_file $path [write $node]]
+    if {![string match *.gz $path]} { return [uscurve::write_file $path [write $node]] }
+    file mkdir [file dirname $path]
+    set tmp $path.tmp[pid]
+    set fh [open $tmp wb]
+    puts -nonewline $fh [zlib gzip [encoding convertto utf-8 [write $node]]]
+    close $fh
+    file rename -force $tmp $path
+    return $path
 }
 
 proc uscurve::liberty::Complex {node ind} {
@@ -782,7 +960,9 @@ foreach inst [get_cells *] {
         set from [get_name [[$edge from_pin] port]]
         set to [get_name [[$edge to_pin] port]]
         foreach arc [$edge timing_arcs] {
-            puts "ARC\t$cn $from->$to [$edge role] [$arc from_edge]->[$arc to_edge]\t[$edge arc_delays $arc]"
+            set cond [$edge cond]
+            set when [expr {$cond eq "" ? "" : " when $cond"}]
+            puts "ARC\t$cn $from->$to [$edge role] [$arc from_edge]->[$arc to_edge]$when\t[$edge arc_delays $arc]"
         }
     }
 }
@@ -801,6 +981,67 @@ foreach inst [get_cells *] {
         }
     }
     return $d
+}
+
+# ---------------------------------------------------------------- the machine's Liberty files
+
+proc uscurve::liberty::machine_files {} {
+    set roots {}
+    if {[info exists ::env(PDK_ROOT)] && [file isdirectory $::env(PDK_ROOT)]} { lappend roots $::env(PDK_ROOT) }
+    if {[info exists ::env(FLOW_HOME)] && [file isdirectory [file join $::env(FLOW_HOME) platforms]]} {
+        lappend roots [file join $::env(FLOW_HOME) platforms]
+    }
+    if {![llength $roots]} { uscurve::fail "machine_files: neither \$PDK_ROOT nor \$FLOW_HOME/platforms is a folder" }
+    set out {}
+    foreach f [split [exec find -L {*}$roots -type f ( -name *.lib -o -name *.lib.gz ) 2>/dev/null] \n] {
+        if {$f eq "" || "libs.tech" in [file split $f] || [file tail $f] eq "cds.lib"} continue
+        lappend out $f
+    }
+    return [lsort $out]
+}
+
+# OpenSTA reads PATH in a child process: ok when it exits 0 with no Error line (warnings
+# allowed: the kits' files carry many).
+proc uscurve::liberty::sta_reads {path dir} {
+    file mkdir $dir
+    lassign [run_sta "read_liberty [list [file normalize $path]]\n" $dir] rc out
+    set errs [lsearch -all -inline -regexp [split $out \n] {Error}]
+    if {$rc && ![llength $errs]} { lappend errs "sta exited with an error" }
+    return [dict create ok [expr {!$rc && ![llength $errs]}] errors $errs]
+}
+
+# One file of the corpus: does OpenSTA read it; are the C and Tcl parsers' trees equal;
+# is parse -> write -> parse identical; does OpenSTA read the rewrite. Parse times in ms.
+# A file the parsers reject gives parse_error (the message) and no later step.
+proc uscurve::liberty::corpus_check {path dir} {
+    variable use_c
+    set was $use_c
+    file mkdir $dir
+    set r [dict create file $path bytes [file size $path]]
+    dict set r sta_ok [dict get [sta_reads $path [file join $dir sta]] ok]
+    set trees {}
+    foreach which {c tcl} {
+        if {$which eq "c" && [info commands CParse] eq ""} continue
+        set_parser $which
+        set t0 [clock microseconds]
+        set bad [catch {parse_file $path} t]
+        dict set r ${which}_ms [expr {([clock microseconds] - $t0) / 1000.0}]
+        if {$bad} {
+            set use_c $was
+            dict set r parse_error [lindex [split $t \n] 0]
+            return $r
+        }
+        lappend trees $t
+        unset t
+    }
+    set use_c $was
+    dict set r c_equal [expr {[llength $trees] == 2 && [equal {*}$trees]}]
+    set out [file join $dir [file tail $path]]
+    write_file [lindex $trees 0] $out
+    dict set r roundtrip [diff [lindex $trees 0] [parse_file $out]]
+    dict set r rewrite_sta_ok [dict get [sta_reads $out [file join $dir sta_rewrite]] ok]
+    file delete $out
+    return $r
 }
 
 # ---------------------------------------------------------------- readers
@@ -979,3 +1220,5 @@ proc uscurve::liberty::cell_grid {lib cell} {
     }
     uscurve::fail "cell $cell has no cell_rise table in library [name $lib]"
 }
+
+uscurve::liberty::LoadC

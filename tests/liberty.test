@@ -12,6 +12,7 @@ namespace eval ::lt {
     variable libdir [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
     variable tt [file join $libdir sky130_fd_sc_hd__tt_025C_1v80.lib]
     variable small [file join $here cases liberty_small.lib]
+    variable bus [file join $here cases liberty_bus.lib]
 }
 
 # ---------------------------------------------------------------- tokens and tree
@@ -193,9 +194,9 @@ proc ::lt::roundtrip_files {} {
     return $fs
 }
 
-test liberty-roundtrip-0 {the shipped corners are all there (18 files), and the project's two samples} -body {
+test liberty-roundtrip-0 {the shipped corners are all there (18 files), and the project's samples at both supplies} -body {
     list [llength [glob -nocomplain -directory $::lt::libdir *.lib]] \
-         [llength [glob -nocomplain -directory [file join $::lt::root samples] *.lib]]
+         [llength [glob -nocomplain -directory [file join $::lt::root samples] uscurve_sky130_fd_sc_hd__tt_025C_?v??.lib]]
 } -result {18 2}
 
 set ::lt::rt_t0 [clock milliseconds]
@@ -217,18 +218,157 @@ test liberty-roundtrip-cli-1 {bin/uscurve roundtrip prints identical and exits 0
     list $rc [string match "*liberty_small.lib: identical*" $out]
 } -result {0 1}
 
-test liberty-parse-speed {parse of the shipped tt file (12.8 MB) near OpenSTA's read_liberty} -body {
-    set best 1e9
-    for {set i 0} {$i < 3} {incr i} {
-        set t0 [clock microseconds]
-        set l [parse_file $::lt::tt]
-        set best [expr {min($best, [clock microseconds] - $t0)}]
-        unset l
+
+# ---------------------------------------------------------------- the C parser and the reference
+
+test liberty-cparser-built {the C parser is built and parse_file uses it (gcc and tcl-dev come from .ci/install)} -body {
+    list [parser] $::uscurve::liberty::c_error [llength [info commands ::uscurve::liberty::CParse]]
+} -result {c {} 1}
+
+# the C parser's verdict on a file: ok TREE | err LINE | fallback REASON
+proc ::lt::cparse {f} {
+    set fh [::uscurve::liberty::Open $f]
+    try { return [::uscurve::liberty::CParse $fh] } finally { close $fh }
+}
+
+test liberty-cparser-equal {C and Tcl trees are string-equal on the small, bus, sample and shipped tt files} -body {
+    set out {}
+    foreach f [list $::lt::small $::lt::bus $::lt::tt [file join $::lt::root samples uscurve_sky130_fd_sc_hd__tt_025C_0v40.lib]] {
+        lassign [::lt::cparse $f] st tree
+        set ref [parse_text [::uscurve::liberty::ReadText $f] $f]
+        lappend out [list [file tail $f] $st [expr {[string equal $tree $ref] ? "equal" : [diff $tree $ref]}]]
+        unset tree ref
     }
-    puts "parse of the tt file: [format %.3f [expr {$best / 1e6}]] s"
-    # generous bound against a loaded machine; bench/parse.tcl measures properly
-    expr {$best < 1.5e6}
-} -result 1
+    set out
+} -result {{liberty_small.lib ok equal} {liberty_bus.lib ok equal} {sky130_fd_sc_hd__tt_025C_1v80.lib ok equal} {uscurve_sky130_fd_sc_hd__tt_025C_0v40.lib ok equal}}
+
+test liberty-cparser-fallback {a token with a non-ASCII character goes to the Tcl parser, which reads it; parse_file gives its tree} -body {
+    set f [file join [uscurve::build_dir liberty_test] nonascii.lib]
+    set fh [open $f w]
+    fconfigure $fh -encoding utf-8
+    puts $fh "library (x) \{ /* caf\u00e9 in a comment is read by C */ cell (\"caf\u00e9\") \{ area : 1; \} \}"
+    close $fh
+    set c [::lt::cparse $f]
+    set_parser c
+    list [lindex $c 0] [name [lindex [cells [parse_file $f]] 0]]
+} -result "fallback caf\u00e9"
+
+test liberty-cparser-comment-ascii {non-ASCII inside a comment stays with the C parser} -body {
+    set f [file join [uscurve::build_dir liberty_test] comment_utf8.lib]
+    set fh [open $f w]
+    fconfigure $fh -encoding utf-8
+    puts $fh "library (x) \{ /* \u00b5m, \u00a9 */ a : 1; \}"
+    close $fh
+    ::lt::cparse $f
+} -result {ok {group library x {{attr a 1}}}}
+
+# Differential fuzzing, fixed seed: 600 mutants of the small and bus files and of a text with
+# comments, escaped quotes and continued strings, each 1-3 edits that make or break
+# strings, comments, bus ranges, empty statements and groups. The C parser must say ok
+# exactly when the Tcl parser does, with the same tree, or hand the text over (fallback).
+proc ::lt::mutate {text} {
+    set bits [list "\"" "\\" "/*" "*/" ";" ":" "(" ")" "\{" "\}" "," "\n" "\\\n" "\\\r\n" \
+                  "\[3:0\]" "<1:0>" "\[12:" " " "\r" "\\\"" "a" "0"]
+    for {set k [expr {1 + int(rand() * 3)}]} {$k > 0} {incr k -1} {
+        set n [string length $text]
+        set i [expr {int(rand() * ($n + 1))}]
+        switch [expr {int(rand() * 3)}] {
+            0 { set text [string replace $text $i $i] }
+            1 { set text "[string range $text 0 $i-1][lindex $bits [expr {int(rand() * [llength $bits])}]][string range $text $i end]" }
+            2 {
+                set j [expr {min($n, $i + int(rand() * 12))}]
+                set text "[string range $text 0 $j][string range $text $i $j][string range $text $j+1 end]"
+            }
+        }
+    }
+    return $text
+}
+
+test liberty-cparser-fuzz {600 mutants: C and Tcl agree on every one (ok with equal trees, or both malformed)} -body {
+    expr {srand(20261217)}
+    set bases [list [uscurve::read_file $::lt::small] [uscurve::read_file $::lt::bus] \
+        "library (x) \{ /* a \"q\" */ s : \"a\\\"b /* not */ c\"; t : \"x\\\\\"; \n u : \"line \\\n two\"; cell (c\[1:0\]) \{ v(\"1, 2\", \\\n \"3, 4\"); w : a<3:2>b; \}; \}\n"]
+    set dir [uscurve::build_dir liberty_test fuzz]
+    set counts [dict create ok 0 err 0 fallback 0]
+    set bad {}
+    for {set i 0} {$i < 600} {incr i} {
+        set text [::lt::mutate [lindex $bases [expr {$i % 3}]]]
+        set f [file join $dir m$i.lib]
+        set fh [open $f wb]
+        puts -nonewline $fh $text
+        close $fh
+        lassign [::lt::cparse $f] st tree
+        set tclok [expr {![catch {parse_text [::uscurve::liberty::ReadText $f] $f} ref]}]
+        dict incr counts $st
+        if {$st eq "ok" && !($tclok && [string equal $tree $ref])} { lappend bad "m$i: C ok, Tcl [expr {$tclok ? [diff $tree $ref] : $ref}]" }
+        if {$st eq "err" && $tclok} { lappend bad "m$i: C err, Tcl ok" }
+        if {$st ni {ok err fallback}} { lappend bad "m$i: $st" }
+        if {![llength $bad]} { file delete $f }
+    }
+    puts "fuzz: $counts"
+    # both verdicts are well represented, and nothing disagrees
+    list [expr {[dict get $counts ok] > 100 && [dict get $counts err] > 100}] [lrange $bad 0 4]
+} -result {1 {}}
+
+# ---------------------------------------------------------------- bus names, empty statements, .lib.gz
+
+test liberty-bus-1 {unquoted bus names are one token: pin(A_ADDR[3:1]), bus(Q) with pin(Q[1:0]), A<3:0>, A[1:0][3:2]} -body {
+    set l [parse_file $::lt::bus]
+    set c [cell $l small_mem]
+    set t [parse_text "library (x) \{ p (A<3:0>) \{ \} q (A\[1:0\]\[3:2\], B\[2\]) \{ \} r : x\[3:0\]; \}"]
+    list [lmap p [children [find $c bus A_ADDR] pin] {name $p}] [name [lindex [children [find $c bus Q] pin] 0]] \
+        [lmap g [children $t] {lindex $g 2}] \
+        [catch {parse_text "library (x) \{ s (\[3:0\]); \}" lead.lib} e] $e
+} -result {{{A_ADDR[0]} {A_ADDR[3:1]}} {Q[1:0]} {A<3:0> {{A[1:0][3:2]} {B[2]}} {x[3:0]}} 1 {lead.lib:1: unexpected ':' in the arguments of 's'}}
+
+test liberty-empty-statements "';' alone, after a group's brace and doubled: empty statements, dropped, as OpenSTA reads them" -body {
+    set l [parse_file $::lt::bus]
+    list [llength [children $l type]] [llength [children [cell $l small_mem]]] \
+        [parse_text "library (x) \{ ; a : 1;; g () \{ ; \}; \};"]
+} -result {2 3 {group library x {{attr a 1} {group g {} {}}}}}
+
+test liberty-bus-roundtrip {the bus file round-trips identical, and OpenSTA times the rewrite as the original} -body {
+    set dir [uscurve::build_dir liberty_test bus]
+    set l [parse_file $::lt::bus]
+    set re [file join $dir liberty_bus.lib]
+    write_file $l $re
+    set script "read_liberty %s\nreport_lib_cell bus_small/small_mem\n"
+    lassign [run_sta [format $script [list $::lt::bus]] [file join $dir a]] rc1 o1
+    lassign [run_sta [format $script [list $re]] [file join $dir b]] rc2 o2
+    # the report names the file it read; everything else is the same
+    set strip {apply {o {regsub -line {^File .*$} $o {}}}}
+    list [diff $l [parse_file $re]] $rc1 $rc2 [regexp {A_ADDR\[0\] -> Q\[1\]} $o1] \
+        [expr {[{*}$strip $o1] eq [{*}$strip $o2]}] [regexp {Error|Warning} "$o1$o2"]
+} -result {{} 0 0 1 1 0}
+
+test liberty-gz-1 {a .lib.gz is read through gunzip (both parsers) and written gzip-compressed} -body {
+    set dir [uscurve::build_dir liberty_test gz]
+    set l [parse_file $::lt::small]
+    set gz [write_file $l [file join $dir small.lib.gz]]
+    set fh [open $gz rb]; set magic [read $fh 2]; close $fh
+    set c [parse_file $gz]
+    set_parser tcl
+    set t [parse_file $gz]
+    set_parser c
+    list [expr {$magic eq "\x1f\x8b"}] [equal $l $c] [equal $l $t]
+} -result {1 1 1}
+
+test liberty-gz-2 {a broken .lib.gz is an error naming the file, errorcode USCURVE} -body {
+    set f [file join [uscurve::build_dir liberty_test gz] broken.lib.gz]
+    set data [uscurve::read_file $::lt::small]
+    set fh [open $f wb]
+    puts -nonewline $fh [string range [zlib gzip $data] 0 40]
+    close $fh
+    set rc [catch {parse_file $f} e opts]
+    list $rc [dict get $opts -errorcode] [expr {$e eq "$f: cannot read Liberty file: its gzip stream is cut short" ? "ok" : $e}]
+} -result {1 USCURVE ok}
+
+test liberty-gz-kit {the kit's hdll tt file (.lib.gz on this machine) reads, and its rewrite is identical} -body {
+    set f [file join $::env(PDK_ROOT) sky130_fd_sc_hdll nldm sky130_fd_sc_hdll__tt_025C_1v80.lib.gz]
+    set l [parse_file $f]
+    set out [write_file $l [file join [uscurve::build_dir liberty_test gz] [file tail $f]]]
+    list [expr {[llength [cells $l]] > 100}] [diff $l [parse_file $out]]
+} -result {1 {}}
 
 # ---------------------------------------------------------------- gate 2: OpenSTA delays
 
@@ -288,10 +428,16 @@ foreach ::lt::f [lsort [glob -directory [file join $::lt::here cases malformed] 
     if {![regexp {expect line (\d+): (.+) \*/} $::lt::first -> ::lt::line ::lt::msg]} {
         error "malformed case $::lt::f: its first line does not say /* expect line N: MESSAGE */"
     }
-    test liberty-malformed-[file tail $::lt::f] "error naming the file and line $::lt::line: [file tail $::lt::f]" -body {
-        set rc [catch {parse_file $::lt::f} e opts]
-        list $rc [dict get $opts -errorcode] [expr {[string first "$::lt::f:$::lt::line: $::lt::msg" $e] == 0 ? "ok" : $e}]
-    } -result {1 USCURVE ok}
+    test liberty-malformed-[file tail $::lt::f] "error naming the file and line $::lt::line, with either parser: [file tail $::lt::f]" -body {
+        set out {}
+        foreach p {c tcl} {
+            set_parser $p
+            set rc [catch {parse_file $::lt::f} e opts]
+            lappend out $p $rc [dict get $opts -errorcode] [expr {[string first "$::lt::f:$::lt::line: $::lt::msg" $e] == 0 ? "ok" : $e}]
+        }
+        set_parser c
+        lappend out [lindex [::lt::cparse $::lt::f] 0]
+    } -result {c 1 USCURVE ok tcl 1 USCURVE ok err}
     test liberty-malformed-cli-[file tail $::lt::f] "bin/uscurve roundtrip exits non-zero: [file tail $::lt::f]" -body {
         set rc [catch {exec [file join $::lt::root bin uscurve] roundtrip $::lt::f 2>@1} out opts]
         set status [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]

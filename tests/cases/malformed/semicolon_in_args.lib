@@ -1,0 +1,9 @@
+/* expect line 5: unexpected ';' in the arguments of 'pin' */
+library ("m") {
+    ;
+    cell ("c") { ;
+        pin (A;) {
+            direction : input;
+        }
+    }
+}
