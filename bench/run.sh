@@ -2,8 +2,9 @@
 # One run of the benchmarks, written to reports/bench.md (and printed):
 #   - characterisation (bench/char.tcl): wall time against bare ngspice analysis with one
 #     worker, the speed-up of two workers over one, bytes per timing group;
-#   - Liberty parse seconds (bench/parse.tcl): uscurve against Yosys and OpenSTA on the
-#     shipped tt file, with ratios;
+#   - Liberty parse seconds (bench/parse.tcl): uscurve (C parser, Tcl reference) against
+#     Yosys and OpenSTA on the shipped tt file, with ratios; peak memory on the ccsnoise file;
+#   - every Liberty file on the machine through parse, write and parse (bench/corpus.tcl);
 #   - what the CCS density rule costs on the CCS gates (bench/density.tcl);
 #   - how far the measured values move with the transient step count (bench/steps.tcl).
 # Ratios are measured side by side in this one run; the machine's core count is recorded.
@@ -14,9 +15,10 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 export TCLLIBPATH="$root${TCLLIBPATH:+ $TCLLIBPATH}"
 out=${BENCH_REPORT:-$root/reports/bench.md}
 tmp=$(mktemp)
-trap 'rm -f "$tmp" "$tmp.char" "$tmp.parse" "$tmp.density" "$tmp.steps"' EXIT
+trap 'rm -f "$tmp" "$tmp.char" "$tmp.parse" "$tmp.corpus" "$tmp.density" "$tmp.steps"' EXIT
 sta -no_init -no_splash -exit "$root/bench/char.tcl" > "$tmp.char"
 sta -no_init -no_splash -exit "$root/bench/parse.tcl" > "$tmp.parse"
+tclsh "$root/bench/corpus.tcl" > "$tmp.corpus"
 sta -no_init -no_splash -exit "$root/bench/density.tcl" > "$tmp.density"
 sta -no_init -no_splash -exit "$root/bench/steps.tcl" > "$tmp.steps"
 {
@@ -52,6 +54,10 @@ sta -no_init -no_splash -exit "$root/bench/steps.tcl" > "$tmp.steps"
     echo '```'
     cat "$tmp.parse"
     echo '```'
+    echo
+    echo "## Every Liberty file on the machine"
+    echo
+    cat "$tmp.corpus"
 } > "$tmp"
 mkdir -p "$(dirname "$out")"
 mv "$tmp" "$out"

@@ -104,6 +104,8 @@ namespace eval uscurve::liberty {
         "\\" " ;; "]
     # how the tokens read in messages
     variable shown [dict create (( "\{" )) "\}" ";;" "\\"]
+    # the channel write_file streams to ("" while write builds a string)
+    variable wchan {}
 }
 
 # ---------------------------------------------------------------- reading
@@ -593,23 +595,43 @@ proc uscurve::liberty::Parse {text lines} {
 
 proc uscurve::liberty::write {node} {
     set out {}
+    Lines $node out
+    return "[join $out \n]\n"
+}
+
+# NODE's lines onto the list in OUTVAR
+proc uscurve::liberty::Lines {node outvar} {
+    upvar 1 $outvar out
     switch -- [lindex $node 0] {
         group { Write $node {} out 0 }
         attr { lappend out "[lindex $node 1] : [lindex $node 2];" }
         complex { lappend out [Complex $node {}] }
         default { uscurve::fail "write: not a Liberty node: [string range $node 0 80]" }
     }
-    return "[join $out \n]\n"
 }
 
-# atomic; a path ending in .gz is written gzip-compressed
+# Atomic (a temporary file renamed); a path ending in .gz is written gzip-compressed. The
+# text goes out cell by cell, so memory holds the tree and one cell's lines, not the file.
 proc uscurve::liberty::write_file {node path} {
-    if {![string match *.gz $path]} { return [uscurve::write_file $path [write $node]] }
+    variable wchan
     file mkdir [file dirname $path]
     set tmp $path.tmp[pid]
-    set fh [open $tmp wb]
-    puts -nonewline $fh [zlib gzip [encoding convertto utf-8 [write $node]]]
-    close $fh
+    if {[catch {
+        set fh [open $tmp wb]
+        if {[string match *.gz $path]} { zlib push gzip $fh }
+        fconfigure $fh -translation lf -encoding utf-8 -buffersize 1048576
+        set wchan $fh
+        set out {}
+        Lines $node out
+        if {[llength $out]} { puts $fh [join $out \n] }
+        set wchan {}
+        close $fh
+    } err opts]} {
+        set wchan {}
+        if {[info exists fh]} { catch {close $fh} }
+        file delete $tmp
+        return -options $opts $err
+    }
     file rename -force $tmp $path
     return $path
 }
@@ -628,6 +650,7 @@ proc uscurve::liberty::Complex {node ind} {
 
 proc uscurve::liberty::Write {node ind outvar depth} {
     upvar 1 $outvar out
+    variable wchan
     lassign $node kind type args children
     if {$type eq "wire_load"} {
         lappend out "$ind$type\([join $args ,]) \{"
@@ -655,6 +678,11 @@ proc uscurve::liberty::Write {node ind outvar depth} {
             group {
                 if {$depth == 0 && $n eq "cell"} { lappend out {} }
                 Write $c $in out [expr {$depth + 1}]
+                # write_file: what the library's groups made so far goes out
+                if {$depth == 0 && $wchan ne "" && [llength $out] > 1000} {
+                    puts $wchan [join $out \n]
+                    set out {}
+                }
             }
             default { uscurve::fail "write: not a Liberty node in $type ([join $args ,]): [string range $c 0 80]" }
         }

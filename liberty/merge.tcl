@@ -94,23 +94,8 @@ namespace eval uscurve::libmerge {
 
 # ---------------------------------------------------------------- files and lines
 
-proc uscurve::libmerge::ReadText {file} {
-    set fh [open $file r]
-    fconfigure $fh -translation binary
-    set data [read $fh]
-    close $fh
-    if {[string match *.gz $file]} { set data [zlib gunzip $data] }
-    return [encoding convertfrom utf-8 $data]
-}
-
-# A Liberty file (.lib, or .lib.gz decompressed here) as a tree.
+# A Liberty file (.lib or .lib.gz, as parse_file reads them) as a tree.
 proc uscurve::libmerge::Read {file} {
-    if {[string match *.gz $file] && [file isfile $file]} {
-        if {[catch {ReadText $file} text]} {
-            uscurve::fail "$file: cannot read gzip Liberty file: [lindex [split $text \n] 0]"
-        }
-        return [parse_text $text $file]
-    }
     return [parse_file $file]
 }
 
@@ -142,7 +127,7 @@ proc uscurve::libmerge::line_of {file node} {
     # (read once per file and version)
     set stamp [expr {[catch {list [file mtime $file] [file size $file]} s] ? "" : $s}]
     if {![info exists texts($file)] || [lindex $texts($file) 0] ne $stamp} {
-        if {[catch {ReadText $file} t]} { set t "" }
+        if {[catch {uscurve::liberty::ReadText $file} t]} { set t "" }
         set texts($file) [list $stamp $t]
     }
     set text [lindex $texts($file) 1]
@@ -995,20 +980,7 @@ proc uscurve::libmerge::subset_tree {lib cells {file ""}} {
 # The tree to PATH atomically; gzip-compressed when PATH ends in .gz.
 proc uscurve::libmerge::Write {tree path} {
     if {[file isdirectory $path]} { uscurve::fail "$path: is a directory, not an output file" }
-    if {[catch {
-        if {[string match *.gz $path]} {
-            file mkdir [file dirname $path]
-            set tmp $path.tmp[pid]
-            set fh [open $tmp w]
-            fconfigure $fh -translation binary
-            puts -nonewline $fh [zlib gzip [encoding convertto utf-8 [write $tree]]]
-            close $fh
-            file rename -force $tmp $path
-        } else {
-            uscurve::liberty::write_file $tree $path
-        }
-    } err opts]} {
-        if {[info exists tmp]} { catch {file delete $tmp} }
+    if {[catch {uscurve::liberty::write_file $tree $path} err opts]} {
         if {[dict get $opts -errorcode] eq "USCURVE"} { return -options $opts $err }
         uscurve::fail "$path: cannot write: [lindex [split $err \n] 0]"
     }
