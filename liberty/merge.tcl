@@ -1016,6 +1016,9 @@ proc uscurve::libmerge::subset {args} {
     if {[uscurve::help_requested uscurve::libmerge::subset $args]} return
     Args uscurve::libmerge::subset args keys {-cells -o} flags {}
     set out [Out uscurve::libmerge::subset keys]
+    if {[info exists keys(-cells)] && [catch {llength $keys(-cells)}]} {
+        uscurve::fail "subset: -cells '$keys(-cells)' is not a list of cells (quote it for the shell: -cells 'inv_2 nand2_1') -- usage: [uscurve::usage uscurve::libmerge::subset]"
+    }
     if {![info exists keys(-cells)] || ![llength $keys(-cells)]} {
         uscurve::fail "subset: -cells {CELL ...} is required -- usage: [uscurve::usage uscurve::libmerge::subset]"
     }

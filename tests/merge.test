@@ -623,12 +623,13 @@ test merge-cli-2 {bin/uscurve merge and subset errors: exit 1, one line on stder
         [list merge -o [::mt::out x.lib] [::mt::out no_such.lib]] "uscurve merge: *no_such.lib: no such Liberty file" \
         [list subset -cells {ma_inv nope} -o [::mt::out x.lib] $::mt::a] "uscurve subset: $::mt::a: no cell 'nope' in library merge_a (it has 1: ma_inv)" \
         [list subset -o [::mt::out x.lib] $::mt::a] "uscurve subset: -cells {CELL ...} is required*" \
-        [list subset -cells ma_inv -o [::mt::out x.lib] $::mt::a $::mt::b] "uscurve subset: one Liberty file, not 2*"] {
+        [list subset -cells ma_inv -o [::mt::out x.lib] $::mt::a $::mt::b] "uscurve subset: one Liberty file, not 2*" \
+        [list subset -cells "\{ma_inv" "nope\}" -o [::mt::out x.lib] $::mt::a] "uscurve subset: -cells '\{ma_inv' is not a list of cells*"] {
         lassign [::mt::run {*}$args] st o e
         lappend r [list $st [::mt::one_line $e] [string match "$want\n" $e] $o]
     }
     set r
-} -result [lrepeat 8 {1 1 1 {}}]
+} -result [lrepeat 9 {1 1 1 {}}]
 
 test merge-help-1 {inside sta, -help prints each command's usage and does nothing} -body {
     list [merge -help] [subset -help]

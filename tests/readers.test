@@ -58,13 +58,13 @@ proc ::rt::files {} {
     return $fs
 }
 
-test readers-files {there are Liberty files to check: the subset, the spine's two libraries and the two samples} -body {
+test readers-files {there are Liberty files to check: the subset, the spine's two libraries and the three samples (both supplies, and both merged)} -body {
     set fs [::rt::files]
     puts "readers: [llength $fs] Liberty files: [lmap f $fs {file tail $f}]"
     list [expr {$::rt::subset in $fs}] $::rt::made_err [dict keys $::rt::made] \
         [lmap f [dict values $::rt::made] {expr {[file dirname $f] eq [uscurve::build_dir lib]}}] \
         [llength [glob -nocomplain -directory [file join $::rt::root samples] *.lib]] [llength $fs]
-} -result {1 {} {tt_025C_1v80 tt_025C_0v40} {1 1} 2 5}
+} -result {1 {} {tt_025C_1v80 tt_025C_0v40} {1 1} 3 6}
 
 test readers-files-stray {a library left in the build folder (a one-cell subset, or no Liberty at all) is not a file to check} -body {
     set stray [file join [uscurve::build_dir lib] uscurve_sky130_fd_sc_hd__tt_025C_1v80__readers_test_stray.lib]

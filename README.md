@@ -33,11 +33,14 @@ or kit, with a non-zero exit.
     bin/uscurve check        [-corners {...}]                        readers and accuracy gates on our Liberty
     bin/uscurve ring         [-cells {...}] [-corners {...}]        VTC, noise margins, rings, OpenSTA period
     bin/uscurve roundtrip    FILE...                                parse -> write -> parse: "identical"
+    bin/uscurve merge        -o OUT [-replace] [-name LIB] FILE...  cells of several libraries, or supply corners, into one
+    bin/uscurve subset       -cells {...} -o OUT FILE               the library with those cells and the templates they use
+    bin/uscurve diff         A B [-rel r] [-abs a] [-corner C]      table by table, with tolerances (exit 0: nothing differs)
     bin/uscurve report       [-file F] [-cells {...}] [-corners {...}] reports/cells.md from the recorded figures
     bin/uscurve histograms   [-dir D]                               PNG error histograms per arc class (gnuplot), build/report/
     bin/uscurve test         [tests/FILE.test ...]
 
-Cells may be named short (`inv_2`) or in full. `USCURVE_CELLS` names the cells the
+Every subcommand takes `-help` (its usage string). Cells may be named short (`inv_2`) or in full. `USCURVE_CELLS` names the cells the
 library holds when they are not spec `cells usable` (the test suite sets it to its fixed
 sample; a library of other cells is written under a name of its own).
 
@@ -57,7 +60,7 @@ points done.
 
 | folder | owns |
 |---|---|
-| `liberty/` | Liberty parser, editable tree, writer in the kit's layout, readers (OpenSTA, Yosys) and the small design they map (`readers_design.v`) |
+| `liberty/` | Liberty parser (`parse.c`, and the Tcl reference in `liberty.tcl`), editable tree, writer in the kit's layout, readers (OpenSTA, Yosys) and the small design they map (`readers_design.v`); merge, subset and corners (`merge.tcl`), diff (`compare.tcl`) |
 | `kit/` | one data file per kit (`sky130A.tcl`): paths under `$PDK_ROOT`, model file and sections, supply pins, extraction styles, corners and their RC pairs |
 | `extract/` | Magic extraction (`ext2spice`, `cthresh 0`; capacitor lines put in one order, since Magic's changes between runs), Netgen LVS, layout area, fault helpers |
 | `spice/` | deck templates (`templates/*.sp`), the ngspice runner (one session per deck, run folder with `.spiceinit` `set num_threads=1`) and its cache; the model library trimmed to the devices a deck's cells instantiate (`models.tcl`, made into the cache) |
@@ -84,6 +87,69 @@ is the main job (`bin/uscurve all`), which runs every concern in turn.
   lacks falls back to the full `.lib`. `tests/models.test` checks the same results.
 - Spec values are read from `../shared/spec/spec.tcl` (or `$USCURVE_SPEC`).
 - Tools: OpenSTA 3.1, ngspice 45, Magic 8.3, Netgen 1.5, Yosys 0.6x; `.ci/install` checks them.
+
+## Liberty tools
+
+A timing engineer's tools instead of a text editor; each works from `bin/uscurve` and inside
+`sta` (`uscurve::libmerge::merge`, `::subset`, `uscurve::libcompare::diff`), writes its output
+atomically, and gives each error as one line on stderr naming the file and line (the tree
+holds no line numbers: `uscurve::libmerge::line_of` finds the statement in the file).
+
+- **Reading.** `uscurve::liberty::parse_file` reads what OpenSTA reads: `.lib.gz` (by its
+  gzip bytes; a stream cut short is an error), unquoted bus names (`pin(A_ADDR[9:0])`,
+  `bus(D<7:0>)`: one name, as OpenSTA's `BUS_NAME`) and empty statements (a stray `;`,
+  `};`, dropped). It writes them back (`NAME.gz` compressed, streamed cell by cell). The
+  parser is C (`liberty/parse.c`, Tcl's C API through its stubs, so it loads in `sta` and
+  `tclsh`; `gcc` builds it into the build folder on first use, named by the source's
+  checksum): it reads the file in 1 MB chunks and shares one object per distinct token,
+  argument list and leaf node, so an `index_1` written a thousand times is held once. The
+  pure-Tcl parser stays the reference: it names the line of every error (the C parser hands
+  malformed text over for the message) and reads what the C parser leaves to it (a token
+  with a byte above 127); it is used wherever the C part is not built
+  (`uscurve::liberty::parser`, `USCURVE_LIBERTY_PARSER=tcl`). The two give string-equal
+  trees on every file of the machine and on 600 fuzzed mutants (`tests/liberty.test`).
+  critcl (Debian's) was not needed: the issue allows Tcl's C API, and a plain `gcc` call
+  keeps the build one line.
+- **The corpus.** Every Liberty file on the machine (`uscurve::liberty::machine_files`:
+  `*.lib` and `*.lib.gz` under `$PDK_ROOT`, less `libs.tech`'s SPICE libraries, and
+  `$FLOW_HOME/platforms`): 913 files, of which OpenSTA reads 873 without error (the other
+  40, `sky130_fd_io__top_sio_macro` and `top_pwrdetv2`, have a broken comment at line 18;
+  uscurve rejects them too, naming the line). All 873 give equal C and Tcl trees,
+  round-trip to the identical tree and are read by OpenSTA again (`bench/corpus.tcl`;
+  before: 745 of 913 round-tripped, bus names and `.gz` rejected). `tests/corpus.test`
+  checks a fixed sample of 34 across families (`tests/cases/corpus_sample.txt`: sky130
+  hd with a ccsnoise file, hdll `.gz`, hs, io, SRAM; sg13g2 stdcell, io, SRAM; asap7 `.gz`;
+  the flow's copies). None is copied into the repository.
+- **`merge -o OUT FILE...`** (`liberty/merge.tcl`, whose header has every rule). Files of
+  one corner (their `default_operating_conditions`) are merged cell by cell: every
+  library-level attribute but the name, date, revision and comment must agree, or it is an
+  error naming both files, lines and the attribute; templates are kept once when equal and
+  renamed where they clash (`NAME_2`), with every reference updated; a cell present twice
+  is an error unless `-replace`. Files of other corners (same cells, pins and timing groups
+  in the same order) become an `operating_conditions` group and one
+  `scaled_cell ("CELL", "CORNER")` per cell, right after the cell, their clashing templates
+  renamed `NAME__CORNER`; `nom_*` must be the file's own operating conditions and each
+  `voltage_map` rail either at the file's supply or the default file's value, so that
+  `uscurve::libmerge::corner` gives each corner back exactly (tested, up to the library
+  name and renamed templates). OpenSTA times the merged file under
+  `set_operating_conditions CORNER` with arc delays string-equal to each standalone library,
+  `when` conditions included; Yosys reads it. `samples/uscurve_sky130_fd_sc_hd__tt_025C_multi.lib`
+  is `merge` of the two samples' inv_2, nand2_1, nor2_1 and a22oi_1 (2.7 MB).
+- **`subset -cells {...} -o OUT FILE`**: those cells, their scaled cells and only the
+  templates they use; an unknown cell is an error naming it and the file.
+- **`diff A B ?-rel r -abs a? ?-corner C?`** (`liberty/compare.tcl`). Cells, pins and arcs
+  matched by name, `related_pin`, `when`, sense and type; power and leakage by their
+  `when`; CCS vectors by their index point; a table's missing index from its template;
+  other index points interpolated (and said so). It prints every entry beyond the
+  tolerance (|a-b| > max(rel |b|, abs), the project's gate rule; default exact) with its
+  index points, the median and worst difference per class (the entry's Liberty name), and
+  what is on one side only; exit 0 when nothing differs. `-corner C` views a multi-corner
+  library at C. The kit's tt against ss_n40C_1v28: cell_rise median -0.80, leakage +49x.
+- **Faults caught by value** (`tests/merge.test`, `tests/compare.test`): a merge that drops
+  one `when` of a22oi_1 (timing or leakage group; `diff` exit 1 naming the arc, OpenSTA's
+  arcs or leakage differ, the corner's tree differs), a template taken from the wrong
+  library where two clash (OpenSTA's arc delays differ), and in `diff`: a factor of 2 on one
+  point, rise and fall swapped, a sense changed, a template index moved, a vector negated.
 
 ## How a characterisation runs
 
@@ -236,6 +302,14 @@ figures, with its terms defined.
 - Netgen compares the extracted cells with the kit's spice view (`ignore class c` for the
   parasitic capacitors); the CDL view names devices differently.
 
+- OpenSTA 3.1 and `scaled_cell`: it pairs a scaled cell's arcs with its cell's by position
+  (so `merge` requires the same timing groups in the same order) and keeps the cell's
+  `when`s; a cell without its scaled cell is timed at that corner with the default tables,
+  silently (inv_2 at 0.40 V: -118 ns after extrapolation), which `merge` refuses; and its
+  power (leakage, the rails' voltages) stays the default cells' at every corner: a
+  multi-corner file gives right delays but not power at a non-default corner.
+- Tcl 8.6.16's `Tcl_Read` spins on a `zlib push gunzip` channel whose stream is cut short;
+  the C parser reads through `Tcl_ReadChars`, as the `read` command does, which returns.
 - OpenSTA crashes (segmentation fault) on a library whose CCS vectors of one timing group
   do not form a complete slew x load grid; ours always do (`tests/char.test` lib-ccs-1).
 
@@ -245,6 +319,8 @@ figures, with its terms defined.
 
 One run, the figures side by side, with the machine's core count: characterisation wall
 time of the spine at both corners against the summed bare ngspice analysis time (one
-worker), the speed-up of two workers over one, bytes per timing group of every cell, and
-Liberty parse seconds against Yosys and OpenSTA. Benchmarks are not tests: no test asserts
-a time.
+worker), the speed-up of two workers over one, bytes per timing group of every cell,
+Liberty parse seconds against Yosys and OpenSTA (`bench/parse.tcl`: the C parser and the
+Tcl reference, medians of turns taken in one run, start-up subtracted; peak memory on the
+71 MB ccsnoise file), and every Liberty file of the machine through both parsers, the
+writer and OpenSTA (`bench/corpus.tcl`). Benchmarks are not tests: no test asserts a time.
