@@ -85,18 +85,40 @@ for {set i 0} {$i < $reps} {incr i} {
     unset tree
 }
 puts [format "  %-11s %7.3f s   (parse_file in this process, clock, median)" uscurve [median $b]]
+# the round trip, in this process: parse, write_file, parse again, compare (equal)
+set rt {}
+set out [file join $dir roundtrip.lib]
+for {set i 0} {$i < $reps} {incr i} {
+    set t0 [clock microseconds]
+    set t1 [uscurve::liberty::parse_file $lib]
+    uscurve::liberty::write_file $t1 $out
+    set t2 [uscurve::liberty::parse_file $out]
+    if {![uscurve::liberty::equal $t1 $t2]} { error "round trip of $lib differs" }
+    lappend rt [expr {([clock microseconds] - $t0) / 1e6}]
+    unset t1 t2
+}
+file delete $out
+puts [format "  %-11s %7.3f s   (round trip in this process: parse, write, parse, compare; median)" uscurve [median $rt]]
 set u [dict get $secs uscurve]
 set y [dict get $secs yosys]
-puts [format "ratios: uscurve/yosys %.2f (bound 1.0, goal 0.5)   uscurve/sta %.2f   uscurve_tcl/yosys %.2f   in-process uscurve/yosys %.2f" \
-    [expr {$u / $y}] [expr {$u / [dict get $secs sta]}] [expr {[dict get $secs uscurve_tcl] / $y}] [expr {[median $b] / $y}]]
+puts [format "ratios: uscurve/yosys %.2f (bound 1.0, goal 0.5)   uscurve/sta %.2f   uscurve_tcl/yosys %.2f   in-process uscurve/yosys %.2f   round trip/yosys %.2f" \
+    [expr {$u / $y}] [expr {$u / [dict get $secs sta]}] [expr {[dict get $secs uscurve_tcl] / $y}] [expr {[median $b] / $y}] \
+    [expr {[median $rt] / $y}]]
 
 # peak memory: VmHWM of the OpenSTA process itself, printed at its end
-proc peak {parser path} {
-    set f [script peak_$parser.tcl [string map [list @P@ $parser @F@ [list $path]] {
+proc peak {parser path {roundtrip 0}} {
+    set f [script peak_$parser$roundtrip.tcl [string map [list @P@ $parser @F@ [list $path] @RT@ $roundtrip \
+                                                   @O@ [list [file join $::dir peak_rt.lib]]] {
 package require uscurve::liberty
 uscurve::liberty::set_parser @P@
 set f @F@
 if {$f ne ""} { set tree [uscurve::liberty::parse_file $f] }
+if {@RT@} {
+    uscurve::liberty::write_file $tree @O@
+    set tree2 [uscurve::liberty::parse_file @O@]
+    if {![uscurve::liberty::equal $tree $tree2]} { error "round trip differs" }
+    file delete @O@
+}
 set fh [open /proc/self/status]
 regexp -line {^VmHWM:\s+(\d+) kB} [read $fh] -> kb
 close $fh
@@ -110,8 +132,9 @@ set size [file size $big]
 puts ""
 puts "Peak memory parsing [file tail $big] ([format %.1f [expr {$size / 1e6}]] MB) in OpenSTA: VmHWM of the process, and less the same process with nothing parsed"
 set base [peak c ""]
-foreach p {c tcl} {
-    set m [peak $p $big]
-    puts [format "  %-4s peak %6.1f MB = %.2f x the file;  less the empty process (%.1f MB): %6.1f MB = %.2f x (bound 3)" \
+foreach {p rt} {c 0 tcl 0 c 1} {
+    set m [peak $p $big $rt]
+    if {$rt} { set p "c, round trip (parse, write, parse, compare)" }
+    puts [format "  %s: peak %6.1f MB = %.2f x the file;  less the empty process (%.1f MB): %6.1f MB = %.2f x (bound 3)" \
         $p [expr {$m / 1e6}] [expr {$m / $size}] [expr {$base / 1e6}] [expr {($m - $base) / 1e6}] [expr {($m - $base) / $size}]]
 }

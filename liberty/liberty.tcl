@@ -122,7 +122,7 @@ proc uscurve::liberty::parse_file {path} {
         # the C parser reads the channel itself, in chunks; it leaves errors (for their
         # messages) and what it does not take (non-ASCII tokens) to the Tcl parser
         set fh [Open $path gz]
-        if {[catch {CParse $fh} r]} { set r [list fallback $r] }
+        if {[catch {CParse $fh [file size $path]} r]} { set r [list fallback $r] }
         if {$gz && [lindex $r 0] eq "ok" && ![eof $fh]} {
             catch {close $fh}
             uscurve::fail "$path: cannot read Liberty file: its gzip stream is cut short"

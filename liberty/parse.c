@@ -8,7 +8,8 @@
  * a word); a bus range [N:M] or <N:M> right after a word character stays in the word
  * (OpenSTA's BUS_NAME); a stray ';' is an empty statement.
  *
- *   uscurve::liberty::CParse CHANNEL  ->  {ok TREE} | {err LINE} | {fallback REASON}
+ *   uscurve::liberty::CParse CHANNEL ?BYTES?  ->  {ok TREE} | {err LINE} | {fallback REASON}
+ *   (BYTES, the file's size if known, sizes the intern tables from the start)
  *
  * err: the text is malformed; the caller parses it again with the Tcl parser, whose
  * message names the line. fallback: the text holds what this parser leaves to the
@@ -45,11 +46,17 @@ typedef struct {
     Vec children;
 } Frame;
 
-/* an intern table: open addressing over objects, their hashes beside them */
+/* an intern table: open addressing over objects, each slot with the object's hash and
+   length, so a probe reads one cache line. The tables hold no references: every object
+   they hold is in the tree by the end, or freed with the rest on failure (Release). */
 typedef struct {
-    Tcl_Obj **slots;
-    unsigned int *hashes;
-    unsigned int nslots, nused;
+    unsigned int hash, len;
+    Tcl_Obj *o;
+} Slot;
+
+typedef struct {
+    Slot *slots;
+    unsigned int nslots, nused, nslots0;
 } Table;
 
 typedef struct {
@@ -136,46 +143,55 @@ static unsigned int Hash(const char *s, int n) {
 
 static void Grow(Table *t) {
     unsigned int old = t->nslots;
-    Tcl_Obj **os = t->slots;
-    unsigned int *oh = t->hashes;
-    t->nslots = old ? old * 2 : 1 << 14;
-    t->slots = (Tcl_Obj **)ckalloc(t->nslots * sizeof(Tcl_Obj *));
-    t->hashes = (unsigned int *)ckalloc(t->nslots * sizeof(unsigned int));
-    memset(t->slots, 0, t->nslots * sizeof(Tcl_Obj *));
+    Slot *os = t->slots;
+    t->nslots = old ? old * 2 : t->nslots0;
+    t->slots = (Slot *)ckalloc(t->nslots * sizeof(Slot));
+    memset(t->slots, 0, t->nslots * sizeof(Slot));
     for (unsigned int i = 0; i < old; i++) {
-        if (!os[i]) continue;
-        unsigned int h = oh[i] & (t->nslots - 1);
-        while (t->slots[h]) h = (h + 1) & (t->nslots - 1);
+        if (!os[i].o) continue;
+        unsigned int h = os[i].hash & (t->nslots - 1);
+        while (t->slots[h].o) h = (h + 1) & (t->nslots - 1);
         t->slots[h] = os[i];
-        t->hashes[h] = oh[i];
     }
-    if (os) { ckfree((char *)os); ckfree((char *)oh); }
+    if (os) ckfree((char *)os);
 }
 
 static void FreeTable(Table *t) {
+    if (t->slots) ckfree((char *)t->slots);
+    t->slots = NULL;
+    t->nslots = t->nused = 0;
+}
+
+/* on failure: the tables hold a reference to each of their objects while the nodes made
+   so far are freed, then let go of them (freeing what nothing else holds) */
+static void Hold(Table *t) {
     for (unsigned int i = 0; i < t->nslots; i++) {
-        if (t->slots[i]) Tcl_DecrRefCount(t->slots[i]);
+        if (t->slots[i].o) Tcl_IncrRefCount(t->slots[i].o);
     }
-    if (t->slots) { ckfree((char *)t->slots); ckfree((char *)t->hashes); }
-    memset(t, 0, sizeof *t);
+}
+
+static void Release(Table *t) {
+    for (unsigned int i = 0; i < t->nslots; i++) {
+        if (t->slots[i].o) Tcl_DecrRefCount(t->slots[i].o);
+    }
 }
 
 /* the current token's one shared object */
 static Tcl_Obj *Intern(P *p) {
     Table *t = &p->strs;
     if (2 * (t->nused + 1) > t->nslots) Grow(t);
-    unsigned int full = Hash(p->tp, p->tlen);
+    unsigned int full = Hash(p->tp, p->tlen), len = (unsigned int)p->tlen;
     unsigned int h = full & (t->nslots - 1);
     for (;;) {
-        Tcl_Obj *o = t->slots[h];
-        if (!o) break;
-        if (t->hashes[h] == full && o->length == p->tlen && memcmp(o->bytes, p->tp, p->tlen) == 0) return o;
+        Slot *sl = &t->slots[h];
+        if (!sl->o) break;
+        if (sl->hash == full && sl->len == len && memcmp(sl->o->bytes, p->tp, len) == 0) return sl->o;
         h = (h + 1) & (t->nslots - 1);
     }
     Tcl_Obj *o = Tcl_NewStringObj(p->tp, p->tlen);
-    Tcl_IncrRefCount(o);
-    t->slots[h] = o;
-    t->hashes[h] = full;
+    t->slots[h].o = o;
+    t->slots[h].hash = full;
+    t->slots[h].len = len;
     t->nused++;
     return o;
 }
@@ -187,20 +203,20 @@ static Tcl_Obj *InternList(P *p, Tcl_Obj **items, int n) {
     unsigned int full = Hash((const char *)items, n * (int)sizeof(Tcl_Obj *));
     unsigned int h = full & (t->nslots - 1);
     for (;;) {
-        Tcl_Obj *o = t->slots[h];
-        if (!o) break;
-        if (t->hashes[h] == full) {
+        Slot *sl = &t->slots[h];
+        if (!sl->o) break;
+        if (sl->hash == full && sl->len == (unsigned int)n) {
             int c;
             Tcl_Obj **v;
-            Tcl_ListObjGetElements(NULL, o, &c, &v);
-            if (c == n && (n == 0 || memcmp(v, items, n * sizeof(Tcl_Obj *)) == 0)) return o;
+            Tcl_ListObjGetElements(NULL, sl->o, &c, &v);
+            if (n == 0 || memcmp(v, items, n * sizeof(Tcl_Obj *)) == 0) return sl->o;
         }
         h = (h + 1) & (t->nslots - 1);
     }
     Tcl_Obj *o = Tcl_NewListObj(n, items);
-    Tcl_IncrRefCount(o);
-    t->slots[h] = o;
-    t->hashes[h] = full;
+    t->slots[h].o = o;
+    t->slots[h].hash = full;
+    t->slots[h].len = (unsigned int)n;
     t->nused++;
     return o;
 }
@@ -518,13 +534,21 @@ done:
     /* on failure, the nodes made so far and held by no list are freed here (a node in a
        list is freed with it; interned ones by the tables) */
     if (rc != T_EOF) {
-        for (int i = 0; i < top.n; i++) { Tcl_IncrRefCount(top.items[i]); Tcl_DecrRefCount(top.items[i]); }
+        /* the nodes held by no list, then what the tables made that nothing holds now */
+        Hold(&p->strs);
+        Hold(&p->lists);
+        for (int i = 0; i < top.n; i++) {
+            if (top.items[i]->refCount == 0) { Tcl_IncrRefCount(top.items[i]); Tcl_DecrRefCount(top.items[i]); }
+        }
         for (int d = 0; d < depth; d++) {
             Frame *f = &stack[d];
             for (int i = 0; i < f->children.n; i++) {
-                Tcl_IncrRefCount(f->children.items[i]); Tcl_DecrRefCount(f->children.items[i]);
+                Tcl_Obj *o = f->children.items[i];
+                if (o->refCount == 0) { Tcl_IncrRefCount(o); Tcl_DecrRefCount(o); }
             }
         }
+        Release(&p->lists);
+        Release(&p->strs);
     }
     for (int d = 0; d < depth; d++) ckfree((char *)stack[d].children.items);
     if (stack) ckfree((char *)stack);
@@ -539,8 +563,18 @@ static int CParseCmd(ClientData cd, Tcl_Interp *interp, int objc, Tcl_Obj *const
     int mode;
     P p;
     Tcl_Obj *tree, *res[2];
-    if (objc != 2) { Tcl_WrongNumArgs(interp, 1, objv, "channel"); return TCL_ERROR; }
+    if (objc != 2 && objc != 3) { Tcl_WrongNumArgs(interp, 1, objv, "channel ?bytes?"); return TCL_ERROR; }
     memset(&p, 0, sizeof p);
+    /* the tables start at about a slot per 128 bytes of text (the file's size, when given),
+       at most 2^17 slots: a larger start costs the peak more than the growing saves */
+    {
+        Tcl_WideInt bytes = 0;
+        if (objc == 3 && Tcl_GetWideIntFromObj(interp, objv[2], &bytes) != TCL_OK) return TCL_ERROR;
+        unsigned int n = 1 << 12;
+        while (n < (1u << 17) && (Tcl_WideInt)n * 128 < bytes) n <<= 1;
+        p.strs.nslots0 = n;
+        p.lists.nslots0 = n;
+    }
     p.chan = Tcl_GetChannel(interp, Tcl_GetString(objv[1]), &mode);
     if (!p.chan) return TCL_ERROR;
     if (!(mode & TCL_READABLE)) {
