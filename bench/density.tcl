@@ -63,7 +63,7 @@ foreach corner $corners {
         set text [uscurve::liberty::write [lreplace $lib 3 3 $top]]
         uscurve::write_file $f $text
         set bpt [tcl::mathfunc::max {*}[lmap {c d} [uscurve::char::lib::density $text] {dict get $d per_timing_group}]]
-        set checks [uscurve::sta::ccs::ceff_checks $corner -lib $f -tag density_$n]
+        set checks [uscurve::sta::ccs::ceff_checks $corner -lib $f -cells $spine -tag density_$n]
         set row [format "| %s | %s | %.0f |" $corner $name $bpt]
         foreach q {delay_drv delay_far slew_drv} {
             set w [uscurve::report::worst [lmap c $checks {expr {[dict get $c quantity] eq $q ? $c : [continue]}}]]

@@ -20,7 +20,7 @@
 #     fast path keeps no line numbers; on an error the text is parsed again with line
 #     marks to name the line.
 #   parser / set_parser c|tcl    which parser parse_file uses. c: liberty/parse.c, built
-#                                with gcc into the build folder on first use (Tcl stubs,
+#                                with gcc into the build folder at the first parse (Tcl stubs,
 #                                so it loads in sta and tclsh), reading the file in chunks
 #                                and sharing repeated tokens; it leaves malformed input
 #                                (for the message) and non-ASCII tokens to the Tcl parser,
@@ -106,13 +106,16 @@ namespace eval uscurve::liberty {
     variable shown [dict create (( "\{" )) "\}" ";;" "\\"]
     # the channel write_file streams to ("" while write builds a string)
     variable wchan {}
+    # the C parser: "" until first needed (UseC), then 1 when loaded, 0 when not (c_error)
+    variable use_c {}
+    variable c_error {}
 }
 
 # ---------------------------------------------------------------- reading
 
 proc uscurve::liberty::parse_file {path} {
     variable sources
-    variable use_c
+    set use_c [UseC]
     # what is wrong with the path, named, before Tcl's own messages can be met
     if {[file isdirectory $path]} { uscurve::fail "$path: is a directory, not a Liberty file" }
     if {![file exists $path]} { uscurve::fail "$path: no such Liberty file" }
@@ -181,8 +184,15 @@ proc uscurve::liberty::ReadText {path} {
 # Which parser parse_file uses: c (liberty/parse.c, built into the build folder on first
 # use) or tcl (the reference, wherever the C part is not built). set_parser c|tcl for tests.
 proc uscurve::liberty::parser {} {
+    return [expr {[UseC] ? "c" : "tcl"}]
+}
+
+# Whether parse_file uses the C parser; the first call builds and loads it (LoadC), so a
+# process that never parses never runs gcc nor writes to the build folder.
+proc uscurve::liberty::UseC {} {
     variable use_c
-    return [expr {$use_c ? "c" : "tcl"}]
+    if {$use_c eq ""} { LoadC }
+    return $use_c
 }
 
 proc uscurve::liberty::set_parser {which} {
@@ -191,6 +201,7 @@ proc uscurve::liberty::set_parser {which} {
     switch -- $which {
         tcl { set use_c 0 }
         c {
+            if {[info commands ::uscurve::liberty::CParse] eq ""} { LoadC }
             if {[info commands ::uscurve::liberty::CParse] eq ""} {
                 uscurve::fail "the C Liberty parser is not built: $c_error"
             }
@@ -202,7 +213,7 @@ proc uscurve::liberty::set_parser {which} {
 }
 
 # Build liberty/parse.c into the build folder (named by the source's checksum, so an edit
-# builds anew; atomic, so two processes may race) and load it. Any failure leaves the Tcl
+# builds anew; atomic, so two processes may race) and load it, on the first parse. Any failure leaves the Tcl
 # parser in use and says why in c_error. USCURVE_LIBERTY_PARSER=tcl skips it.
 proc uscurve::liberty::LoadC {} {
     variable here
@@ -873,8 +884,9 @@ proc uscurve::liberty::diff {a b} {
     set i 0
     foreach x $ca y $cb {
         if {$i >= $na || $i >= $nb} break
-        if {([lindex $x 0] eq "group" || [lindex $y 0] eq "group" || $x ne $y)} {
-            # groups recurse; leaves compare as lists (hand-built nodes may be spaced differently)
+        if {[lindex $x 0] eq "group" || [lindex $y 0] eq "group" || ![SameLeaf $x $y]} {
+            # groups recurse; leaves compare element by element (hand-built nodes may be
+            # spaced differently, and no string of a whole node is made)
             set d [diff $x $y]
             if {$d ne ""} {
                 # number the child among siblings with the same label
@@ -899,6 +911,19 @@ proc uscurve::liberty::diff {a b} {
         return "[Label $a]: $na children vs $nb"
     }
     return {}
+}
+
+# 1 when two attribute nodes are the same, element by element
+proc uscurve::liberty::SameLeaf {x y} {
+    lassign $x kx nx vx
+    lassign $y ky ny vy
+    if {$kx ne $ky || $nx ne $ny || [llength $x] != [llength $y]} { return 0 }
+    if {$kx ne "complex"} { return [expr {$vx eq $vy}] }
+    if {[llength $vx] != [llength $vy]} { return 0 }
+    foreach a $vx b $vy {
+        if {$a ne $b} { return 0 }
+    }
+    return 1
 }
 
 # ---------------------------------------------------------------- libraries as wholes
@@ -1043,7 +1068,7 @@ proc uscurve::liberty::sta_reads {path dir} {
 # A file the parsers reject gives parse_error (the message) and no later step.
 proc uscurve::liberty::corpus_check {path dir} {
     variable use_c
-    set was $use_c
+    set was [UseC]
     file mkdir $dir
     set r [dict create file $path bytes [file size $path]]
     dict set r sta_ok [dict get [sta_reads $path [file join $dir sta]] ok]
@@ -1248,5 +1273,3 @@ proc uscurve::liberty::cell_grid {lib cell} {
     }
     uscurve::fail "cell $cell has no cell_rise table in library [name $lib]"
 }
-
-uscurve::liberty::LoadC

@@ -289,7 +289,7 @@ test cli-roundtrip-mixed {roundtrip of a good and a bad file: identical on stdou
 
 test cli-roundtrip-usage {roundtrip without a file: the usage on stderr, nothing on stdout} -body {
     lassign [run_apart {} roundtrip] status out err
-    list [expr {$status != 0}] $out [one_line $err] [string match "uscurve roundtrip: usage: roundtrip FILE ...*" $err]
+    list [expr {$status != 0}] $out [one_line $err] [string match "uscurve roundtrip: usage: uscurve roundtrip FILE ...*" $err]
 } -result {1 {} 1 1}
 
 cleanupTests

@@ -109,7 +109,17 @@ holds no line numbers: `uscurve::libmerge::line_of` finds the statement in the f
   (`uscurve::liberty::parser`, `USCURVE_LIBERTY_PARSER=tcl`). The two give string-equal
   trees on every file of the machine and on 600 fuzzed mutants (`tests/liberty.test`).
   critcl (Debian's) was not needed: the issue allows Tcl's C API, and a plain `gcc` call
-  keeps the build one line.
+  keeps the build one line. It is built at the first parse, so a command that parses
+  nothing never runs `gcc` nor writes to the build folder.
+- **Speed and memory** (`bench/parse.tcl`, in `reports/bench.md`). On the hd tt file
+  (12.8 MB), side by side in one run, start-up subtracted: parse 0.83x Yosys's
+  `read_liberty -lib` (0.60x inside the process: 53 ms), 0.21x OpenSTA's `read_liberty`;
+  the Tcl reference 6x Yosys (before: 5.4x Yosys, 1.34x OpenSTA). The round trip (parse,
+  write, parse, compare) 4.3x Yosys (before 17.9x). Peak memory parsing the 71 MB
+  ccsnoise file in OpenSTA: 2.4x the file's size with the process's own 33 MB, 1.95x
+  without (bound 3; before 456 MB, 6.4x). The goal of 0.5x Yosys is not reached: what is
+  left is Tcl's own cost of the tree's objects (one per distinct token and list and two per
+  group, about 0.15 million here) and the page faults of their memory.
 - **The corpus.** Every Liberty file on the machine (`uscurve::liberty::machine_files`:
   `*.lib` and `*.lib.gz` under `$PDK_ROOT`, less `libs.tech`'s SPICE libraries, and
   `$FLOW_HOME/platforms`): 913 files, of which OpenSTA reads 873 without error (the other
@@ -275,8 +285,9 @@ figures, with its terms defined.
 - **CI** characterises a fixed sample afresh at both corners: the spine, o21ai_2 (B1 in
   three states) and xnor2_1 (non-unate). The committed samples' other cells (clkinv_8,
   a22oi_1, mux2i_1, buf_2) are checked against direct decks at 5 off-grid points per arc,
-  state and edge (`tests/samples.test`), with every cell's state leakage. `.ci/run` takes about
-  30 minutes on 2 cores (tests/accuracy.test 21 of them).
+  state and edge (`tests/samples.test`), with every cell's state leakage. The Liberty tools'
+  tests (liberty, corpus, merge, compare) take under 2 minutes of it. `.ci/run` takes about
+  33 minutes on 2 cores (tests/accuracy.test 21 to 24 of them).
 
 ## Tools and their limits, as found here
 
