@@ -135,6 +135,7 @@ set base [peak c ""]
 foreach {p rt} {c 0 tcl 0 c 1} {
     set m [peak $p $big $rt]
     if {$rt} { set p "c, round trip (parse, write, parse, compare)" }
-    puts [format "  %s: peak %6.1f MB = %.2f x the file;  less the empty process (%.1f MB): %6.1f MB = %.2f x (bound 3)" \
-        $p [expr {$m / 1e6}] [expr {$m / $size}] [expr {$base / 1e6}] [expr {($m - $base) / 1e6}] [expr {($m - $base) / $size}]]
+    puts [format "  %s: peak %6.1f MB = %.2f x the file;  less the empty process (%.1f MB): %6.1f MB = %.2f x%s" \
+        $p [expr {$m / 1e6}] [expr {$m / $size}] [expr {$base / 1e6}] [expr {($m - $base) / 1e6}] [expr {($m - $base) / $size}] \
+        [expr {$rt ? "" : " (bound 3, on the parse)"}]]
 }

@@ -112,12 +112,14 @@ holds no line numbers: `uscurve::libmerge::line_of` finds the statement in the f
   keeps the build one line. It is built at the first parse, so a command that parses
   nothing never runs `gcc` nor writes to the build folder.
 - **Speed and memory** (`bench/parse.tcl`, in `reports/bench.md`). On the hd tt file
-  (12.8 MB), side by side in one run, start-up subtracted: parse 0.83x Yosys's
-  `read_liberty -lib` (0.60x inside the process: 53 ms), 0.21x OpenSTA's `read_liberty`;
-  the Tcl reference 6x Yosys (before: 5.4x Yosys, 1.34x OpenSTA). The round trip (parse,
-  write, parse, compare) 4.3x Yosys (before 17.9x). Peak memory parsing the 71 MB
-  ccsnoise file in OpenSTA: 2.4x the file's size with the process's own 33 MB, 1.95x
-  without (bound 3; before 456 MB, 6.4x). The goal of 0.5x Yosys is not reached: what is
+  (12.8 MB), side by side in one run, start-up subtracted: parse 0.87x Yosys's
+  `read_liberty -lib` (0.52x inside the process: 50 ms), 0.25x OpenSTA's `read_liberty`;
+  the Tcl reference 5.6x Yosys (before: 5.4x Yosys, 1.34x OpenSTA). The round trip (parse,
+  write, parse, compare) 3.7x Yosys (before 17.9x). Peak memory parsing the 71 MB
+  ccsnoise file in OpenSTA: 2.41x the file's size with the process's own 33 MB, 1.94x
+  without (bound 3; before 456 MB, 6.4x); the round trip 293 MB (before 828 MB). The
+  writer streams cell by cell; the tree comparison makes no string of a whole node.
+  The goal of 0.5x Yosys is not reached: what is
   left is Tcl's own cost of the tree's objects (one per distinct token and list and two per
   group, about 0.15 million here) and the page faults of their memory.
 - **The corpus.** Every Liberty file on the machine (`uscurve::liberty::machine_files`:
