@@ -80,6 +80,7 @@
 package require uscurve::core
 package require uscurve::liberty
 package require uscurve::libmerge
+package require uscurve::report
 package provide uscurve::libcompare 0.1
 
 namespace eval uscurve::libcompare {
@@ -501,7 +502,7 @@ proc uscurve::libcompare::Numeric {cls p axes grid as bs {pos {}} {interp 0} {ou
             lappend rels $r
             if {abs($r) > abs($wr)} { set wr $r; set wrq $q }
             if {abs($d) > abs($wa)} { set wa $d; set waq $q }
-            if {abs($d) > max($rel * abs($b), $abs)} { lappend fails [list $q $a $b $r [expr {abs($r)}] [expr {abs($d)}]] }
+            if {![uscurve::report::within $a $b $rel $abs]} { lappend fails [list $q $a $b $r [expr {abs($r)}] [expr {abs($d)}]] }
         }
     } err]} {
         uscurve::fail "$p: a value is not a number ($err)"

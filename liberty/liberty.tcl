@@ -68,12 +68,14 @@
 #   subset lib names             the library with only those cells
 #   pins cell                    {{name direction} ..}
 #   netlist lib ?top?            Verilog: one instance u_CELL of each cell, pins on ports
-#   arc_delays path ?slew? ?load? ?dir? ?op_cond?
+#   arc_delays path ?slew? ?load? ?dir? ?op_cond? ?power?
 #                                every arc delay of every cell, from OpenSTA in a child
 #                                process: dict "CELL FROM->TO ROLE E->E ?when COND?" ->
 #                                delays (a conditional arc carries its when); with
 #                                op_cond, timed under set_operating_conditions op_cond
-#                                (a library's scaled_cell groups for that corner)
+#                                (a library's scaled_cell groups for that corner); with
+#                                power 1, also "CELL power" -> the instance's power
+#                                (internal, switching, leakage, total)
 # Readers (child processes; run folders under uscurve::build_dir)
 #   check_sta path               dict ok messages output: any Warning/Error fails
 #   check_yosys path design.v ?top? ?-script auto|default|map|amap?
@@ -991,7 +993,7 @@ proc uscurve::liberty::run_sta {script dir} {
 # process on a netlist with one instance of each cell (input slew SLEW ns on every
 # input, LOAD pF on every output). Returns a dict
 #   "CELL FROM->TO ROLE FROMEDGE->TOEDGE" -> {delays (seconds, full precision)}
-proc uscurve::liberty::arc_delays {path {slew 0.05} {load 0.01} {dir {}} {op_cond {}}} {
+proc uscurve::liberty::arc_delays {path {slew 0.05} {load 0.01} {dir {}} {op_cond {}} {power 0}} {
     set lib [parse_file $path]
     if {$dir eq ""} { set dir [uscurve::build_dir arcs [file rootname [file tail $path]]] }
     file mkdir $dir
@@ -999,7 +1001,7 @@ proc uscurve::liberty::arc_delays {path {slew 0.05} {load 0.01} {dir {}} {op_con
     uscurve::write_file $v [netlist $lib]
     set opc [expr {$op_cond eq "" ? "" : "set_operating_conditions [list $op_cond]"}]
     set script [string map [list @LIB@ [list [file normalize $path]] @V@ [list $v] \
-                                 @SLEW@ $slew @LOAD@ $load @OPC@ $opc] {
+                                 @SLEW@ $slew @LOAD@ $load @OPC@ $opc @POWER@ [expr {$power ? 1 : 0}]] {
 read_liberty @LIB@
 read_verilog @V@
 link_design top
@@ -1018,6 +1020,7 @@ foreach inst [get_cells *] {
             puts "ARC\t$cn $from->$to [$edge role] [$arc from_edge]->[$arc to_edge]$when\t[$edge arc_delays $arc]"
         }
     }
+    if {@POWER@} { puts "ARC\t$cn power\t[sta::instance_power $inst [sta::cmd_scene]]" }
 }
 }]
     lassign [run_sta $script $dir] rc out

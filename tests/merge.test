@@ -50,43 +50,10 @@ proc ::mt::line {file re} {
 # Every arc OpenSTA builds from a Liberty file, keyed by its `when` too, with its delays,
 # and every instance's power (internal switching leakage total): one instance of each
 # cell, SLEW on every input, LOAD on every output, under set_operating_conditions OPC when
-# given. dict "CELL FROM->TO ROLE E->E when COND" -> delays, "CELL power" -> powers.
-# (uscurve::liberty::arc_delays keys arcs without their condition, so it does not see a
-# `when` gone: the arc stays, with the same tables.)
+# given (uscurve::liberty::arc_delays with power). dict "CELL FROM->TO ROLE E->E ?when
+# COND?" -> delays, "CELL power" -> powers.
 proc ::mt::probe {path slew load opc tag} {
-    set d [file join [out sta] $tag]
-    file mkdir $d
-    set v [file join $d netlist.v]
-    uscurve::write_file $v [netlist [parse_file $path]]
-    set script "read_liberty [list [file normalize $path]]\nread_verilog [list $v]\nlink_design top\n"
-    if {$opc ne ""} { append script "set_operating_conditions [list $opc]\n" }
-    append script "set_input_transition $slew \[all_inputs\]\nset_load $load \[all_outputs\]\n"
-    append script {
-sta::find_delays
-foreach inst [get_cells *] {
-    set cn [get_name [$inst liberty_cell]]
-    foreach edge [sta::instance_edges $inst] {
-        set from [get_name [[$edge from_pin] port]]
-        set to [get_name [[$edge to_pin] port]]
-        foreach arc [$edge timing_arcs] {
-            puts "ARC\t$cn $from->$to [$edge role] [$arc from_edge]->[$arc to_edge] when [$edge cond]\t[$edge arc_delays $arc]"
-        }
-    }
-    puts "ARC\t$cn power\t[sta::instance_power $inst [sta::cmd_scene]]"
-}
-}
-    lassign [run_sta $script $d] rc o
-    if {$rc} { error "probe $path: sta failed: [string range $o 0 1000]" }
-    set r [dict create]
-    foreach l [split $o \n] {
-        if {![string match ARC\t* $l]} continue
-        lassign [split $l \t] - k val
-        set k0 $k
-        set n 1
-        while {[dict exists $r $k]} { set k "$k0 #[incr n]" }
-        dict set r $k $val
-    }
-    return $r
+    return [arc_delays $path $slew $load [file join [out sta] $tag] $opc 1]
 }
 
 # What differs between two probes: {key a b} for each key on either side that differs
