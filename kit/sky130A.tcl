@@ -33,6 +33,16 @@ return {
         tt_025C_0v80 {process tt temperature 25 voltage 0.80 rc nom shipped {}}
         tt_025C_0v60 {process tt temperature 25 voltage 0.60 rc nom shipped {}}
         tt_025C_0v40 {process tt temperature 25 voltage 0.40 rc nom shipped {}}
+        tt_n40C_1v80 {process tt temperature -40 voltage 1.80 rc nom shipped {}}
+        tt_n40C_1v20 {process tt temperature -40 voltage 1.20 rc nom shipped {}}
+        tt_n40C_0v80 {process tt temperature -40 voltage 0.80 rc nom shipped {}}
+        tt_n40C_0v60 {process tt temperature -40 voltage 0.60 rc nom shipped {}}
+        tt_n40C_0v40 {process tt temperature -40 voltage 0.40 rc nom shipped {}}
+        tt_125C_1v80 {process tt temperature 125 voltage 1.80 rc nom shipped {}}
+        tt_125C_1v20 {process tt temperature 125 voltage 1.20 rc nom shipped {}}
+        tt_125C_0v80 {process tt temperature 125 voltage 0.80 rc nom shipped {}}
+        tt_125C_0v60 {process tt temperature 125 voltage 0.60 rc nom shipped {}}
+        tt_125C_0v40 {process tt temperature 125 voltage 0.40 rc nom shipped {}}
         ss_100C_1v60 {process ss temperature 100 voltage 1.60 rc max shipped sky130_fd_sc_hd__ss_100C_1v60.lib}
         ff_n40C_1v95 {process ff temperature -40 voltage 1.95 rc min shipped sky130_fd_sc_hd__ff_n40C_1v95.lib}
     }
