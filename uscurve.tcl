@@ -9,7 +9,7 @@
 #   char     NLDM and CCS characterisation, Liberty assembly (uscurve::char)
 #   ring     VTC, noise margins and ring oscillators, the study's method (uscurve::ring)
 #   sta      accuracy gates in OpenSTA and ngspice: shipped tables, direct runs, CCS (uscurve::sta)
-#   report   figures, gates and the report (uscurve::report)
+#   report   figures, gates and the report (uscurve::report); the unmet list (uscurve::unmet)
 # The command line is bin/uscurve SUBCOMMAND ...; each subcommand is uscurve::cli::SUBCOMMAND.
 
 package require Tcl 8.6
@@ -30,6 +30,7 @@ namespace eval uscurve::cli {
         ring        uscurve::ring
         report      uscurve::report
         histograms  uscurve::report
+        unmet       uscurve::unmet
         all         uscurve
     }
     # subcommands that run the kit's tools: the kit is checked before any of their work
@@ -37,7 +38,7 @@ namespace eval uscurve::cli {
 }
 
 foreach pkg {uscurve::kit uscurve::liberty uscurve::libmerge uscurve::libcompare uscurve::extract uscurve::spice
-             uscurve::char uscurve::ring uscurve::sta uscurve::report} {
+             uscurve::char uscurve::ring uscurve::sta uscurve::report uscurve::unmet} {
     if {[catch {package require $pkg} err]} {
         # A concern that fails to load is reported when its subcommand is used.
         set ::uscurve::load_errors($pkg) $err
@@ -58,46 +59,56 @@ proc uscurve::cli::kit_ready {} {
     return $dir
 }
 
-# bin/uscurve SUBCOMMAND ?args?: the exit status. A user's error (errorcode USCURVE) is its
-# message on stderr; any other error is a fault of ours and prints its stack.
+# bin/uscurve SUBCOMMAND ?args?: the exit status, the same for every subcommand:
+#   0 done; 1 a check failed (the subcommand's own verdict); 2 a usage or input error
+#   (every errorcode USCURVE ...: one line on stderr, no stack); 3 a fault of uscurve's own
+#   (its stack on stderr).
 proc uscurve::cli::main {argv} {
     variable providers
     variable needs_kit
-    if {![llength $argv] || [lindex $argv 0] in {-h -help --help help}} {
-        puts "usage: uscurve SUBCOMMAND ?args?\nsubcommands: [lsort [dict keys $providers]]"
+    set subs [lsort [dict keys $providers]]
+    set usage "usage: uscurve SUBCOMMAND ?args?, SUBCOMMAND one of: [join $subs {, }], test (SUBCOMMAND -help: its usage)"
+    if {![llength $argv]} {
+        uscurve::puts_stderr $usage
+        return 2
+    }
+    if {[lindex $argv 0] in {-h -help --help help}} {
+        puts $usage
         return 0
     }
     set sub [lindex $argv 0]
     if {![dict exists $providers $sub]} {
-        uscurve::puts_stderr "uscurve: unknown subcommand '$sub' (known: [lsort [dict keys $providers]])"
+        set near [uscurve::nearest $sub $subs]
+        uscurve::puts_stderr "uscurve: unknown subcommand '$sub'[expr {[llength $near] ? " (nearest: [join $near {, }])" : ""}]; subcommands: $subs"
         return 2
     }
     set pkg [dict get $providers $sub]
-    if {[info exists ::uscurve::load_errors($pkg)]} {
-        uscurve::puts_stderr "uscurve $sub: package $pkg failed to load: $::uscurve::load_errors($pkg)"
-        return 2
+    foreach p [list $pkg {*}[expr {$sub in $needs_kit ? "uscurve::kit" : ""}]] {
+        if {[info exists ::uscurve::load_errors($p)]} {
+            uscurve::puts_stderr "uscurve $sub: package $p failed to load: [lindex [split $::uscurve::load_errors($p) \n] 0]"
+            return 3
+        }
     }
     if {[info commands ::uscurve::cli::$sub] eq ""} {
         uscurve::puts_stderr "uscurve $sub: not provided by $pkg"
-        return 2
+        return 3
     }
-    if {$sub in $needs_kit && [info exists ::uscurve::load_errors(uscurve::kit)]} {
-        uscurve::puts_stderr "uscurve $sub: package uscurve::kit failed to load: $::uscurve::load_errors(uscurve::kit)"
-        return 2
-    }
+    set arglist [lrange $argv 1 end]
     # SUBCOMMAND -help: its usage string, nothing run
-    if {[uscurve::help_requested uscurve::cli::$sub [lrange $argv 1 end]]} { return 0 }
+    if {[uscurve::help_requested uscurve::cli::$sub $arglist]} { return 0 }
     if {[catch {
+        uscurve::check_words uscurve::cli::$sub $arglist
         if {$sub in $needs_kit} { kit_ready }
-        ::uscurve::cli::$sub {*}[lrange $argv 1 end]
+        ::uscurve::cli::$sub {*}$arglist
     } rc opts]} {
-        if {[dict get $opts -errorcode] eq "USCURVE"} {
-            uscurve::puts_stderr "uscurve $sub: $rc"
-        } else {
-            uscurve::puts_stderr "uscurve $sub: [dict get $opts -errorinfo]"
+        if {[uscurve::user_error $opts]} {
+            uscurve::puts_stderr [uscurve::user_line $sub $rc]
+            return 2
         }
-        return 1
+        uscurve::puts_stderr "uscurve $sub: internal error (a fault of uscurve's own): [dict get $opts -errorinfo]"
+        return 3
     }
-    if {[string is integer -strict $rc]} { return $rc }
+    if {$rc in {0 1 2}} { return $rc }
     return 0
 }
+

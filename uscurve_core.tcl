@@ -10,10 +10,16 @@
 #   uscurve::spec ?key ...?       the spec dict, or a value inside it
 #   uscurve::build_dir ?sub ...?  a folder under the build folder (created)
 #   uscurve::jobs                 worker count
-#   uscurve::fail msg             raise an error with errorcode USCURVE
+#   uscurve::fail msg ?code?      raise a user's error (errorcode USCURVE, or {USCURVE AREA N})
+#   uscurve::user_error opts      is a caught error a user's (errorcode USCURVE ...)?
 #   uscurve::full_names cells     short cell names with the spec library's prefix
 #   uscurve::puts_stderr text     a line on the process's stderr (also inside sta)
 #   uscurve::help_requested cmd args   -help given: print the usage string, return 1
+#   uscurve::parse_key_args, check_argc_eq0/eq1/ge1, exclusive, check_words
+#                                 arguments in OpenSTA's manner; errors {USCURVE ARGS N}:
+#                                 1 unknown key, 2 missing value, 3 given twice,
+#                                 4 positional count, 5 words split by the shell, 6 contradiction
+#   uscurve::nearest word names   the names nearest a word (edit distance)
 
 package require Tcl 8.6
 package provide uscurve::core 0.1
@@ -27,8 +33,15 @@ namespace eval uscurve {
 
 proc uscurve::root {} { variable root; return $root }
 
-proc uscurve::fail {msg} {
-    return -code error -errorcode USCURVE $msg
+# A user's error: errorcode USCURVE, or {USCURVE AREA N} with a code (`fail MSG {ARGS 3}`).
+# The command line treats every USCURVE code as the user's (one line on stderr, exit 2).
+proc uscurve::fail {msg {code {}}} {
+    return -code error -errorcode [list USCURVE {*}$code] $msg
+}
+
+# Is an error (its catch options) a user's error: an errorcode starting with USCURVE?
+proc uscurve::user_error {opts} {
+    return [expr {[dict exists $opts -errorcode] && [lindex [dict get $opts -errorcode] 0] eq "USCURVE"}]
 }
 
 # Cell names as the kit spells them: inv_2 -> sky130_fd_sc_hd__inv_2 (the spec's library
@@ -88,12 +101,17 @@ proc uscurve::define_cmd_args {cmd arglist} {
     set cmd_args($cmd) $arglist
 }
 
-# (a command line's uscurve::cli::SUB reads "uscurve SUB")
+# The name a command goes by: a command line's uscurve::cli::SUB reads "uscurve SUB".
+proc uscurve::cmd_name {cmd} {
+    return [regsub {^(::)?uscurve::cli::} $cmd {uscurve }]
+}
+
+# Its usage string: the name and its arguments as define_cmd_args keeps them.
 proc uscurve::usage {cmd} {
     variable cmd_args
-    set shown [regsub {^uscurve::cli::} $cmd {uscurve }]
-    if {[info exists cmd_args($cmd)]} { return "$shown $cmd_args($cmd)" }
-    return $shown
+    set cmd [regsub {^::} $cmd {}]
+    if {[info exists cmd_args($cmd)]} { return "[cmd_name $cmd] $cmd_args($cmd)" }
+    return [cmd_name $cmd]
 }
 
 # A command given -help (or -h) prints its usage string and returns 1 (the caller returns);
@@ -104,30 +122,111 @@ proc uscurve::help_requested {cmd arglist} {
     return 1
 }
 
-# parse_key_args in OpenSTA's manner; works inside sta and in a plain tclsh.
+# An error about a command's arguments, one line: "NAME: WHAT; usage: USAGE" ({USCURVE ARGS N}).
+proc uscurve::args_error {cmd what n} {
+    fail "[cmd_name $cmd]: $what; usage: [usage $cmd]" [list ARGS $n]
+}
+
+# parse_key_args in OpenSTA's manner (keys with a value, flags without); works inside sta
+# and in a plain tclsh. CMD is the command's full name (its usage string). A key or flag
+# given twice, a key without its value (the end, or another of the keys and flags where
+# the value should be) and an unknown one are errors naming them, with the usage.
 proc uscurve::parse_key_args {cmd arg_var key_var keys {flag_var ""} {flags {}}} {
     upvar 1 $arg_var a
     upvar 1 $key_var kv
     if {$flag_var ne ""} { upvar 1 $flag_var fv }
     set rest {}
+    set seen {}
     while {[llength $a]} {
         set arg [lindex $a 0]
         set a [lrange $a 1 end]
         if {[string match -* $arg] && ![string is double -strict $arg]} {
+            if {$arg in $seen} { args_error $cmd "$arg given twice" 3 }
+            lappend seen $arg
             if {$arg in $keys} {
-                if {![llength $a]} { fail "$cmd $arg missing value.\nusage: [usage $cmd]" }
+                if {![llength $a] || [lindex $a 0] in $keys || [lindex $a 0] in $flags} {
+                    args_error $cmd "$arg needs a value" 2
+                }
                 set kv($arg) [lindex $a 0]
                 set a [lrange $a 1 end]
             } elseif {$arg in $flags} {
                 set fv($arg) 1
             } else {
-                fail "$cmd $arg is not a known keyword or flag.\nusage: [usage $cmd]"
+                args_error $cmd "$arg is not a known keyword or flag" 1
             }
         } else {
             lappend rest $arg
         }
     }
     set a $rest
+}
+
+# OpenSTA's check_argc_*: the count of positional arguments left after parse_key_args.
+proc uscurve::check_argc_eq0 {cmd arglist} {
+    if {[llength $arglist]} { args_error $cmd "unexpected argument '[lindex $arglist 0]'" 4 }
+}
+proc uscurve::check_argc_eq1 {cmd arglist} {
+    if {[llength $arglist] != 1} { args_error $cmd "one argument expected, [llength $arglist] given" 4 }
+}
+proc uscurve::check_argc_ge1 {cmd arglist} {
+    if {![llength $arglist]} { args_error $cmd "an argument is required" 4 }
+}
+
+# Keys that contradict each other: at most one of them given (-corner and -corners).
+proc uscurve::exclusive {cmd key_var args} {
+    upvar 1 $key_var kv
+    set given [lmap k $args { expr {[info exists kv($k)] ? $k : [continue]} }]
+    if {[llength $given] > 1} { args_error $cmd "[join $given { and }] contradict each other: give one" 6 }
+}
+
+# Words the shell split: an argument that is not a whole Tcl list (`-cells {inv_2 nand2_1}`
+# typed in bash reaches us as '{inv_2' and 'nand2_1}'). An error naming them, with the fix.
+proc uscurve::check_words {cmd arglist} {
+    for {set i 0} {$i < [llength $arglist]} {incr i} {
+        set w [lindex $arglist $i]
+        if {![catch {llength $w}]} continue
+        # the words that together make one list
+        set j $i
+        set text $w
+        while {[catch {llength $text}] && $j + 1 < [llength $arglist]} {
+            incr j
+            append text " " [lindex $arglist $j]
+        }
+        set words [join [lmap x [lrange $arglist $i $j] {string cat ' $x '}] " "]
+        set key [expr {$i > 0 && [string match -* [lindex $arglist $i-1]] ? "[lindex $arglist $i-1] " : ""}]
+        if {[catch {llength $text}]} {
+            args_error $cmd "$words: not a list (an unmatched brace or quote)" 5
+        }
+        args_error $cmd "the shell split ${key}[string trim $text] into [expr {$j - $i + 1}] words ($words): quote it, ${key}\"[join $text { }]\"" 5
+    }
+}
+
+# The names of a list nearest a word, by edit distance (at most N of them, each within
+# half the word's length): for "unknown cell" and "unknown corner" messages.
+proc uscurve::nearest {word names {n 3}} {
+    set scored {}
+    foreach name $names {
+        set d [edit_distance $word $name]
+        if {$d <= max(2, [string length $word] / 2)} { lappend scored [list $d $name] }
+    }
+    return [lrange [lmap x [lsort -integer -index 0 [lsort -index 1 $scored]] {lindex $x 1}] 0 $n-1]
+}
+
+proc uscurve::edit_distance {a b} {
+    set la [string length $a]
+    set lb [string length $b]
+    set prev {}
+    for {set j 0} {$j <= $lb} {incr j} { lappend prev $j }
+    for {set i 1} {$i <= $la} {incr i} {
+        set cur [list $i]
+        set ca [string index $a $i-1]
+        for {set j 1} {$j <= $lb} {incr j} {
+            set cost [expr {$ca eq [string index $b $j-1] ? 0 : 1}]
+            lappend cur [expr {min([lindex $prev $j] + 1, [lindex $cur $j-1] + 1, [lindex $prev $j-1] + $cost)}]
+        }
+        set prev $cur
+    }
+    return [lindex $prev end]
 }
 
 # Numbers as the kit writes them: fixed point with ten decimals (exponent form below
@@ -153,6 +252,14 @@ proc uscurve::puts_stderr {text} {
     if {[catch {exec -ignorestderr sh -c {cat >&2} << "$text\n"}]} {
         puts stderr $text
     }
+}
+
+# A user's error as the command line prints it: one line, "uscurve SUB: MESSAGE" (the
+# message's own "uscurve SUB: " not repeated; its line breaks joined).
+proc uscurve::user_line {sub msg} {
+    set msg [join [lmap l [split [string trim $msg] \n] {string trim $l}] "; "]
+    regsub "^uscurve $sub: " $msg {} msg
+    return "uscurve $sub: $msg"
 }
 
 # Write text to a file atomically (temp file + rename), so a failure loses nothing already written.

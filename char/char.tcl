@@ -291,9 +291,10 @@ proc uscurve::char::e {x} { return [format %.9e $x] }
 # {arc in_edge slew(s) load(F) ?ccs 0|1?}; ccs 1 asks for the point's CCS vector.
 # The session's job runs ngspice and then, in the same worker slot, char/worker.tcl on its
 # waveforms (binary rawfiles p<K>.raw); run_sessions returns the measured dict per point.
+uscurve::define_cmd_args "uscurve::char::session" {cell corner kind points [-tag tag]}
 proc uscurve::char::session {cell corner kind points args} {
     variable settle_tol
-    uscurve::parse_key_args session args keys {-tag}
+    uscurve::parse_key_args uscurve::char::session args keys {-tag}
     set tag [expr {[info exists keys(-tag)] ? $keys(-tag) : "char"}]
     set info [cell_info $cell]
     set h [header]
@@ -574,10 +575,12 @@ proc uscurve::char::ramp_guess {corner} {
 uscurve::define_cmd_args "uscurve::char::characterize" \
     {-cells cells -corner corner|-corners corners [-netlist extracted|schematic]}
 proc uscurve::char::characterize {args} {
-    uscurve::parse_key_args characterize args keys {-cells -corner -corners -netlist}
-    if {[llength $args]} { uscurve::fail "characterize: unexpected '$args'\nusage: [uscurve::usage uscurve::char::characterize]" }
-    if {![info exists keys(-cells)] || ([info exists keys(-corner)] == [info exists keys(-corners)])} {
-        uscurve::fail "characterize: -cells and one of -corner, -corners are required\nusage: [uscurve::usage uscurve::char::characterize]"
+    set cmd uscurve::char::characterize
+    uscurve::parse_key_args $cmd args keys {-cells -corner -corners -netlist}
+    uscurve::check_argc_eq0 $cmd $args
+    uscurve::exclusive $cmd keys -corner -corners
+    if {![info exists keys(-cells)] || (![info exists keys(-corner)] && ![info exists keys(-corners)])} {
+        uscurve::args_error $cmd "-cells and one of -corner, -corners are required" 4
     }
     set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
     set corners [expr {[info exists keys(-corner)] ? [list $keys(-corner)] : $keys(-corners)}]
@@ -669,11 +672,20 @@ proc uscurve::char::load_result {cell corner kind} {
 }
 
 # bin/uscurve characterize ?-cells {...}? ?-corner c|-corners {...}? ?-netlist kind?
-# characterises and writes one Liberty per corner; prints each file written.
+# characterises and writes one Liberty per corner; prints each file written. No -cells:
+# the library's cells (library_cells); no corner: the kit's default corners.
+uscurve::define_cmd_args "uscurve::cli::characterize" \
+    {[-cells {cell ...}] [-corner corner | -corners {corner ...}] [-netlist extracted|schematic|FILE]}
 proc uscurve::cli::characterize {args} {
-    uscurve::parse_key_args characterize args keys {-cells -corner -corners -netlist}
-    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [library_cells]}]
+    set cmd uscurve::cli::characterize
+    uscurve::parse_key_args $cmd args keys {-cells -corner -corners -netlist}
+    uscurve::check_argc_eq0 $cmd $args
+    uscurve::exclusive $cmd keys -corner -corners
+    set cells [expr {[info exists keys(-cells)] ? [uscurve::kit::check_cells $keys(-cells)] : [uscurve::char::library_cells]}]
     set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
+    if {$kind ni {extracted schematic} && ![file isfile $kind]} {
+        uscurve::args_error $cmd "-netlist '$kind' is neither extracted, schematic nor a netlist file" 7
+    }
     if {[info exists keys(-corner)]} {
         set corners [list $keys(-corner)]
     } elseif {[info exists keys(-corners)]} {
@@ -681,6 +693,7 @@ proc uscurve::cli::characterize {args} {
     } else {
         set corners [uscurve::kit::default_corners]
     }
+    foreach corner $corners { uscurve::corner $corner }
     uscurve::puts_stderr [uscurve::char::characterize -cells $cells -corners $corners -netlist $kind]
     foreach corner $corners {
         puts "$corner $kind: [uscurve::char::write_liberty -corner $corner -netlist $kind -cells $cells]"

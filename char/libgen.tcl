@@ -351,7 +351,7 @@ proc uscurve::char::lib::pin_charge {res pin edge slew load} {
 
 uscurve::define_cmd_args "uscurve::char::write_liberty" {-corner corner [-netlist extracted|schematic] [-cells cells] [-file path]}
 proc uscurve::char::write_liberty {args} {
-    uscurve::parse_key_args write_liberty args keys {-corner -netlist -cells -file}
+    uscurve::parse_key_args uscurve::char::write_liberty args keys {-corner -netlist -cells -file}
     if {![info exists keys(-corner)]} { uscurve::fail "write_liberty: -corner is required" }
     set corner $keys(-corner)
     set kind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]

@@ -490,36 +490,56 @@ namespace eval uscurve::cli {}
 
 uscurve::define_cmd_args "uscurve::cli::extract" {[-cells {cell ...}] [-rc nom]}
 
+# Extraction of each cell: exit 2 when one cannot be extracted (its error on stderr).
+
 proc uscurve::cli::extract {args} {
-    uscurve::parse_key_args uscurve::cli::extract args keys {-cells -rc}
-    if {[llength $args]} { uscurve::fail "extract: unexpected '$args'.\nusage: [uscurve::usage uscurve::cli::extract]" }
-    set cells [uscurve::full_names [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]]
-    set rc [expr {[info exists keys(-rc)] ? $keys(-rc) : "nom"}]
+    set cmd uscurve::cli::extract
+    uscurve::parse_key_args $cmd args keys {-cells -rc}
+    uscurve::check_argc_eq0 $cmd $args
+    set cells [uscurve::kit::check_cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]]
+    set rc [uscurve::cli::rc_arg $cmd keys]
     set bad 0
     foreach c $cells {
-        if {[catch {uscurve::extract::cell $c -rc $rc} p]} {
-            puts "$c FAILED: $p"
+        if {[catch {uscurve::extract::cell $c -rc $rc} p opts]} {
+            if {![uscurve::user_error $opts]} { return -options $opts $p }
+            uscurve::puts_stderr [uscurve::user_line extract "$c: $p"]
             incr bad
         } else {
             set s $uscurve::extract::seconds($c,$rc)
             puts [format "%s %s (%s)" $c $p [expr {$s == 0 ? "cached" : [format %.2fs $s]}]]
         }
     }
-    return [expr {$bad ? 1 : 0}]
+    return [expr {$bad ? 2 : 0}]
+}
+
+# -rc: an RC corner of the kit (a key of its extract_styles), default nom.
+proc uscurve::cli::rc_arg {cmd key_var} {
+    upvar 1 $key_var keys
+    if {![info exists keys(-rc)]} { return nom }
+    set styles [dict get [uscurve::kit::get] extract_styles]
+    if {![dict exists $styles $keys(-rc)]} {
+        uscurve::args_error $cmd "-rc '$keys(-rc)' is not an RC corner of kit [dict get [uscurve::kit::get] name] ([join [dict keys $styles] {, }])" 7
+    }
+    return $keys(-rc)
 }
 
 uscurve::define_cmd_args "uscurve::cli::lvs" {[-cells {cell ...}] [-rc nom]}
 
+# LVS of each cell: exit 1 when one does not match uniquely (a check failed), 2 when one
+# cannot be run (its error on stderr).
 proc uscurve::cli::lvs {args} {
-    uscurve::parse_key_args uscurve::cli::lvs args keys {-cells -rc}
-    if {[llength $args]} { uscurve::fail "lvs: unexpected '$args'.\nusage: [uscurve::usage uscurve::cli::lvs]" }
-    set cells [uscurve::full_names [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]]
-    set rc [expr {[info exists keys(-rc)] ? $keys(-rc) : "nom"}]
+    set cmd uscurve::cli::lvs
+    uscurve::parse_key_args $cmd args keys {-cells -rc}
+    uscurve::check_argc_eq0 $cmd $args
+    set cells [uscurve::kit::check_cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells spine]}]]
+    set rc [uscurve::cli::rc_arg $cmd keys]
     set bad 0
+    set failed 0
     foreach c $cells {
-        if {[catch {uscurve::extract::lvs $c -rc $rc} r]} {
-            puts "$c FAILED: $r"
-            incr bad
+        if {[catch {uscurve::extract::lvs $c -rc $rc} r opts]} {
+            if {![uscurve::user_error $opts]} { return -options $opts $r }
+            uscurve::puts_stderr [uscurve::user_line lvs "$c: $r"]
+            incr failed
             continue
         }
         if {[dict get $r match] ne "unique"} { incr bad }
@@ -527,5 +547,5 @@ proc uscurve::cli::lvs {args} {
             [dict get $r result] [dict get $r devices_a] [dict get $r devices_b] \
             [dict get $r nets_a] [dict get $r nets_b] [dict get $r report]]
     }
-    return [expr {$bad ? 1 : 0}]
+    return [expr {$failed ? 2 : ($bad ? 1 : 0)}]
 }

@@ -10,7 +10,11 @@
 #   uscurve::kit::model_section process
 #   uscurve::kit::check ?name?        error naming what is missing on this machine
 #   uscurve::kit::default_corners     the corners a run takes when none is named
+#   uscurve::kit::cells ?name?        the cells of the kit's library (its spice netlist's subckts)
+#   uscurve::kit::check_cells CELLS   the cells in full (short names expanded); an error naming
+#                                     an unknown one and the kit's nearest names
 #   uscurve::corner NAME              a corner of the kit: {process temperature voltage rc shipped}
+#                                     (an unknown corner: an error naming it and the nearest)
 
 package require uscurve::core
 package provide uscurve::kit 0.1
@@ -18,6 +22,8 @@ package provide uscurve::kit 0.1
 namespace eval uscurve::kit {
     variable kits
     array set kits {}
+    variable cells_cache
+    array set cells_cache {}
 }
 
 proc uscurve::kit::pdk_root {} {
@@ -79,9 +85,41 @@ proc uscurve::kit::check {{name ""}} {
 proc uscurve::corner {name} {
     set corners [dict get [uscurve::kit::get] corners]
     if {![dict exists $corners $name]} {
-        uscurve::fail "unknown corner '$name' (kit [dict get [uscurve::kit::get] name] corners: [dict keys $corners])"
+        set near [uscurve::nearest $name [dict keys $corners]]
+        uscurve::fail "unknown corner '$name' (kit [dict get [uscurve::kit::get] name] has [dict size $corners]\
+            corners[expr {[llength $near] ? "; nearest: [join $near {, }]" : ": [join [dict keys $corners] {, }]"}])" {KIT 2}
     }
     return [dict get $corners $name]
+}
+
+# The cells of the kit's library: the subckt names of its spice netlist, read once.
+proc uscurve::kit::cells {{name ""}} {
+    variable cells_cache
+    set k [get $name]
+    set kn [dict get $k name]
+    if {![info exists cells_cache($kn)]} {
+        set f [path spice $name]
+        if {![file readable $f]} { uscurve::fail "kit $kn: spice netlist not found at $f" {KIT 3} }
+        set cells_cache($kn) [lmap {m c} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} [uscurve::read_file $f]] {set c}]
+    }
+    return $cells_cache($kn)
+}
+
+# CELLS (short or full names) in full; an unknown cell is an error naming it, the kit and
+# the nearest names the kit has.
+proc uscurve::kit::check_cells {cells {name ""}} {
+    set known [cells $name]
+    set lib [dict get [get $name] library]
+    set out {}
+    foreach c [uscurve::full_names $cells] {
+        if {$c ni $known} {
+            set short [regsub "^${lib}__" $c {}]
+            set near [uscurve::nearest $short [lmap k $known {regsub "^${lib}__" $k {}}]]
+            uscurve::fail "unknown cell '$short': $lib in kit [dict get [get $name] name] has no $c[expr {[llength $near] ? " (nearest: [join $near {, }])" : ""}]" {KIT 1}
+        }
+        lappend out $c
+    }
+    return $out
 }
 
 proc uscurve::kit::corners {} {

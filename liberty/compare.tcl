@@ -840,7 +840,7 @@ proc uscurve::libcompare::diff {args} {
 proc uscurve::libcompare::Run {cmd arglist} {
     uscurve::parse_key_args $cmd arglist keys {-rel -abs -corner -max_points}
     if {[llength $arglist] != 2} {
-        uscurve::fail "$cmd takes two Liberty files, A and B.\nusage: [uscurve::usage $cmd]"
+        uscurve::args_error $cmd "two Liberty files, A and B, not [llength $arglist]" 4
     }
     lassign $arglist fa fb
     set corner [expr {[info exists keys(-corner)] ? $keys(-corner) : ""}]
@@ -866,9 +866,8 @@ proc uscurve::cli::diff {args} {
     if {[uscurve::help_requested uscurve::cli::diff $args]} { return 0 }
     if {[catch {uscurve::libcompare::Run uscurve::cli::diff $args} r opts]} {
         # a fault of ours (not the input's) keeps its stack
-        if {[dict get $opts -errorcode] ne "USCURVE"} { return -options $opts $r }
-        set lines [split $r \n]
-        uscurve::puts_stderr "uscurve diff: [join $lines { }]"
+        if {![uscurve::user_error $opts]} { return -options $opts $r }
+        uscurve::puts_stderr [uscurve::user_line diff $r]
         return 2
     }
     lassign $r s text

@@ -1230,13 +1230,13 @@ uscurve::define_cmd_args uscurve::cli::roundtrip {FILE ...}
 # stdout; every error is one line on stderr naming the file ("uscurve roundtrip: FILE...").
 # Returns 0 when every file is identical, 1 when one differs, 2 when one cannot be read.
 proc uscurve::cli::roundtrip {args} {
-    if {![llength $args]} { uscurve::fail "usage: [uscurve::usage uscurve::cli::roundtrip]" }
+    uscurve::check_argc_ge1 uscurve::cli::roundtrip $args
     set rc 0
     set dir [uscurve::build_dir roundtrip]
     foreach f $args {
         if {[catch {uscurve::liberty::parse_file $f} t1 opts]} {
             # a fault of ours (not the file's) keeps its stack
-            if {[dict get $opts -errorcode] ne "USCURVE"} { return -options $opts $t1 }
+            if {![uscurve::user_error $opts]} { return -options $opts $t1 }
             uscurve::puts_stderr "uscurve roundtrip: $t1"
             set rc 2
             continue

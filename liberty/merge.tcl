@@ -981,7 +981,7 @@ proc uscurve::libmerge::subset_tree {lib cells {file ""}} {
 proc uscurve::libmerge::Write {tree path} {
     if {[file isdirectory $path]} { uscurve::fail "$path: is a directory, not an output file" }
     if {[catch {uscurve::liberty::write_file $tree $path} err opts]} {
-        if {[dict get $opts -errorcode] eq "USCURVE"} { return -options $opts $err }
+        if {[uscurve::user_error $opts]} { return -options $opts $err }
         uscurve::fail "$path: cannot write: [lindex [split $err \n] 0]"
     }
     return $path
@@ -1035,9 +1035,9 @@ namespace eval uscurve::cli {}
 # adds the prefix), with the command line's usage string.
 proc uscurve::cli::Run {sub cmd arglist} {
     if {[catch {$cmd {*}$arglist} r opts]} {
-        if {[dict get $opts -errorcode] ne "USCURVE"} { return -options $opts $r }
+        if {![uscurve::user_error $opts]} { return -options $opts $r }
         set r [string map [list [uscurve::usage $cmd] [uscurve::usage uscurve::cli::$sub]] $r]
-        regsub "^(?:$sub: |[uscurve::libmerge::Esc $cmd] )" $r {} r
+        regsub "^(?:$sub: |[uscurve::libmerge::Esc $cmd]:? )" $r {} r
         uscurve::fail $r
     }
     return $r
@@ -1045,7 +1045,7 @@ proc uscurve::cli::Run {sub cmd arglist} {
 
 uscurve::define_cmd_args "uscurve::cli::merge" {-o OUT [-replace] [-name LIBNAME] FILE ...}
 
-# bin/uscurve merge: the path written on stdout; an error is one line on stderr, exit 1
+# bin/uscurve merge: the path written on stdout; an error is one line on stderr, exit 2
 proc uscurve::cli::merge {args} {
     if {[uscurve::help_requested uscurve::cli::merge $args]} { return 0 }
     puts [Run merge uscurve::libmerge::merge $args]
@@ -1054,7 +1054,7 @@ proc uscurve::cli::merge {args} {
 
 uscurve::define_cmd_args "uscurve::cli::subset" {-cells {CELL ...} -o OUT FILE}
 
-# bin/uscurve subset: the path written on stdout; an error is one line on stderr, exit 1
+# bin/uscurve subset: the path written on stdout; an error is one line on stderr, exit 2
 proc uscurve::cli::subset {args} {
     if {[uscurve::help_requested uscurve::cli::subset $args]} { return 0 }
     puts [Run subset uscurve::libmerge::subset $args]

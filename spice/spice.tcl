@@ -247,10 +247,11 @@ proc uscurve::spice::ngspice_exe {tag} {
 # session. Jobs start in the order given: give the longest first. Progress (sessions,
 # points simulated and measured of the total, an ETA from the points done) goes to
 # stderr at every tenth of the work and at each session's end, when anything runs.
+uscurve::define_cmd_args "uscurve::spice::run_jobs" {jobs [-workers n] [-label text]}
 proc uscurve::spice::run_jobs {jobs args} {
     variable pool
     variable analysis_seconds
-    uscurve::parse_key_args run_jobs args keys {-workers -label}
+    uscurve::parse_key_args uscurve::spice::run_jobs args keys {-workers -label}
     set workers [expr {[info exists keys(-workers)] ? $keys(-workers) : [uscurve::jobs]}]
     set n [llength $jobs]
     set results [lrepeat $n {}]

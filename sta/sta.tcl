@@ -31,7 +31,7 @@
 #       off-grid points add is the tables' interpolation.
 # Gates, faults and figures (sta/gates.tcl, sta/faults.tcl, sta/figures.tcl)
 #   uscurve::sta::liberty_file CORNER ?KIND?   our Liberty, made (cached) from code
-#   uscurve::sta::verdict CLASS                pass | unmet | fail, with tests/unmet.tcl
+#   uscurve::sta::verdict CLASS                pass | unmet | fail, with report/unmet_figures.tcl
 #   uscurve::sta::plant -fault F -liberty IN -file OUT ?-cell C? ?-pin P?
 #       a copy of a Liberty with one fault: rise_fall_swap unit_x1000 timing_sense_wrong
 #       factor_2 min_copy
@@ -75,12 +75,15 @@ source [file join [file dirname [info script]] leakage.tcl]
 
 # bin/uscurve check: the readers and the accuracy gates on our Liberty at each corner;
 # prints one line per figure that is not met and returns 0 when every gate passes (or its
-# figure is a row of tests/unmet.tcl).
-uscurve::define_cmd_args "uscurve::cli::check" {[-corners corners] [-cells cells]}
+# figure is a row of report/unmet_figures.tcl).
+uscurve::define_cmd_args "uscurve::cli::check" {[-corners {corner ...}] [-cells {cell ...}]}
 proc uscurve::cli::check {args} {
-    uscurve::parse_key_args check args keys {-corners -cells}
+    set cmd uscurve::cli::check
+    uscurve::parse_key_args $cmd args keys {-corners -cells}
+    uscurve::check_argc_eq0 $cmd $args
     set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
-    set copt [expr {[info exists keys(-cells)] ? [list -cells $keys(-cells)] : {}}]
+    foreach corner $corners { uscurve::corner $corner }
+    set copt [expr {[info exists keys(-cells)] ? [list -cells [uscurve::kit::check_cells $keys(-cells)]] : {}}]
     set bad 0
     set design [uscurve::liberty::readers_design]
     foreach corner $corners {

@@ -79,10 +79,75 @@ proc spec_with_kit {kit} {
     return [uscurve::write_file [file join [uscurve::build_dir tests cli spec_$kit] spec.tcl] $text]
 }
 
-test cli-usage-1 {no subcommand prints the usage and the subcommands, exit 0} -body {
-    lassign [run] status out
-    list $status [regexp {usage: uscurve SUBCOMMAND} $out] [regexp {characterize.*check.*extract.*lvs.*ring.*roundtrip} $out]
-} -result {0 1 1}
+test cli-usage-1 {no subcommand: the usage and the subcommands on one line of stderr, nothing on stdout, exit 2} -body {
+    lassign [run_apart {}] status out err
+    list $status $out [one_line $err] [regexp {^usage: uscurve SUBCOMMAND} $err] [regexp {characterize.*check.*extract.*lvs.*ring.*roundtrip.*unmet} $err]
+} -result {2 {} 1 1 1}
+
+test cli-usage-2 {-help alone: the usage on stdout, exit 0} -body {
+    lassign [run_apart {} -help] status out err
+    list $status [regexp {^usage: uscurve SUBCOMMAND} $out] $err
+} -result {0 1 {}}
+
+# The user's mistakes, each through bin/uscurve: exit 2, one line on stderr (that line
+# matched), nothing on stdout. {args... stderr-pattern}
+set ::cli_usage [string map {[ \\[ ] \\]} [uscurve::usage uscurve::cli::characterize]]
+foreach {::name ::case} [list \
+    split      [list characterize -cells "\{inv_2" nand2_1 "nor2_1\}" -corner tt_025C_1v80 \
+                    "uscurve characterize: the shell split -cells {inv_2 nand2_1 nor2_1} into 3 words ('{inv_2' 'nand2_1' 'nor2_1}'): quote it, -cells \"inv_2 nand2_1 nor2_1\"; usage: $::cli_usage"] \
+    split-open [list characterize -cells "\{inv_2" nand2_1 "uscurve characterize: '{inv_2' 'nand2_1': not a list (an unmatched brace or quote); usage: *"] \
+    missing    [list characterize -corner tt_025C_1v80 -cells "uscurve characterize: -cells needs a value; usage: $::cli_usage"] \
+    missing-2  [list characterize -cells -corner tt_025C_1v80 "uscurve characterize: -cells needs a value; usage: $::cli_usage"] \
+    twice      [list characterize -cells inv_2 -cells nand2_1 "uscurve characterize: -cells given twice; usage: $::cli_usage"] \
+    contradict [list characterize -cells inv_2 -corner tt_025C_1v80 -corners {tt_025C_0v40} \
+                    "uscurve characterize: -corner and -corners contradict each other: give one; usage: $::cli_usage"] \
+    unknown    [list characterize -bogus 1 "uscurve characterize: -bogus is not a known keyword or flag; usage: $::cli_usage"] \
+    positional [list characterize inv_2 "uscurve characterize: unexpected argument 'inv_2'; usage: $::cli_usage"] \
+    cell       [list characterize -cells nand2_x -corner tt_025C_1v80 \
+                    "uscurve characterize: unknown cell 'nand2_x': sky130_fd_sc_hd in kit sky130A has no sky130_fd_sc_hd__nand2_x (nearest: nand2_1, nand2_2, nand2_4)"] \
+    corner     [list characterize -cells inv_2 -corner tt_025C_1v8 \
+                    "uscurve characterize: unknown corner 'tt_025C_1v8' (kit sky130A has 17 corners; nearest: tt_025C_1v80, tt_025C_0v80, tt_025C_1v20)"] \
+    netlist    [list characterize -cells inv_2 -corner tt_025C_1v80 -netlist layout \
+                    "uscurve characterize: -netlist 'layout' is neither extracted, schematic nor a netlist file; usage: $::cli_usage"] \
+    arc        [list characterize -cells ebufn_1 -corner tt_025C_1v80 "uscurve characterize: cell sky130_fd_sc_hd__ebufn_1: pin TE_B does not affect Z"] \
+    extract    [list extract -cells foo_1 "uscurve extract: unknown cell 'foo_1': sky130_fd_sc_hd in kit sky130A has no sky130_fd_sc_hd__foo_1 (nearest: fa_1, fah_1)"] \
+    lvs-rc     [list lvs -cells inv_2 -rc typ "uscurve lvs: -rc 'typ' is not an RC corner of kit sky130A (nom, max, min); usage: uscurve lvs *"] \
+    ring       [list ring -corners tt_025C_1v8 "uscurve ring: unknown corner 'tt_025C_1v8' *"] \
+    check      [list check -cells inv_2 -cells nand2_1 "uscurve check: -cells given twice; usage: uscurve check *"] \
+    report     [list report -corners {tt_025C_1v80 xx} "uscurve report: unknown corner 'xx' *"] \
+    all        [list all -cells foo_1 "uscurve all: unknown cell 'foo_1': sky130_fd_sc_hd in kit sky130A has no sky130_fd_sc_hd__foo_1 (nearest: fa_1, fah_1)"] \
+    diff       [list diff -bogus "uscurve diff: -bogus is not a known keyword or flag; usage: uscurve diff A B *"] \
+    subset     [list subset -cell x "uscurve subset: -cell is not a known keyword or flag; usage: uscurve subset -cells {CELL ...} -o OUT FILE"] \
+    merge      [list merge -o x.lib -o y.lib "uscurve merge: -o given twice; usage: uscurve merge *"] \
+    roundtrip  [list roundtrip "uscurve roundtrip: an argument is required; usage: uscurve roundtrip FILE ..."] \
+    histograms [list histograms -dir "uscurve histograms: -dir needs a value; usage: uscurve histograms *"] \
+    unmet      [list unmet -kind nosuch "uscurve unmet: -kind 'nosuch' is not a kind of row (figure, command, library, ring, noise_margin, report, fault, format, kit); usage: uscurve unmet *"] \
+    sub        [list charactrize "uscurve: unknown subcommand 'charactrize' (nearest: characterize); subcommands: *"] \
+    test       [list test -bogus "uscurve test: -bogus is not a known keyword or flag; usage: uscurve test *"] \
+    test-file  [list test tests/nosuch.test "uscurve test: tests/nosuch.test: no such test file; usage: uscurve test *"] \
+    ] {
+    test cli-mistake-$::name "bin/uscurve [lrange $::case 0 end-1]: exit 2, one line on stderr naming the mistake, nothing on stdout" -body {
+        lassign [run_apart {} {*}[lrange $::case 0 end-1]] status out err
+        list $status $out [one_line $err] [expr {[string match "[lindex $::case end]\n" $err] ? "matched" : $err}]
+    } -result {2 {} 1 matched}
+}
+
+test cli-help-all {every subcommand's -help: its usage under its own name, naming each of its flags, on stdout, exit 0} -body {
+    set bad {}
+    foreach sub [lsort [dict keys $uscurve::cli::providers]] {
+        lassign [run_apart {} $sub -help] status out err
+        if {$status != 0 || $err ne "" || ![string match "usage: uscurve $sub*" $out]} { lappend bad "$sub: $status $out $err" }
+    }
+    lassign [run_apart {} test -help] status out err
+    if {$status != 0 || ![string match "usage: uscurve test*" $out]} { lappend bad "test: $status $out" }
+    # the flags each subcommand's parser takes are in its usage
+    foreach {sub flags} {characterize {-cells -corner -corners -netlist} extract {-cells -rc} lvs {-cells -rc} check {-corners -cells}
+                         ring {-cells -corners} report {-file -cells -corners} histograms {-dir} all {-cells -corners -report}
+                         unmet {-kind} merge {-o -replace -name} subset {-cells -o} diff {-rel -abs -corner -max_points}} {
+        foreach f $flags { if {![regexp "\[\\\[ \]$f\[\\\] \]" "[uscurve::usage uscurve::cli::$sub] "]} { lappend bad "$sub lacks $f" } }
+    }
+    set bad
+} -result {}
 
 test cli-unknown-1 {an unknown subcommand is an error naming it, exit 2} -body {
     lassign [run nosuch] status out
@@ -97,6 +162,12 @@ test cli-characterize-1 {characterize writes the Liberty of a corner and names i
     # a one-inverter library is no reader's test input: take it away again
     file delete [file join [uscurve::build_dir lib] uscurve_sky130_fd_sc_hd__tt_025C_1v80__inv_2.lib]
 } -result {0 1}
+
+test cli-characterize-nocells {characterize with no -cells characterises the library's cells at the corner and writes their Liberty} -body {
+    lassign [run_apart {} characterize -corner tt_025C_1v80] status out err
+    list $status [regexp {^tt_025C_1v80 extracted: \S+\.lib$} $out] \
+        [regexp "tt_025C_1v80 extracted: [llength [uscurve::char::library_cells]] cells, \\d+ points" $err]
+} -result {0 1 1}
 
 test cli-characterize-2 {an unknown corner is an error naming it, non-zero exit} -body {
     lassign [run characterize -cells inv_2 -corner xx_1v00] status out
@@ -147,23 +218,42 @@ test cli-check-1 {check runs the readers and every accuracy gate on our Liberty 
         [regexp {readers tt_025C_0v40: OpenSTA clean, Yosys mapped} $out] [regexp {check: (\d+) figures, 0 not met} $out]
 } -result {0 1 1 1}
 
-test cli-all-1 {all runs the main job, writes the report with the unmet list and every figure kind, and its figures replace the earlier ones} -body {
+test cli-all-1 {all runs the main job, writes the report with the unmet list and every figure kind, its figures replace the earlier ones, and its last lines are the report's counts} -body {
     set f [file join [uscurve::build_dir tests cli] cells.md]
     file delete $f
-    # a figure of an earlier run: a complete run replaces the whole set
+    # a figure of an earlier run: a complete run replaces the whole set, but for the
+    # planted faults' figures (kind fault), which it does not measure
     set figs [uscurve::report::figures_dir]
     uscurve::write_file [file join $figs earlier_stale.tcl] [dict create figure earlier_stale kind earlier pass 1]
+    uscurve::write_file [file join $figs fault.earlier_fault.tcl] [dict create figure fault.earlier_fault kind fault fault earlier_fault caught 1 status pass]
     lassign [run all -report $f] status out
     set r [uscurve::read_file $f]
     set names [lmap g [glob -nocomplain -tails -directory $figs *.tcl] {file rootname $g}]
+    set lines [split [string trim $out] \n]
+    regexp {## Unmet \((\d+)\)\n\n(unmet: [^\n]*)\.\n} $r -> nrows countline
+    regexp {Verdicts over every figure: ([^\n]*)\.} $r -> verdicts
     list $status [regexp {failed steps: none} $out] \
-        [lmap {m k} [regexp -all -inline {\n## ([^\n]+)} $r] {set k}] \
-        [expr {"earlier_stale" in $names}] [expr {[llength $names] > 100}] \
+        [lmap {m k} [regexp -all -inline {\n## ([^\n]+)} $r] {regsub {^Unmet \(\d+\)$} $k {Unmet (N)}}] \
+        [expr {"earlier_stale" in $names}] [expr {"fault.earlier_fault" in $names}] [expr {[llength $names] > 100}] \
         [glob -nocomplain -tails -directory [file dirname $figs] figures.*] \
         [expr {[llength [lsearch -all -glob $names leakage_*]] && [llength [lsearch -all -glob $names shipped_median_rel.*]]
-               && [llength [lsearch -all -glob $names direct_worst.*]]}]
-} -result [list 0 1 [list Terms "Unmet ([llength [uscurve::report::unmet]])" {tt_025C_1v80: NLDM per arc} {tt_025C_1v80: per cell} \
-                          {tt_025C_0v40: NLDM per arc} {tt_025C_0v40: per cell} Histograms] 0 1 {} 1]
+               && [llength [lsearch -all -glob $names direct_worst.*]] && [llength [lsearch -all -glob $names ring.*]]
+               && [llength [lsearch -all -glob $names readers.*]]}] \
+        [expr {[lindex $lines end] eq $countline}] [string match "* ($nrows rows)" $countline] \
+        [expr {[lindex $lines end-1] eq "figures: $verdicts"}]
+} -cleanup {
+    file delete [file join [uscurve::report::figures_dir] fault.earlier_fault.tcl]
+} -result [list 0 1 [list Terms "Unmet (N)" {tt_025C_1v80: NLDM per arc} {tt_025C_1v80: per cell} \
+                          {tt_025C_0v40: NLDM per arc} {tt_025C_0v40: per cell} Histograms] 0 1 1 {} 1 1 1 1]
+
+test cli-all-shipped {the report: the shipped columns at the corner that ships a Liberty (1.80 V), none at 0.40 V} -body {
+    set r [uscurve::read_file [file join [uscurve::build_dir tests cli] cells.md]]
+    set t18 [lindex [regexp -inline {## tt_025C_1v80: NLDM per arc\n\n([^\n]*)\n} $r] 1]
+    set i [string first "## tt_025C_0v40: NLDM per arc" $r]
+    set t04 [string range $r $i [string first "## tt_025C_0v40: per cell" $r]]
+    list [regexp {cell_rise shipped \| cell_rise direct} $t18] [regexp {No Liberty ships at tt_025C_0v40: no shipped column} $t04] \
+        [regexp {shipped} [regsub {No Liberty ships[^\n]*} $t04 {}]] [regexp {\| xnor2_1 \| A \(B\) \| [-+][0-9.]+%[^|]* \| [-+]} $t04]
+} -result {1 1 0 1}
 
 # ---------------------------------------------------------------- a run that cannot be complete
 
@@ -287,9 +377,9 @@ test cli-roundtrip-mixed {roundtrip of a good and a bad file: identical on stdou
         [expr {$err eq "uscurve roundtrip: $bad: no such Liberty file\n" ? "ok" : $err}]
 } -result {1 ok ok}
 
-test cli-roundtrip-usage {roundtrip without a file: the usage on stderr, nothing on stdout} -body {
+test cli-roundtrip-usage {roundtrip without a file: the usage on stderr, nothing on stdout, exit 2} -body {
     lassign [run_apart {} roundtrip] status out err
-    list [expr {$status != 0}] $out [one_line $err] [string match "uscurve roundtrip: usage: uscurve roundtrip FILE ...*" $err]
-} -result {1 {} 1 1}
+    list $status $out [one_line $err] [string match "uscurve roundtrip: an argument is required; usage: uscurve roundtrip FILE ...*" $err]
+} -result {2 {} 1 1}
 
 cleanupTests

@@ -147,11 +147,15 @@ sky130_fd_sc_hd__nand2_1 *sky130_fd_sc_hd__nand2_1.spice (cached)
 $inv unique (Circuits match uniquely.; devices 2/2 nets 6/6) *lvs.txt
 sky130_fd_sc_hd__nand2_1 unique *" -result {0 0}
 
-test extract-cli-short-unknown {a short name with no layout fails naming the full cell, exit code 1} -body {
-    uscurve::cli::lvs -cells {nosuch_1}
-} -match glob -output "sky130_fd_sc_hd__nosuch_1 FAILED: cell sky130_fd_sc_hd__nosuch_1 has no layout: sky130_fd_sc_hd__nosuch_1.mag not found in */mag\n" -result 1
+test extract-cli-short-unknown {a short name the kit lacks is an error naming it and the nearest names (errorcode USCURVE KIT 1), before any run} -body {
+    list [catch {uscurve::cli::lvs -cells {nosuch_1}} e o] $e [dict get $o -errorcode]
+} -result {1 {unknown cell 'nosuch_1': sky130_fd_sc_hd in kit sky130A has no sky130_fd_sc_hd__nosuch_1 (nearest: nor2_1, nor2b_1, nor3_1)} {USCURVE KIT 1}}
 
-test extract-cli-short-bin {bin/uscurve lvs -cells "inv_2 nand2_1" (the command line of the issue) matches both, exit 0} -body {
+test extract-layout-missing {a cell whose layout is missing is an error naming the full cell and the file} -body {
+    uscurve::extract::cell sky130_fd_sc_hd__nosuch_1
+} -returnCodes error -match glob -result {cell sky130_fd_sc_hd__nosuch_1 has no layout: sky130_fd_sc_hd__nosuch_1.mag not found in */mag}
+
+test extract-cli-short-bin {bin/uscurve lvs -cells "inv_2 nand2_1" (short names, as a user types them) matches both, exit 0} -body {
     set code [catch {exec [file join [uscurve::root] bin uscurve] lvs -cells "inv_2 nand2_1" 2>@1} out]
     list $code [regexp -all -line "^sky130_fd_sc_hd__(inv_2|nand2_1) unique " $out] [string match *not\ found* $out]
 } -result {0 2 0}

@@ -1,9 +1,22 @@
 # Test runner: each tests/*.test file runs in its own OpenSTA process (sta), so a crash
-# in one file is counted, not fatal. Prints the unmet list and, last, "N passed, N failed".
-#   tclsh tests/run.tcl ?FILE.test ...?
+# in one file is counted, not fatal. Prints the unmet list (bin/uscurve unmet) and, last,
+# "N passed, N failed".
+#   tclsh tests/run.tcl ?FILE.test ...?      (bin/uscurve test)
+# Exit 0 when every test passed, 1 when one failed, 2 on a usage error.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set files $argv
+set usage "usage: uscurve test \[tests/FILE.test ...\] (no file: every tests/*.test)"
+proc usage_error {msg} {
+    puts stderr "uscurve test: $msg; $::usage"
+    exit 2
+}
+set files {}
+foreach a $argv {
+    if {$a in {-h -help --help}} { puts $usage; exit 0 }
+    if {[string match -* $a]} { usage_error "$a is not a known keyword or flag" }
+    if {![file isfile $a] || [file extension $a] ne ".test"} { usage_error "$a: no such test file" }
+    lappend files $a
+}
 if {![llength $files]} { set files [lsort [glob -directory $here *.test]] }
 set passed 0; set failed 0; set skipped 0
 set failures {}
@@ -41,13 +54,11 @@ foreach f $files {
     }
     flush stdout
 }
-# the one list of unmet figures
-set unmet [source [file join $here unmet.tcl]]
-puts "==== unmet figures: [llength $unmet]"
-foreach row $unmet {
-    lassign $row figure measured bound reason
-    puts [format "  %-48s measured %-12s bound %-10s %s" $figure $measured $bound $reason]
-}
+# the one unmet list: the figures not met and the deliverables not built, from what this
+# run recorded and what the project holds
+puts "==== unmet list (bin/uscurve unmet)"
+catch {exec [file join $root bin uscurve] unmet 2>@1} out
+foreach line [split [regsub {\n?child process exited abnormally$} $out {}] \n] { puts "  $line" }
 if {$skipped > 0} {
     puts "==== $skipped skipped tests count as failed: nothing may be skipped"
     incr failed $skipped
