@@ -11,4 +11,5 @@ package ifneeded uscurve::char    0.1 [list source [file join $dir char char.tcl
 package ifneeded uscurve::ring    0.1 [list source [file join $dir ring ring.tcl]]
 package ifneeded uscurve::sta     0.1 [list source [file join $dir sta sta.tcl]]
 package ifneeded uscurve::report  0.1 [list source [file join $dir report report.tcl]]
+package ifneeded uscurve::unmet   0.1 [list source [file join $dir report unmet.tcl]]
 package ifneeded uscurve          0.1 [list source [file join $dir uscurve.tcl]]

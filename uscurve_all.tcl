@@ -2,15 +2,19 @@
 # accuracy and CCS gates, and the report, each step reported on stdout. Sourced by
 # uscurve.tcl once every concern is loaded; report/ renders, this runs.
 
-uscurve::define_cmd_args "uscurve::cli::all" {[-cells cells] [-corners corners] [-report path]}
+uscurve::define_cmd_args "uscurve::cli::all" {[-cells {cell ...}] [-corners {corner ...}] [-report path]}
+# Exit 0 when every step passed (the report written, the figures replaced), 1 when a step
+# failed (one line on stderr naming the failed steps; the report and the figures of the
+# earlier run left as they were).
 proc uscurve::cli::all {args} {
-    uscurve::parse_key_args all args keys {-cells -corners -report}
-    if {[llength $args]} { uscurve::fail "all: unexpected argument '[lindex $args 0]'.\nusage: [uscurve::usage uscurve::cli::all]" }
-    set cells [uscurve::char::full_names [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::char::library_cells]}]]
+    set cmd uscurve::cli::all
+    uscurve::parse_key_args $cmd args keys {-cells -corners -report}
+    uscurve::check_argc_eq0 $cmd $args
     set reportf [expr {[info exists keys(-report)] ? $keys(-report) : [file join [uscurve::root] reports cells.md]}]
     set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
     # before any step: what a user can get wrong
     uscurve::kit::check
+    set cells [expr {[info exists keys(-cells)] ? [uscurve::kit::check_cells $keys(-cells)] : [uscurve::char::library_cells]}]
     foreach corner $corners { uscurve::corner $corner }
     uscurve::report::writable $reportf
     # figures of this run only, aside until the run is complete
@@ -19,13 +23,14 @@ proc uscurve::cli::all {args} {
     file delete -force $stage
     set uscurve::report::staging $stage
     try {
-        set failed [uscurve::cli::AllSteps $cells $corners $reportf]
+        set failed [uscurve::cli::AllSteps $cells $corners $reportf $figdir]
     } finally {
         set uscurve::report::staging ""
     }
     if {[llength $failed]} {
         file delete -force $stage
-        uscurve::fail "failed steps: [join $failed {, }]; $reportf and $figdir left as they were"
+        uscurve::puts_stderr "uscurve all: failed steps: [join $failed {, }]; $reportf and $figdir left as they were"
+        return 1
     }
     # the new figures in the place of the old
     set old [file join [file dirname $figdir] figures.old[pid]]
@@ -41,7 +46,7 @@ proc uscurve::cli::all {args} {
 
 # The steps of `all`, each reported on stdout; the names of the failed ones. The report is
 # the last step, written only when every other step passed.
-proc uscurve::cli::AllSteps {cells corners reportf} {
+proc uscurve::cli::AllSteps {cells corners reportf figdir} {
     set failed {}
     set t00 [clock milliseconds]
     set step {{name body} {
@@ -85,37 +90,13 @@ proc uscurve::cli::AllSteps {cells corners reportf} {
     apply $step readers {
         set design [uscurve::liberty::readers_design]
         dict for {corner lib} $libs {
-            set s [uscurve::liberty::check_sta $lib]
-            set y [uscurve::liberty::check_yosys $lib $design]
-            uscurve::report::record readers.$corner [dict create kind readers figure readers.$corner corner $corner \
-                measured "sta [llength [dict get $s messages]] warnings/errors; yosys [expr {[dict get $y ok] ? "mapped" : "failed"}]" \
-                bound "no warning, mapped" pass [expr {[dict get $s ok] && [dict get $y ok]}] \
-                command "uscurve::liberty::check_sta / check_yosys [file tail $lib]"]
-            puts "   $corner: sta ok [dict get $s ok], yosys ok [dict get $y ok]"
+            set f [uscurve::sta::readers_figure $corner $lib $design]
+            puts "   $corner: [dict get $f measured]"
         }
     }
     apply $step rings {
         # the study's rings of the spine cells (ring::ring_cells)
-        set all [uscurve::ring::measure -corners $corners]
-        dict for {cell byc} $all {
-            dict for {corner d} $byc {
-                set r [dict get $d ring]
-                set s [dict get $d vtc_sweep]
-                uscurve::report::record ring.$corner.$cell.figures [dict create kind ring figure ring.$corner.$cell.figures \
-                    corner $corner cell $cell \
-                    measured [format "VIL %.4g VIH %.4g VOL %.4g VOH %.4g NMH %.4g NML %.4g V; tPHL %.4g tPLH %.4g tau %.4g s; f %.4g Hz; period ring %.4g sta %.4g path %.4g s" \
-                        [dict get $s vil] [dict get $s vih] [dict get $s vol] [dict get $s voh] [dict get $s nmh] [dict get $s nml] \
-                        [dict get $r tphl] [dict get $r tplh] [dict get $r tau] [dict get $r f] [dict get $r period] \
-                        [dict get $d sta period] [dict get $d path period]] \
-                    command "uscurve::ring::measure -cells $cell -corners $corner"]
-                dict for {g v} [dict get $d gates] {
-                    uscurve::report::record ring.$corner.$cell.$g [dict create kind ring figure ring.$corner.$cell.$g \
-                        corner $corner cell $cell measured [dict get $v error] bound [dict get $v bound] \
-                        {*}[expr {[dict get $v kind] eq "abs" ? {unit V} : {}}] pass [dict get $v pass] \
-                        command "uscurve::ring::measure -cells $cell -corners $corner"]
-                }
-            }
-        }
+        uscurve::ring::record_figures [uscurve::ring::measure -corners $corners]
     }
     apply $step "accuracy (shipped tables, direct runs)" { uscurve::sta::accuracy_figures -corners $corners -cells $cells }
     apply $step "CCS and capacitances" { uscurve::sta::ccs::figures -corners $corners -cells $cells }
@@ -125,13 +106,20 @@ proc uscurve::cli::AllSteps {cells corners reportf} {
     if {[llength $failed]} {
         puts "== report: not written (failed steps)"
     } else {
+        # figures of kinds this run does not measure (the planted faults the test suite
+        # catches) stay from the earlier runs
+        uscurve::report::carry_over $figdir
         apply $step report {
-            set counts [uscurve::report::write_cells $reportf -cells $cells -corners $corners -command "bin/uscurve all"]
-            puts "   $reportf: $counts"
+            set r [uscurve::report::write_cells $reportf -cells $cells -corners $corners -command "bin/uscurve all"]
+            puts "   $reportf written"
         }
     }
     puts [format "== done in %.0f s; failed steps: %s" [expr {([clock milliseconds] - $t00) / 1000.0}] \
               [expr {[llength $failed] ? [join $failed {, }] : "none"}]]
+    if {![llength $failed]} {
+        # last, the counts the report gives
+        puts "figures: [uscurve::report::verdict_line [dict get $r verdicts]]"
+        puts [uscurve::unmet::count_line [dict get $r unmet]]
+    }
     return $failed
 }
-

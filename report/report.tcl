@@ -10,8 +10,12 @@
 # made it, the corner, cell, arc class ...) in build/figures/<FIGURE>.tcl (while `all` runs,
 # in its folder aside: see uscurve::cli::all); `figures` reads them all back;
 # `uscurve::cli::report` writes reports/cells.md from them (and refuses when there are none).
+# `record_fault FAULT CAUGHT ...` records a planted fault's verdict (the tests that plant
+# them call it).
 #
-#   uscurve::report::unmet          rows of tests/unmet.tcl
+#   uscurve::report::unmet          the figures measured and not met (report/unmet_figures.tcl),
+#                                   {figure measured bound reason} per row; the whole unmet
+#                                   list, with the deliverables not built, is uscurve::unmet
 
 package require uscurve::core
 package provide uscurve::report 0.1
@@ -97,6 +101,31 @@ proc uscurve::report::record {figure data} {
     return $figure
 }
 
+# Into the figures folder of this run (the staging folder of `all`), the figures of FROM
+# of the kinds `all` does not measure, when this run recorded none of them: the planted
+# faults the test suite catches (kind fault) stay recorded when `all` replaces its own.
+# Anything else of an earlier run goes.
+proc uscurve::report::carry_over {from {kinds {fault}}} {
+    set here [figures_dir]
+    if {[file normalize $from] eq [file normalize $here]} return
+    package require uscurve::unmet
+    set made [lsort -unique [lmap f [figures] {uscurve::unmet::kind_of $f}]]
+    foreach p [glob -nocomplain -directory $from *.tcl] {
+        set f [uscurve::read_file $p]
+        set k [uscurve::unmet::kind_of $f]
+        if {$k ni $kinds || $k in $made || [file exists [file join $here [file tail $p]]]} continue
+        file copy $p [file join $here [file tail $p]]
+    }
+}
+
+# A planted fault's figure (kind fault, record fault.FAULT): caught 1 when it failed on a
+# value outside the tolerance on the arc it was planted on (then status pass: the gate
+# did its work), with what was measured there; args: more keys (arc measured bound ...).
+proc uscurve::report::record_fault {fault caught args} {
+    return [record fault.$fault [dict create kind fault fault $fault caught [expr {$caught ? 1 : 0}] \
+        status [expr {$caught ? "pass" : "fail"}] {*}$args]]
+}
+
 proc uscurve::report::figures {} {
     set out {}
     foreach f [lsort [glob -nocomplain -directory [figures_dir] *.tcl]] {
@@ -106,7 +135,7 @@ proc uscurve::report::figures {} {
 }
 
 proc uscurve::report::unmet {} {
-    return [uplevel #0 [list source [file join [uscurve::root] tests unmet.tcl]]]
+    return [uplevel #0 [list source [file join [uscurve::root] report unmet_figures.tcl]]]
 }
 
 # ------------------------------------------------------------------ the report
@@ -161,13 +190,16 @@ proc uscurve::report::bound_text {f} {
 # reports/cells.md: one table per corner (a row per arc: cell, related pin and state;
 # per entry the shipped median and the direct worst, with their point counts), a table
 # per corner of the cell-level figures (CCS, capacitances, leakage, density), the terms
-# in one line each, and the unmet rows once. Renders the recorded figures only.
+# in one line each, and the unmet list once (uscurve::unmet: the figures not met and the
+# deliverables not built). The shipped medians only at a corner that ships a Liberty.
+# Renders the recorded figures only. Returns {verdicts {VERDICT N ...} unmet ROWS}.
+uscurve::define_cmd_args "uscurve::report::write_cells" {path -cells cells -corners corners -command text}
 proc uscurve::report::write_cells {path args} {
-    uscurve::parse_key_args write_cells args keys {-cells -corners -command}
+    package require uscurve::unmet
+    uscurve::parse_key_args uscurve::report::write_cells args keys {-cells -corners -command}
     set figs {}
     foreach f [figures] { dict set figs [dict get $f figure] $f }
-    set counts {}
-    dict for {n f} $figs { dict incr counts [verdict $f] }
+    set counts [verdict_counts [dict values $figs]]
     set cells $keys(-cells)
     set lib [uscurve::spec library]
     set entries {cell_rise cell_fall rise_transition fall_transition}
@@ -176,31 +208,37 @@ proc uscurve::report::write_cells {path args} {
     lappend out "# uscurve: [llength $cells] cells of $lib at [join $keys(-corners) { and }]" ""
     lappend out "Made by `$keys(-command)` from the figures it recorded; `bin/uscurve report` renders them again." \
         "Cells: [join [lmap c $cells {string map [list ${lib}__ {}] $c}] {, }]. Verdicts over every figure:\
-         [join [lmap {k v} $counts {expr {$k eq "" ? "$v recorded" : "$v $k"}}] {, }]." ""
+         [verdict_line $counts]." ""
     lappend out "## Terms" "" \
         "- **arc**: related pin and side-input state (`A (!B)`: pin A with B low, the group's `when`); a pin with one sensitising state has one group without `when`; `dflt+`/`dflt-` is the group without `when` beside conditional ones (positive/negative unate), at each table point the state whose delay is largest there." \
         "- **arc class**: cell x arc x entry (cell_rise, cell_fall, rise_transition, fall_transition)." \
         "- **shipped median**: median over the shipped table's index points of (ours - kit) / kit; gated (|median| <= [expr {100 * [dict get $g shipped_median_rel extracted]}] %) for the kit's state, the state whose four tables are closest to the kit's (marked `*`); other states and default groups are reported (in parentheses)." \
         "- **direct worst**: the largest relative error over the off-grid points (each grid cell's geometric midpoint and 4 seeded points) of OpenSTA on our Liberty, the state tied by set_case_analysis, against an independent ngspice deck; gate max([expr {100 * [dict get $g direct_worst rel]}] %, [expr {[dict get $g direct_worst abs_s] * 1e12}] ps) at every point." \
         "- **widened class bound** (w): a class over its gate passing on a bound at most [dict get $g class_bound_max_factor] x the gate's, whose measured reason holds (sta/class_bounds.tcl)." \
-        "- **unmet** (u): over its bound and a row of tests/unmet.tcl with this value; **x**: failed." \
+        "- **unmet** (u): over its bound and a row of the figures not met (report/unmet_figures.tcl) with this value; **x**: failed." \
         "- **ccs_ceff**: OpenSTA's CCS delay calculator with a pi load against ngspice with the same load, delay and slew at the driver pin and the far end (worst of 5 loads per arc and edge)." \
         "- **CCS charge**: each output_current vector's charge against C_load x supply (gate [expr {100 * [dict get $g ccs_charge_rel]}] %); **caps**: pin and receiver capacitances against an independent charge integration (same gate)." \
         "- **leakage**: each state's leakage_power against an independent DC deck (gate [expr {100 * [dict get $g leakage_rel]}] %); **ours/kit**: the ratio to the kit's state values (reported)." ""
-    set unmet [unmet]
-    lappend out "## Unmet ([llength $unmet])" ""
-    if {[llength $unmet]} {
-        lappend out "| figure | measured | bound | reason |" "|---|---|---|---|"
-        foreach row $unmet { lassign $row a b c d; lappend out "| [cell_md $a] | $b | $c | [cell_md $d] |" }
+    set rows [uscurve::unmet::rows]
+    lappend out "## Unmet ([llength $rows])" "" "[uscurve::unmet::count_line $rows]." ""
+    if {[llength $rows]} {
+        lappend out "| kind | item | what |" "|---|---|---|"
+        foreach row $rows { lassign $row a b c; lappend out "| $a | [cell_md $b] | [cell_md $c] |" }
     } else {
-        lappend out "None."
+        lappend out "None: every deliverable is built and every figure met."
     }
     lappend out ""
     foreach corner $keys(-corners) {
+        # the shipped medians: only at a corner that ships a Liberty, and its own
+        set shipped [expr {[dict get [uscurve::corner $corner] shipped] ne ""}]
         lappend out "## $corner: NLDM per arc" ""
+        if {!$shipped} { lappend out "No Liberty ships at $corner: no shipped column." "" }
         set hdr "| cell | arc |"; set sep "|---|---|"
-        foreach e $entries { append hdr " $e shipped | $e direct |"; append sep "---|---|" }
-        lappend out "$hdr n shipped / direct |" "$sep---|"
+        foreach e $entries {
+            if {$shipped} { append hdr " $e shipped |"; append sep "---|" }
+            append hdr " $e direct |"; append sep "---|"
+        }
+        lappend out "$hdr n [expr {$shipped ? "shipped / direct" : "direct"}] |" "$sep---|"
         foreach cell $cells {
             set arcs {}
             dict for {n f} $figs {
@@ -211,7 +249,8 @@ proc uscurve::report::write_cells {path args} {
                 set ns ""; set nd ""
                 foreach e $entries {
                     set sf "shipped_median_rel/extracted/$cell/$arc/$e"
-                    if {[dict exists $figs $sf]} {
+                    if {!$shipped} {
+                    } elseif {[dict exists $figs $sf] && (![dict exists $figs $sf corner] || [dict get $figs $sf corner] eq $corner)} {
                         set f [dict get $figs $sf]
                         set t [format %+.1f%% [expr {100 * [dict get $f median]}]]
                         if {[dict exists $f gated] && ![dict get $f gated]} { set t "($t)" } else { append t "*" }
@@ -229,7 +268,7 @@ proc uscurve::report::write_cells {path args} {
                         append row " |"
                     }
                 }
-                lappend out "$row [expr {$ns eq "" ? "-" : $ns}] / $nd |"
+                lappend out "$row [expr {$shipped ? "[expr {$ns eq "" ? "-" : $ns}] / $nd" : $nd}] |"
             }
         }
         lappend out "" "## $corner: per cell" ""
@@ -264,7 +303,27 @@ proc uscurve::report::write_cells {path args} {
     lappend out "## Histograms" "" \
         "Error histograms per arc class (shipped tables at 1.80 V, direct decks at both corners) are drawn as PNG files in build/report/ by \`bin/uscurve histograms\` (gnuplot); they are not committed." ""
     uscurve::write_file $path "[join $out \n]\n"
+    return [dict create verdicts $counts unmet $rows]
+}
+
+# Figures counted by verdict: {pass N unmet N widened N reported N fail N {} N}.
+proc uscurve::report::verdict_counts {figs} {
+    set counts {}
+    foreach v {pass unmet widened reported fail} { dict set counts $v 0 }
+    foreach f $figs { dict incr counts [verdict $f] }
     return $counts
+}
+
+# The counts in words: "1221 passed, 28 unmet, 5 widened, 200 reported, 0 failed, 15
+# recorded with no gate".
+proc uscurve::report::verdict_line {counts} {
+    set words {pass passed unmet unmet widened {on a widened class bound} reported {reported (no gate)} fail failed {} {recorded with no verdict}}
+    set parts {}
+    dict for {k n} $counts {
+        if {$k eq "" && !$n} continue
+        lappend parts "$n [expr {[dict exists $words $k] ? [dict get $words $k] : $k}]"
+    }
+    return [join $parts {, }]
 }
 
 # An arc id as the report writes it: "A|default|positive_unate" -> "A dflt+".
@@ -331,27 +390,33 @@ proc uscurve::report::histograms {{dir {}}} {
 
 uscurve::define_cmd_args "uscurve::cli::histograms" {[-dir folder]}
 proc uscurve::cli::histograms {args} {
-    uscurve::parse_key_args histograms args keys {-dir}
+    set cmd uscurve::cli::histograms
+    uscurve::parse_key_args $cmd args keys {-dir}
+    uscurve::check_argc_eq0 $cmd $args
     set files [uscurve::report::histograms [expr {[info exists keys(-dir)] ? $keys(-dir) : ""}]]
+    if {![llength $files]} { uscurve::fail "no recorded figure has errors to draw (bin/uscurve all records them)" }
     puts "[llength $files] histograms in [file dirname [lindex $files 0]]"
     return 0
 }
 
-uscurve::define_cmd_args "uscurve::cli::report" {[-file reports/cells.md] [-cells cells] [-corners corners]}
+uscurve::define_cmd_args "uscurve::cli::report" {[-file reports/cells.md] [-cells {cell ...}] [-corners {corner ...}]}
 proc uscurve::cli::report {args} {
-    uscurve::parse_key_args report args keys {-file -cells -corners}
-    if {[llength $args]} { uscurve::fail "report: unexpected argument '[lindex $args 0]'.\nusage: [uscurve::usage uscurve::cli::report]" }
+    set cmd uscurve::cli::report
+    uscurve::parse_key_args $cmd args keys {-file -cells -corners}
+    uscurve::check_argc_eq0 $cmd $args
     set f [expr {[info exists keys(-file)] ? $keys(-file) : [file join [uscurve::root] reports cells.md]}]
+    set cells [expr {[info exists keys(-cells)] ? [uscurve::kit::check_cells $keys(-cells)] : [uscurve::full_names [uscurve::spec cells usable]]}]
+    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
+    foreach corner $corners { uscurve::corner $corner }
     uscurve::report::writable $f
     # a report of nothing would only replace the one there
     if {![llength [glob -nocomplain -directory [uscurve::report::figures_dir] *.tcl]]} {
         uscurve::fail "no recorded figures in [uscurve::report::figures_dir] (bin/uscurve all records them); $f left as it was"
     }
-    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::spec cells usable]}]
-    set cells [lmap c $cells {expr {[string match [uscurve::spec library]__* $c] ? $c : "[uscurve::spec library]__$c"}}]
-    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
-    set c [uscurve::report::write_cells $f -cells $cells -corners $corners -command "bin/uscurve all"]
-    puts "$f: $c"
+    set r [uscurve::report::write_cells $f -cells $cells -corners $corners -command "bin/uscurve all"]
+    puts "$f written"
+    puts "figures: [uscurve::report::verdict_line [dict get $r verdicts]]"
+    puts [uscurve::unmet::count_line [dict get $r unmet]]
     return 0
 }
 
@@ -389,13 +454,13 @@ proc uscurve::report::judge {figure measured met {unmet {}}} {
     set listed {}
     foreach row $unmet { if {[lindex $row 0] eq $figure} { set listed $row } }
     if {$met} {
-        if {$listed ne ""} { return [list fail "$figure is met but listed in tests/unmet.tcl: take the row out"] }
+        if {$listed ne ""} { return [list fail "$figure is met but listed in report/unmet_figures.tcl: take the row out"] }
         return [list pass ""]
     }
-    if {$listed eq ""} { return [list fail "$figure measures $measured, over its bound, and is not in tests/unmet.tcl"] }
+    if {$listed eq ""} { return [list fail "$figure measures $measured, over its bound, and is not in report/unmet_figures.tcl"] }
     set m [lindex $listed 1]
     if {![string is double -strict $m] || abs($m - $measured) > 0.005 * max(1.0, abs($m))} {
-        return [list fail "tests/unmet.tcl says $figure measured $m; it measures $measured"]
+        return [list fail "report/unmet_figures.tcl says $figure measured $m; it measures $measured"]
     }
     return [list unmet [lindex $listed 3]]
 }

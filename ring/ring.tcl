@@ -1,10 +1,10 @@
 # uscurve::ring -- the study's method: VTC, noise margins and ring oscillators.
 #
-# The study (../shared/seeds/ring-oscillator-180nm-weak-inversion.txt, spec `study`)
-# characterises inverting gates by their voltage transfer curve (VTC) and three-stage
-# rings of them. Here every figure is made for the extracted netlists of the ring cells
-# (spec `cells rings`, restricted to the spine), each with its tie-off, at each supply
-# (spec corners; the models are uscurve::spice::models_lines CORNER).
+# The study ("A Subthreshold Biased CMOS Ring Oscillator Model Design in 180-nm Process",
+# spec `study`) characterises inverting gates by their voltage transfer curve (VTC) and
+# three-stage rings of them. Here every figure is made for the extracted netlists of the
+# ring cells (spec `cells rings`, restricted to the spine), each with its tie-off, at each
+# supply (spec corners; the models are uscurve::spice::models_lines CORNER).
 #
 # Definitions (the study's, Sec. 2.1 and Eqs. (2), (3)):
 #   VIL, VIH   the input voltages where the VTC slope dVout/dVin = -1; VIL the lower
@@ -616,7 +616,7 @@ uscurve::define_cmd_args "uscurve::ring::measure" {[-cells {cell ...}] [-corners
 proc uscurve::ring::measure {args} {
     variable memo
     uscurve::parse_key_args uscurve::ring::measure args keys {-cells -corners -liberty}
-    if {[llength $args]} { uscurve::fail "uscurve::ring::measure: unexpected '$args'.\nusage: [uscurve::usage uscurve::ring::measure]" }
+    uscurve::check_argc_eq0 uscurve::ring::measure $args
     set rings [ring_cells [expr {[info exists keys(-cells)] ? $keys(-cells) : {}}]]
     set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
     set libs [expr {[info exists keys(-liberty)] ? $keys(-liberty) : {}}]
@@ -768,11 +768,15 @@ proc uscurve::ring::si {x unit} {
 uscurve::define_cmd_args "uscurve::cli::ring" {[-cells {cell ...}] [-corners {corner ...}]}
 
 proc uscurve::cli::ring {args} {
-    uscurve::parse_key_args uscurve::cli::ring args keys {-cells -corners}
-    if {[llength $args]} { uscurve::fail "ring: unexpected '$args'.\nusage: [uscurve::usage uscurve::cli::ring]" }
+    set cmd uscurve::cli::ring
+    uscurve::parse_key_args $cmd args keys {-cells -corners}
+    uscurve::check_argc_eq0 $cmd $args
     set margs {}
-    if {[info exists keys(-cells)]} { lappend margs -cells $keys(-cells) }
-    if {[info exists keys(-corners)]} { lappend margs -corners $keys(-corners) }
+    if {[info exists keys(-cells)]} { lappend margs -cells [uscurve::kit::check_cells $keys(-cells)] }
+    if {[info exists keys(-corners)]} {
+        foreach corner $keys(-corners) { uscurve::corner $corner }
+        lappend margs -corners $keys(-corners)
+    }
     set all [uscurve::ring::measure {*}$margs]
     set bad 0
     dict for {cell byc} $all {
@@ -804,6 +808,36 @@ proc uscurve::cli::ring {args} {
         }
     }
     return [expr {$bad ? 1 : 0}]
+}
+
+# Record the figures of measure's result (uscurve::report::record, kind ring, with cell,
+# corner and stage count): per ring the figures (VIL VIH VOL VOH NMH NML; tPHL tPLH tau;
+# f; the closed ring's, OpenSTA's and the write_path_spice period) and each gate (gate:
+# vtc_vil ... vtc_nml against the direct DC sweep, ring_f, sta_period). Returns the names.
+proc uscurve::ring::record_figures {all} {
+    set n [uscurve::spec study stages]
+    set names {}
+    dict for {cell byc} $all {
+        dict for {corner d} $byc {
+            set r [dict get $d ring]
+            set s [dict get $d vtc_sweep]
+            set base ring.$corner.$cell.s$n
+            set cmd "uscurve::ring::measure -cells [short $cell] -corners $corner"
+            lappend names [uscurve::report::record $base.figures [dict create kind ring figure $base.figures \
+                corner $corner cell $cell stages $n \
+                measured [format "VIL %.4g VIH %.4g VOL %.4g VOH %.4g NMH %.4g NML %.4g V; tPHL %.4g tPLH %.4g tau %.4g s; f %.4g Hz; period ring %.4g sta %.4g path %.4g s" \
+                    [dict get $s vil] [dict get $s vih] [dict get $s vol] [dict get $s voh] [dict get $s nmh] [dict get $s nml] \
+                    [dict get $r tphl] [dict get $r tplh] [dict get $r tau] [dict get $r f] [dict get $r period] \
+                    [dict get $d sta period] [dict get $d path period]] \
+                command $cmd]]
+            dict for {g v} [dict get $d gates] {
+                lappend names [uscurve::report::record $base.$g [dict create kind ring figure $base.$g \
+                    corner $corner cell $cell stages $n gate $g measured [dict get $v error] bound [dict get $v bound] \
+                    {*}[expr {[dict get $v kind] eq "abs" ? {unit V} : {}}] pass [dict get $v pass] command $cmd]]
+            }
+        }
+    }
+    return $names
 }
 
 # The same figures for the report, as a dict cell -> corner -> {vtc_sweep vtc_direct ring sta path gates pass}.

@@ -531,8 +531,9 @@ proc uscurve::sta::ccs::sta_run {libpath corner arcs {tag run}} {
 # ccs_ceff (our Liberty, or -lib) against the direct ngspice reference (good netlist).
 # One check per (cell, arc, point, out edge, quantity); quantities delay_drv slew_drv
 # delay_far slew_far.
+uscurve::define_cmd_args "uscurve::sta::ccs::ceff_checks" {corner [-lib file] [-cells cells] [-tag tag]}
 proc uscurve::sta::ccs::ceff_checks {corner args} {
-    uscurve::parse_key_args ceff_checks args keys {-lib -cells -tag}
+    uscurve::parse_key_args uscurve::sta::ccs::ceff_checks args keys {-lib -cells -tag}
     set cells [expr {[info exists keys(-cells)] ? [uscurve::char::full_names $keys(-cells)] : [cells]}]
     set libpath [expr {[info exists keys(-lib)] ? $keys(-lib) : [lib_file $corner $cells]}]
     set tag [expr {[info exists keys(-tag)] ? $keys(-tag) : "good"}]
@@ -613,9 +614,10 @@ proc uscurve::sta::ccs::cap_job {cell pin corner pts {kind extracted} {side {}} 
 }
 
 # Capacitance checks of our Liberty (or -lib) at a corner.
+uscurve::define_cmd_args "uscurve::sta::ccs::cap_checks" {corner [-lib file] [-cells cells]}
 proc uscurve::sta::ccs::cap_checks {corner args} {
     variable cap_group_points
-    uscurve::parse_key_args cap_checks args keys {-lib -cells}
+    uscurve::parse_key_args uscurve::sta::ccs::cap_checks args keys {-lib -cells}
     set cells [expr {[info exists keys(-cells)] ? [uscurve::char::full_names $keys(-cells)] : [cells]}]
     set libpath [expr {[info exists keys(-lib)] ? $keys(-lib) : [lib_file $corner $cells]}]
     set lib [read_lib $libpath]
@@ -819,8 +821,9 @@ proc uscurve::sta::ccs::failing {checks} {
     return [lmap c $checks { if {[dict get $c pass]} continue; set c }]
 }
 
+uscurve::define_cmd_args "uscurve::sta::ccs::figures" {[-corners corners] [-cells cells]}
 proc uscurve::sta::ccs::figures {args} {
-    uscurve::parse_key_args figures args keys {-corners -cells}
+    uscurve::parse_key_args uscurve::sta::ccs::figures args keys {-corners -cells}
     set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
     set cells [uscurve::char::full_names [expr {[info exists keys(-cells)] ? $keys(-cells) : [cells]}]]
     set recorded {}
@@ -833,7 +836,7 @@ proc uscurve::sta::ccs::figures {args} {
             set cc [lmap c $a { if {[dict get $c cell] ne $cell} continue; set c }]
             set w [uscurve::report::worst $cc]
             lappend recorded [uscurve::report::record ccs_charge_${corner}_$cell [dict merge [dict remove $w figure deck] [dict create \
-                corner $corner measured [dict get $w err_rel] bound $rel vectors [llength $cc] \
+                kind ccs_charge cell $cell corner $corner measured [dict get $w err_rel] bound $rel vectors [llength $cc] \
                 sign_failures [llength [lmap c $cc { if {[dict get $c sign_ok]} continue; set c }]] \
                 failures [llength [failing $cc]] \
                 command "uscurve::sta::ccs::charge_checks \[uscurve::sta::ccs::lib_file $corner\]"]]]
@@ -844,7 +847,7 @@ proc uscurve::sta::ccs::figures {args} {
                 set cc [lmap c $wv { if {[dict get $c cell] ne $cell || [dict get $c quantity] ne $q} continue; set c }]
                 set w [uscurve::report::worst $cc]
                 lappend recorded [uscurve::report::record ccs_vector_${q}_${corner}_$cell [dict merge [dict remove $w figure deck] [dict create \
-                    corner $corner measured [dict get $w err_rel] bound [dict get $dw rel] bound_abs_s [dict get $dw abs_s] \
+                    kind ccs_vector cell $cell corner $corner measured [dict get $w err_rel] bound [dict get $dw rel] bound_abs_s [dict get $dw abs_s] \
                     vectors [llength $cc] failures [llength [failing $cc]] \
                     command "uscurve::sta::ccs::waveform_checks \[uscurve::sta::ccs::lib_file $corner\]"]]]
             }
@@ -892,7 +895,7 @@ proc uscurve::sta::ccs::figures {args} {
                 set cc [lmap x $c { if {[dict get $x cell] ne $cell || [dict get $x pin] ne $pin} continue; set x }]
                 set w [uscurve::report::worst $cc]
                 lappend recorded [uscurve::report::record cap_${corner}_${cell}_$pin [dict merge [dict remove $w figure deck] [dict create \
-                    corner $corner measured [dict get $w err_rel] bound $rel checks [llength $cc] \
+                    kind cap cell $cell pin $pin corner $corner measured [dict get $w err_rel] bound $rel checks [llength $cc] \
                     failures [llength [failing $cc]] \
                     command "uscurve::sta::ccs::cap_checks $corner -cells $cell"]]]
             }

@@ -1,7 +1,7 @@
 # Class bounds wider than the spec's, each with its measured reason. A row applies only
 # while its reason still measures true and its bound is at most spec
 # class_bound_max_factor x the gate's bound; a class over even that goes to
-# tests/unmet.tcl. Rows: figure {bound B reason TEXT evidence KIND}.
+# report/unmet_figures.tcl. Rows: figure {bound B reason TEXT evidence KIND}.
 #   evidence drive_offset: at the largest load of the shipped grid (the load's charge swamps
 #   the cell's own parasitics, so the column reads the transistors' drive alone) the
 #   offset from the shipped table is at least the gate's bound, and the same on the

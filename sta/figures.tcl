@@ -53,3 +53,24 @@ proc uscurve::sta::accuracy_figures {args} {
     }
     return $out
 }
+
+# The readers on a Liberty of ours at a corner, recorded (kind readers): OpenSTA reads it
+# with no warning (sta_ok), Yosys maps the readers' design onto it (yosys_ok), and the
+# formats it holds (liberty_nldm: delay tables; liberty_ccs: output_current vectors).
+# Returns the figure.
+proc uscurve::sta::readers_figure {corner lib {design ""}} {
+    if {$design eq ""} { set design [uscurve::liberty::readers_design] }
+    set s [uscurve::liberty::check_sta $lib]
+    set y [uscurve::liberty::check_yosys $lib $design]
+    set text [uscurve::read_file $lib]
+    set formats {}
+    if {[regexp {\ycell_rise\s*\(} $text]} { lappend formats liberty_nldm }
+    if {[regexp {\youtput_current_rise\s*\(} $text]} { lappend formats liberty_ccs }
+    set f [dict create kind readers figure readers.$corner corner $corner liberty [file tail $lib] formats $formats \
+        sta_ok [dict get $s ok] yosys_ok [dict get $y ok] \
+        measured "sta [llength [dict get $s messages]] warnings/errors; yosys [expr {[dict get $y ok] ? "mapped" : "failed"}]" \
+        bound "no warning, mapped" pass [expr {[dict get $s ok] && [dict get $y ok]}] \
+        command "uscurve::liberty::check_sta / check_yosys [file tail $lib]"]
+    uscurve::report::record readers.$corner $f
+    return $f
+}

@@ -1,5 +1,5 @@
 # uscurve::sta gates: the bounds of the two accuracy comparisons, from the spec, and the
-# verdict of an arc class with the unmet list (tests/unmet.tcl).
+# verdict of an arc class with the unmet list (report/unmet_figures.tcl).
 #
 #   uscurve::sta::liberty_file CORNER ?KIND? ?CELLS?  characterise (cached) and write our Liberty
 #                                                of CELLS (default the library's, char::library_cells)
@@ -89,7 +89,7 @@ proc uscurve::sta::reason_holds {class row gap} {
 }
 
 # Verdict of a class: pass (its gate), widened (a class bound with a reason that measures
-# true, at most class_bound_max_factor x the gate), unmet (a row of tests/unmet.tcl whose
+# true, at most class_bound_max_factor x the gate), unmet (a row of report/unmet_figures.tcl whose
 # measured value is the class's own), or fail. A listed class that meets its bound fails:
 # the unmet list holds only what is not met.
 proc uscurve::sta::verdict {class {unmet {}} {bounds {}}} {
@@ -118,7 +118,7 @@ proc uscurve::sta::verdict {class {unmet {}} {bounds {}}} {
     if {$listed ne ""} {
         if {$status in {pass widened}} {
             return [dict merge $class [dict create status fail row $listed \
-                why "listed in tests/unmet.tcl but met: take the row out"]]
+                why "listed in report/unmet_figures.tcl but met: take the row out"]]
         }
         lassign $listed f measured rowbound reason
         if {![string is double -strict $measured] || abs($measured - [dict get $class measured]) > 0.005 * max(1.0, abs($measured))} {

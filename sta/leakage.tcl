@@ -213,7 +213,7 @@ proc uscurve::sta::leakage_figures {args} {
         set w [uscurve::report::worst $cc]
         set nf [llength [lmap c $cc { if {[dict get $c pass]} continue; set c }]]
         lappend recorded [uscurve::report::record leakage_${corner}_$cell [dict merge [dict remove $w figure deck] [dict create \
-            kind leakage corner $corner measured [dict get $w err_rel] bound $rel checks [llength $cc] failures $nf \
+            kind leakage cell $cell corner $corner measured [dict get $w err_rel] bound $rel checks [llength $cc] failures $nf \
             status [expr {$nf ? "fail" : "pass"}] command "uscurve::sta::leakage_compare $named -cells $cell"]]]
     }
     if {[dict get [uscurve::corner $corner] shipped] ne ""} {

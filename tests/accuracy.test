@@ -1,4 +1,4 @@
-# NLDM accuracy gates (issue item 6) and the Liberty faults of item 8.
+# NLDM accuracy gates, and the planted Liberty faults they must catch.
 #   acc-shipped-*   our Liberty against the kit's shipped tables at tt_025C_1v80, per arc
 #                   class: |median relative error| <= spec gates shipped_median_rel
 #                   (extracted netlist: extracted bound; the kit's schematic netlist: plain)
@@ -16,7 +16,7 @@
 # other states and the default groups are reported.
 # A class over its bound passes as "widened" when sta/class_bounds.tcl gives it a bound at
 # most spec class_bound_max_factor x the gate's with a reason that measures true, or as
-# "unmet" when it is a row of tests/unmet.tcl carrying its measured value.
+# "unmet" when it is a row of report/unmet_figures.tcl carrying its measured value.
 source [file join [file dirname [info script]] common.tcl]
 package require uscurve::sta
 
@@ -163,7 +163,7 @@ foreach corner $corners {
     }
 }
 
-# --- D. planted faults (item 8): caught on the value of the planted arc --------------
+# --- D. planted faults: caught on the value of the planted arc -----------------------
 # Unplanted pass flags of the 1.8 V classes, by figure tail cell/pin/entry.
 foreach c $direct($shipped_corner) {
     set base([join [list [dict get $c cell] [dict get $c pin] [dict get $c entry]] /]) $c
@@ -179,6 +179,7 @@ proc fault_run {fault cell pin planted args} {
                      -liberty $f -tag $fault {*}$args]
     set caught {}
     set changed {}
+    set worst {}
     foreach c $classes {
         set key [join [list [dict get $c cell] [dict get $c pin] [dict get $c entry]] /]
         set nfail [llength [dict get $c failing]]
@@ -190,10 +191,17 @@ proc fault_run {fault cell pin planted args} {
                   [expr {100 * [dict get $c measured]}]]
         if {$key in $planted} {
             if {$nfail >= 0.9 * [dict get $c n] && $finite} { lappend caught $key }
+            lappend worst [dict get $c measured]
         } elseif {[dict get $c pass] != [dict get $::base($key) pass]} {
             lappend changed $key
         }
     }
+    # the fault's figure: caught when every planted class fails on its values and no
+    # other class changes
+    uscurve::report::record_fault $fault [expr {[lsort $caught] eq [lsort $planted] && ![llength $changed]}] \
+        arc [join $planted {, }] corner $::shipped_corner gate direct_worst bound [lindex [uscurve::sta::direct_bound] 0] \
+        measured [lindex [lsort -real -decreasing -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : abs($a) > abs($b)}}}} $worst] 0] \
+        command "uscurve::sta::direct_compare -corner $::shipped_corner -liberty (our Liberty with $fault planted)"
     return [list [lsort $caught] $changed]
 }
 

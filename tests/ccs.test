@@ -82,7 +82,7 @@ foreach corner $corners {
 # --- B. ccs_ceff against ngspice -------------------------------------------------------
 # Per corner, cell and quantity (delay and slew at the driver pin and at the far end), the
 # worst point over the cell's arcs (every pin and side-input state) and edges is the
-# figure ccs_ceff/<corner>/<cell>/<quantity>: it passes, or it is a row of tests/unmet.tcl
+# figure ccs_ceff/<corner>/<cell>/<quantity>: it passes, or it is a row of report/unmet_figures.tcl
 # carrying this measured value.
 set unmet [uscurve::report::unmet]
 foreach corner $corners {

@@ -48,6 +48,9 @@ test fault-ccs-sign-control {unfaulted: every inv_2 vector carries C_load*dV wit
 test fault-ccs-sign-1 {a negated output_current vector fails the charge and sign check on that vector only} -body {
     set f [fails_of [uscurve::sta::ccs::charge_checks $flip]]
     set c [lindex $f 0]
+    uscurve::report::record_fault ccs_sign_flip [expr {[llength $f] == 1 && [dict get $c vector] == $flipped && ![dict get $c sign_ok]}] \
+        arc "$inv [dict get $c arc] [dict get $c edge] vector [dict get $c vector]" corner $corner \
+        measured [dict get $c err_rel] bound $rel gate ccs_charge_rel command "uscurve::sta::ccs::charge_checks (inv_2 A->Y output_current_rise vector $flipped negated)"
     list [llength $f] [dict get $c cell] [dict get $c arc] [dict get $c edge] [dict get $c vector] \
         [expr {[dict get $c slew] == $k2slew}] [expr {[dict get $c load] == $k2load}] [dict get $c sign_ok] \
         [expr {abs([dict get $c err_rel] + 2.0) < 2 * $rel}]
@@ -99,6 +102,10 @@ test fault-rc-swap-1 {swapped rc1/rc2_rise on inv_2 A fail at the pin-level poin
     # at index_1[3] (0.1224740 ns) rc1 and rc2 differ by ~27 %: the swapped rc1 is the true rc2
     set c [lindex [pick $f attr receiver_capacitance1_rise i 3] 0]
     set ok [expr {[dict size $c] > 0}]
+    uscurve::report::record_fault receiver_cap_swap [expr {$ok && [llength $where] == 2 && abs([dict get $c err_rel]) > $rel}] \
+        arc "$inv A receiver_capacitance1_rise (pin, index_1\[3\])" corner $corner \
+        measured [expr {$ok ? [dict get $c err_rel] : "none"}] bound $rel gate ccs_charge_rel \
+        command "uscurve::sta::ccs::cap_checks $corner -cells inv_2 (receiver_capacitance1/2_rise of A swapped)"
     list $where [expr {$ok && abs([dict get $c err_rel]) > 0.2}] \
         [expr {$ok && [within [dict get $c got] [dict get [lindex [pick $all attr receiver_capacitance2_rise i 3 where pin] 0] ref] $rel]}]
 } -result {{{A pin receiver_capacitance1_rise} {A pin receiver_capacitance2_rise}} 1 1}
@@ -120,6 +127,11 @@ test fault-ldouble-1 {doubled nfet length: ccs_ceff on the faulted Liberty misse
     set f [fails_of $d]
     set edges [lsort -unique [lmap c $f {dict get $c edge}]]
     set w [uscurve::report::worst [pick $d edge fall]]
+    uscurve::report::record_fault transistor_l_double \
+        [expr {[lsort -unique [lmap c $f {dict get $c arc}]] eq "A->Y" && $edges eq "fall" && [dict get $w err_rel] > 0.10}] \
+        arc "$inv A->Y fall (ccs_ceff driver delay)" corner $corner measured [dict get $w err_rel] \
+        bound [dict get $::spec gates direct_worst rel] gate direct_worst \
+        command "uscurve::sta::ccs::ceff_checks $corner -cells inv_2 (extracted X1 at double length)"
     list [lsort -unique [lmap c $f {dict get $c arc}]] $edges [llength [pick $f edge fall]] \
         [expr {[dict get $w err_rel] > 0.10}]
 } -result {A->Y fall 5 1}

@@ -498,6 +498,11 @@ test merge-fault-when-1 {fault: a merge drops a when of an a22oi_1 timing group 
         lappend r [string match {*cell ("sky130_fd_sc_hd__a22oi_1")/pin ("Y")/timing ()#1:*} [equiv $k $S]] [expr {[::mt::count $S when] - [::mt::count $k when]}]
     }
     lappend r [string match "*Warning 1208*a22oi_1*timing does not match*" [dict get [check_sta $f] messages]]
+    # the fault's figure: caught when OpenSTA times no value on the dropped arc at both corners
+    uscurve::report::record_fault merge_drops_when [expr {$r eq {tt_025C_1v80 2 1 1 tt_025C_0v40 2 0 0 1}}] \
+        arc "$::mt::a22 A1->Y when A2&!B1&!B2" measured "no delay (the arc missing in OpenSTA) at both corners" \
+        bound "the standalone file's delay" command "uscurve::libmerge::merge (when dropped from an a22oi_1 timing group)"
+    set r
 } -result {tt_025C_1v80 2 1 1 tt_025C_0v40 2 0 0 1}
 
 test merge-fault-when-2 {fault: the when dropped in the 0.40 V scaled_cell instead: the corner's tree differs and OpenSTA warns; its arcs stay (OpenSTA takes a scaled cell's conditions from its cell)} -body {
@@ -579,24 +584,24 @@ test merge-cli-1 {bin/uscurve merge and subset: the path written on stdout, exit
     set r
 } -result {0 1 {} {} 0 ma_inv 0 {usage: uscurve merge -o OUT [-replace] [-name LIBNAME] FILE ...} {} 0 {usage: uscurve subset -cells {CELL ...} -o OUT FILE} {}}
 
-test merge-cli-2 {bin/uscurve merge and subset errors: exit 1, one line on stderr naming the file, line, cell or argument} -body {
+test merge-cli-2 {bin/uscurve merge and subset errors: exit 2, one line on stderr naming the file, line, cell or argument} -body {
     set v [::mt::variant b_ps.lib $::mt::b {{time_unit : "1ns"} {time_unit : "1ps"}}]
     set r {}
     foreach {args want} [list \
         [list merge -o [::mt::out x.lib] $::mt::a $v] "uscurve merge: $v:9: library attribute time_unit is*" \
         [list merge -o [::mt::out x.lib]] "uscurve merge: no Liberty file given -- usage: uscurve merge *" \
         [list merge $::mt::a] "uscurve merge: -o OUT is required -- usage: uscurve merge *" \
-        [list merge -bogus -o [::mt::out x.lib] $::mt::a] "uscurve merge: -bogus is not a known keyword or flag. -- usage: uscurve merge *" \
+        [list merge -bogus -o [::mt::out x.lib] $::mt::a] "uscurve merge: -bogus is not a known keyword or flag; usage: uscurve merge *" \
         [list merge -o [::mt::out x.lib] [::mt::out no_such.lib]] "uscurve merge: *no_such.lib: no such Liberty file" \
         [list subset -cells {ma_inv nope} -o [::mt::out x.lib] $::mt::a] "uscurve subset: $::mt::a: no cell 'nope' in library merge_a (it has 1: ma_inv)" \
         [list subset -o [::mt::out x.lib] $::mt::a] "uscurve subset: -cells {CELL ...} is required*" \
         [list subset -cells ma_inv -o [::mt::out x.lib] $::mt::a $::mt::b] "uscurve subset: one Liberty file, not 2*" \
-        [list subset -cells "\{ma_inv" "nope\}" -o [::mt::out x.lib] $::mt::a] "uscurve subset: -cells '\{ma_inv' is not a list of cells*"] {
+        [list subset -cells "\{ma_inv" "nope\}" -o [::mt::out x.lib] $::mt::a] "uscurve subset: the shell split -cells {ma_inv nope} into 2 words *"] {
         lassign [::mt::run {*}$args] st o e
         lappend r [list $st [::mt::one_line $e] [string match "$want\n" $e] $o]
     }
     set r
-} -result [lrepeat 9 {1 1 1 {}}]
+} -result [lrepeat 9 {2 1 1 {}}]
 
 test merge-help-1 {inside sta, -help prints each command's usage and does nothing} -body {
     list [merge -help] [subset -help]
@@ -609,7 +614,7 @@ test merge-atomic-1 {a failed merge or subset leaves an existing OUT untouched a
     set r [list [catch {merge -o $o $::mt::a $v}] [catch {subset -cells nope -o $o $::mt::a}]]
     lassign [::mt::run merge -o $o $::mt::a $v] st
     lappend r $st [uscurve::read_file $o] [glob -nocomplain -directory [file dirname $o] keep.lib.tmp*]
-} -result {1 1 1 {precious
+} -result {1 1 2 {precious
 } {}}
 
 test merge-gz-1 {OUT ending in .gz is gzip-compressed and reads back as the same library; a .lib.gz input merges too} -body {

@@ -148,6 +148,25 @@ if {[dict exists $::rt::nine tt_025C_1v80]} {
     } ::rt::r]} { lappend ::rt::nine_err "no-buffer subset: $::rt::r" }
 }
 
+# the readers' figure of each library the project makes (recorded: the formats it holds,
+# read by OpenSTA with no warning, are what the unmet list counts as built)
+foreach ::rt::c $::rt::corners {
+    test readers-figure-$::rt::c "the readers' figure at $::rt::c: OpenSTA clean, Yosys mapped, NLDM and CCS held" -body {
+        if {![dict exists $::rt::made $::rt::c]} { error $::rt::made_err }
+        set f [uscurve::sta::readers_figure $::rt::c [dict get $::rt::made $::rt::c]]
+        set back [uscurve::report::read_figure readers.$::rt::c]
+        set same [expr {[dict size $back] == [dict size $f]}]
+        dict for {k v} $f { if {![dict exists $back $k] || [dict get $back $k] ne $v} { set same 0 } }
+        list [dict get $f kind] [dict get $f sta_ok] [dict get $f yosys_ok] [dict get $f formats] $same
+    } -result {readers 1 1 {liberty_nldm liberty_ccs} 1}
+}
+
+test readers-figure-formats {a Liberty with delay tables and no vectors holds liberty_nldm only (the shipped subset)} -body {
+    dict get [uscurve::sta::readers_figure subset_check $::rt::subset] formats
+} -cleanup {
+    file delete [file join [uscurve::report::figures_dir] readers.subset_check.tcl]
+} -result liberty_nldm
+
 # the result of one Yosys run, in a form the tests compare: ok, generic cells left, cells
 # not in the library, messages, script, at least one cell mapped
 proc ::rt::yosys {lib design script} {
@@ -209,7 +228,7 @@ test readers-nine-yosys-complex {fa_mux.v maps onto complex cells (xnor2, mux2i,
     set out
 } -result {1 1 1 1}
 
-# the issue's measured reason for the buffer: the default script fails without one
+# the measured reason for the buffer: the default script fails without one
 test readers-nine-default-needs-buffer {Yosys's default ABC script fails on the eight mission cells without a buffer ("ABC failed with status B") and maps with buf_2 beside them; map maps both} -body {
     if {[llength $::rt::nine_err]} { error $::rt::nine_err }
     set d [uscurve::liberty::readers_design]

@@ -107,6 +107,14 @@ test ring-vtc-fit-nogain {a VTC whose slope never reaches -1 is an error, not a 
 # --- every figure per cell and supply (one measure call; ngspice runs are cached) -----
 set all [uscurve::ring::measure -corners $corners]
 
+test ring-figures-recorded {every ring's figures and its gates are recorded with cell, corner and stage count} -body {
+    set names [uscurve::ring::record_figures $all]
+    set figs [lmap n $names {uscurve::report::read_figure $n}]
+    list [llength $names] [lsort -unique [lmap f $figs {dict get $f kind}]] [lsort -unique [lmap f $figs {dict get $f stages}]] \
+        [lsort -unique [lmap f $figs {expr {[dict exists $f gate] ? [dict get $f gate] : "figures"}}]]
+} -result [list [expr {[dict size $rings] * [llength $corners] * 9}] ring [uscurve::spec study stages] \
+              {figures ring_f sta_period vtc_nmh vtc_nml vtc_vih vtc_vil vtc_voh vtc_vol}]
+
 test ring-cells {the ring cells are the spine cells that the spec lists with tie-offs, each at both supplies} -body {
     set want [lmap c [uscurve::spec cells spine] { expr {[dict exists [uscurve::spec cells rings] $c] ? $c : [continue]} }]
     list [lsort [dict keys $rings]] [lsort [dict keys $all]] [lsort -unique [lmap c [dict keys $all] {llength [dict keys [dict get $all $c]]}]]
@@ -188,6 +196,13 @@ dict for {cell ties} $rings {
 
 # --- the fault nor2_nmos_l_double: caught on the ring period, at both supplies --------
 set fault [uscurve::ring::fault_nor2 -corners $corners]
+# the fault's figure: caught when OpenSTA's period on our Liberty is outside path_rel of
+# the faulted ring at every corner
+uscurve::report::record_fault nor2_nmos_l_double \
+    [expr {[llength [lmap c $corners { expr {[dict get $fault $c caught] ? [continue] : $c} }]] == 0}] \
+    arc "[uscurve::spec faults nor2_nmos_l_double cell] ring period" gate path_rel bound $path_rel \
+    measured [lmap c $corners {dict get $fault $c error}] corners $corners \
+    command "uscurve::ring::fault_nor2 -corners {$corners}"
 foreach corner $corners {
     test ring-fault-nor2-$corner "nor2_1 with its NMOS at double length: OpenSTA period on our Liberty is outside path_rel of the faulted ring at $corner" -body {
         set f [dict get $fault $corner]

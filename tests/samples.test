@@ -2,9 +2,11 @@
 # cells) checked as they are: the cells the suite does not characterise afresh
 # (tests/common.tcl ::rest_cells) against independent direct decks at a fixed sample of
 # off-grid points of every arc, state and default group, at both corners; the state
-# leakage of every cell against the DC deck; and the planted faults on a22oi_1 (a state
-# timed with another state's table; one state's leakage x1000), each caught by a value
-# on that arc or state.
+# leakage of every cell against the DC deck; the other cells' CCS charge and capacitances,
+# and their medians against the shipped tables; and the planted faults on a22oi_1 (a
+# state timed with another state's table; one state's leakage x1000), each caught by a
+# value on that arc or state. Every gate's figure is recorded (the unmet list reads what
+# was checked).
 source [file join [file dirname [info script]] common.tcl]
 package require uscurve::sta
 
@@ -20,7 +22,7 @@ foreach corner $corners {
 }
 
 # A class passes when every point is within the gate, or when its full-run figure is a row
-# of tests/unmet.tcl and this subset's worst is no worse than the row's value.
+# of report/unmet_figures.tcl and this subset's worst is no worse than the row's value.
 proc sample_status {c} {
     if {[dict get $c pass]} { return pass }
     set full [string map {/samples/ /} [dict get $c figure]]
@@ -28,6 +30,25 @@ proc sample_status {c} {
         if {[lindex $row 0] eq $full && abs([dict get $c measured]) <= abs([lindex $row 1]) + 0.005} { return unmet }
     }
     return fail
+}
+
+# Each class's figure recorded with its verdict (kind, corner and cell: the unmet list
+# reads what was checked), under the name of the sample's subset
+proc record_class {c status} {
+    uscurve::report::record [uscurve::report::record_name [dict get $c figure]] [dict create \
+        figure [dict get $c figure] kind [lindex [split [dict get $c figure] /] 0] corner [dict get $c corner] \
+        cell [dict get $c cell] netlist extracted measured [dict get $c measured] bound [dict get $c bound] \
+        n [dict get $c n] status $status liberty [file tail $::sample([dict get $c corner])] \
+        command "uscurve::sta::direct_compare -corner [dict get $c corner] -cells [dict get $c cell] -sample $::npoints (committed sample)"]
+}
+
+# A cell's worst check of a gate recorded as the figure NAME (kind, corner, cell).
+proc record_worst {name kind corner cell checks bound} {
+    set w [uscurve::report::worst $checks]
+    set nf [llength [lmap c $checks { if {[dict get $c pass]} continue; set c }]]
+    uscurve::report::record $name [dict create kind $kind corner $corner cell $cell measured [dict get $w err_rel] \
+        bound $bound checks [llength $checks] failures $nf status [expr {$nf ? "fail" : "pass"}] \
+        liberty [file tail $::sample($corner)] command "$kind of the committed sample at $corner"]
 }
 
 test samples-files {both samples hold the nine cells of spec cells usable} -body {
@@ -45,6 +66,7 @@ foreach corner $corners {
             "[dict get $c figure]: $npoints off-grid points of the committed sample within direct_worst" -body {
             set s [sample_status $c]
             puts [uscurve::sta::class_line [dict merge $c [dict create status $s]]]
+            record_class $c $s
             set s
         } -match regexp -result {^(pass|unmet)$}
     }
@@ -54,12 +76,54 @@ foreach corner $corners {
         list [expr {[llength $direct($corner)] == $n}] [lsort -unique [lmap c $direct($corner) {dict get $c n}]]
     } -result [list 1 $npoints]
 
+    set leak($corner) [uscurve::sta::leakage_compare -corner $corner -liberty $sample($corner)]
+    foreach cell [uscurve::char::full_names [uscurve::spec cells usable]] {
+        record_worst leakage_samples_${corner}_$cell leakage $corner $cell \
+            [lmap c $leak($corner) { expr {[dict get $c cell] eq $cell ? $c : [continue]} }] [dict get $::spec gates leakage_rel]
+    }
     test samples-leakage-$corner "$corner: every cell's state leakage and cell_leakage_power in the sample within leakage_rel of the DC deck" -body {
-        set ch [uscurve::sta::leakage_compare -corner $corner -liberty $sample($corner)]
+        set ch $leak($corner)
         # every state of the nine cells and their cell_leakage_power: 59 checks
         list [expr {[llength $ch] == 59}] \
             [lmap c $ch { if {[dict get $c pass]} continue; list [dict get $c cell] [dict get $c err_rel] }]
     } -result {1 {}}
+
+    # CCS charge of every vector, and the pin and receiver capacitances against the
+    # charge integration, of the other cells in the sample
+    set charge($corner) [uscurve::sta::ccs::charge_checks $sample($corner)]
+    set caps($corner) [uscurve::sta::ccs::cap_checks $corner -cells $::rest_cells -lib $sample($corner)]
+    foreach cell $::rest_cells {
+        set a [lmap c $charge($corner) { expr {[dict get $c cell] eq $cell ? $c : [continue]} }]
+        set b [lmap c $caps($corner) { expr {[dict get $c cell] eq $cell ? $c : [continue]} }]
+        test samples-ccs-charge-$corner-$cell "$corner: every output_current vector of $cell in the sample carries C_load x supply within ccs_charge_rel" -body {
+            record_worst ccs_charge_samples_${corner}_$cell ccs_charge $corner $cell $a [dict get $::spec gates ccs_charge_rel]
+            list [expr {[llength $a] > 0}] [llength [uscurve::sta::ccs::failing $a]]
+        } -result {1 0}
+        test samples-caps-$corner-$cell "$corner: the pin and receiver capacitances of $cell in the sample within ccs_charge_rel of the charge integration" -body {
+            record_worst cap_samples_${corner}_$cell cap $corner $cell $b [dict get $::spec gates ccs_charge_rel]
+            list [expr {[llength $b] > 0}] [llength [uscurve::sta::ccs::failing $b]]
+        } -result {1 0}
+    }
+}
+
+# --- the other cells against the shipped tables (the corners that ship one) ----------
+foreach corner $corners {
+    if {[dict get [uscurve::corner $corner] shipped] eq ""} continue
+    set shipped($corner) [uscurve::sta::shipped_compare -corner $corner -netlist extracted -cells $::rest_cells -liberty $sample($corner)]
+    foreach c $shipped($corner) {
+        test samples-shipped-$corner-[dict get $c cell]-[dict get $c pin]-[dict get $c entry] \
+            "[dict get $c figure]: the committed sample's median against the shipped table, or reported, or unmet" -body {
+            set v [uscurve::sta::verdict $c $::unmet]
+            puts [uscurve::sta::class_line $v]
+            dict get $v status
+        } -match regexp -result {^(pass|unmet|reported)$}
+    }
+    test samples-shipped-$corner-recorded "$corner: every shipped class of the other cells is recorded with its verdict" -body {
+        set figs [uscurve::sta::accuracy_figures -classes $shipped($corner)]
+        set n 0
+        foreach cell $::rest_cells { incr n [expr {4 * [llength [uscurve::sta::dcalc_arcs $cell]]}] }
+        list [expr {[llength $figs] == $n}] [lsort -unique [lmap f $figs {dict get $f kind}]]
+    } -result {1 shipped_median_rel}
 }
 
 # --- planted faults on a22oi_1 -----------------------------------------------------

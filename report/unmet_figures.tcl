@@ -1,7 +1,8 @@
-# The one list of unmet figures: {figure measured bound reason} per row.
-# Only figures that were measured and missed their bound go here; CI prints this list.
-# A row must carry the figure's current measured value (the gates check it), and a figure
-# that meets its bound must not be listed. No release is cut while this list holds a row.
+# The figures measured and not met: {figure measured bound reason} per row, the first
+# kind of row of the unmet list (uscurve::unmet, which adds the deliverables not built).
+# A row carries the figure's current measured value (the gates check it against each new
+# measurement), and a figure that meets its bound must not be listed. No release is cut
+# while the unmet list holds a row.
 return {
     {shipped_median_rel/extracted/sky130_fd_sc_hd__nand2_1/B/rise_transition 0.2074 0.10
      "median +20.7 % against the shipped table, over even 2 x the gate: at the largest load, where only the pull-up's drive counts, the offset is +20.7 % on the extracted and +20.0 % on the kit's schematic netlist, so it is the models' PMOS drive against the shipped characterisation"}
