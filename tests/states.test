@@ -302,7 +302,7 @@ test states-point {the point is off-grid: strictly inside one grid cell of every
     set n
 } -result 28
 
-# the senses the brief names, written out (the loop below takes them from the function)
+# the senses of xnor2_1 written out (the loop below takes them from the function)
 test states-xnor2-senses {xnor2_1: A with B=0 negative unate, with B=1 positive unate (the edge pairs OpenSTA finds, B tied by a constant)} -body {
     if {$::st::setup_err ne ""} { error $::st::setup_err }
     set c sky130_fd_sc_hd__xnor2_1
