@@ -23,7 +23,9 @@ arc state, CCS, capacitances, state leakage), and writes `reports/cells.md`. Eve
 replaces the recorded figures and writes the report only when every step passed, so a
 failed or partial run leaves the earlier ones as they were (one line on stderr names the
 failed steps, exit 1). Every user error is one line on stderr naming the file, tool, cell
-or kit, with a non-zero exit.
+or kit, with exit 2. `all` ends with the verdicts over every figure and the unmet list's
+counts; `bin/uscurve unmet` prints the list itself. `.ci/install` waits for a lock another
+apt process holds (up to 10 minutes) and names the apt step that failed.
 
 ## Command line
 
@@ -38,9 +40,23 @@ or kit, with a non-zero exit.
     bin/uscurve diff         A B [-rel r] [-abs a] [-corner C]      table by table, with tolerances (exit 0: nothing differs)
     bin/uscurve report       [-file F] [-cells {...}] [-corners {...}] reports/cells.md from the recorded figures
     bin/uscurve histograms   [-dir D]                               PNG error histograms per arc class (gnuplot), build/report/
+    bin/uscurve unmet        [-kind K]                              the unmet list: figures not met, deliverables not built
     bin/uscurve test         [tests/FILE.test ...]
 
-Every subcommand takes `-help` (its usage string). Cells may be named short (`inv_2`) or in full. `USCURVE_CELLS` names the cells the
+Every subcommand takes `-help` (its usage string, naming each flag, on stdout); `bin/uscurve`
+alone prints the usage on stderr and exits 2. Exit codes are the same for every subcommand:
+**0** done, **1** a check failed (`diff` found differences, `check` or `ring` a gate, `lvs`
+a mismatch, `all` a step, `unmet` a row left), **2** a usage or input error, **3** a fault of
+uscurve's own (its stack on stderr). A usage or input error is one line on stderr, `uscurve
+SUB: ...`, and nothing else: an unknown or repeated flag, a flag without its value, flags
+that contradict each other (`-corner` with `-corners`), words the shell split
+(`-cells {inv_2 nand2_1}` typed in bash reaches uscurve as two words: the line names them
+and how to quote the list), an unknown cell or corner (with the kit's nearest names), a
+failed run naming its deck. Inside `sta` these are errors with errorcode `USCURVE`, or
+`{USCURVE AREA N}` (`ARGS 1` unknown flag, `ARGS 2` missing value, `ARGS 3` given twice,
+`ARGS 4` positional arguments, `ARGS 5` words split, `ARGS 6` contradiction, `ARGS 7` a bad
+value; `KIT 1` unknown cell, `KIT 2` unknown corner), which the command line treats as the
+user's. Cells may be named short (`inv_2`) or in full. `USCURVE_CELLS` names the cells the
 library holds when they are not spec `cells usable` (the test suite sets it to its fixed
 sample; a library of other cells is written under a name of its own).
 
@@ -67,8 +83,8 @@ points done.
 | `char/` | the arc model and its kinds (`arcs.tcl`), NLDM (`measure.tcl`), CCS (`ccs.tcl`), the measurement worker (`worker.tcl`), sessions and grid rule (`char.tcl`), Liberty assembly and its density gate (`libgen.tcl`) |
 | `ring/` | VTC and noise margins, closed rings, the study's formulas, the opened ring in OpenSTA |
 | `sta/` | accuracy gates: shipped tables, independent direct decks per arc state, CCS in OpenSTA, capacitances, state leakage against a DC deck (`leakage.tcl`) |
-| `report/` | gate functions, recorded figures, `reports/cells.md`, histograms |
-| `tests/` | one tcltest file per concern; `cases/` inputs we wrote, `fixtures/` inputs from elsewhere; `unmet.tcl` the one list of unmet figures |
+| `report/` | gate functions, recorded figures, `reports/cells.md`, histograms; the unmet list (`unmet.tcl`) and the figures measured and not met (`unmet_figures.tcl`) |
+| `tests/` | one tcltest file per concern; `cases/` inputs we wrote, `fixtures/` inputs from elsewhere |
 | `samples/` | the committed Liberty of the nine cells at both corners |
 | `bench/` | characterisation overhead and speed-up, Liberty density, parse timing: `bash bench/run.sh` writes `reports/bench.md` |
 
@@ -108,7 +124,7 @@ holds no line numbers: `uscurve::libmerge::line_of` finds the statement in the f
   with a byte above 127); it is used wherever the C part is not built
   (`uscurve::liberty::parser`, `USCURVE_LIBERTY_PARSER=tcl`). The two give string-equal
   trees on every file of the machine and on 600 fuzzed mutants (`tests/liberty.test`).
-  critcl (Debian's) was not needed: the issue allows Tcl's C API, and a plain `gcc` call
+  critcl (Debian's) was not needed: Tcl's C API is enough, and a plain `gcc` call
   keeps the build one line. It is built at the first parse, so a command that parses
   nothing never runs `gcc` nor writes to the build folder.
 - **Speed and memory** (`bench/parse.tcl`, in `reports/bench.md`). On the hd tt file
@@ -269,9 +285,41 @@ holds no line numbers: `uscurve::libmerge::line_of` finds the statement in the f
 Every figure is checked by one gate function (`uscurve::report::within`, `at_most`). A class
 over its bound may carry a wider bound (at most twice the spec's) only with a reason that
 measures true, in `sta/class_bounds.tcl`; every figure measured and not met is a row of
-`tests/unmet.tcl`, which CI prints. `reports/cells.md` has one table per corner (every
-arc: the shipped median and the direct worst of each entry) and one of the cell-level
-figures, with its terms defined.
+`report/unmet_figures.tcl`, with its measured value (each gate checks the row against its
+new measurement, and fails a row whose figure is met). `reports/cells.md` has one table per
+corner (every arc: the direct worst of each entry, and the shipped median at a corner that
+ships a Liberty; a corner that ships none has no shipped column) and one of the
+cell-level figures, with its terms defined, and the unmet list.
+
+**The unmet list** (`bin/uscurve unmet`, `report/unmet.tcl`; CI prints it after the tests;
+the report holds it) is everything between the project and a release, one row per line
+and last the count of each kind. It is empty only when every deliverable of the spec is
+built and every figure met; no release while it holds a row. Its rows:
+
+- **figure**: a row of `report/unmet_figures.tcl`, or a recorded figure whose verdict is
+  fail and that the list does not hold;
+- one kind per item of spec `deliverables` not built, grouped (each row names every item):
+  **command** (a subcommand of the spec the command line lacks), **library** (per corner of
+  the spec, the cells of `cells usable` not in a committed sample at that corner, or with
+  a gate not recorded there: direct decks, CCS charge, capacitances, state leakage, and
+  the shipped median where the corner ships a Liberty), **ring** (per ring cell and supply,
+  the stage counts of `ring_stages` with no recorded closed ring, tPHL/tPLH/tau/f and
+  OpenSTA period with their gates), **noise_margin** (per supply and temperature, the ring
+  cells with no recorded VTC noise margins against the direct DC sweep), **report** (no
+  `reports/<name>.md`), **fault** (a fault of spec `faults` with no recorded figure of it
+  caught: failing on a value outside the tolerance on the arc it was planted on),
+  **format** (no recorded reader figure of a file in it that OpenSTA reads with no
+  warning), **kit** (per corner of a second kit, its cells not built, as library).
+
+"Built" is decided from what the project holds, never from a list kept by hand: the
+figures recorded in the build folder (by `bin/uscurve all` and by the test suite, which
+records every gate it runs: the fixed sample's and the committed samples' cells, the rings,
+the readers and each planted fault it catches), the committed samples and reports, and the
+commands the command line has. `all` replaces the recorded figures with its own but keeps
+the planted faults' (which it does not run). On a fresh clone nothing is recorded yet, so
+every library corner, ring and fault shows as a row until `bin/uscurve test` or
+`bin/uscurve all` has run. `all` ends with two lines, the verdicts over every figure and the
+unmet list's counts, as the report gives them.
 
 - **Arc classes** are cell x arc (pin and state, or a default group) x entry.
 - **Against the shipped tables** (tt_025C_1v80) each of our states is compared with the
@@ -287,7 +335,9 @@ figures, with its terms defined.
 - **CI** characterises a fixed sample afresh at both corners: the spine, o21ai_2 (B1 in
   three states) and xnor2_1 (non-unate). The committed samples' other cells (clkinv_8,
   a22oi_1, mux2i_1, buf_2) are checked against direct decks at 5 off-grid points per arc,
-  state and edge (`tests/samples.test`), with every cell's state leakage. The Liberty tools'
+  state and edge (`tests/samples.test`), with every cell's state leakage, their CCS charge
+  and capacitances, and their medians against the shipped tables; every gate's figure is
+  recorded, so the unmet list CI prints counts them as built. The Liberty tools'
   tests (liberty, corpus, merge, compare) take under 2 minutes of it. `.ci/run` takes about
   33 minutes on 2 cores (tests/accuracy.test 21 to 24 of them).
 
