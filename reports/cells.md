@@ -1,7 +1,7 @@
 # uscurve: 9 cells of sky130_fd_sc_hd at tt_025C_1v80 and tt_025C_0v40
 
 Made by `bin/uscurve all` from the figures it recorded; `bin/uscurve report` renders them again.
-Cells: inv_2, clkinv_8, nand2_1, nor2_1, a22oi_1, o21ai_2, mux2i_1, xnor2_1, buf_2. Verdicts over every figure: 1221 pass, 138 unmet, 15 recorded, 200 reported, 5 widened.
+Cells: inv_2, clkinv_8, nand2_1, nor2_1, a22oi_1, o21ai_2, mux2i_1, xnor2_1, buf_2. Verdicts over every figure: 1230 passed, 138 unmet, 5 on a widened class bound, 200 reported (no gate), 0 failed, 15 recorded with no verdict.
 
 ## Terms
 
@@ -10,43 +10,99 @@ Cells: inv_2, clkinv_8, nand2_1, nor2_1, a22oi_1, o21ai_2, mux2i_1, xnor2_1, buf
 - **shipped median**: median over the shipped table's index points of (ours - kit) / kit; gated (|median| <= 10.0 %) for the kit's state, the state whose four tables are closest to the kit's (marked `*`); other states and default groups are reported (in parentheses).
 - **direct worst**: the largest relative error over the off-grid points (each grid cell's geometric midpoint and 4 seeded points) of OpenSTA on our Liberty, the state tied by set_case_analysis, against an independent ngspice deck; gate max(5.0 %, 2.0 ps) at every point.
 - **widened class bound** (w): a class over its gate passing on a bound at most 2.0 x the gate's, whose measured reason holds (sta/class_bounds.tcl).
-- **unmet** (u): over its bound and a row of tests/unmet.tcl with this value; **x**: failed.
+- **unmet** (u): over its bound and a row of the figures not met (report/unmet_figures.tcl) with this value; **x**: failed.
 - **ccs_ceff**: OpenSTA's CCS delay calculator with a pi load against ngspice with the same load, delay and slew at the driver pin and the far end (worst of 5 loads per arc and edge).
 - **CCS charge**: each output_current vector's charge against C_load x supply (gate 3.0 %); **caps**: pin and receiver capacitances against an independent charge integration (same gate).
 - **leakage**: each state's leakage_power against an independent DC deck (gate 2.0 %); **ours/kit**: the ratio to the kit's state values (reported).
 
-## Unmet (28)
+## Unmet (82)
 
-| figure | measured | bound | reason |
-|---|---|---|---|
-| shipped_median_rel/extracted/sky130_fd_sc_hd__nand2_1/B/rise_transition | 0.2074 | 0.10 | median +20.7 % against the shipped table, over even 2 x the gate: at the largest load, where only the pull-up's drive counts, the offset is +20.7 % on the extracted and +20.0 % on the kit's schematic netlist, so it is the models' PMOS drive against the shipped characterisation |
-| shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/A/cell_rise | 0.2015 | 0.10 | median +20.2 %: the two-PMOS stack's drive, +23.9 % at the largest load on the extracted and +22.4 % on the kit's schematic netlist |
-| shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/A/rise_transition | 0.2448 | 0.10 | median +24.5 %: the two-PMOS stack's drive, +24.7 % at the largest load on the extracted and +23.4 % on the kit's schematic netlist |
-| shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/B/cell_rise | 0.2297 | 0.10 | median +23.0 %: the two-PMOS stack's drive, +23.7 % at the largest load on the extracted and +22.3 % on the kit's schematic netlist |
-| shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/B/rise_transition | 0.2438 | 0.10 | median +24.4 %: the two-PMOS stack's drive, +24.2 % at the largest load on the extracted and +22.9 % on the kit's schematic netlist |
-| shipped_median_rel/extracted/sky130_fd_sc_hd__mux2i_1/A0\|!A1&!S/rise_transition | 0.1507 | 0.10 | median +15.1 % against the kit's table for this state (the kit's); +4.9 % on the kit's schematic netlist, and at the largest load +8.8 % extracted, +7.2 % schematic: the extracted parasitics slow the rise at small loads; not the models' drive (the largest-load offset is under the gate, so the drive-offset reason does not hold) |
-| shipped_median_rel/extracted/sky130_fd_sc_hd__mux2i_1/A1\|A0&S/cell_fall | -0.1989 | 0.10 | median -19.9 % (schematic netlist -25.7 %, largest load -8.5 % / -9.4 %): no state of A1 is the kit's table -- the other state A1\|!A0&S gives cell_fall -4.8 % but rise_transition +22.7 % -- so the kit's A1 tables are no single state of these models |
-| direct_worst/tt_025C_1v80/sky130_fd_sc_hd__clkinv_8/A/cell_fall | -0.0618 | 0.05 | 5 of 103 off-grid points, all in index_2[7..8] = 0.098..0.369 pF, the shipped index's widest step (3.7x), which the grid rule does not refine: bilinear interpolation of the delay's curvature in load |
-| direct_worst/tt_025C_0v40/sky130_fd_sc_hd__buf_2/A/fall_transition | 0.0520 | 0.05 | 2 of 148 off-grid points, in index_1[8..9] = 62150..94370 ns, where the output transition turns from the cell's own (3160 ns) to following the input (4270 ns): bilinear interpolation across that knee |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__a22oi_1/slew_far | 0.2220 | 0.05 | 40 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 % |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__buf_2/slew_far | 0.1124 | 0.05 | 4 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.4 % |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__clkinv_8/slew_drv | 0.0616 | 0.05 | 1 of 10 points (A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.3 % |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__clkinv_8/slew_far | 0.1255 | 0.05 | 1 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.3 % |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/slew_far | 0.1895 | 0.05 | 5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.4 % |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__mux2i_1/slew_far | 0.2840 | 0.05 | 24 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.8 % |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/slew_far | 0.1986 | 0.05 | 8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.8 % |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/slew_drv | -0.0519 | 0.05 | 2 of 20 points (B->Y fall, point k=0): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.9 % |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/slew_far | 0.3133 | 0.05 | 8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.1 % |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__o21ai_2/slew_far | 0.2759 | 0.05 | 18 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.3 % |
-| ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__xnor2_1/slew_far | 0.2598 | 0.05 | 14 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.6 % |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__a22oi_1/slew_far | 0.1357 | 0.05 | 68 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.2 % |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__buf_2/slew_far | 0.1115 | 0.05 | 5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.9 % |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/slew_far | 0.0721 | 0.05 | 2 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.8 % |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__mux2i_1/slew_far | 0.2659 | 0.05 | 36 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.6 % |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/slew_far | 0.1086 | 0.05 | 13 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.5 % |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/slew_far | 0.1397 | 0.05 | 12 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.1 % |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__o21ai_2/slew_far | 0.1177 | 0.05 | 15 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.8 % |
-| ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__xnor2_1/slew_far | 0.1567 | 0.05 | 24 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.3 % |
+unmet: 28 figure not met, 1 command, 15 library corner, 15 ring (cell, supply), 13 noise-margin (supply, temperature), 1 report, 1 fault, 2 format, 6 kit corner (82 rows).
+
+| kind | item | what |
+|---|---|---|
+| figure | shipped_median_rel/extracted/sky130_fd_sc_hd__nand2_1/B/rise_transition | measured 0.2074, bound 0.10: median +20.7 % against the shipped table, over even 2 x the gate: at the largest load, where only the pull-up's drive counts, the offset is +20.7 % on the extracted and +20.0 % on the kit's schematic netlist, so it is the models' PMOS drive against the shipped characterisation |
+| figure | shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/A/cell_rise | measured 0.2015, bound 0.10: median +20.2 %: the two-PMOS stack's drive, +23.9 % at the largest load on the extracted and +22.4 % on the kit's schematic netlist |
+| figure | shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/A/rise_transition | measured 0.2448, bound 0.10: median +24.5 %: the two-PMOS stack's drive, +24.7 % at the largest load on the extracted and +23.4 % on the kit's schematic netlist |
+| figure | shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/B/cell_rise | measured 0.2297, bound 0.10: median +23.0 %: the two-PMOS stack's drive, +23.7 % at the largest load on the extracted and +22.3 % on the kit's schematic netlist |
+| figure | shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/B/rise_transition | measured 0.2438, bound 0.10: median +24.4 %: the two-PMOS stack's drive, +24.2 % at the largest load on the extracted and +22.9 % on the kit's schematic netlist |
+| figure | shipped_median_rel/extracted/sky130_fd_sc_hd__mux2i_1/A0\|!A1&!S/rise_transition | measured 0.1507, bound 0.10: median +15.1 % against the kit's table for this state (the kit's); +4.9 % on the kit's schematic netlist, and at the largest load +8.8 % extracted, +7.2 % schematic: the extracted parasitics slow the rise at small loads; not the models' drive (the largest-load offset is under the gate, so the drive-offset reason does not hold) |
+| figure | shipped_median_rel/extracted/sky130_fd_sc_hd__mux2i_1/A1\|A0&S/cell_fall | measured -0.1989, bound 0.10: median -19.9 % (schematic netlist -25.7 %, largest load -8.5 % / -9.4 %): no state of A1 is the kit's table -- the other state A1\|!A0&S gives cell_fall -4.8 % but rise_transition +22.7 % -- so the kit's A1 tables are no single state of these models |
+| figure | direct_worst/tt_025C_1v80/sky130_fd_sc_hd__clkinv_8/A/cell_fall | measured -0.0618, bound 0.05: 5 of 103 off-grid points, all in index_2[7..8] = 0.098..0.369 pF, the shipped index's widest step (3.7x), which the grid rule does not refine: bilinear interpolation of the delay's curvature in load |
+| figure | direct_worst/tt_025C_0v40/sky130_fd_sc_hd__buf_2/A/fall_transition | measured 0.0520, bound 0.05: 2 of 148 off-grid points, in index_1[8..9] = 62150..94370 ns, where the output transition turns from the cell's own (3160 ns) to following the input (4270 ns): bilinear interpolation across that knee |
+| figure | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__a22oi_1/slew_far | measured 0.2220, bound 0.05: 40 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 % |
+| figure | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__buf_2/slew_far | measured 0.1124, bound 0.05: 4 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.4 % |
+| figure | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__clkinv_8/slew_drv | measured 0.0616, bound 0.05: 1 of 10 points (A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.3 % |
+| figure | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__clkinv_8/slew_far | measured 0.1255, bound 0.05: 1 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.3 % |
+| figure | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/slew_far | measured 0.1895, bound 0.05: 5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.4 % |
+| figure | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__mux2i_1/slew_far | measured 0.2840, bound 0.05: 24 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.8 % |
+| figure | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/slew_far | measured 0.1986, bound 0.05: 8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.8 % |
+| figure | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/slew_drv | measured -0.0519, bound 0.05: 2 of 20 points (B->Y fall, point k=0): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.9 % |
+| figure | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/slew_far | measured 0.3133, bound 0.05: 8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.1 % |
+| figure | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__o21ai_2/slew_far | measured 0.2759, bound 0.05: 18 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.3 % |
+| figure | ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__xnor2_1/slew_far | measured 0.2598, bound 0.05: 14 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.6 % |
+| figure | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__a22oi_1/slew_far | measured 0.1357, bound 0.05: 68 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.2 % |
+| figure | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__buf_2/slew_far | measured 0.1115, bound 0.05: 5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.9 % |
+| figure | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/slew_far | measured 0.0721, bound 0.05: 2 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.8 % |
+| figure | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__mux2i_1/slew_far | measured 0.2659, bound 0.05: 36 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.6 % |
+| figure | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/slew_far | measured 0.1086, bound 0.05: 13 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.5 % |
+| figure | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/slew_far | measured 0.1397, bound 0.05: 12 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.1 % |
+| figure | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__o21ai_2/slew_far | measured 0.1177, bound 0.05: 15 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.8 % |
+| figure | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__xnor2_1/slew_far | measured 0.1567, bound 0.05: 24 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.3 % |
+| command | scale | not built: the command line has no `uscurve scale` (uscurve::cli::scale) |
+| library | tt_025C_1v20 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_025C_1v20.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | tt_025C_0v80 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_025C_0v80.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | tt_025C_0v60 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_025C_0v60.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | tt_n40C_1v80 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_n40C_1v80.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | tt_n40C_1v20 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_n40C_1v20.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | tt_n40C_0v80 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_n40C_0v80.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | tt_n40C_0v60 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_n40C_0v60.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | tt_n40C_0v40 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_n40C_0v40.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | tt_125C_1v80 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_125C_1v80.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | tt_125C_1v20 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_125C_1v20.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | tt_125C_0v80 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_125C_0v80.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | tt_125C_0v60 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_125C_0v60.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | tt_125C_0v40 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_125C_0v40.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | ss_100C_1v60 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__ss_100C_1v60.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| library | ff_n40C_1v95 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__ff_n40C_1v95.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| ring | inv_2 at 1.80 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | inv_2 at 1.20 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | inv_2 at 0.80 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | inv_2 at 0.60 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | inv_2 at 0.40 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nand2_1 at 1.80 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nand2_1 at 1.20 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nand2_1 at 0.80 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nand2_1 at 0.60 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nand2_1 at 0.40 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nor2_1 at 1.80 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nor2_1 at 1.20 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nor2_1 at 0.80 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nor2_1 at 0.60 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nor2_1 at 0.40 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| noise_margin | 1.80 V, -40 C (tt_n40C_1v80) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| noise_margin | 1.20 V, -40 C (tt_n40C_1v20) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| noise_margin | 0.80 V, -40 C (tt_n40C_0v80) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| noise_margin | 0.60 V, -40 C (tt_n40C_0v60) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| noise_margin | 0.40 V, -40 C (tt_n40C_0v40) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| noise_margin | 1.20 V, 25 C (tt_025C_1v20) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| noise_margin | 0.80 V, 25 C (tt_025C_0v80) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| noise_margin | 0.60 V, 25 C (tt_025C_0v60) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| noise_margin | 1.80 V, 125 C (tt_125C_1v80) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| noise_margin | 1.20 V, 125 C (tt_125C_1v20) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| noise_margin | 0.80 V, 125 C (tt_125C_0v80) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| noise_margin | 0.60 V, 125 C (tt_125C_0v60) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| noise_margin | 0.40 V, 125 C (tt_125C_0v40) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
+| report | scaling | not written: reports/scaling.md |
+| fault | scale_ratio_inverted | no test catches it: no recorded figure of it failing on a value outside the tolerance (spec: command scale) |
+| format | spef | not built: no recorded reader figure of a file in this format that OpenSTA reads with no warning |
+| format | sdf | not built: no recorded reader figure of a file in this format that OpenSTA reads with no warning |
+| kit | ihp-sg13g2 typ_1p20V_25C | no kit file kit/ihp-sg13g2.tcl; not in a committed sample (samples/uscurve_sg13g2_stdcell__typ_1p20V_25C.lib): sg13g2_inv_2 sg13g2_inv_8 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_buf_2 |
+| kit | ihp-sg13g2 typ_0p80V_25C | no kit file kit/ihp-sg13g2.tcl; not in a committed sample (samples/uscurve_sg13g2_stdcell__typ_0p80V_25C.lib): sg13g2_inv_2 sg13g2_inv_8 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_buf_2 |
+| kit | ihp-sg13g2 typ_0p60V_25C | no kit file kit/ihp-sg13g2.tcl; not in a committed sample (samples/uscurve_sg13g2_stdcell__typ_0p60V_25C.lib): sg13g2_inv_2 sg13g2_inv_8 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_buf_2 |
+| kit | ihp-sg13g2 typ_0p40V_25C | no kit file kit/ihp-sg13g2.tcl; not in a committed sample (samples/uscurve_sg13g2_stdcell__typ_0p40V_25C.lib): sg13g2_inv_2 sg13g2_inv_8 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_buf_2 |
+| kit | ihp-sg13g2 slow_1p08V_125C | no kit file kit/ihp-sg13g2.tcl; not in a committed sample (samples/uscurve_sg13g2_stdcell__slow_1p08V_125C.lib): sg13g2_inv_2 sg13g2_inv_8 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_buf_2 |
+| kit | ihp-sg13g2 fast_1p32V_m40C | no kit file kit/ihp-sg13g2.tcl; not in a committed sample (samples/uscurve_sg13g2_stdcell__fast_1p32V_m40C.lib): sg13g2_inv_2 sg13g2_inv_8 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_buf_2 |
 
 ## tt_025C_1v80: NLDM per arc
 
@@ -116,55 +172,57 @@ Cells: inv_2, clkinv_8, nand2_1, nor2_1, a22oi_1, o21ai_2, mux2i_1, xnor2_1, buf
 
 ## tt_025C_0v40: NLDM per arc
 
-| cell | arc | cell_rise shipped | cell_rise direct | cell_fall shipped | cell_fall direct | rise_transition shipped | rise_transition direct | fall_transition shipped | fall_transition direct | n shipped / direct |
-|---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | A | +15.0%* w | -1.0% | -2.0%* | -2.2% | +17.0%* w | +3.0% | +0.8%* | +3.2% | 49 / 148 |
-| clkinv_8 | A | -9.2%* | -1.4% | -8.2%* | -1.6% | -9.5%* | +3.9% | -8.3%* | +4.0% | 49 / 148 |
-| nand2_1 | A | +18.0%* w | -0.8% | +5.7%* | -1.5% | +19.4%* w | +2.5% | +7.0%* | +2.4% | 49 / 148 |
-| nand2_1 | B | +17.6%* w | -0.8% | +3.4%* | -1.5% | +20.7%* u | +2.4% | +6.6%* | +2.4% | 49 / 148 |
-| nor2_1 | A | +20.2%* u | -0.6% | -1.6%* | -1.5% | +24.5%* u | +1.9% | -0.1%* | +2.3% | 49 / 148 |
-| nor2_1 | B | +23.0%* u | -0.6% | -0.4%* | -1.7% | +24.4%* u | +1.8% | +0.9%* | +2.3% | 49 / 148 |
-| a22oi_1 | A1 (A2&!B1&!B2) | (-16.9%) | -0.6% | (+0.6%) | -1.1% | (-20.7%) | +2.3% | (+1.2%) | +2.1% | 49 / 148 |
-| a22oi_1 | A1 (A2&!B1&B2) | +0.4%* | -0.6% | -6.4%* | -1.1% | -3.2%* | +2.0% | -0.5%* | +2.1% | 49 / 148 |
-| a22oi_1 | A1 (A2&B1&!B2) | (+4.5%) | -0.5% | (-5.9%) | -1.2% | (+4.3%) | +2.0% | (+7.5%) | +2.2% | 49 / 148 |
-| a22oi_1 | A1 dflt- | (+4.5%) | -0.5% | (+0.6%) | -1.1% | (+4.3%) | +2.0% | (+1.2%) | +2.2% | 49 / 148 |
-| a22oi_1 | A2 (A1&!B1&!B2) | (-15.0%) | -0.6% | (-1.1%) | -1.0% | (-18.1%) | +2.2% | (+0.4%) | +2.2% | 49 / 148 |
-| a22oi_1 | A2 (A1&!B1&B2) | (+2.8%) | -0.5% | (-7.7%) | -1.1% | (+0.3%) | +2.0% | (-1.1%) | +2.2% | 49 / 148 |
-| a22oi_1 | A2 (A1&B1&!B2) | +7.4%* | -0.5% | -7.2%* | -1.2% | +7.7%* | +2.0% | +6.6%* | +2.2% | 49 / 148 |
-| a22oi_1 | A2 dflt- | (+7.4%) | -0.5% | (-1.1%) | -1.0% | (+7.7%) | +2.0% | (+0.4%) | +2.2% | 49 / 148 |
-| a22oi_1 | B1 (!A1&!A2&B2) | (-20.0%) | -0.6% | (+0.6%) | -1.3% | (-22.8%) | +1.9% | (-6.2%) | +2.1% | 49 / 148 |
-| a22oi_1 | B1 (!A1&A2&B2) | +0.5%* | -0.6% | +0.8%* | -1.3% | -1.4%* | +1.6% | -6.4%* | +2.1% | 49 / 148 |
-| a22oi_1 | B1 (A1&!A2&B2) | (+7.5%) | -0.5% | (+1.6%) | -1.4% | (+6.1%) | +1.6% | (+3.1%) | +2.2% | 49 / 148 |
-| a22oi_1 | B1 dflt- | (+7.5%) | -0.5% | (+1.6%) | -1.3% | (+6.1%) | +1.5% | (+3.1%) | +2.2% | 49 / 148 |
-| a22oi_1 | B2 (!A1&!A2&B1) | (-19.7%) | -0.6% | (-1.6%) | -1.2% | (-21.7%) | +1.8% | (-6.6%) | +2.2% | 49 / 148 |
-| a22oi_1 | B2 (!A1&A2&B1) | +1.2%* | -0.5% | -1.4%* | -1.2% | +0.3%* | +1.6% | -6.6%* | +2.2% | 49 / 148 |
-| a22oi_1 | B2 (A1&!A2&B1) | (+7.8%) | -0.5% | (-0.6%) | -1.4% | (+7.6%) | +1.6% | (+2.4%) | +2.3% | 49 / 148 |
-| a22oi_1 | B2 dflt- | (+7.8%) | -0.5% | (-0.6%) | -1.2% | (+7.6%) | +1.6% | (+2.4%) | +2.3% | 49 / 148 |
-| o21ai_2 | A1 | +2.7%* | -0.6% | +2.5%* | -1.4% | +2.3%* | +2.3% | -0.7%* | +2.4% | 49 / 148 |
-| o21ai_2 | A2 | +3.0%* | -0.6% | +2.2%* | -1.6% | +2.5%* | +1.9% | -1.4%* | +2.4% | 49 / 148 |
-| o21ai_2 | B1 (!A1&A2) | (+1.0%) | -0.8% | (-14.0%) | -1.6% | (-14.4%) | +2.5% | (-2.0%) | +2.3% | 49 / 148 |
-| o21ai_2 | B1 (A1&!A2) | +1.1%* | -0.9% | +2.7%* | -1.4% | +1.2%* | +2.6% | +0.4%* | +2.2% | 49 / 148 |
-| o21ai_2 | B1 (A1&A2) | (+0.8%) | -0.8% | (-25.4%) | -1.6% | (-14.4%) | +2.5% | (-22.0%) | +2.4% | 49 / 148 |
-| o21ai_2 | B1 dflt- | (+1.1%) | -0.8% | (+2.7%) | -1.4% | (+1.2%) | +2.6% | (+0.4%) | +2.3% | 49 / 148 |
-| mux2i_1 | A0 (!A1&!S) | -4.7%* | -0.7% | -4.2%* | -1.3% | +15.1%* u | +1.8% | -3.7%* | +1.9% | 49 / 148 |
-| mux2i_1 | A0 (A1&!S) | (+8.2%) | -0.6% | (-16.3%) | -1.8% | (+8.5%) | +1.7% | (+9.0%) | +1.9% | 49 / 148 |
-| mux2i_1 | A0 dflt- | (+8.2%) | -0.6% | (-4.2%) | -1.3% | (+8.5%) | +1.8% | (-3.7%) | +1.9% | 49 / 148 |
-| mux2i_1 | A1 (!A0&S) | (-10.1%) | -0.7% | (-4.8%) | -1.3% | (+22.7%) | +1.8% | (-6.2%) | +1.9% | 49 / 148 |
-| mux2i_1 | A1 (A0&S) | +4.1%* | -0.5% | -19.9%* u | -1.8% | +4.3%* | +1.7% | +1.1%* | +2.0% | 49 / 148 |
-| mux2i_1 | A1 dflt- | (+4.1%) | -0.5% | (-4.8%) | -1.3% | (+4.3%) | +1.8% | (-6.2%) | +2.0% | 49 / 148 |
-| mux2i_1 | S (!A0&A1) | +7.7%* | -0.6% | -6.5%* | -1.3% | +8.5%* | +2.1% | -6.4%* | +2.2% | 49 / 148 |
-| mux2i_1 | S (A0&!A1) | -0.2%* | -0.7% | +7.2%* | -0.5% | +5.7%* | +0.4% | -3.9%* | +2.6% | 49 / 148 |
-| mux2i_1 | S dflt- | (+7.7%) | -0.6% | (-6.5%) | -1.3% | (+8.5%) | +2.1% | (-6.4%) | +2.2% | 49 / 148 |
-| mux2i_1 | S dflt+ | (-0.2%) | -0.7% | (+7.2%) | -0.5% | (+5.7%) | +2.1% | (-3.9%) | +2.2% | 49 / 148 |
-| xnor2_1 | A (!B) | +0.2%* | -0.5% | -1.3%* | -1.3% | +3.3%* | +2.0% | -1.7%* | +2.2% | 49 / 148 |
-| xnor2_1 | A (B) | +1.7%* | -0.9% | -0.1%* | -0.5% | -0.5%* | +0.8% | +3.1%* | +4.4% | 49 / 148 |
-| xnor2_1 | A dflt- | (+0.2%) | -0.5% | (-1.3%) | -1.3% | (+3.3%) | +2.0% | (-1.7%) | +2.2% | 49 / 148 |
-| xnor2_1 | A dflt+ | (+1.7%) | -0.9% | (-0.1%) | -0.5% | (-0.5%) | +2.0% | (+3.1%) | +2.2% | 49 / 148 |
-| xnor2_1 | B (!A) | +2.3%* | -0.6% | -0.4%* | -1.5% | +3.1%* | +1.7% | +2.6%* | +2.2% | 49 / 148 |
-| xnor2_1 | B (A) | +1.7%* | -0.9% | -0.2%* | -0.5% | -0.4%* | +0.6% | -1.9%* | +3.7% | 49 / 148 |
-| xnor2_1 | B dflt- | (+2.3%) | -0.6% | (-0.4%) | -1.5% | (+3.1%) | +1.7% | (+2.6%) | +2.2% | 49 / 148 |
-| xnor2_1 | B dflt+ | (+1.7%) | -0.9% | (-0.2%) | -0.5% | (-0.4%) | +1.7% | (-1.9%) | +2.2% | 49 / 148 |
-| buf_2 | A | +0.6%* | -0.7% | +8.8%* | -0.6% | +9.9%* | +1.2% | +4.3%* | +5.2% u | 49 / 148 |
+No Liberty ships at tt_025C_0v40: no shipped column.
+
+| cell | arc | cell_rise direct | cell_fall direct | rise_transition direct | fall_transition direct | n direct |
+|---|---|---|---|---|---|---|
+| inv_2 | A | -1.0% | -2.2% | +3.0% | +3.2% | 148 |
+| clkinv_8 | A | -1.4% | -1.6% | +3.9% | +4.0% | 148 |
+| nand2_1 | A | -0.8% | -1.5% | +2.5% | +2.4% | 148 |
+| nand2_1 | B | -0.8% | -1.5% | +2.4% | +2.4% | 148 |
+| nor2_1 | A | -0.6% | -1.5% | +1.9% | +2.3% | 148 |
+| nor2_1 | B | -0.6% | -1.7% | +1.8% | +2.3% | 148 |
+| a22oi_1 | A1 (A2&!B1&!B2) | -0.6% | -1.1% | +2.3% | +2.1% | 148 |
+| a22oi_1 | A1 (A2&!B1&B2) | -0.6% | -1.1% | +2.0% | +2.1% | 148 |
+| a22oi_1 | A1 (A2&B1&!B2) | -0.5% | -1.2% | +2.0% | +2.2% | 148 |
+| a22oi_1 | A1 dflt- | -0.5% | -1.1% | +2.0% | +2.2% | 148 |
+| a22oi_1 | A2 (A1&!B1&!B2) | -0.6% | -1.0% | +2.2% | +2.2% | 148 |
+| a22oi_1 | A2 (A1&!B1&B2) | -0.5% | -1.1% | +2.0% | +2.2% | 148 |
+| a22oi_1 | A2 (A1&B1&!B2) | -0.5% | -1.2% | +2.0% | +2.2% | 148 |
+| a22oi_1 | A2 dflt- | -0.5% | -1.0% | +2.0% | +2.2% | 148 |
+| a22oi_1 | B1 (!A1&!A2&B2) | -0.6% | -1.3% | +1.9% | +2.1% | 148 |
+| a22oi_1 | B1 (!A1&A2&B2) | -0.6% | -1.3% | +1.6% | +2.1% | 148 |
+| a22oi_1 | B1 (A1&!A2&B2) | -0.5% | -1.4% | +1.6% | +2.2% | 148 |
+| a22oi_1 | B1 dflt- | -0.5% | -1.3% | +1.5% | +2.2% | 148 |
+| a22oi_1 | B2 (!A1&!A2&B1) | -0.6% | -1.2% | +1.8% | +2.2% | 148 |
+| a22oi_1 | B2 (!A1&A2&B1) | -0.5% | -1.2% | +1.6% | +2.2% | 148 |
+| a22oi_1 | B2 (A1&!A2&B1) | -0.5% | -1.4% | +1.6% | +2.3% | 148 |
+| a22oi_1 | B2 dflt- | -0.5% | -1.2% | +1.6% | +2.3% | 148 |
+| o21ai_2 | A1 | -0.6% | -1.4% | +2.3% | +2.4% | 148 |
+| o21ai_2 | A2 | -0.6% | -1.6% | +1.9% | +2.4% | 148 |
+| o21ai_2 | B1 (!A1&A2) | -0.8% | -1.6% | +2.5% | +2.3% | 148 |
+| o21ai_2 | B1 (A1&!A2) | -0.9% | -1.4% | +2.6% | +2.2% | 148 |
+| o21ai_2 | B1 (A1&A2) | -0.8% | -1.6% | +2.5% | +2.4% | 148 |
+| o21ai_2 | B1 dflt- | -0.8% | -1.4% | +2.6% | +2.3% | 148 |
+| mux2i_1 | A0 (!A1&!S) | -0.7% | -1.3% | +1.8% | +1.9% | 148 |
+| mux2i_1 | A0 (A1&!S) | -0.6% | -1.8% | +1.7% | +1.9% | 148 |
+| mux2i_1 | A0 dflt- | -0.6% | -1.3% | +1.8% | +1.9% | 148 |
+| mux2i_1 | A1 (!A0&S) | -0.7% | -1.3% | +1.8% | +1.9% | 148 |
+| mux2i_1 | A1 (A0&S) | -0.5% | -1.8% | +1.7% | +2.0% | 148 |
+| mux2i_1 | A1 dflt- | -0.5% | -1.3% | +1.8% | +2.0% | 148 |
+| mux2i_1 | S (!A0&A1) | -0.6% | -1.3% | +2.1% | +2.2% | 148 |
+| mux2i_1 | S (A0&!A1) | -0.7% | -0.5% | +0.4% | +2.6% | 148 |
+| mux2i_1 | S dflt- | -0.6% | -1.3% | +2.1% | +2.2% | 148 |
+| mux2i_1 | S dflt+ | -0.7% | -0.5% | +2.1% | +2.2% | 148 |
+| xnor2_1 | A (!B) | -0.5% | -1.3% | +2.0% | +2.2% | 148 |
+| xnor2_1 | A (B) | -0.9% | -0.5% | +0.8% | +4.4% | 148 |
+| xnor2_1 | A dflt- | -0.5% | -1.3% | +2.0% | +2.2% | 148 |
+| xnor2_1 | A dflt+ | -0.9% | -0.5% | +2.0% | +2.2% | 148 |
+| xnor2_1 | B (!A) | -0.6% | -1.5% | +1.7% | +2.2% | 148 |
+| xnor2_1 | B (A) | -0.9% | -0.5% | +0.6% | +3.7% | 148 |
+| xnor2_1 | B dflt- | -0.6% | -1.5% | +1.7% | +2.2% | 148 |
+| xnor2_1 | B dflt+ | -0.9% | -0.5% | +1.7% | +2.2% | 148 |
+| buf_2 | A | -0.7% | -0.6% | +1.2% | +5.2% u | 148 |
 
 ## tt_025C_0v40: per cell
 
