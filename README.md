@@ -338,8 +338,9 @@ unmet list's counts, as the report gives them.
   state and edge (`tests/samples.test`), with every cell's state leakage, their CCS charge
   and capacitances, and their medians against the shipped tables; every gate's figure is
   recorded, so the unmet list CI prints counts them as built. The Liberty tools'
-  tests (liberty, corpus, merge, compare) take under 2 minutes of it. `.ci/run` takes about
-  33 minutes on 2 cores (tests/accuracy.test 21 to 24 of them).
+  tests (liberty, corpus, merge, compare) take under 2 minutes of it. `.ci/run` took 45
+  minutes on 2 cores (taskset, empty HOME, fresh clone; tests/accuracy.test 30 of them,
+  tests/samples.test 2), 1530 tests; spec `ci_minutes` is 60.
 
 ## Tools and their limits, as found here
 
