@@ -10,7 +10,7 @@
 #   TCLLIBPATH=. sta -no_init -no_splash -exit bench/char.tcl   (bench/run.sh runs it)
 package require uscurve
 set cells [expr {[info exists ::env(BENCH_CELLS)] ? $::env(BENCH_CELLS) : [uscurve::spec cells spine]}]
-set corners [expr {[info exists ::env(BENCH_CORNERS)] ? $::env(BENCH_CORNERS) : [uscurve::kit::default_corners]}]
+set corners [expr {[info exists ::env(BENCH_CORNERS)] ? $::env(BENCH_CORNERS) : {tt_025C_1v80 tt_025C_0v40}}]
 # the shipped header and the extracted netlists are inputs, not part of the timed work
 uscurve::char::header
 foreach c [uscurve::char::full_names $cells] {

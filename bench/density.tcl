@@ -9,7 +9,7 @@
 package require uscurve
 package require uscurve::sta
 set spine [uscurve::spec cells spine]
-set corners [expr {[info exists ::env(BENCH_CORNERS)] ? $::env(BENCH_CORNERS) : [uscurve::kit::default_corners]}]
+set corners [expr {[info exists ::env(BENCH_CORNERS)] ? $::env(BENCH_CORNERS) : {tt_025C_1v80 tt_025C_0v40}}]
 # a build folder of the study's own: its results never stand in for the rule's
 set ::env(USCURVE_BUILD) [uscurve::build_dir bench density]
 set dir [uscurve::build_dir study]

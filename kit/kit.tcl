@@ -9,7 +9,7 @@
 #   uscurve::kit::liberty corner      path of the shipped Liberty of a corner
 #   uscurve::kit::model_section process
 #   uscurve::kit::check ?name?        error naming what is missing on this machine
-#   uscurve::kit::default_corners     the corners a run takes when none is named
+#   uscurve::kit::default_corners     the corners a run takes when none is named (USCURVE_CORNERS)
 #   uscurve::kit::cells ?name?        the cells of the kit's library (its spice netlist's subckts)
 #   uscurve::kit::check_cells CELLS   the cells in full (short names expanded); an error naming
 #                                     an unknown one and the kit's nearest names
@@ -126,7 +126,13 @@ proc uscurve::kit::corners {} {
     return [dict get [get] corners]
 }
 
-# The corners a run characterises when none is named (kit file default_corners).
+# The corners a run characterises when none is named: kit file default_corners, unless
+# USCURVE_CORNERS names others (the test suite's corners, tests/common.tcl); each must be
+# a corner of the kit.
 proc uscurve::kit::default_corners {} {
+    if {[info exists ::env(USCURVE_CORNERS)] && [string trim $::env(USCURVE_CORNERS)] ne ""} {
+        foreach c $::env(USCURVE_CORNERS) { uscurve::corner $c }
+        return $::env(USCURVE_CORNERS)
+    }
     return [dict get [get] default_corners]
 }

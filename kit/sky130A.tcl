@@ -46,8 +46,8 @@ return {
         ss_100C_1v60 {process ss temperature 100 voltage 1.60 rc max shipped sky130_fd_sc_hd__ss_100C_1v60.lib}
         ff_n40C_1v95 {process ff temperature -40 voltage 1.95 rc min shipped sky130_fd_sc_hd__ff_n40C_1v95.lib}
     }
-    # The corners a run characterises when none is named (the spine's two supplies).
-    default_corners {tt_025C_1v80 tt_025C_0v40}
+    # The corners a run characterises when none is named: the spec's five supplies at tt, 25 C.
+    default_corners {tt_025C_1v80 tt_025C_1v20 tt_025C_0v80 tt_025C_0v60 tt_025C_0v40}
     primary_power  VPWR
     primary_ground VGND
 }
