@@ -6,7 +6,8 @@
 #   kit      process kits as data (uscurve::kit)
 #   extract  Magic extraction and Netgen LVS (uscurve::extract)
 #   spice    deck templates, ngspice runner and cache (uscurve::spice)
-#   char     NLDM and CCS characterisation, Liberty assembly (uscurve::char)
+#   char     NLDM and CCS characterisation, Liberty assembly (uscurve::char); a library
+#            scaled to another supply without a transient (uscurve::scale)
 #   ring     VTC, noise margins and ring oscillators, the study's method (uscurve::ring)
 #   sta      accuracy gates in OpenSTA and ngspice: shipped tables, direct runs, CCS (uscurve::sta)
 #   report   figures, gates and the report (uscurve::report); the unmet list (uscurve::unmet)
@@ -26,6 +27,8 @@ namespace eval uscurve::cli {
         extract     uscurve::extract
         lvs         uscurve::extract
         characterize uscurve::char
+        scale       uscurve::scale
+        scaling     uscurve::scaling
         check       uscurve::sta
         ring        uscurve::ring
         report      uscurve::report
@@ -34,11 +37,11 @@ namespace eval uscurve::cli {
         all         uscurve
     }
     # subcommands that run the kit's tools: the kit is checked before any of their work
-    variable needs_kit {extract lvs characterize check ring all}
+    variable needs_kit {extract lvs characterize scale scaling check ring all}
 }
 
 foreach pkg {uscurve::kit uscurve::liberty uscurve::libmerge uscurve::libcompare uscurve::extract uscurve::spice
-             uscurve::char uscurve::ring uscurve::sta uscurve::report uscurve::unmet} {
+             uscurve::char uscurve::scale uscurve::ring uscurve::sta uscurve::report uscurve::unmet uscurve::scaling} {
     if {[catch {package require $pkg} err]} {
         # A concern that fails to load is reported when its subcommand is used.
         set ::uscurve::load_errors($pkg) $err

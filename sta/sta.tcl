@@ -29,6 +29,9 @@
 #       direct_worst {rel abs_s}, for every point. -rule grid takes index points instead
 #       (figures direct_ongrid/...): the reference and the tables agree there, so what the
 #       off-grid points add is the tables' interpolation.
+# References of the supply-scaling law (sta/scale_ref.tcl)
+#   uscurve::sta::ion_ref CELL BITS CORNER / cap_ref CELL PIN CORNER
+#       a state's drive current and a pin's quasi-static capacitance from decks of their own
 # Gates, faults and figures (sta/gates.tcl, sta/faults.tcl, sta/figures.tcl)
 #   uscurve::sta::liberty_file CORNER ?KIND?   our Liberty, made (cached) from code
 #   uscurve::sta::verdict CLASS                pass | unmet | fail, with report/unmet_figures.tcl
@@ -72,6 +75,7 @@ source [file join [file dirname [info script]] faults.tcl]
 source [file join [file dirname [info script]] figures.tcl]
 source [file join [file dirname [info script]] ccs.tcl]
 source [file join [file dirname [info script]] leakage.tcl]
+source [file join [file dirname [info script]] scale_ref.tcl]
 
 # bin/uscurve check: the readers and the accuracy gates on our Liberty at each corner;
 # prints one line per figure that is not met and returns 0 when every gate passes (or its
