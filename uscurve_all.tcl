@@ -103,6 +103,17 @@ proc uscurve::cli::AllSteps {cells corners reportf figdir} {
     apply $step "state leakage" {
         dict for {corner lib} $libs { uscurve::sta::leakage_figures -corner $corner -liberty $lib -cells $cells }
     }
+    # the scaling study, on this run's libraries, when the run holds every supply it scales
+    set tt [uscurve::scaling::tt_corners]
+    if {[llength [lmap c $tt { expr {$c in $corners ? [continue] : $c} }]] == 0
+        && [lsort [uscurve::char::full_names $cells]] eq [lsort [uscurve::char::full_names [uscurve::spec cells usable]]]} {
+        apply $step "scaling (scale against this run's libraries)" {
+            set r [uscurve::scaling::write -dir [uscurve::build_dir lib]]
+            puts "   [dict get $r file], [dict get $r plot], [dict get $r misses]"
+        }
+    } else {
+        puts "== scaling: not run (it needs the library's nine cells at every supply of spec supplies_v, tt, 25 C)"
+    }
     if {[llength $failed]} {
         puts "== report: not written (failed steps)"
     } else {
