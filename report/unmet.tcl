@@ -175,7 +175,14 @@ proc uscurve::unmet::rows {{ev {}}} {
     set faults [expr {[dict get $d faults] eq "every key of faults" ? [dict keys [uscurve::spec faults]] : [dict get $d faults]}]
     foreach fault $faults {
         if {![fault_built $figs $fault]} {
-            lappend rows [list fault $fault "no test catches it: no recorded figure of it failing on a value outside the tolerance (spec: [fault_text [uscurve::spec faults $fault]])"]
+            # a recorded figure that says where and why it was not caught
+            set why ""
+            foreach f $figs {
+                if {[kind_of $f] eq "fault" && [dict exists $f fault] && [dict get $f fault] eq $fault && [dict exists $f missed]} {
+                    set why "; measured: [dict get $f missed]"
+                }
+            }
+            lappend rows [list fault $fault "no test catches it: no recorded figure of it failing on a value outside the tolerance (spec: [fault_text [uscurve::spec faults $fault]])$why"]
         }
     }
     # formats

@@ -46,7 +46,8 @@
 #   uscurve::ring::our_liberty CORNER               our Liberty (char::characterize + write_liberty, cached)
 #   uscurve::ring::measure ?-cells {..}? ?-corners {..}? ?-liberty {corner file ..}?
 #                                                   every figure, as a dict (-liberty: another
-#                                                   Liberty per corner, for development only)
+#                                                   Liberty per corner: a committed sample
+#                                                   where the run has not characterised it)
 #   uscurve::ring::report_dict ...                  the same, for the report
 #   uscurve::ring::fault_nor2 ?-corners {..}?        spec fault nor2_nmos_l_double
 #   uscurve::cli::ring ?-cells {..}? ?-corners {..}?  prints the figures; 0 if all gates pass

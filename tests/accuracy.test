@@ -21,7 +21,7 @@ source [file join [file dirname [info script]] common.tcl]
 package require uscurve::sta
 
 set unmet [uscurve::report::unmet]
-set corners [uscurve::kit::default_corners]
+set corners $::fresh_corners
 # the sample at both corners in one pool (the gates below then read it from the cache)
 puts [uscurve::char::characterize -cells $::ci_cells -corners $corners]
 # arc classes per netlist and corner: every arc and default group of the sample, 4 entries
@@ -31,6 +31,7 @@ set shipped_corner tt_025C_1v80
 set inv sky130_fd_sc_hd__inv_2
 set nand sky130_fd_sc_hd__nand2_1
 set faults_dir [uscurve::build_dir tests accuracy]
+set ongrid_points 12
 
 # Verdict of a class with the unmet list; the class line goes to the output.
 proc acc_status {class} {
@@ -152,10 +153,13 @@ foreach corner $corners {
         list [llength $direct($corner)] [expr {[tcl::mathfunc::min {*}[lmap c $direct($corner) {dict get $c n}]] >= 5}]
     } -result [list $nclasses 1]
 
-    set ongrid($corner) [uscurve::sta::direct_compare -corner $corner -rule grid]
-    test acc-ongrid-$corner-count "$corner: every arc, state, edge, delay and slew is checked at index points" -body {
-        list [llength $ongrid($corner)] [expr {[tcl::mathfunc::min {*}[lmap c $ongrid($corner) {dict get $c n}]] >= 5}]
-    } -result [list $nclasses 1]
+    # a fixed sample of the index points (evenly spread over each arc's list, the last
+    # included): that the reference and the tables agree where the tables were made needs
+    # no more; bin/uscurve all checks every index point
+    set ongrid($corner) [uscurve::sta::direct_compare -corner $corner -rule grid -sample $ongrid_points]
+    test acc-ongrid-$corner-count "$corner: every arc, state, edge, delay and slew is checked at $ongrid_points index points" -body {
+        list [llength $ongrid($corner)] [lsort -unique [lmap c $ongrid($corner) {dict get $c n}]]
+    } -result [list $nclasses $ongrid_points]
     foreach c $ongrid($corner) {
         test acc-ongrid-$corner-[acc_name $c] "[dict get $c figure]: at index points reference and table agree" -body {
             acc_status $c

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] common.tcl]
 package require uscurve::sta
 
 set lib [uscurve::spec library]
-set corners [uscurve::kit::default_corners]
+set corners $::fresh_corners
 puts [uscurve::char::characterize -cells $::ci_cells -corners $corners]
 foreach corner $corners {
     set libfile($corner) [uscurve::sta::liberty_file $corner]

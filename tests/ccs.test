@@ -3,7 +3,7 @@
 # independent charge integration. Both corners; our Liberty is made from code if missing.
 source [file join [file dirname [info script]] common.tcl]
 
-set corners [uscurve::kit::default_corners]
+set corners $::fresh_corners
 # the fixed sample characterised afresh (tests/common.tcl); the library is made of it
 set cells $::ci_cells
 # arcs (pin and side-input state) of the sample: ccs_ceff and the capacitances check each
@@ -143,7 +143,7 @@ foreach corner $corners {
 }
 
 test ccs-cap-margin-1 {measured capacitance agreement is far tighter than a factor 2 or an rc1/rc2 swap (worst below a tenth of the tolerance)} -body {
-    set w [uscurve::report::worst [concat [memo cap tt_025C_1v80] [memo cap tt_025C_0v40]]]
+    set w [uscurve::report::worst [concat [memo cap tt_025C_1v80] [memo cap $::fresh_new]]]
     expr {abs([dict get $w err_rel]) < 0.1 * [dict get $::spec gates ccs_charge_rel]}
 } -result 1
 

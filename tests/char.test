@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set ::spine [uscurve::spec cells spine]
-set ::corners {tt_025C_1v80 tt_025C_0v40}
+set ::corners $::fresh_corners
 # this file tests the spine's Liberty: the library of these cells
 set ::env(USCURVE_CELLS) $::spine
 # make (or take from cache) the spine Liberty at both corners
@@ -190,7 +190,7 @@ test session-1 {characterize runs one ngspice session per cell and supply, the l
 } -cleanup {
     rename ::uscurve::spice::run_jobs {}
     rename ::uscurve::spice::run_jobs_real ::uscurve::spice::run_jobs
-} -result {char_sky130_fd_sc_hd__nand2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__inv_2_tt_025C_1v80_extracted grid_sky130_fd_sc_hd__inv_2_tt_025C_0v40_schematic grid_sky130_fd_sc_hd__inv_2_tt_025C_1v80_schematic char_sky130_fd_sc_hd__nand2_1_tt_025C_0v40_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_0v40_extracted char_sky130_fd_sc_hd__inv_2_tt_025C_0v40_extracted}
+} -result {char_sky130_fd_sc_hd__nand2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__inv_2_tt_025C_1v80_extracted grid_sky130_fd_sc_hd__inv_2_tt_025C_0v60_schematic grid_sky130_fd_sc_hd__inv_2_tt_025C_1v80_schematic char_sky130_fd_sc_hd__nand2_1_tt_025C_0v60_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_0v60_extracted char_sky130_fd_sc_hd__inv_2_tt_025C_0v60_extracted}
 
 test session-2 {every point of a cell and supply is a transient inside its one deck} -body {
     set c sky130_fd_sc_hd__nand2_1
@@ -281,11 +281,11 @@ test grid-1 {at 1.80 V the index points are the shipped tables' plus the refinem
     set out
 } -result {1 1 12 10 1 1 12 10 1 1 12 10}
 
-test grid-2 {at 0.40 V loads are the 1.80 V loads and transitions scale by the measured ratio, each with every midpoint} -body {
+test grid-2 {at a supply without a shipped Liberty loads are the 1.80 V loads and transitions scale by the measured ratio, each with every midpoint} -body {
     set c sky130_fd_sc_hd__inv_2
-    lassign [uscurve::char::grid $c tt_025C_0v40] i1 i2
+    lassign [uscurve::char::grid $c $::fresh_new] i1 i2
     lassign [uscurve::char::shipped_grid $c] s1 s2
-    set r [uscurve::char::grid_ratio tt_025C_0v40]
+    set r [uscurve::char::grid_ratio $::fresh_new]
     set ok 1
     foreach k {0 1 2 3 4 5 6} {
         set a [lindex $i1 [expr {2 * $k}]]
@@ -504,13 +504,13 @@ test lib-rc-1 {receiver_capacitance1/2_rise/fall per input pin, at pin level and
     set bad
 } -result {}
 
-test lib-units-1 {0.40 V delays are in microseconds, as the study's cells show} -body {
-    set c [uscurve::liberty::cell $::lib(tt_025C_0v40) sky130_fd_sc_hd__inv_2]
+test lib-units-1 {delays below 1.80 V stay in the library's nanoseconds: at 0.60 V tens of them} -body {
+    set c [uscurve::liberty::cell $::lib($::fresh_new) sky130_fd_sc_hd__inv_2]
     set t [lindex [uscurve::liberty::children [uscurve::liberty::find $c pin Y] timing] 0]
     set fall [dict get [uscurve::liberty::table [uscurve::liberty::find $t cell_fall]] values]
     set rise [dict get [uscurve::liberty::table [uscurve::liberty::find $t cell_rise]] values]
-    # at 12.9 fF (index_2[3]) and the fastest input: about 2 us fall and 16 us rise
-    list [expr {[lindex $fall 0 3] > 500 && [lindex $fall 0 3] < 8000}] [expr {[lindex $rise 0 3] > 5000 && [lindex $rise 0 3] < 50000}]
+    # at 2.5 fF (index_2[3]) and the fastest input: about 24 ns fall and 80 ns rise
+    list [expr {[lindex $fall 0 3] > 5 && [lindex $fall 0 3] < 100}] [expr {[lindex $rise 0 3] > 20 && [lindex $rise 0 3] < 400}]
 } -result {1 1}
 
 test lib-write-1 {writing a Liberty for results that are missing is an error naming the cell and corner} -body {

@@ -201,10 +201,10 @@ test cli-characterize-5 {ngspice missing from PATH is one line on stderr naming 
 } -result {1 1 1 {}}
 
 test cli-characterize-6 {characterize prints the files it writes on stdout, and its summary on stderr} -body {
-    lassign [run_apart {} characterize -cells {inv_2 nand2_1 nor2_1} -corners {tt_025C_1v80 tt_025C_0v40}] status out err
+    lassign [run_apart {} characterize -cells {inv_2 nand2_1 nor2_1} -corners $::fresh_corners] status out err
     list $status [llength [split [string trim $out] \n]] \
         [regexp {tt_025C_1v80 extracted: \S+/uscurve_sky130_fd_sc_hd__tt_025C_1v80__inv_2_nand2_1_nor2_1\.lib} $out] \
-        [regexp {tt_025C_1v80 extracted: 3 cells, 1200 points\ntt_025C_0v40 extracted: 3 cells, 1690 points\n6 sessions in } $err]
+        [regexp "tt_025C_1v80 extracted: 3 cells, 1200 points\n$::fresh_new extracted: 3 cells, 1690 points\n6 sessions in " $err]
 } -result {0 2 1 1}
 
 test cli-characterize-3 {an unknown key is an error naming it and the usage} -body {
@@ -215,7 +215,7 @@ test cli-characterize-3 {an unknown key is an error naming it and the usage} -bo
 test cli-check-1 {check runs the readers and every accuracy gate on our Liberty and passes (unmet rows aside)} -body {
     lassign [run check] status out
     list $status [regexp {readers tt_025C_1v80: OpenSTA clean, Yosys mapped} $out] \
-        [regexp {readers tt_025C_0v40: OpenSTA clean, Yosys mapped} $out] [regexp {check: (\d+) figures, 0 not met} $out]
+        [regexp "readers $::fresh_new: OpenSTA clean, Yosys mapped" $out] [regexp {check: (\d+) figures, 0 not met} $out]
 } -result {0 1 1 1}
 
 test cli-all-1 {all runs the main job, writes the report with the unmet list and every figure kind, its figures replace the earlier ones, and its last lines are the report's counts} -body {
@@ -244,14 +244,14 @@ test cli-all-1 {all runs the main job, writes the report with the unmet list and
 } -cleanup {
     file delete [file join [uscurve::report::figures_dir] fault.earlier_fault.tcl]
 } -result [list 0 1 [list Terms "Unmet (N)" {tt_025C_1v80: NLDM per arc} {tt_025C_1v80: per cell} \
-                          {tt_025C_0v40: NLDM per arc} {tt_025C_0v40: per cell} Histograms] 0 1 1 {} 1 1 1 1]
+                          "$::fresh_new: NLDM per arc" "$::fresh_new: per cell" Histograms] 0 1 1 {} 1 1 1 1]
 
-test cli-all-shipped {the report: the shipped columns at the corner that ships a Liberty (1.80 V), none at 0.40 V} -body {
+test cli-all-shipped {the report: the shipped columns at the corner that ships a Liberty (1.80 V), none at the lower supply} -body {
     set r [uscurve::read_file [file join [uscurve::build_dir tests cli] cells.md]]
     set t18 [lindex [regexp -inline {## tt_025C_1v80: NLDM per arc\n\n([^\n]*)\n} $r] 1]
-    set i [string first "## tt_025C_0v40: NLDM per arc" $r]
-    set t04 [string range $r $i [string first "## tt_025C_0v40: per cell" $r]]
-    list [regexp {cell_rise shipped \| cell_rise direct} $t18] [regexp {No Liberty ships at tt_025C_0v40: no shipped column} $t04] \
+    set i [string first "## $::fresh_new: NLDM per arc" $r]
+    set t04 [string range $r $i [string first "## $::fresh_new: per cell" $r]]
+    list [regexp {cell_rise shipped \| cell_rise direct} $t18] [regexp "No Liberty ships at $::fresh_new: no shipped column" $t04] \
         [regexp {shipped} [regsub {No Liberty ships[^\n]*} $t04 {}]] [regexp {\| xnor2_1 \| A \(B\) \| [-+][0-9.]+%[^|]* \| [-+]} $t04]
 } -result {1 1 0 1}
 

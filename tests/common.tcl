@@ -9,7 +9,15 @@ tcltest::configure -tmpdir [uscurve::build_dir tcltest $::test_name]
 set ::spec [uscurve::spec]
 # |got-ref| <= max(rel*|ref|, abs): the project's one gate function
 interp alias {} within {} uscurve::report::within
-# The fixed sample the tests characterise afresh, at both corners: the spine (the rings'
+# The corners the suite characterises afresh: 1.80 V, the corner that ships a Liberty, and
+# one of the supplies below it. The committed samples (one per supply of spec supplies_v,
+# tt, 25 C) are checked as they are at every supply (tests/samples.test).
+set ::fresh_new tt_025C_0v60
+set ::fresh_corners [list tt_025C_1v80 $::fresh_new]
+set ::sample_corners {tt_025C_1v80 tt_025C_1v20 tt_025C_0v80 tt_025C_0v60 tt_025C_0v40}
+# what a command run without -corners takes here (bin/uscurve all, check, ring, report)
+set ::env(USCURVE_CORNERS) $::fresh_corners
+# The fixed sample the tests characterise afresh, at those corners: the spine (the rings'
 # cells), o21ai_2 (B1 has three side-input states) and xnor2_1 (non-unate: A and B are
 # positive unate in one state, negative in the other). The library's other cells
 # (clkinv_8, a22oi_1, mux2i_1, buf_2) are checked in the committed samples against

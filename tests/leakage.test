@@ -10,7 +10,7 @@
 source [file join [file dirname [info script]] common.tcl]
 package require uscurve::sta
 
-set corners [uscurve::kit::default_corners]
+set corners $::fresh_corners
 set cells {nor2_1 xnor2_1}
 set nor sky130_fd_sc_hd__nor2_1
 set xnor sky130_fd_sc_hd__xnor2_1
@@ -107,7 +107,7 @@ test leak-kit-1 {nor2_1 at tt_025C_1v80: ours, the kit's value and their ratio f
 } -result {{!A&!B !A&B A&!B A&B cell_leakage_power} 5}
 
 test leak-kit-2 {a corner that ships no Liberty has no kit comparison} -body {
-    uscurve::sta::leakage_kit -corner tt_025C_0v40 -liberty $lib(tt_025C_0v40)
-} -returnCodes error -result {uscurve::sta::leakage_kit: corner tt_025C_0v40 ships no Liberty}
+    uscurve::sta::leakage_kit -corner tt_025C_0v60 -liberty $lib(tt_025C_0v60)
+} -returnCodes error -result {uscurve::sta::leakage_kit: corner tt_025C_0v60 ships no Liberty}
 
 cleanupTests

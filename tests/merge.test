@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] common.tcl]
 # tests/cases/merge/ whose tables read their template's index), header and corner
 # mismatches, duplicate cells and -replace, subset, the command line, atomic output; the
 # planted faults (a dropped `when`, a template from the wrong library) caught by value; the
-# committed multi-supply sample regenerated.
+# committed multi-supply sample (the four cells at the five supplies) regenerated.
 package require uscurve::libmerge
 namespace eval :: { namespace path {::uscurve::libmerge ::uscurve::liberty} }
 namespace eval ::mt {
@@ -628,20 +628,50 @@ test merge-gz-1 {OUT ending in .gz is gzip-compressed and reads back as the same
 } -result {1 {} {}}
 
 # ---------------------------------------------------------------- the committed multi-supply sample
+# the four cells at every supply of spec supplies_v (the five samples), merged in order of
+# supply from 1.80 V, the default
+namespace eval ::mt {
+    variable five $::sample_corners
+    variable sub5 {}
+    foreach c $five {
+        dict set sub5 $c [subset -cells $four -o [out sub5_$c.lib] [file join $root samples uscurve_sky130_fd_sc_hd__$c.lib]]
+    }
+    variable m5 [merge -name uscurve_sky130_fd_sc_hd__tt_025C_multi -o [out multi5.lib] {*}[dict values $sub5]]
+    variable M5 [parse_file $m5]
+    # the (slew, load) each corner is timed at: the geometric middle of inv_2's input
+    # transitions there, and 10 fF
+    variable at5 {}
+    foreach c $five {
+        set t [uscurve::liberty::table [find [lindex [children [find [cell [parse_file [dict get $sub5 $c]] sky130_fd_sc_hd__inv_2] pin Y] timing] 0] cell_rise]]
+        set i1 [dict get $t index_1]
+        dict set at5 $c [list [format %.4g [expr {sqrt([lindex $i1 0] * [lindex $i1 end])}]] 0.01]
+    }
+}
 
-test merge-multi-sample-1 {samples/uscurve_sky130_fd_sc_hd__tt_025C_multi.lib is what subset and merge make of the committed samples} -body {
-    diff [parse_file $::mt::multi] $::mt::M
-} -result {}
+test merge-multi-sample-1 {samples/uscurve_sky130_fd_sc_hd__tt_025C_multi.lib is what subset and merge make of the five committed samples} -body {
+    list [diff [parse_file $::mt::multi] $::mt::M5] [op_conds $::mt::M5] [value $::mt::M5 default_operating_conditions] \
+        [llength [children $::mt::M5 scaled_cell]]
+} -result [list {} $::sample_corners tt_025C_1v80 16]
 
-test merge-multi-sample-2 {the committed multi-supply sample: OpenSTA reads it clean and times both corners as the standalone samples} -body {
-    set r [list [dict get [check_sta $::mt::multi] messages]]
-    foreach {c f} [list $::mt::c18 $::mt::s18 $::mt::c04 $::mt::s04] {
-        lassign [dict get $::mt::at $c] slew load
-        set dm [arc_delays $::mt::multi $slew $load [::mt::out sta/ms_$c] $c]
-        set ds [::mt::only [arc_delays $f $slew $load [::mt::out sta/ss_$c]] [uscurve::full_names $::mt::four]]
-        lappend r $c [dict size $dm] [string equal $dm $ds]
+test merge-multi-sample-2 {the committed multi-supply sample: each supply taken back out is that supply's subset exactly, but for its name} -body {
+    set r {}
+    dict for {c f} $::mt::sub5 {
+        set s [parse_file $f]
+        lappend r [diff [::mt::named [corner $::mt::M5 $c] [name $s]] $s]
     }
     set r
-} -result {{} tt_025C_1v80 42 1 tt_025C_0v40 42 1}
+} -result {{} {} {} {} {}}
+
+test merge-multi-sample-3 {the committed multi-supply sample: OpenSTA reads it clean and times every supply as the standalone samples} -body {
+    set r [list [dict get [check_sta $::mt::multi] messages]]
+    foreach c $::mt::five {
+        lassign [dict get $::mt::at5 $c] slew load
+        set f [file join $::mt::root samples uscurve_sky130_fd_sc_hd__$c.lib]
+        set dm [arc_delays $::mt::multi $slew $load [::mt::out sta/ms_$c] $c]
+        set ds [::mt::only [arc_delays $f $slew $load [::mt::out sta/ss_$c]] [uscurve::full_names $::mt::four]]
+        lappend r [dict size $dm] [string equal $dm $ds]
+    }
+    set r
+} -result {{} 42 1 42 1 42 1 42 1 42 1}
 
 cleanupTests

@@ -15,7 +15,7 @@ package require uscurve::ring
 package require uscurve::sta
 
 set ::spine [uscurve::spec cells spine]
-set ::corners {tt_025C_1v80 tt_025C_0v40}
+set ::corners $::fresh_corners
 set ::inv sky130_fd_sc_hd__inv_2
 set ::fets {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt}
 set ::model_file [uscurve::kit::path models/file]

@@ -12,7 +12,9 @@ namespace eval ::rt {
     variable tt [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
     variable design [uscurve::liberty::readers_design]
     variable spine {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
-    variable corners {tt_025C_1v80 tt_025C_0v40}
+    variable corners $::fresh_corners
+    # the nine-cell libraries: the committed samples at 1.80 and 0.40 V
+    variable nine_corners {tt_025C_1v80 tt_025C_0v40}
     variable dir [uscurve::build_dir readers]
     variable subset [file join $dir sky130_fd_sc_hd__tt_025C_1v80_inv2_nand2_nor2.lib]
     variable bad [file join $dir sky130_fd_sc_hd__tt_025C_1v80_bad_related_pin.lib]
@@ -58,13 +60,13 @@ proc ::rt::files {} {
     return $fs
 }
 
-test readers-files {there are Liberty files to check: the subset, the spine's two libraries and the three samples (both supplies, and both merged)} -body {
+test readers-files {there are Liberty files to check: the subset, the spine's two libraries and the six samples (five supplies, and the five merged)} -body {
     set fs [::rt::files]
     puts "readers: [llength $fs] Liberty files: [lmap f $fs {file tail $f}]"
     list [expr {$::rt::subset in $fs}] $::rt::made_err [dict keys $::rt::made] \
         [lmap f [dict values $::rt::made] {expr {[file dirname $f] eq [uscurve::build_dir lib]}}] \
         [llength [glob -nocomplain -directory [file join $::rt::root samples] *.lib]] [llength $fs]
-} -result {1 {} {tt_025C_1v80 tt_025C_0v40} {1 1} 3 6}
+} -result [list 1 {} $::fresh_corners {1 1} 6 9]
 
 test readers-files-stray {a library left in the build folder (a one-cell subset, or no Liberty at all) is not a file to check} -body {
     set stray [file join [uscurve::build_dir lib] uscurve_sky130_fd_sc_hd__tt_025C_1v80__readers_test_stray.lib]
@@ -125,7 +127,7 @@ namespace eval ::rt {
 proc ::rt::cell_names {f} {
     return [lmap {- n} [regexp -all -inline -line {^\s*cell\s*\(\s*"?([^")]+)"?\s*\)} [uscurve::read_file $f]] {set n}]
 }
-foreach ::rt::c $::rt::corners {
+foreach ::rt::c $::rt::nine_corners {
     set ::rt::sample [file join $::rt::root samples uscurve_sky130_fd_sc_hd__$::rt::c.lib]
     set ::rt::in [expr {[file exists $::rt::sample] ? [::rt::cell_names $::rt::sample] : {}}]
     if {[llength [lmap x $::rt::usable {expr {$x in $::rt::in ? [continue] : $x}}]] == 0} {
@@ -180,12 +182,12 @@ proc ::rt::yosys {lib design script} {
 
 test readers-nine-cells {the 1.80 V and 0.40 V libraries hold the nine cells of spec cells usable; the no-buffer subset the eight mission cells} -body {
     if {[llength $::rt::nine_err]} { error $::rt::nine_err }
-    list [lmap c $::rt::corners {expr {[lsort [::rt::cell_names [dict get $::rt::nine $c]]] eq [lsort $::rt::usable]}}] \
+    list [lmap c $::rt::nine_corners {expr {[lsort [::rt::cell_names [dict get $::rt::nine $c]]] eq [lsort $::rt::usable]}}] \
         [expr {[lsort [::rt::cell_names $::rt::nobuf]] eq [lsort $::rt::mission]}] \
         [expr {"sky130_fd_sc_hd__buf_2" in [::rt::cell_names $::rt::nobuf]}] [llength $::rt::usable] [llength $::rt::mission]
 } -result {{1 1} 1 0 9 8}
 
-foreach ::rt::c $::rt::corners {
+foreach ::rt::c $::rt::nine_corners {
     test readers-nine-sta-$::rt::c "OpenSTA reads the nine-cell library at $::rt::c without a Warning or Error" -body {
         if {![dict exists $::rt::nine $::rt::c]} { error $::rt::nine_err }
         set r [uscurve::liberty::check_sta [dict get $::rt::nine $::rt::c]]

@@ -7,7 +7,13 @@ set study [uscurve::spec study]
 set nm_abs [uscurve::spec gates noise_margin_abs_v]
 set path_rel [uscurve::spec gates path_rel]
 set f_rel [uscurve::spec study ring rel]
-set corners {tt_025C_1v80 tt_025C_0v40}
+# every supply of spec supplies_v: our Liberty characterised afresh where the suite does,
+# the committed sample at the others
+set corners $::sample_corners
+set libs {}
+foreach c $corners {
+    if {$c ni $::fresh_corners} { dict set libs $c [file join [uscurve::root] samples uscurve_[uscurve::spec library]__$c.lib] }
+}
 set rings [uscurve::ring::ring_cells]
 
 # A pin's capacitance in F read from a Liberty file by our parser (the set_load reference).
@@ -105,7 +111,7 @@ test ring-vtc-fit-nogain {a VTC whose slope never reaches -1 is an error, not a 
 } -returnCodes error -match glob -result {*never reaches -1*}
 
 # --- every figure per cell and supply (one measure call; ngspice runs are cached) -----
-set all [uscurve::ring::measure -corners $corners]
+set all [uscurve::ring::measure -corners $corners -liberty $libs]
 
 test ring-figures-recorded {every ring's figures and its gates are recorded with cell, corner and stage count} -body {
     set names [uscurve::ring::record_figures $all]
@@ -115,11 +121,11 @@ test ring-figures-recorded {every ring's figures and its gates are recorded with
 } -result [list [expr {[dict size $rings] * [llength $corners] * 9}] ring [uscurve::spec study stages] \
               {figures ring_f sta_period vtc_nmh vtc_nml vtc_vih vtc_vil vtc_voh vtc_vol}]
 
-test ring-cells {the ring cells are the spine cells that the spec lists with tie-offs, each at both supplies} -body {
+test ring-cells {the ring cells are the spine cells that the spec lists with tie-offs, each at every supply} -body {
     set want [lmap c [uscurve::spec cells spine] { expr {[dict exists [uscurve::spec cells rings] $c] ? $c : [continue]} }]
     list [lsort [dict keys $rings]] [lsort [dict keys $all]] [lsort -unique [lmap c [dict keys $all] {llength [dict keys [dict get $all $c]]}]]
 } -result [list [lsort [lmap c [uscurve::spec cells spine] { expr {[dict exists [uscurve::spec cells rings] $c] ? $c : [continue]} }]] \
-              [lsort [lmap c [uscurve::spec cells spine] { expr {[dict exists [uscurve::spec cells rings] $c] ? $c : [continue]} }]] 2]
+              [lsort [lmap c [uscurve::spec cells spine] { expr {[dict exists [uscurve::spec cells rings] $c] ? $c : [continue]} }]] [llength $corners]]
 
 dict for {cell ties} $rings {
     foreach corner $corners {
@@ -194,21 +200,48 @@ dict for {cell ties} $rings {
     }
 }
 
-# --- the fault nor2_nmos_l_double: caught on the ring period, at both supplies --------
-set fault [uscurve::ring::fault_nor2 -corners $corners]
-# the fault's figure: caught when OpenSTA's period on our Liberty is outside path_rel of
-# the faulted ring at every corner
+# --- the fault nor2_nmos_l_double: through the ring period at 1.80, 0.60 and 0.40 V -----
+# Caught at 1.80 and 0.40 V. At 0.60 V the period moves by 2 % only: sky130's nfet_01v8 at
+# twice its length has a lower threshold (0.30 um against 0.15 um), which there makes up
+# for the halved W/L, so no period gate within path_rel can see it; the figure records that
+# with its measured reason (the device's drive current, an independent op) and the unmet
+# list holds the row.
+package require uscurve::sta
+set fcorners {tt_025C_1v80 tt_025C_0v60 tt_025C_0v40}
+set fexpect {tt_025C_1v80 1 tt_025C_0v60 0 tt_025C_0v40 1}
+set fault [uscurve::ring::fault_nor2 -corners $fcorners -liberty $libs]
+set fcell [uscurve::spec faults nor2_nmos_l_double cell]
+set missed {}
+foreach c $fcorners {
+    set f [dict get $fault $c]
+    # the driven input's pull-down alone: A high, B low
+    set ion($c) [expr {[uscurve::sta::ion_ref $fcell 10 $c [dict get $f netlist]] / [uscurve::sta::ion_ref $fcell 10 $c extracted]}]
+    if {![dict get $f caught]} {
+        lappend missed [format "at %s the faulted ring's period moves %+.1f %% and OpenSTA's period on our Liberty is %.1f %% from it (path_rel %g %%): the nMOS at twice its length drives %.2fx the current there" \
+            $c [expr {100 * ([dict get $f period] / [dict get $f period_unfaulted] - 1)}] [expr {100 * [dict get $f error]}] \
+            [expr {100 * $path_rel}] $ion($c)]
+    }
+}
 uscurve::report::record_fault nor2_nmos_l_double \
-    [expr {[llength [lmap c $corners { expr {[dict get $fault $c caught] ? [continue] : $c} }]] == 0}] \
-    arc "[uscurve::spec faults nor2_nmos_l_double cell] ring period" gate path_rel bound $path_rel \
-    measured [lmap c $corners {dict get $fault $c error}] corners $corners \
-    command "uscurve::ring::fault_nor2 -corners {$corners}"
-foreach corner $corners {
-    test ring-fault-nor2-$corner "nor2_1 with its NMOS at double length: OpenSTA period on our Liberty is outside path_rel of the faulted ring at $corner" -body {
-        set f [dict get $fault $corner]
-        list [dict get $f caught] [expr {[dict get $f error] > $path_rel}] \
-             [expr {abs([dict get $f period] - [dict get $f period_unfaulted]) > 0}]
-    } -result {1 1 1}
+    [expr {[llength [lmap c $fcorners { expr {[dict get $fault $c caught] ? [continue] : $c} }]] == 0}] \
+    arc "$fcell ring period" gate path_rel bound $path_rel \
+    measured [lmap c $fcorners {dict get $fault $c error}] corners $fcorners \
+    {*}[expr {[llength $missed] ? [list missed [join $missed "; "]] : {}}] \
+    command "uscurve::ring::fault_nor2 -corners {$fcorners}"
+foreach corner $fcorners {
+    if {[dict get $fexpect $corner]} {
+        test ring-fault-nor2-$corner "nor2_1 with its NMOS at double length: OpenSTA period on our Liberty is outside path_rel of the faulted ring at $corner" -body {
+            set f [dict get $fault $corner]
+            list [dict get $f caught] [expr {[dict get $f error] > $path_rel}] \
+                 [expr {abs([dict get $f period] - [dict get $f period_unfaulted]) > 0}]
+        } -result {1 1 1}
+    } else {
+        test ring-fault-nor2-missed-$corner "nor2_1 with its NMOS at double length at $corner: the period moves less than path_rel, because the longer nMOS drives more current there (an independent op), not less" -body {
+            set f [dict get $fault $corner]
+            list [dict get $f caught] [expr {abs([dict get $f period] / [dict get $f period_unfaulted] - 1) < $path_rel}] \
+                 [expr {$ion($corner) > 1.2}] [expr {$ion(tt_025C_1v80) < 0.8}]
+        } -result {0 1 1 1}
+    }
 }
 
 # --- errors name the object -----------------------------------------------------------

@@ -1,21 +1,28 @@
 # The committed samples (samples/uscurve_sky130_fd_sc_hd__<corner>.lib, the library's nine
-# cells) checked as they are: the cells the suite does not characterise afresh
-# (tests/common.tcl ::rest_cells) against independent direct decks at a fixed sample of
-# off-grid points of every arc, state and default group, at both corners; the state
-# leakage of every cell against the DC deck; the other cells' CCS charge and capacitances,
-# and their medians against the shipped tables; and the planted faults on a22oi_1 (a
-# state timed with another state's table; one state's leakage x1000), each caught by a
-# value on that arc or state. Every gate's figure is recorded (the unmet list reads what
-# was checked).
+# cells, one per supply of spec supplies_v) checked as they are: against independent direct
+# decks at a fixed sample of off-grid points of every arc, state and default group, the
+# cells the suite does not characterise afresh (tests/common.tcl ::rest_cells) at its fresh
+# corners and all nine at the other supplies; the state leakage of every cell against the
+# DC deck; the CCS charge of every vector and the capacitances of the same cells; their
+# medians against the shipped tables at 1.80 V; and the planted faults on a22oi_1 (a state
+# timed with another state's table; one state's leakage x1000), each caught by a value on
+# that arc or state. Every gate's figure is recorded (the unmet list reads what was
+# checked).
 source [file join [file dirname [info script]] common.tcl]
 package require uscurve::sta
 
-set corners [uscurve::kit::default_corners]
+set corners $::sample_corners
 set unmet [uscurve::report::unmet]
 set a22 sky130_fd_sc_hd__a22oi_1
 # points per arc, state and edge: every sample_points'th of the off-grid rule (a subset of
-# the points bin/uscurve all checks)
+# the points bin/uscurve all checks); fewer where all nine cells are checked
 set npoints 5
+set npoints_all 3
+# the cells checked against direct decks and charge integration at a corner
+proc sample_cells {corner} {
+    expr {$corner in $::fresh_corners ? $::rest_cells : [uscurve::char::full_names [uscurve::spec cells usable]]}
+}
+proc sample_npoints {corner} { expr {$corner in $::fresh_corners ? $::npoints : $::npoints_all} }
 set dir [uscurve::build_dir tests samples]
 foreach corner $corners {
     set sample($corner) [file join [uscurve::root] samples uscurve_[uscurve::spec library]__$corner.lib]
@@ -39,7 +46,7 @@ proc record_class {c status} {
         figure [dict get $c figure] kind [lindex [split [dict get $c figure] /] 0] corner [dict get $c corner] \
         cell [dict get $c cell] netlist extracted measured [dict get $c measured] bound [dict get $c bound] \
         n [dict get $c n] status $status liberty [file tail $::sample([dict get $c corner])] \
-        command "uscurve::sta::direct_compare -corner [dict get $c corner] -cells [dict get $c cell] -sample $::npoints (committed sample)"]
+        command "uscurve::sta::direct_compare -corner [dict get $c corner] -cells [dict get $c cell] -sample [sample_npoints [dict get $c corner]] (committed sample)"]
 }
 
 # A cell's worst check of a gate recorded as the figure NAME (kind, corner, cell).
@@ -51,30 +58,32 @@ proc record_worst {name kind corner cell checks bound} {
         liberty [file tail $::sample($corner)] command "$kind of the committed sample at $corner"]
 }
 
-test samples-files {both samples hold the nine cells of spec cells usable} -body {
+test samples-files {the five samples hold the nine cells of spec cells usable} -body {
     lmap corner $corners {
         expr {[lsort [lmap c [uscurve::liberty::cells [uscurve::liberty::parse_file $sample($corner)]] {uscurve::liberty::name $c}]]
               eq [lsort [uscurve::char::full_names [uscurve::spec cells usable]]]}
     }
-} -result {1 1}
+} -result {1 1 1 1 1}
 
 foreach corner $corners {
-    set direct($corner) [uscurve::sta::direct_compare -corner $corner -cells $::rest_cells -liberty $sample($corner) \
-                             -grid_liberty $sample($corner) -sample $npoints -tag samples]
+    set cells [sample_cells $corner]
+    set np [sample_npoints $corner]
+    set direct($corner) [uscurve::sta::direct_compare -corner $corner -cells $cells -liberty $sample($corner) \
+                             -grid_liberty $sample($corner) -sample $np -tag samples]
     foreach c $direct($corner) {
         test samples-direct-$corner-[dict get $c cell]-[dict get $c pin]-[dict get $c entry] \
-            "[dict get $c figure]: $npoints off-grid points of the committed sample within direct_worst" -body {
+            "[dict get $c figure]: $np off-grid points of the committed sample within direct_worst" -body {
             set s [sample_status $c]
             puts [uscurve::sta::class_line [dict merge $c [dict create status $s]]]
             record_class $c $s
             set s
         } -match regexp -result {^(pass|unmet)$}
     }
-    test samples-direct-$corner-count "$corner: every arc, state and default group of the other cells, each entry at $npoints points" -body {
+    test samples-direct-$corner-count "$corner: every arc, state and default group of [llength $cells] cells, each entry at $np points" -body {
         set n 0
-        foreach cell $::rest_cells { incr n [expr {4 * [llength [uscurve::sta::dcalc_arcs $cell]]}] }
+        foreach cell $cells { incr n [expr {4 * [llength [uscurve::sta::dcalc_arcs $cell]]}] }
         list [expr {[llength $direct($corner)] == $n}] [lsort -unique [lmap c $direct($corner) {dict get $c n}]]
-    } -result [list 1 $npoints]
+    } -result [list 1 $np]
 
     set leak($corner) [uscurve::sta::leakage_compare -corner $corner -liberty $sample($corner)]
     foreach cell [uscurve::char::full_names [uscurve::spec cells usable]] {
@@ -91,8 +100,8 @@ foreach corner $corners {
     # CCS charge of every vector, and the pin and receiver capacitances against the
     # charge integration, of the other cells in the sample
     set charge($corner) [uscurve::sta::ccs::charge_checks $sample($corner)]
-    set caps($corner) [uscurve::sta::ccs::cap_checks $corner -cells $::rest_cells -lib $sample($corner)]
-    foreach cell $::rest_cells {
+    set caps($corner) [uscurve::sta::ccs::cap_checks $corner -cells $cells -lib $sample($corner)]
+    foreach cell $cells {
         set a [lmap c $charge($corner) { expr {[dict get $c cell] eq $cell ? $c : [continue]} }]
         set b [lmap c $caps($corner) { expr {[dict get $c cell] eq $cell ? $c : [continue]} }]
         test samples-ccs-charge-$corner-$cell "$corner: every output_current vector of $cell in the sample carries C_load x supply within ccs_charge_rel" -body {

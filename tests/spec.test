@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set ::kit [uscurve::kit::get]
 set ::libs {}
-foreach corner {tt_025C_1v80 tt_025C_0v40} {
+foreach corner $::fresh_corners {
     uscurve::char::characterize -cells [uscurve::char::library_cells] -corner $corner -netlist extracted
     dict set ::libs $corner [uscurve::liberty::parse_file [uscurve::char::write_liberty -corner $corner]]
 }

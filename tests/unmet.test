@@ -200,15 +200,15 @@ test unmet-rebuilt {a row disappears when its item is built again} -body {
 
 # --- what the project holds -------------------------------------------------------------
 
-test unmet-evidence-samples {the committed samples hold the nine cells at both supplies (read from the files)} -body {
+test unmet-evidence-samples {the committed samples hold the nine cells at every supply (read from the files)} -body {
     set ev [uscurve::unmet::evidence -figures {}]
-    lmap c [uscurve::kit::default_corners] { expr {[lsort [dict get $ev samples uscurve_${::um::lib}__$c.lib]] eq [lsort $::um::cells]} }
-} -result {1 1}
+    lmap c $::sample_corners { expr {[lsort [dict get $ev samples uscurve_${::um::lib}__$c.lib]] eq [lsort $::um::cells]} }
+} -result {1 1 1 1 1}
 
-test unmet-evidence-commands {the commands are the command line's: every spec command but scale is there} -body {
+test unmet-evidence-commands {the commands are the command line's: every spec command is there} -body {
     set ev [uscurve::unmet::evidence -figures {}]
     lmap c [dict get $::um::d commands] { expr {$c in [dict get $ev commands] ? [continue] : $c} }
-} -result scale
+} -result {}
 
 test unmet-cli {bin/uscurve unmet: a row a line, the count line last, exit 1 while it holds a row; -kind keeps one kind} -body {
     set rc [catch {exec [file join [uscurve::root] bin uscurve] unmet 2>@1} out opts]
@@ -216,9 +216,10 @@ test unmet-cli {bin/uscurve unmet: a row a line, the count line last, exit 1 whi
     set last [lindex $lines end]
     regexp {\((\d+) rows\)$} $last -> n
     set rows [lsearch -all -inline -regexp $lines {^(figure|command|library|ring|noise_margin|report|fault|format|kit) }]
-    set rc2 [catch {exec [file join [uscurve::root] bin uscurve] unmet -kind command 2>@1} out2]
+    set rc2 [catch {exec [file join [uscurve::root] bin uscurve] unmet -kind format 2>@1} out2]
+    set kept [lsearch -all -inline -regexp [split $out2 \n] {^(figure|command|library|ring|noise_margin|report|fault|format|kit) }]
     list $rc [lindex [dict get $opts -errorcode] end] [string match "unmet: *" $last] [expr {$n == [llength $rows] && $n > 0}] \
-        [lsearch -all -inline -regexp [split $out2 \n] {^command }]
-} -result [list 1 1 1 1 [list [format "%-12s %-40s %s" command scale {not built: the command line has no `uscurve scale` (uscurve::cli::scale)}]]]
+        [llength $kept] [lsort -unique [lmap r $kept {lindex $r 0}]] [llength [lsearch -all -inline -regexp $rows {^format }]]
+} -result [list 1 1 1 1 2 format 2]
 
 cleanupTests
