@@ -15,7 +15,8 @@ On a fresh machine with the EDA tools and the kits (`$PDK_ROOT` with sky130A):
 
 `bin/uscurve all` extracts the library's nine cells (spec `cells usable`: inv_2, clkinv_8,
 nand2_1, nor2_1, a22oi_1, o21ai_2, mux2i_1, xnor2_1, buf_2), runs LVS, characterises them at
-`tt_025C_1v80` and `tt_025C_0v40`, writes `build/lib/uscurve_sky130_fd_sc_hd__<corner>.lib`,
+the spec's five supplies (`tt_025C_1v80`, `tt_025C_1v20`, `tt_025C_0v80`, `tt_025C_0v60`,
+`tt_025C_0v40`; the kit file's `default_corners`), writes `build/lib/uscurve_sky130_fd_sc_hd__<corner>.lib`,
 checks the readers, the spine's rings and every gate (shipped tables, direct decks per
 arc state, CCS, capacitances, state leakage), and writes `reports/cells.md`. Everything it makes goes to `build/`
 (`USCURVE_BUILD` moves it); ngspice runs are cached there by deck hash. `all` checks
@@ -32,6 +33,8 @@ apt process holds (up to 10 minutes) and names the apt step that failed.
     bin/uscurve extract      [-cells {inv_2 ...}] [-rc nom]         Magic extraction from the kit's .mag
     bin/uscurve lvs          [-cells {...}] [-rc nom]               Netgen LVS against the kit's schematic
     bin/uscurve characterize [-cells {...}] [-corner C | -corners {...}] [-netlist extracted|schematic]
+    bin/uscurve scale        -from FILE -to CORNER -o OUT           our Liberty at another supply, no transient
+    bin/uscurve scaling      [-file F] [-plot P] [-dir D]           scale against fresh characterisation: reports/scaling.md
     bin/uscurve check        [-corners {...}]                        readers and accuracy gates on our Liberty
     bin/uscurve ring         [-cells {...}] [-corners {...}]        VTC, noise margins, rings, OpenSTA period
     bin/uscurve roundtrip    FILE...                                parse -> write -> parse: "identical"
@@ -58,7 +61,8 @@ failed run naming its deck. Inside `sta` these are errors with errorcode `USCURV
 value; `KIT 1` unknown cell, `KIT 2` unknown corner), which the command line treats as the
 user's. Cells may be named short (`inv_2`) or in full. `USCURVE_CELLS` names the cells the
 library holds when they are not spec `cells usable` (the test suite sets it to its fixed
-sample; a library of other cells is written under a name of its own).
+sample; a library of other cells is written under a name of its own), and `USCURVE_CORNERS`
+the corners a command takes when none is named (the test suite sets it to its own two).
 
 `sta` takes no arguments after its script, so `bin/uscurve` passes them through the
 environment. Inside `sta` (the repository root on `TCLLIBPATH`):
@@ -80,12 +84,12 @@ points done.
 | `kit/` | one data file per kit (`sky130A.tcl`): paths under `$PDK_ROOT`, model file and sections, supply pins, extraction styles, corners and their RC pairs |
 | `extract/` | Magic extraction (`ext2spice`, `cthresh 0`; capacitor lines put in one order, since Magic's changes between runs), Netgen LVS, layout area, fault helpers |
 | `spice/` | deck templates (`templates/*.sp`), the ngspice runner (one session per deck, run folder with `.spiceinit` `set num_threads=1`) and its cache; the model library trimmed to the devices a deck's cells instantiate (`models.tcl`, made into the cache) |
-| `char/` | the arc model and its kinds (`arcs.tcl`), NLDM (`measure.tcl`), CCS (`ccs.tcl`), the measurement worker (`worker.tcl`), sessions and grid rule (`char.tcl`), Liberty assembly and its density gate (`libgen.tcl`) |
+| `char/` | the arc model and its kinds (`arcs.tcl`), NLDM (`measure.tcl`), CCS (`ccs.tcl`), the measurement worker (`worker.tcl`), sessions and grid rule (`char.tcl`), Liberty assembly and its density gate (`libgen.tcl`); supply scaling without a transient (`scale.tcl`) and the misses it warns with (`scale_misses.tcl`, written by the scaling study) |
 | `ring/` | VTC and noise margins, closed rings, the study's formulas, the opened ring in OpenSTA |
-| `sta/` | accuracy gates: shipped tables, independent direct decks per arc state, CCS in OpenSTA, capacitances, state leakage against a DC deck (`leakage.tcl`) |
-| `report/` | gate functions, recorded figures, `reports/cells.md`, histograms; the unmet list (`unmet.tcl`) and the figures measured and not met (`unmet_figures.tcl`) |
+| `sta/` | accuracy gates: shipped tables, independent direct decks per arc state, CCS in OpenSTA, capacitances, state leakage against a DC deck (`leakage.tcl`); the scaling law's references (`scale_ref.tcl`) |
+| `report/` | gate functions, recorded figures, `reports/cells.md`, histograms; the unmet list (`unmet.tcl`) and the figures measured and not met (`unmet_figures.tcl`); the scaling study (`scaling.tcl`, `reports/scaling.md`) |
 | `tests/` | one tcltest file per concern; `cases/` inputs we wrote, `fixtures/` inputs from elsewhere |
-| `samples/` | the committed Liberty of the nine cells at both corners |
+| `samples/` | the committed Liberty of the nine cells at each of the five supplies, and four of them at all five merged (`..._multi.lib`) |
 | `bench/` | characterisation overhead and speed-up, Liberty density, parse timing: `bash bench/run.sh` writes `reports/bench.md` |
 
 At the top, `uscurve.tcl` loads the concerns and holds the command line; `uscurve_all.tcl`
@@ -162,7 +166,8 @@ holds no line numbers: `uscurve::libmerge::line_of` finds the statement in the f
   name and renamed templates). OpenSTA times the merged file under
   `set_operating_conditions CORNER` with arc delays string-equal to each standalone library,
   `when` conditions included; Yosys reads it. `samples/uscurve_sky130_fd_sc_hd__tt_025C_multi.lib`
-  is `merge` of the two samples' inv_2, nand2_1, nor2_1 and a22oi_1 (2.7 MB).
+  is `merge` of the five samples' inv_2, nand2_1, nor2_1 and a22oi_1, 1.80 V the default
+  (6.9 MB).
 - **`subset -cells {...} -o OUT FILE`**: those cells, their scaled cells and only the
   templates they use; an unknown cell is an error naming it and the file.
 - **`diff A B ?-rel r -abs a? ?-corner C?`** (`liberty/compare.tcl`). Cells, pins and arcs
@@ -178,6 +183,50 @@ holds no line numbers: `uscurve::libmerge::line_of` finds the statement in the f
   arcs or leakage differ, the corner's tree differs), a template taken from the wrong
   library where two clash (OpenSTA's arc delays differ), and in `diff`: a factor of 2 on one
   point, rise and fall swapped, a sense changed, a template index moved, a vector negated.
+
+## Supply scaling
+
+- **`scale -from FILE -to CORNER -o OUT`** (`char/scale.tcl`) writes our Liberty at another
+  supply of the same process and temperature without a transient. Its law's parameters come
+  from the cells' own devices, one cached ngspice deck per cell (`spice/templates/scale_law.sp`):
+  a DC sweep of each input state's drive current from 0.30 to 2.00 V, DC operating points of
+  each state's leakage, and small-signal AC runs of each pin's capacitance along its swing.
+  Not from a fit to characterised supplies, so that the study below never compares the law
+  with the data it was fitted on. Delay and transition follow t = C V / I_on ("Ultra Low Power
+  Design for Digital CMOS Circuits Operating Near Threshold", Eq. (8)) per output edge, split
+  into the drive term (the entry at the smallest input transition, the edge's factor) and the
+  input-slew term (what a slower input adds, the input ramp's factor); CCS vectors keep their
+  shape on the edge's time axis and carry C_load V at the new supply; capacitances take the
+  pin's quasi-static capacitance ratio, leakage each state's DC leakage ratio. The paper's
+  alpha-power law with EKV interpolation (Eq. (6)) fitted to the same sweeps misses inv_2's
+  drive current by 7 % (pull-down) to 17 % (pull-up) rms, up to 64 % at one supply, so the
+  swept currents themselves are used and the fit is only shown. A multi-corner file, another
+  temperature or process, a corner the kit lacks and a library at no kit corner are
+  one-line errors. The law's parameters are checked against independent decks (a drive-current
+  `op`, a slow ramp's charge, the leakage reference) within 2 %, and every entry kind of a
+  scaled library against them (`tests/scale.test`).
+- **Where it breaks** (`bin/uscurve scaling`, `report/scaling.tcl`, `reports/scaling.md`):
+  each sample scaled from 1.80 V to each lower supply and to its neighbours, compared entry by
+  entry with the fresh characterisation there. The law misses the direct-run bound at every
+  supply on its worst points, and on the median already at 1.20 V (cell_fall -28 %, cell_rise
+  -11 %). The drive term holds far better than the input-slew term (at 1.20 V medians -1.7 %
+  and +2.5 % against -56 % and -35 %): the hd cells pair nfet_01v8 with the high-threshold
+  pfet_01v8_hvt, the pull-down's drive over the pull-up's goes from 2.2 at 1.80 V to 14 at
+  0.80 V, the switching point moves within the swing, and with it the part of a slow input
+  ramp that passes before the output moves. Between 0.80 and 0.60 V (both ways) the medians
+  hold within 1.2 %. Pin capacitances (median within 1.2 %) and leakage (0.1 %) hold on the
+  median at every supply; the receiver capacitances, whose Miller share depends on how fast
+  the output follows, miss by up to 12 %. Every scaled library passes the CCS charge gate and OpenSTA reads it clean. `scale`
+  warns on stderr, per class, by how much the study found the law beyond the bound for the
+  pair asked for (`char/scale_misses.tcl`, written with the report), and still writes.
+- **Rings at every supply.** The spine's 3-stage rings at the five supplies (VTC noise
+  margins against the direct DC sweep, tPHL, tPLH, tau, f, OpenSTA's period on our Liberty
+  there within 10 %: worst 6.5 %, nor2_1 at 1.80 V); the report sets the period against supply
+  beside the study's 400 mV figures. The planted nor2_1 fault (its driven nMOS at twice its
+  length) is caught through the ring period at 1.80 V (16.8 %) and 0.40 V (13.2 %) but not at
+  0.60 V: there the period moves by -2.1 %, because sky130's nfet_01v8 at 0.30 um has a lower
+  threshold than at 0.15 um and drives 1.64x the current in weak inversion (2.56x at 0.40 V,
+  0.70x at 1.80 V); the unmet list holds it with that reason.
 
 ## How a characterisation runs
 
@@ -237,10 +286,11 @@ holds no line numbers: `uscurve::libmerge::line_of` finds the statement in the f
 
 - **Grid.** At 1.80 V the index points are the shipped tables' (indices only), refined with
   geometric midpoints where the tables bend (index_1 from index_1[3], twice at the top;
-  index_2 between index_2[1] and [4]): 12 x 10 points. At 0.40 V, which ships no Liberty, the
-  loads are the same physical loads and the input transitions are the 1.80 V ones scaled by
-  the measured ratio of output transitions (about 2.2e5), both indices refined: 13 x 13.
-  The rule is in the header of `char/char.tcl`.
+  index_2 between index_2[1] and [4]): 12 x 10 points. At a supply that ships no Liberty
+  (1.20, 0.80, 0.60 and 0.40 V) the loads are the same physical loads and the input
+  transitions are the 1.80 V ones scaled by the measured ratio of output transitions there
+  (inv_2 into index_2[3] with a 1 ps ramp: 3.02 at 1.20 V, 105 at 0.80 V, 2,515 at 0.60 V,
+  2.2e5 at 0.40 V), both indices refined: 13 x 13. The rule is in the header of `char/char.tcl`.
 - **NLDM.** One ngspice session per cell and supply (`spice/templates/char_tran.sp`); every
   arc, input edge, transition and load is a transient inside it with an ideal ramp whose
   lower-to-upper time is the index value (thresholds and slew derate from the shipped
