@@ -818,13 +818,18 @@ proc uscurve::scale::Vectors {g klib ke ratio where} {
 
 uscurve::define_cmd_args "uscurve::scale::scale" {-from file -to corner -o out}
 
-proc uscurve::scale::scale {args} {
-    set cmd uscurve::scale::scale
-    uscurve::parse_key_args $cmd args keys {-from -to -o}
-    uscurve::check_argc_eq0 $cmd $args
+# The keys of a scale command line (-from -to -o, each required) as a dict; errors name CMD.
+proc uscurve::scale::Args {cmd arglist} {
+    uscurve::parse_key_args $cmd arglist keys {-from -to -o}
+    uscurve::check_argc_eq0 $cmd $arglist
     foreach k {-from -to -o} {
         if {![info exists keys($k)]} { uscurve::args_error $cmd "$k is required" 2 }
     }
+    return [array get keys]
+}
+
+proc uscurve::scale::scale {args} {
+    array set keys [Args uscurve::scale::scale $args]
     set to $keys(-to)
     uscurve::corner $to
     set lib [uscurve::liberty::parse_file $keys(-from)]
@@ -863,12 +868,7 @@ namespace eval uscurve::cli {}
 
 uscurve::define_cmd_args "uscurve::cli::scale" {-from file -to corner -o out}
 proc uscurve::cli::scale {args} {
-    set cmd uscurve::cli::scale
-    uscurve::parse_key_args $cmd args keys {-from -to -o}
-    uscurve::check_argc_eq0 $cmd $args
-    foreach k {-from -to -o} {
-        if {![info exists keys($k)]} { uscurve::args_error $cmd "$k is required" 2 }
-    }
+    array set keys [uscurve::scale::Args uscurve::cli::scale $args]
     puts [uscurve::scale::scale -from $keys(-from) -to $keys(-to) -o $keys(-o)]
     return 0
 }

@@ -139,16 +139,25 @@ proc uscurve::scaling::Groups {cellg} {
     return $out
 }
 
-proc uscurve::scaling::compare {scaled fresh} {
+# The cells two libraries share: the scaled library's time unit (s) and {cell scaled fresh}
+# per cell (a cell the fresh library does not hold is not compared).
+proc uscurve::scaling::Pairs {scaled fresh} {
     set sl [uscurve::liberty::parse_file $scaled]
     set fl [uscurve::liberty::parse_file $fresh]
-    set tunit [uscurve::char::unit_scale [uscurve::liberty::value $sl time_unit] s]
-    set out {}
+    set cells {}
     foreach sc [uscurve::liberty::cells $sl] {
         set cell [uscurve::liberty::name $sc]
-        # a cell the fresh library does not hold is not compared
         set fc [uscurve::liberty::find $fl cell $cell]
-        if {$fc eq ""} continue
+        if {$fc ne ""} { lappend cells [list $cell $sc $fc] }
+    }
+    return [list [uscurve::char::unit_scale [uscurve::liberty::value $sl time_unit] s] $cells]
+}
+
+proc uscurve::scaling::compare {scaled fresh} {
+    lassign [Pairs $scaled $fresh] tunit cells
+    set out {}
+    foreach x $cells {
+        lassign $x cell sc fc
         # leakage
         set fleak {}
         foreach g [uscurve::liberty::children $fc leakage_power] { dict set fleak [uscurve::liberty::value $g when] [uscurve::liberty::value $g value] }
@@ -235,14 +244,10 @@ proc uscurve::scaling::Receivers {outvar sg fg where tunit} {
 # physical loads at every supply): dict class -> list of {rel pass where}. Needs no
 # overlap of the two libraries' input transitions.
 proc uscurve::scaling::drive_compare {scaled fresh} {
-    set sl [uscurve::liberty::parse_file $scaled]
-    set fl [uscurve::liberty::parse_file $fresh]
-    set tunit [uscurve::char::unit_scale [uscurve::liberty::value $sl time_unit] s]
+    lassign [Pairs $scaled $fresh] tunit cells
     set out {}
-    foreach sc [uscurve::liberty::cells $sl] {
-        set cell [uscurve::liberty::name $sc]
-        set fc [uscurve::liberty::find $fl cell $cell]
-        if {$fc eq ""} continue
+    foreach x $cells {
+        lassign $x cell sc fc
         set fg [Groups $fc]
         dict for {key st} [Groups $sc] {
             foreach e {cell_rise cell_fall rise_transition fall_transition} {
