@@ -122,8 +122,11 @@ proc uscurve::report::carry_over {from {kinds {fault}}} {
 # value outside the tolerance on the arc it was planted on (then status pass: the gate
 # did its work), with what was measured there; args: more keys (arc measured bound ...).
 proc uscurve::report::record_fault {fault caught args} {
+    # not caught: unmet where the figure says where and why it was missed (the unmet
+    # list's fault row gives it), else failed
+    set missed [expr {[dict exists $args missed] && [dict get $args missed] ne ""}]
     return [record fault.$fault [dict create kind fault fault $fault caught [expr {$caught ? 1 : 0}] \
-        status [expr {$caught ? "pass" : "fail"}] {*}$args]]
+        status [expr {$caught ? "pass" : ($missed ? "unmet" : "fail")}] {*}$args]]
 }
 
 proc uscurve::report::figures {} {

@@ -217,6 +217,8 @@ proc uscurve::unmet::figure_rows {figs} {
     }
     foreach f $figs {
         if {[uscurve::report::verdict $f] ne "fail" || ![dict exists $f figure]} continue
+        # a planted fault not caught is a row of its own kind (fault)
+        if {[kind_of $f] eq "fault"} continue
         set name [dict get $f figure]
         if {$name in $listed} continue
         lappend listed $name

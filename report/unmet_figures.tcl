@@ -60,4 +60,84 @@ return {
      "15 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.8 %"}
     {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__xnor2_1/slew_far 0.1567 0.05
      "24 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.3 %"}
+    {direct_worst/tt_025C_0v60/sky130_fd_sc_hd__buf_2/A/fall_transition 0.0589 0.05
+     "4 of 148 off-grid points, in index_1[9..10] = 1078..1637 ns at the two smallest loads, where the output transition turns from the cell's own (42 ns) to following the input (54 ns, then 80 ns at 2485 ns): bilinear interpolation across that knee"}
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__a22oi_1/slew_far 0.1797 0.05
+     "40 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.9 %"}
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__buf_2/slew_far 0.0733 0.05
+     "3 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.5 %"}
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__clkinv_8/slew_far 0.1021 0.05
+     "2 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 %"}
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__inv_2/slew_far 0.1444 0.05
+     "4 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.1 %"}
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__mux2i_1/slew_far 0.2204 0.05
+     "25 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.2 %"}
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__nand2_1/slew_far 0.1639 0.05
+     "6 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.7 %"}
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__nor2_1/slew_drv -0.0567 0.05
+     "1 of 20 points (worst B->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.1 %"}
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__nor2_1/slew_far 0.3020 0.05
+     "10 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.4 %"}
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__o21ai_2/slew_far 0.2220 0.05
+     "18 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.8 %"}
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__xnor2_1/slew_drv -0.0512 0.05
+     "1 of 40 points (worst B|!A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.7 %"}
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__xnor2_1/slew_far 0.2339 0.05
+     "13 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.1 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__a22oi_1/slew_far 0.3094 0.05
+     "48 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.9 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__buf_2/slew_far 0.0821 0.05
+     "3 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.4 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__clkinv_8/slew_far 0.0948 0.05
+     "4 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__inv_2/slew_far 0.2409 0.05
+     "5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.1 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__mux2i_1/slew_drv -0.0590 0.05
+     "7 of 60 points (worst S|!A0&A1->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.4 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__mux2i_1/slew_far 0.3360 0.05
+     "26 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.3 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nand2_1/slew_drv -0.0603 0.05
+     "1 of 20 points (worst B->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.7 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nand2_1/slew_far 0.3121 0.05
+     "8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.2 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nor2_1/slew_drv -0.0500 0.05
+     "1 of 20 points (worst B->Y fall, point k=0): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.8 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nor2_1/slew_far 0.3299 0.05
+     "8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.6 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__o21ai_2/slew_drv -0.0592 0.05
+     "3 of 50 points (worst A2->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.0 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__o21ai_2/slew_far 0.3596 0.05
+     "22 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.9 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__xnor2_1/slew_drv -0.0686 0.05
+     "3 of 40 points (worst B|!A->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.0 %"}
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__xnor2_1/slew_far 0.3111 0.05
+     "16 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.1 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__a22oi_1/slew_far 0.2666 0.05
+     "44 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.0 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__buf_2/slew_far 0.0824 0.05
+     "3 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.5 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__clkinv_8/slew_drv 0.0616 0.05
+     "1 of 10 points (worst A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.9 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__clkinv_8/slew_far 0.1447 0.05
+     "3 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.9 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__inv_2/slew_far 0.2373 0.05
+     "5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.9 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__mux2i_1/slew_drv -0.0546 0.05
+     "4 of 60 points (worst A1|A0&S->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.1 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__mux2i_1/slew_far 0.3015 0.05
+     "26 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.5 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__nand2_1/slew_far 0.2547 0.05
+     "8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.8 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__nor2_1/slew_drv -0.0688 0.05
+     "4 of 20 points (worst B->Y fall, point k=0): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.8 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__nor2_1/slew_far 0.3259 0.05
+     "8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.7 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__o21ai_2/slew_drv -0.0504 0.05
+     "1 of 50 points (worst A2->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.8 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__o21ai_2/slew_far 0.3220 0.05
+     "20 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__xnor2_1/slew_drv -0.0578 0.05
+     "4 of 40 points (worst B|!A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.9 %"}
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__xnor2_1/slew_far 0.2824 0.05
+     "14 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.3 %"}
 }

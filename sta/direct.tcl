@@ -8,7 +8,10 @@
 #       {out_edge delay slew vend tries} (SI), as a list per point of dict pin -> edge -> ..
 #   uscurve::sta::grid_points LIB CELL          index points (positions 0, middle, last)
 #   uscurve::sta::direct_compare -corner X ?-netlist kind? ?-cells {..}? ?-rule offgrid|grid? ?-liberty F?
-#       ?-min_liberty F? ?-analysis max|min? ?-tag T?
+#       ?-min_liberty F? ?-analysis max|min? ?-tag T? ?-sample N?
+#       -sample N: a fixed sample of N points per cell, evenly spread over the rule's list;
+#       without it, USCURVE_DIRECT_POINTS (set by the test suite) gives N for the off-grid
+#       rule, and unset every point is checked
 #
 # The reference deck (spice/templates/ref_direct.sp) shares nothing with the
 # characterisation but the netlist and the models: its ramps start at 0 and end at the
@@ -308,6 +311,17 @@ proc uscurve::sta::direct_compare {args} {
     set cells [uscurve::char::full_names [expr {[info exists keys(-cells)] ? $keys(-cells) : [uscurve::char::library_cells]}]]
     set rule [expr {[info exists keys(-rule)] ? $keys(-rule) : "offgrid"}]
     if {$rule ni {offgrid grid}} { uscurve::fail "uscurve::sta::direct_compare: -rule is offgrid or grid, not '$rule'" }
+    # without -sample, USCURVE_DIRECT_POINTS (the test suite's) names a fixed sample of the
+    # off-grid points per cell; unset, every point
+    if {![info exists keys(-sample)] && $rule eq "offgrid" && [info exists ::env(USCURVE_DIRECT_POINTS)]
+        && [string trim $::env(USCURVE_DIRECT_POINTS)] ne ""} {
+        set n [string trim $::env(USCURVE_DIRECT_POINTS)]
+        if {![string is integer -strict $n] || $n < 1} {
+            uscurve::fail "USCURVE_DIRECT_POINTS is '$n': a count of off-grid points per cell (1 or more), or unset for every point" {ARGS 7}
+        }
+        set keys(-sample) $n
+        lappend cmd -sample $n
+    }
     # the points and the reference come from our own Liberty's grid (or -grid_liberty's:
     # a committed sample checked as it is), whatever is timed
     set ourf [expr {[info exists keys(-grid_liberty)] ? $keys(-grid_liberty) : [liberty_file $corner $kind $cells]}]

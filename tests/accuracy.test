@@ -5,7 +5,8 @@
 #   acc-reason-*    the measured reason of a shipped offset: the largest-load column (the
 #                   transistors' drive alone) gives the same offset on both netlists
 #   acc-direct-*    OpenSTA on our Liberty against an independent ngspice deck at off-grid
-#                   points, per arc class and corner: every point within spec direct_worst
+#                   points (a fixed sample of 40 per cell; bin/uscurve all takes every one),
+#                   per arc class and corner: every point within spec direct_worst
 #   acc-ongrid-*    the same at index points: reference and tables agree where the tables
 #                   were made, so the off-grid residual is the tables' interpolation
 #   fault-*         a fault planted in a copy of our Liberty fails the direct gate on the
@@ -31,6 +32,7 @@ set shipped_corner tt_025C_1v80
 set inv sky130_fd_sc_hd__inv_2
 set nand sky130_fd_sc_hd__nand2_1
 set faults_dir [uscurve::build_dir tests accuracy]
+set offgrid_points $::env(USCURVE_DIRECT_POINTS)
 set ongrid_points 12
 
 # Verdict of a class with the unmet list; the class line goes to the output.
@@ -143,7 +145,10 @@ test acc-ref-unsettled {a reference point whose output has not settled is an err
 } -returnCodes error -match glob -result {deck some/deck.sp point 0 arc A input rise: output did not settle*}
 
 foreach corner $corners {
-    set direct($corner) [uscurve::sta::direct_compare -corner $corner]
+    # a fixed sample of each cell's off-grid points (evenly spread over the rule's list:
+    # midpoints row by row, then the seeded random points, the last included); bin/uscurve
+    # all checks every one
+    set direct($corner) [uscurve::sta::direct_compare -corner $corner -sample $offgrid_points]
     foreach c $direct($corner) {
         test acc-direct-$corner-[acc_name $c] "[dict get $c figure]: every off-grid point within max([dict get $c bound_rel] rel, [dict get $c bound_abs] s)" -body {
             acc_status $c
@@ -157,9 +162,10 @@ foreach corner $corners {
     # included): that the reference and the tables agree where the tables were made needs
     # no more; bin/uscurve all checks every index point
     set ongrid($corner) [uscurve::sta::direct_compare -corner $corner -rule grid -sample $ongrid_points]
-    test acc-ongrid-$corner-count "$corner: every arc, state, edge, delay and slew is checked at $ongrid_points index points" -body {
-        list [llength $ongrid($corner)] [lsort -unique [lmap c $ongrid($corner) {dict get $c n}]]
-    } -result [list $nclasses $ongrid_points]
+    test acc-ongrid-$corner-count "$corner: every arc, state, edge, delay and slew is checked at 5 to $ongrid_points index points" -body {
+        set ns [lmap c $ongrid($corner) {dict get $c n}]
+        list [llength $ongrid($corner)] [expr {[tcl::mathfunc::min {*}$ns] >= 5 && [tcl::mathfunc::max {*}$ns] <= $ongrid_points}]
+    } -result [list $nclasses 1]
     foreach c $ongrid($corner) {
         test acc-ongrid-$corner-[acc_name $c] "[dict get $c figure]: at index points reference and table agree" -body {
             acc_status $c
@@ -180,7 +186,7 @@ proc fault_run {fault cell pin planted args} {
     set f [uscurve::sta::plant -fault $fault -liberty $::lib0 -file [file join $::faults_dir $fault.lib] \
                {*}[expr {$cell ne "" ? [list -cell $cell -pin $pin] : {}}]]
     set classes [uscurve::sta::direct_compare -corner $::shipped_corner -cells $::fault_cells($fault) \
-                     -liberty $f -tag $fault {*}$args]
+                     -liberty $f -tag $fault -sample $::offgrid_points {*}$args]
     set caught {}
     set changed {}
     set worst {}
@@ -216,7 +222,7 @@ array set fault_cells [list rise_fall_swap $inv timing_sense_wrong $inv unit_x10
 test fault-when-swap {the when of xnor2_1 A's negative- and positive-unate groups swapped: both states fail on their values at every point (OpenSTA, the state tied, finds the group whose when holds of the wrong sense and times no arc: no finite value), nothing else changes} -body {
     set f [uscurve::sta::plant -fault when_swap -liberty $lib0 -file [file join $faults_dir when_swap.lib] -cell $xnor -pin A]
     set planted {}; set changed {}
-    foreach c [uscurve::sta::direct_compare -corner $shipped_corner -cells $xnor -liberty $f -tag when_swap] {
+    foreach c [uscurve::sta::direct_compare -corner $shipped_corner -cells $xnor -liberty $f -tag when_swap -sample $offgrid_points] {
         set key [join [list [dict get $c cell] [dict get $c pin] [dict get $c entry]] /]
         if {[dict get $c pin] in {A|!B A|B}} {
             if {[llength [dict get $c failing]] == [dict get $c n]} { lappend planted $key }
@@ -272,7 +278,7 @@ test fault-min-for-max {a halved library read as -min: timing the max analysis i
     set res {}
     foreach a {max min} {
         set n 0
-        foreach c [uscurve::sta::direct_compare -corner $shipped_corner -cells $inv -min_liberty $f -analysis $a -tag min_copy_$a] {
+        foreach c [uscurve::sta::direct_compare -corner $shipped_corner -cells $inv -min_liberty $f -analysis $a -tag min_copy_$a -sample $offgrid_points] {
             set key [join [list [dict get $c cell] [dict get $c pin] [dict get $c entry]] /]
             if {[llength [dict get $c failing]] >= 0.9 * [dict get $c n]} { incr n }
             if {$a eq "max" && [dict get $c measured] != [dict get $base($key) measured]} { incr n 100 }

@@ -17,6 +17,9 @@ set ::fresh_corners [list tt_025C_1v80 $::fresh_new]
 set ::sample_corners {tt_025C_1v80 tt_025C_1v20 tt_025C_0v80 tt_025C_0v60 tt_025C_0v40}
 # what a command run without -corners takes here (bin/uscurve all, check, ring, report)
 set ::env(USCURVE_CORNERS) $::fresh_corners
+# the direct decks check a fixed sample of 40 off-grid points per cell here (evenly spread
+# over the rule's list); bin/uscurve all, outside the suite, checks every one
+set ::env(USCURVE_DIRECT_POINTS) 40
 # The fixed sample the tests characterise afresh, at those corners: the spine (the rings'
 # cells), o21ai_2 (B1 has three side-input states) and xnor2_1 (non-unate: A and B are
 # positive unate in one state, negative in the other). The library's other cells

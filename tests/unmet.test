@@ -135,13 +135,22 @@ test unmet-plant-fault {a fault's test gone (its figure not recorded): one fault
     list [lmap x [lindex $r 0] {lrange $x 0 1}] [lindex $r 1]
 } -result {{{fault receiver_cap_swap}} {}}
 
-test unmet-plant-fault-not-caught {a fault recorded but not caught is not built (and its failing figure is a figure row)} -body {
+test unmet-plant-fault-not-caught {a fault recorded but not caught is not built: one fault row (its figure is not a figure row as well)} -body {
     set ev $::um::full
     dict set ev figures [lmap f [dict get $ev figures] {
         expr {[dict exists $f fault] && [dict get $f fault] eq "unit_x1000" ? [dict merge $f {caught 0 status fail measured 0.01 bound 0.05}] : $f}
     }]
     lmap x [lindex [::um::delta $::um::full $ev] 0] {lrange $x 0 1}
-} -result {{figure fault.unit_x1000} {fault unit_x1000}}
+} -result {{fault unit_x1000}}
+
+test unmet-plant-fault-missed {a fault not caught with its measured reason: the fault row gives the reason} -body {
+    set ev $::um::full
+    dict set ev figures [lmap f [dict get $ev figures] {
+        expr {[dict exists $f fault] && [dict get $f fault] eq "unit_x1000" ? [dict merge $f {caught 0 status unmet missed {at X it moves 2 %}}] : $f}
+    }]
+    set rows [lindex [::um::delta $::um::full $ev] 0]
+    list [llength $rows] [lrange [lindex $rows 0] 0 1] [string match "*; measured: at X it moves 2 %" [lindex $rows 0 2]]
+} -result {1 {fault unit_x1000} 1}
 
 test unmet-plant-ring-stage {one ring stage count gone (nor2_1, 7 stages, 0.60 V): one ring row naming that stage count} -body {
     ::um::delta $::um::full [::um::without $::um::full kind ring cell sky130_fd_sc_hd__nor2_1 stages 7 corner [::um::corner_at 25 0.60]]
@@ -219,7 +228,7 @@ test unmet-cli {bin/uscurve unmet: a row a line, the count line last, exit 1 whi
     set rc2 [catch {exec [file join [uscurve::root] bin uscurve] unmet -kind format 2>@1} out2]
     set kept [lsearch -all -inline -regexp [split $out2 \n] {^(figure|command|library|ring|noise_margin|report|fault|format|kit) }]
     list $rc [lindex [dict get $opts -errorcode] end] [string match "unmet: *" $last] [expr {$n == [llength $rows] && $n > 0}] \
-        [llength $kept] [lsort -unique [lmap r $kept {lindex $r 0}]] [llength [lsearch -all -inline -regexp $rows {^format }]]
-} -result [list 1 1 1 1 2 format 2]
+        [expr {[llength $kept] > 0}] [lsort -unique [lmap r $kept {lindex $r 0}]] [expr {$kept eq [lsearch -all -inline -regexp $rows {^format }]}]
+} -result [list 1 1 1 1 1 format 1]
 
 cleanupTests

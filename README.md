@@ -61,8 +61,10 @@ failed run naming its deck. Inside `sta` these are errors with errorcode `USCURV
 value; `KIT 1` unknown cell, `KIT 2` unknown corner), which the command line treats as the
 user's. Cells may be named short (`inv_2`) or in full. `USCURVE_CELLS` names the cells the
 library holds when they are not spec `cells usable` (the test suite sets it to its fixed
-sample; a library of other cells is written under a name of its own), and `USCURVE_CORNERS`
-the corners a command takes when none is named (the test suite sets it to its own two).
+sample; a library of other cells is written under a name of its own), `USCURVE_CORNERS`
+the corners a command takes when none is named (the test suite sets it to its own two), and
+`USCURVE_DIRECT_POINTS` a fixed sample of off-grid points per cell for the direct decks
+(the test suite sets 40; unset, every point).
 
 `sta` takes no arguments after its script, so `bin/uscurve` passes them through the
 environment. Inside `sta` (the repository root on `TCLLIBPATH`):
@@ -382,15 +384,21 @@ unmet list's counts, as the report gives them.
   OpenSTA times one instance per arc, the state tied by `set_case_analysis` and the side
   inputs' own arcs disabled, read through the path API. A default group is checked
   untied against the worst of its states.
-- **CI** characterises a fixed sample afresh at both corners: the spine, o21ai_2 (B1 in
-  three states) and xnor2_1 (non-unate). The committed samples' other cells (clkinv_8,
-  a22oi_1, mux2i_1, buf_2) are checked against direct decks at 5 off-grid points per arc,
-  state and edge (`tests/samples.test`), with every cell's state leakage, their CCS charge
-  and capacitances, and their medians against the shipped tables; every gate's figure is
-  recorded, so the unmet list CI prints counts them as built. The Liberty tools'
-  tests (liberty, corpus, merge, compare) take under 2 minutes of it. `.ci/run` took 45
-  minutes on 2 cores (taskset, empty HOME, fresh clone; tests/accuracy.test 30 of them,
-  tests/samples.test 2), 1530 tests; spec `ci_minutes` is 60.
+- **CI** characterises a fixed sample afresh at 1.80 V (the corner that ships a Liberty) and
+  at 0.60 V (one of the supplies that ship none): the spine, o21ai_2 (B1 in three states)
+  and xnor2_1 (non-unate); the test suite sets `USCURVE_CORNERS` to those two. The committed
+  samples are checked as they are at all five supplies (`tests/samples.test`): against
+  direct decks at a fixed sample of off-grid points per arc, state and edge (the other four
+  cells at 5 points where the suite characterises, all nine cells at 3 points at 1.20, 0.80
+  and 0.40 V), with every cell's state leakage, the CCS charge of every vector, the same
+  cells' capacitances, and their medians against the shipped tables at 1.80 V; every gate's
+  figure is recorded, so the unmet list CI prints counts them as built. The rings run at
+  all five supplies on those libraries. The fresh sample's direct decks take a fixed sample
+  of 40 off-grid points per cell and 12 index points (`USCURVE_DIRECT_POINTS`, evenly spread
+  over each list; `bin/uscurve all` checks every one). The Liberty
+  tools' tests (liberty, corpus, merge, compare) take under 2 minutes of it. `.ci/run` took
+  CI_MINUTES minutes on 2 cores (taskset, empty HOME, fresh clone), CI_TESTS tests; spec
+  `ci_minutes` is 60.
 
 ## Tools and their limits, as found here
 

@@ -80,7 +80,7 @@ The cell's own devices (sky130_fd_sc_hd__inv_2): pull-down over pull-up drive cu
 | 0.60 | 11.29 | 0.000622 | 0.000122 | 0.438 |
 | 0.40 | 7.78 | 3.18e-06 | 9.06e-07 | 0.404 |
 
-Reading the tables: from 1.80 V to 1.20 V the drive term (smallest input transition) misses by a median of -1.7% on cell_fall and +2.5% on cell_rise, the input-slew term (largest input transition) by -55.6% and -34.9%; to 0.40 V, -7.6% and +7.7% against -65.3% and -38.7%. So C V / I_on holds for the drive term (its median within 19 % at every supply from 1.80 V); what breaks is the input-slew term. The law gives it the input ramp's factor, as if the cell switched at the same fraction of its swing at every supply. It does not: the pull-down's drive over the pull-up's changes with the supply (the hd cells pair nfet_01v8 with the high-threshold pfet_01v8_hvt, whose current falls faster as the supply drops), so the switching point moves within the swing (VM / supply above), and with it the part of a slow input ramp that passes before the output moves. Between neighbouring supplies it moves less, and the law holds on the median for 0.80 -> 0.60 V, 0.60 -> 0.80 V.
+Reading the tables: from 1.80 V to 1.20 V the drive term (smallest input transition) misses by a median of -1.7% on cell_fall and +2.5% on cell_rise, the input-slew term (largest input transition) by -55.6% and -34.9%; to 0.40 V, -7.6% and +7.7% against -65.3% and -38.7%. At every supply the drive term misses far less than the input-slew term (medians within 19 % against 35 to 75 % on cell_rise and cell_fall): C V / I_on carries the drive; what breaks first is the input-slew term. The law gives it the input ramp's factor, as if the cell switched at the same fraction of its swing at every supply. It does not: the pull-down's drive over the pull-up's changes with the supply (the hd cells pair nfet_01v8 with the high-threshold pfet_01v8_hvt, whose current falls faster as the supply drops), so the switching point moves within the swing (VM / supply above), and with it the part of a slow input ramp that passes before the output moves. Between neighbouring supplies it moves less, and the law holds on the median for 0.80 -> 0.60 V, 0.60 -> 0.80 V.
 
 The alpha-power law with EKV interpolation fitted to those sweeps (0.30 to 2.00 V, least squares on ln I):
 
@@ -106,4 +106,4 @@ The two differ in process (a 180 nm process against sky130's 130 nm), in device 
 
 ## Plot
 
-`bin/uscurve scaling` draws `build/report/scaling.png` (gnuplot): |median| and |worst| error of each class against the supply scaled to from 1.80 V. It is not committed.
+`bin/uscurve scaling` draws `build/report/scaling.png` (gnuplot): |median| and |worst| error of each class against the supply, scaling from 1.80 V. It is not committed.
