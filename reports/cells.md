@@ -1,7 +1,7 @@
-# uscurve: 9 cells of sky130_fd_sc_hd at tt_025C_1v80 and tt_025C_0v40
+# uscurve: 9 cells of sky130_fd_sc_hd at tt_025C_1v80 and tt_025C_1v20 and tt_025C_0v80 and tt_025C_0v60 and tt_025C_0v40
 
 Made by `bin/uscurve all` from the figures it recorded; `bin/uscurve report` renders them again.
-Cells: inv_2, clkinv_8, nand2_1, nor2_1, a22oi_1, o21ai_2, mux2i_1, xnor2_1, buf_2. Verdicts over every figure: 1230 passed, 138 unmet, 5 on a widened class bound, 200 reported (no gate), 0 failed, 15 recorded with no verdict.
+Cells: inv_2, clkinv_8, nand2_1, nor2_1, a22oi_1, o21ai_2, mux2i_1, xnor2_1, buf_2. Verdicts over every figure: 2791 passed, 333 unmet, 5 on a widened class bound, 200 reported (no gate), 0 failed, 24 recorded with no verdict.
 
 ## Terms
 
@@ -15,9 +15,9 @@ Cells: inv_2, clkinv_8, nand2_1, nor2_1, a22oi_1, o21ai_2, mux2i_1, xnor2_1, buf
 - **CCS charge**: each output_current vector's charge against C_load x supply (gate 3.0 %); **caps**: pin and receiver capacitances against an independent charge integration (same gate).
 - **leakage**: each state's leakage_power against an independent DC deck (gate 2.0 %); **ours/kit**: the ratio to the kit's state values (reported).
 
-## Unmet (82)
+## Unmet (114)
 
-unmet: 28 figure not met, 1 command, 15 library corner, 15 ring (cell, supply), 13 noise-margin (supply, temperature), 1 report, 1 fault, 2 format, 6 kit corner (82 rows).
+unmet: 68 figure not met, 0 command, 12 library corner, 15 ring (cell, supply), 10 noise-margin (supply, temperature), 0 report, 1 fault, 2 format, 6 kit corner (114 rows).
 
 | kind | item | what |
 |---|---|---|
@@ -49,10 +49,46 @@ unmet: 28 figure not met, 1 command, 15 library corner, 15 ring (cell, supply), 
 | figure | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nor2_1/slew_far | measured 0.1397, bound 0.05: 12 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.1 % |
 | figure | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__o21ai_2/slew_far | measured 0.1177, bound 0.05: 15 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.8 % |
 | figure | ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__xnor2_1/slew_far | measured 0.1567, bound 0.05: 24 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.3 % |
-| command | scale | not built: the command line has no `uscurve scale` (uscurve::cli::scale) |
-| library | tt_025C_1v20 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_025C_1v20.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
-| library | tt_025C_0v80 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_025C_0v80.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
-| library | tt_025C_0v60 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_025C_0v60.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
+| figure | direct_worst/tt_025C_0v60/sky130_fd_sc_hd__buf_2/A/fall_transition | measured 0.0589, bound 0.05: 4 of 148 off-grid points, in index_1[9..10] = 1078..1637 ns at the two smallest loads, where the output transition turns from the cell's own (42 ns) to following the input (54 ns, then 80 ns at 2485 ns): bilinear interpolation across that knee |
+| figure | ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__a22oi_1/slew_far | measured 0.1797, bound 0.05: 40 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.9 % |
+| figure | ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__buf_2/slew_far | measured 0.0733, bound 0.05: 3 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.5 % |
+| figure | ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__clkinv_8/slew_far | measured 0.1021, bound 0.05: 2 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 % |
+| figure | ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__inv_2/slew_far | measured 0.1444, bound 0.05: 4 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.1 % |
+| figure | ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__mux2i_1/slew_far | measured 0.2204, bound 0.05: 25 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.2 % |
+| figure | ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__nand2_1/slew_far | measured 0.1639, bound 0.05: 6 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.7 % |
+| figure | ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__nor2_1/slew_drv | measured -0.0567, bound 0.05: 1 of 20 points (worst B->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.1 % |
+| figure | ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__nor2_1/slew_far | measured 0.3020, bound 0.05: 10 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.4 % |
+| figure | ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__o21ai_2/slew_far | measured 0.2220, bound 0.05: 18 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.8 % |
+| figure | ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__xnor2_1/slew_drv | measured -0.0512, bound 0.05: 1 of 40 points (worst B\|!A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.7 % |
+| figure | ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__xnor2_1/slew_far | measured 0.2339, bound 0.05: 13 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.1 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__a22oi_1/slew_far | measured 0.3094, bound 0.05: 48 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.9 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__buf_2/slew_far | measured 0.0821, bound 0.05: 3 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.4 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__clkinv_8/slew_far | measured 0.0948, bound 0.05: 4 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__inv_2/slew_far | measured 0.2409, bound 0.05: 5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.1 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__mux2i_1/slew_drv | measured -0.0590, bound 0.05: 7 of 60 points (worst S\|!A0&A1->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.4 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__mux2i_1/slew_far | measured 0.3360, bound 0.05: 26 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.3 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nand2_1/slew_drv | measured -0.0603, bound 0.05: 1 of 20 points (worst B->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.7 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nand2_1/slew_far | measured 0.3121, bound 0.05: 8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.2 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nor2_1/slew_drv | measured -0.0500, bound 0.05: 1 of 20 points (worst B->Y fall, point k=0): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.8 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nor2_1/slew_far | measured 0.3299, bound 0.05: 8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.6 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__o21ai_2/slew_drv | measured -0.0592, bound 0.05: 3 of 50 points (worst A2->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.0 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__o21ai_2/slew_far | measured 0.3596, bound 0.05: 22 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.9 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__xnor2_1/slew_drv | measured -0.0686, bound 0.05: 3 of 40 points (worst B\|!A->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.0 % |
+| figure | ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__xnor2_1/slew_far | measured 0.3111, bound 0.05: 16 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.1 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__a22oi_1/slew_far | measured 0.2666, bound 0.05: 44 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.0 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__buf_2/slew_far | measured 0.0824, bound 0.05: 3 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.5 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__clkinv_8/slew_drv | measured 0.0616, bound 0.05: 1 of 10 points (worst A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.9 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__clkinv_8/slew_far | measured 0.1447, bound 0.05: 3 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.9 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__inv_2/slew_far | measured 0.2373, bound 0.05: 5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.9 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__mux2i_1/slew_drv | measured -0.0546, bound 0.05: 4 of 60 points (worst A1\|A0&S->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.1 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__mux2i_1/slew_far | measured 0.3015, bound 0.05: 26 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.5 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__nand2_1/slew_far | measured 0.2547, bound 0.05: 8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.8 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__nor2_1/slew_drv | measured -0.0688, bound 0.05: 4 of 20 points (worst B->Y fall, point k=0): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.8 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__nor2_1/slew_far | measured 0.3259, bound 0.05: 8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.7 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__o21ai_2/slew_drv | measured -0.0504, bound 0.05: 1 of 50 points (worst A2->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.8 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__o21ai_2/slew_far | measured 0.3220, bound 0.05: 20 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__xnor2_1/slew_drv | measured -0.0578, bound 0.05: 4 of 40 points (worst B\|!A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.9 % |
+| figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__xnor2_1/slew_far | measured 0.2824, bound 0.05: 14 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.3 % |
 | library | tt_n40C_1v80 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_n40C_1v80.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
 | library | tt_n40C_1v20 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_n40C_1v20.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
 | library | tt_n40C_0v80 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_n40C_0v80.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
@@ -66,35 +102,31 @@ unmet: 28 figure not met, 1 command, 15 library corner, 15 ring (cell, supply), 
 | library | ss_100C_1v60 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__ss_100C_1v60.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
 | library | ff_n40C_1v95 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__ff_n40C_1v95.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
 | ring | inv_2 at 1.80 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
-| ring | inv_2 at 1.20 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
-| ring | inv_2 at 0.80 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
-| ring | inv_2 at 0.60 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | inv_2 at 1.20 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | inv_2 at 0.80 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | inv_2 at 0.60 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
 | ring | inv_2 at 0.40 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
 | ring | nand2_1 at 1.80 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
-| ring | nand2_1 at 1.20 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
-| ring | nand2_1 at 0.80 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
-| ring | nand2_1 at 0.60 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nand2_1 at 1.20 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nand2_1 at 0.80 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nand2_1 at 0.60 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
 | ring | nand2_1 at 0.40 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
 | ring | nor2_1 at 1.80 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
-| ring | nor2_1 at 1.20 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
-| ring | nor2_1 at 0.80 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
-| ring | nor2_1 at 0.60 V | stages 3 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nor2_1 at 1.20 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nor2_1 at 0.80 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
+| ring | nor2_1 at 0.60 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
 | ring | nor2_1 at 0.40 V | stages 5 7 9 11 not built (closed ring, tPHL/tPLH/tau/f, OpenSTA's period, gates recorded) |
 | noise_margin | 1.80 V, -40 C (tt_n40C_1v80) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
 | noise_margin | 1.20 V, -40 C (tt_n40C_1v20) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
 | noise_margin | 0.80 V, -40 C (tt_n40C_0v80) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
 | noise_margin | 0.60 V, -40 C (tt_n40C_0v60) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
 | noise_margin | 0.40 V, -40 C (tt_n40C_0v40) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
-| noise_margin | 1.20 V, 25 C (tt_025C_1v20) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
-| noise_margin | 0.80 V, 25 C (tt_025C_0v80) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
-| noise_margin | 0.60 V, 25 C (tt_025C_0v60) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
 | noise_margin | 1.80 V, 125 C (tt_125C_1v80) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
 | noise_margin | 1.20 V, 125 C (tt_125C_1v20) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
 | noise_margin | 0.80 V, 125 C (tt_125C_0v80) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
 | noise_margin | 0.60 V, 125 C (tt_125C_0v60) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
 | noise_margin | 0.40 V, 125 C (tt_125C_0v40) | VTC noise margins against the direct DC sweep not built: inv_2 nand2_1 nor2_1 |
-| report | scaling | not written: reports/scaling.md |
-| fault | scale_ratio_inverted | no test catches it: no recorded figure of it failing on a value outside the tolerance (spec: command scale) |
+| fault | nor2_nmos_l_double | no test catches it: no recorded figure of it failing on a value outside the tolerance (spec: cell sky130_fd_sc_hd__nor2_1, caught_by nor_ring_period); measured: at tt_025C_0v60 the faulted ring's period moves -2.1 % and OpenSTA's period on our Liberty is 4.0 % from it (path_rel 10 %): the nMOS at twice its length drives 1.64x the current there |
 | format | spef | not built: no recorded reader figure of a file in this format that OpenSTA reads with no warning |
 | format | sdf | not built: no recorded reader figure of a file in this format that OpenSTA reads with no warning |
 | kit | ihp-sg13g2 typ_1p20V_25C | no kit file kit/ihp-sg13g2.tcl; not in a committed sample (samples/uscurve_sg13g2_stdcell__typ_1p20V_25C.lib): sg13g2_inv_2 sg13g2_inv_8 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_buf_2 |
@@ -167,8 +199,212 @@ unmet: 28 figure not met, 1 command, 15 library corner, 15 ring (cell, supply), 
 | a22oi_1 | -1.38% | +0.09% / +0.05% | -2.57% / -3.24% | -3.10% / +13.57% u | +0.17% | +0.21% | 0.68 (0.0541..10.7) | 65582 |
 | o21ai_2 | -0.92% | +0.04% / +0.03% | -3.39% / -3.79% | -3.60% / +11.77% u | +0.03% | +0.03% | 0.50 (0.42..3.35) | 65411 |
 | mux2i_1 | +0.55% | -0.07% / -0.06% | -2.71% / -3.59% | -3.83% / +26.59% u | +0.18% | -0.02% | 0.80 (0.312..2.33) | 66332 |
-| xnor2_1 | -1.08% | -0.05% / +0.04% | -1.94% / -2.34% | -4.56% / +15.67% u | +0.04% | +0.00% | 1.76 (0.677..2.18) | 64989 |
+| xnor2_1 | -1.08% | -0.05% / +0.04% | -1.94% / -2.34% | -4.56% / +15.67% u | +0.04% | +0.00% | 1.76 (0.677..2.18) | 64990 |
 | buf_2 | +0.52% | +0.00% / +0.03% | -2.04% / -1.90% | -2.81% / +11.15% u | +0.04% | -0.00% | 1.08 (0.976..1.32) | 63571 |
+
+## tt_025C_1v20: NLDM per arc
+
+No Liberty ships at tt_025C_1v20: no shipped column.
+
+| cell | arc | cell_rise direct | cell_fall direct | rise_transition direct | fall_transition direct | n direct |
+|---|---|---|---|---|---|---|
+| inv_2 | A | -0.8% | -1.1% | +2.0% | +1.7% | 148 |
+| clkinv_8 | A | -1.1% | -1.3% | +2.4% | +2.1% | 148 |
+| nand2_1 | A | -0.7% | -1.0% | +1.5% | +1.4% | 148 |
+| nand2_1 | B | -0.6% | -0.8% | +1.5% | +1.0% | 148 |
+| nor2_1 | A | -0.4% | -0.8% | +0.9% | +1.2% | 148 |
+| nor2_1 | B | -0.6% | -0.8% | +1.3% | +1.3% | 148 |
+| a22oi_1 | A1 (A2&!B1&!B2) | -0.4% | -0.8% | +1.1% | +1.2% | 148 |
+| a22oi_1 | A1 (A2&!B1&B2) | -0.3% | -0.8% | +0.8% | +1.2% | 148 |
+| a22oi_1 | A1 (A2&B1&!B2) | -0.3% | -0.8% | +0.8% | +1.2% | 148 |
+| a22oi_1 | A1 dflt- | -0.3% | -0.8% | +0.8% | +1.2% | 148 |
+| a22oi_1 | A2 (A1&!B1&!B2) | -0.4% | -0.6% | +1.1% | +0.9% | 148 |
+| a22oi_1 | A2 (A1&!B1&B2) | -0.3% | -0.6% | +0.8% | +0.9% | 148 |
+| a22oi_1 | A2 (A1&B1&!B2) | -0.3% | -0.6% | +0.8% | +0.9% | 148 |
+| a22oi_1 | A2 dflt- | -0.3% | -0.6% | +0.8% | +0.9% | 148 |
+| a22oi_1 | B1 (!A1&!A2&B2) | -0.6% | -0.8% | +1.3% | +1.3% | 148 |
+| a22oi_1 | B1 (!A1&A2&B2) | -0.5% | -0.8% | +1.2% | +1.3% | 148 |
+| a22oi_1 | B1 (A1&!A2&B2) | -0.5% | -0.8% | +1.2% | +1.3% | 148 |
+| a22oi_1 | B1 dflt- | -0.5% | -0.8% | +1.2% | +1.3% | 148 |
+| a22oi_1 | B2 (!A1&!A2&B1) | -0.5% | -0.7% | +1.3% | +0.9% | 148 |
+| a22oi_1 | B2 (!A1&A2&B1) | -0.5% | -0.7% | +1.2% | +0.9% | 148 |
+| a22oi_1 | B2 (A1&!A2&B1) | -0.5% | -0.7% | +1.1% | +0.9% | 148 |
+| a22oi_1 | B2 dflt- | -0.5% | -0.7% | +1.1% | +0.9% | 148 |
+| o21ai_2 | A1 | -0.4% | -0.7% | +0.9% | +0.9% | 148 |
+| o21ai_2 | A2 | -0.5% | -0.8% | +1.3% | +1.0% | 148 |
+| o21ai_2 | B1 (!A1&A2) | -0.7% | -1.0% | +1.7% | +1.4% | 148 |
+| o21ai_2 | B1 (A1&!A2) | -0.7% | -0.9% | +1.7% | +1.4% | 148 |
+| o21ai_2 | B1 (A1&A2) | -0.7% | -0.9% | +1.7% | +1.4% | 148 |
+| o21ai_2 | B1 dflt- | -0.7% | -0.9% | +1.7% | +1.4% | 148 |
+| mux2i_1 | A0 (!A1&!S) | -0.6% | -0.8% | +1.3% | +1.2% | 148 |
+| mux2i_1 | A0 (A1&!S) | -0.5% | -0.8% | +1.2% | +1.3% | 148 |
+| mux2i_1 | A0 dflt- | -0.5% | -0.8% | +1.3% | +1.3% | 148 |
+| mux2i_1 | A1 (!A0&S) | -0.6% | -0.8% | +1.3% | +1.2% | 148 |
+| mux2i_1 | A1 (A0&S) | -0.5% | -0.8% | +1.2% | +1.3% | 148 |
+| mux2i_1 | A1 dflt- | -0.5% | -0.8% | +1.3% | +1.3% | 148 |
+| mux2i_1 | S (!A0&A1) | -0.3% | -0.7% | +0.9% | +0.8% | 148 |
+| mux2i_1 | S (A0&!A1) | -0.4% | -0.4% | -0.0% | +0.7% | 148 |
+| mux2i_1 | S dflt- | -0.3% | -0.7% | +0.9% | +0.8% | 148 |
+| mux2i_1 | S dflt+ | -0.4% | -0.4% | +0.9% | +0.8% | 148 |
+| xnor2_1 | A (!B) | -0.3% | -0.6% | +0.8% | +0.8% | 148 |
+| xnor2_1 | A (B) | -0.5% | -0.4% | +0.4% | +1.5% | 148 |
+| xnor2_1 | A dflt- | -0.3% | -0.6% | +0.8% | +0.7% | 148 |
+| xnor2_1 | A dflt+ | -0.5% | -0.4% | +0.8% | +0.7% | 148 |
+| xnor2_1 | B (!A) | -0.5% | -0.7% | +1.2% | +0.9% | 148 |
+| xnor2_1 | B (A) | -0.5% | -0.4% | -0.6% | +1.2% | 148 |
+| xnor2_1 | B dflt- | -0.5% | -0.7% | +1.2% | +0.8% | 148 |
+| xnor2_1 | B dflt+ | -0.5% | -0.4% | +1.2% | +0.8% | 148 |
+| buf_2 | A | -0.5% | -0.6% | +0.7% | +2.5% | 148 |
+
+## tt_025C_1v20: per cell
+
+| cell | CCS charge | vector delay / slew | ccs_ceff delay drv / far | ccs_ceff slew drv / far | caps | leakage | ours/kit leakage, median (min..max) | bytes per timing group |
+|---|---|---|---|---|---|---|---|---|
+| inv_2 | -0.52% | +0.02% / +0.02% | -1.69% / -2.05% | -3.72% / +14.44% u | +0.03% | +0.00% | - | 66305 |
+| clkinv_8 | +0.96% | +0.07% / +0.05% | -1.40% / -1.37% | +4.19% / +10.21% u | +0.05% | -0.02% | - | 66887 |
+| nand2_1 | -0.64% | -0.01% / +0.03% | +0.52% / +0.66% | -3.67% / +16.39% u | -0.03% | -0.04% | - | 67506 |
+| nor2_1 | +0.54% | -0.05% / -0.04% | +1.13% / -2.37% | -5.67% u / +30.20% u | +0.05% | +0.34% | - | 66612 |
+| a22oi_1 | +0.67% | +0.08% / +0.06% | +0.48% / +0.92% | -2.83% / +17.97% u | +0.04% | +0.45% | - | 66826 |
+| o21ai_2 | +0.61% | +0.10% / +0.07% | -0.88% / -0.82% | -3.51% / +22.20% u | +0.07% | +0.13% | - | 66212 |
+| mux2i_1 | +0.60% | -0.06% / -0.09% | +0.90% / -1.20% | -4.62% / +22.04% u | +0.05% | -0.16% | - | 67315 |
+| xnor2_1 | +0.60% | -0.04% / +0.04% | +0.66% / -1.13% | -5.12% u / +23.39% u | +0.06% | -0.07% | - | 66764 |
+| buf_2 | +0.50% | -0.02% / -0.09% | -0.50% / -0.52% | -1.76% / +7.33% u | +0.13% | -0.13% | - | 67546 |
+
+## tt_025C_0v80: NLDM per arc
+
+No Liberty ships at tt_025C_0v80: no shipped column.
+
+| cell | arc | cell_rise direct | cell_fall direct | rise_transition direct | fall_transition direct | n direct |
+|---|---|---|---|---|---|---|
+| inv_2 | A | -0.8% | -0.9% | +2.7% | +2.6% | 148 |
+| clkinv_8 | A | -1.0% | -1.0% | +3.2% | +3.4% | 148 |
+| nand2_1 | A | -0.6% | -0.7% | +2.3% | +2.0% | 148 |
+| nand2_1 | B | -0.6% | -0.7% | +2.2% | +1.8% | 148 |
+| nor2_1 | A | -0.4% | -0.6% | +1.7% | +1.9% | 148 |
+| nor2_1 | B | -0.5% | -1.3% | +1.6% | +2.1% | 148 |
+| a22oi_1 | A1 (A2&!B1&!B2) | -0.4% | -0.6% | +2.1% | +1.7% | 148 |
+| a22oi_1 | A1 (A2&!B1&B2) | -0.4% | -0.6% | +1.7% | +1.8% | 148 |
+| a22oi_1 | A1 (A2&B1&!B2) | -0.3% | -0.6% | +1.8% | +1.8% | 148 |
+| a22oi_1 | A1 dflt- | -0.3% | -0.6% | +1.7% | +1.8% | 148 |
+| a22oi_1 | A2 (A1&!B1&!B2) | -0.4% | -0.6% | +2.1% | +1.7% | 148 |
+| a22oi_1 | A2 (A1&!B1&B2) | -0.3% | -0.6% | +1.8% | +1.7% | 148 |
+| a22oi_1 | A2 (A1&B1&!B2) | -0.3% | -0.6% | +1.9% | +1.7% | 148 |
+| a22oi_1 | A2 dflt- | -0.3% | -0.6% | +1.8% | +1.7% | 148 |
+| a22oi_1 | B1 (!A1&!A2&B2) | -0.5% | -0.6% | +1.6% | +1.8% | 148 |
+| a22oi_1 | B1 (!A1&A2&B2) | -0.4% | -0.6% | +1.5% | +1.8% | 148 |
+| a22oi_1 | B1 (A1&!A2&B2) | -0.4% | -0.6% | +1.4% | +1.8% | 148 |
+| a22oi_1 | B1 dflt- | -0.4% | -0.6% | +1.5% | +1.8% | 148 |
+| a22oi_1 | B2 (!A1&!A2&B1) | -0.4% | -0.6% | +1.6% | +1.7% | 148 |
+| a22oi_1 | B2 (!A1&A2&B1) | -0.4% | -0.6% | +1.4% | +1.7% | 148 |
+| a22oi_1 | B2 (A1&!A2&B1) | -0.4% | -0.6% | +1.5% | +1.7% | 148 |
+| a22oi_1 | B2 dflt- | -0.4% | -0.6% | +1.4% | +1.7% | 148 |
+| o21ai_2 | A1 | -0.4% | -0.6% | +2.2% | +1.8% | 148 |
+| o21ai_2 | A2 | -0.5% | -0.8% | +1.7% | +2.0% | 148 |
+| o21ai_2 | B1 (!A1&A2) | -0.7% | -0.9% | +2.3% | +2.1% | 148 |
+| o21ai_2 | B1 (A1&!A2) | -0.7% | -0.9% | +2.2% | +2.0% | 148 |
+| o21ai_2 | B1 (A1&A2) | -0.7% | -1.2% | +2.3% | +2.2% | 148 |
+| o21ai_2 | B1 dflt- | -0.7% | -0.9% | +2.2% | +2.1% | 148 |
+| mux2i_1 | A0 (!A1&!S) | -0.5% | -0.6% | +1.6% | +1.6% | 148 |
+| mux2i_1 | A0 (A1&!S) | -0.4% | -0.6% | +1.7% | +1.7% | 148 |
+| mux2i_1 | A0 dflt- | -0.4% | -0.6% | +1.6% | +1.7% | 148 |
+| mux2i_1 | A1 (!A0&S) | -0.5% | -0.6% | +1.6% | +1.6% | 148 |
+| mux2i_1 | A1 (A0&S) | -0.4% | -0.6% | +1.6% | +1.7% | 148 |
+| mux2i_1 | A1 dflt- | -0.4% | -0.6% | +1.6% | +1.7% | 148 |
+| mux2i_1 | S (!A0&A1) | -0.4% | -0.8% | +2.1% | +1.7% | 148 |
+| mux2i_1 | S (A0&!A1) | -0.3% | -0.6% | -0.0% | +3.6% | 148 |
+| mux2i_1 | S dflt- | -0.4% | -0.8% | +2.1% | +1.7% | 148 |
+| mux2i_1 | S dflt+ | -0.3% | -0.6% | +2.1% | +1.7% | 148 |
+| xnor2_1 | A (!B) | -0.4% | -0.6% | +2.0% | +1.6% | 148 |
+| xnor2_1 | A (B) | -0.4% | -0.6% | +0.6% | +2.8% | 148 |
+| xnor2_1 | A dflt- | -0.4% | -0.6% | +2.0% | +1.6% | 148 |
+| xnor2_1 | A dflt+ | -0.4% | -0.6% | +2.0% | +1.6% | 148 |
+| xnor2_1 | B (!A) | -0.4% | -0.9% | +1.6% | +1.7% | 148 |
+| xnor2_1 | B (A) | -0.4% | -0.6% | +0.7% | +4.2% | 148 |
+| xnor2_1 | B dflt- | -0.4% | -0.9% | +1.6% | +1.7% | 148 |
+| xnor2_1 | B dflt+ | -0.4% | -0.6% | +1.6% | +1.7% | 148 |
+| buf_2 | A | -0.4% | -0.4% | +0.8% | +4.6% | 148 |
+
+## tt_025C_0v80: per cell
+
+| cell | CCS charge | vector delay / slew | ccs_ceff delay drv / far | ccs_ceff slew drv / far | caps | leakage | ours/kit leakage, median (min..max) | bytes per timing group |
+|---|---|---|---|---|---|---|---|---|
+| inv_2 | -0.51% | -0.03% / +0.02% | -0.99% / -2.11% | -4.67% / +24.09% u | -0.02% | -0.29% | - | 66891 |
+| clkinv_8 | +0.51% | +0.09% / +0.04% | -1.26% / -1.37% | -1.70% / +9.48% u | +0.02% | +0.35% | - | 66164 |
+| nand2_1 | -0.57% | +0.03% / -0.02% | +0.68% / -1.19% | -6.03% u / +31.21% u | -0.02% | +0.11% | - | 66030 |
+| nor2_1 | +0.57% | -0.07% / -0.27% | +1.79% / -4.64% | -5.00% u / +32.99% u | +0.03% | +0.55% | - | 66446 |
+| a22oi_1 | -0.56% | +0.20% / +0.08% | +0.87% / -2.90% | -4.79% / +30.94% u | +0.03% | -0.58% | - | 64827 |
+| o21ai_2 | +0.79% | +0.22% / -0.39% | -1.03% / -1.95% | -5.92% u / +35.96% u | +0.03% | -0.64% | - | 64483 |
+| mux2i_1 | -0.94% | +0.21% / +0.13% | +1.37% / -3.29% | -5.90% u / +33.60% u | +0.02% | +0.72% | - | 65048 |
+| xnor2_1 | +0.56% | +0.16% / +0.11% | -1.03% / -3.13% | -6.86% u / +31.11% u | +0.03% | +0.06% | - | 65264 |
+| buf_2 | +0.61% | -0.01% / -0.03% | -0.42% / -0.45% | -1.98% / +8.21% u | +0.02% | -0.00% | - | 68670 |
+
+## tt_025C_0v60: NLDM per arc
+
+No Liberty ships at tt_025C_0v60: no shipped column.
+
+| cell | arc | cell_rise direct | cell_fall direct | rise_transition direct | fall_transition direct | n direct |
+|---|---|---|---|---|---|---|
+| inv_2 | A | -0.8% | -1.0% | +2.5% | +2.9% | 148 |
+| clkinv_8 | A | -1.0% | -1.0% | +2.9% | +3.6% | 148 |
+| nand2_1 | A | -0.6% | -0.8% | +2.1% | +2.3% | 148 |
+| nand2_1 | B | -0.6% | -0.7% | +2.0% | +2.2% | 148 |
+| nor2_1 | A | -0.4% | -0.7% | +1.6% | +2.1% | 148 |
+| nor2_1 | B | -0.5% | -1.1% | +1.6% | +2.3% | 148 |
+| a22oi_1 | A1 (A2&!B1&!B2) | -0.4% | -0.6% | +1.8% | +2.0% | 148 |
+| a22oi_1 | A1 (A2&!B1&B2) | -0.3% | -0.6% | +1.5% | +2.0% | 148 |
+| a22oi_1 | A1 (A2&B1&!B2) | -0.3% | -0.6% | +1.5% | +2.0% | 148 |
+| a22oi_1 | A1 dflt- | -0.3% | -0.6% | +1.5% | +2.0% | 148 |
+| a22oi_1 | A2 (A1&!B1&!B2) | -0.4% | -0.6% | +1.9% | +2.0% | 148 |
+| a22oi_1 | A2 (A1&!B1&B2) | -0.3% | -0.6% | +1.5% | +2.4% | 148 |
+| a22oi_1 | A2 (A1&B1&!B2) | -0.3% | -0.6% | +1.6% | +2.0% | 148 |
+| a22oi_1 | A2 dflt- | -0.3% | -0.6% | +1.5% | +2.0% | 148 |
+| a22oi_1 | B1 (!A1&!A2&B2) | -0.4% | -0.6% | +1.5% | +2.0% | 148 |
+| a22oi_1 | B1 (!A1&A2&B2) | -0.4% | -0.6% | +1.4% | +3.4% | 148 |
+| a22oi_1 | B1 (A1&!A2&B2) | -0.4% | -0.7% | +1.4% | +2.0% | 148 |
+| a22oi_1 | B1 dflt- | -0.4% | -0.6% | +1.4% | +2.0% | 148 |
+| a22oi_1 | B2 (!A1&!A2&B1) | -0.4% | -0.6% | +1.5% | +2.0% | 148 |
+| a22oi_1 | B2 (!A1&A2&B1) | -0.4% | -0.6% | +1.4% | +2.4% | 148 |
+| a22oi_1 | B2 (A1&!A2&B1) | -0.4% | -0.6% | +1.4% | +2.0% | 148 |
+| a22oi_1 | B2 dflt- | -0.4% | -0.6% | +1.4% | +2.0% | 148 |
+| o21ai_2 | A1 | -0.4% | -0.7% | +1.9% | +2.2% | 148 |
+| o21ai_2 | A2 | -0.5% | -0.7% | +1.5% | +2.3% | 148 |
+| o21ai_2 | B1 (!A1&A2) | -0.6% | -0.9% | +2.1% | +2.3% | 148 |
+| o21ai_2 | B1 (A1&!A2) | -0.6% | -0.8% | +2.1% | +2.2% | 148 |
+| o21ai_2 | B1 (A1&A2) | -0.6% | -1.2% | +2.1% | +2.2% | 148 |
+| o21ai_2 | B1 dflt- | -0.6% | -0.8% | +2.1% | +2.3% | 148 |
+| mux2i_1 | A0 (!A1&!S) | -0.5% | -0.7% | +1.6% | +1.8% | 148 |
+| mux2i_1 | A0 (A1&!S) | -0.4% | -0.7% | +1.5% | +1.9% | 148 |
+| mux2i_1 | A0 dflt- | -0.4% | -0.7% | +1.6% | +1.9% | 148 |
+| mux2i_1 | A1 (!A0&S) | -0.5% | -0.6% | +1.6% | +1.8% | 148 |
+| mux2i_1 | A1 (A0&S) | -0.4% | -0.7% | +1.5% | +1.9% | 148 |
+| mux2i_1 | A1 dflt- | -0.4% | -0.6% | +1.6% | +1.9% | 148 |
+| mux2i_1 | S (!A0&A1) | -0.4% | -0.6% | +1.7% | +2.0% | 148 |
+| mux2i_1 | S (A0&!A1) | -0.4% | -0.4% | +0.0% | +3.1% | 148 |
+| mux2i_1 | S dflt- | -0.4% | -0.6% | +1.7% | +2.0% | 148 |
+| mux2i_1 | S dflt+ | -0.4% | -0.4% | +1.7% | +2.0% | 148 |
+| xnor2_1 | A (!B) | -0.4% | -0.6% | +1.6% | +2.0% | 148 |
+| xnor2_1 | A (B) | -0.4% | -0.4% | +0.6% | +3.4% | 148 |
+| xnor2_1 | A dflt- | -0.4% | -0.6% | +1.6% | +2.0% | 148 |
+| xnor2_1 | A dflt+ | -0.4% | -0.4% | +1.6% | +2.0% | 148 |
+| xnor2_1 | B (!A) | -0.4% | -0.6% | +1.5% | +2.0% | 148 |
+| xnor2_1 | B (A) | -0.5% | -0.4% | +0.6% | +4.3% | 148 |
+| xnor2_1 | B dflt- | -0.4% | -0.6% | +1.5% | +2.0% | 148 |
+| xnor2_1 | B dflt+ | -0.5% | -0.4% | +1.5% | +2.0% | 148 |
+| buf_2 | A | -0.4% | -0.4% | +0.8% | +5.9% u | 148 |
+
+## tt_025C_0v60: per cell
+
+| cell | CCS charge | vector delay / slew | ccs_ceff delay drv / far | ccs_ceff slew drv / far | caps | leakage | ours/kit leakage, median (min..max) | bytes per timing group |
+|---|---|---|---|---|---|---|---|---|
+| inv_2 | +0.50% | +0.01% / +0.02% | -0.99% / -1.91% | -4.91% / +23.73% u | +0.14% | +0.12% | - | 67401 |
+| clkinv_8 | -0.50% | +0.07% / +0.03% | -0.93% / -0.93% | +6.16% u / +14.47% u | +0.02% | +0.21% | - | 67479 |
+| nand2_1 | +0.71% | +0.03% / +0.03% | +0.66% / -0.82% | -4.69% / +25.47% u | +0.07% | -0.12% | - | 66500 |
+| nor2_1 | +0.57% | -0.06% / -0.33% | +1.77% / -3.69% | -6.88% u / +32.59% u | +0.16% | +0.23% | - | 66782 |
+| a22oi_1 | -0.56% | +0.20% / +0.13% | +0.68% / -2.03% | -3.90% / +26.66% u | +0.17% | +1.14% | - | 65591 |
+| o21ai_2 | +0.98% | +0.24% / -0.34% | -0.81% / -1.41% | -5.04% u / +32.20% u | +0.07% | -0.62% | - | 65413 |
+| mux2i_1 | +1.40% | +0.10% / +0.07% | +1.14% / -2.54% | -5.46% u / +30.15% u | +0.13% | -0.87% | - | 65683 |
+| xnor2_1 | -0.56% | +0.09% / +0.06% | -0.90% / -2.31% | -5.78% u / +28.24% u | +0.09% | -0.06% | - | 65609 |
+| buf_2 | +0.53% | -0.01% / -0.05% | -0.44% / -0.46% | -1.96% / +8.24% u | +0.10% | -0.21% | - | 68346 |
 
 ## tt_025C_0v40: NLDM per arc
 
