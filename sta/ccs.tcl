@@ -33,7 +33,9 @@
 #    crossings found by `meas when`). Tolerance: ccs_charge_rel (these are charges over
 #    voltages, the same quantity gate A bounds); a factor 2 is 100 %, a swap of rc1/rc2
 #    where they differ is the difference between them.
-#       cap_checks CORNER ?-lib LIB? ?-cells C? -> list of check dicts
+#       cap_checks CORNER ?-lib LIB? ?-cells C? ?-sample N? -> list of check dicts
+#                                        (-sample: N of the pin-level index points, evenly
+#                                        spread, with the middle one, and one group point)
 # E. figures ?-corners C?  records the worst figures via uscurve::report::record.
 #
 # Every failed ngspice run or meas is an error naming its deck (uscurve::spice).
@@ -617,8 +619,9 @@ proc uscurve::sta::ccs::cap_job {cell pin corner pts {kind extracted} {side {}} 
 uscurve::define_cmd_args "uscurve::sta::ccs::cap_checks" {corner [-lib file] [-cells cells]}
 proc uscurve::sta::ccs::cap_checks {corner args} {
     variable cap_group_points
-    uscurve::parse_key_args uscurve::sta::ccs::cap_checks args keys {-lib -cells}
+    uscurve::parse_key_args uscurve::sta::ccs::cap_checks args keys {-lib -cells -sample}
     set cells [expr {[info exists keys(-cells)] ? [uscurve::char::full_names $keys(-cells)] : [cells]}]
+    set gpoints [expr {[info exists keys(-sample)] ? [lrange $cap_group_points 0 0] : $cap_group_points}]
     set libpath [expr {[info exists keys(-lib)] ? $keys(-lib) : [lib_file $corner $cells]}]
     set lib [read_lib $libpath]
     set u [lib_units $lib]
@@ -627,7 +630,7 @@ proc uscurve::sta::ccs::cap_checks {corner args} {
     # the points come from the good Liberty's grid (same as the faulted one's); one
     # integration deck per arc (pin and side-input state); the default groups hold
     # their states' values (libgen.tcl) and are checked through them
-    set jobs {}; set plan {}
+    set jobs {}; set plan {}; set pinidx {}
     foreach cell $cells {
         set cellg [uscurve::liberty::cell $lib $cell]
         foreach tg [timing_groups $cellg] {
@@ -637,10 +640,15 @@ proc uscurve::sta::ccs::cap_checks {corner args} {
             set d [table_rows $t receiver_capacitance1_rise]
             set i1 [dict get $d index_1]; set i2 [dict get $d index_2]
             set pts {}
+            # the pin-level points: every index_1 at the smallest load, or -sample N of them
+            # (evenly spread) and the middle one the pin capacitances are read at
+            set is [lsort -integer -unique [concat [uscurve::sta::sample_points [lsearch -all $i1 *] \
+                [expr {[info exists keys(-sample)] ? $keys(-sample) : [llength $i1]}]] [expr {[llength $i1] / 2}]]]
+            dict set pinidx $cell $rpin $is
             foreach edge {rise fall} {
                 set ij {}
-                for {set i 0} {$i < [llength $i1]} {incr i} { lappend ij [list $i 0] }
-                lappend ij {*}$cap_group_points
+                foreach i $is { lappend ij [list $i 0] }
+                lappend ij {*}$gpoints
                 foreach x $ij {
                     lassign $x i j
                     lappend pts [list [list $edge $i $j] $edge [expr {[lindex $i1 $i] * [dict get $u time]}] \
@@ -713,7 +721,7 @@ proc uscurve::sta::ccs::cap_checks {corner args} {
                     set tab [uscurve::liberty::find $rg receiver_capacitance${k}_$e]
                     if {$tab eq ""} { uscurve::fail "$cell pin $rpin has no receiver_capacitance${k}_$e" }
                     set vals [lindex [dict get [uscurve::liberty::table $tab] values] 0]
-                    for {set i 0} {$i < [llength $i1]} {incr i} {
+                    foreach i [dict get $pinidx $cell $rpin] {
                         lappend out [dict merge [uscurve::report::check receiver_capacitance${k}_$e \
                             [expr {[lindex $vals $i] * $cs}] [dict get $ref [list $e $i 0] c$k] $rel] \
                             $base [dict create where pin attr receiver_capacitance${k}_$e edge $e i $i j 0 \

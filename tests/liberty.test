@@ -194,10 +194,10 @@ proc ::lt::roundtrip_files {} {
     return $fs
 }
 
-test liberty-roundtrip-0 {the shipped corners are all there (18 files), and the project's samples at both supplies} -body {
+test liberty-roundtrip-0 {the shipped corners are all there (18 files), and the project's samples at the five supplies} -body {
     list [llength [glob -nocomplain -directory $::lt::libdir *.lib]] \
          [llength [glob -nocomplain -directory [file join $::lt::root samples] uscurve_sky130_fd_sc_hd__tt_025C_?v??.lib]]
-} -result {18 2}
+} -result [list 18 [llength $::sample_corners]]
 
 set ::lt::rt_t0 [clock milliseconds]
 foreach ::lt::f [::lt::roundtrip_files] {

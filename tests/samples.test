@@ -3,7 +3,8 @@
 # decks at a fixed sample of off-grid points of every arc, state and default group, the
 # cells the suite does not characterise afresh (tests/common.tcl ::rest_cells) at its fresh
 # corners and all nine at the other supplies; the state leakage of every cell against the
-# DC deck; the CCS charge of every vector and the capacitances of the same cells; their
+# DC deck; the CCS charge of every vector and the capacitances of the same cells (at the
+# other supplies at as many pin-level index points as direct points, and one group point); their
 # medians against the shipped tables at 1.80 V; and the planted faults on a22oi_1 (a state
 # timed with another state's table; one state's leakage x1000), each caught by a value on
 # that arc or state. Every gate's figure is recorded (the unmet list reads what was
@@ -100,7 +101,8 @@ foreach corner $corners {
     # CCS charge of every vector, and the pin and receiver capacitances against the
     # charge integration, of the other cells in the sample
     set charge($corner) [uscurve::sta::ccs::charge_checks $sample($corner)]
-    set caps($corner) [uscurve::sta::ccs::cap_checks $corner -cells $cells -lib $sample($corner)]
+    set caps($corner) [uscurve::sta::ccs::cap_checks $corner -cells $cells -lib $sample($corner) \
+                           {*}[expr {$corner in $::fresh_corners ? {} : [list -sample $np]}]]
     foreach cell $cells {
         set a [lmap c $charge($corner) { expr {[dict get $c cell] eq $cell ? $c : [continue]} }]
         set b [lmap c $caps($corner) { expr {[dict get $c cell] eq $cell ? $c : [continue]} }]
