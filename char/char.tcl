@@ -18,8 +18,8 @@
 # up to 22 %, then 8 % interpolation error at their midpoints; 12 points in all), and
 # index_2 refined between index_2[1] and index_2[4], where fall delay at large input
 # transitions bends with load (8 % at those midpoints without them; 10 points in all).
-# At a corner without one (0.40 V) the loads are the cell's 1.80 V index_2 (the same
-# physical loads), and the input transitions are the 1.80 V index_1 scaled by
+# At a corner without one (1.20, 0.80, 0.60 and 0.40 V) the loads are the cell's 1.80 V
+# index_2 (the same physical loads), and the input transitions are the 1.80 V index_1 scaled by
 # r = (rise + fall output transition of the first spine cell at the corner) / (the same
 # at tt_025C_1v80), both measured by ngspice with a 1 ps input ramp into the load
 # index_2[3]; there the geometric midpoint of every interval of both indices is inserted

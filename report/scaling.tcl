@@ -295,7 +295,9 @@ proc uscurve::scaling::study {args} {
         set ref [sample $to $dir]
         foreach f [list $src $ref] { if {![file readable $f]} { uscurve::fail "scaling: no sample $f" } }
         set file [file join $work scaled_${from}__$to.lib]
-        uscurve::scale::scale -from $src -to $to -o $file
+        # scale's own work, without the warnings this study is the source of
+        set lib [uscurve::liberty::parse_file $src]
+        uscurve::liberty::write_file [uscurve::scale::tree $lib [uscurve::scale::lib_corner $lib $src] $to -file $src] $file
         set pts [compare $file $ref]
         set st {}
         foreach c $classes { dict set st $c [stats [expr {[dict exists $pts $c] ? [dict get $pts $c] : {}}]] }
@@ -527,6 +529,22 @@ proc uscurve::scaling::Rings {corners} {
         }
         lappend L $row
     }
+    # VTC noise margins: the sweep's, and how far the direct DC run is from it
+    set nm [uscurve::spec gates noise_margin_abs_v]
+    lappend L "" "VTC noise margins (NMH = VOH - VIH, NML = VIL - VOL, from the DC sweep) and the largest difference of VIL, VIH, VOL, VOH, NMH and NML between the sweep and the direct DC run (gate: spec \`noise_margin_abs_v\`, [format %g [expr {1000 * $nm}]] mV):" ""
+    lappend L "| supply (V) | [join [lmap c $cells {expr {"[string map [list [uscurve::spec library]__ {}] $c] NMH / NML | sweep - direct"}}] { | }] |"
+    lappend L "|---|[string repeat ---| [expr {2 * [llength $cells]}]]"
+    foreach corner $corners {
+        set row "| [volts $corner] |"
+        foreach c $cells {
+            set sw [dict get $all $c $corner vtc_sweep]
+            set dr [dict get $all $c $corner vtc_direct]
+            set w 0.0
+            foreach q {vil vih vol voh nmh nml} { set w [expr {max($w, abs([dict get $sw $q] - [dict get $dr $q]))}] }
+            append row [format " %.1f / %.1f mV | %.1f uV |" [expr {1000 * [dict get $sw nmh]}] [expr {1000 * [dict get $sw nml]}] [expr {1e6 * $w}]]
+        }
+        lappend L $row
+    }
     set d [dict get $all $inv [lindex $corners end]]
     lappend L "" "The study (\"A Subthreshold Biased CMOS Ring Oscillator Model Design in 180-nm Process\", Tables 3 and 7) gives its 3-stage NOT ring at [dict get $study vdd] V a period of [uscurve::ring::si [dict get $study ring period] s] (f [uscurve::ring::si [dict get $study ring f] Hz], tau [uscurve::ring::si [dict get $study tau expect] s]); ours at [volts [lindex $corners end]] V is [uscurve::ring::si [dict get $d ring period] s] (tau [uscurve::ring::si [dict get $d ring tau] s]), [format %.0f [expr {[dict get $d ring period] / [dict get $study ring period]}]] times slower." \
         "The two differ in process (a 180 nm process against sky130's 130 nm), in device flavour (the study's devices are biased for subthreshold operation, with a low threshold; the hd cells use sky130's 1.8 V nfet_01v8 and the high-threshold pfet_01v8_hvt, whose fitted V_th in the table above is well above 0.40 V, so both are deep in weak inversion there and the pull-up far weaker than the pull-down: see the drive currents above) and in sizes (the study's own transistors against inv_2, nand2_1 and nor2_1 as laid out, with their extracted wiring)." ""
@@ -550,8 +568,8 @@ proc uscurve::scaling::Plot {st corners top png} {
         lappend rows $row
     }
     uscurve::write_file $data [join $rows \n]\n
-    set s "set terminal pngcairo size 800,500\nset output '$png'\nset logscale y\nset xlabel 'supply (V), scaled from [volts $top] V'\nset ylabel '|error| (%)'\nset key outside right\nset title 'scale against fresh characterisation'\nplot "
-    set parts {}
+    set s "set terminal pngcairo size 800,500 noenhanced\nset output '$png'\nset logscale y\nset xlabel 'supply (V), scaled from [volts $top] V'\nset ylabel '|error| (%)'\nset key outside right\nset title 'scale against fresh characterisation'\nplot "
+    set parts [list "[expr {100 * [dict get [uscurve::spec gates direct_worst] rel]}] with lines lc rgb 'black' lw 2 title 'direct-run bound'"]
     set k 2
     foreach c $classes {
         lappend parts "'$data' using 1:$k with linespoints title '$c median'"

@@ -288,6 +288,20 @@ test fault-min-for-max {a halved library read as -min: timing the max analysis i
     set res
 } -result {max 0 min 4}
 
+test acc-direct-points-bad {USCURVE_DIRECT_POINTS that is not a count of points is an error naming it (ARGS 7), before any deck runs} -setup {
+    set saved $::env(USCURVE_DIRECT_POINTS)
+} -body {
+    set out {}
+    foreach v {0 abc 2.5} {
+        set ::env(USCURVE_DIRECT_POINTS) $v
+        lappend out [catch {uscurve::sta::direct_compare -corner $shipped_corner -cells $inv} msg opts] \
+            [dict get $opts -errorcode] [string match "USCURVE_DIRECT_POINTS is '$v'*" $msg]
+    }
+    set out
+} -cleanup {
+    set ::env(USCURVE_DIRECT_POINTS) $saved
+} -result {1 {USCURVE ARGS 7} 1 1 {USCURVE ARGS 7} 1 1 {USCURVE ARGS 7} 1}
+
 test fault-plant-unknown {an unknown fault is an error naming it} -body {
     uscurve::sta::plant -fault nosuch -liberty $lib0 -file [file join $faults_dir nosuch.lib]
 } -returnCodes error -match glob -result {plant: unknown fault 'nosuch'*}

@@ -395,10 +395,10 @@ unmet list's counts, as the report gives them.
   figure is recorded, so the unmet list CI prints counts them as built. The rings run at
   all five supplies on those libraries. The fresh sample's direct decks take a fixed sample
   of 40 off-grid points per cell and 12 index points (`USCURVE_DIRECT_POINTS`, evenly spread
-  over each list; `bin/uscurve all` checks every one). The Liberty
-  tools' tests (liberty, corpus, merge, compare) take under 2 minutes of it. `.ci/run` took
-  CI_MINUTES minutes on 2 cores (taskset, empty HOME, fresh clone), CI_TESTS tests; spec
-  `ci_minutes` is 60.
+  over each list; `bin/uscurve all` checks every one). The Liberty tools' tests (liberty,
+  corpus, merge, compare) take under 3 minutes of it. `.ci/run` took 34 minutes on 2 cores
+  (taskset, empty HOME, fresh clone; tests/accuracy.test 18 of them, tests/samples.test 5),
+  2272 tests; spec `ci_minutes` is 60.
 
 ## Tools and their limits, as found here
 

@@ -101,6 +101,16 @@ Closed 3-stage rings of the extracted cells (ngspice) and OpenSTA's period of th
 | 0.60 | 487.4 ns | -4.2% | 2.052 MHz | 705.9 ns | -5.0% | 1.417 MHz | 1.381 us | +1.8% | 724.2 kHz |
 | 0.40 | 41.41 us | -2.8% | 24.15 kHz | 62.6 us | -4.9% | 15.97 kHz | 118.8 us | +1.4% | 8.421 kHz |
 
+VTC noise margins (NMH = VOH - VIH, NML = VIL - VOL, from the DC sweep) and the largest difference of VIL, VIH, VOL, VOH, NMH and NML between the sweep and the direct DC run (gate: spec `noise_margin_abs_v`, 5 mV):
+
+| supply (V) | inv_2 NMH / NML | sweep - direct | nand2_1 NMH / NML | sweep - direct | nor2_1 NMH / NML | sweep - direct |
+|---|---|---|---|---|---|---|
+| 1.80 | 880.7 / 650.9 mV | 13.3 uV | 871.8 / 654.4 mV | 7.1 uV | 901.4 / 646.5 mV | 12.8 uV |
+| 1.20 | 585.0 / 471.4 mV | 8.4 uV | 584.9 / 471.4 mV | 12.5 uV | 601.7 / 471.5 mV | 7.5 uV |
+| 0.80 | 382.3 / 309.1 mV | 4.5 uV | 382.2 / 309.1 mV | 4.6 uV | 393.7 / 308.9 mV | 4.3 uV |
+| 0.60 | 289.1 / 212.3 mV | 3.3 uV | 288.4 / 212.0 mV | 2.6 uV | 297.6 / 211.2 mV | 2.8 uV |
+| 0.40 | 189.0 / 104.7 mV | 1.9 uV | 181.1 / 102.6 mV | 2.3 uV | 186.2 / 95.2 mV | 2.3 uV |
+
 The study ("A Subthreshold Biased CMOS Ring Oscillator Model Design in 180-nm Process", Tables 3 and 7) gives its 3-stage NOT ring at 0.40 V a period of 121 ns (f 8.25 MHz, tau 21.2 ns); ours at 0.40 V is 41.41 us (tau 6.902 us), 342 times slower.
 The two differ in process (a 180 nm process against sky130's 130 nm), in device flavour (the study's devices are biased for subthreshold operation, with a low threshold; the hd cells use sky130's 1.8 V nfet_01v8 and the high-threshold pfet_01v8_hvt, whose fitted V_th in the table above is well above 0.40 V, so both are deep in weak inversion there and the pull-up far weaker than the pull-down: see the drive currents above) and in sizes (the study's own transistors against inv_2, nand2_1 and nor2_1 as laid out, with their extracted wiring).
 
