@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] common.tcl]
 # tests/cases/merge/ whose tables read their template's index), header and corner
 # mismatches, duplicate cells and -replace, subset, the command line, atomic output; the
 # planted faults (a dropped `when`, a template from the wrong library) caught by value; the
-# committed multi-supply sample (the four cells at the five supplies) regenerated.
+# committed multi-supply sample (the spine and o21ai_2 at the five supplies) regenerated.
 package require uscurve::libmerge
 namespace eval :: { namespace path {::uscurve::libmerge ::uscurve::liberty} }
 namespace eval ::mt {
@@ -628,13 +628,14 @@ test merge-gz-1 {OUT ending in .gz is gzip-compressed and reads back as the same
 } -result {1 {} {}}
 
 # ---------------------------------------------------------------- the committed multi-supply sample
-# the four cells at every supply of spec supplies_v (the five samples), merged in order of
-# supply from 1.80 V, the default
+# the spine and o21ai_2 (conditional arcs: B1 in three states) at every supply of spec
+# supplies_v (the five samples), merged in order of supply from 1.80 V, the default
 namespace eval ::mt {
     variable five $::sample_corners
+    variable multi_cells {inv_2 nand2_1 nor2_1 o21ai_2}
     variable sub5 {}
     foreach c $five {
-        dict set sub5 $c [subset -cells $four -o [out sub5_$c.lib] [file join $root samples uscurve_sky130_fd_sc_hd__$c.lib]]
+        dict set sub5 $c [subset -cells $multi_cells -o [out sub5_$c.lib] [file join $root samples uscurve_sky130_fd_sc_hd__$c.lib]]
     }
     variable m5 [merge -name uscurve_sky130_fd_sc_hd__tt_025C_multi -o [out multi5.lib] {*}[dict values $sub5]]
     variable M5 [parse_file $m5]
@@ -662,16 +663,16 @@ test merge-multi-sample-2 {the committed multi-supply sample: each supply taken 
     set r
 } -result {{} {} {} {} {}}
 
-test merge-multi-sample-3 {the committed multi-supply sample: OpenSTA reads it clean and times every supply as the standalone samples} -body {
+test merge-multi-sample-3 {the committed multi-supply sample: OpenSTA reads it clean and times every supply as the standalone samples, its conditional arcs (when) included} -body {
     set r [list [dict get [check_sta $::mt::multi] messages]]
     foreach c $::mt::five {
         lassign [dict get $::mt::at5 $c] slew load
         set f [file join $::mt::root samples uscurve_sky130_fd_sc_hd__$c.lib]
         set dm [arc_delays $::mt::multi $slew $load [::mt::out sta/ms_$c] $c]
-        set ds [::mt::only [arc_delays $f $slew $load [::mt::out sta/ss_$c]] [uscurve::full_names $::mt::four]]
-        lappend r [dict size $dm] [string equal $dm $ds]
+        set ds [::mt::only [arc_delays $f $slew $load [::mt::out sta/ss_$c]] [uscurve::full_names $::mt::multi_cells]]
+        lappend r [expr {[dict size $dm] > 20}] [string equal $dm $ds] [llength [lsearch -all [dict keys $dm] "* when *"]]
     }
-    set r
-} -result {{} 42 1 42 1 42 1 42 1 42 1}
+    list [lindex $r 0] [lsort -unique [lmap {a b w} [lrange $r 1 end] {list $a $b [expr {$w > 0}]}]]
+} -result {{} {{1 1 1}}}
 
 cleanupTests

@@ -168,8 +168,8 @@ holds no line numbers: `uscurve::libmerge::line_of` finds the statement in the f
   name and renamed templates). OpenSTA times the merged file under
   `set_operating_conditions CORNER` with arc delays string-equal to each standalone library,
   `when` conditions included; Yosys reads it. `samples/uscurve_sky130_fd_sc_hd__tt_025C_multi.lib`
-  is `merge` of the five samples' inv_2, nand2_1, nor2_1 and a22oi_1, 1.80 V the default
-  (6.9 MB).
+  is `merge` of the five samples' inv_2, nand2_1, nor2_1 and o21ai_2 (conditional arcs:
+  B1 in three states), 1.80 V the default (3.6 MB).
 - **`subset -cells {...} -o OUT FILE`**: those cells, their scaled cells and only the
   templates they use; an unknown cell is an error naming it and the file.
 - **`diff A B ?-rel r -abs a? ?-corner C?`** (`liberty/compare.tcl`). Cells, pins and arcs
