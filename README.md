@@ -396,9 +396,9 @@ unmet list's counts, as the report gives them.
   all five supplies on those libraries. The fresh sample's direct decks take a fixed sample
   of 40 off-grid points per cell and 12 index points (`USCURVE_DIRECT_POINTS`, evenly spread
   over each list; `bin/uscurve all` checks every one). The Liberty tools' tests (liberty,
-  corpus, merge, compare) take under 3 minutes of it. `.ci/run` took 34 minutes on 2 cores
-  (taskset, empty HOME, fresh clone; tests/accuracy.test 18 of them, tests/samples.test 5),
-  2272 tests; spec `ci_minutes` is 60.
+  corpus, merge, compare) take under 3 minutes of it. `.ci/run` took 34 and 37 minutes in
+  two runs on 2 cores (taskset, empty HOME, fresh clone; tests/accuracy.test 18-19 of them,
+  tests/samples.test 5-6), 2272 tests; spec `ci_minutes` is 60.
 
 ## Tools and their limits, as found here
 
