@@ -115,7 +115,7 @@ proc uscurve::scale::law_job {cell corner {kind extracted}} {
     set supplies [dict get [uscurve::kit::get] supply_pins]
     set dc ""
     set vecs {}
-    set leakvecs {}
+    set states {}
     foreach a [uscurve::char::arcs::assignments $inputs] {
         set b [join [dict values $a] ""]
         set high [uscurve::char::eval_function [dict get $info function] $a]
@@ -124,7 +124,7 @@ proc uscurve::scale::law_job {cell corner {kind extracted}} {
         append dc "Xon_$b $on $cell\n"
         append dc [expr {$high ? "Von_$b on_$b 0 0\n" : "Von_$b sup on_$b 0\n"}]
         lappend vecs i(von_$b)
-        lappend leakvecs $a
+        lappend states $a
     }
     set ac ""
     foreach p $inputs {
@@ -142,7 +142,7 @@ proc uscurve::scale::law_job {cell corner {kind extracted}} {
     set leak "option gmin=$uscurve::char::leak_gmin\n"
     foreach s [ac_supplies $corner] {
         append leak "alter @vsup\[dc\] = $s\n"
-        foreach a $leakvecs {
+        foreach a $states {
             set b [join [dict values $a] ""]
             dict for {p v} $a { append leak "alter @vli_[string tolower $p]\[dc\] = [expr {$v ? $s : 0}]\n" }
             append leak "op\nlet l_$b = i(vlk)\necho \"@@ leak $s $b \$&l_$b\"\ndestroy \$curplot\n"
@@ -848,9 +848,7 @@ proc uscurve::scale::warnings {from to} {
     set misses [source $misses_file]
     set key "$from $to"
     if {![dict exists $misses $key]} {
-        # a pair the study did not make: the misses of the nearest studied target supply
-        set vt [dict get [uscurve::corner $to] voltage]
-        set below [dict get [uscurve::corner $from] voltage]
+        # a pair the study did not make: the misses of a studied pair into the same corner
         set out {}
         dict for {pair m} $misses {
             lassign $pair f t

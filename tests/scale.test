@@ -254,6 +254,13 @@ test scale-cli-help "scale -help prints its usage naming every flag, exit 0" -bo
     list $status [regexp {usage: .*scale -from file -to corner -o out} $out] $err
 } -result {0 1 {}}
 
+test scale-cli-warn-unstudied "scaling between supplies the study did not pair warns with the misses it measured into the same corner, naming that pair" -body {
+    set o [file join $dir cli_unstudied.lib]
+    lassign [run3 scale -from $src -to tt_025C_0v40 -o $o] status out err
+    list $status [file exists $o] [regexp -all {warning:} $err] \
+        [regexp {warning: the law was measured beyond the direct-run bound into tt_025C_0v40 from tt_025C_\d+v\d+ \(not from tt_025C_0v80\): .*cell_fall worst [-+]} $err]
+} -result {0 1 1 1}
+
 test scale-cli-warn-count "scale warns once per class the study found beyond the bound for the pair, no more" -body {
     set o [file join $dir cli_quiet.lib]
     set m [source $::uscurve::scale::misses_file]
