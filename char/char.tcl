@@ -12,17 +12,18 @@
 #   uscurve::char::header                thresholds, derate and units of the shipped header
 #
 # Grid rule. At a corner with a shipped Liberty the index points are those of the cell's
-# shipped tables (indices only; no value is read), with index_1 refined where fall delay
+# tables in that corner's own shipped file (indices only; no value is read), with index_1 refined where fall delay
 # bends with input transition at small loads: the geometric midpoint of each interval from
 # index_1[3] on, and then again of the top two shipped intervals (measured without them:
 # up to 22 %, then 8 % interpolation error at their midpoints; 12 points in all), and
 # index_2 refined between index_2[1] and index_2[4], where fall delay at large input
 # transitions bends with load (8 % at those midpoints without them; 10 points in all).
-# At a corner without one (1.20, 0.80, 0.60 and 0.40 V) the loads are the cell's 1.80 V
-# index_2 (the same physical loads), and the input transitions are the 1.80 V index_1 scaled by
-# r = (rise + fall output transition of the first spine cell at the corner) / (the same
-# at tt_025C_1v80), both measured by ngspice with a 1 ps input ramp into the load
-# index_2[3]; there the geometric midpoint of every interval of both indices is inserted
+# At a corner without one (every supply but 1.80 V, every temperature but 25 C at tt, and
+# any other corner by name) the loads are the cell's index_2 of the header's file
+# (tt_025C_1v80: the same physical loads), and the input transitions are its index_1
+# scaled by r = (rise + fall output transition of the first spine cell at the corner,
+# on the kit's schematic netlist) / (the same at tt_025C_1v80), both measured by ngspice
+# with a 1 ps input ramp into the load index_2[3]; there the geometric midpoint of every interval of both indices is inserted
 # (13 x 13: without them, 5-10 % interpolation error along the diagonal where output
 # transition meets input transition). New values keep 4 digits.
 #
@@ -47,6 +48,8 @@ namespace eval uscurve::char {
     variable kitinfo
     array set kitinfo {}
     variable kitlib {}
+    variable corner_libs
+    array set corner_libs {}
     # settling control: output must end within this fraction of the supply of its rail
     variable settle_tol 0.01
     variable max_retries 6
@@ -180,9 +183,25 @@ proc uscurve::char::subckt_ports {netlist cell} {
     return [string trim $ports]
 }
 
-# Index points of the cell's shipped tables (indices only), in library units.
-proc uscurve::char::shipped_grid {cell} {
+# Index points of the cell's shipped tables (indices only), in library units: of the
+# corner's own shipped Liberty, or without a corner (or at one that ships none) of the
+# header's.
+proc uscurve::char::shipped_grid {cell {corner ""}} {
+    if {$corner ne "" && [dict get [uscurve::corner $corner] shipped] ne ""} {
+        return [uscurve::liberty::cell_grid [corner_liberty $corner] $cell]
+    }
     return [uscurve::liberty::cell_grid [kit_liberty] $cell]
+}
+
+# The corner's shipped Liberty, parsed once.
+proc uscurve::char::corner_liberty {corner} {
+    variable corner_libs
+    set shipped [dict get [uscurve::corner $corner] shipped]
+    if {$shipped eq [uscurve::spec header_from]} { return [kit_liberty] }
+    if {![info exists corner_libs($shipped)]} {
+        set corner_libs($shipped) [uscurve::liberty::parse_file [uscurve::kit::liberty $corner]]
+    }
+    return $corner_libs($shipped)
 }
 
 proc uscurve::char::sig4 {x} { return [format %.4g $x] }
@@ -192,7 +211,7 @@ proc uscurve::char::sig4 {x} { return [format %.4g $x] }
 # measured ratio. The CCS vectors are written on this grid (ccs.tcl's grid rule).
 proc uscurve::char::base_grid {cell corner} {
     set shipped [dict get [uscurve::corner $corner] shipped]
-    lassign [shipped_grid $cell] i1 i2
+    lassign [shipped_grid $cell $corner] i1 i2
     if {$shipped ne ""} { return [list $i1 $i2] }
     set r [grid_ratio $corner]
     return [list [lmap s $i1 {sig4 [expr {$s * $r}]}] $i2]
@@ -272,11 +291,13 @@ proc uscurve::char::kind_tag {kind} {
     return file_${base}_[string range [uscurve::spice::sha_text $f] 0 7]
 }
 
-proc uscurve::char::netlist {cell kind} {
+proc uscurve::char::netlist {cell kind {corner ""}} {
     switch -- $kind {
         schematic { return [uscurve::kit::path spice] }
         extracted {
-            return [uscurve::extract::netlist_for $cell]
+            # extracted at the corner's RC (nom without a corner)
+            set rc [expr {$corner eq "" ? "nom" : [dict get [uscurve::corner $corner] rc]}]
+            return [uscurve::extract::netlist_for $cell -rc $rc]
         }
         default {
             if {[file exists $kind]} { return [file normalize $kind] }
@@ -302,7 +323,7 @@ proc uscurve::char::session {cell corner kind points args} {
     set derate [dict get $h derate]
     set vdd [dict get [uscurve::corner $corner] voltage]
     set out [string tolower [dict get $info output]]
-    set netlist [netlist $cell $kind]
+    set netlist [netlist $cell $kind $corner]
     set ports [subckt_ports $netlist $cell]
     if {$ports ne [dict get $info ports]} {
         uscurve::fail "netlist $netlist: $cell ports '$ports' differ from the kit's '[dict get $info ports]'"
@@ -317,6 +338,7 @@ proc uscurve::char::session {cell corner kind points args} {
     # (arcs.tcl)
     set truth ""
     foreach ak [arcs::kinds per session] { append truth [[arcs::of $ak deck] $info $vdd] }
+    append truth "option gmin=[dict get [uscurve::corner $corner] gmin] abstol=1e-12\n"
     set body ""
     set wpf [expr {1e4 * [ramp_guess $corner]}]
     append body "setplot const\nlet wpf = [e $wpf]\n"
@@ -403,8 +425,8 @@ proc uscurve::char::deck_transient {k pt out vdd th derate} {
 
 # Deck lines of the leakage states: one DC operating point per input assignment, with
 # ngspice's junction conductance gmin (1e-12 S by default, across every junction: 1.8 pA
-# at 1.8 V, more than a cell's whole leakage) taken down to leak_gmin for these points
-# and put back for the transients. Each prints `@@ truth KEY VOUT` and the current of
+# at 1.8 V, more than a cell's whole leakage) taken down to leak_gmin for these points;
+# the session puts the corner's back for the transients. Each prints `@@ truth KEY VOUT` and the current of
 # every supply source and input source (A, into the + node).
 proc uscurve::char::deck_leakage {info vdd} {
     variable leak_gmin
@@ -434,7 +456,6 @@ proc uscurve::char::deck_leakage {info vdd} {
         }
         append t "echo \"$echo\"\n"
     }
-    append t "option gmin=1e-12 abstol=1e-12\n"
     return $t
 }
 

@@ -117,6 +117,11 @@ proc uscurve::char::lib::build {results corner libname} {
     set kit [uscurve::kit::get]
     set top {}
     lappend top [C technology {"cmos"}]
+    if {[dict get $c extrapolated]} {
+        # a corner outside the models' temperature range (spec temperature_range_c)
+        lassign [uscurve::spec temperature_range_c] tlo thi
+        lappend top [Q comment "model extrapolation: [uscurve::kit::temp_text [dict get $c temperature]] C is outside the device models' range $tlo to $thi C"]
+    }
     lappend top [Q delay_model table_lookup]
     foreach u {time_unit voltage_unit leakage_power_unit current_unit pulling_resistance_unit} {
         lappend top [Q $u [string trim [dict get $h units $u] {"}]]

@@ -108,7 +108,7 @@ proc uscurve::scale::law_job {cell corner {kind extracted}} {
     variable abstol
     set info [uscurve::char::cell_info $cell]
     set c [uscurve::corner $corner]
-    set netlist [uscurve::char::netlist $cell $kind]
+    set netlist [uscurve::char::netlist $cell $kind $corner]
     set inputs [dict get $info inputs]
     set output [dict get $info output]
     set ports [dict get $info ports]

@@ -15,7 +15,15 @@ return {
     models {
         file     libs.tech/combined/sky130.lib.spice
         sections {tt tt ss ss ff ff}
+        # ngspice's junction gmin in every deck (its default, 1e-12 S, holds a node of a
+        # -40 C, 0.40 V cell at a third of the supply: nor2_1's output stops at 0.16 V).
+        # At 1e-18 nor2_1's fall and rise delays there (5 fF) move by 3e-6 and 2e-7 to
+        # 1e-22; every corner's convergence is measured (sta/gmin.tcl). The leakage
+        # operating points take their own, lower one.
+        gmin     1e-18
     }
+    # The RC corner (a key of extract_styles) of a process corner that the kit does not list.
+    process_rc {tt nom ss max ff min}
     # Magic extraction style per RC corner (sky130A.tech extract styles).
     extract_styles {nom ngspice() max ngspice(hrhc) min ngspice(lrlc)}
     # Supply pins in the cells' port order convention, with their Liberty pg_pin data.
@@ -46,8 +54,17 @@ return {
         ss_100C_1v60 {process ss temperature 100 voltage 1.60 rc max shipped sky130_fd_sc_hd__ss_100C_1v60.lib}
         ff_n40C_1v95 {process ff temperature -40 voltage 1.95 rc min shipped sky130_fd_sc_hd__ff_n40C_1v95.lib}
     }
-    # The corners a run characterises when none is named: the spec's five supplies at tt, 25 C.
-    default_corners {tt_025C_1v80 tt_025C_1v20 tt_025C_0v80 tt_025C_0v60 tt_025C_0v40}
+    # The main job (bin/uscurve all): the corners it characterises and gates when none is
+    # named, each with the cells it makes there (spec `cells usable` or `cells spine`);
+    # the other cells of a spine corner stay in the unmet list as not built.
+    main_job {
+        tt_025C_1v80 usable tt_025C_1v20 usable tt_025C_0v80 usable tt_025C_0v60 usable
+        tt_025C_0v40 usable
+        tt_n40C_1v80 usable tt_125C_1v80 usable tt_n40C_0v40 usable tt_125C_0v40 usable
+        tt_n40C_1v20 spine  tt_n40C_0v80 spine  tt_n40C_0v60 spine
+        tt_125C_1v20 spine  tt_125C_0v80 spine  tt_125C_0v60 spine
+        ss_100C_1v60 usable ff_n40C_1v95 usable
+    }
     primary_power  VPWR
     primary_ground VGND
 }

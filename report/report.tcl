@@ -196,19 +196,38 @@ proc uscurve::report::bound_text {f} {
 # in one line each, and the unmet list once (uscurve::unmet: the figures not met and the
 # deliverables not built). The shipped medians only at a corner that ships a Liberty.
 # Renders the recorded figures only. Returns {verdicts {VERDICT N ...} unmet ROWS}.
-uscurve::define_cmd_args "uscurve::report::write_cells" {path -cells cells -corners corners -command text}
+uscurve::define_cmd_args "uscurve::report::write_cells" {path (-cells cells -corners corners | -plan {corner cells ...}) -command text}
 proc uscurve::report::write_cells {path args} {
     package require uscurve::unmet
-    uscurve::parse_key_args uscurve::report::write_cells args keys {-cells -corners -command}
+    uscurve::parse_key_args uscurve::report::write_cells args keys {-cells -corners -plan -command}
     set figs {}
     foreach f [figures] { dict set figs [dict get $f figure] $f }
     set counts [verdict_counts [dict values $figs]]
-    set cells $keys(-cells)
+    if {[info exists keys(-plan)]} {
+        set plan $keys(-plan)
+    } else {
+        set plan {}
+        foreach c $keys(-corners) { dict set plan $c $keys(-cells) }
+    }
+    set keys(-corners) [dict keys $plan]
+    # every cell of the run, in the order the plan first names them
+    set cells {}
+    dict for {c cs} $plan { foreach x $cs { if {$x ni $cells} { lappend cells $x } } }
     set lib [uscurve::spec library]
     set entries {cell_rise cell_fall rise_transition fall_transition}
     set g [uscurve::spec gates]
     set out {}
-    lappend out "# uscurve: [llength $cells] cells of $lib at [join $keys(-corners) { and }]" ""
+    set sets [dict create]
+    dict for {c cs} $plan { dict lappend sets $cs $c }
+    lappend out "# uscurve: [llength $cells] cells of $lib at [llength $plan] corners" ""
+    if {[dict size $sets] > 1} {
+        dict for {cs cn} $sets {
+            lappend out "- [llength $cs] cells ([join [lmap c $cs {string map [list ${lib}__ {}] $c}] {, }]) at [join $cn {, }]"
+        }
+        lappend out ""
+    } else {
+        lappend out "Corners: [join $keys(-corners) {, }]." ""
+    }
     lappend out "Made by `$keys(-command)` from the figures it recorded; `bin/uscurve report` renders them again." \
         "Cells: [join [lmap c $cells {string map [list ${lib}__ {}] $c}] {, }]. Verdicts over every figure:\
          [verdict_line $counts]." ""
@@ -232,9 +251,11 @@ proc uscurve::report::write_cells {path args} {
     }
     lappend out ""
     foreach corner $keys(-corners) {
+        set cells [dict get $plan $corner]
+        set xmark [extrapolation_mark $corner]
         # the shipped medians: only at a corner that ships a Liberty, and its own
         set shipped [expr {[dict get [uscurve::corner $corner] shipped] ne ""}]
-        lappend out "## $corner: NLDM per arc" ""
+        lappend out "## $corner: NLDM per arc[extrapolation_mark $corner]" ""
         if {!$shipped} { lappend out "No Liberty ships at $corner: no shipped column." "" }
         set hdr "| cell | arc |"; set sep "|---|---|"
         foreach e $entries {
@@ -248,10 +269,10 @@ proc uscurve::report::write_cells {path args} {
                 if {[string match "direct_worst/$corner/$cell/*" $n]} { dict set arcs [lindex [split $n /] 3] 1 }
             }
             foreach arc [dict keys $arcs] {
-                set row "| [string map [list ${lib}__ {}] $cell] | [arc_label $arc] |"
+                set row "| [string map [list ${lib}__ {}] $cell]$xmark | [arc_label $arc] |"
                 set ns ""; set nd ""
                 foreach e $entries {
-                    set sf "shipped_median_rel/extracted/$cell/$arc/$e"
+                    set sf "shipped_median_rel/$corner/extracted/$cell/$arc/$e"
                     if {!$shipped} {
                     } elseif {[dict exists $figs $sf] && (![dict exists $figs $sf corner] || [dict get $figs $sf corner] eq $corner)} {
                         set f [dict get $figs $sf]
@@ -274,11 +295,11 @@ proc uscurve::report::write_cells {path args} {
                 lappend out "$row [expr {$shipped ? "[expr {$ns eq "" ? "-" : $ns}] / $nd" : $nd}] |"
             }
         }
-        lappend out "" "## $corner: per cell" ""
+        lappend out "" "## $corner: per cell[extrapolation_mark $corner]" ""
         lappend out "| cell | CCS charge | vector delay / slew | ccs_ceff delay drv / far | ccs_ceff slew drv / far | caps | leakage | ours/kit leakage, median (min..max) | bytes per timing group |" \
             "|---|---|---|---|---|---|---|---|---|"
         foreach cell $cells {
-            set r "| [string map [list ${lib}__ {}] $cell] |"
+            set r "| [string map [list ${lib}__ {}] $cell]$xmark |"
             append r " [fig_pct $figs ccs_charge_${corner}_$cell] |"
             append r " [fig_pct $figs ccs_vector_delay_${corner}_$cell] / [fig_pct $figs ccs_vector_slew_${corner}_$cell] |"
             append r " [fig_pct $figs ccs_ceff/$corner/$cell/delay_drv] / [fig_pct $figs ccs_ceff/$corner/$cell/delay_far] |"
@@ -304,9 +325,15 @@ proc uscurve::report::write_cells {path args} {
         lappend out ""
     }
     lappend out "## Histograms" "" \
-        "Error histograms per arc class (shipped tables at 1.80 V, direct decks at both corners) are drawn as PNG files in build/report/ by \`bin/uscurve histograms\` (gnuplot); they are not committed." ""
+        "Error histograms per arc class (shipped tables, direct decks at every corner) are drawn as PNG files in build/report/ by \`bin/uscurve histograms\` (gnuplot); they are not committed." ""
     uscurve::write_file $path "[join $out \n]\n"
     return [dict create verdicts $counts unmet $rows]
+}
+
+# The mark of a corner characterised by model extrapolation (a temperature outside spec
+# temperature_range_c): on every report row of that corner.
+proc uscurve::report::extrapolation_mark {corner} {
+    return [expr {[dict get [uscurve::corner $corner] extrapolated] ? " (model extrapolation)" : ""}]
 }
 
 # Figures counted by verdict: {pass N unmet N widened N reported N fail N {} N}.
@@ -408,15 +435,15 @@ proc uscurve::cli::report {args} {
     uscurve::parse_key_args $cmd args keys {-file -cells -corners}
     uscurve::check_argc_eq0 $cmd $args
     set f [expr {[info exists keys(-file)] ? $keys(-file) : [file join [uscurve::root] reports cells.md]}]
-    set cells [expr {[info exists keys(-cells)] ? [uscurve::kit::check_cells $keys(-cells)] : [uscurve::full_names [uscurve::spec cells usable]]}]
-    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
-    foreach corner $corners { uscurve::corner $corner }
+    set cells [expr {[info exists keys(-cells)] ? [uscurve::kit::check_cells $keys(-cells)] : {}}]
+    set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : {}}]
+    set plan [uscurve::kit::plan $cells $corners]
     uscurve::report::writable $f
     # a report of nothing would only replace the one there
     if {![llength [glob -nocomplain -directory [uscurve::report::figures_dir] *.tcl]]} {
         uscurve::fail "no recorded figures in [uscurve::report::figures_dir] (bin/uscurve all records them); $f left as it was"
     }
-    set r [uscurve::report::write_cells $f -cells $cells -corners $corners -command "bin/uscurve all"]
+    set r [uscurve::report::write_cells $f -plan $plan -command "bin/uscurve all"]
     puts "$f written"
     puts "figures: [uscurve::report::verdict_line [dict get $r verdicts]]"
     puts [uscurve::unmet::count_line [dict get $r unmet]]

@@ -4,19 +4,19 @@
 # measurement), and a figure that meets its bound must not be listed. No release is cut
 # while the unmet list holds a row.
 return {
-    {shipped_median_rel/extracted/sky130_fd_sc_hd__nand2_1/B/rise_transition 0.2074 0.10
+    {shipped_median_rel/tt_025C_1v80/extracted/sky130_fd_sc_hd__nand2_1/B/rise_transition 0.2074 0.10
      "median +20.7 % against the shipped table, over even 2 x the gate: at the largest load, where only the pull-up's drive counts, the offset is +20.7 % on the extracted and +20.0 % on the kit's schematic netlist, so it is the models' PMOS drive against the shipped characterisation"}
-    {shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/A/cell_rise 0.2015 0.10
+    {shipped_median_rel/tt_025C_1v80/extracted/sky130_fd_sc_hd__nor2_1/A/cell_rise 0.2015 0.10
      "median +20.2 %: the two-PMOS stack's drive, +23.9 % at the largest load on the extracted and +22.4 % on the kit's schematic netlist"}
-    {shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/A/rise_transition 0.2448 0.10
+    {shipped_median_rel/tt_025C_1v80/extracted/sky130_fd_sc_hd__nor2_1/A/rise_transition 0.2448 0.10
      "median +24.5 %: the two-PMOS stack's drive, +24.7 % at the largest load on the extracted and +23.4 % on the kit's schematic netlist"}
-    {shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/B/cell_rise 0.2297 0.10
+    {shipped_median_rel/tt_025C_1v80/extracted/sky130_fd_sc_hd__nor2_1/B/cell_rise 0.2297 0.10
      "median +23.0 %: the two-PMOS stack's drive, +23.7 % at the largest load on the extracted and +22.3 % on the kit's schematic netlist"}
-    {shipped_median_rel/extracted/sky130_fd_sc_hd__nor2_1/B/rise_transition 0.2438 0.10
+    {shipped_median_rel/tt_025C_1v80/extracted/sky130_fd_sc_hd__nor2_1/B/rise_transition 0.2438 0.10
      "median +24.4 %: the two-PMOS stack's drive, +24.2 % at the largest load on the extracted and +22.9 % on the kit's schematic netlist"}
-    {shipped_median_rel/extracted/sky130_fd_sc_hd__mux2i_1/A0|!A1&!S/rise_transition 0.1507 0.10
+    {shipped_median_rel/tt_025C_1v80/extracted/sky130_fd_sc_hd__mux2i_1/A0|!A1&!S/rise_transition 0.1507 0.10
      "median +15.1 % against the kit's table for this state (the kit's); +4.9 % on the kit's schematic netlist, and at the largest load +8.8 % extracted, +7.2 % schematic: the extracted parasitics slow the rise at small loads; not the models' drive (the largest-load offset is under the gate, so the drive-offset reason does not hold)"}
-    {shipped_median_rel/extracted/sky130_fd_sc_hd__mux2i_1/A1|A0&S/cell_fall -0.1989 0.10
+    {shipped_median_rel/tt_025C_1v80/extracted/sky130_fd_sc_hd__mux2i_1/A1|A0&S/cell_fall -0.1989 0.10
      "median -19.9 % (schematic netlist -25.7 %, largest load -8.5 % / -9.4 %): no state of A1 is the kit's table -- the other state A1|!A0&S gives cell_fall -4.8 % but rise_transition +22.7 % -- so the kit's A1 tables are no single state of these models"}
     {direct_worst/tt_025C_1v80/sky130_fd_sc_hd__clkinv_8/A/cell_fall -0.0618 0.05
      "5 of 103 off-grid points, all in index_2[7..8] = 0.098..0.369 pF, the shipped index's widest step (3.7x), which the grid rule does not refine: bilinear interpolation of the delay's curvature in load"}

@@ -13,7 +13,7 @@
 # the deck; no run ever gets a default value.
 #
 #   uscurve::spice::template NAME MAP         template text with @KEY@ replaced from MAP
-#   uscurve::spice::models_lines CORNER       .lib and .temp lines for a corner
+#   uscurve::spice::models_lines CORNER       .lib, .temp and gmin lines for a corner
 #   uscurve::spice::job TAG DECK ?post P? ?npoints N?   a job (dict); P: a step the same
 #                                             worker slot runs in the run folder when the
 #                                             session ends (the measurement)
@@ -52,7 +52,8 @@ proc uscurve::spice::template {name map} {
     return $text
 }
 
-# Model lines for a corner: the kit's model file and section, and the temperature.
+# Model lines for a corner: the kit's model file and section, the temperature and the
+# corner's junction gmin (a template's own .options after them takes precedence).
 # With -netlist and -cells, the library trimmed to the devices those cells of the netlist
 # instantiate (models.tcl) when the section defines every one of them, else the full
 # section. The same input gives the same text (decks are cached by their text's hash).
@@ -68,7 +69,7 @@ proc uscurve::spice::models_lines {corner args} {
     set c [uscurve::corner $corner]
     set file [uscurve::kit::path models/file]
     set section [uscurve::kit::model_section [dict get $c process]]
-    set temp ".temp [dict get $c temperature]"
+    set temp ".temp [dict get $c temperature]\n.options gmin=[dict get $c gmin]"
     if {[info exists keys(-netlist)]} {
         set trimmed [trimmed_models $file $section [netlist_devices $keys(-netlist) $keys(-cells)]]
         if {$trimmed ne ""} { return [join [list ".include \"$trimmed\"" $temp] \n] }

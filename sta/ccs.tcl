@@ -332,7 +332,7 @@ proc uscurve::sta::ccs::ramp {edge slew vdd} {
 # The placeholders the reference decks (ccs_rc, cap_integ) share: thresholds, cell and
 # corner, models, netlist, supply, driven pin, output, side inputs, ports and points.
 proc uscurve::sta::ccs::deck_map {cell corner kind vdd pin out side ports body args} {
-    set netlist [uscurve::char::netlist $cell $kind]
+    set netlist [uscurve::char::netlist $cell $kind $corner]
     return [dict merge [th_map] [dict create CELL $cell CORNER $corner NETLIST_KIND [file tail $kind] \
         MODELS [uscurve::spice::models_lines $corner -netlist $netlist -cells [list $cell]] NETLIST $netlist VDD $vdd \
         PIN $pin OUTPUT $out SIDE [side_sources $side $vdd side] PORTS [string tolower $ports] \

@@ -11,10 +11,10 @@
 return {
     drive_offset_gap 0.02
     rows {
-        shipped_median_rel/extracted/sky130_fd_sc_hd__inv_2/A/cell_rise       {bound 0.20 reason {pull-up drive of the models: largest-load offset +17.8 % on both netlists} evidence drive_offset}
-        shipped_median_rel/extracted/sky130_fd_sc_hd__inv_2/A/rise_transition {bound 0.20 reason {pull-up drive of the models} evidence drive_offset}
-        shipped_median_rel/extracted/sky130_fd_sc_hd__nand2_1/A/cell_rise     {bound 0.20 reason {pull-up drive of the models} evidence drive_offset}
-        shipped_median_rel/extracted/sky130_fd_sc_hd__nand2_1/A/rise_transition {bound 0.20 reason {pull-up drive of the models} evidence drive_offset}
-        shipped_median_rel/extracted/sky130_fd_sc_hd__nand2_1/B/cell_rise     {bound 0.20 reason {pull-up drive of the models} evidence drive_offset}
+        shipped_median_rel/tt_025C_1v80/extracted/sky130_fd_sc_hd__inv_2/A/cell_rise       {bound 0.20 reason {pull-up drive of the models: largest-load offset +17.8 % on both netlists} evidence drive_offset}
+        shipped_median_rel/tt_025C_1v80/extracted/sky130_fd_sc_hd__inv_2/A/rise_transition {bound 0.20 reason {pull-up drive of the models} evidence drive_offset}
+        shipped_median_rel/tt_025C_1v80/extracted/sky130_fd_sc_hd__nand2_1/A/cell_rise     {bound 0.20 reason {pull-up drive of the models} evidence drive_offset}
+        shipped_median_rel/tt_025C_1v80/extracted/sky130_fd_sc_hd__nand2_1/A/rise_transition {bound 0.20 reason {pull-up drive of the models} evidence drive_offset}
+        shipped_median_rel/tt_025C_1v80/extracted/sky130_fd_sc_hd__nand2_1/B/cell_rise     {bound 0.20 reason {pull-up drive of the models} evidence drive_offset}
     }
 }

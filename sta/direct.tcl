@@ -101,7 +101,7 @@ proc uscurve::sta::on_index {index x} {
 proc uscurve::sta::e {x} { return [format %.9e $x] }
 
 uscurve::define_cmd_args "uscurve::sta::reference" \
-    {-cell cell -corner corner [-netlist extracted|schematic] -points {{slew load} ...} [-window s_per_F] [-tag tag] [-arcs ids]}
+    {-cell cell -corner corner [-netlist extracted|schematic] -points {{slew load} ...} [-window s_per_F] [-tag tag] [-arcs ids] [-gmin S]}
 
 proc uscurve::sta::reference {args} {
     set s [reference_session {*}$args]
@@ -115,7 +115,7 @@ proc uscurve::sta::reference_session {args} {
     variable max_retries
     variable samples
     variable c_intrinsic
-    uscurve::parse_key_args uscurve::sta::reference args keys {-cell -corner -netlist -points -window -tag -arcs}
+    uscurve::parse_key_args uscurve::sta::reference args keys {-cell -corner -netlist -points -window -tag -arcs -gmin}
     foreach k {-cell -corner -points} {
         if {![info exists keys($k)]} {
             uscurve::fail "uscurve::sta::reference: $k is required\nusage: [uscurve::usage uscurve::sta::reference]"
@@ -137,7 +137,7 @@ proc uscurve::sta::reference_session {args} {
         set info [dict replace $info arcs $sel]
     }
     set out [string tolower [dict get $info output]]
-    set netlist [uscurve::char::netlist $cell $kind]
+    set netlist [uscurve::char::netlist $cell $kind $corner]
     set ports [uscurve::char::subckt_ports $netlist $cell]
     set supplies [dict get [uscurve::kit::get] supply_pins]
     set sup ""
@@ -206,9 +206,12 @@ proc uscurve::sta::reference_session {args} {
         }
         incr k
     }
+    set models [uscurve::spice::models_lines $corner -netlist $netlist -cells [list $cell]]
+    # -gmin: another junction gmin than the corner's (its convergence, sta/gmin.tcl)
+    if {[info exists keys(-gmin)]} { append models "\n.options gmin=$keys(-gmin)" }
     set deck [uscurve::spice::template ref_direct [dict create \
         CELL $cell CORNER $corner NETLIST_KIND $kind \
-        MODELS [uscurve::spice::models_lines $corner -netlist $netlist -cells [list $cell]] \
+        MODELS $models \
         NETLIST $netlist SUPPLIES $sup SOURCES $sources PORTS [string tolower $ports] OUTPUT $out \
         WIN [e $win] POINTS $body]]
     set tag [expr {[info exists keys(-tag)] ? $keys(-tag) : "ref"}]
@@ -216,6 +219,7 @@ proc uscurve::sta::reference_session {args} {
     set steps [expr {[llength $keys(-points)] * [llength [dict get $info arcs]] * 2}]
     set name ${tag}_${cell}_${corner}_$kind
     if {[info exists keys(-arcs)]} { append name _[regsub -all {[^A-Za-z0-9_]} [join $keys(-arcs) _] {}] }
+    if {[info exists keys(-gmin)]} { append name _gmin$keys(-gmin) }
     return [dict create job [uscurve::spice::job $name $deck npoints $steps] \
                 cell $cell vdd $vdd info $info npoints [llength $keys(-points)]]
 }

@@ -42,7 +42,7 @@ proc uscurve::sta::leak_when {when inputs} {
 proc uscurve::sta::leakage_job {cell corner {kind extracted}} {
     set info [uscurve::char::cell_info $cell]
     set vdd [dict get [uscurve::corner $corner] voltage]
-    set netlist [uscurve::char::netlist $cell $kind]
+    set netlist [uscurve::char::netlist $cell $kind $corner]
     # supplies at their rails (kit data); the power rails are the ones whose power counts
     set sup ""; set rails {}
     dict for {sp d} [dict get [uscurve::kit::get] supply_pins] {

@@ -28,7 +28,7 @@ proc uscurve::sta::RefSupplies {vdd} {
 proc uscurve::sta::ion_ref {cell bits corner {kind extracted}} {
     set info [uscurve::char::cell_info $cell]
     set vdd [dict get [uscurve::corner $corner] voltage]
-    set netlist [uscurve::char::netlist $cell $kind]
+    set netlist [uscurve::char::netlist $cell $kind $corner]
     set ins ""
     set a {}
     foreach p [dict get $info inputs] b [split $bits ""] {
@@ -53,7 +53,7 @@ proc uscurve::sta::cap_ref {cell pin corner {kind extracted}} {
     variable qs_steps
     set info [uscurve::char::cell_info $cell]
     set vdd [dict get [uscurve::corner $corner] voltage]
-    set netlist [uscurve::char::netlist $cell $kind]
+    set netlist [uscurve::char::netlist $cell $kind $corner]
     set side ""
     foreach arc [dict get $info arcs] {
         if {[dict get $arc pin] ne $pin} continue

@@ -60,7 +60,7 @@ proc uscurve::sta::shipped_compare {args} {
             set st [timing_of $stim $pin "$shipf cell $cell pin $output" $sense]
             set cls {}
             foreach entry $entries {
-                set figure shipped_median_rel/$kind/$cell/[dict get $arc id]/$entry
+                set figure shipped_median_rel/$corner/$kind/$cell/[dict get $arc id]/$entry
                 set errors [table_errors $ot $st $entry "$figure ($ourf vs $shipf)"]
                 set c [median_gate $figure $errors $bound]
                 set n2 [llength [dict get [uscurve::liberty::table [uscurve::liberty::find $st $entry]] index_2]]
@@ -186,7 +186,7 @@ proc uscurve::sta::drive_offsets {extracted schematic} {
         if {![dict exists $sch $key]} { uscurve::fail "drive_offsets: no schematic class for $key" }
         set e [dict get $c max_load_median]
         set s [dict get $sch $key max_load_median]
-        lappend out [dict create class $key extracted $e schematic $s difference [expr {$e - $s}] \
+        lappend out [dict create class $key corner [dict get $c corner] extracted $e schematic $s difference [expr {$e - $s}] \
                          median_extracted [dict get $c median] median_schematic [dict get $sch $key median]]
     }
     return $out

@@ -76,6 +76,7 @@ source [file join [file dirname [info script]] figures.tcl]
 source [file join [file dirname [info script]] ccs.tcl]
 source [file join [file dirname [info script]] leakage.tcl]
 source [file join [file dirname [info script]] scale_ref.tcl]
+source [file join [file dirname [info script]] gmin.tcl]
 
 # bin/uscurve check: the readers and the accuracy gates on our Liberty at each corner;
 # prints one line per figure that is not met and returns 0 when every gate passes (or its

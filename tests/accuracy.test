@@ -94,7 +94,7 @@ foreach d $offsets {
               [dict get $d class] [expr {100 * [dict get $d extracted]}] [expr {100 * [dict get $d schematic]}] \
               [expr {100 * [dict get $d median_extracted]}] [expr {100 * [dict get $d median_schematic]}]]
     # the reason is a claim only where a class bound (sta/class_bounds.tcl) rests on it
-    if {![dict exists [uscurve::sta::class_bounds] rows shipped_median_rel/extracted/[dict get $d class]]} continue
+    if {![dict exists [uscurve::sta::class_bounds] rows shipped_median_rel/[dict get $d corner]/extracted/[dict get $d class]]} continue
     test acc-reason-[string map {/ -} [dict get $d class]] \
         "[dict get $d class]: at the largest load the offset from the shipped table is the same on the extracted and the kit's schematic netlist (within drive_offset_gap)" -body {
         expr {abs([dict get $d difference]) <= $::gap}

@@ -12,8 +12,8 @@ foreach {arc entry m st} {A|!B cell_rise 0.031 pass A|default|positive_unate cel
         [dict create figure direct_worst/tt_025C_1v80/$cell/$arc/$entry kind direct_worst measured $m n 103 status $st \
              errors {0.01 0.02 0.031 -0.004 0.0}]
 }
-uscurve::report::record [uscurve::report::record_name shipped_median_rel/extracted/$cell/A|!B/cell_rise] \
-    [dict create figure shipped_median_rel/extracted/$cell/A|!B/cell_rise median 0.022 n 49 status pass gated 1 \
+uscurve::report::record [uscurve::report::record_name shipped_median_rel/tt_025C_1v80/extracted/$cell/A|!B/cell_rise] \
+    [dict create figure shipped_median_rel/tt_025C_1v80/extracted/$cell/A|!B/cell_rise median 0.022 n 49 status pass gated 1 \
          errors {0.01 0.03 -0.02 0.022}]
 uscurve::report::record ccs_charge_tt_025C_1v80_$cell [dict create measured -0.0108 failures 0]
 
