@@ -29,6 +29,7 @@ namespace eval uscurve::cli {
         characterize uscurve::char
         scale       uscurve::scale
         scaling     uscurve::scaling
+        corners     uscurve::corners_report
         check       uscurve::sta
         ring        uscurve::ring
         report      uscurve::report
@@ -37,11 +38,12 @@ namespace eval uscurve::cli {
         all         uscurve
     }
     # subcommands that run the kit's tools: the kit is checked before any of their work
-    variable needs_kit {extract lvs characterize scale scaling check ring all}
+    variable needs_kit {extract lvs characterize scale scaling corners check ring all}
 }
 
 foreach pkg {uscurve::kit uscurve::liberty uscurve::libmerge uscurve::libcompare uscurve::extract uscurve::spice
-             uscurve::char uscurve::scale uscurve::ring uscurve::sta uscurve::report uscurve::unmet uscurve::scaling} {
+             uscurve::char uscurve::scale uscurve::ring uscurve::sta uscurve::report uscurve::unmet uscurve::scaling
+             uscurve::corners_report} {
     if {[catch {package require $pkg} err]} {
         # A concern that fails to load is reported when its subcommand is used.
         set ::uscurve::load_errors($pkg) $err

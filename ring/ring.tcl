@@ -67,8 +67,11 @@ namespace eval uscurve::ring {
     variable ring_steps 20000
     variable ring_need 12
     variable ring_skip 3
-    variable ring_retries 6
-    # starting guess of the ring period at 1.8 V (s); lower supplies scale it
+    variable ring_retries 8
+    # starting guess of the ring period at 1.8 V and 25 C (s); lower supplies scale it by
+    # exp((1 V - supply) / (60 mV x T / 298.15 K)), the subthreshold slope at the temperature
+    # (the in-deck retries, 4x each, correct any miss: inv_2 at -40 C, 0.40 V runs about
+    # 20 ms against 41 us at 25 C)
     variable period_guess 100e-12
     # write_path_spice decks: time steps, and the stop time as a multiple of OpenSTA's
     variable path_steps 5000
@@ -250,7 +253,7 @@ proc uscurve::ring::interp {xs ys x} {
 proc uscurve::ring::vtc_job {kind cell ties corner} {
     variable sweep_steps
     variable direct_steps
-    set netlist [uscurve::extract::netlist_for $cell]
+    set netlist [uscurve::char::netlist $cell extracted $corner]
     set vdd [vdd $corner]
     set steps [expr {$kind eq "sweep" ? $sweep_steps : $direct_steps}]
     set deck [uscurve::spice::template vtc_$kind [dict create \
@@ -288,7 +291,7 @@ proc uscurve::ring::ring_job {cell ties corner {netlist ""} {tag ring}} {
     variable ring_need
     variable ring_retries
     variable period_guess
-    if {$netlist eq ""} { set netlist [uscurve::extract::netlist_for $cell] }
+    if {$netlist eq ""} { set netlist [uscurve::char::netlist $cell extracted $corner] }
     set n [uscurve::spec study stages]
     set vdd [vdd $corner]
     set stages {}
@@ -300,7 +303,8 @@ proc uscurve::ring::ring_job {cell ties corner {netlist ""} {tag ring}} {
         lappend ic "v(n$i)=[expr {$i % 2 ? 0 : $vdd}]"
     }
     # below about 1 V the delay grows steeply; the in-deck retries correct any miss
-    set guess [expr {$period_guess * ($vdd >= 1.0 ? 1.0 : exp((1.0 - $vdd) / 0.06))}]
+    set slope [expr {0.06 * ([dict get [uscurve::corner $corner] temperature] + 273.15) / 298.15}]
+    set guess [expr {$period_guess * ($vdd >= 1.0 ? 1.0 : exp((1.0 - $vdd) / $slope))}]
     set deck [uscurve::spice::template ring_closed [dict create \
         N $n CELL $cell CORNER $corner TIE [tie_text $ties] STEPS $ring_steps NEED $ring_need \
         RETRIES $ring_retries MODELS [uscurve::spice::models_lines $corner -netlist $netlist -cells [list $cell]] \
@@ -612,16 +616,18 @@ proc uscurve::ring::path_jobs {cell corner sta} {
 # ---------------------------------------------------------------------------
 # Every figure per cell and supply
 
-uscurve::define_cmd_args "uscurve::ring::measure" {[-cells {cell ...}] [-corners {corner ...}] [-liberty {corner file ...}]}
+uscurve::define_cmd_args "uscurve::ring::measure" {[-cells {cell ...}] [-corners {corner ...}] [-liberty {corner file ...}] [-closed]}
 
 proc uscurve::ring::measure {args} {
     variable memo
-    uscurve::parse_key_args uscurve::ring::measure args keys {-cells -corners -liberty}
+    uscurve::parse_key_args uscurve::ring::measure args keys {-cells -corners -liberty} flags {-closed}
     uscurve::check_argc_eq0 uscurve::ring::measure $args
+    # -closed: the VTCs and the closed rings only (no Liberty, no OpenSTA)
+    set closed [info exists flags(-closed)]
     set rings [ring_cells [expr {[info exists keys(-cells)] ? $keys(-cells) : {}}]]
     set corners [expr {[info exists keys(-corners)] ? $keys(-corners) : [uscurve::kit::default_corners]}]
     set libs [expr {[info exists keys(-liberty)] ? $keys(-liberty) : {}}]
-    set key "[dict keys $rings]|$corners|$libs"
+    set key "[dict keys $rings]|$corners|$libs|$closed"
     if {[info exists memo($key)]} { return $memo($key) }
     foreach c $corners { uscurve::corner $c }
     set n [uscurve::spec study stages]
@@ -652,7 +658,7 @@ proc uscurve::ring::measure {args} {
     }
     # OpenSTA on the opened rings, then their write_path_spice decks in one pool
     set jobs {}; set keys_ {}
-    foreach corner $corners {
+    foreach corner [expr {$closed ? {} : $corners}] {
         set lib [expr {[dict exists $libs $corner] ? [dict get $libs $corner] : [our_liberty $corner]}]
         dict for {cell ties} $rings {
             set sta [sta_run $cell $ties $corner $lib]
@@ -676,9 +682,6 @@ proc uscurve::ring::measure {args} {
     dict for {cell ties} $rings {
         foreach corner $corners {
             set d [dict get $out $cell $corner]
-            set p [dict get $d path]
-            dict set p period [expr {[dict get $p delay_rise] + [dict get $p delay_fall]}]
-            dict set d path $p
             set ring [dict get $d ring]
             set gates {}
             foreach q {vil vih voh vol nmh nml} {
@@ -690,13 +693,18 @@ proc uscurve::ring::measure {args} {
             set fp [dict get $ring f_period]
             dict set gates ring_f [list got [dict get $ring f] ref $fp kind rel bound $f_rel \
                 error [gate_error [dict get $ring f] $fp rel] pass [gate [dict get $ring f] $fp rel $f_rel]]
-            set ps [dict get $d sta period]
-            set pr [dict get $ring period]
-            dict set gates sta_period [list got $ps ref $pr kind rel bound $path_rel \
-                error [gate_error $ps $pr rel] pass [gate $ps $pr rel $path_rel]]
-            set pw [dict get $p period]
-            dict set d path_vs_ring [gate_error $pw $pr rel]
-            dict set d path_vs_sta [gate_error $pw $ps rel]
+            if {!$closed} {
+                set p [dict get $d path]
+                dict set p period [expr {[dict get $p delay_rise] + [dict get $p delay_fall]}]
+                dict set d path $p
+                set ps [dict get $d sta period]
+                set pr [dict get $ring period]
+                dict set gates sta_period [list got $ps ref $pr kind rel bound $path_rel \
+                    error [gate_error $ps $pr rel] pass [gate $ps $pr rel $path_rel]]
+                set pw [dict get $p period]
+                dict set d path_vs_ring [gate_error $pw $pr rel]
+                dict set d path_vs_sta [gate_error $pw $ps rel]
+            }
             dict set d ties $ties
             dict set d gates $gates
             dict set d pass [expr {[llength [lmap {g v} $gates { expr {[dict get $v pass] ? [continue] : 1} }]] == 0}]
@@ -826,10 +834,11 @@ proc uscurve::ring::record_figures {all} {
             set cmd "uscurve::ring::measure -cells [short $cell] -corners $corner"
             lappend names [uscurve::report::record $base.figures [dict create kind ring figure $base.figures \
                 corner $corner cell $cell stages $n \
-                measured [format "VIL %.4g VIH %.4g VOL %.4g VOH %.4g NMH %.4g NML %.4g V; tPHL %.4g tPLH %.4g tau %.4g s; f %.4g Hz; period ring %.4g sta %.4g path %.4g s" \
+                measured [format "VIL %.4g VIH %.4g VOL %.4g VOH %.4g NMH %.4g NML %.4g V; tPHL %.4g tPLH %.4g tau %.4g s; f %.4g Hz; period ring %.4g sta %s path %s s" \
                     [dict get $s vil] [dict get $s vih] [dict get $s vol] [dict get $s voh] [dict get $s nmh] [dict get $s nml] \
                     [dict get $r tphl] [dict get $r tplh] [dict get $r tau] [dict get $r f] [dict get $r period] \
-                    [dict get $d sta period] [dict get $d path period]] \
+                    [expr {[dict exists $d sta] ? [format %.4g [dict get $d sta period]] : "-"}] \
+                    [expr {[dict exists $d path] ? [format %.4g [dict get $d path period]] : "-"}]] \
                 command $cmd]]
             dict for {g v} [dict get $d gates] {
                 lappend names [uscurve::report::record $base.$g [dict create kind ring figure $base.$g \

@@ -90,7 +90,7 @@ test core-corner-1 {an unknown corner is an error naming it} -body {
 
 test core-corner-2 {an unknown corner near known ones names the nearest} -body {
     uscurve::corner tt_025C_1v8
-} -returnCodes error -result {unknown corner 'tt_025C_1v8' (kit sky130A has 17 corners; nearest: tt_025C_1v80, tt_025C_0v80, tt_025C_1v20)}
+} -returnCodes error -result {unknown corner 'tt_025C_1v8': not a corner of kit sky130A nor a name of the form <process>_<temp>C_<X>v<YY> with process tt, ss, ff (e.g. tt_n40C_1v60, ss_100C_1v80); nearest: tt_025C_1v80, tt_025C_0v80, tt_025C_1v20}
 
 test kit-cells {the kit's cells: short names expanded; an unknown one an error naming it and the nearest, errorcode USCURVE KIT 1} -body {
     list [uscurve::kit::check_cells {inv_2 sky130_fd_sc_hd__nand2_1}] [llength [uscurve::kit::cells]] \

@@ -218,7 +218,7 @@ test gates-class-bounds-file {every row of sta/class_bounds.tcl is at most class
     set b [uscurve::sta::class_bounds]
     set bad {}
     dict for {f row} [dict get $b rows] {
-        set gate [expr {[string match shipped_median_rel/extracted/* $f] ? [uscurve::sta::median_bound extracted] : -1}]
+        set gate [expr {[string match shipped_median_rel/*/extracted/* $f] ? [uscurve::sta::median_bound extracted] : -1}]
         if {$gate < 0 || [dict get $row bound] > [uscurve::spec gates class_bound_max_factor] * $gate + 1e-12} { lappend bad $f }
         if {[dict get $row evidence] ne "drive_offset" || [dict get $row reason] eq ""} { lappend bad $f }
     }
