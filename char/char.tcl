@@ -61,6 +61,12 @@ namespace eval uscurve::char {
     # the leakage states' operating points: junction gmin and current tolerance (A)
     variable leak_gmin 1e-21
     variable leak_abstol 1e-18
+    # the state leakage's own DC session: each state's operating point at every gmin of
+    # this ladder, ngspice's transient fallback off, and the smallest gmin whose operating
+    # point converges taken (leakage_job)
+    variable leak_ladder {1e-21 1e-20 1e-19 1e-18 1e-17 1e-16 1e-15}
+    # ngspice's lines for an operating point of the ladder that does not converge
+    variable leak_tolerate {operating point could not be simulated|op simulation\(s\) aborted|RHS "[^"]*" invalid|no such variable|Warning: singular matrix}
     # grid refinement (see the grid rule): each pass inserts the geometric midpoints of the
     # intervals from that index on
     variable refine_shipped_from {3 7}
@@ -368,8 +374,11 @@ proc uscurve::char::session {cell corner kind points args} {
     set made measured-[string range [uscurve::spice::sha_text [code_hash]\n$mjob] 0 15].tcl
     set post [dict create cmd [list [tclsh_exe] [file join [uscurve::root] char worker.tcl] measure.job $made] \
                   files [list measure.job $mjob] creates $made]
+    # ngspice's warning of a singular matrix in the session's own leakage operating points
+    # at -40 C is no error of its transients (each checked for settling); the state
+    # leakage and the truth table come from the leakage session (leakage_job)
     return [dict create job [uscurve::spice::job ${tag}_${cell}_${corner}_[kind_tag $kind] $deck \
-                                 post $post npoints [llength $points]] \
+                                 post $post npoints [llength $points] tolerate {Warning: singular matrix}] \
                 info $info points $points vdd $vdd measured $made]
 }
 
@@ -459,6 +468,117 @@ proc uscurve::char::deck_leakage {info vdd} {
     return $t
 }
 
+# State leakage, its own DC session per cell and corner. At -40 C a state's operating
+# point at gmin 1e-21 may not converge (Newton, gmin and source stepping fail on internal
+# nodes whose conductances are ~1e-19 S); ngspice then falls back to a 10 us transient
+# whose end is no operating point (nor2_1 state A&!B at -40 C, 0.40 V: 1.6 pA flowing
+# back into VPWR, where the converged states draw 0.08 fA from it). So the fallback is off (optran
+# 1 1 1 0 0 0), every state runs at each gmin of leak_ladder, and the smallest gmin whose
+# operating point converges is the state's; the next one up gives gmin's share of it,
+# (P(10 g) - P(g)) / (9 P(g)), the residual named with the value.
+proc uscurve::char::leakage_lines {info vdd} {
+    variable leak_ladder
+    variable leak_abstol
+    set out [string tolower [dict get $info output]]
+    set sup [dict keys [dict get [uscurve::kit::get] supply_pins]]
+    set t "optran 1 1 1 0 0 0\n"
+    foreach st [dict get $info leakage] {
+        set key ""
+        dict for {p b} [dict get $st assign] {
+            append key $b
+            set v [expr {$b ? $vdd : 0}]
+            append t "alter @vin_[string tolower $p]\[pwl\] = \[ 0 $v 1 $v \]\n"
+        }
+        foreach g $leak_ladder {
+            append t "option gmin=$g abstol=$leak_abstol\nop\nlet vout = v($out)\n"
+            set echo "@@ leak $key gmin $g \$&vout"
+            foreach s $sup {
+                set n [string tolower $s]
+                append t "let i_$n = i(v$n)\n"
+                append echo " $s \$&i_$n"
+            }
+            foreach p [dict get $info inputs] {
+                set n [string tolower $p]
+                append t "let i_in_$n = i(vin_$n)\n"
+                append echo " in:$p \$&i_in_$n"
+            }
+            append t "echo \"$echo\"\ndestroy \$curplot\n"
+        }
+    }
+    return $t
+}
+
+# The job of a cell's leakage session at a corner (the char_tran template, DC lines only).
+proc uscurve::char::leakage_job {cell corner kind} {
+    variable leak_tolerate
+    set info [cell_info $cell]
+    set vdd [dict get [uscurve::corner $corner] voltage]
+    set out [string tolower [dict get $info output]]
+    set netlist [netlist $cell $kind $corner]
+    set ports [subckt_ports $netlist $cell]
+    set inputs {}
+    foreach p [dict get $info inputs] {
+        set n [string tolower $p]
+        append inputs "Vin_$n ${n}_drv 0 pwl(0 0 1 0)\nVi_$n ${n}_drv $n 0\n"
+    }
+    set sup ""
+    dict for {sp d} [dict get [uscurve::kit::get] supply_pins] {
+        append sup "V[string tolower $sp] [string tolower $sp] 0 [expr {[dict get $d rail] eq "power" ? $vdd : 0}]\n"
+    }
+    set deck [uscurve::spice::template char_tran [dict create \
+        CELL $cell CORNER $corner NETLIST_KIND $kind SUPPLIES $sup \
+        MODELS [uscurve::spice::models_lines $corner -netlist $netlist -cells [list $cell]] \
+        NETLIST $netlist VDD $vdd INPUTS $inputs PORTS [string tolower $ports] OUTPUT $out \
+        TRUTH [leakage_lines $info $vdd] POINTS ""]]
+    return [uscurve::spice::job leak_${cell}_${corner}_[kind_tag $kind] $deck tolerate $leak_tolerate]
+}
+
+# A leakage session's states: per state (its when) {power input_power vout currents gmin
+# share}: the smallest gmin of the ladder whose operating point converged; share is
+# gmin's measured share ("" where the next gmin up did not converge). An error naming the
+# deck when a state converges at no gmin of the ladder or its output is not the function's.
+proc uscurve::char::leakage_collect {res cell corner} {
+    set info [cell_info $cell]
+    set vdd [dict get [uscurve::corner $corner] voltage]
+    set deck [dict get $res deck]
+    set rails {}
+    dict for {sp d} [dict get [uscurve::kit::get] supply_pins] {
+        if {[dict get $d rail] eq "power"} { lappend rails $sp }
+    }
+    set by {}
+    foreach r [dict get $res records] {
+        if {[lindex $r 0] ne "leak"} continue
+        lassign $r - key - g vout
+        if {![string is double -strict $vout]} continue
+        dict set by $key $g [concat truth $key [lrange $r 4 end]]
+    }
+    set out {}
+    foreach st [dict get $info leakage] {
+        set key [join [dict values [dict get $st assign]] ""]
+        if {![dict exists $by $key]} {
+            uscurve::fail "deck $deck: the operating point of state [dict get $st when] converges at no gmin of [join $uscurve::char::leak_ladder {, }]"
+        }
+        set gs [lsort -real [dict keys [dict get $by $key]]]
+        set g [lindex $gs 0]
+        set m [dict get [measure::leakage [list [dict get $by $key $g]] $rails [dict get $info inputs] $vdd] $key]
+        set want [expr {[eval_function [dict get $info function] [dict get $st assign]] ? $vdd : 0.0}]
+        if {abs([dict get $m vout] - $want) > 0.1 * $vdd} {
+            uscurve::fail "deck $deck: state [dict get $st when] gives [dict get $m vout] V at its output at gmin $g, the function wants $want V"
+        }
+        set up [format %g [expr {$g * 10}]]
+        set share ""
+        foreach x $gs { if {abs($x - $g * 10) < 1e-3 * $g * 10} { set up $x } }
+        if {[dict exists $by $key $up]} {
+            set p10 [dict get [measure::leakage [list [dict get $by $key $up]] $rails [dict get $info inputs] $vdd] $key power]
+            if {[dict get $m power] != 0} { set share [expr {($p10 - [dict get $m power]) / (9.0 * [dict get $m power])}] }
+        }
+        dict set m gmin $g
+        dict set m share $share
+        dict set out [dict get $st when] $m
+    }
+    return $out
+}
+
 # The Tcl shell the measurement workers run in.
 proc uscurve::char::tclsh_exe {} {
     set exe [auto_execok tclsh]
@@ -496,20 +616,8 @@ proc uscurve::char::collect {res session} {
     set info [dict get $session info]
     set vdd [dict get $session vdd]
     set deck [dict get $res deck]
-    # truth table against the kit's function
-    foreach r [dict get $res records] {
-        if {[lindex $r 0] ne "truth"} continue
-        set key [lindex $r 1]
-        set v [lindex $r 2]
-        set a {}
-        set ins [dict get $info inputs]
-        for {set k 0} {$k < [llength $ins]} {incr k} { dict set a [lindex $ins $k] [string index $key $k] }
-        set want [eval_function [dict get $info function] $a]
-        set got [expr {$v > 0.5 * $vdd}]
-        if {abs($v - ($got ? $vdd : 0)) > 0.1 * $vdd || $got != $want} {
-            uscurve::fail "deck $deck: $key gives [format %.4g $v] V at [dict get $info output], function [dict get $info function] wants $want"
-        }
-    }
+    # (the truth table is checked against the kit's function on the leakage session's
+    # converged operating points: leakage_collect)
     set f [file join [dict get $res dir] [dict get $session measured]]
     if {![file exists $f]} { uscurve::fail "deck $deck: its measurement [file tail $f] is missing" }
     set measured [uscurve::read_file $f]
@@ -619,9 +727,14 @@ proc uscurve::char::characterize {args} {
     }
     set runs [uscurve::spice::analysis_seconds]
     set summary {}
-    foreach w $what rl [run_sessions $sessions char 1] {
+    set rls [run_sessions $sessions char 1]
+    # the state leakage of each cell and corner from its own DC session (leakage_job)
+    set ljobs [lmap w $what { leakage_job [lindex $w 0] [lindex $w 1] $kind }]
+    set lres [uscurve::spice::run_jobs $ljobs -label leakage]
+    foreach w $what rl $rls lr $lres {
         lassign $w cell corner g cg
         lassign $rl r bykind
+        dict set bykind leakage [leakage_collect $lr $cell $corner]
         lassign $g i1 i2
         lassign $cg c1 c2
         set result [dict create cell $cell corner $corner netlist $kind info [cell_info $cell] \

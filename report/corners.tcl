@@ -122,8 +122,10 @@ proc uscurve::corners_report::write {args} {
     set png [expr {[info exists keys(-plot)] ? $keys(-plot) : [file join [uscurve::build_dir report] corners.png]}]
     set plan [expr {[info exists keys(-plan)] ? $keys(-plan) : [uscurve::kit::plan]}]
     set libs [expr {[info exists keys(-libs)] ? $keys(-libs) : {}}]
-    set rcorners [lmap x [grid] {lindex $x 2}]
-    if {!([complete $rcorners])} { uscurve::fail "corners report: the kit has no tt corner at every supply and temperature of the spec" }
+    # the rings' corners in the plan's order (the main job's rings step measured them so)
+    set gc [lmap x [grid] {lindex $x 2}]
+    set rcorners [lmap c [dict keys $plan] {expr {$c in $gc ? $c : [continue]}}]
+    if {!([complete $rcorners])} { uscurve::fail "corners report: the plan has no tt corner at every supply and temperature of the spec" }
     set rl {}
     foreach c $rcorners { if {[dict exists $libs $c]} { lappend rl $c [dict get $libs $c] } }
     set rings [uscurve::ring::measure -corners $rcorners {*}[expr {[llength $rl] ? [list -liberty $rl] : {}}]]
@@ -186,9 +188,19 @@ proc uscurve::corners_report::write {args} {
     # ---- every corner: the worst figure per gate
     lappend L "## Gates per corner" "" \
         "Worst figure of each gate over the corner's cells (u: a row of the unmet list; x: failed); gmin: the largest change of a delay or transition a decade either side of the corner's gmin (bound a tenth of the direct gate)." ""
-    lappend L "| corner | cells | direct worst | CCS charge | capacitances | state leakage | gmin | shipped median |" "|---|---|---|---|---|---|---|---|"
+    lappend L "| corner | cells | direct worst | CCS charge | capacitances | state leakage | gmin | shipped median | leakage states above gmin [lindex $uscurve::char::leak_ladder 0] |" "|---|---|---|---|---|---|---|---|---|"
     dict for {corner cs} $plan {
         set row "| $corner[uscurve::report::extrapolation_mark $corner] | [llength $cs] |"
+        # the states whose operating point converged only at a larger gmin of the ladder
+        set above {}
+        foreach cell $cs {
+            set res [uscurve::char::load_result $cell $corner extracted]
+            if {$res eq "" || ![dict exists $res leakage]} continue
+            dict for {w d} [dict get $res leakage] {
+                if {![dict exists $d gmin] || [dict get $d gmin] <= [lindex $uscurve::char::leak_ladder 0]} continue
+                lappend above [list [short $cell] $w [dict get $d gmin] [dict get $d share]]
+            }
+        }
         foreach pat [list "direct_worst/$corner/*" "ccs_charge_${corner}_*" "cap_${corner}_*" "leakage_${corner}_*" "gmin/$corner/*" "shipped_median_rel/$corner/extracted/*"] {
             set w ""; set wm ""
             dict for {n f} $figs {
@@ -199,9 +211,26 @@ proc uscurve::corners_report::write {args} {
             }
             append row [expr {$w eq "" ? " - |" : " [format %+.2f%% [expr {100 * $w}]]$wm |"}]
         }
+        if {[llength $above]} {
+            set gmax [tcl::mathfunc::max {*}[lmap x $above {lindex $x 2}]]
+            set shares [lmap x $above {expr {[lindex $x 3] eq "" ? [continue] : abs([lindex $x 3])}}]
+            append row " [llength $above] (gmin up to $gmax S; gmin's share [expr {[llength $shares] ? [format "up to %.1f %%" [expr {100 * [tcl::mathfunc::max {*}$shares]}]] : "not measured: the next gmin does not converge"}]) |"
+        } else {
+            append row " 0 |"
+        }
         lappend L $row
+        foreach x $above { lappend leak_above [list $corner {*}$x] }
     }
     lappend L ""
+    if {[info exists leak_above]} {
+        lappend L "State leakage is each state's DC operating point at the smallest gmin of [join $uscurve::char::leak_ladder {, }] S at which ngspice converges without its transient fallback (char/char.tcl, leakage_job); gmin's share is (P(10 g) - P(g)) / (9 P(g)). The states above the smallest:" ""
+        lappend L "| corner | cell | state | gmin (S) | gmin's share |" "|---|---|---|---|---|"
+        foreach x $leak_above {
+            lassign $x c cell w g sh
+            lappend L "| $c | $cell | $w | $g | [expr {$sh eq "" ? "-" : [format %+.1f%% [expr {100 * $sh}]]}] |"
+        }
+        lappend L ""
+    }
 
     # ---- process corners
     set ref [uscurve::char::ref_corner]

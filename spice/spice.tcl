@@ -135,12 +135,14 @@ proc uscurve::spice::job {tag deck args} {
 }
 
 # Parse a session's output; error naming the deck on any failure.
-proc uscurve::spice::parse_output {deckpath out exitcode} {
+proc uscurve::spice::parse_output {deckpath out exitcode {tolerate ""}} {
     set records {}
     set errors {}
     foreach line [split $out \n] {
         if {[string match "@@ *" $line]} {
             lappend records [lrange $line 1 end]
+        } elseif {$tolerate ne "" && [regexp $tolerate $line]} {
+            continue
         } elseif {[regexp {(^|\s)(Error|ERROR)\b|\merror:|failed!|[Tt]imestep too small|singular matrix} $line]} {
             lappend errors [string trim $line]
         }
@@ -178,11 +180,28 @@ proc uscurve::spice::post_due {job res} {
     return $post
 }
 
+# Lines of a run folder's .spiceinit beyond `set num_threads=1`, from the deck: below 0 C
+# (its `.temp`) ngspice's operating point often fails to converge (internal nodes whose
+# conductances are ~1e-19 S) and falls back to a transient of 10 us, too short for the
+# cell to settle there (mux2i_1 at -40 C, 0.40 V starts a transient with its output at
+# 0.09 V instead of 0.40 V); the fallback runs 1 s in 1 ms steps instead.
+proc uscurve::spice::init_lines {deck} {
+    if {[regexp -line {^\.temp\s+(-?[0-9.eE+-]+)\s*$} $deck -> t] && $t < 0} {
+        return "optran 1 1 1 1e-3 1 0\n"
+    }
+    return ""
+}
+
 proc uscurve::spice::prepare {job} {
     set deck [dict get $job deck]
+    set init [init_lines $deck]
     set h [deck_hash $deck]
+    # the init lines are part of the run (and of its cache key) where there are any
+    if {$init ne ""} { set h [sha_text $h\n$init] }
     set dir [file join [cache_dir] [dict get $job tag]-[string range $h 0 15]]
     set res [dict create tag [dict get $job tag] dir $dir deck [file join $dir deck.sp] hash $h]
+    # error lines the deck expects (a leakage ladder's operating points that do not converge)
+    if {[dict exists $job tolerate]} { dict set res tolerate [dict get $job tolerate] }
     if {[file exists [file join $dir results.tcl]]} {
         set saved [uscurve::read_file [file join $dir results.tcl]]
         dict set res records [dict get $saved records]
@@ -197,7 +216,7 @@ proc uscurve::spice::prepare {job} {
     set work $dir.run[pid]
     file delete -force $work
     file mkdir $work
-    uscurve::write_file [file join $work .spiceinit] "* uscurve run folder\nset num_threads=1\n"
+    uscurve::write_file [file join $work .spiceinit] "* uscurve run folder\nset num_threads=1\n$init"
     uscurve::write_file [file join $work deck.sp] $deck
     dict set res final $dir
     dict set res dir $work
@@ -209,7 +228,8 @@ proc uscurve::spice::prepare {job} {
 proc uscurve::spice::finish {res out exitcode seconds} {
     set dir [dict get $res dir]
     uscurve::write_file [file join $dir ngspice.log] $out
-    set records [parse_output [dict get $res deck] $out $exitcode]
+    set records [parse_output [dict get $res deck] $out $exitcode \
+                     [expr {[dict exists $res tolerate] ? [dict get $res tolerate] : ""}]]
     # ngspice's own accounting, where the deck asks for it (rusage all)
     set analysis ""
     regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $out -> analysis

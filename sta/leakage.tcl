@@ -53,25 +53,30 @@ proc uscurve::sta::leakage_job {cell corner {kind extracted}} {
     }
     set ins ""
     foreach p [dict get $info inputs] { append ins "Vdc_[string tolower $p] [string tolower $p] 0 dc 0\n" }
-    set body ""
+    # every state at each gmin of the characterisation's ladder, ngspice's transient
+    # fallback off; the reference takes the smallest gmin that converges (its own choice)
+    set body "optran 1 1 1 0 0 0\n"
     foreach a [uscurve::char::arcs::assignments [dict get $info inputs]] {
         append body "* state [uscurve::char::arcs::when $a [dict get $info inputs]]\n"
         dict for {p b} $a { append body "alter @vdc_[string tolower $p]\[dc\] = [expr {$b ? $vdd : 0}]\n" }
-        append body "op\nlet vout = v([string tolower [dict get $info output]])\n"
-        set echo "@@ state [join [dict values $a] {}] power \$&p_rails vout \$&vout"
-        set sum {}
-        foreach n $rails {
-            append body "let p_$n = -@vsup_$n\[p\]\n"
-            lappend sum p_$n
-            append echo " [string toupper $n] \$&p_$n"
+        foreach g $uscurve::char::leak_ladder {
+            append body "option gmin=$g\nop\nlet vout = v([string tolower [dict get $info output]])\n"
+            set echo "@@ state [join [dict values $a] {}] gmin $g vout \$&vout power \$&p_rails"
+            set sum {}
+            foreach n $rails {
+                append body "let p_$n = -@vsup_$n\[p\]\n"
+                lappend sum p_$n
+                append echo " [string toupper $n] \$&p_$n"
+            }
+            append body "let p_rails = [join $sum { + }]\necho \"$echo\"\ndestroy \$curplot\n"
         }
-        append body "let p_rails = [join $sum { + }]\necho \"$echo\"\ndestroy \$curplot\n"
     }
     set deck [uscurve::spice::template ref_leak [dict create CELL $cell CORNER $corner NETLIST_KIND $kind \
         MODELS [uscurve::spice::models_lines $corner -netlist $netlist -cells [list $cell]] NETLIST $netlist \
         GMIN $uscurve::char::leak_gmin ABSTOL $uscurve::char::leak_abstol \
         SUPPLIES $sup INPUTS $ins PORTS [string tolower [dict get $info ports]] STATES $body]]
-    return [uscurve::spice::job [regsub -all {[^A-Za-z0-9_.+-]} "refleak_${cell}_${corner}_[uscurve::char::kind_tag $kind]" _] $deck]
+    return [uscurve::spice::job [regsub -all {[^A-Za-z0-9_.+-]} "refleak_${cell}_${corner}_[uscurve::char::kind_tag $kind]" _] $deck \
+                tolerate $uscurve::char::leak_tolerate]
 }
 
 # The reference of a run result: dict when -> {power W vout V}; an error naming the deck
@@ -80,9 +85,14 @@ proc uscurve::sta::leakage_reference {cell corner res} {
     set info [uscurve::char::cell_info $cell]
     set inputs [dict get $info inputs]
     set vdd [dict get [uscurve::corner $corner] voltage]
+    # per state the smallest gmin whose operating point converged (its values numbers)
     set got {}
     foreach r [dict get $res records] {
-        if {[lindex $r 0] eq "state"} { dict set got [lindex $r 1] [lrange $r 2 end] }
+        if {[lindex $r 0] ne "state" || [lindex $r 2] ne "gmin" || [llength $r] < 8} continue
+        lassign $r - bits - g - vout - power
+        if {![string is double -strict $vout] || ![string is double -strict $power]} continue
+        if {[dict exists $got $bits] && [dict get $got $bits gmin] <= $g} continue
+        dict set got $bits [dict create gmin $g vout $vout power $power]
     }
     set out {}
     foreach a [uscurve::char::arcs::assignments $inputs] {
@@ -215,6 +225,27 @@ proc uscurve::sta::leakage_figures {args} {
         lappend recorded [uscurve::report::record leakage_${corner}_$cell [dict merge [dict remove $w figure deck] [dict create \
             kind leakage cell $cell corner $corner measured [dict get $w err_rel] bound $rel checks [llength $cc] failures $nf \
             status [expr {$nf ? "fail" : "pass"}] command "uscurve::sta::leakage_compare $named -cells $cell"]]]
+    }
+    # gmin's share of each state's leakage (the characterisation's gmin ladder): where a
+    # state converged only at a larger gmin, its value holds gmin's current too; the
+    # cell's largest share against the same gate, with its unmet row where it is over
+    set unmet [uscurve::report::unmet]
+    foreach cell [lsort -unique [lmap c $checks {dict get $c cell}]] {
+        set res [uscurve::char::load_result $cell $corner extracted]
+        if {$res eq "" || ![dict exists $res leakage]} continue
+        set worst 0.0; set at ""; set gmax 0.0
+        dict for {w d} [dict get $res leakage] {
+            if {![dict exists $d gmin]} continue
+            set gmax [expr {max($gmax, [dict get $d gmin])}]
+            if {[dict get $d share] ne "" && abs([dict get $d share]) > abs($worst)} { set worst [dict get $d share]; set at $w }
+        }
+        set name leakage_gmin/$corner/$cell
+        set pass [expr {abs($worst) <= $rel}]
+        set listed [lsearch -inline -index 0 $unmet $name]
+        set status [expr {$pass ? ($listed eq "" ? "pass" : "fail") : ($listed ne "" && abs([lindex $listed 1] - $worst) <= 0.005 * max(1.0, abs($worst)) ? "unmet" : "fail")}]
+        lappend recorded [uscurve::report::record [uscurve::report::record_name $name] [dict create kind leakage_gmin figure $name \
+            cell $cell corner $corner measured $worst bound $rel state $at gmin_max $gmax status $status \
+            command "uscurve::char::leakage_job $cell $corner extracted (gmin ladder)"]]
     }
     if {[dict get [uscurve::corner $corner] shipped] ne ""} {
         set rows [leakage_kit {*}$opts]

@@ -145,6 +145,12 @@ test corners-gmin-session {a characterisation session puts the corner's gmin bac
     list [lindex $lines 0] [lindex $lines end]
 } -result [list "option gmin=$uscurve::char::leak_gmin" "option gmin=[dict get $kit models gmin]"]
 
+test corners-cold-optran {a deck below 0 C lets ngspice's transient operating point run 1 s (its .spiceinit, part of the cache key); at 25 and 125 C nothing is added} -body {
+    lmap c {tt_n40C_0v40 tt_n41C_1v80 tt_025C_0v40 tt_125C_0v40} {
+        uscurve::spice::init_lines "* deck\n[uscurve::spice::models_lines $c]\n.end\n"
+    }
+} -result [list "optran 1 1 1 1e-3 1 0\n" "optran 1 1 1 1e-3 1 0\n" {} {}]
+
 set bound [expr {[uscurve::spec gates direct_worst rel] / 10.0}]
 test corners-gmin-converged {tt_n40C_0v40: a decade either side of the corner's gmin moves no delay or transition of inv_2 by a tenth of the direct gate} -body {
     set r [lindex [uscurve::sta::gmin_check -corner tt_n40C_0v40 -cells inv_2] 0]
@@ -156,6 +162,51 @@ test corners-gmin-fault {a gmin of 1e-13 S at tt_025C_0v40: the decade up (ngspi
     puts "gmin 1e-13 tt_025C_0v40 inv_2: [format %.2e [dict get $r measured]] at [dict get $r worst]"
     expr {abs([dict get $r measured]) > $bound}
 } -result 1
+
+# --- state leakage: the gmin ladder ----------------------------------------------------------
+# A made-up leakage session of inv_2 (states A low, A high): the record of an operating
+# point that did not converge has no numbers.
+proc leak_records {spec} {
+    set out {}
+    foreach {key g vout ipwr} $spec {
+        if {$vout eq ""} {
+            lappend out [list leak $key gmin $g VGND VNB VPB VPWR in:A]
+        } else {
+            lappend out [list leak $key gmin $g $vout VGND 0 VNB 0 VPB 0 VPWR $ipwr in:A 0]
+        }
+    }
+    return $out
+}
+test corners-leak-ladder {each state takes the smallest gmin whose operating point converged; gmin's share from the next one up} -body {
+    set v [dict get [uscurve::corner tt_n40C_0v40] voltage]
+    set res [dict create deck made-up.sp records [leak_records [list \
+        0 1e-21 "" "" 0 1e-20 $v -1.0e-16 0 1e-19 $v -1.9e-16 \
+        1 1e-21 0 -2.0e-16 1 1e-20 0 -2.0e-16]]]
+    set r [uscurve::char::leakage_collect $res $inv tt_n40C_0v40]
+    set a [dict get $r !A]; set b [dict get $r A]
+    list [dict get $a gmin] [format %.4f [dict get $a share]] [format %.3e [dict get $a power]] \
+         [dict get $b gmin] [format %.4f [dict get $b share]]
+} -result [list 1e-20 0.1000 [format %.3e [expr {1.0e-16 * [dict get [uscurve::corner tt_n40C_0v40] voltage]}]] 1e-21 0.0000]
+test corners-leak-ladder-none {a state that converges at no gmin of the ladder is an error naming the deck and the state, not a default} -body {
+    set v [dict get [uscurve::corner tt_n40C_0v40] voltage]
+    set res [dict create deck made-up.sp records [leak_records [list 0 1e-21 $v -1e-16 1 1e-21 "" ""]]]
+    uscurve::char::leakage_collect $res $inv tt_n40C_0v40
+} -returnCodes error -match glob -result {deck made-up.sp: the operating point of state A converges at no gmin of *}
+test corners-leak-ladder-wrong {a converged operating point whose output is not the function's is an error naming the deck} -body {
+    set v [dict get [uscurve::corner tt_n40C_0v40] voltage]
+    set res [dict create deck made-up.sp records [leak_records [list 0 1e-21 0.0 -1e-16 1 1e-21 0 -1e-16]]]
+    uscurve::char::leakage_collect $res $inv tt_n40C_0v40
+} -returnCodes error -match glob -result {deck made-up.sp: state !A gives 0.0 V at its output*}
+
+# nor2_1 at -40 C, 0.40 V, its own leakage session: states whose operating point does not
+# converge at the smallest gmin there take a larger one, and each draws power from the rails
+set nres [lindex [uscurve::spice::run_jobs [list [uscurve::char::leakage_job ${lib}__nor2_1 tt_n40C_0v40 extracted]]] 0]
+test corners-leak-nor2-cold {nor2_1 at tt_n40C_0v40: every state converges at some gmin of the ladder, at least one above the smallest, each drawing power} -body {
+    set r [uscurve::char::leakage_collect $nres ${lib}__nor2_1 tt_n40C_0v40]
+    dict for {w d} $r { puts "nor2_1 tt_n40C_0v40 $w: [format %.3e [dict get $d power]] W at gmin [dict get $d gmin], share [dict get $d share]" }
+    list [dict size $r] [expr {[llength [lmap {w d} $r {expr {[dict get $d gmin] > [lindex $uscurve::char::leak_ladder 0] ? 1 : [continue]}}]] > 0}] \
+         [llength [lmap {w d} $r {expr {[dict get $d power] > 0 ? [continue] : $w}}]]
+} -result {4 1 0}
 
 # --- temperature inversion: the crossing supply ---------------------------------------------
 # Rings whose period goes as exp(k(V) (T - 25)) with k linear in V and zero at V0: the
