@@ -189,12 +189,15 @@ proc uscurve::kit::default_corners {} {
 }
 
 # The main job's plan: a dict corner -> cells (full names). With CELLS or CORNERS given
-# (or USCURVE_CORNERS set), every corner takes the same cells (CELLS, default the
-# library's); else the kit's main_job, its cell sets read from spec `cells`.
+# (or USCURVE_CORNERS or USCURVE_CELLS set), every corner takes the same cells (CELLS,
+# default the library's: USCURVE_CELLS or spec cells usable); else the kit's main_job,
+# its cell sets read from spec `cells`.
 proc uscurve::kit::plan {{cells {}} {corners {}}} {
     set env [expr {[info exists ::env(USCURVE_CORNERS)] && [string trim $::env(USCURVE_CORNERS)] ne ""}]
-    if {[llength $cells] || [llength $corners] || $env} {
-        if {![llength $cells]} { set cells [uscurve::spec cells usable] }
+    set envcells [expr {[info exists ::env(USCURVE_CELLS)] && [string trim $::env(USCURVE_CELLS)] ne ""}]
+    if {[llength $cells] || [llength $corners] || $env || $envcells} {
+        # the library's cells: USCURVE_CELLS where it names them, else spec cells usable
+        if {![llength $cells]} { set cells [expr {$envcells ? $::env(USCURVE_CELLS) : [uscurve::spec cells usable]}] }
         if {![llength $corners]} { set corners [default_corners] }
         set out {}
         foreach c $corners { uscurve::corner $c; dict set out $c [uscurve::full_names $cells] }

@@ -13,12 +13,15 @@ On a fresh machine with the EDA tools and the kits (`$PDK_ROOT` with sky130A):
     bash .ci/install && bin/uscurve all     # set up, then the main job on the kit on the machine
     bin/uscurve test                        # the tests (what .ci/run runs)
 
-`bin/uscurve all` extracts the library's nine cells (spec `cells usable`: inv_2, clkinv_8,
-nand2_1, nor2_1, a22oi_1, o21ai_2, mux2i_1, xnor2_1, buf_2), runs LVS, characterises them at
-the spec's five supplies (`tt_025C_1v80`, `tt_025C_1v20`, `tt_025C_0v80`, `tt_025C_0v60`,
-`tt_025C_0v40`; the kit file's `default_corners`), writes `build/lib/uscurve_sky130_fd_sc_hd__<corner>.lib`,
-checks the readers, the spine's rings and every gate (shipped tables, direct decks per
-arc state, CCS, capacitances, state leakage), and writes `reports/cells.md`. Everything it makes goes to `build/`
+`bin/uscurve all` runs the kit file's `main_job`: it extracts the library's nine cells (spec
+`cells usable`: inv_2, clkinv_8, nand2_1, nor2_1, a22oi_1, o21ai_2, mux2i_1, xnor2_1, buf_2)
+at each corner's RC and runs LVS, characterises them at the spec's five supplies at 25 C
+(`tt_025C_1v80` ... `tt_025C_0v40`), at -40 and 125 C at 1.80 and 0.40 V, and at the process
+corners `ss_100C_1v60` and `ff_n40C_1v95`, and the spine (inv_2, nand2_1, nor2_1) at the six
+other `tt_n40C_*` and `tt_125C_*` corners; writes `build/lib/uscurve_sky130_fd_sc_hd__<corner>.lib`,
+checks the readers, gmin's convergence, the spine's rings and every gate (shipped tables,
+direct decks per arc state, CCS, capacitances, state leakage) at every corner, and writes
+`reports/cells.md`, `reports/scaling.md` and `reports/corners.md`. Everything it makes goes to `build/`
 (`USCURVE_BUILD` moves it); ngspice runs are cached there by deck hash. `all` checks
 `$PDK_ROOT`, the kit and its corners before any step; it builds its figures aside and
 replaces the recorded figures and writes the report only when every step passed, so a
@@ -35,6 +38,7 @@ apt process holds (up to 10 minutes) and names the apt step that failed.
     bin/uscurve characterize [-cells {...}] [-corner C | -corners {...}] [-netlist extracted|schematic]
     bin/uscurve scale        -from FILE -to CORNER -o OUT           our Liberty at another supply, no transient
     bin/uscurve scaling      [-file F] [-plot P] [-dir D]           scale against fresh characterisation: reports/scaling.md
+    bin/uscurve corners      [-file F] [-plot P]                    temperature inversion, process corners: reports/corners.md
     bin/uscurve check        [-corners {...}]                        readers and accuracy gates on our Liberty
     bin/uscurve ring         [-cells {...}] [-corners {...}]        VTC, noise margins, rings, OpenSTA period
     bin/uscurve roundtrip    FILE...                                parse -> write -> parse: "identical"
@@ -59,7 +63,14 @@ failed run naming its deck. Inside `sta` these are errors with errorcode `USCURV
 `{USCURVE AREA N}` (`ARGS 1` unknown flag, `ARGS 2` missing value, `ARGS 3` given twice,
 `ARGS 4` positional arguments, `ARGS 5` words split, `ARGS 6` contradiction, `ARGS 7` a bad
 value; `KIT 1` unknown cell, `KIT 2` unknown corner), which the command line treats as the
-user's. Cells may be named short (`inv_2`) or in full. `USCURVE_CELLS` names the cells the
+user's. Cells may be named short (`inv_2`) or in full. A corner is any the kit file lists, or
+any name of the kit's form `<process>_<temp>C_<X>v<YY>` (`n` for minus: `tt_100C_1v80`,
+`ss_n40C_1v60`), resolved once from kit data: the process's model section, the RC corner of
+its process (kit `process_rc`: tt nom, ss max, ff min), the kit's shipped Liberty of that name
+where there is one (its index points then make the grid). A temperature outside spec
+`temperature_range_c` (-40 to 125 C) is characterised but flagged as model extrapolation:
+one warning line on stderr per run, a `comment` in the Liberty header, and a mark on every
+report row of the corner. `USCURVE_CELLS` names the cells the
 library holds when they are not spec `cells usable` (the test suite sets it to its fixed
 sample; a library of other cells is written under a name of its own), `USCURVE_CORNERS`
 the corners a command takes when none is named (the test suite sets it to its own two), and
@@ -83,15 +94,15 @@ points done.
 | folder | owns |
 |---|---|
 | `liberty/` | Liberty parser (`parse.c`, and the Tcl reference in `liberty.tcl`), editable tree, writer in the kit's layout, readers (OpenSTA, Yosys) and the small design they map (`readers_design.v`); merge, subset and corners (`merge.tcl`), diff (`compare.tcl`) |
-| `kit/` | one data file per kit (`sky130A.tcl`): paths under `$PDK_ROOT`, model file and sections, supply pins, extraction styles, corners and their RC pairs |
+| `kit/` | one data file per kit (`sky130A.tcl`): paths under `$PDK_ROOT`, model file, sections and junction gmin, supply pins, extraction styles, the RC corner of each process, corners and their RC pairs, the main job's corners and cells |
 | `extract/` | Magic extraction (`ext2spice`, `cthresh 0`; capacitor lines put in one order, since Magic's changes between runs), Netgen LVS, layout area, fault helpers |
 | `spice/` | deck templates (`templates/*.sp`), the ngspice runner (one session per deck, run folder with `.spiceinit` `set num_threads=1`) and its cache; the model library trimmed to the devices a deck's cells instantiate (`models.tcl`, made into the cache) |
 | `char/` | the arc model and its kinds (`arcs.tcl`), NLDM (`measure.tcl`), CCS (`ccs.tcl`), the measurement worker (`worker.tcl`), sessions and grid rule (`char.tcl`), Liberty assembly and its density gate (`libgen.tcl`); supply scaling without a transient (`scale.tcl`) and the misses it warns with (`scale_misses.tcl`, written by the scaling study) |
 | `ring/` | VTC and noise margins, closed rings, the study's formulas, the opened ring in OpenSTA |
-| `sta/` | accuracy gates: shipped tables, independent direct decks per arc state, CCS in OpenSTA, capacitances, state leakage against a DC deck (`leakage.tcl`); the scaling law's references (`scale_ref.tcl`) |
-| `report/` | gate functions, recorded figures, `reports/cells.md`, histograms; the unmet list (`unmet.tcl`) and the figures measured and not met (`unmet_figures.tcl`); the scaling study (`scaling.tcl`, `reports/scaling.md`) |
+| `sta/` | accuracy gates: shipped tables, independent direct decks per arc state, CCS in OpenSTA, capacitances, state leakage against a DC deck (`leakage.tcl`); the scaling law's references (`scale_ref.tcl`); gmin's convergence per corner (`gmin.tcl`) |
+| `report/` | gate functions, recorded figures, `reports/cells.md`, histograms; the unmet list (`unmet.tcl`) and the figures measured and not met (`unmet_figures.tcl`); the scaling study (`scaling.tcl`, `reports/scaling.md`); temperature and process corners (`corners.tcl`, `reports/corners.md`) |
 | `tests/` | one tcltest file per concern; `cases/` inputs we wrote, `fixtures/` inputs from elsewhere |
-| `samples/` | the committed Liberty of the nine cells at each of the five supplies, and four of them at all five merged (`..._multi.lib`) |
+| `samples/` | the committed Liberty of the nine cells at each of the five supplies, four of them at all five merged (`..._multi.lib`), and the spine and xnor2_1 at -40 and 125 C (1.80 and 0.40 V), ss_100C_1v60 and ff_n40C_1v95 |
 | `bench/` | characterisation overhead and speed-up, Liberty density, parse timing: `bash bench/run.sh` writes `reports/bench.md` |
 
 At the top, `uscurve.tcl` loads the concerns and holds the command line; `uscurve_all.tcl`
@@ -277,7 +288,14 @@ holds no line numbers: `uscurve::libmerge::line_of` finds the statement in the f
   mean, the kit's rule). ngspice's junction `gmin` (1e-12 S by default, across every
   junction) draws 1.8 pA at 1.8 V, more than a cell's whole leakage: nor2_1 `!A&!B` reads
   6.89 pW with it and 0.408 pW with gmin 1e-21 (the kit ships 0.55 pW); the operating points
-  take gmin down to 1e-21 (abstol 1e-18) and put it back for the transients. Checked
+  take gmin down to 1e-21 (abstol 1e-18). They run in a DC session of their own per cell and
+  corner: at -40 C some states' operating points do not converge at 1e-21 (Newton, gmin and
+  source stepping fail on internal nodes of ~1e-19 S), and ngspice's fallback, a 10 us
+  transient, ends nowhere near one (nor2_1 `A&!B` at 0.40 V: 1.6 pA flowing back into VPWR).
+  So the fallback is off there, each state runs at every gmin of a ladder (1e-21 to 1e-15 S)
+  and takes the smallest that converges; the next step up measures gmin's share of the
+  value, a figure gated like the leakage itself (`leakage_gmin`; the states and shares are
+  in `reports/corners.md`). The truth table is checked on those operating points. Checked
   against an independent DC deck (`spice/templates/ref_leak.sp`, ngspice's source power
   `@V[p]`) within spec `leakage_rel`; reported against the kit's values (ours/kit, not a
   gate).
@@ -286,13 +304,27 @@ holds no line numbers: `uscurve::libmerge::line_of` finds the statement in the f
 
 ## What the Liberty holds, and how it is measured
 
-- **Grid.** At 1.80 V the index points are the shipped tables' (indices only), refined with
-  geometric midpoints where the tables bend (index_1 from index_1[3], twice at the top;
-  index_2 between index_2[1] and [4]): 12 x 10 points. At a supply that ships no Liberty
-  (1.20, 0.80, 0.60 and 0.40 V) the loads are the same physical loads and the input
-  transitions are the 1.80 V ones scaled by the measured ratio of output transitions there
+- **Grid.** At a corner that ships a Liberty (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, and
+  any corner named whose file the kit has) the index points are those of that corner's own
+  shipped tables (indices only), refined with geometric midpoints where the tables bend
+  (index_1 from index_1[3], twice at the top; index_2 between index_2[1] and [4]): 12 x 10
+  points. At a corner that ships none (every other supply and temperature, and any other
+  corner named) the loads are the same physical loads as tt_025C_1v80's and the input
+  transitions are its index_1 scaled by the measured ratio of output transitions there
   (inv_2 into index_2[3] with a 1 ps ramp: 3.02 at 1.20 V, 105 at 0.80 V, 2,515 at 0.60 V,
-  2.2e5 at 0.40 V), both indices refined: 13 x 13. The rule is in the header of `char/char.tcl`.
+  2.2e5 at 0.40 V, at 25 C), both indices refined: 13 x 13. The rule is in the header of
+  `char/char.tcl`.
+- **Junction gmin.** Every deck runs at the kit's `gmin` (1e-18 S), not ngspice's 1e-12 S:
+  at -40 C and 0.40 V that default holds nor2_1's output at 0.16 V (no arc reaches its
+  thresholds) and a 3-stage inv_2 ring at 0.19 V; at 1e-15 nor2_1's fall delay there is
+  0.27 % off, from 1e-17 to 1e-22 within 3e-5. At every corner of the main job the
+  reference deck is run at the corner's gmin and a decade either side, at two points of
+  each spine cell, and the largest change of a delay or transition is a figure gated at a
+  tenth of the direct gate (`sta/gmin.tcl`; `reports/corners.md` gives each corner's).
+  Below 0 C ngspice's own operating point often does not converge and its fallback
+  transient (10 us) is too short for the cell to settle (mux2i_1 at -40 C, 0.40 V started
+  its transients with the output at 0.09 V instead of 0.40 V): a deck below 0 C runs it for
+  1 s (`optran` in the run folder's `.spiceinit`, part of the cache key).
 - **NLDM.** One ngspice session per cell and supply (`spice/templates/char_tran.sp`); every
   arc, input edge, transition and load is a transient inside it with an ideal ramp whose
   lower-to-upper time is the index value (thresholds and slew derate from the shipped
