@@ -230,16 +230,17 @@ proc uscurve::edit_distance {a b} {
 }
 
 # Numbers as the kit writes them: fixed point with ten decimals (exponent form below
-# 1e-4), and never more than eleven significant digits: from 10 on, one decimal fewer per
-# digit before the point (the kit's tables never reach 10; ours at 0.40 V run to 1e5 ns,
-# where ten decimals would carry nothing).
+# 1e-4); from 10 on (the kit's tables never reach 10; ours at 0.40 V run to 1e5 ns, at
+# -40 C and 0.40 V to 3e8 ns) eight significant digits, one decimal fewer per digit before
+# the point: ten decimals would carry nothing there, and eleven digits took buf_2 at
+# -40 C, 0.40 V over spec bytes_per_timing_group.
 proc uscurve::fmt {x} {
     if {$x == 0} { return 0.0000000000 }
     set a [expr {abs($x)}]
     if {$a >= 1e-4 && $a < 10} { return [format %.10f $x] }
     if {$a >= 10 && $a < 1e10} {
         set e [expr {int(floor(log10($a)))}]
-        return [format %.[expr {max(0, 10 - $e)}]f $x]
+        return [format %.[expr {max(0, 7 - $e)}]f $x]
     }
     return [format %.10e $x]
 }

@@ -70,6 +70,8 @@ proc uscurve::spice::models_lines {corner args} {
     set file [uscurve::kit::path models/file]
     set section [uscurve::kit::model_section [dict get $c process]]
     set temp ".temp [dict get $c temperature]\n.options gmin=[dict get $c gmin]"
+    set o [optran_of $corner]
+    if {$o ne ""} { append temp "\n* ngspice's transient operating point (run folder .spiceinit): $o" }
     if {[info exists keys(-netlist)]} {
         set trimmed [trimmed_models $file $section [netlist_devices $keys(-netlist) $keys(-cells)]]
         if {$trimmed ne ""} { return [join [list ".include \"$trimmed\"" $temp] \n] }
@@ -180,24 +182,37 @@ proc uscurve::spice::post_due {job res} {
     return $post
 }
 
-# Lines of a run folder's .spiceinit beyond `set num_threads=1`, from the deck: below 0 C
-# (its `.temp`) ngspice's operating point often fails to converge (internal nodes whose
-# conductances are ~1e-19 S) and falls back to a transient of 10 us, too short for the
-# cell to settle there (mux2i_1 at -40 C, 0.40 V starts a transient with its output at
-# 0.09 V instead of 0.40 V); the fallback runs 1 s in 1 ms steps instead.
+# Lines of a run folder's .spiceinit beyond `set num_threads=1`, from the deck: the
+# `optran` a cold corner's model lines name (models_lines).
 proc uscurve::spice::init_lines {deck} {
-    if {[regexp -line {^\.temp\s+(-?[0-9.eE+-]+)\s*$} $deck -> t] && $t < 0} {
-        return "optran 1 1 1 1e-3 1 0\n"
+    if {[regexp -line {^\* ngspice's transient operating point \(run folder \.spiceinit\): (optran [-0-9.e ]+)$} $deck -> o]} {
+        return "$o\n"
     }
     return ""
 }
 
+# The transient operating point of a corner below 0 C: there ngspice's operating point
+# often fails to converge (internal nodes whose conductances are ~1e-19 S) and falls back
+# to a transient of 10 us, too short for the cell to settle at a low supply (mux2i_1 at
+# -40 C, 0.40 V started its transients with the output at 0.09 V instead of 0.40 V). Its
+# length follows the subthreshold slope at the temperature, as the ring's period guess
+# does: 10 us x exp((1 V - supply) / (60 mV x T / 298.15 K)) below 1 V, in 100 steps (the
+# default's ratio); at 1 V and above the default. "" where nothing is changed.
+proc uscurve::spice::optran_of {corner} {
+    set c [uscurve::corner $corner]
+    set t [dict get $c temperature]
+    set v [dict get $c voltage]
+    if {$t >= 0 || $v >= 1.0} { return "" }
+    set slope [expr {0.06 * ($t + 273.15) / 298.15}]
+    set stop [expr {10e-6 * exp((1.0 - $v) / $slope)}]
+    return [format "optran 1 1 1 %.3g %.3g 0" [expr {$stop / 100.0}] $stop]
+}
+
 proc uscurve::spice::prepare {job} {
     set deck [dict get $job deck]
+    # (the init lines come from the deck's text, so its hash covers them)
     set init [init_lines $deck]
     set h [deck_hash $deck]
-    # the init lines are part of the run (and of its cache key) where there are any
-    if {$init ne ""} { set h [sha_text $h\n$init] }
     set dir [file join [cache_dir] [dict get $job tag]-[string range $h 0 15]]
     set res [dict create tag [dict get $job tag] dir $dir deck [file join $dir deck.sp] hash $h]
     # error lines the deck expects (a leakage ladder's operating points that do not converge)
@@ -320,7 +335,9 @@ proc uscurve::spice::run_jobs {jobs args} {
             set queue [lrange $queue 1 end]
             incr pool(running)
             if {$phase eq "sim"} {
-                start $i $job $r [list | sh -c {cd "$1" && exec "$2" -b deck.sp 2>&1} sh [dict get $r dir] $exe] sim
+                # stdout and stderr line-buffered, so that a note on stderr never lands
+                # inside an `@@` record line (a leakage ladder's ops print many)
+                start $i $job $r [list | sh -c {cd "$1" && exec stdbuf -oL -eL "$2" -b deck.sp 2>&1} sh [dict get $r dir] $exe] sim
             } else {
                 start_post $i $job $r
             }

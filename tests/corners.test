@@ -145,11 +145,12 @@ test corners-gmin-session {a characterisation session puts the corner's gmin bac
     list [lindex $lines 0] [lindex $lines end]
 } -result [list "option gmin=$uscurve::char::leak_gmin" "option gmin=[dict get $kit models gmin]"]
 
-test corners-cold-optran {a deck below 0 C lets ngspice's transient operating point run 1 s (its .spiceinit, part of the cache key); at 25 and 125 C nothing is added} -body {
-    lmap c {tt_n40C_0v40 tt_n41C_1v80 tt_025C_0v40 tt_125C_0v40} {
+test corners-cold-optran {below 0 C and 1 V ngspice's transient operating point runs as long as the subthreshold slope at the temperature asks (its .spiceinit, named in the deck); at 1.80 V, 25 and 125 C nothing is added} -body {
+    lmap c {tt_n40C_0v40 tt_n40C_0v60 tt_n40C_1v80 tt_025C_0v40 tt_125C_0v40} {
         uscurve::spice::init_lines "* deck\n[uscurve::spice::models_lines $c]\n.end\n"
     }
-} -result [list "optran 1 1 1 1e-3 1 0\n" "optran 1 1 1 1e-3 1 0\n" {} {}]
+} -result [list [format "optran 1 1 1 %.3g %.3g 0\n" [expr {10e-6 * exp(0.6 / (0.06 * 233.15 / 298.15)) / 100}] [expr {10e-6 * exp(0.6 / (0.06 * 233.15 / 298.15))}]] \
+               [format "optran 1 1 1 %.3g %.3g 0\n" [expr {10e-6 * exp(0.4 / (0.06 * 233.15 / 298.15)) / 100}] [expr {10e-6 * exp(0.4 / (0.06 * 233.15 / 298.15))}]] {} {} {}]
 
 set bound [expr {[uscurve::spec gates direct_worst rel] / 10.0}]
 test corners-gmin-converged {tt_n40C_0v40: a decade either side of the corner's gmin moves no delay or transition of inv_2 by a tenth of the direct gate} -body {
