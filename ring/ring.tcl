@@ -600,6 +600,9 @@ proc uscurve::ring::path_jobs {cell corner sta} {
             lappend body $line
         }
         if {$tstop eq ""} { uscurve::fail "write_path_spice deck $f has no .tran line" }
+        # a cold corner's transient operating point, as the model lines name it
+        set o [uscurve::spice::optran_of $corner]
+        if {$o ne ""} { lappend body "* ngspice's transient operating point (run folder .spiceinit): $o" }
         set tstop [expr {$tstop * $path_stop_factor}]
         set oe [expr {$e eq "rise" ? "fall" : "rise"}]
         # ring_out makes the opposite edge: its load is the pin capacitance of that edge
@@ -608,7 +611,10 @@ proc uscurve::ring::path_jobs {cell corner sta} {
             STEPS $path_steps TSTEP [e [expr {$tstop / $path_steps}]] TSTOP [e $tstop] \
             VTH_IN [e [expr {($e eq "rise" ? $in_r : $in_f) * $vdd}]] \
             VTH_OUT [e [expr {($oe eq "rise" ? $out_r : $out_f) * $vdd}]]]]
-        lappend jobs [uscurve::spice::job path_${e}_[short $cell]_$corner $deck]
+        # ngspice's warning of a singular matrix while its operating point fails at a cold
+        # corner is no error: the transient operating point follows, and the delay is
+        # measured or the run fails
+        lappend jobs [uscurve::spice::job path_${e}_[short $cell]_$corner $deck tolerate {Warning: singular matrix}]
     }
     return $jobs
 }

@@ -419,18 +419,21 @@ unmet list's counts, as the report gives them.
 - **CI** characterises a fixed sample afresh at 1.80 V (the corner that ships a Liberty) and
   at 0.60 V (one of the supplies that ship none): the spine, o21ai_2 (B1 in three states)
   and xnor2_1 (non-unate); the test suite sets `USCURVE_CORNERS` to those two. The committed
-  samples are checked as they are at all five supplies (`tests/samples.test`): against
-  direct decks at a fixed sample of off-grid points per arc, state and edge (the other four
-  cells at 5 points where the suite characterises, all nine cells at 3 points at 1.20, 0.80
-  and 0.40 V), with every cell's state leakage, the CCS charge of every vector, the same
-  cells' capacitances, and their medians against the shipped tables at 1.80 V; every gate's
-  figure is recorded, so the unmet list CI prints counts them as built. The rings run at
-  all five supplies on those libraries. The fresh sample's direct decks take a fixed sample
-  of 40 off-grid points per cell and 12 index points (`USCURVE_DIRECT_POINTS`, evenly spread
-  over each list; `bin/uscurve all` checks every one). The Liberty tools' tests (liberty,
-  corpus, merge, compare) take under 3 minutes of it. `.ci/run` took 34 and 37 minutes in
-  two runs on 2 cores (taskset, empty HOME, fresh clone; tests/accuracy.test 18-19 of them,
-  tests/samples.test 5-6), 2272 tests; spec `ci_minutes` is 60.
+  samples are checked as they are (`tests/samples.test`): against direct decks at a fixed
+  sample of off-grid points per arc, state and edge (the other four cells at 5 points where
+  the suite characterises, all nine cells at 3 points at 1.20, 0.80 and 0.40 V, and the
+  spine and xnor2_1 at 3 points at -40 and 125 C, ss_100C_1v60 and ff_n40C_1v95), with every
+  cell's state leakage, the CCS charge of every vector, the same cells' capacitances, and
+  their medians against the shipped tables at 1.80 V, ss and ff; every gate's figure is
+  recorded, so the unmet list CI prints counts them as built. The rings run at all five
+  supplies and at -40 and 125 C at 1.80 and 0.40 V on those libraries; at the other
+  temperature corners (no Liberty committed) the VTCs and the closed rings run, and the
+  period ratios and inversion supplies of `reports/corners.md` are checked against them.
+  `tests/corners.test` characterises inv_2 at -41, -40, 125 and 126 C (the extrapolation
+  flag each side of both ends), extracts at RC max and min with LVS, and runs the gmin
+  check. The fresh sample's direct decks take a fixed sample of 40 off-grid points per cell
+  and 12 index points (`USCURVE_DIRECT_POINTS`, evenly spread over each list; `bin/uscurve
+  all` checks every one). CI_TIME_PLACEHOLDER
 
 ## Tools and their limits, as found here
 
