@@ -669,6 +669,13 @@ proc uscurve::ring::measure {args} {
         dict for {cell ties} $rings {
             set sta [sta_run $cell $ties $corner $lib]
             dict set out $cell $corner sta $sta
+            # the write_path_spice cross-check needs ngspice's own operating point: below
+            # 0 C and 1 V its transient fallback (spice::optran_of) did not end within 10
+            # minutes on these decks (inv_2 at -40 C, 0.40 V), so it is not run there
+            if {[uscurve::spice::optran_of $corner] ne ""} {
+                dict set out $cell $corner path_skipped "below 0 C and 1 V ngspice's operating point of the write_path_spice deck needs its transient fallback, which did not end within 10 minutes"
+                continue
+            }
             foreach j [path_jobs $cell $corner $sta] e {rise fall} {
                 lappend jobs $j
                 lappend keys_ [list $cell $corner $e]
@@ -700,16 +707,18 @@ proc uscurve::ring::measure {args} {
             dict set gates ring_f [list got [dict get $ring f] ref $fp kind rel bound $f_rel \
                 error [gate_error [dict get $ring f] $fp rel] pass [gate [dict get $ring f] $fp rel $f_rel]]
             if {!$closed} {
-                set p [dict get $d path]
-                dict set p period [expr {[dict get $p delay_rise] + [dict get $p delay_fall]}]
-                dict set d path $p
                 set ps [dict get $d sta period]
                 set pr [dict get $ring period]
                 dict set gates sta_period [list got $ps ref $pr kind rel bound $path_rel \
                     error [gate_error $ps $pr rel] pass [gate $ps $pr rel $path_rel]]
-                set pw [dict get $p period]
-                dict set d path_vs_ring [gate_error $pw $pr rel]
-                dict set d path_vs_sta [gate_error $pw $ps rel]
+                if {[dict exists $d path]} {
+                    set p [dict get $d path]
+                    dict set p period [expr {[dict get $p delay_rise] + [dict get $p delay_fall]}]
+                    dict set d path $p
+                    set pw [dict get $p period]
+                    dict set d path_vs_ring [gate_error $pw $pr rel]
+                    dict set d path_vs_sta [gate_error $pw $ps rel]
+                }
             }
             dict set d ties $ties
             dict set d gates $gates
@@ -809,10 +818,10 @@ proc uscurve::cli::ring {args} {
                 [uscurve::ring::si [dict get $r tau] s] [uscurve::ring::si [dict get $r f] Hz] \
                 [uscurve::ring::si [dict get $r f_period] Hz] [uscurve::ring::si [dict get $r period] s] \
                 [dict get $r periods]]
-            puts [format "  sta   period %s (rise %s + fall %s, %d iterations)  write_path_spice period %s (vs ring %.2f %%)" \
+            puts [format "  sta   period %s (rise %s + fall %s, %d iterations)  write_path_spice period %s" \
                 [uscurve::ring::si [dict get $d sta period] s] [uscurve::ring::si [dict get $d sta arrival_rise] s] \
                 [uscurve::ring::si [dict get $d sta arrival_fall] s] [dict get $d sta iterations] \
-                [uscurve::ring::si [dict get $d path period] s] [expr {100 * [dict get $d path_vs_ring]}]]
+                [expr {[dict exists $d path] ? [format "%s (vs ring %.2f %%)" [uscurve::ring::si [dict get $d path period] s] [expr {100 * [dict get $d path_vs_ring]}]] : "not run: [dict get $d path_skipped]"}]]
             dict for {g v} [dict get $d gates] {
                 set k [dict get $v kind]
                 set err [expr {$k eq "abs" ? [uscurve::ring::si [dict get $v error] V] : [format "%.3f %%" [expr {100 * [dict get $v error]}]]}]

@@ -7,13 +7,17 @@ set study [uscurve::spec study]
 set nm_abs [uscurve::spec gates noise_margin_abs_v]
 set path_rel [uscurve::spec gates path_rel]
 set f_rel [uscurve::spec study ring rel]
-# every supply of spec supplies_v: our Liberty characterised afresh where the suite does,
-# the committed sample at the others
-set corners $::sample_corners
+# every supply of spec supplies_v at 25 C and the temperature corners with a committed
+# sample: our Liberty characterised afresh where the suite does, the committed sample at
+# the others; the other temperature corners (no Liberty committed) run the VTCs and the
+# closed rings only, and their OpenSTA periods are the main job's (reports/corners.md)
+set corners [concat $::sample_corners [lmap c $::corner_samples {expr {[dict get [uscurve::corner $c] process] eq "tt" ? $c : [continue]}}]]
 set libs {}
 foreach c $corners {
     if {$c ni $::fresh_corners} { dict set libs $c [file join [uscurve::root] samples uscurve_[uscurve::spec library]__$c.lib] }
 }
+package require uscurve::corners_report
+set closed_corners [lmap x [uscurve::corners_report::grid] {expr {[lindex $x 2] in $corners ? [continue] : [lindex $x 2]}}]
 set rings [uscurve::ring::ring_cells]
 
 # A pin's capacitance in F read from a Liberty file by our parser (the set_load reference).
@@ -192,12 +196,78 @@ dict for {cell ties} $rings {
                  [uscurve::ring::gate [expr {$p * (1 - $path_rel + 1e-6)}] $p rel $path_rel]
         } -result {0 1 0 1}
 
+        if {[uscurve::spice::optran_of $corner] ne ""} {
+            test ring-path-$cell-$corner "$cell at $corner (below 0 C and 1 V): the write_path_spice cross-check is not run, and the figure says why" -body {
+                list [dict exists $d path] [string match "below 0 C and 1 V *" [dict get $d path_skipped]]
+            } -result {0 1}
+            continue
+        }
         test ring-path-$cell-$corner "$cell at $corner: the write_path_spice period is within path_rel of the closed ring" -body {
             set p [dict get $d path]
             list [expr {[dict get $p delay_rise] > 0 && [dict get $p delay_fall] > 0}] \
                  [uscurve::ring::gate [dict get $p period] [dict get $d ring period] rel $path_rel]
         } -result {1 1}
     }
+}
+
+# --- the other temperature corners: VTCs and closed rings (no Liberty committed there) ---
+set closed [uscurve::ring::measure -corners $closed_corners -closed]
+test ring-closed-recorded {the other temperature corners' rings and VTC gates are recorded (no OpenSTA period)} -body {
+    set names [uscurve::ring::record_figures $closed]
+    set figs [lmap n $names {uscurve::report::read_figure $n}]
+    list [llength $names] [lsort -unique [lmap f $figs {expr {[dict exists $f gate] ? [dict get $f gate] : "figures"}}]]
+} -result [list [expr {[dict size $rings] * [llength $closed_corners] * 8}] {figures ring_f vtc_nmh vtc_nml vtc_vih vtc_vil vtc_voh vtc_vol}]
+dict for {cell ties} $rings {
+    foreach corner $closed_corners {
+        set vdd [dict get [uscurve::corner $corner] voltage]
+        set d [dict get $closed $cell $corner]
+        test ring-vtc-$cell-$corner "$cell at $corner: sweep and direct VTC agree within noise_margin_abs_v on VIL VIH VOL VOH NMH NML" -body {
+            set bad {}
+            foreach q {vil vih vol voh nmh nml} {
+                set a [dict get $d vtc_sweep $q]; set b [dict get $d vtc_direct $q]
+                if {![uscurve::ring::gate $a $b abs $nm_abs]} { lappend bad "$q $a vs $b" }
+            }
+            set bad
+        } -result {}
+        test ring-closed-$cell-$corner "$cell at $corner: the closed ring oscillates rail to rail; f = 1/(2 N tau) against 1/period within spec study ring rel" -body {
+            set r [dict get $d ring]
+            list [expr {[dict get $r periods] >= 8}] [expr {[dict get $r swing] > 0.9 * $vdd}] \
+                 [uscurve::ring::gate [dict get $r f] [dict get $r f_period] rel $f_rel]
+        } -result {1 1 1}
+    }
+}
+
+# --- temperature inversion: the committed report against these rings ------------------
+# reports/corners.md (bin/uscurve all) gives per supply each ring cell's period ratio to
+# 25 C and the supply below which the period falls as it warms; the same from the rings
+# run here at every supply and temperature must agree with it to its printed digits.
+set every $all
+dict for {cell byc} $closed { dict for {c d} $byc { dict set every $cell $c $d } }
+set inv [uscurve::corners_report::inversion $every]
+set report [uscurve::read_file [file join [uscurve::root] reports corners.md]]
+set temps [lmap t [uscurve::spec temperatures_c] {expr {$t == 25 ? [continue] : $t}}]
+dict for {cell ties} $rings {
+    set short [uscurve::ring::short $cell]
+    test ring-inversion-ratios-$short "$short: the period ratios to 25 C at every supply and temperature agree with reports/corners.md within 0.002" -body {
+        set hdr [lsearch -inline -regexp [split $report \n] {^\| supply \(V\) \|.* C \|}]
+        set cols [lmap x [lrange [split $hdr |] 1 end-1] {string trim $x}]
+        set bad {}
+        foreach v [uscurve::spec supplies_v] {
+            set row [lsearch -inline -regexp [split $report \n] "^\\| $v \\| \[0-9\]"]
+            set vals [lmap x [lrange [split $row |] 1 end-1] {string trim $x}]
+            foreach t $temps {
+                set k [lsearch -exact $cols "$short [uscurve::kit::temp_text $t] C"]
+                set got [dict get $inv $cell ratios $v $t]
+                if {$k < 0 || abs($got - [lindex $vals $k]) > 0.002} { lappend bad "$v V $t C: $got vs [lindex $vals $k]" }
+            }
+        }
+        set bad
+    } -result {}
+    test ring-inversion-cross-$short "$short: the inversion supply agrees with reports/corners.md within 2 mV" -body {
+        set x [dict get $inv $cell cross]
+        if {![regexp -line "^- $short: (\[0-9.\]+) V" $report -> r]} { set r none }
+        expr {$x ne "" && $r ne "none" ? abs($x - $r) <= 0.002 : "$x vs $r"}
+    } -result 1
 }
 
 # --- the fault nor2_nmos_l_double: through the ring period at 1.80, 0.60 and 0.40 V -----
