@@ -126,8 +126,13 @@ proc uscurve::corners_report::write {args} {
     set gc [lmap x [grid] {lindex $x 2}]
     set rcorners [lmap c [dict keys $plan] {expr {$c in $gc ? $c : [continue]}}]
     if {!([complete $rcorners])} { uscurve::fail "corners report: the plan has no tt corner at every supply and temperature of the spec" }
+    # our Liberty at each ring corner: the run's, else written from the plan's results
+    # (write_liberty: an error naming what is missing)
     set rl {}
-    foreach c $rcorners { if {[dict exists $libs $c]} { lappend rl $c [dict get $libs $c] } }
+    foreach c $rcorners {
+        if {![dict exists $libs $c]} { dict set libs $c [uscurve::char::write_liberty -corner $c -cells [dict get $plan $c]] }
+        lappend rl $c [dict get $libs $c]
+    }
     set rings [uscurve::ring::measure -corners $rcorners {*}[expr {[llength $rl] ? [list -liberty $rl] : {}}]]
     set inv [inversion $rings]
     set temps [uscurve::spec temperatures_c]
@@ -160,7 +165,16 @@ proc uscurve::corners_report::write {args} {
     foreach c $cells {
         set x [dict get $inv $c cross]
         set logs [join [lmap p [dict get $inv $c logs] {format "%s V %.3f" {*}$p}] ", "]
-        lappend L "- [short $c]: [expr {$x eq "" ? "no change of sign between [lindex [uscurve::spec supplies_v] end] and [lindex [uscurve::spec supplies_v] 0] V" : [format "%.3f V" $x]}] (ratio [uscurve::kit::temp_text $th] C / [uscurve::kit::temp_text $tl] C: [join [lmap p [dict get $inv $c logs] {format "%s V %.3g" [lindex $p 0] [expr {exp([lindex $p 1])}]}] {, }])."
+        set vs [uscurve::spec supplies_v]
+        set lo [tcl::mathfunc::min {*}$vs]; set hi [tcl::mathfunc::max {*}$vs]
+        if {$x ne ""} {
+            set t [format "%.3f V" $x]
+        } elseif {[lindex [dict get $inv $c logs] 0 1] < 0} {
+            set t "above $hi V: the period falls as it warms at every supply from $lo to $hi V"
+        } else {
+            set t "below $lo V or none: the period rises as it warms at every supply from $lo to $hi V"
+        }
+        lappend L "- [short $c]: $t (ratio [uscurve::kit::temp_text $th] C / [uscurve::kit::temp_text $tl] C: [join [lmap p [dict get $inv $c logs] {format "%s V %.3g" [lindex $p 0] [expr {exp([lindex $p 1])}]}] {, }])."
     }
     lappend L "" "OpenSTA's period on our Liberty against the closed ring (gate [expr {100 * [uscurve::spec gates path_rel]}] %), worst over the ring cells, and the VTC noise margins' worst difference from the direct DC sweep (gate [expr {1000 * [uscurve::spec gates noise_margin_abs_v]}] mV):" ""
     lappend L "| supply (V) | [join [lmap t $temps {string cat "[uscurve::kit::temp_text $t] C period"}] { | }] | [join [lmap t $temps {string cat "[uscurve::kit::temp_text $t] C NM"}] { | }] |"

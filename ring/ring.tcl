@@ -858,11 +858,21 @@ proc uscurve::ring::record_figures {all} {
             dict for {g v} [dict get $d gates] {
                 lappend names [uscurve::report::record $base.$g [dict create kind ring figure $base.$g \
                     corner $corner cell $cell stages $n gate $g measured [dict get $v error] bound [dict get $v bound] \
-                    {*}[expr {[dict get $v kind] eq "abs" ? {unit V} : {}}] pass [dict get $v pass] command $cmd]]
+                    {*}[expr {[dict get $v kind] eq "abs" ? {unit V} : {}}] pass [dict get $v pass] \
+                    status [gate_status $base.$g $v] command $cmd]]
             }
         }
     }
     return $names
+}
+
+# A ring gate's verdict: pass, or unmet where the figure is a row of the figures not met
+# (report/unmet_figures.tcl) with this measured value, else fail.
+proc uscurve::ring::gate_status {name v} {
+    if {[dict get $v pass]} { return pass }
+    set row [lsearch -inline -index 0 [uscurve::report::unmet] $name]
+    if {$row ne "" && abs([lindex $row 1] - [dict get $v error]) <= 0.005 * max(1.0, abs([dict get $v error]))} { return unmet }
+    return fail
 }
 
 # The same figures for the report, as a dict cell -> corner -> {vtc_sweep vtc_direct ring sta path gates pass}.

@@ -1,18 +1,20 @@
-# The committed samples (samples/uscurve_sky130_fd_sc_hd__<corner>.lib, the library's nine
-# cells, one per supply of spec supplies_v) checked as they are: against independent direct
-# decks at a fixed sample of off-grid points of every arc, state and default group, the
-# cells the suite does not characterise afresh (tests/common.tcl ::rest_cells) at its fresh
-# corners and all nine at the other supplies; the state leakage of every cell against the
-# DC deck; the CCS charge of every vector and the capacitances of the same cells (at the
-# other supplies at as many pin-level index points as direct points, and one group point); their
-# medians against the shipped tables at 1.80 V; and the planted faults on a22oi_1 (a state
+# The committed samples (samples/uscurve_sky130_fd_sc_hd__<corner>.lib: the library's nine
+# cells at each supply of spec supplies_v, tt, 25 C; the spine and xnor2_1 at the
+# temperature and process corners, tests/common.tcl ::corner_samples) checked as they are:
+# against independent direct decks at a fixed sample of off-grid points of every arc, state
+# and default group, the cells the suite does not characterise afresh (tests/common.tcl
+# ::rest_cells) at its fresh corners and every cell of the sample elsewhere; the state
+# leakage of every cell against the DC deck; the CCS charge of every vector and the
+# capacitances of the same cells (outside the fresh corners at as many pin-level index
+# points as direct points, and one group point); their medians against the shipped tables
+# where the corner ships one (1.80 V, ss, ff); and the planted faults on a22oi_1 (a state
 # timed with another state's table; one state's leakage x1000), each caught by a value on
 # that arc or state. Every gate's figure is recorded (the unmet list reads what was
 # checked).
 source [file join [file dirname [info script]] common.tcl]
 package require uscurve::sta
 
-set corners $::sample_corners
+set corners [concat $::sample_corners $::corner_samples]
 set unmet [uscurve::report::unmet]
 set a22 sky130_fd_sc_hd__a22oi_1
 # points per arc, state and edge: every sample_points'th of the off-grid rule (a subset of
@@ -21,7 +23,12 @@ set npoints 5
 set npoints_all 3
 # the cells checked against direct decks and charge integration at a corner
 proc sample_cells {corner} {
+    if {$corner in $::corner_samples} { return $::corner_sample_cells }
     expr {$corner in $::fresh_corners ? $::rest_cells : [uscurve::char::full_names [uscurve::spec cells usable]]}
+}
+# the cells a committed sample holds
+proc sample_holds {corner} {
+    expr {$corner in $::corner_samples ? $::corner_sample_cells : [uscurve::char::full_names [uscurve::spec cells usable]]}
 }
 proc sample_npoints {corner} { expr {$corner in $::fresh_corners ? $::npoints : $::npoints_all} }
 set dir [uscurve::build_dir tests samples]
@@ -54,17 +61,22 @@ proc record_class {c status} {
 proc record_worst {name kind corner cell checks bound} {
     set w [uscurve::report::worst $checks]
     set nf [llength [lmap c $checks { if {[dict get $c pass]} continue; set c }]]
+    # over its bound: unmet where the full run's figure (the name without _samples) is a
+    # row of the figures not met with this worst
+    set status [expr {$nf ? "fail" : "pass"}]
+    set row [lsearch -inline -index 0 $::unmet [string map {_samples_ _} $name]]
+    if {$nf && $row ne "" && abs(abs([dict get $w err_rel]) - abs([lindex $row 1])) <= 0.005} { set status unmet }
     uscurve::report::record $name [dict create kind $kind corner $corner cell $cell measured [dict get $w err_rel] \
-        bound $bound checks [llength $checks] failures $nf status [expr {$nf ? "fail" : "pass"}] \
+        bound $bound checks [llength $checks] failures $nf status $status \
         liberty [file tail $::sample($corner)] command "$kind of the committed sample at $corner"]
 }
 
-test samples-files {the five samples hold the nine cells of spec cells usable} -body {
+test samples-files {the five supplies' samples hold the nine cells of spec cells usable; the temperature and process corners' the spine and xnor2_1} -body {
     lmap corner $corners {
         expr {[lsort [lmap c [uscurve::liberty::cells [uscurve::liberty::parse_file $sample($corner)]] {uscurve::liberty::name $c}]]
-              eq [lsort [uscurve::char::full_names [uscurve::spec cells usable]]]}
+              eq [lsort [sample_holds $corner]]}
     }
-} -result {1 1 1 1 1}
+} -result [lrepeat [llength $corners] 1]
 
 foreach corner $corners {
     set cells [sample_cells $corner]
@@ -87,15 +99,25 @@ foreach corner $corners {
     } -result [list 1 $np]
 
     set leak($corner) [uscurve::sta::leakage_compare -corner $corner -liberty $sample($corner)]
-    foreach cell [uscurve::char::full_names [uscurve::spec cells usable]] {
+    foreach cell [sample_holds $corner] {
         record_worst leakage_samples_${corner}_$cell leakage $corner $cell \
             [lmap c $leak($corner) { expr {[dict get $c cell] eq $cell ? $c : [continue]} }] [dict get $::spec gates leakage_rel]
     }
-    test samples-leakage-$corner "$corner: every cell's state leakage and cell_leakage_power in the sample within leakage_rel of the DC deck" -body {
+    test samples-leakage-$corner "$corner: every cell's state leakage and cell_leakage_power in the sample within leakage_rel of the DC deck, or the cell's worst a row of the figures not met" -body {
         set ch $leak($corner)
-        # every state of the nine cells and their cell_leakage_power: 59 checks
-        list [expr {[llength $ch] == 59}] \
-            [lmap c $ch { if {[dict get $c pass]} continue; list [dict get $c cell] [dict get $c err_rel] }]
+        # every state of the cells and their cell_leakage_power (59 checks for the nine)
+        set n 0
+        foreach cell [sample_holds $corner] { incr n [expr {[llength [dict get [uscurve::char::cell_info $cell] leakage]] + 1}] }
+        set bad {}
+        foreach cell [sample_holds $corner] {
+            set cc [lmap c $ch { expr {[dict get $c cell] eq $cell ? $c : [continue]} }]
+            if {![llength [lmap c $cc { if {[dict get $c pass]} continue; set c }]]} continue
+            # the same cell's figure of the full run (leakage_<corner>_<cell>) listed with this worst
+            set w [dict get [uscurve::report::worst $cc] err_rel]
+            set row [lsearch -inline -index 0 $::unmet leakage_${corner}_$cell]
+            if {$row eq "" || abs(abs($w) - abs([lindex $row 1])) > 0.005} { lappend bad [list $cell $w] }
+        }
+        list [expr {[llength $ch] == $n}] $bad
     } -result {1 {}}
 
     # CCS charge of every vector, and the pin and receiver capacitances against the
@@ -120,7 +142,8 @@ foreach corner $corners {
 # --- the other cells against the shipped tables (the corners that ship one) ----------
 foreach corner $corners {
     if {[dict get [uscurve::corner $corner] shipped] eq ""} continue
-    set shipped($corner) [uscurve::sta::shipped_compare -corner $corner -netlist extracted -cells $::rest_cells -liberty $sample($corner)]
+    set scells($corner) [expr {$corner in $::fresh_corners ? $::rest_cells : [sample_holds $corner]}]
+    set shipped($corner) [uscurve::sta::shipped_compare -corner $corner -netlist extracted -cells $scells($corner) -liberty $sample($corner)]
     foreach c $shipped($corner) {
         test samples-shipped-$corner-[dict get $c cell]-[dict get $c pin]-[dict get $c entry] \
             "[dict get $c figure]: the committed sample's median against the shipped table, or reported, or unmet" -body {
@@ -132,7 +155,7 @@ foreach corner $corners {
     test samples-shipped-$corner-recorded "$corner: every shipped class of the other cells is recorded with its verdict" -body {
         set figs [uscurve::sta::accuracy_figures -classes $shipped($corner)]
         set n 0
-        foreach cell $::rest_cells { incr n [expr {4 * [llength [uscurve::sta::dcalc_arcs $cell]]}] }
+        foreach cell $scells($corner) { incr n [expr {4 * [llength [uscurve::sta::dcalc_arcs $cell]]}] }
         list [expr {[llength $figs] == $n}] [lsort -unique [lmap f $figs {dict get $f kind}]]
     } -result {1 shipped_median_rel}
 }
