@@ -433,7 +433,8 @@ unmet list's counts, as the report gives them.
   flag each side of both ends), extracts at RC max and min with LVS, and runs the gmin
   check. The fresh sample's direct decks take a fixed sample of 40 off-grid points per cell
   and 12 index points (`USCURVE_DIRECT_POINTS`, evenly spread over each list; `bin/uscurve
-  all` checks every one). CI_TIME_PLACEHOLDER
+  all` checks every one). The Liberty tools' tests (liberty, corpus, merge, compare) take
+  under 3 minutes of it; spec `ci_minutes` is 60.
 
 ## Tools and their limits, as found here
 
