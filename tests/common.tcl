@@ -15,6 +15,10 @@ interp alias {} within {} uscurve::report::within
 set ::fresh_new tt_025C_0v60
 set ::fresh_corners [list tt_025C_1v80 $::fresh_new]
 set ::sample_corners {tt_025C_1v80 tt_025C_1v20 tt_025C_0v80 tt_025C_0v60 tt_025C_0v40}
+# The committed samples of the temperature and process corners, each holding the spine and
+# xnor2_1 (the other corners' libraries stay in build/, their figures in the reports).
+set ::corner_samples {tt_n40C_1v80 tt_125C_1v80 tt_n40C_0v40 tt_125C_0v40 ss_100C_1v60 ff_n40C_1v95}
+set ::corner_sample_cells [uscurve::full_names [concat [uscurve::spec cells spine] xnor2_1]]
 # what a command run without -corners takes here (bin/uscurve all, check, ring, report)
 set ::env(USCURVE_CORNERS) $::fresh_corners
 # the direct decks check a fixed sample of 40 off-grid points per cell here (evenly spread
