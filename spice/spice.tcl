@@ -215,8 +215,14 @@ proc uscurve::spice::prepare {job} {
     set h [deck_hash $deck]
     set dir [file join [cache_dir] [dict get $job tag]-[string range $h 0 15]]
     set res [dict create tag [dict get $job tag] dir $dir deck [file join $dir deck.sp] hash $h]
-    # error lines the deck expects (a leakage ladder's operating points that do not converge)
-    if {[dict exists $job tolerate]} { dict set res tolerate [dict get $job tolerate] }
+    # error lines the deck expects (a leakage ladder's operating points that do not converge;
+    # below 0 C, ngspice's warning of a singular matrix while its operating point fails
+    # before its transient fallback takes over: the deck's own measurements still decide)
+    set tol [expr {[dict exists $job tolerate] ? [dict get $job tolerate] : ""}]
+    if {[regexp -line {^\.temp\s+(-[0-9.eE+-]+)\s*$} $deck]} {
+        set tol [join [concat [expr {$tol eq "" ? {} : [list $tol]}] {{Warning: singular matrix}}] |]
+    }
+    if {$tol ne ""} { dict set res tolerate $tol }
     if {[file exists [file join $dir results.tcl]]} {
         set saved [uscurve::read_file [file join $dir results.tcl]]
         dict set res records [dict get $saved records]
