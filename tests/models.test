@@ -224,14 +224,15 @@ test models-trim-3 {the globals are kept: the section's own .param lines and the
 
 # ---------------------------------------------------------------- models_lines
 
-test models-lines-1 {without -netlist the full section as before; with it the trimmed .include and the same .temp, the same text each time} -body {
+test models-lines-1 {without -netlist the full section as before; with it the trimmed .include and the same .temp and gmin, the same text each time} -body {
     set full [uscurve::spice::models_lines tt_025C_0v40]
     set net [uscurve::extract::netlist_for $::inv]
     set a [uscurve::spice::models_lines tt_025C_0v40 -netlist $net -cells [list $::inv]]
     set b [uscurve::spice::models_lines tt_025C_0v40 -netlist $net -cells [list $::inv]]
-    list [expr {$full eq ".lib \"$::model_file\" $::section\n.temp 25"}] \
-        [deck_library $a] [lindex [split $a \n] 1] [expr {$a eq $b}]
-} -result {1 trimmed {.temp 25} 1}
+    set g [dict get [uscurve::kit::get] models gmin]
+    list [expr {$full eq ".lib \"$::model_file\" $::section\n.temp 25\n.options gmin=$g"}] \
+        [deck_library $a] [lrange [split $a \n] 1 2] [expr {$a eq $b}]
+} -result [list 1 trimmed [list {.temp 25} ".options gmin=[dict get [uscurve::kit::get] models gmin]"] 1]
 
 test models-lines-2 {-netlist needs -cells; a cell the netlist lacks is an error naming it} -body {
     set net [uscurve::extract::netlist_for $::inv]

@@ -60,13 +60,14 @@ proc ::rt::files {} {
     return $fs
 }
 
-test readers-files {there are Liberty files to check: the subset, the spine's two libraries and the six samples (five supplies, and the five merged)} -body {
+test readers-files {there are Liberty files to check: the subset, the spine's two libraries and the samples (five supplies, the five merged, and the temperature and process corners)} -body {
     set fs [::rt::files]
     puts "readers: [llength $fs] Liberty files: [lmap f $fs {file tail $f}]"
     list [expr {$::rt::subset in $fs}] $::rt::made_err [dict keys $::rt::made] \
         [lmap f [dict values $::rt::made] {expr {[file dirname $f] eq [uscurve::build_dir lib]}}] \
         [llength [glob -nocomplain -directory [file join $::rt::root samples] *.lib]] [llength $fs]
-} -result [list 1 {} $::fresh_corners {1 1} 6 9]
+} -result [list 1 {} $::fresh_corners {1 1} [expr {[llength $::sample_corners] + 1 + [llength $::corner_samples]}] \
+              [expr {3 + [llength $::sample_corners] + 1 + [llength $::corner_samples]}]]
 
 test readers-files-stray {a library left in the build folder (a one-cell subset, or no Liberty at all) is not a file to check} -body {
     set stray [file join [uscurve::build_dir lib] uscurve_sky130_fd_sc_hd__tt_025C_1v80__readers_test_stray.lib]
