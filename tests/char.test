@@ -174,7 +174,7 @@ test settle-1 {a point whose output never settles is an error naming the deck an
     rename ::uscurve::char::ramp_guess_real ::uscurve::char::ramp_guess
 } -returnCodes error -match glob -result {deck */settle_sky130_fd_sc_hd__inv_2_tt_025C_0v40_schematic-*/deck.sp point 0: output did not settle*}
 
-test session-1 {characterize runs one ngspice session per cell and supply, the largest first (and, at a corner with no shipped Liberty, one grid-sizing session per supply)} -setup {
+test session-1 {characterize runs one ngspice session per cell and supply, the largest first, then one leakage session per cell and supply (and, at a corner with no shipped Liberty, one grid-sizing session per supply)} -setup {
     array unset uscurve::char::grid_ratios
     rename ::uscurve::spice::run_jobs ::uscurve::spice::run_jobs_real
     set ::seen {}
@@ -190,7 +190,7 @@ test session-1 {characterize runs one ngspice session per cell and supply, the l
 } -cleanup {
     rename ::uscurve::spice::run_jobs {}
     rename ::uscurve::spice::run_jobs_real ::uscurve::spice::run_jobs
-} -result {char_sky130_fd_sc_hd__nand2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__inv_2_tt_025C_1v80_extracted grid_sky130_fd_sc_hd__inv_2_tt_025C_0v60_schematic grid_sky130_fd_sc_hd__inv_2_tt_025C_1v80_schematic char_sky130_fd_sc_hd__nand2_1_tt_025C_0v60_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_0v60_extracted char_sky130_fd_sc_hd__inv_2_tt_025C_0v60_extracted}
+} -result {char_sky130_fd_sc_hd__nand2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_1v80_extracted char_sky130_fd_sc_hd__inv_2_tt_025C_1v80_extracted leak_sky130_fd_sc_hd__inv_2_tt_025C_1v80_extracted leak_sky130_fd_sc_hd__nand2_1_tt_025C_1v80_extracted leak_sky130_fd_sc_hd__nor2_1_tt_025C_1v80_extracted grid_sky130_fd_sc_hd__inv_2_tt_025C_0v60_schematic grid_sky130_fd_sc_hd__inv_2_tt_025C_1v80_schematic char_sky130_fd_sc_hd__nand2_1_tt_025C_0v60_extracted char_sky130_fd_sc_hd__nor2_1_tt_025C_0v60_extracted char_sky130_fd_sc_hd__inv_2_tt_025C_0v60_extracted leak_sky130_fd_sc_hd__inv_2_tt_025C_0v60_extracted leak_sky130_fd_sc_hd__nand2_1_tt_025C_0v60_extracted leak_sky130_fd_sc_hd__nor2_1_tt_025C_0v60_extracted}
 
 test session-2 {every point of a cell and supply is a transient inside its one deck} -body {
     set c sky130_fd_sc_hd__nand2_1

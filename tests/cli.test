@@ -106,15 +106,15 @@ foreach {::name ::case} [list \
     cell       [list characterize -cells nand2_x -corner tt_025C_1v80 \
                     "uscurve characterize: unknown cell 'nand2_x': sky130_fd_sc_hd in kit sky130A has no sky130_fd_sc_hd__nand2_x (nearest: nand2_1, nand2_2, nand2_4)"] \
     corner     [list characterize -cells inv_2 -corner tt_025C_1v8 \
-                    "uscurve characterize: unknown corner 'tt_025C_1v8' (kit sky130A has 17 corners; nearest: tt_025C_1v80, tt_025C_0v80, tt_025C_1v20)"] \
+                    "uscurve characterize: unknown corner 'tt_025C_1v8': not a corner of kit sky130A nor a name of the form <process>_<temp>C_<X>v<YY> with process tt, ss, ff (e.g. tt_n40C_1v60, ss_100C_1v80); nearest: tt_025C_1v80, tt_025C_0v80, tt_025C_1v20"] \
     netlist    [list characterize -cells inv_2 -corner tt_025C_1v80 -netlist layout \
                     "uscurve characterize: -netlist 'layout' is neither extracted, schematic nor a netlist file; usage: $::cli_usage"] \
     arc        [list characterize -cells ebufn_1 -corner tt_025C_1v80 "uscurve characterize: cell sky130_fd_sc_hd__ebufn_1: pin TE_B does not affect Z"] \
     extract    [list extract -cells foo_1 "uscurve extract: unknown cell 'foo_1': sky130_fd_sc_hd in kit sky130A has no sky130_fd_sc_hd__foo_1 (nearest: fa_1, fah_1)"] \
     lvs-rc     [list lvs -cells inv_2 -rc typ "uscurve lvs: -rc 'typ' is not an RC corner of kit sky130A (nom, max, min); usage: uscurve lvs *"] \
-    ring       [list ring -corners tt_025C_1v8 "uscurve ring: unknown corner 'tt_025C_1v8' *"] \
+    ring       [list ring -corners tt_025C_1v8 "uscurve ring: unknown corner 'tt_025C_1v8': *"] \
     check      [list check -cells inv_2 -cells nand2_1 "uscurve check: -cells given twice; usage: uscurve check *"] \
-    report     [list report -corners {tt_025C_1v80 xx} "uscurve report: unknown corner 'xx' *"] \
+    report     [list report -corners {tt_025C_1v80 xx} "uscurve report: unknown corner 'xx': *"] \
     all        [list all -cells foo_1 "uscurve all: unknown cell 'foo_1': sky130_fd_sc_hd in kit sky130A has no sky130_fd_sc_hd__foo_1 (nearest: fa_1, fah_1)"] \
     diff       [list diff -bogus "uscurve diff: -bogus is not a known keyword or flag; usage: uscurve diff A B *"] \
     subset     [list subset -cell x "uscurve subset: -cell is not a known keyword or flag; usage: uscurve subset -cells {CELL ...} -o OUT FILE"] \

@@ -83,14 +83,14 @@ test leak-fault-plant-absent {planting on a state the cell lacks is an error nam
 } -returnCodes error -match glob -result "plant_leakage: * cell $nor has 0 leakage_power groups with when \"A\""
 
 # --- independence of the reference deck -------------------------------------------------
-test leak-deck-1 {the reference deck reads source power @V[p]; no i(v...) current arithmetic, no sense or ramp sources, the characterisation's gmin and abstol} -body {
+test leak-deck-1 {the reference deck reads source power @V[p]; no i(v...) current arithmetic, no sense or ramp sources, the characterisation's gmin and abstol, every state at each gmin of the ladder} -body {
     set ref [dict get [uscurve::sta::leakage_job $nor tt_025C_1v80] deck]
     set char [uscurve::char::deck_leakage [uscurve::char::cell_info $nor] 1.80]
     list [regexp {i\(v} $char] [regexp -nocase {i\(v} $ref] [regexp -nocase {pwl|\mVi_|\mVo\M} $ref] \
         [regexp {let p_vpwr = -@vsup_vpwr\[p\]} $ref] [regexp {let p_vpb = -@vsup_vpb\[p\]} $ref] \
         [string match "*.options gmin=$uscurve::char::leak_gmin abstol=$uscurve::char::leak_abstol*" $ref] \
         [regexp -all {\mop\M} $ref]
-} -result {1 0 0 1 1 1 4}
+} -result [list 1 0 0 1 1 1 [expr {4 * [llength $uscurve::char::leak_ladder]}]]
 
 test leak-usage-1 {leakage_compare without -liberty is an error with its usage} -body {
     uscurve::sta::leakage_compare -corner tt_025C_1v80

@@ -289,7 +289,7 @@ test scale-cli-errors "errors are one line, exit 2: a missing flag, an unknown c
     set out {}
     foreach {args pat} [list \
         [list -from $src -to $to] {scale: -o is required; usage: uscurve scale -from file -to corner -o out} \
-        [list -from $src -to tt_025C_0v45 -o $o] {unknown corner*} \
+        [list -from $src -to xx_025C_0v45 -o $o] {unknown corner*} \
         [list -from $src -to tt_125C_1v80 -o $o] {*differ in temperature*scale changes the supply only*} \
         [list -from $nocorner -to $to -o $o] {*nocorner.lib: its default_operating_conditions 'typical' is not a corner of kit sky130A*}] {
         lassign [run3 scale {*}$args] status - err
