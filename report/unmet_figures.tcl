@@ -20,37 +20,37 @@ return {
         {median -19.9 % (schematic netlist -25.7 %, largest load -8.5 % / -9.4 %): no state of A1 is the kit's table -- the other state A1|!A0&S gives cell_fall -4.8 % but rise_transition +22.7 % -- so the kit's A1 tables are no single state of these models}}
     {direct_worst/tt_025C_1v80/sky130_fd_sc_hd__clkinv_8/A/cell_fall -0.0618 0.05
         {5 of 103 off-grid points, all in index_2[7..8] = 0.098..0.369 pF, the shipped index's widest step (3.7x), which the grid rule does not refine: bilinear interpolation of the delay's curvature in load}}
-    {direct_worst/tt_025C_0v40/sky130_fd_sc_hd__buf_2/A/fall_transition 0.0520 0.05
+    {direct_worst/tt_025C_0v40/sky130_fd_sc_hd__buf_2/A/fall_transition 0.0521 0.05
         {2 of 148 off-grid points, in index_1[8..9] = 62150..94370 ns, where the output transition turns from the cell's own (3160 ns) to following the input (4270 ns): bilinear interpolation across that knee}}
-    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__a22oi_1/slew_far 0.2220 0.05
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__a22oi_1/slew_far 0.2285 0.05
         {40 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 %}}
-    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__buf_2/slew_far 0.1124 0.05
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__buf_2/slew_far 0.1132 0.05
         {4 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.4 %}}
-    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__clkinv_8/slew_drv 0.0616 0.05
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__clkinv_8/slew_drv 0.0599 0.05
         {1 of 10 points (A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.3 %}}
-    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__clkinv_8/slew_far 0.1255 0.05
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__clkinv_8/slew_far 0.1240 0.05
         {1 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.3 %}}
-    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/slew_far 0.1895 0.05
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__inv_2/slew_far 0.1907 0.05
         {5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.4 %}}
-    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__mux2i_1/slew_far 0.2840 0.05
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__mux2i_1/slew_far 0.2895 0.05
         {24 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.8 %}}
-    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/slew_far 0.1986 0.05
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nand2_1/slew_far 0.2025 0.05
         {8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.8 %}}
-    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/slew_drv -0.0519 0.05
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/slew_drv -0.0556 0.05
         {2 of 20 points (B->Y fall, point k=0): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.9 %}}
-    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/slew_far 0.3133 0.05
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__nor2_1/slew_far 0.3160 0.05
         {8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.1 %}}
-    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__o21ai_2/slew_far 0.2759 0.05
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__o21ai_2/slew_far 0.2856 0.05
         {18 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.3 %}}
-    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__xnor2_1/slew_far 0.2598 0.05
+    {ccs_ceff/tt_025C_0v40/sky130_fd_sc_hd__xnor2_1/slew_far 0.2666 0.05
         {14 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.6 %}}
-    {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__a22oi_1/slew_far 0.1357 0.05
+    {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__a22oi_1/slew_far 0.1353 0.05
         {68 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.2 %}}
     {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__buf_2/slew_far 0.1115 0.05
         {5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.9 %}}
     {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__inv_2/slew_far 0.0721 0.05
         {2 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.8 %}}
-    {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__mux2i_1/slew_far 0.2659 0.05
+    {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__mux2i_1/slew_far 0.2663 0.05
         {36 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.6 %}}
     {ccs_ceff/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/slew_far 0.1095 0.05
         {13 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.5 %}}
@@ -62,7 +62,7 @@ return {
         {24 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.3 %}}
     {direct_worst/tt_025C_0v60/sky130_fd_sc_hd__buf_2/A/fall_transition 0.0589 0.05
         {4 of 148 off-grid points, in index_1[9..10] = 1078..1637 ns at the two smallest loads, where the output transition turns from the cell's own (42 ns) to following the input (54 ns, then 80 ns at 2485 ns): bilinear interpolation across that knee}}
-    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__a22oi_1/slew_far 0.1797 0.05
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__a22oi_1/slew_far 0.1802 0.05
         {40 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.9 %}}
     {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__buf_2/slew_far 0.0733 0.05
         {3 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.5 %}}
@@ -70,21 +70,21 @@ return {
         {2 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 %}}
     {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__inv_2/slew_far 0.1444 0.05
         {4 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.1 %}}
-    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__mux2i_1/slew_far 0.2204 0.05
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__mux2i_1/slew_far 0.2210 0.05
         {25 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.2 %}}
-    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__nand2_1/slew_far 0.1639 0.05
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__nand2_1/slew_far 0.1600 0.05
         {6 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.7 %}}
     {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__nor2_1/slew_drv -0.0567 0.05
         {1 of 20 points (worst B->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.1 %}}
-    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__nor2_1/slew_far 0.3020 0.05
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__nor2_1/slew_far 0.3021 0.05
         {10 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.4 %}}
-    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__o21ai_2/slew_far 0.2220 0.05
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__o21ai_2/slew_far 0.2219 0.05
         {18 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.8 %}}
-    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__xnor2_1/slew_drv -0.0512 0.05
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__xnor2_1/slew_drv -0.0520 0.05
         {1 of 40 points (worst B|!A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.7 %}}
-    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__xnor2_1/slew_far 0.2339 0.05
+    {ccs_ceff/tt_025C_1v20/sky130_fd_sc_hd__xnor2_1/slew_far 0.2371 0.05
         {13 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.1 %}}
-    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__a22oi_1/slew_far 0.3094 0.05
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__a22oi_1/slew_far 0.3047 0.05
         {48 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.9 %}}
     {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__buf_2/slew_far 0.0821 0.05
         {3 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.4 %}}
@@ -92,25 +92,25 @@ return {
         {4 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 %}}
     {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__inv_2/slew_far 0.2409 0.05
         {5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.1 %}}
-    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__mux2i_1/slew_drv -0.0590 0.05
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__mux2i_1/slew_drv -0.0592 0.05
         {7 of 60 points (worst S|!A0&A1->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.4 %}}
-    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__mux2i_1/slew_far 0.3360 0.05
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__mux2i_1/slew_far 0.3359 0.05
         {26 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.3 %}}
-    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nand2_1/slew_drv -0.0603 0.05
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nand2_1/slew_drv -0.0606 0.05
         {1 of 20 points (worst B->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.7 %}}
-    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nand2_1/slew_far 0.3121 0.05
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nand2_1/slew_far 0.3124 0.05
         {8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.2 %}}
-    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nor2_1/slew_drv -0.0500 0.05
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nor2_1/slew_drv -0.0501 0.05
         {1 of 20 points (worst B->Y fall, point k=0): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.8 %}}
     {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__nor2_1/slew_far 0.3299 0.05
         {8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.6 %}}
-    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__o21ai_2/slew_drv -0.0592 0.05
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__o21ai_2/slew_drv -0.0600 0.05
         {3 of 50 points (worst A2->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.0 %}}
-    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__o21ai_2/slew_far 0.3596 0.05
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__o21ai_2/slew_far 0.3624 0.05
         {22 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.9 %}}
-    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__xnor2_1/slew_drv -0.0686 0.05
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__xnor2_1/slew_drv -0.0682 0.05
         {3 of 40 points (worst B|!A->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.0 %}}
-    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__xnor2_1/slew_far 0.3111 0.05
+    {ccs_ceff/tt_025C_0v80/sky130_fd_sc_hd__xnor2_1/slew_far 0.3106 0.05
         {16 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.1 %}}
     {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__a22oi_1/slew_far 0.2666 0.05
         {44 of 120 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.0 %}}
@@ -118,13 +118,13 @@ return {
         {3 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.5 %}}
     {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__clkinv_8/slew_drv 0.0616 0.05
         {1 of 10 points (worst A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.9 %}}
-    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__clkinv_8/slew_far 0.1447 0.05
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__clkinv_8/slew_far 0.1446 0.05
         {3 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.9 %}}
     {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__inv_2/slew_far 0.2373 0.05
         {5 of 10 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.9 %}}
-    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__mux2i_1/slew_drv -0.0546 0.05
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__mux2i_1/slew_drv -0.0549 0.05
         {4 of 60 points (worst A1|A0&S->Y fall, point k=1): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.1 %}}
-    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__mux2i_1/slew_far 0.3015 0.05
+    {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__mux2i_1/slew_far 0.3030 0.05
         {26 of 60 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.5 %}}
     {ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__nand2_1/slew_far 0.2571 0.05
         {8 of 20 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.8 %}}
@@ -520,4 +520,350 @@ return {
         {median -33.4% against the shipped table; the same class is -21.1% at tt_025C_1v80, so the models' ss/tt ratio of cell_rise is 0.84 of the shipped file's: the models slow down less from tt to ss than the shipped tables do (the device models' corner spread as measured)}}
     {shipped_median_rel/ss_100C_1v60/schematic/sky130_fd_sc_hd__xnor2_1/B|A/fall_transition -0.2908 0.25
         {median -29.1% against the shipped table; the same class is -16.0% at tt_025C_1v80, so the models' ss/tt ratio of fall_transition is 0.84 of the shipped file's: the models slow down less from tt to ss than the shipped tables do (the device models' corner spread as measured)}}
+    {ccs_ceff/ff_n40C_1v95/sky130_fd_sc_hd__a22oi_1/slew_far 0.1417 0.05
+        {71 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.2 %}}
+    {ccs_ceff/ff_n40C_1v95/sky130_fd_sc_hd__buf_2/slew_far 0.1020 0.05
+        {5 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.3 %}}
+    {ccs_ceff/ff_n40C_1v95/sky130_fd_sc_hd__inv_2/slew_far 0.0691 0.05
+        {1 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 7.8 %}}
+    {ccs_ceff/ff_n40C_1v95/sky130_fd_sc_hd__mux2i_1/slew_far 0.2976 0.05
+        {32 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.6 %}}
+    {ccs_ceff/ff_n40C_1v95/sky130_fd_sc_hd__nand2_1/slew_drv -0.0513 0.05
+        {1 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 4.2 %}}
+    {ccs_ceff/ff_n40C_1v95/sky130_fd_sc_hd__nand2_1/slew_far 0.1110 0.05
+        {9 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.8 %}}
+    {ccs_ceff/ff_n40C_1v95/sky130_fd_sc_hd__nor2_1/delay_far -0.0545 0.05
+        {OpenSTA's ccs_ceff delay with a pi load -5.5 % from ngspice with the same load, at ff_n40C_1v95 only (within the gate at the 25 C corners); the cell's vectors rebuild the lumped-load delay within -0.1% (ccs_vector_delay) and its NLDM tables pass the direct gate, so the miss is in ccs_ceff's effective-capacitance fit on these vectors at this corner; its cause is not measured further}}
+    {ccs_ceff/ff_n40C_1v95/sky130_fd_sc_hd__nor2_1/slew_drv -0.0532 0.05
+        {1 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 3.4 %}}
+    {ccs_ceff/ff_n40C_1v95/sky130_fd_sc_hd__nor2_1/slew_far 0.1367 0.05
+        {11 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 5.5 %}}
+    {ccs_ceff/ff_n40C_1v95/sky130_fd_sc_hd__o21ai_2/slew_far 0.0985 0.05
+        {13 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.5 %}}
+    {ccs_ceff/ff_n40C_1v95/sky130_fd_sc_hd__xnor2_1/slew_drv -0.0574 0.05
+        {1 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 2.8 %}}
+    {ccs_ceff/ff_n40C_1v95/sky130_fd_sc_hd__xnor2_1/slew_far 0.1452 0.05
+        {26 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.6 %}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__a22oi_1/slew_far 0.1237 0.05
+        {62 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.1 %}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__buf_2/slew_far 0.1423 0.05
+        {6 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.8 %}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/slew_far 0.0671 0.05
+        {2 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.2 %}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__inv_2/delay_drv -0.0573 0.05
+        {OpenSTA's ccs_ceff delay with a pi load -5.7 % from ngspice with the same load, at ss_100C_1v60 only (within the gate at the 25 C corners); the cell's vectors rebuild the lumped-load delay within +0.0% (ccs_vector_delay) and its NLDM tables pass the direct gate, so the miss is in ccs_ceff's effective-capacitance fit on these vectors at this corner; its cause is not measured further}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__inv_2/delay_far -0.0605 0.05
+        {OpenSTA's ccs_ceff delay with a pi load -6.0 % from ngspice with the same load, at ss_100C_1v60 only (within the gate at the 25 C corners); the cell's vectors rebuild the lumped-load delay within +0.0% (ccs_vector_delay) and its NLDM tables pass the direct gate, so the miss is in ccs_ceff's effective-capacitance fit on these vectors at this corner; its cause is not measured further}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__inv_2/slew_drv -0.0512 0.05
+        {1 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 5.7 %}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__inv_2/slew_far 0.0887 0.05
+        {2 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 6.0 %}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__mux2i_1/slew_far 0.2572 0.05
+        {30 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.5 %}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__nand2_1/slew_far 0.0970 0.05
+        {11 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.7 %}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__nor2_1/slew_drv -0.0519 0.05
+        {1 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 4.1 %}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__nor2_1/slew_far 0.1139 0.05
+        {12 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.9 %}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__o21ai_2/slew_far 0.1071 0.05
+        {14 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 5.0 %}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__xnor2_1/slew_drv -0.0502 0.05
+        {1 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 2.9 %}}
+    {ccs_ceff/ss_100C_1v60/sky130_fd_sc_hd__xnor2_1/slew_far 0.1739 0.05
+        {24 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.1 %}}
+    {ccs_ceff/tt_125C_0v40/sky130_fd_sc_hd__a22oi_1/slew_far 0.1370 0.05
+        {23 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.5 %}}
+    {ccs_ceff/tt_125C_0v40/sky130_fd_sc_hd__buf_2/slew_far 0.0796 0.05
+        {2 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.7 %}}
+    {ccs_ceff/tt_125C_0v40/sky130_fd_sc_hd__clkinv_8/slew_far 0.1299 0.05
+        {4 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.8 %}}
+    {ccs_ceff/tt_125C_0v40/sky130_fd_sc_hd__inv_2/slew_far 0.1555 0.05
+        {5 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.5 %}}
+    {ccs_ceff/tt_125C_0v40/sky130_fd_sc_hd__mux2i_1/slew_far 0.1773 0.05
+        {19 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.0 %}}
+    {ccs_ceff/tt_125C_0v40/sky130_fd_sc_hd__nand2_1/slew_far 0.2164 0.05
+        {8 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 %}}
+    {ccs_ceff/tt_125C_0v40/sky130_fd_sc_hd__nor2_1/slew_far 0.1027 0.05
+        {8 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.7 %}}
+    {ccs_ceff/tt_125C_0v40/sky130_fd_sc_hd__o21ai_2/slew_far 0.1843 0.05
+        {15 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.7 %}}
+    {ccs_ceff/tt_125C_0v40/sky130_fd_sc_hd__xnor2_1/slew_far 0.1101 0.05
+        {12 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.6 %}}
+    {ccs_ceff/tt_125C_0v60/sky130_fd_sc_hd__inv_2/slew_far 0.1269 0.05
+        {4 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.3 %}}
+    {ccs_ceff/tt_125C_0v60/sky130_fd_sc_hd__nand2_1/slew_far 0.1351 0.05
+        {6 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.5 %}}
+    {ccs_ceff/tt_125C_0v60/sky130_fd_sc_hd__nor2_1/slew_far 0.1562 0.05
+        {7 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.5 %}}
+    {ccs_ceff/tt_125C_0v80/sky130_fd_sc_hd__inv_2/slew_far 0.1616 0.05
+        {5 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.4 %}}
+    {ccs_ceff/tt_125C_0v80/sky130_fd_sc_hd__nand2_1/slew_far 0.1211 0.05
+        {8 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.4 %}}
+    {ccs_ceff/tt_125C_0v80/sky130_fd_sc_hd__nor2_1/slew_far 0.2696 0.05
+        {8 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.1 %}}
+    {ccs_ceff/tt_125C_1v20/sky130_fd_sc_hd__inv_2/slew_far 0.1491 0.05
+        {5 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.5 %}}
+    {ccs_ceff/tt_125C_1v20/sky130_fd_sc_hd__nand2_1/slew_far 0.1182 0.05
+        {8 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.7 %}}
+    {ccs_ceff/tt_125C_1v20/sky130_fd_sc_hd__nor2_1/slew_far 0.2312 0.05
+        {8 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.3 %}}
+    {ccs_ceff/tt_125C_1v80/sky130_fd_sc_hd__a22oi_1/slew_far 0.1109 0.05
+        {20 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.9 %}}
+    {ccs_ceff/tt_125C_1v80/sky130_fd_sc_hd__inv_2/slew_far 0.0836 0.05
+        {1 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.9 %}}
+    {ccs_ceff/tt_125C_1v80/sky130_fd_sc_hd__mux2i_1/slew_far 0.1153 0.05
+        {13 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.9 %}}
+    {ccs_ceff/tt_125C_1v80/sky130_fd_sc_hd__nand2_1/slew_far 0.0973 0.05
+        {8 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.8 %}}
+    {ccs_ceff/tt_125C_1v80/sky130_fd_sc_hd__nor2_1/slew_far 0.1511 0.05
+        {6 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.6 %}}
+    {ccs_ceff/tt_125C_1v80/sky130_fd_sc_hd__o21ai_2/slew_far 0.1281 0.05
+        {9 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.5 %}}
+    {ccs_ceff/tt_125C_1v80/sky130_fd_sc_hd__xnor2_1/slew_far 0.1483 0.05
+        {10 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.9 %}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/delay_far -0.0802 0.05
+        {OpenSTA's ccs_ceff delay with a pi load -8.0 % from ngspice with the same load, at tt_n40C_0v40 only (within the gate at the 25 C corners); the cell's vectors rebuild the lumped-load delay within -1.1% (ccs_vector_delay) and its NLDM tables pass the direct gate, so the miss is in ccs_ceff's effective-capacitance fit on these vectors at this corner; its cause is not measured further}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/slew_far 0.4123 0.05
+        {48 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 8.0 %}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__buf_2/slew_far 0.1996 0.05
+        {5 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.5 %}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__clkinv_8/slew_far 0.0751 0.05
+        {3 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.4 %}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__inv_2/slew_far 0.1688 0.05
+        {5 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.2 %}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/delay_far -0.0813 0.05
+        {OpenSTA's ccs_ceff delay with a pi load -8.1 % from ngspice with the same load, at tt_n40C_0v40 only (within the gate at the 25 C corners); the cell's vectors rebuild the lumped-load delay within +1.0% (ccs_vector_delay) and its NLDM tables pass the direct gate, so the miss is in ccs_ceff's effective-capacitance fit on these vectors at this corner; its cause is not measured further}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/slew_drv -0.0546 0.05
+        {3 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 2.9 %}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/slew_far 0.3283 0.05
+        {24 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 8.1 %}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__nand2_1/slew_far 0.2865 0.05
+        {8 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.4 %}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/delay_far -0.0833 0.05
+        {OpenSTA's ccs_ceff delay with a pi load -8.3 % from ngspice with the same load, at tt_n40C_0v40 only (within the gate at the 25 C corners); the cell's vectors rebuild the lumped-load delay within +1.6% (ccs_vector_delay) and its NLDM tables pass the direct gate, so the miss is in ccs_ceff's effective-capacitance fit on these vectors at this corner; its cause is not measured further}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/slew_far 0.2943 0.05
+        {8 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 8.3 %}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/delay_far -0.0579 0.05
+        {OpenSTA's ccs_ceff delay with a pi load -5.8 % from ngspice with the same load, at tt_n40C_0v40 only (within the gate at the 25 C corners); the cell's vectors rebuild the lumped-load delay within +5.2% (ccs_vector_delay) and its NLDM tables pass the direct gate, so the miss is in ccs_ceff's effective-capacitance fit on these vectors at this corner; its cause is not measured further}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/slew_far 0.3882 0.05
+        {20 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 5.8 %}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/delay_far -0.0828 0.05
+        {OpenSTA's ccs_ceff delay with a pi load -8.3 % from ngspice with the same load, at tt_n40C_0v40 only (within the gate at the 25 C corners); the cell's vectors rebuild the lumped-load delay within +1.0% (ccs_vector_delay) and its NLDM tables pass the direct gate, so the miss is in ccs_ceff's effective-capacitance fit on these vectors at this corner; its cause is not measured further}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/slew_drv 0.1212 0.05
+        {5 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 2.3 %}}
+    {ccs_ceff/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/slew_far 0.3166 0.05
+        {16 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 8.3 %}}
+    {ccs_ceff/tt_n40C_0v60/sky130_fd_sc_hd__inv_2/slew_drv -0.0588 0.05
+        {1 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.2 %}}
+    {ccs_ceff/tt_n40C_0v60/sky130_fd_sc_hd__inv_2/slew_far 0.2453 0.05
+        {5 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.4 %}}
+    {ccs_ceff/tt_n40C_0v60/sky130_fd_sc_hd__nand2_1/slew_far 0.3367 0.05
+        {10 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.1 %}}
+    {ccs_ceff/tt_n40C_0v60/sky130_fd_sc_hd__nor2_1/delay_far -0.0764 0.05
+        {OpenSTA's ccs_ceff delay with a pi load -7.6 % from ngspice with the same load, at tt_n40C_0v60 only (within the gate at the 25 C corners); the cell's vectors rebuild the lumped-load delay within -1.1% (ccs_vector_delay) and its NLDM tables pass the direct gate, so the miss is in ccs_ceff's effective-capacitance fit on these vectors at this corner; its cause is not measured further}}
+    {ccs_ceff/tt_n40C_0v60/sky130_fd_sc_hd__nor2_1/slew_far 0.3210 0.05
+        {8 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 7.6 %}}
+    {ccs_ceff/tt_n40C_0v80/sky130_fd_sc_hd__inv_2/slew_drv -0.0781 0.05
+        {2 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.2 %}}
+    {ccs_ceff/tt_n40C_0v80/sky130_fd_sc_hd__inv_2/slew_far 0.2445 0.05
+        {5 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.5 %}}
+    {ccs_ceff/tt_n40C_0v80/sky130_fd_sc_hd__nand2_1/slew_drv -0.0538 0.05
+        {2 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 1.6 %}}
+    {ccs_ceff/tt_n40C_0v80/sky130_fd_sc_hd__nand2_1/slew_far 0.3368 0.05
+        {11 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 3.3 %}}
+    {ccs_ceff/tt_n40C_0v80/sky130_fd_sc_hd__nor2_1/delay_far -0.0763 0.05
+        {OpenSTA's ccs_ceff delay with a pi load -7.6 % from ngspice with the same load, at tt_n40C_0v80 only (within the gate at the 25 C corners); the cell's vectors rebuild the lumped-load delay within +0.9% (ccs_vector_delay) and its NLDM tables pass the direct gate, so the miss is in ccs_ceff's effective-capacitance fit on these vectors at this corner; its cause is not measured further}}
+    {ccs_ceff/tt_n40C_0v80/sky130_fd_sc_hd__nor2_1/slew_drv -0.0589 0.05
+        {2 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 2.0 %}}
+    {ccs_ceff/tt_n40C_0v80/sky130_fd_sc_hd__nor2_1/slew_far 0.3183 0.05
+        {8 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 7.6 %}}
+    {ccs_ceff/tt_n40C_1v20/sky130_fd_sc_hd__inv_2/slew_far 0.1815 0.05
+        {5 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.3 %}}
+    {ccs_ceff/tt_n40C_1v20/sky130_fd_sc_hd__nand2_1/slew_far 0.2345 0.05
+        {8 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.9 %}}
+    {ccs_ceff/tt_n40C_1v20/sky130_fd_sc_hd__nor2_1/slew_drv -0.0562 0.05
+        {1 of ? points: OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 2.0 %}}
+    {ccs_ceff/tt_n40C_1v20/sky130_fd_sc_hd__nor2_1/slew_far 0.3201 0.05
+        {9 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 4.5 %}}
+    {ccs_ceff/tt_n40C_1v80/sky130_fd_sc_hd__a22oi_1/slew_far 0.1454 0.05
+        {28 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.1 %}}
+    {ccs_ceff/tt_n40C_1v80/sky130_fd_sc_hd__mux2i_1/slew_far 0.1598 0.05
+        {18 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.1 %}}
+    {ccs_ceff/tt_n40C_1v80/sky130_fd_sc_hd__nand2_1/slew_far 0.0921 0.05
+        {7 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 0.8 %}}
+    {ccs_ceff/tt_n40C_1v80/sky130_fd_sc_hd__nor2_1/slew_far 0.2141 0.05
+        {7 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.6 %}}
+    {ccs_ceff/tt_n40C_1v80/sky130_fd_sc_hd__o21ai_2/slew_far 0.1437 0.05
+        {7 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.2 %}}
+    {ccs_ceff/tt_n40C_1v80/sky130_fd_sc_hd__xnor2_1/slew_far 0.1946 0.05
+        {14 of ? points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.7 %}}
+    {ccs_vector_delay_tt_125C_0v40_sky130_fd_sc_hd__clkinv_8 0.0573 0.05
+        {the output_current vectors' rebuilt waveform (linear between the vector's points, the rule's 2 % of the supply) gives the lumped-load delay +5.7 % from the simulated one at tt_125C_0v40 only, below 1 V where the output's slow tail is long; the vector rule is not refined for it}}
+    {ccs_vector_delay_tt_n40C_0v40_sky130_fd_sc_hd__o21ai_2 0.0523 0.05
+        {the output_current vectors' rebuilt waveform (linear between the vector's points, the rule's 2 % of the supply) gives the lumped-load delay +5.2 % from the simulated one at tt_n40C_0v40 only, below 1 V where the output's slow tail is long; the vector rule is not refined for it}}
+    {ccs_vector_slew_tt_n40C_0v40_sky130_fd_sc_hd__a22oi_1 -0.1028 0.05
+        {the output_current vectors' rebuilt waveform (linear between the vector's points, the rule's 2 % of the supply) gives the lumped-load slew -10.3 % from the simulated one at tt_n40C_0v40 only, below 1 V where the output's slow tail is long; the vector rule is not refined for it}}
+    {ccs_vector_slew_tt_n40C_0v40_sky130_fd_sc_hd__mux2i_1 -0.0797 0.05
+        {the output_current vectors' rebuilt waveform (linear between the vector's points, the rule's 2 % of the supply) gives the lumped-load slew -8.0 % from the simulated one at tt_n40C_0v40 only, below 1 V where the output's slow tail is long; the vector rule is not refined for it}}
+    {ccs_vector_slew_tt_n40C_0v40_sky130_fd_sc_hd__nor2_1 -0.1026 0.05
+        {the output_current vectors' rebuilt waveform (linear between the vector's points, the rule's 2 % of the supply) gives the lumped-load slew -10.3 % from the simulated one at tt_n40C_0v40 only, below 1 V where the output's slow tail is long; the vector rule is not refined for it}}
+    {ccs_vector_slew_tt_n40C_0v40_sky130_fd_sc_hd__o21ai_2 -0.1615 0.05
+        {the output_current vectors' rebuilt waveform (linear between the vector's points, the rule's 2 % of the supply) gives the lumped-load slew -16.2 % from the simulated one at tt_n40C_0v40 only, below 1 V where the output's slow tail is long; the vector rule is not refined for it}}
+    {ccs_vector_slew_tt_n40C_0v60_sky130_fd_sc_hd__nor2_1 -0.1173 0.05
+        {the output_current vectors' rebuilt waveform (linear between the vector's points, the rule's 2 % of the supply) gives the lumped-load slew -11.7 % from the simulated one at tt_n40C_0v60 only, below 1 V where the output's slow tail is long; the vector rule is not refined for it}}
+    {ccs_vector_slew_tt_n40C_0v80_sky130_fd_sc_hd__nor2_1 -0.1339 0.05
+        {the output_current vectors' rebuilt waveform (linear between the vector's points, the rule's 2 % of the supply) gives the lumped-load slew -13.4 % from the simulated one at tt_n40C_0v80 only, below 1 V where the output's slow tail is long; the vector rule is not refined for it}}
+    {direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__clkinv_8/A/cell_fall -0.0803 0.05
+        {8 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.1162050000..0.4537230000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__inv_2/A/cell_fall -0.0659 0.05
+        {8 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.0454949000..0.1405110000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__o21ai_2/A2/cell_fall -0.0501 0.05
+        {1 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.0265241000..0.0715828000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__o21ai_2/B1|!A1&A2/cell_fall -0.0510 0.05
+        {1 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.0265241000..0.0715828000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__o21ai_2/B1|A1&A2/cell_fall -0.0554 0.05
+        {2 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.0265241000..0.0715828000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/A/cell_fall -0.0656 0.05
+        {5 of 103 off-grid points over the gate, the worst at index_1[10..11]=3.8590000000..5.0000000000 index_2[7..8]=0.1586180000..0.6694210000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/A/cell_rise -0.0634 0.05
+        {5 of 103 off-grid points over the gate, the worst at index_1[10..11]=3.8590000000..5.0000000000 index_2[7..8]=0.1586180000..0.6694210000 (input fall): bilinear interpolation of the table between its index points there}}
+    {direct_worst/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/A/fall_transition 0.0586 0.05
+        {4 of 103 off-grid points over the gate, the worst at index_1[9..10]=2.9790000000..3.8590000000 index_2[8..9]=0.6694210000..2.8251700000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/A/rise_transition 0.0632 0.05
+        {4 of 103 off-grid points over the gate, the worst at index_1[9..10]=2.9790000000..3.8590000000 index_2[8..9]=0.6694210000..2.8251700000 (input fall): bilinear interpolation of the table between its index points there}}
+    {direct_worst/ss_100C_1v60/sky130_fd_sc_hd__inv_2/A/cell_fall -0.0813 0.05
+        {7 of 103 off-grid points over the gate, the worst at index_1[10..11]=3.8590000000..5.0000000000 index_2[0..1]=0.0005000000..0.0016743100 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/ss_100C_1v60/sky130_fd_sc_hd__nand2_1/B/rise_transition 0.0522 0.05
+        {1 of 103 off-grid points over the gate, the worst at index_1[2..3]=0.0793701000..0.2236070000 index_2[0..1]=0.0005000000..0.0014675600 (input fall): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_125C_0v40/sky130_fd_sc_hd__clkinv_8/A/cell_rise -0.1002 0.05
+        {3 of 148 off-grid points over the gate, the worst at index_1[11..12]=2052.0000..3115.0000 index_2[0..1]=0.0005000000..0.0009677000 (input fall): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1|A2&!B1&!B2/cell_fall -0.0684 0.05
+        {2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1|A2&!B1&B2/cell_fall -0.0736 0.05
+        {2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1|A2&!B1&B2/fall_transition 0.1368 0.05
+        {23 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1|A2&B1&!B2/cell_fall -0.0692 0.05
+        {2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1|A2&B1&!B2/fall_transition 0.1355 0.05
+        {24 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1|default|negative_unate/cell_fall -0.0684 0.05
+        {2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1|default|negative_unate/fall_transition 0.1355 0.05
+        {24 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A2|A1&!B1&!B2/fall_transition 0.1221 0.05
+        {30 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[10..11]=0.0374603000..0.0576800000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A2|A1&!B1&B2/fall_transition 0.1219 0.05
+        {30 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[10..11]=0.0374603000..0.0576800000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A2|A1&B1&!B2/fall_transition 0.1204 0.05
+        {32 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A2|default|negative_unate/fall_transition 0.1204 0.05
+        {32 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1|!A1&!A2&B2/cell_fall -0.1284 0.05
+        {3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1|!A1&!A2&B2/fall_transition 0.1370 0.05
+        {23 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1|!A1&A2&B2/cell_fall -0.1310 0.05
+        {3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1|!A1&A2&B2/fall_transition 0.1370 0.05
+        {23 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1|A1&!A2&B2/cell_fall -0.1172 0.05
+        {3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1|A1&!A2&B2/fall_transition 0.1359 0.05
+        {24 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1|default|negative_unate/cell_fall -0.1172 0.05
+        {3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1|default|negative_unate/fall_transition 0.1359 0.05
+        {24 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B2|!A1&!A2&B1/fall_transition 0.1216 0.05
+        {30 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[10..11]=0.0374603000..0.0576800000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B2|!A1&A2&B1/fall_transition 0.1216 0.05
+        {30 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[10..11]=0.0374603000..0.0576800000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B2|A1&!A2&B1/fall_transition 0.1201 0.05
+        {31 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B2|default|negative_unate/fall_transition 0.1201 0.05
+        {31 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__buf_2/A/fall_transition 0.0603 0.05
+        {6 of 148 off-grid points over the gate, the worst at index_1[7..8]=31850000..48350000 index_2[2..3]=0.0014646200..0.0025070000 (input fall): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__inv_2/A/cell_fall -1.3146 0.05
+        {14 of 148 off-grid points over the gate, the worst at index_1[9..10]=73390000..111400000 index_2[0..1]=0.0005000000..0.0008592000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0|!A1&!S/cell_fall -0.6751 0.05
+        {7 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[1..2]=0.0007536000..0.0011357300 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0|A1&!S/cell_fall -2.9246 0.05
+        {8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0011357300..0.0017120000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0|A1&!S/fall_transition 0.1074 0.05
+        {11 of 148 off-grid points over the gate, the worst at index_1[3..4]=5994000.0..9100000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0|default|negative_unate/cell_fall -0.6751 0.05
+        {7 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[1..2]=0.0007536000..0.0011357300 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0|default|negative_unate/fall_transition 0.1074 0.05
+        {11 of 148 off-grid points over the gate, the worst at index_1[3..4]=5994000.0..9100000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1|!A0&S/cell_fall -0.8036 0.05
+        {6 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007536000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1|!A0&S/fall_transition 0.1072 0.05
+        {11 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1|A0&S/cell_fall -49.7240 0.05
+        {8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0011357300..0.0017120000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1|A0&S/fall_transition 0.1059 0.05
+        {10 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1|default|negative_unate/cell_fall -0.8036 0.05
+        {6 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007536000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1|default|negative_unate/fall_transition 0.1059 0.05
+        {10 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S|!A0&A1/cell_fall -0.0544 0.05
+        {1 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007536000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S|!A0&A1/fall_transition 0.1216 0.05
+        {15 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[9..10]=0.0200600000..0.0302337000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S|A0&!A1/fall_transition 0.0737 0.05
+        {21 of 148 off-grid points over the gate, the worst at index_1[8..9]=48350000..73390000 index_2[11..12]=0.0455700000..0.0686745000 (input fall): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S|default|negative_unate/cell_fall -0.0544 0.05
+        {1 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007536000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S|default|negative_unate/fall_transition 0.0709 0.05
+        {5 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S|default|positive_unate/fall_transition 0.0709 0.05
+        {5 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input fall): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nand2_1/A/cell_fall -0.5764 0.05
+        {8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0013165500..0.0021360000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nand2_1/B/cell_fall -0.1070 0.05
+        {3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0008113000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/A/cell_fall -0.4007 0.05
+        {8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0011792800..0.0018110000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/A/fall_transition -0.1305 0.05
+        {3 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[10..11]=0.0364924000..0.0560400000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/B/cell_fall -0.7581 0.05
+        {8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0011792800..0.0018110000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/B/fall_transition 0.2628 0.05
+        {16 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0560400000..0.0860695000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/A1/cell_fall -0.0756 0.05
+        {3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007993000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/A2/cell_fall -0.1513 0.05
+        {9 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007993000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/A2/fall_transition 0.3767 0.05
+        {31 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1|!A1&A2/cell_fall -0.5308 0.05
+        {19 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[4..5]=0.0032645900..0.0052180000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1|!A1&A2/fall_transition 0.3318 0.05
+        {29 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1|A1&!A2/cell_fall -0.8709 0.05
+        {17 of 148 off-grid points over the gate, the worst at index_1[10..11]=111400000..169200000 index_2[0..1]=0.0005000000..0.0007993000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1|A1&!A2/fall_transition 0.3328 0.05
+        {29 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1|A1&A2/cell_fall -0.5419 0.05
+        {23 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[4..5]=0.0032645900..0.0052180000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1|A1&A2/fall_transition 0.4540 0.05
+        {30 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1|default|negative_unate/cell_fall -0.8709 0.05
+        {17 of 148 off-grid points over the gate, the worst at index_1[10..11]=111400000..169200000 index_2[0..1]=0.0005000000..0.0007993000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1|default|negative_unate/fall_transition 0.3328 0.05
+        {29 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v60/sky130_fd_sc_hd__nor2_1/A/fall_transition -0.0721 0.05
+        {5 of 148 off-grid points over the gate, the worst at index_1[0..1]=1796.0000..2727.0000 index_2[9..10]=0.0237600000..0.0364924000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v60/sky130_fd_sc_hd__nor2_1/B/fall_transition 0.2265 0.05
+        {23 of 148 off-grid points over the gate, the worst at index_1[1..2]=2727.0000..4140.0000 index_2[10..11]=0.0364924000..0.0560400000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v80/sky130_fd_sc_hd__nor2_1/A/fall_transition -0.0807 0.05
+        {4 of 148 off-grid points over the gate, the worst at index_1[0..1]=19.860000..30.150000 index_2[9..10]=0.0237600000..0.0364924000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_0v80/sky130_fd_sc_hd__nor2_1/B/fall_transition 0.2337 0.05
+        {23 of 148 off-grid points over the gate, the worst at index_1[0..1]=19.860000..30.150000 index_2[9..10]=0.0237600000..0.0364924000 (input rise): bilinear interpolation of the table between its index points there}}
+    {direct_worst/tt_n40C_1v80/sky130_fd_sc_hd__inv_2/A/cell_fall -0.0620 0.05
+        {1 of 148 off-grid points over the gate, the worst at index_1[11..12]=1.0180000000..1.5450000000 index_2[3..4]=0.0025370000..0.0043595800 (input rise): bilinear interpolation of the table between its index points there}}
 }

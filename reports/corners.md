@@ -38,23 +38,23 @@ Worst figure of each gate over the corner's cells (u: a row of the unmet list; x
 
 | corner | cells | direct worst | CCS charge | capacitances | state leakage | gmin | shipped median | leakage states above gmin 1e-21 |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 9 | - | - | - | - | - | - | 0 |
-| tt_025C_1v20 | 9 | - | - | - | - | - | - | 0 |
-| tt_025C_0v80 | 9 | - | - | - | - | - | - | 0 |
-| tt_025C_0v60 | 9 | - | - | - | - | - | - | 0 |
-| tt_025C_0v40 | 9 | - | - | - | - | - | - | 0 |
-| tt_n40C_1v80 | 9 | - | - | - | - | - | - | 6 (gmin up to 1e-17 S; gmin's share up to 2.7 %) |
-| tt_125C_1v80 | 9 | - | - | - | - | - | - | 0 |
-| tt_n40C_0v40 | 9 | - | - | - | - | - | - | 9 (gmin up to 1e-17 S; gmin's share up to 107.4 %) |
-| tt_125C_0v40 | 9 | - | - | - | - | - | - | 0 |
-| tt_n40C_1v20 | 3 | - | - | - | - | - | - | 0 |
-| tt_n40C_0v80 | 3 | - | - | - | - | - | - | 1 (gmin up to 1e-18 S; gmin's share up to 5.2 %) |
-| tt_n40C_0v60 | 3 | - | - | - | - | - | - | 2 (gmin up to 1e-18 S; gmin's share up to 17.0 %) |
-| tt_125C_1v20 | 3 | - | - | - | - | - | - | 0 |
-| tt_125C_0v80 | 3 | - | - | - | - | - | - | 0 |
-| tt_125C_0v60 | 3 | - | - | - | - | - | - | 0 |
-| ss_100C_1v60 | 9 | - | - | - | - | - | - | 0 |
-| ff_n40C_1v95 | 9 | - | - | - | - | - | - | 1 (gmin up to 1e-20 S; gmin's share up to 0.0 %) |
+| tt_025C_1v80 | 9 | -6.18% u | -1.40% | +0.18% | +0.21% | -0.00% | +24.48% u | 0 |
+| tt_025C_1v20 | 9 | +2.47% | +0.96% | +0.13% | +0.45% | -0.00% | - | 0 |
+| tt_025C_0v80 | 9 | +4.57% | -1.30% | +0.03% | +0.72% | -0.00% | - | 0 |
+| tt_025C_0v60 | 9 | +5.89% u | +1.40% | +0.17% | +1.14% | -0.00% | - | 0 |
+| tt_025C_0v40 | 9 | +5.21% u | -0.81% | +0.15% | -0.61% | -0.00% | - | 0 |
+| tt_n40C_1v80 | 9 | -6.20% u | -1.48% | +2.46% | +16.22% u | -0.02% | - | 6 (gmin up to 1e-17 S; gmin's share up to 2.7 %) |
+| tt_125C_1v80 | 9 | -3.08% | +1.30% | +0.16% | +0.00% | +0.00% | - | 0 |
+| tt_n40C_0v40 | 9 | -4972.40% u | -1.27% | +2.74% | +64.12% u | -1.26% u | - | 9 (gmin up to 1e-17 S; gmin's share up to 107.4 %) |
+| tt_125C_0v40 | 9 | -10.02% u | +0.75% | -0.44% | -0.00% | +0.00% | - | 0 |
+| tt_n40C_1v20 | 3 | +2.07% | +1.13% | -0.04% | +87.50% u | -0.10% | - | 0 |
+| tt_n40C_0v80 | 3 | +23.37% u | +1.19% | +0.14% | -44.44% u | -0.49% | - | 1 (gmin up to 1e-18 S; gmin's share up to 5.2 %) |
+| tt_n40C_0v60 | 3 | +22.65% u | +1.17% | +0.20% | +41.67% u | -0.70% u | - | 2 (gmin up to 1e-18 S; gmin's share up to 17.0 %) |
+| tt_125C_1v20 | 3 | +1.79% | -0.64% | +0.13% | +0.00% | +0.00% | - | 0 |
+| tt_125C_0v80 | 3 | +2.54% | -0.67% | -0.05% | +0.00% | +0.00% | - | 0 |
+| tt_125C_0v60 | 3 | +2.86% | -0.52% | +0.02% | -0.00% | +0.00% | - | 0 |
+| ss_100C_1v60 | 9 | -8.13% u | +1.23% | +0.20% | -0.01% | +0.00% | -27.34% u | 0 |
+| ff_n40C_1v95 | 9 | -8.03% u | +1.19% | -0.19% | +6.58% u | -0.00% | +46.42% u | 1 (gmin up to 1e-20 S; gmin's share up to 0.0 %) |
 
 State leakage is each state's DC operating point at the smallest gmin of 1e-21, 1e-20, 1e-19, 1e-18, 1e-17, 1e-16, 1e-15 S at which ngspice converges without its transient fallback (char/char.tcl, leakage_job); gmin's share is (P(10 g) - P(g)) / (9 P(g)). The states above the smallest:
 
@@ -86,10 +86,11 @@ Extracted at RC max, on the index points of sky130_fd_sc_hd__ss_100C_1v60.lib re
 
 | entry | shipped median | spread against the shipped file |
 |---|---|---|
-| cell_rise | - | - |
-| cell_fall | - | - |
-| rise_transition | - | - |
-| fall_transition | - | - |
+| cell_rise | -6.4% (-22.8% .. +8.2%) | 0.91 (0.86 .. 0.96) |
+| cell_fall | -20.4% (-27.3% .. -7.2%) | 0.78 (0.74 .. 0.93) |
+| rise_transition | -3.9% (-26.3% .. +6.8%) | 0.89 (0.83 .. 0.97) |
+| fall_transition | -18.0% (-26.3% .. -6.2%) | 0.80 (0.76 .. 1.02) |
+Cell leakage ours / shipped, median over the states: a22oi_1 0.0119, buf_2 0.00165, clkinv_8 0.00118, inv_2 0.00149, mux2i_1 0.00237, nand2_1 0.0118, nor2_1 0.00257, o21ai_2 0.00683, xnor2_1 0.00302.
 
 ## ff_n40C_1v95 against its shipped file
 
@@ -97,8 +98,9 @@ Extracted at RC min, on the index points of sky130_fd_sc_hd__ff_n40C_1v95.lib re
 
 | entry | shipped median | spread against the shipped file |
 |---|---|---|
-| cell_rise | - | - |
-| cell_fall | - | - |
-| rise_transition | - | - |
-| fall_transition | - | - |
+| cell_rise | +17.6% (-5.1% .. +32.6%) | 1.13 (1.04 .. 1.40) |
+| cell_fall | +11.6% (-8.0% .. +24.7%) | 1.10 (1.00 .. 1.50) |
+| rise_transition | +21.5% (+1.4% .. +46.4%) | 1.18 (0.99 .. 1.45) |
+| fall_transition | +1.4% (-12.8% .. +11.2%) | 1.03 (0.95 .. 1.24) |
+Cell leakage ours / shipped, median over the states: a22oi_1 0.299, buf_2 1.32, clkinv_8 1.57, inv_2 1.58, mux2i_1 1.57, nand2_1 0.27, nor2_1 1.54, o21ai_2 0.226, xnor2_1 1.58.
 
