@@ -92,14 +92,14 @@ unmet: 431 figure not met, 0 command, 12 library corner, 15 ring (cell, supply),
 | figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__o21ai_2/slew_far | measured 0.3208, bound 0.05: 20 of 50 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 1.4 % |
 | figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__xnor2_1/slew_drv | measured -0.0588, bound 0.05: 4 of 40 points (worst B\|!A->Y fall, point k=2): OpenSTA's region-wise Ceff driver waveform under a pi load; our vectors rebuild the lumped-load slew (ccs_vector_slew passes); driver delays within 0.9 % |
 | figure | ccs_ceff/tt_025C_0v60/sky130_fd_sc_hd__xnor2_1/slew_far | measured 0.2829, bound 0.05: 14 of 40 points: OpenSTA's ccs_ceff makes the far-end waveform from the driver's ramps through a one-pole Elmore response (CcsCeffDelayCalc::loadDelaySlew), not the pi network; far-end delays within 2.3 % |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/A\|!B/cell_fall | measured -0.0525, bound 0.05: 1 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007544000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/A\|B/fall_transition | measured 0.0614, bound 0.05: 5 of 148 off-grid points over the gate, the worst at index_1[9..10]=73390000..111400000 index_2[0..1]=0.0005000000..0.0007544000 (input fall): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/A\|default\|negative_unate/cell_fall | measured -0.0525, bound 0.05: 1 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007544000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/B\|!A/cell_fall | measured -0.0702, bound 0.05: 2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007544000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/B\|A/fall_transition | measured 0.1476, bound 0.05: 71 of 148 off-grid points over the gate, the worst at index_1[9..10]=73390000..111400000 index_2[0..1]=0.0005000000..0.0007544000 (input fall): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/B\|default\|negative_unate/cell_fall | measured -0.0702, bound 0.05: 2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007544000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/B\|default\|negative_unate/fall_transition | measured 0.1317, bound 0.05: 36 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[0..1]=0.0005000000..0.0007544000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/B\|default\|positive_unate/fall_transition | measured 0.1317, bound 0.05: 36 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[0..1]=0.0005000000..0.0007544000 (input fall): bilinear interpolation of the table between its index points there |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/A\|!B/cell_fall | measured -0.0525, bound 0.05: 1 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007544000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/A\|B/fall_transition | measured 0.0614, bound 0.05: 5 of 148 off-grid points over the gate, the worst at index_1[9..10]=73390000..111400000 index_2[0..1]=0.0005000000..0.0007544000 (input fall): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/A\|default\|negative_unate/cell_fall | measured -0.0525, bound 0.05: 1 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007544000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/B\|!A/cell_fall | measured -0.0702, bound 0.05: 2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007544000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/B\|A/fall_transition | measured 0.1476, bound 0.05: 71 of 148 off-grid points over the gate, the worst at index_1[9..10]=73390000..111400000 index_2[0..1]=0.0005000000..0.0007544000 (input fall): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/B\|default\|negative_unate/cell_fall | measured -0.0702, bound 0.05: 2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007544000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/B\|default\|negative_unate/fall_transition | measured 0.1317, bound 0.05: 36 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[0..1]=0.0005000000..0.0007544000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__xnor2_1/B\|default\|positive_unate/fall_transition | measured 0.1317, bound 0.05: 36 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[0..1]=0.0005000000..0.0007544000 (input fall): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
 | figure | gmin/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1 | measured -0.0126, bound 0.005: delay of pin A, input fall, at the grid's fast-input, small-load point changes by -1.3% between gmin 1.0000000000000001e-19 and the corner's 1e-18 S (the largest of the two points and every arc): the cell's inner stack nodes there are held by conductances near gmin, so no gmin of the kit's deck is converged for it |
 | figure | gmin/tt_n40C_0v60/sky130_fd_sc_hd__nor2_1 | measured -0.0070, bound 0.005: delay of pin A, input fall, at the grid's fast-input, small-load point changes by -0.7% between gmin 1e-17 and the corner's 1e-18 S (the largest of the two points and every arc): the cell's inner stack nodes there are held by conductances near gmin, so no gmin of the kit's deck is converged for it |
 | figure | leakage_ff_n40C_1v95_sky130_fd_sc_hd__a22oi_1 | measured 0.0658, bound 0.02: worst state !A1&!A2&!B1&!B2: 6.85e-16 W against the reference deck's 6.43e-16 W; at -40 C the states draw 1e-18 to 1e-16 W, where the two decks' operating points differ by ngspice's resolution of the source current (the same difference at abstol 1e-18, 1e-21 and 1e-24) |
@@ -379,82 +379,82 @@ unmet: 431 figure not met, 0 command, 12 library corner, 15 ring (cell, supply),
 | figure | ccs_vector_slew_tt_n40C_0v40_sky130_fd_sc_hd__o21ai_2 | measured -0.1615, bound 0.05: the output_current vectors' rebuilt waveform (linear between the vector's points, the rule's 2 % of the supply) gives the lumped-load slew -16.2 % from the simulated one at tt_n40C_0v40 only, below 1 V where the output's slow tail is long; the vector rule is not refined for it |
 | figure | ccs_vector_slew_tt_n40C_0v60_sky130_fd_sc_hd__nor2_1 | measured -0.1173, bound 0.05: the output_current vectors' rebuilt waveform (linear between the vector's points, the rule's 2 % of the supply) gives the lumped-load slew -11.7 % from the simulated one at tt_n40C_0v60 only, below 1 V where the output's slow tail is long; the vector rule is not refined for it |
 | figure | ccs_vector_slew_tt_n40C_0v80_sky130_fd_sc_hd__nor2_1 | measured -0.1339, bound 0.05: the output_current vectors' rebuilt waveform (linear between the vector's points, the rule's 2 % of the supply) gives the lumped-load slew -13.4 % from the simulated one at tt_n40C_0v80 only, below 1 V where the output's slow tail is long; the vector rule is not refined for it |
-| figure | direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__clkinv_8/A/cell_fall | measured -0.0803, bound 0.05: 8 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.1162050000..0.4537230000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__inv_2/A/cell_fall | measured -0.0659, bound 0.05: 8 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.0454949000..0.1405110000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__o21ai_2/A2/cell_fall | measured -0.0501, bound 0.05: 1 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.0265241000..0.0715828000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__o21ai_2/B1\|!A1&A2/cell_fall | measured -0.0510, bound 0.05: 1 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.0265241000..0.0715828000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__o21ai_2/B1\|A1&A2/cell_fall | measured -0.0554, bound 0.05: 2 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.0265241000..0.0715828000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/A/cell_fall | measured -0.0656, bound 0.05: 5 of 103 off-grid points over the gate, the worst at index_1[10..11]=3.8590000000..5.0000000000 index_2[7..8]=0.1586180000..0.6694210000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/A/cell_rise | measured -0.0634, bound 0.05: 5 of 103 off-grid points over the gate, the worst at index_1[10..11]=3.8590000000..5.0000000000 index_2[7..8]=0.1586180000..0.6694210000 (input fall): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/A/fall_transition | measured 0.0586, bound 0.05: 4 of 103 off-grid points over the gate, the worst at index_1[9..10]=2.9790000000..3.8590000000 index_2[8..9]=0.6694210000..2.8251700000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/A/rise_transition | measured 0.0632, bound 0.05: 4 of 103 off-grid points over the gate, the worst at index_1[9..10]=2.9790000000..3.8590000000 index_2[8..9]=0.6694210000..2.8251700000 (input fall): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/ss_100C_1v60/sky130_fd_sc_hd__inv_2/A/cell_fall | measured -0.0813, bound 0.05: 7 of 103 off-grid points over the gate, the worst at index_1[10..11]=3.8590000000..5.0000000000 index_2[0..1]=0.0005000000..0.0016743100 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/ss_100C_1v60/sky130_fd_sc_hd__nand2_1/B/rise_transition | measured 0.0522, bound 0.05: 1 of 103 off-grid points over the gate, the worst at index_1[2..3]=0.0793701000..0.2236070000 index_2[0..1]=0.0005000000..0.0014675600 (input fall): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_125C_0v40/sky130_fd_sc_hd__clkinv_8/A/cell_rise | measured -0.1002, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=2052.0000..3115.0000 index_2[0..1]=0.0005000000..0.0009677000 (input fall): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|A2&!B1&!B2/cell_fall | measured -0.0684, bound 0.05: 2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|A2&!B1&B2/cell_fall | measured -0.0736, bound 0.05: 2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|A2&!B1&B2/fall_transition | measured 0.1368, bound 0.05: 23 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|A2&B1&!B2/cell_fall | measured -0.0692, bound 0.05: 2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|A2&B1&!B2/fall_transition | measured 0.1355, bound 0.05: 24 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|default\|negative_unate/cell_fall | measured -0.0684, bound 0.05: 2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|default\|negative_unate/fall_transition | measured 0.1355, bound 0.05: 24 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A2\|A1&!B1&!B2/fall_transition | measured 0.1221, bound 0.05: 30 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[10..11]=0.0374603000..0.0576800000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A2\|A1&!B1&B2/fall_transition | measured 0.1219, bound 0.05: 30 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[10..11]=0.0374603000..0.0576800000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A2\|A1&B1&!B2/fall_transition | measured 0.1204, bound 0.05: 32 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A2\|default\|negative_unate/fall_transition | measured 0.1204, bound 0.05: 32 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|!A1&!A2&B2/cell_fall | measured -0.1284, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|!A1&!A2&B2/fall_transition | measured 0.1370, bound 0.05: 23 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|!A1&A2&B2/cell_fall | measured -0.1310, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|!A1&A2&B2/fall_transition | measured 0.1370, bound 0.05: 23 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|A1&!A2&B2/cell_fall | measured -0.1172, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|A1&!A2&B2/fall_transition | measured 0.1359, bound 0.05: 24 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|default\|negative_unate/cell_fall | measured -0.1172, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|default\|negative_unate/fall_transition | measured 0.1359, bound 0.05: 24 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B2\|!A1&!A2&B1/fall_transition | measured 0.1216, bound 0.05: 30 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[10..11]=0.0374603000..0.0576800000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B2\|!A1&A2&B1/fall_transition | measured 0.1216, bound 0.05: 30 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[10..11]=0.0374603000..0.0576800000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B2\|A1&!A2&B1/fall_transition | measured 0.1201, bound 0.05: 31 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B2\|default\|negative_unate/fall_transition | measured 0.1201, bound 0.05: 31 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__buf_2/A/fall_transition | measured 0.0603, bound 0.05: 6 of 148 off-grid points over the gate, the worst at index_1[7..8]=31850000..48350000 index_2[2..3]=0.0014646200..0.0025070000 (input fall): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__inv_2/A/cell_fall | measured -1.3146, bound 0.05: 14 of 148 off-grid points over the gate, the worst at index_1[9..10]=73390000..111400000 index_2[0..1]=0.0005000000..0.0008592000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0\|!A1&!S/cell_fall | measured -0.6751, bound 0.05: 7 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[1..2]=0.0007536000..0.0011357300 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0\|A1&!S/cell_fall | measured -2.9246, bound 0.05: 8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0011357300..0.0017120000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0\|A1&!S/fall_transition | measured 0.1074, bound 0.05: 11 of 148 off-grid points over the gate, the worst at index_1[3..4]=5994000.0..9100000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0\|default\|negative_unate/cell_fall | measured -0.6751, bound 0.05: 7 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[1..2]=0.0007536000..0.0011357300 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0\|default\|negative_unate/fall_transition | measured 0.1074, bound 0.05: 11 of 148 off-grid points over the gate, the worst at index_1[3..4]=5994000.0..9100000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1\|!A0&S/cell_fall | measured -0.8036, bound 0.05: 6 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007536000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1\|!A0&S/fall_transition | measured 0.1072, bound 0.05: 11 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1\|A0&S/cell_fall | measured -49.7240, bound 0.05: 8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0011357300..0.0017120000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1\|A0&S/fall_transition | measured 0.1059, bound 0.05: 10 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1\|default\|negative_unate/cell_fall | measured -0.8036, bound 0.05: 6 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007536000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1\|default\|negative_unate/fall_transition | measured 0.1059, bound 0.05: 10 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S\|!A0&A1/cell_fall | measured -0.0544, bound 0.05: 1 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007536000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S\|!A0&A1/fall_transition | measured 0.1216, bound 0.05: 15 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[9..10]=0.0200600000..0.0302337000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S\|A0&!A1/fall_transition | measured 0.0737, bound 0.05: 21 of 148 off-grid points over the gate, the worst at index_1[8..9]=48350000..73390000 index_2[11..12]=0.0455700000..0.0686745000 (input fall): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S\|default\|negative_unate/cell_fall | measured -0.0544, bound 0.05: 1 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007536000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S\|default\|negative_unate/fall_transition | measured 0.0709, bound 0.05: 5 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S\|default\|positive_unate/fall_transition | measured 0.0709, bound 0.05: 5 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input fall): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nand2_1/A/cell_fall | measured -0.5764, bound 0.05: 8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0013165500..0.0021360000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nand2_1/B/cell_fall | measured -0.1070, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0008113000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/A/cell_fall | measured -0.4007, bound 0.05: 8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0011792800..0.0018110000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/A/fall_transition | measured -0.1305, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[10..11]=0.0364924000..0.0560400000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/B/cell_fall | measured -0.7581, bound 0.05: 8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0011792800..0.0018110000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/B/fall_transition | measured 0.2628, bound 0.05: 16 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0560400000..0.0860695000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/A1/cell_fall | measured -0.0756, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007993000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/A2/cell_fall | measured -0.1513, bound 0.05: 9 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007993000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/A2/fall_transition | measured 0.3767, bound 0.05: 31 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|!A1&A2/cell_fall | measured -0.5308, bound 0.05: 19 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[4..5]=0.0032645900..0.0052180000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|!A1&A2/fall_transition | measured 0.3318, bound 0.05: 29 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|A1&!A2/cell_fall | measured -0.8709, bound 0.05: 17 of 148 off-grid points over the gate, the worst at index_1[10..11]=111400000..169200000 index_2[0..1]=0.0005000000..0.0007993000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|A1&!A2/fall_transition | measured 0.3328, bound 0.05: 29 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|A1&A2/cell_fall | measured -0.5419, bound 0.05: 23 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[4..5]=0.0032645900..0.0052180000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|A1&A2/fall_transition | measured 0.4540, bound 0.05: 30 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|default\|negative_unate/cell_fall | measured -0.8709, bound 0.05: 17 of 148 off-grid points over the gate, the worst at index_1[10..11]=111400000..169200000 index_2[0..1]=0.0005000000..0.0007993000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|default\|negative_unate/fall_transition | measured 0.3328, bound 0.05: 29 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v60/sky130_fd_sc_hd__nor2_1/A/fall_transition | measured -0.0721, bound 0.05: 5 of 148 off-grid points over the gate, the worst at index_1[0..1]=1796.0000..2727.0000 index_2[9..10]=0.0237600000..0.0364924000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v60/sky130_fd_sc_hd__nor2_1/B/fall_transition | measured 0.2265, bound 0.05: 23 of 148 off-grid points over the gate, the worst at index_1[1..2]=2727.0000..4140.0000 index_2[10..11]=0.0364924000..0.0560400000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v80/sky130_fd_sc_hd__nor2_1/A/fall_transition | measured -0.0807, bound 0.05: 4 of 148 off-grid points over the gate, the worst at index_1[0..1]=19.860000..30.150000 index_2[9..10]=0.0237600000..0.0364924000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_0v80/sky130_fd_sc_hd__nor2_1/B/fall_transition | measured 0.2337, bound 0.05: 23 of 148 off-grid points over the gate, the worst at index_1[0..1]=19.860000..30.150000 index_2[9..10]=0.0237600000..0.0364924000 (input rise): bilinear interpolation of the table between its index points there |
-| figure | direct_worst/tt_n40C_1v80/sky130_fd_sc_hd__inv_2/A/cell_fall | measured -0.0620, bound 0.05: 1 of 148 off-grid points over the gate, the worst at index_1[11..12]=1.0180000000..1.5450000000 index_2[3..4]=0.0025370000..0.0043595800 (input rise): bilinear interpolation of the table between its index points there |
+| figure | direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__clkinv_8/A/cell_fall | measured -0.0803, bound 0.05: 8 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.1162050000..0.4537230000 (input rise): between the table's index points; interpolation against the decks is not separated from other causes yet |
+| figure | direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__inv_2/A/cell_fall | measured -0.0659, bound 0.05: 8 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.0454949000..0.1405110000 (input rise): between the table's index points; interpolation against the decks is not separated from other causes yet |
+| figure | direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__o21ai_2/A2/cell_fall | measured -0.0501, bound 0.05: 1 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.0265241000..0.0715828000 (input rise): between the table's index points; interpolation against the decks is not separated from other causes yet |
+| figure | direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__o21ai_2/B1\|!A1&A2/cell_fall | measured -0.0510, bound 0.05: 1 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.0265241000..0.0715828000 (input rise): between the table's index points; interpolation against the decks is not separated from other causes yet |
+| figure | direct_worst/ff_n40C_1v95/sky130_fd_sc_hd__o21ai_2/B1\|A1&A2/cell_fall | measured -0.0554, bound 0.05: 2 of 103 off-grid points over the gate, the worst at index_1[10..11]=1.2170000000..1.5000000000 index_2[7..8]=0.0265241000..0.0715828000 (input rise): between the table's index points; interpolation against the decks is not separated from other causes yet |
+| figure | direct_worst/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/A/cell_fall | measured -0.0656, bound 0.05: 5 of 103 off-grid points over the gate, the worst at index_1[10..11]=3.8590000000..5.0000000000 index_2[7..8]=0.1586180000..0.6694210000 (input rise): between the table's index points; interpolation against the decks is not separated from other causes yet |
+| figure | direct_worst/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/A/cell_rise | measured -0.0634, bound 0.05: 5 of 103 off-grid points over the gate, the worst at index_1[10..11]=3.8590000000..5.0000000000 index_2[7..8]=0.1586180000..0.6694210000 (input fall): between the table's index points; interpolation against the decks is not separated from other causes yet |
+| figure | direct_worst/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/A/fall_transition | measured 0.0586, bound 0.05: 4 of 103 off-grid points over the gate, the worst at index_1[9..10]=2.9790000000..3.8590000000 index_2[8..9]=0.6694210000..2.8251700000 (input rise): between the table's index points; interpolation against the decks is not separated from other causes yet |
+| figure | direct_worst/ss_100C_1v60/sky130_fd_sc_hd__clkinv_8/A/rise_transition | measured 0.0632, bound 0.05: 4 of 103 off-grid points over the gate, the worst at index_1[9..10]=2.9790000000..3.8590000000 index_2[8..9]=0.6694210000..2.8251700000 (input fall): between the table's index points; interpolation against the decks is not separated from other causes yet |
+| figure | direct_worst/ss_100C_1v60/sky130_fd_sc_hd__inv_2/A/cell_fall | measured -0.0813, bound 0.05: 7 of 103 off-grid points over the gate, the worst at index_1[10..11]=3.8590000000..5.0000000000 index_2[0..1]=0.0005000000..0.0016743100 (input rise): between the table's index points; interpolation against the decks is not separated from other causes yet |
+| figure | direct_worst/ss_100C_1v60/sky130_fd_sc_hd__nand2_1/B/rise_transition | measured 0.0522, bound 0.05: 1 of 103 off-grid points over the gate, the worst at index_1[2..3]=0.0793701000..0.2236070000 index_2[0..1]=0.0005000000..0.0014675600 (input fall): between the table's index points; interpolation against the decks is not separated from other causes yet |
+| figure | direct_worst/tt_125C_0v40/sky130_fd_sc_hd__clkinv_8/A/cell_rise | measured -0.1002, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=2052.0000..3115.0000 index_2[0..1]=0.0005000000..0.0009677000 (input fall): between the table's index points; interpolation against the decks is not separated from other causes yet |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|A2&!B1&!B2/cell_fall | measured -0.0684, bound 0.05: 2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|A2&!B1&B2/cell_fall | measured -0.0736, bound 0.05: 2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|A2&!B1&B2/fall_transition | measured 0.1368, bound 0.05: 23 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|A2&B1&!B2/cell_fall | measured -0.0692, bound 0.05: 2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|A2&B1&!B2/fall_transition | measured 0.1355, bound 0.05: 24 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|default\|negative_unate/cell_fall | measured -0.0684, bound 0.05: 2 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A1\|default\|negative_unate/fall_transition | measured 0.1355, bound 0.05: 24 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A2\|A1&!B1&!B2/fall_transition | measured 0.1221, bound 0.05: 30 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[10..11]=0.0374603000..0.0576800000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A2\|A1&!B1&B2/fall_transition | measured 0.1219, bound 0.05: 30 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[10..11]=0.0374603000..0.0576800000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A2\|A1&B1&!B2/fall_transition | measured 0.1204, bound 0.05: 32 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/A2\|default\|negative_unate/fall_transition | measured 0.1204, bound 0.05: 32 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|!A1&!A2&B2/cell_fall | measured -0.1284, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|!A1&!A2&B2/fall_transition | measured 0.1370, bound 0.05: 23 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|!A1&A2&B2/cell_fall | measured -0.1310, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|!A1&A2&B2/fall_transition | measured 0.1370, bound 0.05: 23 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|A1&!A2&B2/cell_fall | measured -0.1172, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|A1&!A2&B2/fall_transition | measured 0.1359, bound 0.05: 24 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|default\|negative_unate/cell_fall | measured -0.1172, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007699000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B1\|default\|negative_unate/fall_transition | measured 0.1359, bound 0.05: 24 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B2\|!A1&!A2&B1/fall_transition | measured 0.1216, bound 0.05: 30 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[10..11]=0.0374603000..0.0576800000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B2\|!A1&A2&B1/fall_transition | measured 0.1216, bound 0.05: 30 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[10..11]=0.0374603000..0.0576800000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B2\|A1&!A2&B1/fall_transition | measured 0.1201, bound 0.05: 31 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__a22oi_1/B2\|default\|negative_unate/fall_transition | measured 0.1201, bound 0.05: 31 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0576800000..0.0888161000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__buf_2/A/fall_transition | measured 0.0603, bound 0.05: 6 of 148 off-grid points over the gate, the worst at index_1[7..8]=31850000..48350000 index_2[2..3]=0.0014646200..0.0025070000 (input fall): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__inv_2/A/cell_fall | measured -1.3146, bound 0.05: 14 of 148 off-grid points over the gate, the worst at index_1[9..10]=73390000..111400000 index_2[0..1]=0.0005000000..0.0008592000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0\|!A1&!S/cell_fall | measured -0.6751, bound 0.05: 7 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[1..2]=0.0007536000..0.0011357300 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0\|A1&!S/cell_fall | measured -2.9246, bound 0.05: 8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0011357300..0.0017120000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0\|A1&!S/fall_transition | measured 0.1074, bound 0.05: 11 of 148 off-grid points over the gate, the worst at index_1[3..4]=5994000.0..9100000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0\|default\|negative_unate/cell_fall | measured -0.6751, bound 0.05: 7 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[1..2]=0.0007536000..0.0011357300 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A0\|default\|negative_unate/fall_transition | measured 0.1074, bound 0.05: 11 of 148 off-grid points over the gate, the worst at index_1[3..4]=5994000.0..9100000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1\|!A0&S/cell_fall | measured -0.8036, bound 0.05: 6 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007536000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1\|!A0&S/fall_transition | measured 0.1072, bound 0.05: 11 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1\|A0&S/cell_fall | measured -49.7240, bound 0.05: 8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0011357300..0.0017120000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1\|A0&S/fall_transition | measured 0.1059, bound 0.05: 10 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1\|default\|negative_unate/cell_fall | measured -0.8036, bound 0.05: 6 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007536000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/A1\|default\|negative_unate/fall_transition | measured 0.1059, bound 0.05: 10 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S\|!A0&A1/cell_fall | measured -0.0544, bound 0.05: 1 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007536000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S\|!A0&A1/fall_transition | measured 0.1216, bound 0.05: 15 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[9..10]=0.0200600000..0.0302337000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S\|A0&!A1/fall_transition | measured 0.0737, bound 0.05: 21 of 148 off-grid points over the gate, the worst at index_1[8..9]=48350000..73390000 index_2[11..12]=0.0455700000..0.0686745000 (input fall): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S\|default\|negative_unate/cell_fall | measured -0.0544, bound 0.05: 1 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007536000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S\|default\|negative_unate/fall_transition | measured 0.0709, bound 0.05: 5 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__mux2i_1/S\|default\|positive_unate/fall_transition | measured 0.0709, bound 0.05: 5 of 148 off-grid points over the gate, the worst at index_1[2..3]=3948000.0..5994000.0 index_2[11..12]=0.0455700000..0.0686745000 (input fall): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nand2_1/A/cell_fall | measured -0.5764, bound 0.05: 8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0013165500..0.0021360000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nand2_1/B/cell_fall | measured -0.1070, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0008113000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/A/cell_fall | measured -0.4007, bound 0.05: 8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0011792800..0.0018110000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/A/fall_transition | measured -0.1305, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[10..11]=0.0364924000..0.0560400000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/B/cell_fall | measured -0.7581, bound 0.05: 8 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[2..3]=0.0011792800..0.0018110000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__nor2_1/B/fall_transition | measured 0.2628, bound 0.05: 16 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[11..12]=0.0560400000..0.0860695000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/A1/cell_fall | measured -0.0756, bound 0.05: 3 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007993000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/A2/cell_fall | measured -0.1513, bound 0.05: 9 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[0..1]=0.0005000000..0.0007993000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/A2/fall_transition | measured 0.3767, bound 0.05: 31 of 148 off-grid points over the gate, the worst at index_1[1..2]=2601000.0..3948000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|!A1&A2/cell_fall | measured -0.5308, bound 0.05: 19 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[4..5]=0.0032645900..0.0052180000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|!A1&A2/fall_transition | measured 0.3318, bound 0.05: 29 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|A1&!A2/cell_fall | measured -0.8709, bound 0.05: 17 of 148 off-grid points over the gate, the worst at index_1[10..11]=111400000..169200000 index_2[0..1]=0.0005000000..0.0007993000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|A1&!A2/fall_transition | measured 0.3328, bound 0.05: 29 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|A1&A2/cell_fall | measured -0.5419, bound 0.05: 23 of 148 off-grid points over the gate, the worst at index_1[11..12]=169200000..256900000 index_2[4..5]=0.0032645900..0.0052180000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|A1&A2/fall_transition | measured 0.4540, bound 0.05: 30 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|default\|negative_unate/cell_fall | measured -0.8709, bound 0.05: 17 of 148 off-grid points over the gate, the worst at index_1[10..11]=111400000..169200000 index_2[0..1]=0.0005000000..0.0007993000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v40/sky130_fd_sc_hd__o21ai_2/B1\|default\|negative_unate/fall_transition | measured 0.3328, bound 0.05: 29 of 148 off-grid points over the gate, the worst at index_1[0..1]=1713000.0..2601000.0 index_2[9..10]=0.0340700000..0.0544649000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v60/sky130_fd_sc_hd__nor2_1/A/fall_transition | measured -0.0721, bound 0.05: 5 of 148 off-grid points over the gate, the worst at index_1[0..1]=1796.0000..2727.0000 index_2[9..10]=0.0237600000..0.0364924000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v60/sky130_fd_sc_hd__nor2_1/B/fall_transition | measured 0.2265, bound 0.05: 23 of 148 off-grid points over the gate, the worst at index_1[1..2]=2727.0000..4140.0000 index_2[10..11]=0.0364924000..0.0560400000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v80/sky130_fd_sc_hd__nor2_1/A/fall_transition | measured -0.0807, bound 0.05: 4 of 148 off-grid points over the gate, the worst at index_1[0..1]=19.860000..30.150000 index_2[9..10]=0.0237600000..0.0364924000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_0v80/sky130_fd_sc_hd__nor2_1/B/fall_transition | measured 0.2337, bound 0.05: 23 of 148 off-grid points over the gate, the worst at index_1[0..1]=19.860000..30.150000 index_2[9..10]=0.0237600000..0.0364924000 (input rise): at -40 C below 1 V ngspice finds no operating point for these cells (their leakage states converge only at larger gmin) and both the characterisation and the independent deck start each transient from its transient fallback; on falling outputs the two disagree far beyond any interpolation (up to -4972 % on mux2i_1 at 0.40 V), so which deck holds is not resolved and these tables are not to be trusted |
+| figure | direct_worst/tt_n40C_1v80/sky130_fd_sc_hd__inv_2/A/cell_fall | measured -0.0620, bound 0.05: 1 of 148 off-grid points over the gate, the worst at index_1[11..12]=1.0180000000..1.5450000000 index_2[3..4]=0.0025370000..0.0043595800 (input rise): between the table's index points; interpolation against the decks is not separated from other causes yet |
 | library | tt_n40C_1v80 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_n40C_1v80.lib): clkinv_8 a22oi_1 o21ai_2 mux2i_1 buf_2 |
 | library | tt_n40C_1v20 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_n40C_1v20.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
 | library | tt_n40C_0v80 | not in a committed sample (samples/uscurve_sky130_fd_sc_hd__tt_n40C_0v80.lib): inv_2 clkinv_8 nand2_1 nor2_1 a22oi_1 o21ai_2 mux2i_1 xnor2_1 buf_2 |
