@@ -246,6 +246,8 @@ proc uscurve::corners_report::write {args} {
         lappend L ""
     }
 
+    lappend L "Below 0 C and 1 V ngspice finds no operating point for most cells (internal nodes of ~1e-19 S): the characterisation and the independent decks start each transient from its transient fallback, and at -40 C, 0.40 V they disagree on falling outputs far beyond interpolation. Those corners' tables, leakage and CCS are in the unmet list with what was measured; they are not to be trusted for sign-off." ""
+
     # ---- process corners
     set ref [uscurve::char::ref_corner]
     dict for {corner cs} $plan {

@@ -323,8 +323,14 @@ holds no line numbers: `uscurve::libmerge::line_of` finds the statement in the f
   tenth of the direct gate (`sta/gmin.tcl`; `reports/corners.md` gives each corner's).
   Below 0 C ngspice's own operating point often does not converge and its fallback
   transient (10 us) is too short for the cell to settle (mux2i_1 at -40 C, 0.40 V started
-  its transients with the output at 0.09 V instead of 0.40 V): a deck below 0 C runs it for
-  1 s (`optran` in the run folder's `.spiceinit`, part of the cache key).
+  its transients with the output at 0.09 V instead of 0.40 V): a deck below 0 C and 1 V
+  runs it as long as the subthreshold slope at the temperature asks (3.6 s at -40 C,
+  0.40 V; `optran` in the run folder's `.spiceinit`, named in the deck). Even so, at
+  -40 C and 0.40 V the characterisation and the independent decks disagree on falling
+  outputs far beyond interpolation (inv_2 cell_fall -131 %), and the VTC sweeps of nor2_1
+  part by 0.23 V: those corners' tables are in the unmet list as measured and are not to
+  be trusted for sign-off. Below 0 C and 1 V the write_path_spice cross-check of the rings
+  is not run (its deck's operating point did not end within 10 minutes).
 - **NLDM.** One ngspice session per cell and supply (`spice/templates/char_tran.sp`); every
   arc, input edge, transition and load is a transient inside it with an ideal ramp whose
   lower-to-upper time is the index value (thresholds and slew derate from the shipped

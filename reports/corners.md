@@ -80,6 +80,8 @@ State leakage is each state's DC operating point at the smallest gmin of 1e-21, 
 | tt_n40C_0v60 | nor2_1 | A&B | 1e-18 | +17.0% |
 | ff_n40C_1v95 | o21ai_2 | A1&A2&!B1 | 1e-20 | +0.0% |
 
+Below 0 C and 1 V ngspice finds no operating point for most cells (internal nodes of ~1e-19 S): the characterisation and the independent decks start each transient from its transient fallback, and at -40 C, 0.40 V they disagree on falling outputs far beyond interpolation. Those corners' tables, leakage and CCS are in the unmet list with what was measured; they are not to be trusted for sign-off.
+
 ## ss_100C_1v60 against its shipped file
 
 Extracted at RC max, on the index points of sky130_fd_sc_hd__ss_100C_1v60.lib refined by the grid rule. Per entry over the kit's states: median of the classes' shipped medians (range), and the spread (1 + median here) / (1 + median at tt_025C_1v80) of the same class: below 1 the models spread less from tt to this corner than the shipped tables do.
