@@ -440,31 +440,43 @@ proc uscurve::char::deck_transient {k pt out vdd th derate} {
 proc uscurve::char::deck_leakage {info vdd} {
     variable leak_gmin
     variable leak_abstol
-    set out [string tolower [dict get $info output]]
-    set ins [dict get $info inputs]
-    set sup [dict keys [dict get [uscurve::kit::get] supply_pins]]
     set t "option gmin=$leak_gmin abstol=$leak_abstol\n"
     foreach st [dict get $info leakage] {
-        set key ""
-        dict for {p b} [dict get $st assign] {
-            append key $b
-            set v [expr {$b ? $vdd : 0}]
-            append t "alter @vin_[string tolower $p]\[pwl\] = \[ 0 $v 1 $v \]\n"
-        }
-        append t "op\nlet vout = v($out)\n"
-        set echo "@@ truth $key \$&vout"
-        foreach s $sup {
-            set n [string tolower $s]
-            append t "let i_$n = i(v$n)\n"
-            append echo " $s \$&i_$n"
-        }
-        foreach p $ins {
-            set n [string tolower $p]
-            append t "let i_in_$n = i(vin_$n)\n"
-            append echo " in:$p \$&i_in_$n"
-        }
-        append t "echo \"$echo\"\n"
+        lassign [state_alters $st $vdd] key alters
+        append t $alters [op_lines $info "@@ truth $key"]
     }
+    return $t
+}
+
+# The alter lines that set a leakage state's inputs, and its key (the bits in input order).
+proc uscurve::char::state_alters {st vdd} {
+    set key ""
+    set t ""
+    dict for {p b} [dict get $st assign] {
+        append key $b
+        set v [expr {$b ? $vdd : 0}]
+        append t "alter @vin_[string tolower $p]\[pwl\] = \[ 0 $v 1 $v \]\n"
+    }
+    return [list $key $t]
+}
+
+# An operating point and its record HEAD: the output's voltage, then the current of every
+# supply source and input source (A, into the + node).
+proc uscurve::char::op_lines {info head} {
+    set out [string tolower [dict get $info output]]
+    set t "op\nlet vout = v($out)\n"
+    set echo "$head \$&vout"
+    foreach s [dict keys [dict get [uscurve::kit::get] supply_pins]] {
+        set n [string tolower $s]
+        append t "let i_$n = i(v$n)\n"
+        append echo " $s \$&i_$n"
+    }
+    foreach p [dict get $info inputs] {
+        set n [string tolower $p]
+        append t "let i_in_$n = i(vin_$n)\n"
+        append echo " in:$p \$&i_in_$n"
+    }
+    append t "echo \"$echo\"\n"
     return $t
 }
 
@@ -479,30 +491,12 @@ proc uscurve::char::deck_leakage {info vdd} {
 proc uscurve::char::leakage_lines {info vdd} {
     variable leak_ladder
     variable leak_abstol
-    set out [string tolower [dict get $info output]]
-    set sup [dict keys [dict get [uscurve::kit::get] supply_pins]]
     set t "optran 1 1 1 0 0 0\n"
     foreach st [dict get $info leakage] {
-        set key ""
-        dict for {p b} [dict get $st assign] {
-            append key $b
-            set v [expr {$b ? $vdd : 0}]
-            append t "alter @vin_[string tolower $p]\[pwl\] = \[ 0 $v 1 $v \]\n"
-        }
+        lassign [state_alters $st $vdd] key alters
+        append t $alters
         foreach g $leak_ladder {
-            append t "option gmin=$g abstol=$leak_abstol\nop\nlet vout = v($out)\n"
-            set echo "@@ leak $key gmin $g \$&vout"
-            foreach s $sup {
-                set n [string tolower $s]
-                append t "let i_$n = i(v$n)\n"
-                append echo " $s \$&i_$n"
-            }
-            foreach p [dict get $info inputs] {
-                set n [string tolower $p]
-                append t "let i_in_$n = i(vin_$n)\n"
-                append echo " in:$p \$&i_in_$n"
-            }
-            append t "echo \"$echo\"\ndestroy \$curplot\n"
+            append t "option gmin=$g abstol=$leak_abstol\n" [op_lines $info "@@ leak $key gmin $g"] "destroy \$curplot\n"
         }
     }
     return $t

@@ -285,8 +285,7 @@ proc uscurve::corners_report::write {args} {
 }
 
 proc uscurve::corners_report::Plot {rings cells png} {
-    set gp [auto_execok gnuplot]
-    if {$gp eq ""} { uscurve::fail "gnuplot not found on PATH: it draws the corners plot (apt-get install gnuplot-nox)" }
+    if {[auto_execok gnuplot] eq ""} { uscurve::fail "gnuplot not found on PATH: it draws the corners plot (apt-get install gnuplot-nox)" }
     file mkdir [file dirname $png]
     set data [file rootname $png].dat
     set temps [uscurve::spec temperatures_c]
@@ -309,9 +308,7 @@ proc uscurve::corners_report::Plot {rings cells png} {
         incr dash
     }
     append s [join $parts ", "]\n
-    set gpf [file rootname $png].gp
-    uscurve::write_file $gpf $s
-    if {[catch {exec {*}$gp $gpf 2>@1} err]} { uscurve::fail "gnuplot on $gpf: $err" }
+    uscurve::report::gnuplot [file rootname $png].gp $s "the corners plot"
     return $png
 }
 

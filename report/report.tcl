@@ -391,10 +391,18 @@ proc uscurve::report::fig_pct {figs name} {
 # PNG histograms of the error of every arc class with recorded errors (shipped and
 # direct figures), drawn by gnuplot into DIR (default build/report): one file per
 # class. Returns the files written.
+# gnuplot on a script written to GPF; WHAT names the drawing in the error when gnuplot is
+# missing or fails.
+proc uscurve::report::gnuplot {gpf script what} {
+    set gp [auto_execok gnuplot]
+    if {$gp eq ""} { uscurve::fail "gnuplot not found on PATH: it draws $what (apt-get install gnuplot-nox)" }
+    uscurve::write_file $gpf $script
+    if {[catch {exec {*}$gp $gpf 2>@1} err]} { uscurve::fail "gnuplot on $gpf: $err" }
+}
+
 proc uscurve::report::histograms {{dir {}}} {
     if {$dir eq ""} { set dir [uscurve::build_dir report] }
-    set gp [auto_execok gnuplot]
-    if {$gp eq ""} { uscurve::fail "gnuplot not found on PATH: it draws the histograms (apt-get install gnuplot-nox)" }
+    if {[auto_execok gnuplot] eq ""} { uscurve::fail "gnuplot not found on PATH: it draws the histograms (apt-get install gnuplot-nox)" }
     file mkdir $dir
     set script "set terminal pngcairo size 640,400\nset yrange \[0:*\]\nset style fill solid 0.6\nset boxwidth 0.9 relative\nset xlabel 'relative error (%)'\nset ylabel 'points'\n"
     set files {}
@@ -413,8 +421,7 @@ proc uscurve::report::histograms {{dir {}}} {
         append script "set output '$png'\nset title '[string map {' {}} [dict get $f figure]]' noenhanced\nplot '$data' using 1:2 with boxes notitle\n"
         lappend files $png
     }
-    uscurve::write_file [file join $dir histograms.gp] $script
-    if {[catch {exec {*}$gp [file join $dir histograms.gp] 2>@1} err]} { uscurve::fail "gnuplot on [file join $dir histograms.gp]: $err" }
+    gnuplot [file join $dir histograms.gp] $script "the histograms"
     return $files
 }
 

@@ -553,8 +553,7 @@ proc uscurve::scaling::Rings {corners} {
 
 proc uscurve::scaling::Plot {st corners top png} {
     variable classes
-    set gp [auto_execok gnuplot]
-    if {$gp eq ""} { uscurve::fail "gnuplot not found on PATH: it draws the scaling plot (apt-get install gnuplot-nox)" }
+    if {[auto_execok gnuplot] eq ""} { uscurve::fail "gnuplot not found on PATH: it draws the scaling plot (apt-get install gnuplot-nox)" }
     file mkdir [file dirname $png]
     set data [file rootname $png].dat
     set rows {}
@@ -577,9 +576,7 @@ proc uscurve::scaling::Plot {st corners top png} {
         incr k 2
     }
     append s [join $parts ", "]\n
-    set gpf [file rootname $png].gp
-    uscurve::write_file $gpf $s
-    if {[catch {exec {*}$gp $gpf 2>@1} err]} { uscurve::fail "gnuplot on $gpf: $err" }
+    uscurve::report::gnuplot [file rootname $png].gp $s "the scaling plot"
     return $png
 }
 
