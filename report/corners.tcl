@@ -268,6 +268,7 @@ proc uscurve::corners_report::write {args} {
             set ms [lsort -real $ms]; set sp [lsort -real $sp]
             lappend L "| $e | [pct [median $ms]] ([pct [lindex $ms 0]] .. [pct [lindex $ms end]]) | [expr {[llength $sp] ? [format "%.2f (%.2f .. %.2f)" [median $sp] [lindex $sp 0] [lindex $sp end]] : "-"}] |"
         }
+        if {![dict exists $libs $corner]} { dict set libs $corner [uscurve::char::write_liberty -corner $corner -cells $cs] }
         if {[dict exists $libs $corner]} {
             set cr [cap_ratios [dict get $libs $corner] $corner $cs]
             set v [lsort -real [dict values $cr]]
@@ -277,7 +278,7 @@ proc uscurve::corners_report::write {args} {
         dict for {n f} $figs {
             if {[string match "leakage_kit_${corner}_*" $n]} { lappend lk "[short [dict get $f cell]] [format %.3g [dict get $f ratio_median]]" }
         }
-        if {[llength $lk]} { lappend L "Cell leakage ours / shipped, median over the states: [join $lk {, }]." }
+        if {[llength $lk]} { lappend L "" "Cell leakage ours / shipped, median over the states: [join $lk {, }]." }
         lappend L ""
     }
     uscurve::write_file $file [join $L \n]\n

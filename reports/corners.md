@@ -92,6 +92,9 @@ Extracted at RC max, on the index points of sky130_fd_sc_hd__ss_100C_1v60.lib re
 | cell_fall | -20.4% (-27.3% .. -7.2%) | 0.78 (0.74 .. 0.93) |
 | rise_transition | -3.9% (-26.3% .. +6.8%) | 0.89 (0.83 .. 0.97) |
 | fall_transition | -18.0% (-26.3% .. -6.2%) | 0.80 (0.76 .. 1.02) |
+
+Pin capacitance ours / shipped: median 1.038 (0.968 .. 1.142) over 19 pins.
+
 Cell leakage ours / shipped, median over the states: a22oi_1 0.0119, buf_2 0.00165, clkinv_8 0.00118, inv_2 0.00149, mux2i_1 0.00237, nand2_1 0.0118, nor2_1 0.00257, o21ai_2 0.00683, xnor2_1 0.00302.
 
 ## ff_n40C_1v95 against its shipped file
@@ -104,5 +107,8 @@ Extracted at RC min, on the index points of sky130_fd_sc_hd__ff_n40C_1v95.lib re
 | cell_fall | +11.6% (-8.0% .. +24.7%) | 1.10 (1.00 .. 1.50) |
 | rise_transition | +21.5% (+1.4% .. +46.4%) | 1.18 (0.99 .. 1.45) |
 | fall_transition | +1.4% (-12.8% .. +11.2%) | 1.03 (0.95 .. 1.24) |
+
+Pin capacitance ours / shipped: median 0.986 (0.950 .. 1.069) over 19 pins.
+
 Cell leakage ours / shipped, median over the states: a22oi_1 0.299, buf_2 1.32, clkinv_8 1.57, inv_2 1.58, mux2i_1 1.57, nand2_1 0.27, nor2_1 1.54, o21ai_2 0.226, xnor2_1 1.58.
 
