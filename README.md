@@ -440,7 +440,9 @@ unmet list's counts, as the report gives them.
   check. The fresh sample's direct decks take a fixed sample of 40 off-grid points per cell
   and 12 index points (`USCURVE_DIRECT_POINTS`, evenly spread over each list; `bin/uscurve
   all` checks every one). The Liberty tools' tests (liberty, corpus, merge, compare) take
-  under 3 minutes of it; spec `ci_minutes` is 60.
+  under 3 minutes of it. `.ci/run` took 40 minutes in two clean-clone runs on 2 cores
+  (taskset, empty HOME; tests/accuracy.test 16-17 of them, tests/samples.test 7), 2958
+  tests; spec `ci_minutes` is 60.
 
 ## Tools and their limits, as found here
 
